@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# Makefile  netlists, logic, model, lock run and tests
+# ----------------------------------------------------------------------
+
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
+LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
+
+.PHONY: all build netlists rtl model lock model-loop test logic clean
+
+all: lock
+
+# ----------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------
+build: netlists rtl model
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+rtl: build/rtl/jiastride_ctrl
+
+build/rtl/jiastride_ctrl: $(wildcard rtl/*.sv rtl/*.svh)
+	@mkdir -p build/rtl
+	iverilog -g2012 -I rtl -s jiastride_ctrl_cosim -o $@ $(filter %.sv,$^)
+
+model: build/model/ring.osdi
+
+build/model/ring.osdi: model/ring.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+lock: build
+	signoff sim signoff/jiastride.toml lock --corner typ
+	python3 -m jiastride.plot_lock $(LOCKRUN) doc/lock_transient.png
+
+model-loop: model
+	@mkdir -p build/model/loop
+	iverilog -g2012 -I rtl -s jiastride_loop_logic -o build/model/loop/loop_logic.vvp \
+	  model/blocks.v rtl/jiastride_ctrl.sv rtl/jiastride_ctrl_cosim.sv
+	cp build/model/ring.osdi model/params_typ.inc build/model/loop/
+	cd build/model/loop && ngspice -b $(CURDIR)/model/loop.sp > loop.log
+	@grep -E '^(lock_ok|lock_periods|lock_time_us|lock_error_pct) *=' build/model/loop/loop.log
+
+logic: rtl
+	bash tests/logic/run_logic.sh
+	bash tests/logic/run_reset.sh
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+test: build
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,177 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------
+
+=============================
+Jiastride design review table
+=============================
+
+1 First review
+==============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case,
+and the plan was changed before design started. The last column names the test
+or run that covers the finding in this project, or says that none exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code loads strobed by the divider at three quarters of the count never
+       happen after a write of N from 6 to 12, because the ring is still slow
+       and the strobe falls after the next restart.
+     - fatal
+     - The logic toggles an update flag with its outputs on the falling edge
+       of ref_clk; retime synchronises it with two ring-clocked flops and loads
+       on the next ring edge. ring_en goes straight to the ring.
+     - retime testbench (code change at 150 and 500 MHz ring clock, every
+       line on one edge); the lock run on transistors. Writes of N are not
+       built yet.
+   * - 2
+     - The integral's integer part moved inside the limit cycle, giving an
+       8-period cycle over three codes and a spur of -23.5 dBc at N = 12.
+     - fatal
+     - Proportional path from sa_flop through retime, quarter-unit
+       resolution of p and I through a modulator in retime, and a small
+       integral rate.
+     - Built in retime and the logic. The spur and dither rows have no bench
+       yet (listed in signoff/pending).
+   * - 3
+     - One decision cannot rank bands closer than 0.5/N, so relock from 12 to
+       6 by band search ends 5.5 % slow and takes 2.5 to 3.7 us.
+     - serious
+     - Codes for every N are calibrated at reset and stored; a write of N
+       loads them.
+     - Not built yet (code table listed in signoff/pending).
+   * - 4
+     - Coverage sized at 1.14 V only leaves the slowest setting near 301 MHz
+       at ff, -40 C and 1.26 V, so N = 6 cannot lock there.
+     - serious
+     - Slowest setting sized at 1.26 V, fastest at 1.12 V.
+     - Rows reach_low_fast_supply and reach_high_droop; the osc bench is not
+       written yet.
+   * - 5
+     - A band capacitance ratio of 3.5 spans only 2.0 to 2.1 in frequency
+       over the corners.
+     - serious
+     - Band ratio of at least 4.8 referred to the smallest node capacitance
+       with wiring.
+     - Rows coverage_low, coverage_high and band_overlap; the osc bench is
+       not written yet.
+   * - 6
+     - Lock qualified in the fast gear ungates the clock with 13.9 ps of
+       dither.
+     - serious
+     - The lock test runs only in the slow gear, from its entry.
+     - Logic testbench case on lock outside the slow gear.
+   * - 7
+     - The fine-end rule hopped the wrong way and too far, so the loop walked
+       to band 127 and never locked.
+     - serious
+     - Hop in the direction asked, fine code moved by the band step and two
+       units slower; gear unchanged.
+     - Not built yet (band hop listed in signoff/pending).
+   * - 8
+     - A whole-loop transistor run from preset codes needs 60 to 84 periods,
+       32 to 76 minutes a corner.
+     - serious
+     - Model settling at every corner, ten transistor periods started in
+       lock, and one whole-loop lock at the typical corner.
+     - Bench lock (row lock_transistors_typ). The cycles and model benches
+       are not written yet.
+   * - 9
+     - Droop recovery exceeds 10 us at the slow corner with a 40 ps offset on
+       the slowing side.
+     - serious
+     - Integral rate set from the slow slope; offset under 10 ps on the
+       slowing side; gains scaled by N and the band code.
+     - Row droop_recovery; the model bench is not written yet.
+   * - 10
+     - In phase lock a fixed restart-to-sample offset moves the lock phase,
+       not the mean frequency.
+     - minor
+     - The offset budget guards the slipping balance point.
+     - Row lock_accuracy; the model bench is not written yet.
+   * - 11
+     - The inverter drive differs 1.75 to 1.89 times between the slow and fast
+       corners, so a band ratio of 4.5 still leaves the slowest band above
+       300 MHz at fast.
+     - serious
+     - Band ratio of at least 4.8, sized after the ring's spread is measured.
+     - Coverage rows; the osc bench is not written yet.
+   * - 12
+     - A 3.6 to 4 times spread of the fine step forces 8 to 10 ps of dither at
+       N = 6 if the fine range is kept at the fast corner.
+     - serious
+     - Fine unit switched with the band MSBs as the first lever; gains chosen
+       by a model sweep of lock, spur and dither together.
+     - Rows fine_range, fine_step and dither_pp; their benches are not
+       written yet.
+   * - 13
+     - In the fast gear the model's return time spans 2 to 28 periods with the
+       preset phase, so one decision moves the agreement figure by 4 to 50 %.
+     - serious
+     - Widest gear held, the same preset phase in both runs, about 40
+       periods.
+     - Row model_agreement; the loop bench is not written yet.
+   * - 14
+     - Lock stays asserted for 4 to 9 periods after a droop begins.
+     - minor
+     - Stated; lock accuracy is defined after lock at steady supply.
+     - Logic testbench case on lock drop after a frequency step.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification found four more cases.
+Nothing was simulated in that review. Each case is entered below with what
+this project has done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A 2 mV, 1 MHz supply ripple at the slow corner moves the ring by 0.035
+       cycle a period, more than the slow gear can follow, so decisions stay
+       on one side for more than four periods, the run test fails in every
+       window and the tile clock is never ungated.
+     - serious
+     - Proposed: qualify lock by counting ring edges over 40 reference
+       periods against 40 N.
+     - Still open; listed in signoff/pending. No ripple case exists yet.
+   * - 16
+     - A band hop with the clock running closes a band switch on a high node,
+       and charge sharing pulls the node through threshold, giving a short
+       pulse on clk_tile.
+     - serious
+     - Proposed: switch each node's band capacitors only while that node is
+       low; a transistor bench of the 63 to 64 hop in both directions.
+     - Not built yet (band hops); the rule is part of the band hop entry in
+       signoff/pending.
+   * - 17
+     - Stored codes of an unused N go stale as supply and temperature move,
+       so a later write of that N takes about 2.3 us.
+     - serious
+     - Proposed: correct the new entry by the current N's drift since storage.
+     - Not built yet (code table and writes of N).
+   * - 18
+     - At a slipping error of -1/7 cycle a period the decisions repeat as 3
+       early and 4 late, which passes both the run and the balance test, so
+       lock can be asserted 2.4 % off target.
+     - serious
+     - Proposed: also require the ring edges counted over the window to equal
+       N times its length.
+     - Still open; listed in signoff/pending.

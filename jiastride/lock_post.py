@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------
+# lock_post.py  lock figures from the whole-loop lock run
+# ----------------------------------------------------------------------
+"""Reads lock_wave.txt and run.log from the run folder and prints the figures."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from jiastride.measure import MeasureError, lock_report, read_wrdata
+
+HOLD_PERIODS = 4
+
+
+def main(folder):
+    folder = Path(folder)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    ratio = re.findall(r"(?m)^divide_ratio\s*=\s*([0-9.eE+-]+)", log)
+    vdd = re.findall(r"(?m)^supply_v\s*=\s*([0-9.eE+-]+)", log)
+    if len(ratio) != 1 or len(vdd) != 1:
+        raise MeasureError("run.log must print divide_ratio and supply_v once each")
+
+    wave = read_wrdata(folder / "lock_wave.txt")
+    report = lock_report(wave, float(ratio[0]), float(vdd[0]), HOLD_PERIODS)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"lock_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------
+// ring.va  behavioural ring as a phase integrator
+// ----------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1, band0,
+                         fine6, fine5, fine4, fine3, fine2, fine1, fine0,
+                         prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck);
+    inout  vdd, vss, ck;
+    input  en, band6, band5, band4, band3, band2, band1, band0;
+    input  fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    input  prop_n3, prop_n2, prop_n1, prop_n0, dith_n;
+    electrical vdd, vss, en, band6, band5, band4, band3, band2, band1, band0;
+    electrical fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+    electrical prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck;
+    electrical phase;
+
+    // period law
+    parameter real t0    = 935.9e-12 from (0:inf);   // band 0, no load (s)
+    parameter real tb    = 39.43e-12 from [0:inf);   // one band code (s)
+    parameter real tf    = 1.398e-12 from [0:inf);   // one fine unit (s)
+    parameter real kv    = 1.1       from [0:inf);   // period slope with supply (1/V)
+    parameter real vnom  = 1.2;
+
+    // start and output shape
+    parameter real park  = 0.75;                     // phase held while stopped (cycles)
+    parameter real tpark = 20e-12    from (0:inf);
+    parameter real sharp = 8.0       from (0:inf);
+    parameter real vbit  = 0.6;
+    parameter real wbit  = 0.02      from (0:inf);
+
+    real supply, run, band, fine, prop, dith, load, period, target;
+
+    analog function real level;
+        input v, vth, w;
+        real v, vth, w;
+        level = 0.5 * (1 + tanh((v - vth) / w));
+    endfunction
+
+    analog begin
+        supply = V(vdd, vss);
+        run    = level(V(en, vss), vbit, wbit);
+
+        // codes from the bit voltages
+        band = 64 * level(V(band6, vss), vbit, wbit) + 32 * level(V(band5, vss), vbit, wbit)
+             + 16 * level(V(band4, vss), vbit, wbit) +  8 * level(V(band3, vss), vbit, wbit)
+             +  4 * level(V(band2, vss), vbit, wbit) +  2 * level(V(band1, vss), vbit, wbit)
+             +      level(V(band0, vss), vbit, wbit);
+        fine = 64 * level(V(fine6, vss), vbit, wbit) + 32 * level(V(fine5, vss), vbit, wbit)
+             + 16 * level(V(fine4, vss), vbit, wbit) +  8 * level(V(fine3, vss), vbit, wbit)
+             +  4 * level(V(fine2, vss), vbit, wbit) +  2 * level(V(fine1, vss), vbit, wbit)
+             +      level(V(fine0, vss), vbit, wbit);
+
+        // active-low loads
+        prop = 2    * (1 - level(V(prop_n3, vss), vbit, wbit)) + 1    * (1 - level(V(prop_n2, vss), vbit, wbit))
+             + 0.5  * (1 - level(V(prop_n1, vss), vbit, wbit)) + 0.25 * (1 - level(V(prop_n0, vss), vbit, wbit));
+        dith = 1 - level(V(dith_n, vss), vbit, wbit);
+        load = fine + dith + prop;
+
+        period = (t0 + tb * band + tf * load) * (1 + kv * (vnom - supply));
+
+        // phase in cycles, parked while stopped
+        target = floor(V(phase)) + park;
+        I(phase) <+ 1e-12 * (ddt(V(phase)) - run / period + (1 - run) * (V(phase) - target) / tpark);
+
+        V(ck, vss) <+ 0.5 * supply * (1 + tanh(sharp * sin(2 * `M_PI * V(phase))));
+    end
+endmodule
