@@ -151,7 +151,9 @@ this project has done about it.
      - serious
      - Proposed: qualify lock by counting ring edges over 40 reference
        periods against 40 N.
-     - Still open; listed in signoff/pending. No ripple case exists yet.
+     - Shown by the logic testbench (case supply_ripple_n12, a listed miss):
+       at N = 12 lock dropped after 8 periods and was not asserted again in
+       2 us. Still open; listed in signoff/pending.
    * - 16
      - A band hop with the clock running closes a band switch on a high node,
        and charge sharing pulls the node through threshold, giving a short
@@ -174,4 +176,7 @@ this project has done about it.
      - serious
      - Proposed: also require the ring edges counted over the window to equal
        N times its length.
-     - Still open; listed in signoff/pending.
+     - Shown by the logic testbench (case slipping_lock_n6, a listed miss):
+       at a steady -2.38 % error lock was asserted in bursts at 4 of 8
+       starting phases, those that give 3 early and 4 late decisions. Still
+       open; listed in signoff/pending.

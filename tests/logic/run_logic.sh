@@ -14,7 +14,7 @@ iverilog -g2012 -I "$root/rtl" -s tb_logic -o "$work/tb_logic.vvp" \
 vvp -n "$work/tb_logic.vvp" > "$work/log"
 
 # The case lines go to stderr so that stdout holds only the figures.
-grep -E '^(PASS|FAIL) ' "$work/log" >&2 || true
+grep -E '^(PASS|FAIL|MISS) ' "$work/log" >&2 || true
 
 result=$(grep -E '^RESULT ' "$work/log" || true)
 if [[ -z "$result" ]]; then
@@ -24,5 +24,7 @@ fi
 
 cases=$(sed -E 's/.*cases=([0-9]+).*/\1/' <<< "$result")
 failures=$(sed -E 's/.*failures=([0-9]+).*/\1/' <<< "$result")
+listed=$(sed -E 's/.*listed_misses=([0-9]+).*/\1/' <<< "$result")
 echo "failures = $failures"
 echo "cases = $cases"
+echo "listed_misses = $listed"

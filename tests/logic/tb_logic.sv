@@ -65,6 +65,13 @@ module tb_logic;
   real fine_coef    = 0.00178;
   real supply_scale = 1.0;
 
+  // Ring held at a fixed frequency whatever the codes (0 for off), and a
+  // sinusoidal ripple on the ring frequency
+  real     hold_ghz     = 0.0;
+  real     ripple       = 0.0;     // relative amplitude
+  real     ripple_ghz   = 0.001;
+  realtime ripple_start = 0.0;
+
   localparam real STEP         = 0.25;   // ns
   localparam int  HALF_STEPS   = 40;     // 10 ns
   localparam real RETIME_DELAY = 6.0;    // ns from upd to the loaded code
@@ -87,8 +94,11 @@ module tb_logic;
     real load;
     if (!ring_en)
       return 0.0;
+    if (hold_ghz > 0.0)
+      return hold_ghz;
     load = fine_ring + frac_ring / 4.0 + (early ? pgain_ring / 4.0 : 0.0);
-    return supply_scale * f_fast / (1.0 + band_coef * band_ring + fine_coef * load);
+    return supply_scale * f_fast / (1.0 + band_coef * band_ring + fine_coef * load)
+           * (1.0 + ripple * $sin(6.283185307179586 * ripple_ghz * ($realtime - ripple_start)));
   endfunction
 
   // Retime loads the codes a fixed delay after upd toggles
@@ -191,14 +201,24 @@ module tb_logic;
   localparam int HOLD_PERIODS = 128;
   localparam real ERROR_LIMIT = 0.5;    // %
 
-  int cases    = 0;
-  int failures = 0;
+  int cases         = 0;
+  int failures      = 0;
+  int listed_misses = 0;
 
   task automatic report(input string name, input bit ok, input string detail);
     cases++;
     if (!ok)
       failures++;
     $display("%s  %-26s %s", ok ? "PASS" : "FAIL", name, detail);
+  endtask
+
+  // Cases for known faults: a case that shows its fault is listed as a
+  // miss, not counted as a failure
+  task automatic report_listed(input string name, input bit shown, input string detail);
+    cases++;
+    if (shown)
+      listed_misses++;
+    $display("%s %s: %s", shown ? "MISS" : "PASS", name, detail);
   endtask
 
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);
@@ -456,6 +476,134 @@ module tb_logic;
                      range_err, band, ring_en, locked));
     f_fast = 0.8;
 
+    // Slipping lock: ring held 1/7 cycle a period slow at N = 6 (2.4 %) in
+    // the slow gear, from several starting phases. The phase slips one
+    // cycle every 7 periods, so lock must stay low (Jiastride architecture,
+    // 3 Frequency detection and 4.3 Lock detection).
+    begin
+      int  slip_locked;
+      int  slip_phases;
+      int  slip_first;
+      int  slip_early;
+      int  slip_early_min;
+      int  slip_early_max;
+      int  slip_total;
+      int  slip_three;
+      int  slip_three_locked;
+      real slip_error;
+      slip_locked       = 0;
+      slip_phases       = 0;
+      slip_first        = -1;
+      slip_early_min    = 99;
+      slip_early_max    = -1;
+      slip_total        = 0;
+      slip_three        = 0;
+      slip_three_locked = 0;
+      slip_error        = 0.0;
+      for (int i = 0; i < 8; i++) begin
+        stop_loop();
+        hold_ghz = (6.0 - 1.0 / 7.0) * 0.05;
+        write_register(ADDR_N, 8'd6);
+        start_preset(43, 75, 3);
+        do @(posedge ref_clk); while (!ring_en);
+        @(posedge ref_clk);
+        #0.1;
+        phase         = $floor(phase) + 0.03 + i / 8.0;
+        phase_restart = phase;
+        phase_edge    = phase;
+        wait (dut.state == dut.TRACK && dut.gear == 2'd3);
+        // Early decisions in one slip cycle
+        slip_early = 0;
+        repeat (7) begin
+          @(negedge ref_clk);
+          slip_early += early;
+        end
+        if (slip_early < slip_early_min) slip_early_min = slip_early;
+        if (slip_early > slip_early_max) slip_early_max = slip_early;
+        locked  = 1'b0;
+        periods = 0;
+        repeat (250) begin
+          @(posedge ref_clk);
+          periods++;
+          if (lock) begin
+            if (!locked && slip_first < 0)
+              slip_first = periods + 7;
+            locked = 1'b1;
+            slip_locked++;
+          end
+        end
+        slip_total += 250;
+        if (locked)
+          slip_phases++;
+        if (slip_early == 3) begin
+          slip_three++;
+          slip_three_locked += locked;
+        end
+        if (i == 0)
+          mean_error(14, slip_error);
+      end
+      hold_ghz = 0.0;
+      stop_loop();
+      report_listed("slipping_lock_n6", slip_phases != 0,
+                    $sformatf("error %.2f %%, %0d to %0d early of 7 decisions; lock asserted at %0d of 8 starting phases (%0d of the %0d with 3 early, 4 late), first after %0d slow-gear periods, %0d of %0d periods locked",
+                              slip_error, slip_early_min, slip_early_max, slip_phases,
+                              slip_three_locked, slip_three, slip_first, slip_locked, slip_total));
+    end
+
+    // Supply ripple: +-0.29 % at 1 MHz (2 mV at the slow corner's slope) on
+    // the locked ring at N = 12. Lock must be held, or asserted again, within
+    // 2 us (Jiastride architecture, 4.2 Control and 4.3 Lock detection).
+    begin
+      int ripple_locked;
+      int ripple_drop;
+      int ripple_rises;
+      int ripple_windows;
+      int ripple_run_fails;
+      int ripple_balance_fails;
+      string ripple_note;
+      start_search(12);
+      wait_lock(LOCK_LIMIT, periods, locked);
+      if (!locked) begin
+        report("supply_ripple_n12", 1'b0, $sformatf("no lock before the ripple in %0d periods", LOCK_LIMIT));
+      end else begin
+        ripple_start         = $realtime;
+        ripple               = 0.0029;
+        ripple_locked        = 0;
+        ripple_drop          = -1;
+        ripple_rises         = 0;
+        ripple_windows       = 0;
+        ripple_run_fails     = 0;
+        ripple_balance_fails = 0;
+        locked               = 1'b1;
+        for (periods = 1; periods <= 100; periods++) begin
+          @(posedge ref_clk);
+          if (lock)
+            ripple_locked++;
+          if (locked && !lock && ripple_drop < 0)
+            ripple_drop = periods;
+          if (!locked && lock)
+            ripple_rises++;
+          locked = lock;
+          // Lock test on each full window after the drop
+          if (ripple_drop > 0 && dut.state == dut.TRACK && dut.gear == 2'd3 && dut.fill == 6'd32) begin
+            ripple_windows++;
+            if (dut.run_age < 5'(dut.RUN_CLEAN))
+              ripple_run_fails++;
+            if (dut.early_total < 6'(dut.EARLY_LOW) || dut.early_total > 6'(dut.EARLY_HIGH))
+              ripple_balance_fails++;
+          end
+        end
+        ripple = 0.0;
+        ripple_note = "held";
+        if (ripple_drop > 0)
+          ripple_note = $sformatf("dropped after %0d periods", ripple_drop);
+        report_listed("supply_ripple_n12", ripple_drop > 0 && ripple_rises == 0,
+                      $sformatf("lock %s, %0d of 100 periods locked in 2 us, asserted again %0d times; after it the run test failed in %0d and balance in %0d of %0d full windows",
+                                ripple_note, ripple_locked, ripple_rises, ripple_run_fails,
+                                ripple_balance_fails, ripple_windows));
+      end
+    end
+
     // Whole-run monitors
     report("lock_only_in_slow_gear", lock_gear_errors == 0,
            $sformatf("%0d periods with lock outside the slow gear", lock_gear_errors));
@@ -466,7 +614,7 @@ module tb_logic;
     report("gate_only_at_lock", gate_errors == 0,
            $sformatf("%0d gate or range errors", gate_errors));
 
-    $display("RESULT cases=%0d failures=%0d", cases, failures);
+    $display("RESULT cases=%0d failures=%0d listed_misses=%0d", cases, failures, listed_misses);
     $finish;
   end
 

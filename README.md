@@ -61,10 +61,15 @@ sign-off bench yet where `signoff/pending` says so.
 | ref_rx hysteresis | 252 / 237 / 249 mV | `ref_rx_tb.sp`, typ / slow / fast | schematic |
 | Divider count, N = 6 and 12 at 750 MHz | 12 of 12 checks | `divider_tb.sp`, ss 125 C 1.12 V | schematic |
 | sa_flop clock to early, rise / fall | 163 / 205 ps | `sa_flop_tb.sp`, typ | schematic |
-| BLOCKSB_ROWS
+| retime decoder, fine 64 to 0 with band 5 to 6: every line follows one falling edge | 285 to 730 ps after it | `retime_tb.sp`, typ, 500 MHz | schematic |
+| retime at 1.4 GHz: last decoder line settles after the next falling edge | 873 ps (period 714 ps) | `retime_tb.sp`, typ | schematic |
+| Modulator dither duty for frac 0 to 3 | 0, 0.249, 0.498, 0.749 | `retime_tb.sp`, typ | schematic |
+| clock_gate, shortest gck pulse with en toggled at 12 phases, 600 MHz | 48.8 / 48.2 / 49.1 % | `clock_gate_tb.sp`, typ / slow / fast | schematic |
+| out_buf duty added into 200 fF at 600 MHz | -0.04 / -0.24 / 0.00 % | `out_buf_tb.sp`, typ / slow / fast | schematic |
+| out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
 | Behavioural loop, N = 10, preset in the slow gear: lock after ring start | 64 periods | `model/loop.sp`, typ | model |
 | Behavioural loop, peak-to-peak period deviation and largest spur in lock | 7.0 ps, -33.5 dBc | `model/loop.sp`, typ | model |
-| Logic testbench | 0 failures in 18 cases | bench `logic` | RTL |
+| Logic testbench | 0 failures in 20 cases, 2 listed misses (slipping lock, supply ripple) | bench `logic` | RTL |
 | Outputs unknown after reset | 0 | bench `reset` | RTL |
 
 ## 3 Use
@@ -79,7 +84,7 @@ On a fresh machine, two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors to lock at the typical corner (about 30 minutes), and plots the lock transient to `doc/lock_transient.png` |
+| `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core), and plots the lock transient to `doc/lock_transient.png` |
 | `make test` | builds everything from source, runs the Python tests and then `signoff run` on every configuration in `signoff/` |
 
 `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
