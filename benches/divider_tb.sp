@@ -200,7 +200,7 @@ end
 echo "divider_tb failures $&fails"
 
 else
-* restart setup time: bisect the lead of restart over the ck edge at
+* restart setup time: bisect how far restart leads the ck edge at
 * which the sampler still takes that edge. The second restart is used
 * because the sampler starts from an arbitrary state.
 let tp = 2n

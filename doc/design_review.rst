@@ -32,8 +32,9 @@ or run that covers the finding in this project, or says that none exists yet.
        of ref_clk; retime synchronises it with two ring-clocked flops and loads
        on the next ring edge. ring_en goes straight to the ring.
      - retime testbench (code change at 150 and 500 MHz ring clock, every
-       line on one edge); the lock run on transistors. Writes of N are not
-       built yet.
+       line on one edge). In the whole-loop lock run the code loads do not
+       yet take effect (listed in signoff/pending). Writes of N are not built
+       yet.
    * - 2
      - The integral's integer part moved inside the limit cycle, giving an
        8-period cycle over three codes and a spur of -23.5 dBc at N = 12.

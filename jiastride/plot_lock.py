@@ -56,6 +56,7 @@ def main():
     figure, axes = plt.subplots(3, 1, figsize=(6, 4.5), sharex=True, dpi=100)
     axes[0].plot(middles * 1e6, errors, "o-", markersize=2.5, linewidth=0.8)
     axes[0].axhline(0, color="grey", linewidth=0.5)
+    axes[0].set_ylim(-3, 3)
     axes[0].set_ylabel("error (%)")
     axes[1].plot(time_us, fine_code(wave, level), linewidth=0.8)
     axes[1].set_ylabel("fine code")

@@ -48,8 +48,8 @@ sign-off bench yet where `signoff/pending` says so.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Whole loop on transistors, lock from preset codes (row lock_transistors_typ) | LOCK_RESULT | bench `lock`, typ | schematic |
-| Mean frequency error over the periods held after lock | LOCK_ERROR | bench `lock`, typ | schematic |
+| Whole loop on transistors, lock from preset codes (row lock_transistors_typ) | not met: no lock in 1060 ns from fine presets 58 to 78 (retime code loads fail in the loop, see `doc/notes/lock-code-loads.md`) | bench `lock`, typ | schematic |
+| Ring frequency error per reference period from preset 63, last 20 periods | +1.2 to +1.5 % | bench `lock`, typ | schematic |
 | Ring, band 0 fine 0 / band 127 fine 127 | 1039.5 / 163.0 MHz | `ring_tune.sp`, typ | schematic |
 | Ring, fastest setting at 1.12 V | 712.5 MHz | `ring_tune.sp`, slow | schematic |
 | Ring, slowest setting at 1.26 V | 249.4 MHz | `ring_tune.sp`, fast | schematic |
@@ -71,6 +71,11 @@ sign-off bench yet where `signoff/pending` says so.
 | Behavioural loop, peak-to-peak period deviation and largest spur in lock | 7.0 ps, -33.5 dBc | `model/loop.sp`, typ | model |
 | Logic testbench | 0 failures in 20 cases, 2 listed misses (slipping lock, supply ripple) | bench `logic` | RTL |
 | Outputs unknown after reset | 0 | bench `reset` | RTL |
+
+The plot `doc/lock_transient.png` is the bench `lock` as committed (band 25,
+fine preset 63, slow gear), which `make` repeats. It shows the open fault of the
+whole loop: the frequency error holds still for 20 periods while the integral
+code falls by 20 units, and then jumps.
 
 ## 3 Use
 
