@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------
 .include ../spice/jiastride_analog.spice
 .param divide_ratio = 10
-.param stop_time = 1060n
+.param stop_time = 1100n
 .param ref_high = 10n
 .csparam ratio_echo = {divide_ratio}
 .csparam supply_echo = {vdd}
@@ -44,7 +44,9 @@ cload clk_tile 0 200f
 xpin_ref pin_ref_n ref_clk vdd 0 sg13g2_inv_1
 xpin_early pin_early_n early vdd 0 sg13g2_inv_1
 ain [ref_clk early] [d_ref_clk d_early] to_logic
-.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p
+* Both thresholds sit at vdd/2, because an unknown band between them lets
+* Icarus take 1-x-0 as two edges and step the controller twice.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 
 aregs [d_rst_n d_standby d_we d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] writes
 .model writes d_source input_file="$ROOT/tests/cases/lock_regs.txt"
@@ -104,8 +106,10 @@ cw_lock lock 0 5f
 * decisions; the first 110 ns are reset and register writes.
 .options method=trap reltol=2e-3
 .tran 10p {stop_time} 0 40p uic
-.save v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early)
+.save v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early) v(upd)
++ v(bi6) v(bi5) v(bi4) v(bi3) v(bi2) v(bi1) v(bi0)
 + v(fi6) v(fi5) v(fi4) v(fi3) v(fi2) v(fi1) v(fi0) v(fr1) v(fr0)
++ v(pg3) v(pg2) v(pg1) v(pg0)
 
 .control
 set num_threads=1
@@ -113,8 +117,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata lock_wave.txt v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early)
+wrdata lock_wave.txt v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early) v(upd)
++ v(bi6) v(bi5) v(bi4) v(bi3) v(bi2) v(bi1) v(bi0)
 + v(fi6) v(fi5) v(fi4) v(fi3) v(fi2) v(fi1) v(fi0) v(fr1) v(fr0)
++ v(pg3) v(pg2) v(pg1) v(pg0)
 echo "divide_ratio = $&ratio_echo"
 echo "supply_v = $&supply_echo"
 .endc

@@ -8,9 +8,11 @@ import re
 import sys
 from pathlib import Path
 
-from jiastride.measure import MeasureError, lock_report, read_wrdata
+from jiastride.measure import MeasureError, code_changes, lock_report, read_wrdata
 
 HOLD_PERIODS = 4
+CODE_LINES = ([f"bi{bit}" for bit in range(7)] + [f"fi{bit}" for bit in range(7)]
+              + ["fr1", "fr0"] + [f"pg{bit}" for bit in range(4)] + ["upd"])
 
 
 def main(folder):
@@ -22,6 +24,13 @@ def main(folder):
         raise MeasureError("run.log must print divide_ratio and supply_v once each")
 
     wave = read_wrdata(folder / "lock_wave.txt")
+
+    # The controller updates once a period. Two changes in one period mean
+    # that it stepped twice on one edge, and the run is no test of the loop.
+    changes = code_changes(wave, float(vdd[0]) / 2, CODE_LINES)
+    if changes > 1:
+        raise MeasureError(f"the code at the core changed {changes} times in one reference period")
+
     report = lock_report(wave, float(ratio[0]), float(vdd[0]), HOLD_PERIODS)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")

@@ -130,3 +130,39 @@ def lock_report(wave, ratio, vdd, hold_periods=4, lock="lock", ref="ref_clk", ri
         "lock_time_us": lock_time * 1e6,
         "mean_error_pct": error * 100,
     }
+
+
+# ----------------------------------------------------------------------
+# Code changes
+# ----------------------------------------------------------------------
+
+def code_changes(wave, level, lines, ref="ref_clk", cluster=0.5e-9):
+    """Most changes of the code on lines within one reference period.
+
+    Crossings of all lines closer than cluster make one change, because the
+    bits of one update arrive with a skew of some tens of ps. A line that
+    crosses twice in a period counts twice however close its edges are, so
+    a glitch that steps the code and steps it back is not hidden.
+    """
+    for name in ("time", ref, *lines):
+        if name not in wave:
+            raise MeasureError(f"the waveform has no column {name}")
+    time = wave["time"]
+    ref_edges = crossings(time, wave[ref], level, "rise")
+    if ref_edges.size < 2:
+        raise MeasureError("fewer than two reference edges")
+
+    edges = []
+    per_line = []
+    for name in lines:
+        line_edges = np.sort(np.concatenate([crossings(time, wave[name], level, "rise"),
+                                             crossings(time, wave[name], level, "fall")]))
+        edges.append(line_edges)
+        per_line.append(np.histogram(line_edges, bins=ref_edges)[0])
+    worst = int(np.max(per_line)) if per_line else 0
+
+    merged = np.sort(np.concatenate(edges)) if edges else np.array([])
+    if merged.size:
+        starts = merged[np.concatenate([[True], np.diff(merged) > cluster])]
+        worst = max(worst, int(np.max(np.histogram(starts, bins=ref_edges)[0])))
+    return worst

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from jiastride import lock_post
-from jiastride.measure import (MeasureError, crossings, cycles_between, lock_report, peak_to_peak,
-                               periods, read_wrdata)
+from jiastride.measure import (MeasureError, code_changes, crossings, cycles_between, lock_report,
+                               peak_to_peak, periods, read_wrdata)
 
 VDD = 1.2
 
@@ -134,6 +134,58 @@ def test_missing_column_fails():
 
 
 # ----------------------------------------------------------------------
+# Code changes
+# ----------------------------------------------------------------------
+
+def code_wave(changes, stop=100e-9, step=5e-12, edge=50e-12):
+    """Two code lines and a reference; changes are (time, line) toggles."""
+    time = np.arange(0, stop, step)
+    wave = {"time": time, "ref_clk": ramped(time, 50e6)}
+    for name in ("c0", "c1"):
+        level, sign = np.zeros_like(time), 1
+        for instant, line in sorted(changes):
+            if line == name:
+                level += sign * np.clip((time - instant) / edge, 0, 1) * VDD
+                sign = -sign
+        wave[name] = level
+    return wave
+
+
+def test_one_change_a_period_with_skewed_bits():
+    wave = code_wave([(10e-9, "c0"), (10.04e-9, "c1"), (30e-9, "c0"), (50e-9, "c1")])
+    assert code_changes(wave, VDD / 2, ["c0", "c1"]) == 1
+
+
+def test_two_changes_in_a_period_are_counted():
+    wave = code_wave([(10e-9, "c0"), (13e-9, "c1")])
+    assert code_changes(wave, VDD / 2, ["c0", "c1"]) == 2
+    wave = code_wave([(13e-9, "c1"), (10e-9, "c0")])
+    assert code_changes(wave, VDD / 2, ["c1", "c0"]) == 2
+
+
+def test_a_line_that_steps_and_steps_back_counts_twice():
+    wave = code_wave([(10e-9, "c0"), (10.2e-9, "c0")])
+    assert code_changes(wave, VDD / 2, ["c0", "c1"]) == 2
+
+
+def test_code_check_without_a_line_fails():
+    wave = code_wave([(10e-9, "c0")])
+    with pytest.raises(MeasureError):
+        code_changes(wave, VDD / 2, ["c0", "c2"])
+
+
+def test_post_fails_on_a_double_step(tmp_path):
+    wave = lock_wave(500.5e6, [(100e-9, 1)])
+    for name in lock_post.CODE_LINES:
+        wave[name] = np.zeros_like(wave["time"])
+    wave["fi0"] = code_wave([(110e-9, "c0"), (112e-9, "c0")], stop=400e-9)["c0"]
+    write_wave(tmp_path / "lock_wave.txt", wave)
+    (tmp_path / "run.log").write_text("divide_ratio = 10\nsupply_v = 1.2\n")
+    with pytest.raises(MeasureError):
+        lock_post.main(tmp_path)
+
+
+# ----------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------
 
@@ -165,7 +217,10 @@ def test_missing_and_garbled_files_fail(tmp_path):
 
 
 def test_post_prints_figures(tmp_path, capsys):
-    write_wave(tmp_path / "lock_wave.txt", lock_wave(500.5e6, [(100e-9, 1)]))
+    wave = lock_wave(500.5e6, [(100e-9, 1)])
+    for name in lock_post.CODE_LINES:
+        wave[name] = np.zeros_like(wave["time"])
+    write_wave(tmp_path / "lock_wave.txt", wave)
     (tmp_path / "run.log").write_text("divide_ratio = 10\nsupply_v = 1.2\n")
     lock_post.main(tmp_path)
     printed = capsys.readouterr().out
