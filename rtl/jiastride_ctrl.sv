@@ -44,6 +44,11 @@ module jiastride_ctrl (
   localparam int LOCK_BALANCE = 4;
   localparam int SLOW_GEAR    = 3;
   localparam int CODE_MAX     = 511;  // 127.75 fine units
+  localparam int ACQ_GEAR     = 1;    // gear of a start from stored codes
+  localparam int GEAR_BALANCE = 2;    // early and late difference that steps
+  localparam int BAND_STEP    = 20;   // band step in fine units
+  localparam int TABLE_SIZE   = N_MAX - N_MIN + 1;
+  localparam int DRIFT_BITS   = 14;
 
   localparam int RUN_CLEAN    = LOCK_WINDOW - LOCK_RUN + 1;
   localparam int EARLY_LOW    = (LOCK_WINDOW - LOCK_BALANCE) / 2;
@@ -54,7 +59,8 @@ module jiastride_ctrl (
     PRESET,
     SEARCH,
     TRACK,
-    FAIL
+    FAIL,
+    STOP
   } state_t;
 
   // ----------------------------------------------------------------------
@@ -71,7 +77,6 @@ module jiastride_ctrl (
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
-
   // ----------------------------------------------------------------------
   // Register writes (rising edge)
   // ----------------------------------------------------------------------
@@ -82,7 +87,9 @@ module jiastride_ctrl (
   logic [1:0] gear_preset;
   logic [6:0] band_preset;
   logic [6:0] fine_preset;
+  logic [3:0] table_index;
   logic       start_request;
+  logic       table_clear;
   logic       lol_clear;
   logic [3:0] n_written;
 
@@ -101,10 +108,13 @@ module jiastride_ctrl (
       gear_preset   <= 2'd0;
       band_preset   <= 7'd64;
       fine_preset   <= 7'd64;
+      table_index   <= 4'(N_MIN);
       start_request <= 1'b0;
+      table_clear   <= 1'b0;
       lol_clear     <= 1'b0;
     end else begin
       start_request <= 1'b0;
+      table_clear   <= 1'b0;
       lol_clear     <= 1'b0;
       if (reg_we) begin
         case (reg_addr)
@@ -117,14 +127,87 @@ module jiastride_ctrl (
             preset        <= reg_wdata[1];
             gear_preset   <= reg_wdata[3:2];
             start_request <= reg_wdata[0];
+            table_clear   <= reg_wdata[4];
           end
           3'd2:    band_preset <= reg_wdata[6:0];
           3'd3:    fine_preset <= reg_wdata[6:0];
           3'd4:    lol_clear   <= 1'b1;
+          3'd5:    table_index <= reg_wdata[3:0];
           default: ;
         endcase
       end
     end
+
+  // ----------------------------------------------------------------------
+  // Code table
+  // ----------------------------------------------------------------------
+
+  // Each entry holds the band and integral code of one N and the drift
+  // count at the time they were stored. The fine step is nearly
+  // proportional to N, so the integral code times N measures the ring's
+  // drift in the same units for every N. The count follows the integral
+  // code while locked, and the first lock of a run sets it from the change
+  // against the stored entry of its N, which also covers drift while the
+  // ring was stopped.
+  logic [6:0]                   table_band  [TABLE_SIZE];
+  logic [8:0]                   table_integ [TABLE_SIZE];
+  logic [DRIFT_BITS-1:0]        table_drift [TABLE_SIZE];
+  logic [TABLE_SIZE-1:0]        table_valid;
+  logic                         table_store;
+  logic                         table_valid_clear;
+  logic [DRIFT_BITS-1:0]        drift;
+  logic [DRIFT_BITS-1:0]        drift_next;
+  logic signed [DRIFT_BITS-1:0] drift_change;
+  logic signed [DRIFT_BITS-1:0] drift_found;
+  logic [2:0]                   slot;
+
+  // First N without stored codes
+  logic                         table_full;
+  logic [3:0]                   n_missing;
+  logic [TABLE_SIZE-1:0]        valid_now;
+
+  assign valid_now = table_clear ? '0 : table_valid;
+
+  always_comb begin
+    table_full = 1'b1;
+    n_missing  = 4'(N_MIN);
+    for (int i = TABLE_SIZE - 1; i >= 0; i--)
+      if (!valid_now[i]) begin
+        table_full = 1'b0;
+        n_missing  = 4'(N_MIN + i);
+      end
+  end
+
+  // Stored codes of the requested N, corrected by the drift since storage
+  function automatic logic [7:0] reciprocal(input logic [3:0] n_value);
+    case (n_value)
+      4'd6:    return 8'd171;   // 1024 / N
+      4'd7:    return 8'd146;
+      4'd8:    return 8'd128;
+      4'd9:    return 8'd114;
+      4'd11:   return 8'd93;
+      4'd12:   return 8'd85;
+      default: return 8'd102;
+    endcase
+  endfunction
+
+  logic [2:0]                   load_slot;
+  logic signed [DRIFT_BITS-1:0] load_drift;
+  logic signed [DRIFT_BITS+9:0] load_scaled;
+  logic signed [DRIFT_BITS+9:0] load_shift;
+  logic signed [11:0]           load_total;
+  logic [6:0]                   load_band;
+  logic [8:0]                   load_integ;
+
+  assign load_slot   = 3'(n_reg - 4'(N_MIN));
+  assign load_drift  = drift - table_drift[load_slot];
+  assign load_scaled = load_drift * $signed({1'b0, reciprocal(n_reg)}) + 512;
+  assign load_shift  = load_scaled >>> 10;
+  assign load_total  = $signed({3'd0, table_integ[load_slot]}) + load_shift[11:0];
+  assign load_band   = table_band[load_slot];
+  assign load_integ  = (load_total < 0) ? 9'd0
+                     : (load_total > 12'(CODE_MAX)) ? 9'(CODE_MAX)
+                     : 9'(load_total);
 
   // ----------------------------------------------------------------------
   // Loop state (falling edge)
@@ -140,10 +223,13 @@ module jiastride_ctrl (
   logic [2:0]  run_length,    run_length_next;
   logic        last_early,    last_early_next;
   logic        long_run,      long_run_next;
+  logic [3:0]  gear_early,    gear_early_next;
   logic [31:0] history,       history_next;
   logic [5:0]  fill,          fill_next;
   logic [5:0]  early_total,   early_total_next;
   logic [4:0]  run_age,       run_age_next;
+  logic        fixed,         fixed_next;
+  logic        calibrate,     calibrate_next;
 
   logic [3:0]  n_next;
   logic [6:0]  band_next;
@@ -167,6 +253,10 @@ module jiastride_ctrl (
   logic [6:0]  band_kept;
   logic        lock_pass;
   logic        window_restart;
+  logic        gear_hold;
+  logic        start;
+  logic        hop;
+  logic [8:0]  hop_margin;
 
   // Gains of the current N
   assign gains = gain_table(n);
@@ -181,6 +271,9 @@ module jiastride_ctrl (
               : (gear == 2'd1) ? gains.step1
               : (gear == 2'd2) ? gains.step2
               :                  gains.step3;
+
+  // p + 2 fine units from either end of the integral code
+  assign hop_margin = {5'd0, prop} + 9'd8;
 
   // Saturating code arithmetic
   function automatic logic [8:0] add_limited(input logic [8:0] value, input logic [7:0] delta);
@@ -197,6 +290,9 @@ module jiastride_ctrl (
   // Next state
   // ----------------------------------------------------------------------
 
+  // A start with preset = 1 runs exactly as the first controller did, with
+  // no band hops and gear steps on the run test alone. The whole-loop bench
+  // starts from presets and relies on this.
   always_comb begin
     state_next        = state;
     timer_next        = timer;
@@ -208,10 +304,13 @@ module jiastride_ctrl (
     run_length_next   = run_length;
     last_early_next   = last_early;
     long_run_next     = long_run;
+    gear_early_next   = gear_early;
     history_next      = history;
     fill_next         = fill;
     early_total_next  = early_total;
     run_age_next      = run_age;
+    fixed_next        = fixed;
+    calibrate_next    = calibrate;
     n_next            = n;
     band_next         = band;
     code_next         = code;
@@ -226,22 +325,36 @@ module jiastride_ctrl (
     band_kept         = band;
     lock_pass         = 1'b0;
     window_restart    = 1'b0;
+    gear_hold         = 1'b0;
+    hop               = 1'b0;
+    table_store       = 1'b0;
+    table_valid_clear = 1'b0;
+
+    // A write of N or of run during calibration only updates the registers,
+    // because calibration ends with the requested N anyway.
+    start = (start_request && !(calibrate && !preset && !table_clear))
+         || state == IDLE || state == STOP;
 
     if (lol_clear)
       lol_next = 1'b0;
 
     if (!run || standby) begin
 
-      // Stop
-      state_next   = IDLE;
-      ring_en_next = 1'b0;
-      gate_en_next = 1'b0;
+      // Stop. The gate closes first and the ring stops one period later,
+      // so the clock gate closes on a running ring and the last output
+      // cycle is whole.
       lock_next    = 1'b0;
+      gate_en_next = 1'b0;
+      if (gate_en) begin
+        state_next = STOP;
+      end else begin
+        state_next   = IDLE;
+        ring_en_next = 1'b0;
+      end
 
-    end else if (start_request || state == IDLE) begin
+    end else if (start) begin
 
       // Start
-      n_next            = n_reg;
       ring_en_next      = 1'b1;
       gate_en_next      = 1'b0;
       lock_next         = 1'b0;
@@ -249,25 +362,40 @@ module jiastride_ctrl (
       pgain_next        = 4'd0;
       timer_next        = 5'd0;
       search_count_next = 5'd0;
+      table_valid_clear = table_clear;
       if (preset) begin
-        state_next = PRESET;
-        band_next  = band_preset;
-        integ_next = {fine_preset, 2'b00};
-        gear_next  = gear_preset;
+        n_next          = n_reg;
+        state_next      = PRESET;
+        band_next       = band_preset;
+        integ_next      = {fine_preset, 2'b00};
+        gear_next       = gear_preset;
+        fixed_next      = 1'b1;
+        calibrate_next  = 1'b0;
+      end else if (table_full) begin
+        n_next          = n_reg;
+        state_next      = PRESET;
+        band_next       = load_band;
+        integ_next      = load_integ;
+        gear_next       = 2'(ACQ_GEAR);
+        fixed_next      = 1'b0;
+        calibrate_next  = 1'b0;
       end else begin
+        n_next          = n_missing;
         state_next      = SEARCH;
         bit_index_next  = 3'd6;
         band_check_next = 1'b0;
         band_next       = 7'd64;
         integ_next      = {7'd64, 2'b00};
         gear_next       = 2'd0;
+        fixed_next      = 1'b0;
+        calibrate_next  = 1'b1;
       end
       code_next = integ_next;
 
     end else begin
       case (state)
 
-        // Preset codes reach the ring
+        // Preset or stored codes reach the ring
         PRESET: begin
           timer_next = timer + 5'd1;
           if (timer == 5'(SETTLE - 1))
@@ -324,6 +452,21 @@ module jiastride_ctrl (
           else
             integ_next = subtract_limited(integ, {2'd0, step});
 
+          // Band hop near either end, in the direction of the decision. The
+          // fine code moves by the band step and then two units slower, so
+          // the ring never speeds up on a hop.
+          if (!fixed) begin
+            if (early && integ_next > 9'(CODE_MAX) - hop_margin && band != 7'd127) begin
+              hop        = 1'b1;
+              band_next  = band + 7'd1;
+              integ_next = integ_next - 9'(4 * BAND_STEP) + 9'd8;
+            end else if (!early && integ_next < hop_margin && band != 7'd0) begin
+              hop        = 1'b1;
+              band_next  = band - 7'd1;
+              integ_next = integ_next + 9'(4 * BAND_STEP) + 9'd8;
+            end
+          end
+
           if (run_length != 3'd0 && early == last_early)
             run_length_next = (run_length == 3'd7) ? 3'd7 : run_length + 3'd1;
           else
@@ -331,13 +474,20 @@ module jiastride_ctrl (
           last_early_next = early;
 
           if (gear != 2'(SLOW_GEAR)) begin
-            timer_next    = timer + 5'd1;
-            long_run_next = long_run || run_length_next >= 3'(GEAR_RUN);
+            timer_next      = timer + 5'd1;
+            long_run_next   = long_run || run_length_next >= 3'(GEAR_RUN);
+            gear_early_next = gear_early + {3'd0, early};
             if (timer == 5'(GEAR_WINDOW - 1)) begin
+              gear_hold = long_run || run_length_next >= 3'(GEAR_RUN);
+              // A rotating phase gives short runs but unequal counts.
+              if (!fixed && (gear_early_next < 4'((GEAR_WINDOW - GEAR_BALANCE) / 2)
+                             || gear_early_next > 4'((GEAR_WINDOW + GEAR_BALANCE) / 2)))
+                gear_hold = 1'b1;
               timer_next      = 5'd0;
               long_run_next   = 1'b0;
               run_length_next = 3'd0;
-              if (!(long_run || run_length_next >= 3'(GEAR_RUN)))
+              gear_early_next = 4'd0;
+              if (!gear_hold)
                 gear_next = gear + 2'd1;
             end
           end else begin
@@ -354,13 +504,21 @@ module jiastride_ctrl (
                      && run_age_next >= 5'(RUN_CLEAN)
                      && early_total_next >= 6'(EARLY_LOW)
                      && early_total_next <= 6'(EARLY_HIGH);
-            lock_next = lock_pass;
-            if (lock && !lock_pass) begin
-              lol_next       = 1'b1;
-              window_restart = 1'b1;
+            table_store = lock_pass;
+            if (calibrate) begin
+              // Codes of this N are stored, and the next start takes the
+              // next N without codes, or the requested N.
+              if (lock_pass)
+                state_next = IDLE;
+            end else begin
+              lock_next = lock_pass;
+              if (lock && !lock_pass) begin
+                lol_next       = 1'b1;
+                window_restart = 1'b1;
+              end
+              if (lock_pass)
+                gate_en_next = 1'b1;
             end
-            if (lock_pass)
-              gate_en_next = 1'b1;
           end
         end
 
@@ -373,6 +531,7 @@ module jiastride_ctrl (
       timer_next      = 5'd0;
       long_run_next   = 1'b0;
       run_length_next = 3'd0;
+      gear_early_next = 4'd0;
     end
 
     // Entry to the slow gear opens a new lock window. So does a loss of
@@ -386,6 +545,20 @@ module jiastride_ctrl (
       early_total_next = 6'd0;
       run_age_next     = 5'd31;
     end
+
+    // Drift count, never moved by a hop
+    slot         = 3'(n - 4'(N_MIN));
+    drift_change = $signed({5'd0, integ_next}) - $signed({5'd0, integ});
+    drift_found  = $signed(table_drift[slot])
+                 + ($signed({5'd0, integ_next}) - $signed({5'd0, table_integ[slot]})
+                    + ($signed({7'd0, band_next}) - $signed({7'd0, table_band[slot]}))
+                      * $signed(DRIFT_BITS'(4 * BAND_STEP)))
+                   * $signed({10'd0, n});
+    drift_next   = drift;
+    if (lock_pass && !lock && !calibrate && table_valid[slot])
+      drift_next = drift_found;
+    else if (lock_pass && lock && !hop)
+      drift_next = drift + drift_change * $signed({10'd0, n});
 
     // Code sent
     if (state_next == TRACK) begin
@@ -429,10 +602,14 @@ module jiastride_ctrl (
       run_length   <= 3'd0;
       last_early   <= 1'b0;
       long_run     <= 1'b0;
+      gear_early   <= 4'd0;
       history      <= 32'd0;
       fill         <= 6'd0;
       early_total  <= 6'd0;
       run_age      <= 5'd31;
+      fixed        <= 1'b0;
+      calibrate    <= 1'b0;
+      drift        <= '0;
     end else begin
       state        <= state_next;
       timer        <= timer_next;
@@ -444,10 +621,35 @@ module jiastride_ctrl (
       run_length   <= run_length_next;
       last_early   <= last_early_next;
       long_run     <= long_run_next;
+      gear_early   <= gear_early_next;
       history      <= history_next;
       fill         <= fill_next;
       early_total  <= early_total_next;
       run_age      <= run_age_next;
+      fixed        <= fixed_next;
+      calibrate    <= calibrate_next;
+      drift        <= drift_next;
+    end
+
+  // Table registers. A store takes the codes of the edge that passed the
+  // lock test, so the entry of the running N follows it while locked.
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      table_valid <= '0;
+      for (int i = 0; i < TABLE_SIZE; i++) begin
+        table_band[i]  <= 7'd0;
+        table_integ[i] <= 9'd0;
+        table_drift[i] <= '0;
+      end
+    end else begin
+      if (table_valid_clear)
+        table_valid <= '0;
+      if (table_store) begin
+        table_valid[n - 4'(N_MIN)] <= 1'b1;
+        table_band[n - 4'(N_MIN)]  <= band_next;
+        table_integ[n - 4'(N_MIN)] <= integ_next;
+        table_drift[n - 4'(N_MIN)] <= drift_next;
+      end
     end
 
   // ----------------------------------------------------------------------
@@ -487,6 +689,20 @@ module jiastride_ctrl (
   // Register read
   // ----------------------------------------------------------------------
 
+  logic       index_valid;
+  logic [2:0] index_slot;
+  logic [8:0] index_integ;
+  logic [6:0] index_fine;
+  logic [1:0] index_frac;
+  logic [6:0] index_band;
+
+  assign index_valid = table_index >= 4'(N_MIN) && table_index <= 4'(N_MAX);
+  assign index_slot  = 3'(table_index - 4'(N_MIN));
+  assign index_integ = index_valid ? table_integ[index_slot] : 9'd0;
+  assign index_band  = index_valid ? table_band[index_slot]  : 7'd0;
+  assign index_fine  = index_integ[8:2];
+  assign index_frac  = index_integ[1:0];
+
   always_comb
     case (reg_addr)
       3'd0:    reg_rdata = {4'd0, n_reg};
@@ -494,7 +710,9 @@ module jiastride_ctrl (
       3'd2:    reg_rdata = {1'b0, band};
       3'd3:    reg_rdata = {1'b0, fine};
       3'd4:    reg_rdata = {3'd0, gear, range_err, lol, lock};
-      default: reg_rdata = 8'd0;
+      3'd5:    reg_rdata = {index_valid && table_valid[index_slot], 1'b0, index_frac, table_index};
+      3'd6:    reg_rdata = {1'b0, index_band};
+      default: reg_rdata = {1'b0, index_fine};
     endcase
 
 endmodule

@@ -10,7 +10,8 @@ trap 'rm -rf "$work"' EXIT
 
 # Build and run
 iverilog -g2012 -I "$root/rtl" -s tb_logic -o "$work/tb_logic.vvp" \
-  "$root/rtl/jiastride_ctrl.sv" "$root/tests/logic/tb_logic.sv"
+  "$root/rtl/jiastride_ctrl.sv" "$root/tests/logic/jiastride_ctrl_ref.sv" \
+  "$root/tests/logic/tb_logic.sv"
 vvp -n "$work/tb_logic.vvp" > "$work/log"
 
 # The case lines go to stderr so that stdout holds only the figures.

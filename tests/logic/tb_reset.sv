@@ -84,7 +84,8 @@ module tb_reset;
 
   // Reset is asserted with every flop still unknown, held for a few
   // periods and released with the inputs still unknown. Outputs are
-  // sampled 1 ns after every clock edge.
+  // sampled 1 ns after every clock edge, and reg_rdata at the end once for
+  // every address.
   initial begin
     int count;
     #5 rst_n = 1'b0;
@@ -95,6 +96,12 @@ module tb_reset;
     rst_n = 1'b1;
     repeat (2 * RUN_PERIODS) begin
       @(ref_clk);
+      #1 sample();
+    end
+
+    // Every register address, the table among them
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = 3'(address);
       #1 sample();
     end
 

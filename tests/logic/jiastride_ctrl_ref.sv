@@ -1,0 +1,500 @@
+// ----------------------------------------------------------------------
+// jiastride_ctrl_ref.sv  first controller, reference for preset starts
+// ----------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module jiastride_ctrl_ref (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       early,
+  input  logic       standby,
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [3:0] n,
+  output logic [6:0] band,
+  output logic [6:0] fine,
+  output logic [1:0] frac,
+  output logic [3:0] pgain,
+  output logic       upd,
+  output logic       ring_en,
+  output logic       gate_en,
+  output logic       lock,
+  output logic       lol,
+  output logic       range_err
+);
+
+  `include "gains.svh"
+
+  // ----------------------------------------------------------------------
+  // Constants
+  // ----------------------------------------------------------------------
+
+  localparam int N_RESET      = 10;
+  localparam int N_MIN        = 6;
+  localparam int N_MAX        = 12;
+  localparam int SETTLE       = 2;    // decisions skipped after a code change
+  localparam int SEARCH_COUNT = 16;   // decisions counted for one trial band
+  localparam int GEAR_WINDOW  = 8;    // decisions between gear steps
+  localparam int GEAR_RUN     = 4;    // run that holds the gear
+  localparam int LOCK_WINDOW  = 32;
+  localparam int LOCK_RUN     = 5;    // run that fails the lock test
+  localparam int LOCK_BALANCE = 4;
+  localparam int SLOW_GEAR    = 3;
+  localparam int CODE_MAX     = 511;  // 127.75 fine units
+
+  localparam int RUN_CLEAN    = LOCK_WINDOW - LOCK_RUN + 1;
+  localparam int EARLY_LOW    = (LOCK_WINDOW - LOCK_BALANCE) / 2;
+  localparam int EARLY_HIGH   = (LOCK_WINDOW + LOCK_BALANCE) / 2;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    PRESET,
+    SEARCH,
+    TRACK,
+    FAIL
+  } state_t;
+
+  // ----------------------------------------------------------------------
+  // Reset release
+  // ----------------------------------------------------------------------
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  // Release lands on a rising edge, half a period ahead of the first
+  // falling-edge update.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // ----------------------------------------------------------------------
+  // Register writes (rising edge)
+  // ----------------------------------------------------------------------
+
+  logic [3:0] n_reg;
+  logic       run;
+  logic       preset;
+  logic [1:0] gear_preset;
+  logic [6:0] band_preset;
+  logic [6:0] fine_preset;
+  logic       start_request;
+  logic       lol_clear;
+  logic [3:0] n_written;
+
+  assign n_written = (reg_wdata[3:0] < 4'(N_MIN)) ? 4'(N_MIN)
+                   : (reg_wdata[3:0] > 4'(N_MAX)) ? 4'(N_MAX)
+                   : reg_wdata[3:0];
+
+  // A write of N and a write of run = 1 raise start_request for exactly one
+  // period, so the falling edge between sees it once. Paths from these
+  // registers to the falling-edge state are half-period paths.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      n_reg         <= 4'(N_RESET);
+      run           <= 1'b1;
+      preset        <= 1'b0;
+      gear_preset   <= 2'd0;
+      band_preset   <= 7'd64;
+      fine_preset   <= 7'd64;
+      start_request <= 1'b0;
+      lol_clear     <= 1'b0;
+    end else begin
+      start_request <= 1'b0;
+      lol_clear     <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          3'd0: begin
+            n_reg         <= n_written;
+            start_request <= 1'b1;
+          end
+          3'd1: begin
+            run           <= reg_wdata[0];
+            preset        <= reg_wdata[1];
+            gear_preset   <= reg_wdata[3:2];
+            start_request <= reg_wdata[0];
+          end
+          3'd2:    band_preset <= reg_wdata[6:0];
+          3'd3:    fine_preset <= reg_wdata[6:0];
+          3'd4:    lol_clear   <= 1'b1;
+          default: ;
+        endcase
+      end
+    end
+
+  // ----------------------------------------------------------------------
+  // Loop state (falling edge)
+  // ----------------------------------------------------------------------
+
+  state_t      state,         state_next;
+  logic [4:0]  timer,         timer_next;
+  logic [2:0]  bit_index,     bit_index_next;
+  logic        band_check,    band_check_next;
+  logic [4:0]  search_count,  search_count_next;
+  logic [8:0]  integ,         integ_next;
+  logic [1:0]  gear,          gear_next;
+  logic [2:0]  run_length,    run_length_next;
+  logic        last_early,    last_early_next;
+  logic        long_run,      long_run_next;
+  logic [31:0] history,       history_next;
+  logic [5:0]  fill,          fill_next;
+  logic [5:0]  early_total,   early_total_next;
+  logic [4:0]  run_age,       run_age_next;
+
+  logic [3:0]  n_next;
+  logic [6:0]  band_next;
+  logic [8:0]  code,          code_next;
+  logic [3:0]  pgain_next;
+  logic        ring_en_next;
+  logic        gate_en_next;
+  logic        lock_next;
+  logic        lol_next;
+  logic        range_err_next;
+
+  gain_t       gains;
+  logic [5:0]  step;
+  logic [5:0]  kick;
+  logic [5:0]  kick0;
+  logic [5:0]  kick1;
+  logic [5:0]  kick2;
+  logic [3:0]  prop;
+  logic        oldest_early;
+  logic        trial_fast;
+  logic [6:0]  band_kept;
+  logic        lock_pass;
+  logic        window_restart;
+
+  // Gains of the current N
+  assign gains = gain_table(n);
+  assign prop  = gains.prop;
+  assign kick0 = gains.kick0;
+  assign kick1 = gains.kick1;
+  assign kick2 = gains.kick2;
+
+  assign oldest_early = history[31];
+
+  assign step = (gear == 2'd0) ? gains.step0
+              : (gear == 2'd1) ? gains.step1
+              : (gear == 2'd2) ? gains.step2
+              :                  gains.step3;
+
+  // Saturating code arithmetic
+  function automatic logic [8:0] add_limited(input logic [8:0] value, input logic [7:0] delta);
+    logic [9:0] total;
+    total = {1'b0, value} + {2'd0, delta};
+    return (total > 10'(CODE_MAX)) ? 9'(CODE_MAX) : 9'(total);
+  endfunction
+
+  function automatic logic [8:0] subtract_limited(input logic [8:0] value, input logic [7:0] delta);
+    return (value < {1'b0, delta}) ? 9'd0 : value - {1'b0, delta};
+  endfunction
+
+  // ----------------------------------------------------------------------
+  // Next state
+  // ----------------------------------------------------------------------
+
+  always_comb begin
+    state_next        = state;
+    timer_next        = timer;
+    bit_index_next    = bit_index;
+    band_check_next   = band_check;
+    search_count_next = search_count;
+    integ_next        = integ;
+    gear_next         = gear;
+    run_length_next   = run_length;
+    last_early_next   = last_early;
+    long_run_next     = long_run;
+    history_next      = history;
+    fill_next         = fill;
+    early_total_next  = early_total;
+    run_age_next      = run_age;
+    n_next            = n;
+    band_next         = band;
+    code_next         = code;
+    pgain_next        = pgain;
+    ring_en_next      = ring_en;
+    gate_en_next      = gate_en;
+    lock_next         = lock;
+    lol_next          = lol;
+    range_err_next    = range_err;
+    kick              = 6'd0;
+    trial_fast        = 1'b0;
+    band_kept         = band;
+    lock_pass         = 1'b0;
+    window_restart    = 1'b0;
+
+    if (lol_clear)
+      lol_next = 1'b0;
+
+    if (!run || standby) begin
+
+      // Stop
+      state_next   = IDLE;
+      ring_en_next = 1'b0;
+      gate_en_next = 1'b0;
+      lock_next    = 1'b0;
+
+    end else if (start_request || state == IDLE) begin
+
+      // Start
+      n_next            = n_reg;
+      ring_en_next      = 1'b1;
+      gate_en_next      = 1'b0;
+      lock_next         = 1'b0;
+      range_err_next    = 1'b0;
+      pgain_next        = 4'd0;
+      timer_next        = 5'd0;
+      search_count_next = 5'd0;
+      if (preset) begin
+        state_next = PRESET;
+        band_next  = band_preset;
+        integ_next = {fine_preset, 2'b00};
+        gear_next  = gear_preset;
+      end else begin
+        state_next      = SEARCH;
+        bit_index_next  = 3'd6;
+        band_check_next = 1'b0;
+        band_next       = 7'd64;
+        integ_next      = {7'd64, 2'b00};
+        gear_next       = 2'd0;
+      end
+      code_next = integ_next;
+
+    end else begin
+      case (state)
+
+        // Preset codes reach the ring
+        PRESET: begin
+          timer_next = timer + 5'd1;
+          if (timer == 5'(SETTLE - 1))
+            state_next = TRACK;
+        end
+
+        // Binary band search
+        SEARCH: begin
+          timer_next = timer + 5'd1;
+          if (timer >= 5'(SETTLE) && early)
+            search_count_next = search_count + 5'd1;
+
+          if (timer == 5'(SETTLE + SEARCH_COUNT - 1)) begin
+            trial_fast        = search_count_next > 5'(SEARCH_COUNT / 2);
+            timer_next        = 5'd0;
+            search_count_next = 5'd0;
+            band_kept         = band;
+            if (!trial_fast)
+              band_kept[bit_index] = 1'b0;
+
+            if (band_check) begin
+              if (trial_fast) begin
+                state_next = TRACK;
+                gear_next  = 2'd0;
+              end else begin
+                state_next     = FAIL;
+                range_err_next = 1'b1;
+                ring_en_next   = 1'b0;
+              end
+            end else if (bit_index != 3'd0) begin
+              band_next                    = band_kept;
+              band_next[bit_index - 3'd1]  = 1'b1;
+              bit_index_next               = bit_index - 3'd1;
+            end else if (band_kept == 7'd127) begin
+              state_next     = FAIL;
+              range_err_next = 1'b1;
+              ring_en_next   = 1'b0;
+            end else if (band_kept == 7'd0) begin
+              // Band 0 was never tried, so it gets one trial of its own.
+              band_next       = 7'd0;
+              band_check_next = 1'b1;
+            end else begin
+              band_next  = band_kept;
+              state_next = TRACK;
+              gear_next  = 2'd0;
+            end
+          end
+        end
+
+        // Acquisition gears and slow gear
+        TRACK: begin
+          if (early)
+            integ_next = add_limited(integ, {2'd0, step});
+          else
+            integ_next = subtract_limited(integ, {2'd0, step});
+
+          if (run_length != 3'd0 && early == last_early)
+            run_length_next = (run_length == 3'd7) ? 3'd7 : run_length + 3'd1;
+          else
+            run_length_next = 3'd1;
+          last_early_next = early;
+
+          if (gear != 2'(SLOW_GEAR)) begin
+            timer_next    = timer + 5'd1;
+            long_run_next = long_run || run_length_next >= 3'(GEAR_RUN);
+            if (timer == 5'(GEAR_WINDOW - 1)) begin
+              timer_next      = 5'd0;
+              long_run_next   = 1'b0;
+              run_length_next = 3'd0;
+              if (!(long_run || run_length_next >= 3'(GEAR_RUN)))
+                gear_next = gear + 2'd1;
+            end
+          end else begin
+            history_next     = (history << 1) | {31'd0, early};
+            fill_next        = (fill == 6'(LOCK_WINDOW)) ? fill : fill + 6'd1;
+            early_total_next = early_total + {5'd0, early}
+                             - {5'd0, fill == 6'(LOCK_WINDOW) && oldest_early};
+            if (run_length_next >= 3'(LOCK_RUN))
+              run_age_next = 5'd0;
+            else if (run_age != 5'd31)
+              run_age_next = run_age + 5'd1;
+
+            lock_pass = fill_next == 6'(LOCK_WINDOW)
+                     && run_age_next >= 5'(RUN_CLEAN)
+                     && early_total_next >= 6'(EARLY_LOW)
+                     && early_total_next <= 6'(EARLY_HIGH);
+            lock_next = lock_pass;
+            if (lock && !lock_pass) begin
+              lol_next       = 1'b1;
+              window_restart = 1'b1;
+            end
+            if (lock_pass)
+              gate_en_next = 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    // Entry to tracking
+    if (state_next == TRACK && state != TRACK) begin
+      timer_next      = 5'd0;
+      long_run_next   = 1'b0;
+      run_length_next = 3'd0;
+    end
+
+    // Entry to the slow gear opens a new lock window. So does a loss of
+    // lock, because decisions from before a step would otherwise let lock
+    // flicker back on while the window still holds them.
+    if (window_restart || (state_next == TRACK && gear_next == 2'(SLOW_GEAR)
+                           && (state != TRACK || gear != 2'(SLOW_GEAR)))) begin
+      run_length_next  = 3'd0;
+      history_next     = 32'd0;
+      fill_next        = 6'd0;
+      early_total_next = 6'd0;
+      run_age_next     = 5'd31;
+    end
+
+    // Code sent
+    if (state_next == TRACK) begin
+      case (gear_next)
+        2'd0:    kick = kick0;
+        2'd1:    kick = kick1;
+        2'd2:    kick = kick2;
+        default: kick = 6'd0;
+      endcase
+      if (gear_next == 2'(SLOW_GEAR)) begin
+        code_next  = integ_next;
+        pgain_next = prop;
+      end else if (state != TRACK) begin
+        // The decision on the entry edge belongs to the settle period, so
+        // it gets no kick.
+        code_next  = integ_next;
+        pgain_next = 4'd0;
+      end else begin
+        pgain_next = 4'd0;
+        if (early)
+          code_next = add_limited(integ_next, {kick, 2'b00});
+        else
+          code_next = subtract_limited(integ_next, {kick, 2'b00});
+      end
+    end else if (state_next == SEARCH) begin
+      code_next  = {7'd64, 2'b00};
+      pgain_next = 4'd0;
+    end
+  end
+
+  // State registers
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      state        <= IDLE;
+      timer        <= 5'd0;
+      bit_index    <= 3'd0;
+      band_check   <= 1'b0;
+      search_count <= 5'd0;
+      integ        <= 9'd0;
+      gear         <= 2'd0;
+      run_length   <= 3'd0;
+      last_early   <= 1'b0;
+      long_run     <= 1'b0;
+      history      <= 32'd0;
+      fill         <= 6'd0;
+      early_total  <= 6'd0;
+      run_age      <= 5'd31;
+    end else begin
+      state        <= state_next;
+      timer        <= timer_next;
+      bit_index    <= bit_index_next;
+      band_check   <= band_check_next;
+      search_count <= search_count_next;
+      integ        <= integ_next;
+      gear         <= gear_next;
+      run_length   <= run_length_next;
+      last_early   <= last_early_next;
+      long_run     <= long_run_next;
+      history      <= history_next;
+      fill         <= fill_next;
+      early_total  <= early_total_next;
+      run_age      <= run_age_next;
+    end
+
+  // ----------------------------------------------------------------------
+  // Outputs to the analog side (falling edge)
+  // ----------------------------------------------------------------------
+
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      n         <= 4'(N_RESET);
+      band      <= 7'd0;
+      code      <= 9'd0;
+      pgain     <= 4'd0;
+      upd       <= 1'b0;
+      ring_en   <= 1'b0;
+      gate_en   <= 1'b0;
+      lock      <= 1'b0;
+      lol       <= 1'b0;
+      range_err <= 1'b0;
+    end else begin
+      n         <= n_next;
+      band      <= band_next;
+      code      <= code_next;
+      pgain     <= pgain_next;
+      ring_en   <= ring_en_next;
+      gate_en   <= gate_en_next;
+      lock      <= lock_next;
+      lol       <= lol_next;
+      range_err <= range_err_next;
+      if ({band_next, code_next, pgain_next} != {band, code, pgain})
+        upd <= ~upd;
+    end
+
+  assign fine = code[8:2];
+  assign frac = code[1:0];
+
+  // ----------------------------------------------------------------------
+  // Register read
+  // ----------------------------------------------------------------------
+
+  always_comb
+    case (reg_addr)
+      3'd0:    reg_rdata = {4'd0, n_reg};
+      3'd1:    reg_rdata = {4'd0, gear_preset, preset, run};
+      3'd2:    reg_rdata = {1'b0, band};
+      3'd3:    reg_rdata = {1'b0, fine};
+      3'd4:    reg_rdata = {3'd0, gear, range_err, lol, lock};
+      default: reg_rdata = 8'd0;
+    endcase
+
+endmodule
