@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------
+# fine_bench.py  fine-step bench of the ring at one corner
+# ----------------------------------------------------------------------
+"""Largest fine step over every code of the 300 and 600 MHz bands.
+
+Run by signoff as a command bench. Each transient holds one code after
+another on the ring leaf cell with its loads, so one run gives every fine
+step of a band (see benches/fine.sp).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from time import monotonic
+from pathlib import Path
+
+import numpy as np
+
+from jiastride.fine import (MeasureError, band_estimate, fine_steps, hold_frequencies, largest_step,
+                            serving_band)
+from jiastride.measure import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "fine.sp"
+
+TARGETS_MHZ = (600, 300)
+SEARCH_CODE = 64            # fine preset during the controller's band search
+SEARCH_BANDS = (0, 32, 64, 127)
+FINE_CODES = 128            # codes 0 to 127, so 127 steps
+
+# Holds in ring cycles at the band's middle-code frequency. Against
+# static runs of 28 cycles at trtol 1 (steps 0-1, 1-2 and 7-8 of band 17
+# at typ: 0.0831, 0.0888 and 0.0818 %), a hold of 2 cycles read within
+# 0.003 % and a hold of 1.5 cycles within 0.005 %. Over a whole band the
+# steps of one stage scatter by about 0.004 % at 2 cycles, and a single
+# hold can read 0.01 % off (a high step next to a low one), so the
+# largest step errs high rather than low. The 300 MHz band has about
+# twice the node capacitance, so its steps are about half as large and
+# the shorter hold serves it. Longer holds read low, because the ring
+# still speeds up by about 0.01 ps a cycle for a hundred cycles after its
+# start, and the start-up before the first hold keeps that small.
+# Search holds only need to tell bands 2 % apart.
+SEARCH_START = 5
+SEARCH_HOLD = 3
+SEARCH_DROP = 0.8
+SEARCH_SERIES = 4
+SWEEP_START = 20
+SWEEP = {                   # target MHz: hold, drop, edge series of 14 that span a period
+    600: (2.0, 0.6, 4),
+    300: (1.5, 0.3, 1),
+}
+STEPS_PER_CYCLE = 75
+EDGE = 50e-12               # driver input edge
+
+NODES = [f"xring.stage[{index}]" for index in range(7)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def source(name, node, levels, vdd):
+    """PWL source stepping between 0 and vdd at the given times."""
+    points = [f"0 {levels[0][1] * vdd:g}"]
+    level = levels[0][1]
+    for time, new in levels[1:]:
+        if new != level:
+            points.append(f"{time:.6e} {level * vdd:g} {time + EDGE:.6e} {new * vdd:g}")
+            level = new
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def write_deck(path, schedule, tstop, tmax, wave, vdd):
+    """Deck holding (time, band, fine) codes from each time on.
+
+    The drivers invert, so a band bit is on and a fine line loads when the
+    driver input is high.
+    """
+    band_lines = []
+    for bit in range(7):
+        levels = [(time, 1 - ((band >> bit) & 1)) for time, band, _ in schedule]
+        band_lines.append(source(f"vband{bit}", f"band_in[{bit}]", levels, vdd))
+        band_lines.append(f"xband{bit} band[{bit}] band_in[{bit}] vdd 0 sg13g2_inv_1")
+    fine_lines = []
+    for line in range(127):
+        levels = [(time, int(fine > line)) for time, _, fine in schedule]
+        fine_lines.append(source(f"vfine{line}", f"fine_in[{line}]", levels, vdd))
+        fine_lines.append(f"xfine{line} fine_n[{line}] fine_in[{line}] vdd 0 sg13g2_inv_1")
+
+    fields = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "band_drivers": "\n".join(band_lines),
+        "fine_drivers": "\n".join(fine_lines),
+        "tstop": f"{tstop:.6e}",
+        "tmax": f"{tmax:.6e}",
+        "wave": wave,
+        "probes": " ".join(f'"{node}"' for node in NODES),
+    }
+    text = TEMPLATE.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if re.search(r"@[a-z_]+@", text):
+        raise BenchError(f"{TEMPLATE.name} has a field that the bench does not fill")
+    Path(path).write_text(text)
+
+
+def simulate(name, schedule, tstop, frequency, vdd):
+    """Run one deck in the run folder and return its waveform."""
+    work = Path(os.environ["SIGNOFF_DIR"])
+    deck = work / f"{name}.sp"
+    wave = work / f"{name}.txt"
+    log = work / f"{name}.log"
+    if wave.exists():
+        wave.unlink()
+    write_deck(deck, schedule, tstop, 1 / (STEPS_PER_CYCLE * frequency), wave.name, vdd)
+    with open(log, "w") as handle:
+        begin = monotonic()
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    print(f"{deck.name}: {tstop * 1e9:.1f} ns simulated in {monotonic() - begin:.0f} s", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck.name} (see {log.name})")
+    text = log.read_text(errors="replace")
+    for word in ("Error", "error:", "Timestep too small"):
+        if word in text:
+            raise BenchError(f"ngspice reported '{word}' on {deck.name} (see {log.name})")
+    return {name.strip('"'): values for name, values in read_wrdata(wave).items()}
+
+
+def held_run(name, holds, start_cycles, hold_cycles, drop_cycles, vdd, least=None):
+    """Frequencies of (band, fine, estimate) holds, each held hold_cycles.
+
+    The estimate (Hz) sets each hold's length, and the slowest one the
+    largest time step; the ring runs start_cycles of the first hold
+    before its first hold begins.
+    """
+    periods = np.array([1 / estimate for _, _, estimate in holds])
+    lengths = hold_cycles * periods
+    lengths[0] += start_cycles * periods[0]
+    switches = np.concatenate([[0.0], np.cumsum(lengths)])
+    schedule = [(time, band, fine) for time, (band, fine, _) in zip(switches, holds)]
+    frequency = min(estimate for _, _, estimate in holds)
+    wave = simulate(name, schedule, switches[-1] + 0.1 * periods[-1], frequency, vdd)
+    switches[0] = start_cycles * periods[0]
+    return hold_frequencies(wave, NODES, vdd / 2, switches, drop_cycles * periods, least)
+
+
+# ----------------------------------------------------------------------
+# Band search and sweeps
+# ----------------------------------------------------------------------
+
+def measure_bands(name, bands, estimates, vdd):
+    """Frequency at the search code of each band, in one transient."""
+    holds = [(band, SEARCH_CODE, estimates(band)) for band in bands]
+    frequencies = held_run(name, holds, SEARCH_START, SEARCH_HOLD, SEARCH_DROP, vdd, SEARCH_SERIES)
+    return dict(zip(bands, frequencies))
+
+
+def first_estimate(band):
+    """Frequency at the search code, near the slow corner's.
+
+    It only sets hold lengths and the time step. At the slow corner the
+    holds come out a little short, and the search holds allow for that.
+    """
+    return 0.7 * 1040e6 / (1 + 0.04 * band)
+
+
+def interpolator(measured):
+    """Frequency of any band from the measured ones, by period."""
+    bands = sorted(measured)
+    periods = [1 / measured[band] for band in bands]
+    return lambda band: 1 / np.interp(band, bands, periods)
+
+
+def find_bands(vdd):
+    """Bands that the band search picks for each target, at this corner."""
+    measured = measure_bands("search0", list(SEARCH_BANDS), first_estimate, vdd)
+    chosen = {}
+    for round_index in range(1, 5):
+        wanted = set()
+        for target in TARGETS_MHZ:
+            if target in chosen:
+                continue
+            try:
+                chosen[target] = serving_band(measured, target * 1e6)
+                continue
+            except MeasureError:
+                pass
+            band = band_estimate(measured, target * 1e6)
+            wanted |= {b for b in (band, band + 1, band + 2) if b <= 127}
+        wanted -= set(measured)
+        if not wanted:
+            break
+        measured.update(measure_bands(f"search{round_index}", sorted(wanted), interpolator(measured), vdd))
+    for target in TARGETS_MHZ:
+        if target not in chosen:
+            chosen[target] = serving_band(measured, target * 1e6)
+    return chosen, measured
+
+
+def sweep_band(target, band, frequency, vdd):
+    """Frequency at every fine code of a band, codes held in rising order.
+
+    The fine range is about 5 %, so the middle-code frequency serves as
+    the estimate of every hold.
+    """
+    hold, drop, least = SWEEP[target]
+    holds = [(band, code, frequency) for code in range(FINE_CODES)]
+    return held_run(f"sweep_{target}", holds, SWEEP_START, hold, drop, vdd, least)
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def prepare(work):
+    """Kit .spiceinit beside the decks, with one thread a run."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init = work / ".spiceinit"
+    shutil.copyfile(kit, init)
+    with open(init, "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    prepare(work)
+
+    chosen, measured = find_bands(vdd)
+    for band in sorted(measured):
+        print(f"band {band:3d} at fine {SEARCH_CODE}: {measured[band] / 1e6:9.3f} MHz")
+
+    worst = []
+    rows = []
+    for target in TARGETS_MHZ:
+        band = chosen[target]
+        frequencies = sweep_band(target, band, measured[band], vdd)
+        steps = fine_steps(frequencies)
+        step, code = largest_step(steps)
+        worst.append(step)
+        print(f"{target} MHz: band {band}, fine 0 to 127 from {frequencies[0] / 1e6:.3f} to "
+              f"{frequencies[-1] / 1e6:.3f} MHz, largest step {step:.4f} % at code {code} to {code + 1} "
+              f"(element {code} on stage {code % 7}), smallest {steps.min():.4f} %")
+        print(f"{target} MHz: largest step of the elements on stage 0 to 6: "
+              + " ".join(f"{steps[node::7].max():.4f}" for node in range(7)))
+        rows += [(target, band, index, frequencies[index], frequencies[index + 1], value)
+                 for index, value in enumerate(steps)]
+
+    with open(work / "fine_steps.csv", "w") as handle:
+        handle.write("target_mhz,band,code,f_mhz,f_next_mhz,step_pct\n")
+        for target, band, code, before, after, value in rows:
+            handle.write(f"{target},{band},{code},{before / 1e6:.6f},{after / 1e6:.6f},{value:.6f}\n")
+    print(f"step_max_pct = {max(worst):.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, BenchError, OSError, KeyError) as error:
+        print(f"fine bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
