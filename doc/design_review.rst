@@ -32,9 +32,9 @@ or run that covers the finding in this project, or says that none exists yet.
        of ref_clk; retime synchronises it with two ring-clocked flops and loads
        on the next ring edge. ring_en goes straight to the ring.
      - retime testbench (code change at 150 and 500 MHz ring clock, every
-       line on one edge). In the whole-loop lock run the code loads do not
-       yet take effect (listed in signoff/pending). Writes of N are not built
-       yet.
+       line on one edge); bench lock, whose post-processing fails a run with
+       two code changes in a reference period; logic testbench cases on
+       writes of N (write_n6_to_n12 and others).
    * - 2
      - The integral's integer part moved inside the limit cycle, giving an
        8-period cycle over three codes and a spur of -23.5 dBc at N = 12.
@@ -42,30 +42,30 @@ or run that covers the finding in this project, or says that none exists yet.
      - Proportional path from sa_flop through retime, quarter-unit
        resolution of p and I through a modulator in retime, and a small
        integral rate.
-     - Built in retime and the logic. The spur and dither rows have no bench
-       yet (listed in signoff/pending).
+     - Built in retime and the logic. Rows spur (model bench) and
+       dither_pp (cycles bench); the cycles bench is not written yet.
    * - 3
      - One decision cannot rank bands closer than 0.5/N, so relock from 12 to
        6 by band search ends 5.5 % slow and takes 2.5 to 3.7 us.
      - serious
      - Codes for every N are calibrated at reset and stored; a write of N
        loads them.
-     - Not built yet (code table listed in signoff/pending).
+     - Logic testbench cases reset_code_table, write_n10_to_n6,
+       write_n6_to_n12, write_n12_to_n6 and write_n8_to_n12; row relock_n
+       (model bench).
    * - 4
      - Coverage sized at 1.14 V only leaves the slowest setting near 301 MHz
        at ff, -40 C and 1.26 V, so N = 6 cannot lock there.
      - serious
      - Slowest setting sized at 1.26 V, fastest at 1.12 V.
-     - Rows reach_low_fast_supply and reach_high_droop; the osc bench is not
-       written yet.
+     - Rows reach_low_fast_supply and reach_high_droop (bench osc).
    * - 5
      - A band capacitance ratio of 3.5 spans only 2.0 to 2.1 in frequency
        over the corners.
      - serious
      - Band ratio of at least 4.8 referred to the smallest node capacitance
        with wiring.
-     - Rows coverage_low, coverage_high and band_overlap; the osc bench is
-       not written yet.
+     - Rows coverage_low, coverage_high and band_overlap (bench osc).
    * - 6
      - Lock qualified in the fast gear ungates the clock with 13.9 ps of
        dither.
@@ -78,43 +78,44 @@ or run that covers the finding in this project, or says that none exists yet.
      - serious
      - Hop in the direction asked, fine code moved by the band step and two
        units slower; gear unchanged.
-     - Not built yet (band hop listed in signoff/pending).
+     - Logic testbench case band_hop_drift. A hop on transistors is not
+       simulated yet (signoff/pending).
    * - 8
      - A whole-loop transistor run from preset codes needs 60 to 84 periods,
        32 to 76 minutes a corner.
      - serious
      - Model settling at every corner, ten transistor periods started in
        lock, and one whole-loop lock at the typical corner.
-     - Bench lock (row lock_transistors_typ). The cycles and model benches
-       are not written yet.
+     - Bench lock (row lock_transistors_typ). The cycles bench is not
+       written yet.
    * - 9
      - Droop recovery exceeds 10 us at the slow corner with a 40 ps offset on
        the slowing side.
      - serious
      - Integral rate set from the slow slope; offset under 10 ps on the
        slowing side; gains scaled by N and the band code.
-     - Row droop_recovery; the model bench is not written yet.
+     - Row droop_recovery (model bench).
    * - 10
      - In phase lock a fixed restart-to-sample offset moves the lock phase,
        not the mean frequency.
      - minor
      - The offset budget guards the slipping balance point.
-     - Row lock_accuracy; the model bench is not written yet.
+     - Row lock_accuracy (model bench).
    * - 11
      - The inverter drive differs 1.75 to 1.89 times between the slow and fast
        corners, so a band ratio of 4.5 still leaves the slowest band above
        300 MHz at fast.
      - serious
      - Band ratio of at least 4.8, sized after the ring's spread is measured.
-     - Coverage rows; the osc bench is not written yet.
+     - Coverage rows (bench osc).
    * - 12
      - A 3.6 to 4 times spread of the fine step forces 8 to 10 ps of dither at
        N = 6 if the fine range is kept at the fast corner.
      - serious
      - Fine unit switched with the band MSBs as the first lever; gains chosen
        by a model sweep of lock, spur and dither together.
-     - Rows fine_range, fine_step and dither_pp; their benches are not
-       written yet.
+     - Rows fine_range (bench osc) and fine_step (bench fine); row
+       dither_pp needs the cycles bench, not written yet.
    * - 13
      - In the fast gear the model's return time spans 2 to 28 periods with the
        preset phase, so one decision moves the agreement figure by 4 to 50 %.
@@ -162,14 +163,16 @@ this project has done about it.
      - serious
      - Proposed: switch each node's band capacitors only while that node is
        low; a transistor bench of the 63 to 64 hop in both directions.
-     - Not built yet (band hops); the rule is part of the band hop entry in
-       signoff/pending.
+     - Band hops are built in the controller (logic testbench case
+       band_hop_drift), but retime still switches every band bit on one
+       ring edge and no transistor bench of a hop exists (signoff/pending).
    * - 17
      - Stored codes of an unused N go stale as supply and temperature move,
        so a later write of that N takes about 2.3 us.
      - serious
      - Proposed: correct the new entry by the current N's drift since storage.
-     - Not built yet (code table and writes of N).
+     - Logic testbench case stale_codes_n8_to_n12: with the stored codes
+       16 units from lock, the corrected load lands 0.75 units from it.
    * - 18
      - At a slipping error of -1/7 cycle a period the decisions repeat as 3
        early and 4 late, which passes both the run and the balance test, so
@@ -181,3 +184,64 @@ this project has done about it.
        at a steady -2.38 % error lock was asserted in bursts at 4 of 8
        starting phases, those that give 3 early and 4 late decisions. Still
        open; listed in signoff/pending.
+
+3 Review of the first loop
+==========================
+
+The first loop was reviewed again once every block had been built, from its
+waveforms. Each finding below was shown in a simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The adc_bridge into the logic passed every ref_clk edge through the
+       unknown state, so the controller stepped twice on each falling edge,
+       retime missed the update toggle and the ring kept its code. None of
+       the nine whole-loop runs before was a test of the design.
+     - fatal (testbench)
+     - Both thresholds of every bridge at vdd/2.
+     - Bench lock: its post-processing fails a run in which any reference
+       period holds more than one code change.
+   * - 20
+     - From fine 63 and a first decision at 0.96 cycle, the slow gear first
+       moved the wrong way and rang with 33-period half swings, so lock was
+       not asserted in 1060 ns.
+     - serious
+     - The whole-loop run starts from standby at fine 58 with the first
+       decision 0.025 cycle from the lock phase; larger starts belong to the
+       acquisition gears.
+     - Bench lock (lock at 0.80 us); design note on the slow-gear start.
+       The slow gear's damping is judged by the droop and relock rows.
+   * - 21
+     - Off band bits swing about half a volt below ground, so the off
+       capacitance moves with corner and temperature.
+     - minor
+     - None needed for coverage: the carry steps are 1.09 to 1.23 times the
+       mean step and the least overlap is 3.4 %. A hop across a carry can
+       land up to about 4 fine units off.
+     - Bench osc; the hop across a carry is listed in signoff/pending.
+   * - 22
+     - retime settles its last decoder line after the next edge at 1.4 GHz.
+     - serious
+     - Every serving band stays below 0.66 GHz at every corner, but band 0
+       runs 1.44 GHz at fast and 1.26 V and is reached by the band search's
+       last trial and by an unreset retime at power-up.
+     - Bench osc; retime at 1.44 GHz at the fast corner is listed in
+       signoff/pending.
+   * - 23
+     - A 20 mV droop lengthens the period by 3.0 to 3.65 %, against the 1.8
+       to 2.9 % first assumed, and the model's supply slope was a guess.
+     - serious
+     - The droop bench steps the ring's controls with its supply; the model
+       bench fits the supply slope at every corner; the stored band must
+       leave 3.7 % of fine range on the fast side.
+     - Bench droop (9.62 % least stretch for 60 mV); the fit in the model
+       bench. The band search leaves the lock code at fine 64 or slower, but
+       no bench measures that margin yet (signoff/pending).
