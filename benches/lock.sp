@@ -4,8 +4,8 @@
 * ----------------------------------------------------------------------
 .include ../spice/jiastride_analog.spice
 .param divide_ratio = 10
-.param stop_time = 1100n
-.param ref_high = 10n
+.param stop_time = 960n
+.param ref_high = 9.55n
 .csparam ratio_echo = {divide_ratio}
 .csparam supply_echo = {vdd}
 
@@ -17,6 +17,11 @@
 * loop converges.
 * The reference comes from a buffer on the vdd_ref supply, driven through
 * 200 ohm with 100 ps edges, as from a clock tree in the other domain.
+* Its high time of 9.55 ns (47.75 % duty) sets the ring's start, which
+* follows a falling edge, so that the first slow-gear decision falls
+* 0.025 ring cycle late of the lock phase. Starts 0.12 and 0.18 cycle off
+* took 11 periods and more than 15 periods longer (design note on the
+* slow-gear start).
 vdd     vdd     0 pwl(0 0 10n {vdd})
 vdd_ref vdd_ref 0 pwl(0 0 10n {vdd_ref})
 vref_src ref_src 0 pulse(0 {vdd_ref} 10n 100p 100p {ref_high - 100p} 20n)
@@ -103,7 +108,8 @@ cw_lock lock 0 5f
 * Run
 * ----------------------------------------------------------------------
 * The time step is held to 1/50 of the ring period for the frequency
-* decisions; the first 110 ns are reset and register writes.
+* decisions. The ring starts at 120 ns, and lock can be asserted at
+* 800 ns at the earliest, after 32 slow-gear decisions.
 .options method=trap reltol=2e-3
 .tran 10p {stop_time} 0 40p uic
 .save v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early) v(upd)

@@ -40,7 +40,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="run folder with lock_wave.txt and run.log")
     parser.add_argument("output", help="PNG file")
-    parser.add_argument("--title", default="Whole loop on transistors, typical corner (schematic)")
+    parser.add_argument("--title", default="Whole loop on transistors, bench lock at typ (schematic)")
     arguments = parser.parse_args()
 
     folder = Path(arguments.folder)
@@ -56,9 +56,12 @@ def main():
     figure, axes = plt.subplots(3, 1, figsize=(6, 4.5), sharex=True, dpi=100)
     axes[0].plot(middles * 1e6, errors, "o-", markersize=2.5, linewidth=0.8)
     axes[0].axhline(0, color="grey", linewidth=0.5)
-    axes[0].set_ylim(-3, 3)
+    span = max(0.5, 1.2 * float(np.max(np.abs(errors)))) if errors.size else 0.5
+    axes[0].set_ylim(-span, span)
     axes[0].set_ylabel("error (%)")
-    axes[1].plot(time_us, fine_code(wave, level), linewidth=0.8)
+    code = fine_code(wave, level)
+    running = code > 0
+    axes[1].plot(time_us[running], code[running], linewidth=0.8)
     axes[1].set_ylabel("fine code")
     axes[2].plot(time_us, wave["lock"], linewidth=0.8)
     axes[2].set_ylabel("lock (V)")
