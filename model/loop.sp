@@ -70,12 +70,14 @@ xd0    wd0     write_bit d1={vdd_tile * bit(nsel, 0)} d3={vdd_tile * bit(band_pr
 * ----------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------
-.model ring_model jiastride_ring_va t0={ring_t0} tb={ring_tb} tf={ring_tf} kv={ring_kv}
-+                                   vnom=1.2 park={phase_pre}
+.model ring_model jiastride_ring_va t0={ring_t0} tb={ring_tb} tb2={ring_tb2} tf={ring_tf}
++                                   tfb={ring_tfb} kv={ring_kv} kv2={ring_kv2} vnom={ring_vnom}
++                                   wp={ring_wp} wd={ring_wd} park={phase_pre}
 
+vtrim  trim 0 0
 nring  vdd 0 ring_en band6 band5 band4 band3 band2 band1 band0
 +      fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+      prop_n3 prop_n2 prop_n1 prop_n0 dith_n ck ring_model
++      prop_n3 prop_n2 prop_n1 prop_n0 dith_n ck trim ring_model
 
 * ----------------------------------------------------------------------
 * Bridges and logic

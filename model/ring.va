@@ -6,22 +6,28 @@
 
 module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1, band0,
                          fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-                         prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck);
+                         prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck, trim);
     inout  vdd, vss, ck;
+    input  trim;
     input  en, band6, band5, band4, band3, band2, band1, band0;
     input  fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     input  prop_n3, prop_n2, prop_n1, prop_n0, dith_n;
     electrical vdd, vss, en, band6, band5, band4, band3, band2, band1, band0;
     electrical fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-    electrical prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck;
+    electrical prop_n3, prop_n2, prop_n1, prop_n0, dith_n, ck, trim;
     electrical phase;
 
     // period law
     parameter real t0    = 935.9e-12 from (0:inf);   // band 0, no load (s)
     parameter real tb    = 39.43e-12 from [0:inf);   // one band code (s)
+    parameter real tb2   = 0.0;                      // band curvature (s)
     parameter real tf    = 1.398e-12 from [0:inf);   // one fine unit (s)
-    parameter real kv    = 1.1       from [0:inf);   // period slope with supply (1/V)
+    parameter real tfb   = 0.0;                      // fine unit change per band (s)
+    parameter real kv    = 1.7       from [0:inf);   // period slope with supply (1/V)
+    parameter real kv2   = 0.0;                      // period curvature with supply (1/V^2)
     parameter real vnom  = 1.2;
+    parameter real wp    = 0.25      from [0:inf);   // proportional load per quarter unit (fine units)
+    parameter real wd    = 1.0       from [0:inf);   // dither load (fine units)
 
     // start and output shape
     parameter real park  = 0.75;                     // phase held while stopped (cycles)
@@ -30,7 +36,7 @@ module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1,
     parameter real vbit  = 0.6;
     parameter real wbit  = 0.02      from (0:inf);
 
-    real supply, run, band, fine, prop, dith, load, period, target;
+    real supply, drop, run, band, fine, prop, dith, load, period, target;
 
     analog function real level;
         input v, vth, w;
@@ -52,13 +58,16 @@ module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1,
              +  4 * level(V(fine2, vss), vbit, wbit) +  2 * level(V(fine1, vss), vbit, wbit)
              +      level(V(fine0, vss), vbit, wbit);
 
-        // active-low loads
-        prop = 2    * (1 - level(V(prop_n3, vss), vbit, wbit)) + 1    * (1 - level(V(prop_n2, vss), vbit, wbit))
-             + 0.5  * (1 - level(V(prop_n1, vss), vbit, wbit)) + 0.25 * (1 - level(V(prop_n0, vss), vbit, wbit));
+        // active-low loads, proportional in quarter units
+        prop = 8 * (1 - level(V(prop_n3, vss), vbit, wbit)) + 4 * (1 - level(V(prop_n2, vss), vbit, wbit))
+             + 2 * (1 - level(V(prop_n1, vss), vbit, wbit)) +     (1 - level(V(prop_n0, vss), vbit, wbit));
         dith = 1 - level(V(dith_n, vss), vbit, wbit);
-        load = fine + dith + prop;
+        load = fine + wd * dith + wp * prop;
 
-        period = (t0 + tb * band + tf * load) * (1 + kv * (vnom - supply));
+        // trim is a relative frequency offset, for drift while stopped
+        drop   = vnom - supply;
+        period = (t0 + tb * band + tb2 * band * band + (tf + tfb * band) * load)
+               * (1 + kv * drop + kv2 * drop * drop) / (1 + V(trim, vss));
 
         // phase in cycles, parked while stopped
         target = floor(V(phase)) + park;

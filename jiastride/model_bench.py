@@ -1,0 +1,620 @@
+# ----------------------------------------------------------------------
+# model_bench.py  ring fit and behavioural loop at one corner
+# ----------------------------------------------------------------------
+"""Command bench `model`.
+
+The ring leaf cell is held at a sequence of codes and supplies in its own
+decks, the period law of model/ring.va is fitted to it, and the loop
+model (model/loop_bench.sp with the controller in d_cosim) runs its
+cases with those parameters. Everything is measured again on every run.
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from time import monotonic, sleep
+
+import numpy as np
+
+from jiastride.measure import MeasureError, read_wrdata
+from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
+                                 load_weight)
+from jiastride.model_loop import (first_fall, first_rise, held_high, lock_error_pct,
+                                  recovery_time, spur_margin_db, step_starts, worst)
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl"
+
+TREF = 20e-9
+FREF = 50e6
+N_ALL = (7, 8, 9, 10, 11, 12, 6)      # preset order; the table start is at the last
+DROOP_N = (6, 9, 12)
+SPUR_N = (6, 12)
+RELOCK_STEPS = ((6, 12), (12, 6), (6, 8), (8, 12))
+
+# Ring runs
+STEPS_PER_CYCLE = 60
+EDGE = 50e-12
+SUPPLY_EDGE = 0.3e-9
+SURVEY_BANDS = (0, 32, 64, 96, 127)
+GRID_BANDS = 4
+GRID_FINE = (0, 64, 127)
+SUPPLY_OFFSETS = (0.0, -0.04, -0.02, 0.04)
+HOLD = (6, 1.5)             # cycles held, cycles dropped at the start
+LOAD_HOLD = (8, 2.0)
+SUPPLY_HOLD = (7, 2.0)
+START_CYCLES = 4
+
+# Loop runs
+LOOP_STEP = 5e-12           # about 1/300 of the shortest ring period
+LOOP_GRID = 0.5e-9
+LOOP_STOP = 60e-6
+PRESET_OFFSET = 4           # fine codes slow of the fitted lock code
+PRESET_GEAR = 1             # the gear of a start from stored codes
+DROOP_FINE = 100            # lock code of a droop run, room for 3.4 %
+LOCK_SPAN = 16              # periods of the lock accuracy mean
+HOLD_AFTER_LOCK = 20
+SPUR_PERIODS = 64
+LOCK_TIMEOUT = 400
+DROOP_TIMEOUT = 600
+DROOP_HOLD = 20
+DROOP_V = 0.020
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Running ngspice
+# ----------------------------------------------------------------------
+
+def start(deck, work):
+    log = open(work / (deck.stem + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+                               stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    return process, log, monotonic()
+
+
+def finish(job, deck, work):
+    process, log, begin = job
+    code = process.wait()
+    log.close()
+    seconds = monotonic() - begin
+    print(f"{deck.name}: ngspice {seconds:.0f} s", flush=True)
+    if code != 0:
+        raise BenchError(f"ngspice exited {code} on {deck.name}")
+    text = (work / (deck.stem + ".log")).read_text(errors="replace")
+    for word in ("Error", "error:", "Timestep too small", "aborted"):
+        if word in text:
+            raise BenchError(f"ngspice reported '{word}' on {deck.name} (see {deck.stem}.log)")
+    return seconds
+
+
+def run_pair(jobs):
+    """Run (deck, work) pairs in order, two at a time or MODEL_BENCH_JOBS."""
+    slots = int(os.environ.get("MODEL_BENCH_JOBS", "2"))
+    seconds = 0.0
+    waiting = list(jobs)
+    running = []
+    try:
+        while waiting or running:
+            while waiting and len(running) < slots:
+                deck, work = waiting.pop(0)
+                running.append((start(deck, work), deck, work))
+            for item in running:
+                if item[0][0].poll() is not None:
+                    running.remove(item)
+                    seconds += finish(*item)
+                    break
+            else:
+                sleep(1)
+    finally:
+        for (process, log, _), _, _ in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return seconds
+
+
+# ----------------------------------------------------------------------
+# Ring decks
+# ----------------------------------------------------------------------
+
+def pwl(name, node, levels, high):
+    """Source stepping between 0 and high at the given (time, level) pairs."""
+    points = [f"0 {levels[0][1] * high:g}"]
+    level = levels[0][1]
+    for time, new in levels[1:]:
+        if new != level:
+            points.append(f"{time:.6e} {level * high:g} {time + EDGE:.6e} {new * high:g}")
+            level = new
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def ring_deck(path, holds, switches, tstop, tmax, vctl):
+    """Deck of the ring leaf cell held at each hold from its switch time on."""
+    lines = [
+        "* model bench ring run",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".include sg13g2_stdcell.spice",
+        "",
+    ]
+    supply = [f"0 {holds[0]['vdd']:g}"]
+    for time, before, after in zip(switches[1:], holds, holds[1:]):
+        if after["vdd"] != before["vdd"]:
+            supply.append(f"{time:.6e} {before['vdd']:g} {time + SUPPLY_EDGE:.6e} {after['vdd']:g}")
+    lines.append(f"vdd vdd 0 pwl({' '.join(supply)})")
+    lines.append(f"ven en_n 0 pwl(0 {vctl:g} 1n {vctl:g} 1.08n 0)")
+    lines.append("xen en en_n vdd 0 sg13g2_inv_1")
+
+    # Drivers invert, so a driver input high sets a band bit or loads a line.
+    def drive(name, node, wanted):
+        levels = [(time, int(wanted(hold))) for time, hold in zip(switches, holds)]
+        lines.append(pwl(f"v{name}", f"{name}_in", levels, vctl))
+        lines.append(f"x{name} {node} {name}_in vdd 0 sg13g2_inv_1")
+
+    for bit in range(7):
+        drive(f"band{bit}", f"band[{bit}]", lambda hold, bit=bit: not (hold["band"] >> bit) & 1)
+    for line in range(127):
+        drive(f"fine{line}", f"fine_n[{line}]", lambda hold, line=line: hold["fine"] > line)
+    for bit in range(4):
+        drive(f"prop{bit}", f"prop_n[{bit}]", lambda hold: hold["prop"])
+    drive("dith", "dith_n", lambda hold: hold["dith"])
+
+    fine_ports = " ".join(f"fine_n[{line}]" for line in range(126, -1, -1))
+    lines += [
+        "",
+        "xring vdd 0 en band[6] band[5] band[4] band[3] band[2] band[1] band[0]",
+        f"+ {fine_ports}",
+        "+ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring",
+    ]
+    lines += [f"xloop{index} loop{index} ck_loop vdd 0 sg13g2_inv_1" for index in range(6)]
+    lines += [f"xout{index} out{index} ck_out vdd 0 sg13g2_inv_1" for index in range(3)]
+    lines += [
+        "",
+        ".options method=trap reltol=1e-4",
+        f".tran {tmax:.6e} {tstop:.6e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {path.stem}.txt v(ck_loop) v(vdd)",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def hold(band, fine, vdd, estimate, length, prop=False, dith=False):
+    return {"band": band, "fine": fine, "vdd": vdd, "estimate": estimate, "cycles": length[0],
+            "drop": length[1], "prop": prop, "dith": dith}
+
+
+def prepare_ring(name, holds, work):
+    """Write one ring deck; returns the deck and its measure windows."""
+    periods = np.array([1 / item["estimate"] for item in holds])
+    lengths = np.array([item["cycles"] for item in holds]) * periods
+    lengths[0] += START_CYCLES * periods[0]
+    switches = np.concatenate([[0.0], np.cumsum(lengths)])
+    windows = []
+    for index, item in enumerate(holds):
+        begin = switches[index] + (START_CYCLES * periods[0] if index == 0 else 0.0)
+        windows.append((begin + item["drop"] * periods[index], switches[index + 1], item["vdd"] / 2))
+    tstop = switches[-1] + 0.05 * periods[-1]
+    deck = work / f"{name}.sp"
+    vctl = max(item["vdd"] for item in holds)
+    ring_deck(deck, holds, switches[:-1], tstop, periods.min() / STEPS_PER_CYCLE, vctl)
+    return deck, windows
+
+
+def read_ring(deck, windows):
+    wave = read_wrdata(deck.with_suffix(".txt"))
+    return held_periods(wave["time"], wave["ck_loop"], windows)
+
+
+def survey_estimate(band):
+    """Period guess only for hold lengths and the step, near the slow corner."""
+    return 0.7 * 1040e6 / (1 + 0.04 * band)
+
+
+def measure_ring(work, vdd):
+    """Code grid at vdd, loads, and the supply points of the fit."""
+    holds = [hold(band, 64, vdd, survey_estimate(band), HOLD) for band in SURVEY_BANDS]
+    deck, windows = prepare_ring("ring_survey", holds, work)
+    seconds = run_pair([(deck, work)])
+    survey = read_ring(deck, windows)
+    for band, period in zip(SURVEY_BANDS, survey):
+        print(f"survey band {band:3d} fine 64: {1e-6 / period:8.2f} MHz")
+    if np.any(np.diff(survey) <= 0):
+        raise BenchError("ring period does not grow with band")
+
+    # bands that serve 300 to 600 MHz, with two bands either side
+    fast = np.interp(1 / 600e6, survey, SURVEY_BANDS)
+    slow = np.interp(1 / 300e6, survey, SURVEY_BANDS)
+    if 1 / 600e6 < survey[0] or 1 / 300e6 > survey[-1]:
+        raise BenchError("300 to 600 MHz is not inside the surveyed bands")
+    first = max(0, int(np.floor(fast)) - 2)
+    last = min(127, int(np.ceil(slow)) + 2)
+    bands = sorted({int(round(value)) for value in np.linspace(first, last, GRID_BANDS)})
+    middle = bands[len(bands) // 2]
+
+    def estimate(band):
+        return 1 / np.interp(band, SURVEY_BANDS, survey)
+
+    grid_holds = [hold(band, fine, vdd, estimate(band) * (1 + 0.027 * (64 - fine) / 64), HOLD)
+                  for band in bands for fine in GRID_FINE]
+    grid_holds += [hold(middle, 64, vdd, estimate(middle), LOAD_HOLD),
+                   hold(middle, 64, vdd, estimate(middle), LOAD_HOLD, prop=True),
+                   hold(middle, 64, vdd, estimate(middle), LOAD_HOLD, dith=True)]
+    supply_holds = [hold(band, 64, vdd + offset, estimate(band) * (1 + 1.7 * offset), SUPPLY_HOLD)
+                    for band in (bands[0], bands[-1]) for offset in SUPPLY_OFFSETS]
+    grid_deck, grid_windows = prepare_ring("ring_grid", grid_holds, work)
+    supply_deck, supply_windows = prepare_ring("ring_supply", supply_holds, work)
+    seconds += run_pair([(grid_deck, work), (supply_deck, work)])
+    grid_periods = read_ring(grid_deck, grid_windows)
+    supply_periods = read_ring(supply_deck, supply_windows)
+
+    size = len(bands) * len(GRID_FINE)
+    grid = [(item["band"], item["fine"], period)
+            for item, period in zip(grid_holds[:size], grid_periods[:size])]
+    supply = [(item["band"], item["fine"], item["vdd"], period)
+              for item, period in zip(supply_holds, supply_periods)]
+    loads = {"band": middle, "unloaded": grid_periods[size], "prop": grid_periods[size + 1],
+             "dith": grid_periods[size + 2]}
+    return bands, grid, supply, loads, seconds
+
+
+# ----------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------
+
+def fit_ring(work, vdd, grid, supply, loads):
+    params, base_residual, kept = fit_law(grid, supply, vdd)
+    params["wp"] = load_weight(params, loads["band"], loads["unloaded"], loads["prop"], PROP_QUARTERS)
+    params["wd"] = load_weight(params, loads["band"], loads["unloaded"], loads["dith"], 1)
+    if params["wp"] <= 0 or params["wd"] <= 0:
+        raise BenchError(f"a load weight is not positive (wp {params['wp']:.4g}, wd {params['wd']:.4g})")
+    for band, fine, period in grid:
+        model = law_period(params, band, fine, vdd)
+        print(f"fit band {band:3.0f} fine {fine:3.0f} at {vdd:.3f} V: {period * 1e12:8.2f} ps, "
+              f"law {100 * (model / period - 1):+.3f} %")
+    for band, fine, supply_v, period in supply:
+        model = law_period(params, band, fine, supply_v)
+        print(f"fit band {band:3.0f} fine {fine:3.0f} at {supply_v:.3f} V: {period * 1e12:8.2f} ps, "
+              f"law {100 * (model / period - 1):+.3f} %")
+    print(f"ring law ({kept}; linear law residual {base_residual:.3f} %): "
+          f"t0 {params['t0'] * 1e12:.3f} ps, tb {params['tb'] * 1e12:.4f} ps, "
+          f"tb2 {params['tb2'] * 1e15:.4f} fs, tf {params['tf'] * 1e12:.4f} ps, "
+          f"tfb {params['tfb'] * 1e15:.4f} fs, kv {params['kv']:.4f} /V, kv2 {params['kv2']:.3f} /V2, "
+          f"vnom {vdd:.3f} V, wp {params['wp']:.4f}, wd {params['wd']:.4f}")
+
+    text = [
+        "* ring model parameters fitted by the model bench",
+        f".param ring_t0   = {params['t0']:.6e}",
+        f".param ring_tb   = {params['tb']:.6e}",
+        f".param ring_tb2  = {params['tb2']:.6e}",
+        f".param ring_tf   = {params['tf']:.6e}",
+        f".param ring_tfb  = {params['tfb']:.6e}",
+        f".param ring_kv   = {params['kv']:.6f}",
+        f".param ring_kv2  = {params['kv2']:.6f}",
+        f".param ring_vnom = {vdd:.4f}",
+        f".param ring_wp   = {params['wp']:.6f}",
+        f".param ring_wd   = {params['wd']:.6f}",
+    ]
+    (work / "ring_params.inc").write_text("\n".join(text) + "\n")
+    return params
+
+
+# ----------------------------------------------------------------------
+# Loop programs
+# ----------------------------------------------------------------------
+
+class Program:
+    """Sequencer steps (model/sequencer.v) with the events to measure."""
+
+    def __init__(self):
+        self.words = []
+        self.events = []
+
+    def add(self, op, field):
+        self.words.append((op << 28) | field)
+        return len(self.words) - 1
+
+    def levels(self, rst_n=1, standby=0, droop=0, drift=0):
+        return self.add(4, (rst_n << 3) | (standby << 2) | (droop << 1) | drift)
+
+    def write(self, addr, data):
+        return self.add(1, (addr << 8) | (data & 0xFF))
+
+    def wait(self, periods):
+        return self.add(2, periods)
+
+    def wait_lock(self, hold, timeout, fall_first=True, **event):
+        index = self.add(3, (timeout << 16) | (int(fall_first) << 15) | hold)
+        self.events.append(dict(event, step=index, fall_first=fall_first))
+        return index
+
+    def reset(self):
+        self.levels(rst_n=0)
+        self.wait(2)
+        self.levels()
+        self.wait(2)
+
+    def preset(self, n, band, fine, first=False):
+        self.write(2, band)
+        self.write(3, min(127, fine + PRESET_OFFSET))
+        self.write(0, n)
+        if first:
+            self.write(1, 1 | 2 | (PRESET_GEAR << 2))
+        self.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="preset", n=n, sampled=True)
+
+    def save(self, path):
+        if len(self.words) >= 64:
+            raise BenchError("the loop program has more steps than the sequencer holds")
+        words = self.words + [0] * (64 - len(self.words))
+        Path(path).write_text("\n".join(f"{word:08x}" for word in words) + "\n")
+
+
+def table_program(codes):
+    """Presets at every N, the table start, writes of N and two wakes."""
+    program = Program()
+    program.reset()
+    for index, n in enumerate(N_ALL):
+        program.preset(n, *codes[n], first=index == 0)
+        if n in SPUR_N:
+            program.wait_lock(HOLD_AFTER_LOCK + SPUR_PERIODS, LOCK_TIMEOUT, fall_first=False,
+                              kind="spur", n=n, sampled=False)
+
+    program.write(1, 1)
+    program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="table", n=N_ALL[-1], sampled=True)
+    n = N_ALL[-1]
+    for before, after in RELOCK_STEPS:
+        if before != n:
+            raise BenchError("relock steps must follow on from each other")
+        program.write(0, after)
+        program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="relock", n=after, source=before,
+                          sampled=True)
+        n = after
+
+    # Drift while stopped: +2 % from the stored codes, then back, which
+    # is 2 % slow against the codes stored at the first wake.
+    for drift_before, drift_after, label in ((0, 1, "+2 %"), (1, 0, "-2 %")):
+        program.levels(standby=1, drift=drift_before)
+        program.wait(5)
+        program.levels(standby=1, drift=drift_after)
+        program.wait(5)
+        program.levels(drift=drift_after)
+        program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="wake", n=n, drift=label,
+                          sampled=False)
+    program.add(0, 0)
+    return program
+
+
+def droop_program(n, codes):
+    """Preset start, lock, then a sustained supply step down.
+
+    A preset start never hops bands, so the droop run starts from a lock
+    code near the top of the fine range, which leaves room for the step.
+    """
+    program = Program()
+    program.reset()
+    program.preset(n, *codes[n], first=True)
+    program.wait(30)
+    program.levels(droop=1)
+    program.wait_lock(DROOP_HOLD, DROOP_TIMEOUT, kind="droop", n=n, sampled=False)
+    program.add(0, 0)
+    return program
+
+
+# ----------------------------------------------------------------------
+# Loop runs
+# ----------------------------------------------------------------------
+
+def build_loop(work):
+    build = work / "loop_build"
+    build.mkdir(exist_ok=True)
+    for command in (["openvaf", "-o", str(build / "ring.osdi"), str(MODEL / "ring.va")],
+                    ["iverilog", "-g2012", "-I", str(RTL), "-s", "jiastride_loop_bench",
+                     "-o", str(build / "loop_bench.vvp"), str(MODEL / "sequencer.v"),
+                     str(MODEL / "blocks.v"), str(RTL / "jiastride_ctrl.sv"),
+                     str(RTL / "jiastride_ctrl_cosim.sv")]):
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+    return build
+
+
+def prepare_loop(name, program, work, build, vdd):
+    case = work / f"loop_{name}"
+    case.mkdir(exist_ok=True)
+    for item in ("ring.osdi", "loop_bench.vvp"):
+        shutil.copyfile(build / item, case / item)
+    program.save(case / "program.hex")
+    fields = {"vdd": f"{vdd:.4f}", "params": str(work / "ring_params.inc"),
+              "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{LOOP_STOP:.3e}", "tmax": f"{LOOP_STEP:.3e}",
+              "wave": "wave.txt"}
+    text = (MODEL / "loop_bench.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise BenchError("loop_bench.sp has a field that the bench does not fill")
+    deck = case / "loop.sp"
+    deck.write_text(text)
+    return deck, case
+
+
+def read_loop(case, vdd):
+    wave = read_wrdata(case / "wave.txt")
+    level = vdd / 2
+    if wave["done"][-1] < level:
+        raise BenchError(f"{case.name}: the program did not finish within {LOOP_STOP * 1e6:.0f} us")
+    if np.any(wave["range_err"] > level):
+        raise BenchError(f"{case.name}: the controller flagged a range error")
+    steps = step_starts(wave["time"], [wave[f"step{bit}"] for bit in range(5, -1, -1)], level)
+    return wave, steps
+
+
+def lock_events(case, wave, steps, program, vdd):
+    """Lock time, hold and error of every waited lock of a run."""
+    time, lock, phase = wave["time"], wave["lock"], wave["nring#phase"]
+    level = vdd / 2
+    results = []
+    for event in program.events:
+        if event["step"] not in steps:
+            raise BenchError(f"{case.name}: step {event['step']} never began")
+        begin = steps[event["step"]]
+        locked = lock[np.searchsorted(time, begin)] > level
+        if locked and not event["fall_first"]:
+            rise = begin
+        else:
+            fall = first_fall(time, lock, level, begin) if locked else begin
+            rise = first_rise(time, lock, level, fall) if fall is not None else None
+        origin = begin + (TREF / 2 if event["sampled"] else 0.0)
+        result = dict(event, origin=origin, rise=rise, steady=None)
+        if rise is not None:
+            result["held"] = held_high(time, lock, level, rise, rise + LOCK_SPAN * TREF)
+            result["error"] = lock_error_pct(time, phase, rise, event["n"] * FREF, LOCK_SPAN * TREF)
+
+        # first lock that holds for the step's hold, as the sequencer waited for it
+        hold_time = (program.words[event["step"]] & 0x7FFF) * TREF
+        candidate = rise
+        while candidate is not None and candidate + hold_time <= time[-1]:
+            if held_high(time, lock, level, candidate, candidate + hold_time - TREF / 2):
+                result["steady"] = candidate
+                break
+            candidate = first_rise(time, lock, level, candidate)
+        results.append(result)
+    return results
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def prepare(work):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init = work / ".spiceinit"
+    shutil.copyfile(kit, init)
+    with open(init, "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    begin = monotonic()
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    prepare(work)
+
+    # ring
+    bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)
+    params = fit_ring(work, vdd, grid, supply, loads)
+    codes = {n: codes_for(params, n * FREF, vdd) for n in N_ALL}
+    droop_codes = {n: codes_for(params, n * FREF, vdd, DROOP_FINE) for n in DROOP_N}
+    print("lock codes from the law: " + ", ".join(f"N = {n} band {band} fine {fine}"
+                                                  for n, (band, fine) in sorted(codes.items())))
+    print("droop run codes: " + ", ".join(f"N = {n} band {band} fine {fine}"
+                                          for n, (band, fine) in sorted(droop_codes.items())))
+    for n, (band, _) in list(codes.items()) + list(droop_codes.items()):
+        if not bands[0] <= band <= bands[-1]:
+            raise BenchError(f"N = {n} falls on band {band}, outside the fitted bands")
+
+    # loop
+    build = build_loop(work)
+    programs = {"table": table_program(codes)}
+    programs.update({f"droop{n}": droop_program(n, droop_codes) for n in DROOP_N})
+    jobs = {name: prepare_loop(name, program, work, build, vdd) for name, program in programs.items()}
+    loop_seconds = run_pair([jobs[name] for name in programs])
+
+    failures = []
+    locks, errors, relock, wake, recovery, spur = [], {}, {}, {}, {}, {}
+    for name, program in programs.items():
+        deck, case = jobs[name]
+        wave, steps = read_loop(case, vdd)
+        events = lock_events(case, wave, steps, program, vdd)
+        for event in events:
+            label = f"{name} {event['kind']} N={event['n']}"
+            if event["kind"] == "relock":
+                label += f" from {event['source']}"
+            if event.get("drift"):
+                label += f" drift {event['drift']}"
+            if event["rise"] is None:
+                print(f"{label}: no lock within the timeout")
+                # the droop row is judged on the mean frequency alone
+                if event["kind"] != "droop":
+                    locks.append(0)
+                    failures.append(f"{label}: no lock")
+                continue
+            delay = event["rise"] - event["origin"]
+            print(f"{label}: lock {1e6 * delay:.3f} us after the "
+                  f"{'write' if event['sampled'] else 'event'}, held {LOCK_SPAN} periods "
+                  f"{'yes' if event['held'] else 'no'}, error {event['error']:+.4f} %")
+            if event["kind"] == "spur":
+                if event["steady"] is None:
+                    failures.append(f"{label}: lock never held for the spur window")
+                    continue
+                start_time = event["steady"] + HOLD_AFTER_LOCK * TREF
+                stop_time = start_time + SPUR_PERIODS * TREF
+                spur[label] = spur_margin_db(wave["time"], wave["nring#phase"], start_time, stop_time)
+                print(f"{label}: spur margin {spur[label]:.2f} dB over {SPUR_PERIODS} periods "
+                      f"of lock from {1e6 * start_time:.3f} us")
+                continue
+            if event["kind"] == "droop":
+                continue
+            locks.append(int(event["held"]))
+            errors[label] = abs(event["error"])
+            if event["kind"] == "relock":
+                relock[label] = 1e6 * delay
+            if event["kind"] == "wake":
+                wake[label] = 1e6 * delay
+
+        if name.startswith("droop"):
+            n = program.events[-1]["n"]
+            droop_step = steps[program.events[-1]["step"] - 1]
+            step_time = first_fall(wave["time"], wave["vdd"], vdd - DROOP_V / 2, droop_step)
+            if step_time is None:
+                failures.append(f"{name}: no supply step")
+                continue
+            try:
+                recovery[name] = 1e6 * recovery_time(wave["time"], wave["nring#phase"], step_time,
+                                                     n * FREF, LOCK_SPAN * TREF)
+                print(f"{name}: mean frequency within 0.5 % {recovery[name]:.3f} us after the step")
+            except MeasureError as error:
+                failures.append(f"{name}: {error}")
+
+    print(f"ring runs {ring_seconds:.0f} s, loop runs {loop_seconds:.0f} s of ngspice, "
+          f"bench {monotonic() - begin:.0f} s")
+    print(f"fit_residual_pct = {params['residual_pct']:.4f}")
+    print(f"lock_ok = {int(bool(locks) and all(locks))}")
+    figures = [("lock_error_pct", errors, True), ("recovery_us", recovery, True),
+               ("relock_n_us", relock, True), ("relock_wake_us", wake, True),
+               ("spur_margin_db", spur, False)]
+    expected = {"recovery_us": len(DROOP_N), "relock_n_us": len(RELOCK_STEPS),
+                "relock_wake_us": 2, "spur_margin_db": len(SPUR_N)}
+    for figure, values, largest in figures:
+        if len(values) < expected.get(figure, 1):
+            failures.append(f"{figure}: {len(values)} cases measured")
+            continue
+        label, value = worst(values, largest)
+        print(f"{figure} = {value:.4f}")
+        print(f"  worst case of {figure}: {label}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, BenchError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------
+# test_model_bench.py  known answers for the ring fit and loop figures
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from jiastride.measure import MeasureError
+from jiastride.model_bench import BenchError, Program
+from jiastride.model_fit import (codes_for, fit_law, held_periods, law_period, load_weight,
+                                 residual_pct)
+from jiastride.model_loop import (held_high, lock_error_pct, recovery_time, spur_margin_db,
+                                  step_starts, worst)
+
+VDD = 1.2
+LAW = {"t0": 936e-12, "tb": 39.4e-12, "tb2": 0.0, "tf": 1.4e-12, "tfb": 0.0,
+       "kv": 1.7, "kv2": 0.0, "vnom": VDD}
+
+
+def clock(periods, switches, step=2e-12):
+    """Sine clock whose period changes at the switch times."""
+    time = np.arange(0.0, switches[-1], step)
+    frequency = np.full_like(time, 1 / periods[0])
+    for switch, period in zip(switches[1:-1], periods[1:]):
+        frequency[time >= switch] = 1 / period
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * (phase + 0.1)))
+
+
+def points(law, bands=(16, 28, 40, 52, 64), fines=(0, 64, 127), offsets=(0.0, -0.04, -0.02, 0.04)):
+    grid = [(b, f, law_period(law, b, f, VDD)) for b in bands for f in fines]
+    supply = [(b, 64, VDD + o, law_period(law, b, 64, VDD + o)) for b in (bands[0], bands[-1])
+              for o in offsets]
+    return grid, supply
+
+
+# ----------------------------------------------------------------------
+# Ring fit
+# ----------------------------------------------------------------------
+
+def test_held_periods_read_each_window():
+    time, wave = clock([1.6e-9, 2.4e-9], [0.0, 20e-9, 44e-9])
+    found = held_periods(time, wave, [(3e-9, 20e-9, VDD / 2), (25e-9, 43.9e-9, VDD / 2)])
+    assert found == pytest.approx([1.6e-9, 2.4e-9], rel=2e-4)
+
+
+def test_held_periods_fail_without_edges():
+    time, wave = clock([1.6e-9], [0.0, 20e-9])
+    with pytest.raises(MeasureError):
+        held_periods(time, wave, [(3e-9, 5e-9, VDD / 2)])
+    with pytest.raises(MeasureError):
+        held_periods(time, wave, [(3e-9, 30e-9, VDD / 2)])
+
+
+def test_linear_law_recovered():
+    params, base, kept = fit_law(*points(LAW), VDD)
+    assert kept == "linear"
+    assert base < 1e-6
+    for key in ("t0", "tb", "tf"):
+        assert params[key] == pytest.approx(LAW[key], rel=1e-6)
+    assert params["kv"] == pytest.approx(1.7, rel=1e-6)
+
+
+def test_supply_slope_sign():
+    # a period that shortens at low supply must give a negative slope
+    law = dict(LAW, kv=-1.7)
+    params, _, _ = fit_law(*points(law), VDD)
+    assert params["kv"] == pytest.approx(-1.7, rel=1e-6)
+
+
+def test_extended_law_kept_where_linear_misses():
+    law = dict(LAW, tb2=-0.08e-12, tfb=0.004e-12, kv2=3.0)
+    grid, supply = points(law)
+    params, base, kept = fit_law(grid, supply, VDD)
+    assert kept == "extended"
+    assert base > 0.1
+    assert params["residual_pct"] < 0.01
+    assert params["tb2"] == pytest.approx(-0.08e-12, rel=1e-3)
+    assert params["kv2"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_residual_names_the_largest_point():
+    grid, supply = points(LAW)
+    grid[3] = (grid[3][0], grid[3][1], grid[3][2] * 1.004)
+    assert residual_pct(LAW, grid, supply) == pytest.approx(100 * (1 - 1 / 1.004), rel=1e-6)
+
+
+def test_load_weight_in_fine_units():
+    unloaded = law_period(LAW, 40, 64, VDD)
+    assert load_weight(LAW, 40, unloaded, unloaded + 2 * LAW["tf"], 1) == pytest.approx(2.0)
+    assert load_weight(LAW, 40, unloaded, unloaded + 3.75 * LAW["tf"], 15) == pytest.approx(0.25)
+
+
+def test_codes_reach_the_target():
+    for frequency in (300e6, 450e6, 600e6):
+        band, fine = codes_for(LAW, frequency, VDD)
+        assert 0 <= fine <= 127
+        assert law_period(LAW, band, fine, VDD) * frequency == pytest.approx(1, abs=0.6 * 1.4e-12 * frequency)
+
+
+def test_garbled_fit_input_fails():
+    grid, supply = points(LAW)
+    with pytest.raises(MeasureError):
+        fit_law([(16, 0, float("nan"))] + grid[1:], supply, VDD)
+    with pytest.raises(MeasureError):
+        fit_law([row[:2] for row in grid], supply, VDD)
+    with pytest.raises(MeasureError):
+        fit_law(grid, [row for row in supply if row[2] == VDD], VDD)
+    with pytest.raises(MeasureError):
+        codes_for(LAW, 5e9, VDD)
+
+
+# ----------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------
+
+def phase_of(frequency, step=0.5e-9):
+    time = np.arange(0.0, frequency.size * step, step)[:frequency.size]
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)])
+    return time, phase
+
+
+def test_step_starts_decode_index():
+    time = np.arange(6) * 1e-9
+    high, low = VDD, 0.0
+    bit1 = np.array([low, low, low, high, high, high])
+    bit0 = np.array([low, high, high, low, low, high])
+    starts = step_starts(time, [bit1, bit0], VDD / 2)
+    assert sorted(starts) == [0, 1, 2, 3]
+    assert [starts[index] for index in range(4)] == pytest.approx([0.0, 1e-9, 3e-9, 5e-9])
+
+
+def test_lock_error_sign_and_size():
+    target = 500e6
+    time, phase = phase_of(np.full(4000, target * 1.002))
+    assert lock_error_pct(time, phase, 100e-9, target, 320e-9) == pytest.approx(0.2, rel=1e-6)
+    time, phase = phase_of(np.full(4000, target * 0.996))
+    assert lock_error_pct(time, phase, 100e-9, target, 320e-9) == pytest.approx(-0.4, rel=1e-6)
+
+
+def test_recovery_time_known_answer():
+    target = 500e6
+    step = 0.5e-9
+    time = np.arange(0.0, 12e-6, step)
+    frequency = np.full(time.size, target)
+    frequency[(time >= 1e-6) & (time < 4e-6)] = target * 0.97
+    time, phase = phase_of(frequency)
+    found = recovery_time(time, phase, 1e-6, target, 320e-9)
+    # the first window that is good holds a sixth of its span of slow cycles
+    assert found == pytest.approx(3e-6 - 320e-9 * 0.005 / 0.03, abs=2e-9)
+
+
+def test_recovery_fails_when_not_settled():
+    target = 500e6
+    time = np.arange(0.0, 6e-6, 0.5e-9)
+    frequency = np.full(time.size, target)
+    frequency[time >= 1e-6] = target * 0.97
+    time, phase = phase_of(frequency)
+    with pytest.raises(MeasureError):
+        recovery_time(time, phase, 1e-6, target, 320e-9)
+
+
+def test_spur_margin_known_and_doubled():
+    time = np.arange(0.0, 1.28e-6, 0.5e-9)
+    for beta, expected in ((0.01, 46.02), (0.02, 40.0)):
+        phase = 500e6 * time + beta / (2 * np.pi) * np.sin(2 * np.pi * 31.3e6 * time)
+        assert spur_margin_db(time, phase, 0.0, time[-1]) == pytest.approx(expected, abs=0.15)
+
+
+def test_spur_needs_a_window():
+    time = np.arange(0.0, 1e-6, 0.5e-9)
+    with pytest.raises(MeasureError):
+        spur_margin_db(time, 500e6 * time, 0.5e-6, 0.51e-6)
+
+
+def test_worst_in_both_orders():
+    assert worst({"a": 1.2, "b": 0.4}) == ("a", 1.2)
+    assert worst({"b": 0.4, "a": 1.2}) == ("a", 1.2)
+    assert worst({"a": 40.0, "b": 33.0}, largest=False) == ("b", 33.0)
+    assert worst({"b": 33.0, "a": 40.0}, largest=False) == ("b", 33.0)
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": float("nan")})
+
+
+def test_held_high_past_the_run_fails():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        held_high(time, np.full(time.size, VDD), VDD / 2, 0.5e-6, 2e-6)
+
+
+def test_program_encoding():
+    program = Program()
+    program.write(0, 12)
+    program.wait_lock(20, 250, kind="relock", n=12, sampled=True)
+    program.levels(standby=1, drift=1)
+    assert program.words == [0x1000000C, 0x30FA8014, 0x40000000 | 0b1101]
+
+
+def test_garbled_monitors_fail():
+    time = np.arange(4) * 1e-9
+    with pytest.raises(MeasureError):
+        step_starts(time, [np.zeros(3)], VDD / 2)
+    program = Program()
+    for _ in range(64):
+        program.wait(1)
+    with pytest.raises(BenchError):
+        program.save("unused.hex")

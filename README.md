@@ -34,30 +34,87 @@ through the controller's integral code. Code changes cross into the ring domain
 by an update toggle that retime synchronises before it loads all codes on one
 ring edge.
 
-## 2 Results
+## 2 Operation
 
-The table below gives the figures measured so far. Each names the run that made it
-and whether it comes from the model, the schematic or an extracted layout. Rows of
-the specification that are not met or not built yet are listed, with their reasons,
-in `signoff/pending`, which CI prints.
+At reset the controller calibrates every N from 6 to 12 in turn (band search,
+acquisition gears, slow gear, lock) and stores each N's band and integral code,
+then runs the requested N. A write of N or a wake from standby loads that N's
+stored codes, corrected by the drift the running N has seen since they were
+stored, and acquires from the first acquisition gear. The clock is gated until
+lock is asserted, and standby gates it one period before it stops the ring.
+The registers are listed in Table 1.
 
-Table 1 lists the figures of the blocks and the loop. Block figures come from the
-block testbenches in `benches/`, run by hand on the schematic netlists at the corner
-named; they are design checks, not the specification's sign-off rows, which have no
-sign-off bench yet where `signoff/pending` says so.
+| Address | Write | Read |
+|---|---|---|
+| 0 | N (6 to 12; other values are clamped) | N |
+| 1 | control: run (bit 0), preset (bit 1), preset gear (bits 3:2), clear the code table (bit 4) | run, preset, preset gear |
+| 2 | band preset | band in use |
+| 3 | fine preset | fine code in use |
+| 4 | any value clears lol | lock, lol, range_err, gear |
+| 5 | table index (an N) | valid, stored fraction, index |
+| 6 | | stored band of the indexed N |
+| 7 | | stored fine code of the indexed N |
+
+A start with preset = 1 takes the preset band, fine code and gear and holds the
+band (no band hops), as for bring-up and for the whole-loop testbench.
+
+## 3 Results
+
+Rows of the specification that are not met or not built yet are listed, with
+their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures of
+the sign-off benches of `signoff/jiastride.toml`. They come from `signoff sim`
+runs of each bench at the corner named, on the schematic netlists.
+
+| Figure (row) | typ | slow | fast | Bench | Source |
+|---|---|---|---|---|---|
+| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error -0.014 % | | | lock | schematic |
+| Lowest frequency at 1.14 V (coverage_low) | 147.0 MHz | 105.7 MHz | 205.5 MHz | osc | schematic |
+| Highest frequency at 1.14 V (coverage_high) | 937.6 MHz | 738.1 MHz | 1183.4 MHz | osc | schematic |
+| Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.8 MHz | not run by hand | 249.4 MHz | osc | schematic |
+| Highest frequency at 1.12 V (reach_high_droop) | 903.4 MHz | 712.3 MHz | not run by hand | osc | schematic |
+| Least band overlap at 1.14 V (band_overlap) | 4.17 % | 4.40 % | 3.84 % | osc | schematic |
+| Least fine range at 1.14 V (fine_range) | 5.40 % | 6.46 % | 4.67 % | osc | schematic |
+| Largest fine step (fine_step) | 0.0997 % | 0.124 % | 0.077 % | fine | schematic |
+| Largest fine step, first mismatch sample (fine_step_mismatch) | 0.093 % | | | fine | schematic |
+| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
+| Model: largest fit residual of the ring law | 0.088 % | 0.147 % | 0.046 % | model | model fitted to schematic |
+| Model: lock from presets, writes of N and wake (lock_model) | 0 (false lock, see below) | 0 (false lock) | 1 before the bench stopped | model | model |
+| Model: longest relock after a write of N (relock_n) | 1.73 us | 1.81 us | 1.61 us | model | model |
+| Model: wake with +2 % and -2 % drift at N = 12 (relock_wake) | false lock at 1.76 us, -2 %: 1.78 us | false lock at 1.76 us, -2 %: 1.82 us | 9.66 us, -2 %: 1.38 us | model | model |
+| Model: recovery from a 20 mV step at N = 6, 9 and 12 (droop_recovery) | no recovery at N = 6; lock again after 7.9 and 8.2 us at N = 9 and 12 | 9.86 us | no recovery at N = 6 | model | model |
+| Model: carrier above the largest dither spur, N = 12 (spur) | 30.9 dB | 35.0 dB | 42.0 dB | model | model |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 41 cases, 4 listed misses | | | logic | RTL |
+| Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
+
+The whole-loop run starts from standby with band 25 and fine 58 preset in the slow
+gear at N = 10, 0.12 % fast of target without the proportional load. The
+reference's high time of 9.55 ns places the first slow-gear decision 0.025 ring
+cycle from the lock phase. Lock can be asserted at 0.80 us at the earliest, after
+the 32-decision window. Starts 0.12 and 0.18 cycle from the lock phase locked
+11 periods later and not within 1.1 us (design note on the slow-gear start), so
+larger phase errors are left to the acquisition gears. The plot
+`doc/lock_transient.png` is that run, which `make` repeats. The tuning curves in
+`doc/tuning_curves.png` come from the osc bench at typ and 1.14 V.
+
+The model rows come from the model bench, which fits the Verilog-A ring to the
+ring's own runs at the corner and runs the loop with the controller in d_cosim.
+At typ and fast it stops with an error at the N = 6 droop run, whose mean
+frequency does not return within 0.5 % before the run ends, so only the slow run
+prints every figure; the other figures in the table are read from the logs of
+the typ and fast runs. After a wake at N = 12 with the ring 2 % faster than at
+storage, lock was flagged with the error still near 1.3 %, the slipping-lock
+fault that the logic testbench also lists. These rows are open in
+`signoff/pending`.
+
+Table 3 gives the figures of the block testbenches in `benches/`, run by hand on
+the schematic netlists at the corner named. They are design checks, not rows of
+the specification.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Whole loop on transistors, lock from preset codes (row lock_transistors_typ) | not met: no lock in 1060 ns from fine presets 58 to 78 (retime code loads fail in the loop, see `doc/notes/lock-code-loads.md`) | bench `lock`, typ | schematic |
-| Ring frequency error per reference period from preset 63, last 20 periods | +1.2 to +1.5 % | bench `lock`, typ | schematic |
 | Ring, band 0 fine 0 / band 127 fine 127 | 1039.5 / 163.0 MHz | `ring_tune.sp`, typ | schematic |
-| Ring, fastest setting at 1.12 V | 712.5 MHz | `ring_tune.sp`, slow | schematic |
-| Ring, slowest setting at 1.26 V | 249.4 MHz | `ring_tune.sp`, fast | schematic |
 | Band step, fine step at 500 MHz (band 25, fine 64) | 2.0 %, 0.073 % | `ring_tune.sp`, typ | schematic |
-| Largest fine step on the fastest useful band | 0.095 % (typ), 0.126 % (slow) | `ring_tune.sp` | schematic |
-| Fine range on the slowest useful band (band 60) | 5.36 % | `ring_tune.sp`, typ | schematic |
 | Ring power at 600 MHz | 0.824 mW | `ring_tune.sp`, typ | schematic |
-| Period stretch, 60 mV step with a 1 ns edge | 10.9 to 11.1 % | `ring_droop.sp`, typ | schematic |
 | ref_rx hysteresis | 252 / 237 / 249 mV | `ref_rx_tb.sp`, typ / slow / fast | schematic |
 | Divider count, N = 6 and 12 at 750 MHz | 12 of 12 checks | `divider_tb.sp`, ss 125 C 1.12 V | schematic |
 | sa_flop clock to early, rise / fall | 163 / 205 ps | `sa_flop_tb.sp`, typ | schematic |
@@ -67,17 +124,10 @@ sign-off bench yet where `signoff/pending` says so.
 | clock_gate, shortest gck pulse with en toggled at 12 phases, 600 MHz | 48.8 / 48.2 / 49.1 % | `clock_gate_tb.sp`, typ / slow / fast | schematic |
 | out_buf duty added into 200 fF at 600 MHz | -0.04 / -0.24 / 0.00 % | `out_buf_tb.sp`, typ / slow / fast | schematic |
 | out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
-| Behavioural loop, N = 10, preset in the slow gear: lock after ring start | 64 periods | `model/loop.sp`, typ | model |
-| Behavioural loop, peak-to-peak period deviation and largest spur in lock | 7.0 ps, -33.5 dBc | `model/loop.sp`, typ | model |
-| Logic testbench | 0 failures in 20 cases, 2 listed misses (slipping lock, supply ripple) | bench `logic` | RTL |
-| Outputs unknown after reset | 0 | bench `reset` | RTL |
+| Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit | model |
 
-The plot `doc/lock_transient.png` is the bench `lock` as committed (band 25,
-fine preset 63, slow gear), which `make` repeats. It shows the open fault of the
-whole loop: the frequency error holds still for 20 periods while the integral
-code falls by 20 units, and then jumps.
 
-## 3 Use
+## 4 Use
 
 The project needs the tools of the chip machine image: ngspice 45 with d_cosim and
 Icarus Verilog (ivlng), xschem, OpenVAF, Icarus Verilog, and the sign-off command
@@ -89,13 +139,13 @@ On a fresh machine, two commands set up and run everything:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core), and plots the lock transient to `doc/lock_transient.png` |
+| `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
 | `make test` | builds everything from source, runs the Python tests and then `signoff run` on every configuration in `signoff/` |
 
 `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus.
 
-## 4 Files
+## 5 Files
 
 The repository is laid out as follows.
 
@@ -107,6 +157,6 @@ The repository is laid out as follows.
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |
 | `benches/` | ngspice testbenches of the blocks and of the whole loop |
 | `jiastride/` | waveform measurements and plots used by the benches |
-| `tests/` | Python tests, logic testbenches, bench inputs (`tests/cases/`) |
+| `tests/` | Python tests, logic testbenches, bench inputs (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | configuration, locked limits and the list of open items |
 | `doc/` | design review table, design notes, plots |
