@@ -126,6 +126,11 @@ the specification.
 | out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit | model |
 
+`.ci/run` on a clean clone with an empty HOME took 85 minutes (5112 s) on 8 cores
+and ended in SIGNOFF OPEN, with every open row listed. The whole-loop lock run
+starts only after the osc and fine runs ahead of it in the queue, so it sets the
+wall time.
+
 
 ## 4 Use
 
