@@ -573,6 +573,10 @@ def main():
                 continue
             locks.append(int(event["held"]))
             errors[label] = abs(event["error"])
+            # A lock that drops again is no relock, so it gives no relock time.
+            if event["kind"] in ("relock", "wake") and not event["held"]:
+                failures.append(f"{label}: lock not held")
+                continue
             if event["kind"] == "relock":
                 relock[label] = 1e6 * delay
             if event["kind"] == "wake":

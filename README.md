@@ -98,10 +98,11 @@ larger phase errors are left to the acquisition gears. The plot
 
 The model rows come from the model bench, which fits the Verilog-A ring to the
 ring's own runs at the corner and runs the loop with the controller in d_cosim.
-At typ and fast it stops with an error at the N = 6 droop run, whose mean
-frequency does not return within 0.5 % before the run ends, so only the slow run
-prints every figure; the other figures in the table are read from the logs of
-the typ and fast runs. After a wake at N = 12 with the ring 2 % faster than at
+It stops with an error at every corner: at typ and fast the N = 6 droop run's
+mean frequency does not return within 0.5 % before the run ends, and at typ and
+slow a wake or relock flagged a lock that did not hold, which the bench does not
+count as a relock. The figures in the table are read from the logs of those
+runs. After a wake at N = 12 with the ring 2 % faster than at
 storage, lock was flagged with the error still near 1.3 %, the slipping-lock
 fault that the logic testbench also lists. These rows are open in
 `signoff/pending`.
