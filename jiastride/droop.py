@@ -6,13 +6,13 @@ at the corner, steps the ring's supply down and prints the period stretch."""
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from jiastride.kit import kit_spiceinit
 from jiastride.measure import MeasureError, crossings, read_wrdata
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "droop.sp"
@@ -209,8 +209,7 @@ def typical_band(target):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-                folder / ".spiceinit")
+    kit_spiceinit(folder)
 
     # Probe runs at the typical bands of the two settings. 40 steps a cycle
     # are close enough for a band code. The length holds PROBE_CYCLES at

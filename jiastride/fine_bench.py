@@ -10,7 +10,6 @@ step of a band (see benches/fine.sp).
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from time import monotonic
@@ -20,6 +19,7 @@ import numpy as np
 
 from jiastride.fine import (MeasureError, band_estimate, fine_steps, hold_frequencies, largest_step,
                             serving_band)
+from jiastride.kit import kit_spiceinit
 from jiastride.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,22 +220,13 @@ def sweep_band(target, band, frequency, vdd):
 # Main
 # ----------------------------------------------------------------------
 
-def prepare(work):
-    """Kit .spiceinit beside the decks, with one thread a run."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    init = work / ".spiceinit"
-    shutil.copyfile(kit, init)
-    with open(init, "a") as handle:
-        handle.write("\nset num_threads=1\n")
-
-
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    prepare(work)
+    kit_spiceinit(work)
 
     chosen, measured = find_bands(vdd)
     for band in sorted(measured):

@@ -18,6 +18,7 @@ from time import monotonic, sleep
 
 import numpy as np
 
+from jiastride.kit import kit_spiceinit
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
@@ -499,14 +500,6 @@ def lock_events(case, wave, steps, program, vdd):
 # Main
 # ----------------------------------------------------------------------
 
-def prepare(work):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    init = work / ".spiceinit"
-    shutil.copyfile(kit, init)
-    with open(init, "a") as handle:
-        handle.write("\nset num_threads=1\n")
-
-
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -514,7 +507,7 @@ def main():
     begin = monotonic()
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    prepare(work)
+    kit_spiceinit(work)
 
     # ring
     bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)

@@ -13,7 +13,6 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -21,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jiastride.kit import kit_spiceinit
 from jiastride.measure import MeasureError, crossings, read_wrdata
 
 BANDS           = 128
@@ -196,11 +196,10 @@ def run_ngspice(deck_text, folder, name):
     if wave_path.exists():
         wave_path.unlink()
 
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise OscError("PDK_ROOT does not hold the IHP SG13G2 .spiceinit")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    try:
+        kit_spiceinit(folder)
+    except FileNotFoundError as error:
+        raise OscError(str(error)) from error
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:

@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------
+# kit.py  kit set-up shared by the command benches
+# ----------------------------------------------------------------------
+"""The kit's ngspice start-up file beside a bench's decks, one thread a run."""
+
+import os
+import shutil
+from pathlib import Path
+
+SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def kit_spiceinit(work, threads=1):
+    """Copy the kit's .spiceinit into work and pin ngspice to `threads`.
+
+    Raises FileNotFoundError when PDK_ROOT is unset or holds no such file.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set")
+    kit = Path(root) / SPICEINIT
+    if not kit.is_file():
+        raise FileNotFoundError(f"PDK_ROOT holds no {SPICEINIT}")
+    init = Path(work) / ".spiceinit"
+    shutil.copyfile(kit, init)
+    with open(init, "a") as handle:
+        handle.write(f"\nset num_threads={threads}\n")
+    return init

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------
+# test_kit.py  the kit start-up file beside a bench's decks
+# ----------------------------------------------------------------------
+import pytest
+
+from jiastride.kit import SPICEINIT, kit_spiceinit
+
+
+def test_copies_and_pins_threads(tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / SPICEINIT
+    kit.parent.mkdir(parents=True)
+    kit.write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    work = tmp_path / "work"
+    work.mkdir()
+    text = kit_spiceinit(work).read_text()
+    assert text.startswith("set ngbehavior=hsa\n")
+    assert text.rstrip().endswith("set num_threads=1")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(FileNotFoundError):
+        kit_spiceinit(tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(FileNotFoundError):
+        kit_spiceinit(tmp_path)
