@@ -52,6 +52,25 @@ module sa_flop_bhv #(parameter real TCQ = 0.3) (
 endmodule
 
 // ----------------------------------------------------------------------
+// Edge counter
+// ----------------------------------------------------------------------
+// Four-flop Johnson counter of rising ring edges, held in reset while the
+// ring is stopped
+module edge_count_bhv #(parameter real TCQ = 0.05) (
+    input            ck,
+    input            en,
+    output reg [3:0] count
+);
+    initial count = 4'd0;
+
+    always @(posedge ck or negedge en)
+        if (!en)
+            count <= 4'd0;
+        else
+            count <= #(TCQ) {count[2:0], ~count[3]};
+endmodule
+
+// ----------------------------------------------------------------------
 // Retime, proportional path, modulator, decoder
 // ----------------------------------------------------------------------
 module retime_bhv #(parameter real TCQ = 0.05) (
@@ -118,6 +137,8 @@ endmodule
 // ----------------------------------------------------------------------
 // Loop logic for d_cosim
 // ----------------------------------------------------------------------
+// The edge counter runs in the logic on the bridged ring clock, as the
+// divider does.
 // The Icarus shim of d_cosim passes at most 32 bits a port, so the
 // outputs are split into the ring's codes and the monitors. The ring
 // model takes the fine load as a binary count, so the thermometer is
@@ -153,19 +174,22 @@ module jiastride_loop_logic (
     wire   [3:0] pgain;
     wire         upd, ring_en, gate_en, lock, lol, range_err;
     wire         tc, early;
+    wire   [3:0] edges;
     wire   [6:0] band;
     wire [126:0] fine_n;
     wire   [3:0] prop_n;
     wire         dith_n;
 
     jiastride_ctrl_cosim ctrl (
-        .in  ({rst_n, ref_clk, early, in[12:0]}),
+        .in  ({edges, rst_n, ref_clk, early, in[12:0]}),
         .out ({n, band_in, fine_in, frac, pgain, upd, ring_en, gate_en, lock, lol, range_err})
     );
 
     divider_bhv divider (.ck(ck), .restart(ref_clk), .n(n), .tc(tc));
 
     sa_flop_bhv sa_flop (.clk(ref_clk), .d(tc), .early(early));
+
+    edge_count_bhv edge_count (.ck(ck), .en(ring_en), .count(edges));
 
     retime_bhv retime (
         .ck(ck), .upd(upd), .band_in(band_in), .fine_in(fine_in), .frac(frac),

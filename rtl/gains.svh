@@ -13,6 +13,7 @@ typedef struct packed {
   logic [5:0] step2;
   logic [5:0] step3;
   logic [3:0] prop;
+  logic [5:0] cycle;
 } gain_t;
 
 // Entries come from the behavioural loop at the typical corner, where the
@@ -20,17 +21,24 @@ typedef struct packed {
 // early decisions, so it damps like p/2 and the slow gear takes p near six
 // times its integral step. Acquisition kicks are 0.2, 0.1 and 0.05 ring
 // cycles a period, at most 40 fine units.
+//
+// cycle is the slow gear's move of the integral code, in quarter units,
+// for each ring cycle that the edge count sees gained or lost. It sets a
+// first-order frequency loop whose time constant 1 / (cycle N d) is near
+// 120 periods, with d the fine step of a quarter unit (0.07 % N / 40). A
+// 20 mV droop (about 3 %) then returns within 0.5 % after about two time
+// constants, inside the 2 to 10 us of the droop row.
 function automatic gain_t gain_table(input logic [3:0] n_value);
   case (n_value)
-    //              kick0   kick1   kick2   step0   step1   step2   step3   prop
-    4'd6:  return {6'd40,  6'd20,  6'd10,  6'd24,  6'd12,  6'd4,   6'd2,   4'd12};
-    4'd7:  return {6'd40,  6'd29,  6'd15,  6'd18,  6'd9,   6'd3,   6'd2,   4'd12};
-    4'd8:  return {6'd40,  6'd22,  6'd11,  6'd13,  6'd7,   6'd2,   6'd2,   4'd12};
-    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd12};
-    4'd11: return {6'd24,  6'd12,  6'd6,   6'd7,   6'd4,   6'd1,   6'd1,   4'd8};
-    4'd12: return {6'd20,  6'd10,  6'd5,   6'd6,   6'd3,   6'd1,   6'd1,   4'd8};
+    //              kick0   kick1   kick2   step0   step1   step2   step3   prop   cycle
+    4'd6:  return {6'd40,  6'd20,  6'd10,  6'd24,  6'd12,  6'd4,   6'd2,   4'd12,  6'd9};
+    4'd7:  return {6'd40,  6'd29,  6'd15,  6'd18,  6'd9,   6'd3,   6'd2,   4'd12,  6'd7};
+    4'd8:  return {6'd40,  6'd22,  6'd11,  6'd13,  6'd7,   6'd2,   6'd2,   4'd12,  6'd5};
+    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd12,  6'd4};
+    4'd11: return {6'd24,  6'd12,  6'd6,   6'd7,   6'd4,   6'd1,   6'd1,   4'd8,   6'd2};
+    4'd12: return {6'd20,  6'd10,  6'd5,   6'd6,   6'd3,   6'd1,   6'd1,   4'd8,   6'd1};
     // N = 10, also taken for codes outside 6 to 12
     default:
-           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd2,   4'd12};
+           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd2,   4'd12,  6'd5};
   endcase
 endfunction

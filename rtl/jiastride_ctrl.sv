@@ -8,6 +8,7 @@ module jiastride_ctrl (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       early,
+  input  logic [3:0] edge_count,
   input  logic       standby,
   input  logic       reg_we,
   input  logic [2:0] reg_addr,
@@ -49,6 +50,7 @@ module jiastride_ctrl (
   localparam int BAND_STEP    = 20;   // band step in fine units
   localparam int TABLE_SIZE   = N_MAX - N_MIN + 1;
   localparam int DRIFT_BITS   = 14;
+  localparam int EDGE_BOUND   = 0;    // ring cycles gained or lost in a lock window
 
   localparam int RUN_CLEAN    = LOCK_WINDOW - LOCK_RUN + 1;
   localparam int EARLY_LOW    = (LOCK_WINDOW - LOCK_BALANCE) / 2;
@@ -77,6 +79,43 @@ module jiastride_ctrl (
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // ----------------------------------------------------------------------
+  // Ring edge count (rising edge)
+  // ----------------------------------------------------------------------
+
+  // edge_count is a Johnson count of rising ring edges, reset while the
+  // ring is stopped. One bit changes an edge, so an asynchronous sample is
+  // the count before or after that edge and is never off by more than one.
+  // In lock the reference edge lies near a falling ring edge, half a cycle
+  // from any change, so the sample is exact there.
+  logic [3:0] count_meta;
+  logic [3:0] count_sync;
+  logic [2:0] count_seen;
+  logic [2:0] count_now;
+  logic signed [2:0] edge_excess;
+
+  function automatic logic [2:0] johnson_value(input logic [3:0] johnson);
+    logic [2:0] ones;
+    ones = 3'(johnson[0]) + 3'(johnson[1]) + 3'(johnson[2]) + 3'(johnson[3]);
+    return johnson[0] ? ones : 3'(4'd8 - {1'b0, ones});
+  endfunction
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      count_meta <= 4'd0;
+      count_sync <= 4'd0;
+      count_seen <= 3'd0;
+    end else begin
+      count_meta <= edge_count;
+      count_sync <= count_meta;
+      count_seen <= count_now;
+    end
+
+  // Edges beyond N in the period before the last decision, from -4 to 3.
+  // It lags the decision by one period, which the sums below ignore.
+  assign count_now   = johnson_value(count_sync);
+  assign edge_excess = $signed(count_now - count_seen - n[2:0]);
   // ----------------------------------------------------------------------
   // Register writes (rising edge)
   // ----------------------------------------------------------------------
@@ -230,6 +269,9 @@ module jiastride_ctrl (
   logic [4:0]  run_age,       run_age_next;
   logic        fixed,         fixed_next;
   logic        calibrate,     calibrate_next;
+  logic [2:0]  edge_history [LOCK_WINDOW];
+  logic signed [8:0] edge_sum,  edge_sum_next;
+  logic signed [6:0] gear_edges, gear_edges_next;
 
   logic [3:0]  n_next;
   logic [6:0]  band_next;
@@ -257,6 +299,12 @@ module jiastride_ctrl (
   logic        start;
   logic        hop;
   logic [8:0]  hop_margin;
+  logic        edge_shift;
+  logic        lock_hold;
+  logic [7:0]  edge_gain;
+  logic [9:0]  edge_step;
+  logic [7:0]  edge_delta;
+  logic [2:0]  edge_size;
 
   // Gains of the current N
   assign gains = gain_table(n);
@@ -264,6 +312,14 @@ module jiastride_ctrl (
   assign kick0 = gains.kick0;
   assign kick1 = gains.kick1;
   assign kick2 = gains.kick2;
+
+  // A cycle gained or lost moves the integral code by edge_gain quarter
+  // units: four integral steps in the acquisition gears, and the table's
+  // own entry in the slow gear.
+  assign edge_gain  = (gear == 2'(SLOW_GEAR)) ? {2'd0, gains.cycle} : {step[4:0], 3'b000};
+  assign edge_size  = edge_excess[2] ? 3'(-edge_excess) : 3'(edge_excess);
+  assign edge_step  = 10'(edge_gain * edge_size);
+  assign edge_delta = (edge_step > 10'd255) ? 8'd255 : edge_step[7:0];
 
   assign oldest_early = history[31];
 
@@ -291,8 +347,9 @@ module jiastride_ctrl (
   // ----------------------------------------------------------------------
 
   // A start with preset = 1 runs exactly as the first controller did, with
-  // no band hops and gear steps on the run test alone. The whole-loop bench
-  // starts from presets and relies on this.
+  // no band hops and gear steps on the run test alone, as long as the edge
+  // count sees no cycle gained or lost. The whole-loop bench starts from
+  // presets and relies on this.
   always_comb begin
     state_next        = state;
     timer_next        = timer;
@@ -311,6 +368,10 @@ module jiastride_ctrl (
     run_age_next      = run_age;
     fixed_next        = fixed;
     calibrate_next    = calibrate;
+    edge_sum_next     = edge_sum;
+    gear_edges_next   = gear_edges;
+    edge_shift        = 1'b0;
+    lock_hold         = 1'b0;
     n_next            = n;
     band_next         = band;
     code_next         = code;
@@ -452,6 +513,16 @@ module jiastride_ctrl (
           else
             integ_next = subtract_limited(integ, {2'd0, step});
 
+          // Frequency path from the edge count. The decision wraps every
+          // ring cycle, so a phase that rotates gives balanced decisions and
+          // leaves the integral code where it is. Every whole cycle that the
+          // count sees gained or lost moves the code to slow or speed the
+          // ring. It corrects frequency and never pays back cycles.
+          if (edge_excess > 0)
+            integ_next = add_limited(integ_next, edge_delta);
+          else if (edge_excess < 0)
+            integ_next = subtract_limited(integ_next, edge_delta);
+
           // Band hop near either end, in the direction of the decision. The
           // fine code moves by the band step and then two units slower, so
           // the ring never speeds up on a hop.
@@ -477,8 +548,14 @@ module jiastride_ctrl (
             timer_next      = timer + 5'd1;
             long_run_next   = long_run || run_length_next >= 3'(GEAR_RUN);
             gear_early_next = gear_early + {3'd0, early};
+            gear_edges_next = gear_edges + 7'(edge_excess);
             if (timer == 5'(GEAR_WINDOW - 1)) begin
-              gear_hold = long_run || run_length_next >= 3'(GEAR_RUN);
+              // A phase that slips whole cycles is not captured, whatever
+              // its runs and counts. The run test stays for preset starts
+              // only, because the count sees the slip that it stood in for
+              // and a run from a pull-in that slips nothing only delays lock.
+              gear_hold = gear_edges_next != 7'sd0
+                       || (fixed && (long_run || run_length_next >= 3'(GEAR_RUN)));
               // A rotating phase gives short runs but unequal counts.
               if (!fixed && (gear_early_next < 4'((GEAR_WINDOW - GEAR_BALANCE) / 2)
                              || gear_early_next > 4'((GEAR_WINDOW + GEAR_BALANCE) / 2)))
@@ -487,6 +564,7 @@ module jiastride_ctrl (
               long_run_next   = 1'b0;
               run_length_next = 3'd0;
               gear_early_next = 4'd0;
+              gear_edges_next = 7'sd0;
               if (!gear_hold)
                 gear_next = gear + 2'd1;
             end
@@ -495,15 +573,29 @@ module jiastride_ctrl (
             fill_next        = (fill == 6'(LOCK_WINDOW)) ? fill : fill + 6'd1;
             early_total_next = early_total + {5'd0, early}
                              - {5'd0, fill == 6'(LOCK_WINDOW) && oldest_early};
+            edge_shift       = 1'b1;
+            edge_sum_next    = edge_sum + 9'(edge_excess)
+                             - ((fill == 6'(LOCK_WINDOW)) ? 9'($signed(edge_history[LOCK_WINDOW - 1])) : 9'sd0);
             if (run_length_next >= 3'(LOCK_RUN))
               run_age_next = 5'd0;
             else if (run_age != 5'd31)
               run_age_next = run_age + 5'd1;
 
-            lock_pass = fill_next == 6'(LOCK_WINDOW)
-                     && run_age_next >= 5'(RUN_CLEAN)
-                     && early_total_next >= 6'(EARLY_LOW)
-                     && early_total_next <= 6'(EARLY_HIGH);
+            // Lock needs a clean run test, balanced decisions and no
+            // cycle gained or lost over the window. A lock from stored
+            // codes is then held while the count alone stays clean, so
+            // that a ripple which upsets the runs but slips no cycle does
+            // not drop it.
+            lock_hold = !fixed && lock
+                     && fill_next == 6'(LOCK_WINDOW)
+                     && edge_sum_next >= -EDGE_BOUND && edge_sum_next <= EDGE_BOUND;
+            lock_pass = lock_hold
+                     || (fill_next == 6'(LOCK_WINDOW)
+                         && run_age_next >= 5'(RUN_CLEAN)
+                         && early_total_next >= 6'(EARLY_LOW)
+                         && early_total_next <= 6'(EARLY_HIGH)
+                         && edge_sum_next >= -EDGE_BOUND
+                         && edge_sum_next <= EDGE_BOUND);
             table_store = lock_pass;
             if (calibrate) begin
               // Codes of this N are stored, and the next start takes the
@@ -532,6 +624,7 @@ module jiastride_ctrl (
       long_run_next   = 1'b0;
       run_length_next = 3'd0;
       gear_early_next = 4'd0;
+      gear_edges_next = 7'sd0;
     end
 
     // Entry to the slow gear opens a new lock window. So does a loss of
@@ -543,6 +636,7 @@ module jiastride_ctrl (
       history_next     = 32'd0;
       fill_next        = 6'd0;
       early_total_next = 6'd0;
+      edge_sum_next    = 9'sd0;
       run_age_next     = 5'd31;
     end
 
@@ -610,6 +704,8 @@ module jiastride_ctrl (
       fixed        <= 1'b0;
       calibrate    <= 1'b0;
       drift        <= '0;
+      edge_sum     <= 9'sd0;
+      gear_edges   <= 7'sd0;
     end else begin
       state        <= state_next;
       timer        <= timer_next;
@@ -629,6 +725,20 @@ module jiastride_ctrl (
       fixed        <= fixed_next;
       calibrate    <= calibrate_next;
       drift        <= drift_next;
+      edge_sum     <= edge_sum_next;
+      gear_edges   <= gear_edges_next;
+    end
+
+  // Excess edges of the lock window, oldest last. Entries beyond fill are
+  // never read, so the history is not cleared on a window restart.
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      for (int i = 0; i < LOCK_WINDOW; i++)
+        edge_history[i] <= 3'd0;
+    end else if (edge_shift) begin
+      edge_history[0] <= edge_excess;
+      for (int i = 1; i < LOCK_WINDOW; i++)
+        edge_history[i] <= edge_history[i - 1];
     end
 
   // Table registers. A store takes the codes of the edge that passed the

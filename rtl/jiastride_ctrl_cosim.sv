@@ -8,6 +8,7 @@
 // separate ports.
 //
 //   Vector     Bits     Signal
+//   in         19:16    edge_count[3:0]
 //   in         15       rst_n
 //   in         14       ref_clk
 //   in         13       early
@@ -28,7 +29,7 @@
 //   out        0        range_err
 
 module jiastride_ctrl_cosim (
-  input  logic [15:0] in,
+  input  logic [19:0] in,
   output logic [29:0] out
 );
 
@@ -49,6 +50,7 @@ module jiastride_ctrl_cosim (
     .ref_clk   (in[14]),
     .rst_n     (in[15]),
     .early     (in[13]),
+    .edge_count (in[19:16]),
     .standby   (in[12]),
     .reg_we    (in[11]),
     .reg_addr  (in[10:8]),

@@ -17,6 +17,7 @@ module tb_logic;
   logic       reg_we    = 1'b0;
   logic [2:0] reg_addr  = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
+  logic [3:0] edge_count = 4'd0;
 
   logic [7:0] reg_rdata;
   logic [3:0] n;
@@ -35,6 +36,7 @@ module tb_logic;
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .early     (early),
+    .edge_count (edge_count),
     .standby   (standby),
     .reg_we    (reg_we),
     .reg_addr  (reg_addr),
@@ -78,6 +80,8 @@ module tb_logic;
   localparam int  EARLY_STEPS  = 2;      // decision 0.5 ns after the edge
 
   real        phase         = 0.37;     // ring cycles
+  real        phase_before;
+  int         ring_edges    = 0;        // rising edges since the ring started
   real        phase_restart = 0.37;
   real        phase_edge    = 0.37;
   logic       stopped       = 1'b1;
@@ -99,6 +103,13 @@ module tb_logic;
     load = fine_ring + frac_ring / 4.0 + (early ? pgain_ring / 4.0 : 0.0);
     return supply_scale * f_fast / (1.0 + band_coef * band_ring + fine_coef * load)
            * (1.0 + ripple * $sin(6.283185307179586 * ripple_ghz * ($realtime - ripple_start)));
+  endfunction
+
+  // Johnson code of the edge counter, one bit changing an edge
+  function automatic logic [3:0] johnson_code(input int count);
+    int state;
+    state = count % 8;
+    return (state <= 4) ? 4'((1 << state) - 1) : 4'(4'hf << (state - 4));
   endfunction
 
   // Retime loads the codes a fixed delay after upd toggles
@@ -133,7 +144,11 @@ module tb_logic;
         if (!ring_en)
           stopped = 1'b1;
         #(STEP);
-        phase = phase + ring_ghz() * STEP;
+        phase_before = phase;
+        phase        = phase + ring_ghz() * STEP;
+        // The edge counter is held in reset while the ring is stopped.
+        ring_edges   = ring_en ? ring_edges + int'($floor(phase) - $floor(phase_before)) : 0;
+        edge_count   = johnson_code(ring_edges);
       end
     end
   end
@@ -406,6 +421,8 @@ module tb_logic;
   // address the first controller had, must match on every edge.
   logic       twin_rst_n   = 1'b0;
   logic       twin_early   = 1'b0;
+  logic [3:0] twin_count   = 4'd0;
+  int         twin_edges   = 0;
   logic       twin_standby = 1'b1;
   logic       twin_we      = 1'b0;
   logic [2:0] twin_addr    = 3'd0;
@@ -419,6 +436,7 @@ module tb_logic;
     .ref_clk   (ref_clk),
     .rst_n     (twin_rst_n),
     .early     (twin_early),
+    .edge_count (twin_count),
     .standby   (twin_standby),
     .reg_we    (twin_we),
     .reg_addr  (twin_addr),
@@ -458,6 +476,13 @@ module tb_logic;
     .lol       (first_out[1]),
     .range_err (first_out[0])
   );
+
+  // The twin's edge counter advances exactly N a period, so the count sees
+  // no cycle gained or lost and leaves the first controller's behaviour.
+  always @(negedge ref_clk) begin
+    twin_edges = twin_edges + twin_out[29:26];
+    twin_count = johnson_code(twin_edges);
+  end
 
   task automatic twin_write(input logic [2:0] address, input logic [7:0] data,
                             input logic standby_after);
@@ -704,13 +729,13 @@ module tb_logic;
       mean_error(16, error_pct);
       hold_lock(HOLD_PERIODS, missing);
     end
-    // The lock test can pass while the phase still slips (slipping_lock_n6),
-    // and whether it does here depends on the phase at the step.
+    // The run and balance tests alone passed here while the phase still
+    // slipped, depending on the phase at the step.
     ok = locked && gear_changes == 0 && missing == 0 && lol
       && error_pct < ERROR_LIMIT && error_pct > -ERROR_LIMIT;
-    report_listed("relock_after_step", !ok,
-                  $sformatf("relock after %0d periods, fine %.2f, error %.3f %%, %0d of %0d held periods unlocked, gear changes %0d, lol %0b",
-                            periods, fine + frac / 4.0, error_pct, missing, HOLD_PERIODS, gear_changes, lol));
+    report("relock_after_step", ok,
+           $sformatf("relock after %0d periods, fine %.2f, error %.3f %%, %0d of %0d held periods unlocked, gear changes %0d, lol %0b",
+                     periods, fine + frac / 4.0, error_pct, missing, HOLD_PERIODS, gear_changes, lol));
 
     // A write to status clears lol
     write_register(ADDR_STATUS, 8'h00);
@@ -809,11 +834,11 @@ module tb_logic;
         write_register(ADDR_STATUS, 8'h00);
         wake();
         // At N = 12 a 2 % drift is a quarter cycle a period, where the
-        // acquisition kick can hold the phase in a four-period orbit
+        // acquisition kick can hold the phase in a four-period orbit that
+        // only the edge count sees
         check_relock($sformatf("wake_%0s2_n%0d", drifts[k] > 1.0 ? "plus" : "minus", n_codes[k]),
                      n == 4'(n_codes[k]),
-                     $sformatf(", ring %+.0f %% since storage", 100.0 * (drifts[k] - 1.0)),
-                     n_codes[k] == 12);
+                     $sformatf(", ring %+.0f %% since storage", 100.0 * (drifts[k] - 1.0)));
         repeat (64) @(posedge ref_clk);
         enter_standby();
       end
@@ -839,7 +864,8 @@ module tb_logic;
           if (dut.gear > gear_max[k]) gear_max[k] = dut.gear;
         end
       end
-      // The first controller's rule, kept for preset starts, does step down
+      // A preset start steps on the run test alone, but the edge count
+      // holds its gear too
       stop_loop();
       start_preset(band, fine, 1);
       gear_fixed = 0;
@@ -848,8 +874,9 @@ module tb_logic;
         if (dut.gear > gear_fixed) gear_fixed = dut.gear;
       end
       hold_ghz = 0.0;
-      report("gear_step_slipping_n12", gear_max[0] == dut.ACQ_GEAR && gear_max[1] == dut.ACQ_GEAR,
-             $sformatf("highest gear in 300 periods %0d at +1/4 and %0d at -1/4 cycle a period from gear %0d (%0d with the run test alone)",
+      report("gear_step_slipping_n12", gear_max[0] == dut.ACQ_GEAR && gear_max[1] == dut.ACQ_GEAR
+                                       && gear_fixed == 1,
+             $sformatf("highest gear in 300 periods %0d at +1/4 and %0d at -1/4 cycle a period from gear %0d (%0d from a preset start)",
                        gear_max[0], gear_max[1], dut.ACQ_GEAR, gear_fixed));
       write_register(ADDR_CONTROL, 8'h01);
       wait_lock(LOCK_LIMIT, periods, locked);
@@ -1042,7 +1069,7 @@ module tb_logic;
       end
       hold_ghz = 0.0;
       stop_loop();
-      report_listed("slipping_lock_n6", slip_phases != 0,
+      report("slipping_lock_n6", slip_phases == 0,
                     $sformatf("error %.2f %%, %0d to %0d early of 7 decisions; lock asserted at %0d of 8 starting phases (%0d of the %0d with 3 early, 4 late), first after %0d slow-gear periods, %0d of %0d periods locked",
                               slip_error, slip_early_min, slip_early_max, slip_phases,
                               slip_three_locked, slip_three, slip_first, slip_locked, slip_total));
@@ -1095,11 +1122,46 @@ module tb_logic;
         ripple_note = "held";
         if (ripple_drop > 0)
           ripple_note = $sformatf("dropped after %0d periods", ripple_drop);
-        report_listed("supply_ripple_n12", ripple_drop > 0 && ripple_rises == 0,
-                      $sformatf("lock %s, %0d of 100 periods locked in 2 us, asserted again %0d times; after it the run test failed in %0d and balance in %0d of %0d full windows",
-                                ripple_note, ripple_locked, ripple_rises, ripple_run_fails,
-                                ripple_balance_fails, ripple_windows));
+        report("supply_ripple_n12", !(ripple_drop > 0 && ripple_rises == 0),
+               $sformatf("lock %s, %0d of 100 periods locked in 2 us, asserted again %0d times; after it the run test failed in %0d and balance in %0d of %0d full windows",
+                         ripple_note, ripple_locked, ripple_rises, ripple_run_fails,
+                         ripple_balance_fails, ripple_windows));
       end
+    end
+
+    // Droop: the locked ring slows 3 % in one period at N = 6 and 12 and
+    // stays there. The slow gear must bring the mean frequency of every
+    // later 16 periods back within 0.5 % no sooner than 2 us and no later
+    // than 10 us (Jiastride architecture, 4.2 Control), and lock again.
+    for (int k = 0; k < 2; k++) begin
+      static int droop_n [2] = '{6, 12};
+      real edges [601];
+      int  settled;
+      real worst_error;
+      real window_error;
+      start_search(droop_n[k]);
+      wait_lock(LOCK_LIMIT, periods, locked);
+      repeat (64) @(posedge ref_clk);
+      #0.1 edges[0] = phase_edge;
+      supply_scale = 0.97;
+      for (int i = 1; i <= 600; i++) begin
+        @(posedge ref_clk);
+        #0.1 edges[i] = phase_edge;
+      end
+      settled     = 0;
+      worst_error = 0.0;
+      for (int i = 0; i + 16 <= 600; i++) begin
+        window_error = 100.0 * ((edges[i + 16] - edges[i]) / (16 * droop_n[k]) - 1.0);
+        if (window_error < worst_error) worst_error = window_error;
+        if (window_error > ERROR_LIMIT || window_error < -ERROR_LIMIT) settled = i + 1;
+      end
+      wait_lock(200, periods, locked);
+      report($sformatf("droop_recovery_n%0d", droop_n[k]),
+             settled >= 100 && settled <= 500 && locked,
+             $sformatf("mean of 16 periods down to %.2f %%, within 0.5 %% from %0d periods (%.1f us) after the step, lock %0s",
+                       worst_error, settled, settled * 0.02, locked ? "again" : "not again in 200 periods"));
+      supply_scale = 1.0;
+      wait_lock(LOCK_LIMIT, periods, locked);
     end
 
     // Whole-run monitors

@@ -12,6 +12,7 @@ module tb_reset;
   logic       ref_clk   = 1'b0;
   logic       rst_n     = 1'b1;
   logic       early     = 1'bx;
+  logic [3:0] edge_count = 4'bxxxx;
   logic       standby   = 1'bx;
   logic       reg_we    = 1'bx;
   logic [2:0] reg_addr  = 3'bxxx;
@@ -34,6 +35,7 @@ module tb_reset;
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .early     (early),
+    .edge_count (edge_count),
     .standby   (standby),
     .reg_we    (reg_we),
     .reg_addr  (reg_addr),
