@@ -174,7 +174,8 @@ def ring_deck(path, holds, switches, tstop, tmax, vctl):
         f"+ {fine_ports}",
         "+ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring",
     ]
-    lines += [f"xloop{index} loop{index} ck_loop vdd 0 sg13g2_inv_1" for index in range(6)]
+    # ck_loop inputs of the divider, retime and edge counter
+    lines += [f"xloop{index} loop{index} ck_loop vdd 0 sg13g2_inv_1" for index in range(7)]
     lines += [f"xout{index} out{index} ck_out vdd 0 sg13g2_inv_1" for index in range(3)]
     lines += [
         "",
