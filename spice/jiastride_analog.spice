@@ -11,6 +11,7 @@
 + fr1 fr0 pg3 pg2 pg1 pg0
 + upd ring_en gate_en
 + ref_clk early ck_loop clk_tile
++ ec3 ec2 ec1 ec0
 
 * ----------------------------------------------------------------------
 * Oscillator
@@ -34,6 +35,13 @@ xring vdd vss ring_en
 xref_rx  vdd vss ref ref_clk ref_rx
 xdivider vdd vss ck_loop ref_clk n3 n2 n1 n0 tc divider
 xsa_flop vdd vss ref_clk tc early sa_flop
+
+* ----------------------------------------------------------------------
+* Ring edge count
+* ----------------------------------------------------------------------
+* Sampled by the logic on ref_clk, so that a slip of whole ring cycles
+* over the lock window is seen
+xedge_count vdd vss ck_loop ring_en ec3 ec2 ec1 ec0 edge_count
 
 * ----------------------------------------------------------------------
 * Code retiming
@@ -69,4 +77,8 @@ cw_ref_clk ref_clk vss 20f
 cw_tc      tc      vss 4f
 cw_early   early   vss 10f
 cw_gck     gck     vss 4f
+cw_ec3     ec3     vss 10f
+cw_ec2     ec2     vss 10f
+cw_ec1     ec1     vss 10f
+cw_ec0     ec0     vss 10f
 .ends jiastride_analog
