@@ -65,6 +65,11 @@ DROOP_HOLD = 20
 DROOP_V = 0.020
 
 
+# figure of each kind of lock event
+FIGURE_OF = {"preset": "lock_error_pct", "table": "lock_error_pct", "spur": "spur_margin_db",
+             "relock": "relock_n_us", "wake": "relock_wake_us"}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -529,7 +534,11 @@ def main():
     jobs = {name: prepare_loop(name, program, work, build, vdd) for name, program in programs.items()}
     loop_seconds = run_pair([jobs[name] for name in programs])
 
-    failures = []
+    # A case whose loop never locks, or does not hold it, leaves its
+    # figure unprinted with the reason, so that its row fails on its own
+    # while the other rows are still judged. Only a run that went wrong
+    # as a simulation stops the bench.
+    unmet = {}
     locks, errors, relock, wake, recovery, spur = [], {}, {}, {}, {}, {}
     for name, program in programs.items():
         deck, case = jobs[name]
@@ -546,7 +555,7 @@ def main():
                 # the droop row is judged on the mean frequency alone
                 if event["kind"] != "droop":
                     locks.append(0)
-                    failures.append(f"{label}: no lock")
+                    unmet.setdefault(FIGURE_OF[event["kind"]], []).append(f"{label}: no lock")
                 continue
             delay = event["rise"] - event["origin"]
             print(f"{label}: lock {1e6 * delay:.3f} us after the "
@@ -554,7 +563,8 @@ def main():
                   f"{'yes' if event['held'] else 'no'}, error {event['error']:+.4f} %")
             if event["kind"] == "spur":
                 if event["steady"] is None:
-                    failures.append(f"{label}: lock never held for the spur window")
+                    unmet.setdefault("spur_margin_db", []).append(
+                        f"{label}: lock never held for the spur window")
                     continue
                 start_time = event["steady"] + HOLD_AFTER_LOCK * TREF
                 stop_time = start_time + SPUR_PERIODS * TREF
@@ -568,7 +578,7 @@ def main():
             errors[label] = abs(event["error"])
             # A lock that drops again is no relock, so it gives no relock time.
             if event["kind"] in ("relock", "wake") and not event["held"]:
-                failures.append(f"{label}: lock not held")
+                unmet.setdefault(FIGURE_OF[event["kind"]], []).append(f"{label}: lock not held")
                 continue
             if event["kind"] == "relock":
                 relock[label] = 1e6 * delay
@@ -580,14 +590,15 @@ def main():
             droop_step = steps[program.events[-1]["step"] - 1]
             step_time = first_fall(wave["time"], wave["vdd"], vdd - DROOP_V / 2, droop_step)
             if step_time is None:
-                failures.append(f"{name}: no supply step")
-                continue
+                raise BenchError(f"{name}: no supply step")
+            if step_time + LOCK_SPAN * TREF > wave["time"][-1]:
+                raise BenchError(f"{name}: the supply step lies outside the run")
             try:
                 recovery[name] = 1e6 * recovery_time(wave["time"], wave["nring#phase"], step_time,
                                                      n * FREF, LOCK_SPAN * TREF)
                 print(f"{name}: mean frequency within 0.5 % {recovery[name]:.3f} us after the step")
             except MeasureError as error:
-                failures.append(f"{name}: {error}")
+                unmet.setdefault("recovery_us", []).append(f"{name}: {error}")
 
     print(f"ring runs {ring_seconds:.0f} s, loop runs {loop_seconds:.0f} s of ngspice, "
           f"bench {monotonic() - begin:.0f} s")
@@ -599,14 +610,14 @@ def main():
     expected = {"recovery_us": len(DROOP_N), "relock_n_us": len(RELOCK_STEPS),
                 "relock_wake_us": 2, "spur_margin_db": len(SPUR_N)}
     for figure, values, largest in figures:
-        if len(values) < expected.get(figure, 1):
-            failures.append(f"{figure}: {len(values)} cases measured")
+        if figure in unmet:
+            print(f"{figure} not measured: " + "; ".join(unmet[figure]))
             continue
+        if len(values) < expected.get(figure, 1):
+            raise BenchError(f"{figure}: {len(values)} cases measured")
         label, value = worst(values, largest)
         print(f"{figure} = {value:.4f}")
         print(f"  worst case of {figure}: {label}")
-    if failures:
-        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
