@@ -23,22 +23,25 @@ typedef struct packed {
 // cycles a period, at most 40 fine units.
 //
 // cycle is the slow gear's move of the integral code, in quarter units,
-// for each ring cycle that the edge count sees gained or lost. It sets a
-// first-order frequency loop whose time constant 1 / (cycle N d) is near
-// 120 periods, with d the fine step of a quarter unit (0.07 % N / 40). A
-// 20 mV droop (about 3 %) then returns within 0.5 % after about two time
-// constants, inside the 2 to 10 us of the droop row.
+// for each ring cycle that the edge count sees gained or lost. It closes a
+// first-order frequency loop beside the bang-bang one, whose time constant
+// 1 / (cycle N d) is a few hundred periods, with d the fine step of a
+// quarter unit as a fraction of frequency (about 0.0175 % N / 10 on the
+// ring). The bang-bang step adds more pull at large N and where step3 is 2,
+// so the entries fall faster than 1 / N^2. A sustained 3 % droop then
+// returns within 0.5 % after 2.1 to 3.1 us in the logic testbench, whose
+// fine step is about 1.5 times the ring's, and later on the ring.
 function automatic gain_t gain_table(input logic [3:0] n_value);
   case (n_value)
     //              kick0   kick1   kick2   step0   step1   step2   step3   prop   cycle
     4'd6:  return {6'd40,  6'd20,  6'd10,  6'd24,  6'd12,  6'd4,   6'd2,   4'd12,  6'd9};
-    4'd7:  return {6'd40,  6'd29,  6'd15,  6'd18,  6'd9,   6'd3,   6'd2,   4'd12,  6'd7};
-    4'd8:  return {6'd40,  6'd22,  6'd11,  6'd13,  6'd7,   6'd2,   6'd2,   4'd12,  6'd5};
-    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd12,  6'd4};
-    4'd11: return {6'd24,  6'd12,  6'd6,   6'd7,   6'd4,   6'd1,   6'd1,   4'd8,   6'd2};
+    4'd7:  return {6'd40,  6'd29,  6'd15,  6'd18,  6'd9,   6'd3,   6'd2,   4'd12,  6'd6};
+    4'd8:  return {6'd40,  6'd22,  6'd11,  6'd13,  6'd7,   6'd2,   6'd2,   4'd12,  6'd3};
+    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd12,  6'd2};
+    4'd11: return {6'd24,  6'd12,  6'd6,   6'd7,   6'd4,   6'd1,   6'd1,   4'd8,   6'd1};
     4'd12: return {6'd20,  6'd10,  6'd5,   6'd6,   6'd3,   6'd1,   6'd1,   4'd8,   6'd1};
     // N = 10, also taken for codes outside 6 to 12
     default:
-           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd2,   4'd12,  6'd5};
+           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd2,   4'd12,  6'd1};
   endcase
 endfunction

@@ -1129,12 +1129,12 @@ module tb_logic;
       end
     end
 
-    // Droop: the locked ring slows 3 % in one period at N = 6 and 12 and
+    // Droop: the locked ring slows 3 % in one period at every N and
     // stays there. The slow gear must bring the mean frequency of every
     // later 16 periods back within 0.5 % no sooner than 2 us and no later
     // than 10 us (Jiastride architecture, 4.2 Control), and lock again.
-    for (int k = 0; k < 2; k++) begin
-      static int droop_n [2] = '{6, 12};
+    for (int k = 0; k < 7; k++) begin
+      static int droop_n [7] = '{6, 7, 8, 9, 10, 11, 12};
       real edges [601];
       int  settled;
       real worst_error;
