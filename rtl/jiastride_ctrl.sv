@@ -116,6 +116,7 @@ module jiastride_ctrl (
   // It lags the decision by one period, which the sums below ignore.
   assign count_now   = johnson_value(count_sync);
   assign edge_excess = $signed(count_now - count_seen - n[2:0]);
+
   // ----------------------------------------------------------------------
   // Register writes (rising edge)
   // ----------------------------------------------------------------------
@@ -314,7 +315,7 @@ module jiastride_ctrl (
   assign kick2 = gains.kick2;
 
   // A cycle gained or lost moves the integral code by edge_gain quarter
-  // units: four integral steps in the acquisition gears, and the table's
+  // units: eight integral steps in the acquisition gears, and the table's
   // own entry in the slow gear.
   assign edge_gain  = (gear == 2'(SLOW_GEAR)) ? {2'd0, gains.cycle} : {step[4:0], 3'b000};
   assign edge_size  = edge_excess[2] ? 3'(-edge_excess) : 3'(edge_excess);

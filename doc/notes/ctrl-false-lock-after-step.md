@@ -10,4 +10,4 @@ A start from presets runs exactly as in the first controller, so the behaviour i
 
 ## 3 Status
 
-Not fixed in the controller, because a start from presets must stay unchanged for the whole-loop bench. The case is a listed miss until the lock test gains a count that does not wrap, such as the ring-edge count over the lock window.
+Fixed by the count of ring edges over the lock window (design note on the ring edge count), which a slipping phase cannot pass. The case relocks after 133 periods at -0.018 % and is no longer a listed miss. A start from presets still runs as in the first controller while the count sees no slip.

@@ -10,11 +10,11 @@ At N = 12 a 2 % error is 0.24 ring cycles a period, close to a quarter cycle. Th
 
 ## 3 Status
 
-Not fixed. Four changes were tried in the logic testbench, and none was better:
+Four changes were tried in the logic testbench before the edge count, and none was better:
 
 - a start in the widest gear failed both wakes at N = 12 and one write of N;
 - a balance test that requires exactly 4 early decisions of 8 failed two writes of N and still this wake;
 - a limit on equal neighbouring decisions held the gear in every start, because a captured loop in the first gears also runs in pairs;
 - a window without kicks after every window of the orbit pattern missed both wakes at N = 12, because in 8 decisions the integral code moved only 6 quarter units and 3 early decisions passed the balance test.
 
-The orbit can be told from lock only by a measure that does not wrap, such as a count of ring edges over the window, or avoided by acquisition gains at N = 12 that cannot hold it. The case stays in the testbench as a listed miss.
+Fixed by the count of ring edges over the window (design note on the ring edge count). A gear window in which the count sees a cycle gained or lost holds the gear, and every such cycle moves the integral code towards lock, so the orbit is left within a few of its cycles. The wake locks after 87 periods and the case is no longer a listed miss.

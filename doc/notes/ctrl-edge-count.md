@@ -1,0 +1,63 @@
+# ctrl: a count of ring edges that does not wrap
+
+## 1 Failure
+
+The frequency detector compares the N-th ring edge after each reference edge with the next reference edge, and the divider restarts on every reference edge, so the detector wraps every ring cycle. A phase that rotates gives rotating decisions, whose early and late counts balance. The lock test (32 decisions, run and balance counts) could not tell such a slip from a captured limit cycle, and the integral code stood still while the phase rotated. Five faults followed from it:
+
+- lock was asserted in bursts while the phase slipped 1/7 cycle a period at N = 6 (case slipping_lock_n6), and after a 2 % step at -1.18 % (case relock_after_step);
+- a wake at N = 12 with the ring 2 % slower than at storage held a four-period orbit that lost a cycle every four periods and did not lock in 100 periods (case wake_minus2_n12);
+- a 0.29 % ripple at 1 MHz on the locked ring at N = 12 dropped lock, which did not return within 2 us (case supply_ripple_n12);
+- in the model, the wake at N = 12 with +2 % drift flagged lock 1.3 % off target;
+- in the model, the mean frequency after a 20 mV droop at N = 6 (about 3.3 %) never returned within 0.5 %.
+
+## 2 Design
+
+A Johnson counter of four flops (cell edge_count) counts the rising edges of ck_loop. It is held at 0000 while ring_en is low. One bit changes on every edge, so a sample taken at any instant reads the count before or after one edge and is never off by more than one, and the error does not accumulate. The ports are listed in Table 1.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | tile supply |
+| ck | in | ck_loop, one buf_2 input |
+| en | in | ring_en, resets the count while low |
+| q3, q2, q1, q0 | out | Johnson count (0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000) |
+
+The controller samples the four lines on the rising edge of ref_clk through two flops, decodes them, and takes the excess of each period, the edges counted less N, modulo 8 (-4 to 3). The excess lags the decision by one period. Over a run of periods the excesses sum to the last sample less the first, so the sum is exact to one edge however long the run.
+
+In lock the reference edge lies near a falling ring edge, because the terminal count is retimed on the falling edge after the N-th rising edge. Every counter change is then half a ring cycle away from the sampling edge (0.8 to 1.7 ns at 300 to 600 MHz), so the samples are exact there.
+
+## 3 Use in the controller
+
+The count is used in four places.
+
+1. Lock needs the sum of the excess over the 32-decision window to be zero, besides the run and balance tests. A window whose sum is zero has gained or lost less than one cycle in 32 periods, a mean error below 1/(32 N), which is 0.52 % at N = 6 and 0.26 % at N = 12. A bound of one cycle would pass a slip of almost two cycles, 1.04 % at N = 6, against the 0.5 % of the lock accuracy row. The rotation left between 0.5 % and 0.52 % at N = 6 takes about 32 periods a cycle and gives runs far longer than the run test allows, so only a captured loop passes both.
+2. A lock from stored codes is held while the sum stays zero, without the run and balance tests. A ripple that upsets the runs but slips no cycle then keeps lock, and a droop still drops it within a few periods.
+3. A gear window in which the sum is not zero holds the gear. Starts from stored codes no longer hold the gear on a run of 4, because the count sees the slip that the run test stood in for, and a run from a pull-in that slips nothing only delayed lock.
+4. Every cycle gained or lost moves the integral code to slow or speed the ring, by eight integral steps in the acquisition gears and by the gain table's entry cycle in the slow gear. This is a first-order frequency loop beside the bang-bang one. It corrects frequency and never pays back cycles, so the slow gear restores the average after a droop without acquisition settings, as the architecture requires.
+
+A start with presets runs exactly as in the first controller as long as the count sees no slip, so the whole-loop bench keeps its behaviour. The twin cases of the logic testbench give the twin a count that advances exactly N a period.
+
+## 4 Results
+
+### 4.1 Cell
+
+The transistor testbench of the cell alone (edge_count_tb.sp) drives ck through kit inverters and reads the count 0.95 ring period after each of 64 edges. Two kit flops a bit on a sample clock that steps 1/16 of a ring cycle a sample stand in for the synchroniser. Its results are given in Table 2.
+
+| Corner | Count wrong, 150 MHz / 1.4 GHz | Sample invalid or off by more than one | Samples off by one, 150 MHz / 1.4 GHz | Wall time |
+|---|---|---|---|---|
+| typ, 1.20 V, 25 C | 0 of 64 / 0 of 64 | 0 of 84 | 4 / 9 | 5.0 min |
+| ss, 1.14 V, 125 C | 0 of 64 / 0 of 64 | 0 of 84 | 4 / 15 | 3.3 min |
+| ff, 1.26 V, -40 C | 0 of 64 / 0 of 64 | 0 of 84 | 0 / 5 | 4.1 min |
+
+### 4.2 Logic testbench
+
+The logic testbench gives the controller a count from its phase model. It ends with 0 failures in 48 cases and no listed miss. The cases that were listed misses now pass, as given in Table 3, and a droop case at every N was added.
+
+| Case | Before | With the count |
+|---|---|---|
+| slipping_lock_n6 | lock at some starting phases | lock at none of 8 phases, 0 of 2000 periods locked |
+| relock_after_step | lock at -1.18 % | lock after 133 periods at -0.018 % |
+| wake_minus2_n12 | no lock in 100 periods | lock after 87 periods |
+| supply_ripple_n12 | dropped, not asserted again in 2 us | held for 100 of 100 periods |
+| droop_recovery_n6 to n12 (3 % step) | | within 0.5 % after 2.1 to 3.1 us, lock again |
+
+The testbench's ring has a fine step about 1.5 times that of the ring cell, so its droop returns are faster than the model's.
