@@ -19,15 +19,15 @@ T {clock buffer} -20 -120 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 60 0 0 0 {name=xck VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 20 0 0 0 {name=l1 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 100 0 2 0 {name=l2 sig_type=std_logic lab=ck_buf}
-T {One gate on the ring's ck_loop tap. buf_2 drives the
-four clock pins with edges under 60 ps at the slow corner.} -20 40 0 0 0.25 0.25 {layer=8}
+T {One gate load on the ring's ck_loop tap. buf_2
+drives the four clock pins and their wire.} -20 40 0 0 0.25 0.25 {layer=8}
 T {counter} 400 -120 0 0 0.4 0.4 {}
-T {Kit flops with reset. The loop q3_n to D of the first flop
-is the only path of one ring period: clock to Q_N and setup
-must fit 714 ps at 1.4 GHz at the slow corner. One bit
-changes on each rising edge of ck, so a sample taken at any
-time reads the count before or after that edge. en low (ring
-stopped) holds the count at 0000.} 400 -90 0 0 0.25 0.25 {layer=8}
+T {Kit flops with reset. Every path is one flop to the next,
+so clock to Q and setup must fit one ring period, 714 ps
+at 1.4 GHz (edge_count_tb.sp counts right there at ss,
+125 C, 1.14 V). One bit changes on each rising edge of ck,
+so a sample taken at any time reads the count before or
+after that edge. en low (ring stopped) holds 0000.} 400 -90 0 0 0.25 0.25 {layer=8}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 100 0 0 {name=xq0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 430 80 0 0 {name=l3 sig_type=std_logic lab=ck_buf}
 C {lab_pin.sym} 430 100 0 0 {name=l4 sig_type=std_logic lab=q3_n}

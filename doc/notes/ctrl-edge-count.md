@@ -61,3 +61,19 @@ The logic testbench gives the controller a count from its phase model. It ends w
 | droop_recovery_n6 to n12 (3 % step) | | within 0.5 % after 2.1 to 3.1 us, lock again |
 
 The testbench's ring has a fine step about 1.5 times that of the ring cell, so its droop returns are faster than the model's.
+
+### 4.3 Model
+
+The model bench gives its loop logic a behavioural counter on the bridged ring clock and one more inverter load on ck_loop in the ring runs. Its figures at the typical corner (`signoff sim`, one ngspice process, 29 minutes) are given in Table 4.
+
+| Figure | Value | Worst case |
+|---|---|---|
+| fit_residual_pct | 0.0863 % | |
+| lock_ok | 1 | |
+| lock_error_pct | 0.0082 % | preset N = 9 |
+| recovery_us | 4.42 us (N = 6), 3.71 us (N = 9), 4.19 us (N = 12) | N = 6 |
+| relock_n_us | 1.61 us | 12 to 6 |
+| relock_wake_us | 1.76 us (+2 %), 1.82 us (-2 %) | N = 12, -2 % |
+| spur_margin_db | 33.68 dB at N = 12, not measured at N = 6 | |
+
+The spur at N = 6 was not measured because the preset start at N = 6 did not lock for 16 us. Its gear 2 held an eight-period limit cycle (EEEELLLL, kick 10 units) in which the count saw no slip, and a preset start still holds the gear on a run of 4, as the first controller did. Starts from stored codes no longer do. The slow and fast corners were not run.
