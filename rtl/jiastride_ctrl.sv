@@ -347,10 +347,10 @@ module jiastride_ctrl (
   // Next state
   // ----------------------------------------------------------------------
 
-  // A start with preset = 1 runs exactly as the first controller did, with
-  // no band hops and gear steps on the run test alone, as long as the edge
-  // count sees no cycle gained or lost. The whole-loop bench starts from
-  // presets and relies on this.
+  // A start with preset = 1 sends exactly the codes of the first controller,
+  // with no band hops and gear steps on the run test alone, as long as the
+  // edge count sees no cycle gained or lost. The whole-loop bench starts
+  // from presets and relies on this. Its lock is held on the count.
   always_comb begin
     state_next        = state;
     timer_next        = timer;
@@ -583,11 +583,11 @@ module jiastride_ctrl (
               run_age_next = run_age + 5'd1;
 
             // Lock needs a clean run test, balanced decisions and no
-            // cycle gained or lost over the window. A lock from stored
-            // codes is then held while the count alone stays clean, so
-            // that a ripple which upsets the runs but slips no cycle does
-            // not drop it.
-            lock_hold = !fixed && lock
+            // cycle gained or lost over the window. It is then held while
+            // the count alone stays clean, so that a ripple or a limit
+            // cycle which upsets the runs or the balance but slips no cycle
+            // does not drop it.
+            lock_hold = lock
                      && fill_next == 6'(LOCK_WINDOW)
                      && edge_sum_next >= -EDGE_BOUND && edge_sum_next <= EDGE_BOUND;
             lock_pass = lock_hold

@@ -418,7 +418,11 @@ module tb_logic;
   // A twin of the controller and a copy of the first controller see the
   // same inputs: the presets and start of the whole-loop lock run, then
   // fixed pseudo-random decisions. Every output, and reg_rdata at every
-  // address the first controller had, must match on every edge.
+  // address the first controller had, must match on every edge up to the
+  // first lock. After it the twin holds lock on its clean edge count, where
+  // the first controller drops it on the run and balance tests, so lock,
+  // lol, gate_en and the status bits of lock and lol are left out, and the
+  // twin's lock must stay asserted with lol clear.
   logic       twin_rst_n   = 1'b0;
   logic       twin_early   = 1'b0;
   logic [3:0] twin_count   = 4'd0;
@@ -498,16 +502,27 @@ module tb_logic;
     twin_addr = 3'd0;
   endtask
 
+  // Output bits compared before and after the first lock
+  function automatic logic [37:0] compared(input bit locked);
+    if (!locked)
+      return '1;
+    return {(twin_addr == ADDR_STATUS) ? 8'b1111_1100 : 8'hff, 26'h3ff_ffff, 4'b0001};
+  endfunction
+
   // Sequences: control byte, wake or run start, percentage of early
   // decisions, decisions
   task automatic twin_sequence(input logic [7:0] control, input bit by_wake, input int early_pct,
                                input int decisions, inout logic [31:0] seed,
-                               output int mismatches, output int locks, output int lol_sets,
+                               output int mismatches, output int unlocked,
+                               output int locks, output int lol_sets,
                                output int band_min, output int band_max,
                                output int code_min, output int code_max);
+    bit locked;
     mismatches = 0;
+    unlocked   = 0;
     locks      = 0;
     lol_sets   = 0;
+    locked     = 1'b0;
     code_min   = 999;
     code_max   = -1;
     band_min   = 999;
@@ -535,10 +550,12 @@ module tb_logic;
         twin_early = (seed[15:0] % 64 == 0) ? twin_early : ((i % 2 == 0) ^ (i / 300 % 2 == 1 && i % 7 < 3));
       twin_addr = 3'(i % 5);
       #1;
-      if (twin_out !== first_out) mismatches++;
+      if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
       @(negedge ref_clk);
       #1;
-      if (twin_out !== first_out) mismatches++;
+      if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
+      if (locked && (!twin_out[2] || twin_out[1])) unlocked++;
+      locked   |= twin_out[2];
       locks    += twin_out[2];
       lol_sets += twin_out[1];
       if (int'(twin_out[25:19]) < band_min) band_min = twin_out[25:19];
@@ -551,6 +568,7 @@ module tb_logic;
   initial begin
     logic [31:0] seed;
     int          mismatches;
+    int          unlocked;
     int          locks;
     int          lol_sets;
     int          band_min;
@@ -566,10 +584,10 @@ module tb_logic;
     seed = 32'h1d2c_3b4a;
     for (int k = 0; k < 5; k++) begin
       twin_sequence(controls[k], wakes[k], percents[k], 2000, seed,
-                    mismatches, locks, lol_sets, band_min, band_max, code_min, code_max);
-      report(names[k], mismatches == 0 && band_min == 25 && band_max == 25,
-             $sformatf("%0d mismatched edges of 4000 against the first controller, control 0x%02h by %0s, %0d %% early, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
-                       mismatches, controls[k], wakes[k] ? "wake" : "run", percents[k],
+                    mismatches, unlocked, locks, lol_sets, band_min, band_max, code_min, code_max);
+      report(names[k], mismatches == 0 && unlocked == 0 && band_min == 25 && band_max == 25,
+             $sformatf("%0d mismatched edges of 4000 against the first controller, %0d edges after the first lock without lock or with lol, control 0x%02h by %0s, %0d %% early, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
+                       mismatches, unlocked, controls[k], wakes[k] ? "wake" : "run", percents[k],
                        band_min, band_max, code_min / 4.0, code_max / 4.0, locks, lol_sets));
     end
     twin_done = 1'b1;

@@ -30,11 +30,11 @@ In lock the reference edge lies near a falling ring edge, because the terminal c
 The count is used in four places.
 
 1. Lock needs the sum of the excess over the 32-decision window to be zero, besides the run and balance tests. A window whose sum is zero has gained or lost less than one cycle in 32 periods, a mean error below 1/(32 N), which is 0.52 % at N = 6 and 0.26 % at N = 12. A bound of one cycle would pass a slip of almost two cycles, 1.04 % at N = 6, against the 0.5 % of the lock accuracy row. The rotation left between 0.5 % and 0.52 % at N = 6 takes about 32 periods a cycle and gives runs far longer than the run test allows, so only a captured loop passes both.
-2. A lock from stored codes is held while the sum stays zero, without the run and balance tests. A ripple that upsets the runs but slips no cycle then keeps lock, and a droop still drops it within a few periods.
+2. Lock, once asserted, is held while the sum stays zero, without the run and balance tests. A ripple that upsets the runs but slips no cycle then keeps lock, and a droop still drops it within a few periods.
 3. A gear window in which the sum is not zero holds the gear. Starts from stored codes no longer hold the gear on a run of 4, because the count sees the slip that the run test stood in for, and a run from a pull-in that slips nothing only delayed lock.
 4. Every cycle gained or lost moves the integral code to slow or speed the ring, by eight integral steps in the acquisition gears and by the gain table's entry cycle in the slow gear. This is a first-order frequency loop beside the bang-bang one. It corrects frequency and never pays back cycles, so the slow gear restores the average after a droop without acquisition settings, as the architecture requires.
 
-A start with presets runs exactly as in the first controller as long as the count sees no slip, so the whole-loop bench keeps its behaviour. The twin cases of the logic testbench give the twin a count that advances exactly N a period.
+A start with presets sends exactly the codes of the first controller as long as the count sees no slip, so the whole-loop bench keeps its code sequence. The twin cases of the logic testbench give the twin a count that advances exactly N a period and compare every code on every edge. Lock, lol and gate_en are compared up to the first lock only, because the twin then holds lock on the count where the first controller drops it on the balance test.
 
 ## 4 Results
 
