@@ -9,8 +9,9 @@ CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
+SWEEP   := build/gain_sweep
 
-.PHONY: all build netlists rtl model lock model-loop test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots test logic clean
 
 all: lock
 
@@ -52,6 +53,20 @@ model-loop: model
 	cp build/model/ring.osdi model/params_typ.inc build/model/loop/
 	cd build/model/loop && ngspice -b $(CURDIR)/model/loop.sp > loop.log
 	@grep -E '^(lock_ok|lock_periods|lock_time_us|lock_error_pct) *=' build/model/loop/loop.log
+
+# The sweep and the plots take the ring fitted at typ. The fit includes the
+# kit's header, so it runs under signoff sim.
+$(SWEEP)/fit.json: $(CELLS:%=build/xschem/%.spice) jiastride/model_bench.py jiastride/model_fit.py
+	@mkdir -p $(SWEEP)
+	python3 -m jiastride.gain_sweep config $(SWEEP)/sweep.toml
+	signoff sim $(SWEEP)/sweep.toml ring_fit --corner typ
+	@test -f $@
+
+model-sweep: model rtl $(SWEEP)/fit.json
+	python3 -m jiastride.gain_sweep sweep
+
+model-plots: model rtl $(SWEEP)/fit.json
+	python3 -m jiastride.plot_model
 
 logic: rtl
 	bash tests/logic/run_logic.sh

@@ -20,13 +20,16 @@ typedef struct packed {
 // early decisions, so it damps like p/2 and the slow gear takes p near six
 // times its integral step. Acquisition kicks are 0.2, 0.1 and 0.05 ring
 // cycles a period, at most 40 fine units.
+// At N = 9 the slow gear's integral can wander over two fine integers,
+// which with p = 12 gives 8.2 ps of dither, so N = 9 takes p = 10 from the
+// gain table sweep over the lock code (section 3 of its record).
 function automatic gain_t gain_table(input logic [3:0] n_value);
   case (n_value)
     //              kick0   kick1   kick2   step0   step1   step2   step3   prop
     4'd6:  return {6'd40,  6'd20,  6'd10,  6'd24,  6'd12,  6'd4,   6'd2,   4'd12};
     4'd7:  return {6'd40,  6'd29,  6'd15,  6'd18,  6'd9,   6'd3,   6'd2,   4'd12};
     4'd8:  return {6'd40,  6'd22,  6'd11,  6'd13,  6'd7,   6'd2,   6'd2,   4'd12};
-    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd12};
+    4'd9:  return {6'd35,  6'd18,  6'd9,   6'd11,  6'd5,   6'd2,   6'd2,   4'd10};
     4'd11: return {6'd24,  6'd12,  6'd6,   6'd7,   6'd4,   6'd1,   6'd1,   4'd8};
     4'd12: return {6'd20,  6'd10,  6'd5,   6'd6,   6'd3,   6'd1,   6'd1,   4'd8};
     // N = 10, also taken for codes outside 6 to 12
