@@ -47,7 +47,7 @@ DITHER_MAX_PS = 8
 SPUR_NEAR_DB = 2
 DITHER_NEAR_PS = 1
 
-GAIN_FIELDS = ("kick0", "kick1", "kick2", "step0", "step1", "step2", "step3", "prop")
+GAIN_FIELDS = ("kick0", "kick1", "kick2", "step0", "step1", "step2", "step3", "prop", "cycle")
 CELLS = ["ring", "ref_rx", "divider", "sa_flop", "retime", "clock_gate", "out_buf"]
 
 
