@@ -50,15 +50,15 @@ The transistor testbench of the cell alone (edge_count_tb.sp) drives ck through 
 
 ### 4.2 Logic testbench
 
-The logic testbench gives the controller a count from its phase model. It ends with 0 failures in 48 cases and no listed miss. The cases that were listed misses now pass, as given in Table 3, and a droop case at every N was added.
+The logic testbench gives the controller a count from its phase model. It ends with 0 failures in 48 cases and one listed miss. The four cases that were listed misses now pass, as given in Table 3, and a droop case at every N was added. At N = 10 the droop returned after 99 periods, one short of the 2 us limit, on a ring whose fine step is about 1.5 times that of the ring cell, and the case is listed.
 
 | Case | Before | With the count |
 |---|---|---|
 | slipping_lock_n6 | lock at some starting phases | lock at none of 8 phases, 0 of 2000 periods locked |
-| relock_after_step | lock at -1.18 % | lock after 133 periods at -0.018 % |
-| wake_minus2_n12 | no lock in 100 periods | lock after 87 periods |
+| relock_after_step | lock at -1.18 % | lock after 145 periods at 0.005 % |
+| wake_minus2_n12 | no lock in 100 periods | lock after 95 periods |
 | supply_ripple_n12 | dropped, not asserted again in 2 us | held for 100 of 100 periods |
-| droop_recovery_n6 to n12 (3 % step) | | within 0.5 % after 2.1 to 3.1 us, lock again |
+| droop_recovery_n6 to n12 (3 % step) | | within 0.5 % after 2.0 to 3.1 us, lock again |
 
 The testbench's ring has a fine step about 1.5 times that of the ring cell, so its droop returns are faster than the model's.
 

@@ -17,4 +17,4 @@ Four changes were tried in the logic testbench before the edge count, and none w
 - a limit on equal neighbouring decisions held the gear in every start, because a captured loop in the first gears also runs in pairs;
 - a window without kicks after every window of the orbit pattern missed both wakes at N = 12, because in 8 decisions the integral code moved only 6 quarter units and 3 early decisions passed the balance test.
 
-Fixed by the count of ring edges over the window (design note on the ring edge count). A gear window in which the count sees a cycle gained or lost holds the gear, and every such cycle moves the integral code towards lock, so the orbit is left within a few of its cycles. The wake locks after 87 periods and the case is no longer a listed miss.
+Fixed by the count of ring edges over the window (design note on the ring edge count). A gear window in which the count sees a cycle gained or lost holds the gear, and every such cycle moves the integral code towards lock, so the orbit is left within a few of its cycles. The wake locks after 95 periods and the case is no longer a listed miss.
