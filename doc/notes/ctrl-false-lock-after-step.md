@@ -10,4 +10,4 @@ A start from presets runs exactly as in the first controller, so the behaviour i
 
 ## 3 Status
 
-Fixed by the count of ring edges over the lock window (design note on the ring edge count), which a slipping phase cannot pass. The case relocks after 145 periods at 0.005 % and is no longer a listed miss. A start from presets still runs as in the first controller while the count sees no slip.
+Fixed by the count of ring edges over the lock window (design note on the ring edge count), which a slipping phase cannot pass. The case relocks after 145 periods at 0.005 % and is no longer a listed miss. A start from presets still sends the codes of the first controller while the count sees no slip.
