@@ -64,16 +64,20 @@ The testbench's ring has a fine step about 1.5 times that of the ring cell, so i
 
 ### 4.3 Model
 
-The model bench gives its loop logic a behavioural counter on the bridged ring clock and one more inverter load on ck_loop in the ring runs. Its figures at the typical corner (`signoff sim`, one ngspice process, 29 minutes) are given in Table 4.
+The model bench gives its loop logic a behavioural counter on the bridged ring clock and one more inverter load on ck_loop in the ring runs. Its figures are given in Table 4, from `signoff sim` with one ngspice process. The typical corner ran with the controller of this note (31 minutes). The slow corner ran before lock was held on the count for preset starts (21 minutes). Both ran before the proportional gain at N = 9 became 10.
 
-| Figure | Value | Worst case |
+| Figure | typ | slow |
 |---|---|---|
-| fit_residual_pct | 0.0863 % | |
-| lock_ok | 1 | |
-| lock_error_pct | 0.0082 % | preset N = 9 |
-| recovery_us | 4.42 us (N = 6), 3.71 us (N = 9), 4.19 us (N = 12) | N = 6 |
-| relock_n_us | 1.61 us | 12 to 6 |
-| relock_wake_us | 1.76 us (+2 %), 1.82 us (-2 %) | N = 12, -2 % |
-| spur_margin_db | 33.68 dB at N = 12, not measured at N = 6 | |
+| fit_residual_pct | 0.0863 % | 0.1497 % |
+| lock_ok | 1 | 1 |
+| lock_error_pct | 0.0056 % | 0.0096 % |
+| recovery_us at N = 6, 9, 12 | 4.42, 3.42, 4.19 us | 3.45, 2.83, 3.06 us |
+| relock_n_us | 1.73 us (6 from 12) | 1.55 us (6 from 12) |
+| relock_wake_us, +2 % and -2 % | 1.68, 1.70 us | 1.66, 1.54 us |
+| spur_margin_db | 34.86 dB at N = 12, N = 6 not measured | 33.44 dB (N = 12), 42.87 dB (N = 6) |
 
-The spur at N = 6 was not measured because the preset start at N = 6 did not lock for 16 us. Its gear 2 held an eight-period limit cycle (EEEELLLL, kick 10 units) in which the count saw no slip, and a preset start still holds the gear on a run of 4, as the first controller did. Starts from stored codes no longer do. The slow and fast corners were not run.
+At the typical corner the spur at N = 6 was not measured, because the preset start at N = 6 did not lock for 21 us. Its gear 2 held an eight-period limit cycle (EEEELLLL, kick 10 units) in which the count saw no slip, and a preset start still holds the gear on a run of 4, as the first controller did. Starts from stored codes no longer do.
+
+### 4.4 Whole loop on transistors
+
+The whole-loop bench (lock.sp) takes the four count lines into the logic through kit inverter pins and bridges at vdd/2. Its first run at typ (51 minutes) read lock_ok = 0. The count was exact in every period, each sample 820 to 990 ps from the nearest rising ring edge, and lock was asserted at 0.80 us as before. It dropped after three periods, when 19 of the last 32 decisions were early and the balance test of the first controller failed. The first decision came 0.02 ring cycle further from the lock phase than in the recorded run, whose deck differed only by the counter's load on ck_loop and its lines, and the slow gear settled into a four-period pattern in place of alternate decisions. Lock is now held on the count for every start.
