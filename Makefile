@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' 
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
 SWEEP   := build/gain_sweep
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings test logic clean
 
 all: lock
 
@@ -67,6 +67,10 @@ model-sweep: model rtl $(SWEEP)/fit.json
 
 model-plots: model rtl $(SWEEP)/fit.json
 	python3 -m jiastride.plot_model
+
+# Block benches at the crossings of the ranges, once and outside CI
+crossings: netlists
+	python3 -m jiastride.crossings
 
 logic: rtl
 	bash tests/logic/run_logic.sh

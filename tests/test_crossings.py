@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------
+# test_crossings.py  corner decks and log reading of the crossings run
+# ----------------------------------------------------------------------
+import pytest
+
+from jiastride.crossings import (CROSSINGS, CrossingsError, corner_deck, read_droop,
+                                 read_log, shunted, verdict)
+
+DECK = """* t
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp 25
+.param vdd     = 1.20
+.param vdd_ref = 1.20
+Vdd vdd 0 {vdd}
+"""
+
+SA_FLOP = """edge 2  d_offset_ps -200  early 0.01 held 0.01  want 0  PASS
+edge 3  d_offset_ps -200  early 1.13 held 1.13  want 1  PASS
+edge 4  d_offset_ps 200  early 1.13 held 1.13  want 0  FAIL
+clk_to_early_rise_ps 163.2  clk_to_early_fall_ps 205.1
+sa_flop_tb failures 1
+"""
+
+RETIME = """fails = 0.000000e+00
+edge_to_last_ps = 7.300000e+02
+worst_delay_ps = 3.1e+02
+fails = 2.000000e+00
+edge_to_last_ps = 7.500000e+02
+worst_delay_ps = 3.2e+02
+fails = 1.000000e+00
+edge_to_last_ps = 8.730000e+02
+worst_delay_ps = 3.3e+02
+"""
+
+OUT_BUF = """duty_in_pct = {duty_in}
+duty_out_pct = {duty_out}
+duty_added_pct = -0.04
+delay_rise_ps = 95.1
+delay_fall_ps = 91.7
+power_uw = 262
+"""
+
+
+def test_corner_deck_sets_every_line():
+    text = corner_deck(DECK, CROSSINGS["fast_hot"])
+    assert ".lib cornerMOSlv.lib mos_ff" in text
+    assert ".lib cornerCAP.lib cap_bcs" in text
+    assert ".lib cornerRES.lib res_bcs" in text
+    assert ".temp 125" in text
+    assert ".param vdd     = 1.14" in text
+    assert ".param vdd_ref = 1.26" in text
+    assert "mos_tt" not in text and "cap_typ" not in text
+
+
+def test_corner_deck_puts_vdd_ref_opposite():
+    text = corner_deck(DECK, CROSSINGS["fast_wcs"])
+    assert ".param vdd     = 1.26" in text and ".param vdd_ref = 1.14" in text
+    assert ".temp -40" in text and "cap_wcs" in text
+
+
+def test_typical_corner_keeps_vdd_ref():
+    text = corner_deck(DECK, CROSSINGS["typ"])
+    assert ".param vdd     = 1.20" in text and ".param vdd_ref = 1.20" in text
+
+
+def test_corner_deck_without_a_corner_line_fails():
+    with pytest.raises(CrossingsError):
+        corner_deck(DECK.replace(".temp 25\n", ""), CROSSINGS["slow_cold"])
+
+
+def test_shunt_goes_before_control():
+    text = shunted(DECK + ".control\ntran 1p 1n\n.endc\n")
+    assert ".options rshunt=1e12\n.control\n" in text
+    with pytest.raises(CrossingsError):
+        shunted(DECK)
+
+
+def test_sa_flop_log():
+    result = read_log("sa_flop", SA_FLOP)
+    assert result["failures"] == 1 and result["checks"] == 6
+    assert result["figures"]["clk_to_early_rise_ps"] == [163.2]
+    assert result["figures"]["clk_to_early_fall_ps"] == [205.1]
+    assert verdict(result) == "fail"
+
+
+def test_failures_add_over_runs():
+    result = read_log("retime", RETIME)
+    assert result["failures"] == 3
+    assert result["figures"]["edge_to_last_ps"] == [730.0, 750.0, 873.0]
+
+
+def test_failed_measure_counted_by_the_deck():
+    text = (RETIME.replace("fails = 1.000000e+00", "fails = 2.000000e+00")
+            + "Error: measure  tx  when(WHEN) : out of interval\n"
+            + " meas tran tx when v(fn0)=0.57 cross=1 from=5e-08 to=6.95e-08 failed!\n")
+    result = read_log("retime", text)
+    assert result["failures"] == 4 and result["measures_failed"] == 1
+    assert verdict(result) == "fail"
+
+
+def test_missing_run_fails():
+    with pytest.raises(CrossingsError):
+        read_log("retime", RETIME.split("fails = 1")[0])
+
+
+def test_more_failures_than_checks_fails():
+    with pytest.raises(CrossingsError):
+        read_log("sa_flop", SA_FLOP.replace("failures 1", "failures 7"))
+
+
+def test_garbled_count_fails():
+    with pytest.raises(CrossingsError):
+        read_log("sa_flop", SA_FLOP.replace("failures 1", "failures 1.5"))
+    with pytest.raises(CrossingsError):
+        read_log("sa_flop", SA_FLOP.replace("failures 1", "failures x"))
+
+
+def test_missing_figure_fails():
+    with pytest.raises(CrossingsError):
+        read_log("sa_flop", SA_FLOP.replace("clk_to_early_fall_ps 205.1", ""))
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(CrossingsError):
+        read_log("sa_flop", "Error: no such vector tk\n" + SA_FLOP)
+
+
+def test_missing_operating_point_fails():
+    with pytest.raises(CrossingsError, match="operating point"):
+        read_log("sa_flop", "Error: The operating point could not be simulated successfully.\n"
+                 + SA_FLOP)
+
+
+def test_failed_measure_is_not_a_pass():
+    result = read_log("sa_flop", SA_FLOP.replace("failures 1", "failures 0").replace("FAIL", "PASS")
+                      + " meas tran tk when v(clk)=0.6 rise=6 failed!\n")
+    assert result["failures"] == 0 and result["measures_failed"] == 1
+    assert verdict(result) == "fail"
+
+
+def test_out_buf_duty_window():
+    passing = read_log("out_buf", OUT_BUF.format(duty_in=50.0, duty_out=49.96))
+    assert passing["failures"] == 0 and verdict(passing) == "pass"
+    for duty in (44.0, 56.0):
+        result = read_log("out_buf", OUT_BUF.format(duty_in=50.0, duty_out=duty))
+        assert result["failures"] == 1
+
+
+def test_droop_verdict():
+    text = ("droop slow_cold: f_mhz_300=298.48, stretch_pct_300=11.824, settled_pct_300=11.8, "
+            "droop_mv_300=59.8, f_mhz_600=588.52, stretch_pct_600=11.528, settled_pct_600=11.5, "
+            "droop_mv_600=59.8, stretch_pct=11.528\n"
+            "row droop_stretch, met on the schematic: 11.5281 % (at least 3) at slow_cold\n")
+    result = read_droop(text)
+    assert verdict(result) == "pass"
+    assert result["figures"]["stretch_pct"] == [11.5281]
+    assert result["figures"]["f_mhz_600"] == [588.52]
+    missed = read_droop(text.replace("met on the schematic: 11.5281", "missed: 2.5"))
+    assert verdict(missed) == "fail" and missed["figures"]["stretch_pct"] == [2.5]
+
+
+def test_droop_without_verdict_fails():
+    with pytest.raises(CrossingsError):
+        read_droop("droop slow_cold: f_mhz_300=298.48\n")
