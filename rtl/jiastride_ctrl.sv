@@ -85,6 +85,7 @@ module jiastride_ctrl (
   logic       run;
   logic       preset;
   logic [1:0] gear_preset;
+  logic       gear_held;
   logic [6:0] band_preset;
   logic [6:0] fine_preset;
   logic [3:0] table_index;
@@ -106,6 +107,7 @@ module jiastride_ctrl (
       run           <= 1'b1;
       preset        <= 1'b0;
       gear_preset   <= 2'd0;
+      gear_held     <= 1'b0;
       band_preset   <= 7'd64;
       fine_preset   <= 7'd64;
       table_index   <= 4'(N_MIN);
@@ -128,6 +130,7 @@ module jiastride_ctrl (
             gear_preset   <= reg_wdata[3:2];
             start_request <= reg_wdata[0];
             table_clear   <= reg_wdata[4];
+            gear_held     <= reg_wdata[5];
           end
           3'd2:    band_preset <= reg_wdata[6:0];
           3'd3:    fine_preset <= reg_wdata[6:0];
@@ -487,7 +490,9 @@ module jiastride_ctrl (
               long_run_next   = 1'b0;
               run_length_next = 3'd0;
               gear_early_next = 4'd0;
-              if (!gear_hold)
+              // A preset start with gear_held keeps the preset gear, for
+              // the whole-loop bench of the widest gear.
+              if (!gear_hold && !(fixed && gear_held))
                 gear_next = gear + 2'd1;
             end
           end else begin
@@ -706,7 +711,7 @@ module jiastride_ctrl (
   always_comb
     case (reg_addr)
       3'd0:    reg_rdata = {4'd0, n_reg};
-      3'd1:    reg_rdata = {4'd0, gear_preset, preset, run};
+      3'd1:    reg_rdata = {2'd0, gear_held, 1'b0, gear_preset, preset, run};
       3'd2:    reg_rdata = {1'b0, band};
       3'd3:    reg_rdata = {1'b0, fine};
       3'd4:    reg_rdata = {3'd0, gear, range_err, lol, lock};

@@ -718,6 +718,39 @@ module tb_logic;
     report("lol_cleared_by_write", !lol && missing == 0, $sformatf("lol %0b", lol));
     supply_scale = 1.0;
 
+    // Gear held: a preset start in the widest gear with control bit 5 stays
+    // in that gear, and the same start without it steps down
+    begin
+      int  start_fine;
+      int  held_moves;
+      int  free_periods;
+      start_fine = int'(lock_fine(10, 14)) - 10;
+      stop_loop();
+      write_register(ADDR_BAND, 8'd14);
+      write_register(ADDR_FINE, 8'(start_fine));
+      write_register(ADDR_CONTROL, 8'h23);
+      read_register(ADDR_CONTROL, data);
+      ok = data == 8'h23;
+      held_moves = 0;
+      repeat (6 * dut.GEAR_WINDOW) begin
+        @(posedge ref_clk);
+        if (dut.gear != 2'd0)
+          held_moves++;
+      end
+      ok &= held_moves == 0 && dut.state == dut.TRACK && !lock;
+      stop_loop();
+      write_register(ADDR_CONTROL, 8'h03);
+      free_periods = 0;
+      while (free_periods < 6 * dut.GEAR_WINDOW && dut.gear == 2'd0) begin
+        @(posedge ref_clk);
+        free_periods++;
+      end
+      ok &= dut.gear != 2'd0;
+      report("preset_gear_held", ok,
+             $sformatf("control reads 0x%02h, %0d of %0d periods out of gear 0 with the hold bit, gear %0d after %0d periods without it",
+                       data, held_moves, 6 * dut.GEAR_WINDOW, dut.gear, free_periods));
+    end
+
     // Preset codes in the widest gear, 20 fine units from the lock code
     stop_loop();
     start_preset(14, 37, 0);
