@@ -33,6 +33,7 @@ xcore vdd 0 ref
 + fr1 fr0 pg3 pg2 pg1 pg0
 + upd ring_en gate_en
 + ref_clk early ck_loop clk_tile
++ ec3 ec2 ec1 ec0
 + jiastride_analog
 cload clk_tile 0 200f
 
@@ -41,7 +42,11 @@ cload clk_tile 0 200f
 * ----------------------------------------------------------------------
 xpin_ref pin_ref_n ref_clk vdd 0 sg13g2_inv_1
 xpin_early pin_early_n early vdd 0 sg13g2_inv_1
-ain [ref_clk early] [d_ref_clk d_early] to_logic
+xpin_ec3 pin_ec3_n ec3 vdd 0 sg13g2_inv_1
+xpin_ec2 pin_ec2_n ec2 vdd 0 sg13g2_inv_1
+xpin_ec1 pin_ec1_n ec1 vdd 0 sg13g2_inv_1
+xpin_ec0 pin_ec0_n ec0 vdd 0 sg13g2_inv_1
+ain [ref_clk early ec3 ec2 ec1 ec0] [d_ref_clk d_early d_ec3 d_ec2 d_ec1 d_ec0] to_logic
 * Both thresholds sit at vdd/2, because an unknown band between them lets
 * Icarus take 1-x-0 as two edges and step the controller twice.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
@@ -49,7 +54,7 @@ ain [ref_clk early] [d_ref_clk d_early] to_logic
 aregs [d_rst_n d_standby d_we d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] writes
 .model writes d_source input_file="@regs@"
 
-actrl [d_rst_n d_ref_clk d_early d_standby d_we d_a2 d_a1 d_a0
+actrl [d_ec3 d_ec2 d_ec1 d_ec0 d_rst_n d_ref_clk d_early d_standby d_we d_a2 d_a1 d_a0
 +      d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
 +     [d_n3 d_n2 d_n1 d_n0 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
 +      d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_r1 d_r0 d_p3 d_p2 d_p1 d_p0

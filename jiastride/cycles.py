@@ -183,10 +183,11 @@ def probe_deck(path, band, fines, vdd):
         "",
         "xcore vdd 0 ref n3 n2 n1 n0 bi6 bi5 bi4 bi3 bi2 bi1 bi0",
         "+ fi6 fi5 fi4 fi3 fi2 fi1 fi0 fr1 fr0 pg3 pg2 pg1 pg0",
-        "+ upd ring_en gate_en ref_clk early ck_loop clk_tile jiastride_analog",
+        "+ upd ring_en gate_en ref_clk early ck_loop clk_tile ec3 ec2 ec1 ec0 jiastride_analog",
         "cload clk_tile 0 200f",
         "xpin_ref pin_ref_n ref_clk vdd 0 sg13g2_inv_1",
         "xpin_early pin_early_n early vdd 0 sg13g2_inv_1",
+        *[f"xpin_ec{bit} pin_ec{bit}_n ec{bit} vdd 0 sg13g2_inv_1" for bit in range(3, -1, -1)],
         "",
     ]
     # The inverter inputs step as the bridges' outputs do, with a 50 ps ramp.
