@@ -50,7 +50,7 @@ The transistor testbench of the cell alone (edge_count_tb.sp) drives ck through 
 
 ### 4.2 Logic testbench
 
-The logic testbench gives the controller a count from its phase model. It ends with 0 failures in 48 cases and one listed miss. The four cases that were listed misses now pass, as given in Table 3, and a droop case at every N was added. At N = 10 the droop returned after 99 periods, one short of the 2 us limit, on a ring whose fine step is about 1.5 times that of the ring cell, and the case is listed.
+The logic testbench gives the controller a count from its phase model. It ends with 0 failures in 49 cases and one listed miss. The four cases that were listed misses now pass, as given in Table 3, and a droop case at every N was added. At N = 10 the droop returned after 83 to 99 periods, short of the 2 us limit, on a ring whose fine step is about 1.5 times that of the ring cell, and the case is listed.
 
 | Case | Before | With the count |
 |---|---|---|
