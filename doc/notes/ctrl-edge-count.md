@@ -86,4 +86,5 @@ The whole-loop bench (lock.sp) takes the four count lines into the logic through
 
 - Preset starts still step gears on the run test alone, so that they send the first controller's codes. The model's preset start at N = 6 held gear 2 for 21 us on it at typ. Either preset starts take the gear rule of starts from stored codes, with the twin cases compared in the slow gear only, or the gain table sweep sets the kicks at N = 6.
 - The lock test and its hold now differ from section 4.3 of the architecture, which needs the review of a change.
-- The model's fast corner and the cell's crossings were not run with this controller.
+- The model at the fast corner (after every change here, 25 minutes) read lock_ok = 1, lock_error_pct 0.0054 %, recovery_us 4.93 us, relock_n_us 1.69 us, spur_margin_db 35.33 dB, and relock_wake_us 2.10 us, which misses the 2 us of the row.
+- The cell's crossings were not run.
