@@ -5,7 +5,7 @@
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf
+CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf edge_count
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ

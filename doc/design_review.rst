@@ -245,3 +245,20 @@ waveforms. Each finding below was shown in a simulation.
      - Bench droop (9.62 % least stretch for 60 mV); the fit in the model
        bench. The band search leaves the lock code at fine 64 or slower, but
        no bench measures that margin yet (signoff/pending).
+   * - 24
+     - The detector wraps every ring cycle, so the lock test of runs and
+       balance passed slips, orbits and a false lock 1.3 % off after a wake.
+     - fatal
+     - A Johnson counter of ring edges (cell edge_count), sampled on the
+       reference edge. Lock needs a zero edge sum over the window and is
+       held while it stays zero; a slipped cycle holds the gear and moves
+       the integral code. This departs from the plan's lock test.
+     - Logic bench (the four cases of the slip listed before now pass);
+       model bench; bench lock at typ; design note on the ring-edge count.
+   * - 25
+     - The proportional kick in the slow gear's limit cycle moves the period
+       by 5.4 ps at slow, and the dither reaches 10.7 ps against 8 ps.
+     - serious
+     - Not yet changed. A smaller kick at N = 10 must be checked against
+       the damping, the spur and the whole-loop start.
+     - Bench cycles (limit-cycle run); listed in signoff/pending.

@@ -20,6 +20,7 @@ ngspice through d_cosim and Icarus Verilog.
                                ▲                               │              │ update toggle
                                │ ck_loop                       └─► retime ◄───┘ (ring-clocked)
                               ring ◄── band, fine thermometer, proportional and dither loads
+                               │ ck_loop ─► edge_count ─ Johnson count ─► ctrl (sampled on ref_clk)
                                │ ck_out                      ring_en (direct from ctrl)
                                └─► clock_gate ─► out_buf ─► clk_tile (200 fF)
 ```
@@ -34,6 +35,16 @@ through the controller's integral code. Code changes cross into the ring domain
 by an update toggle that retime synchronises before it loads all codes on one
 ring edge.
 
+Because the detector wraps every ring cycle, a slipping phase gives balanced
+decisions. A four-flop Johnson counter of rising ring edges (edge_count) is
+therefore sampled on every reference edge. The controller sums the edges counted
+less N over its lock window, and the sum telescopes to the last sample less the
+first, so it never wraps and is exact to one edge. Lock needs that sum to be zero
+besides the run and balance tests, and is held while it stays zero. A cycle
+gained or lost holds the gear and moves the integral code, so the loop also
+corrects frequency without paying back cycles (design note on the ring-edge
+count).
+
 ## 2 Operation
 
 At reset the controller calibrates every N from 6 to 12 in turn (band search,
@@ -47,7 +58,7 @@ The registers are listed in Table 1.
 | Address | Write | Read |
 |---|---|---|
 | 0 | N (6 to 12; other values are clamped) | N |
-| 1 | control: run (bit 0), preset (bit 1), preset gear (bits 3:2), clear the code table (bit 4) | run, preset, preset gear |
+| 1 | control: run (bit 0), preset (bit 1), preset gear (bits 3:2), clear the code table (bit 4), hold the preset gear (bit 5) | run, preset, preset gear, hold |
 | 2 | band preset | band in use |
 | 3 | fine preset | fine code in use |
 | 4 | any value clears lol | lock, lol, range_err, gear |
@@ -56,7 +67,9 @@ The registers are listed in Table 1.
 | 7 | | stored fine code of the indexed N |
 
 A start with preset = 1 takes the preset band, fine code and gear and holds the
-band (no band hops), as for bring-up and for the whole-loop testbench.
+band (no band hops), as for bring-up and for the whole-loop testbench. With bit 5
+set it also holds the gear, which the loop bench uses to compare the model with
+the transistors in the widest gear.
 
 ## 3 Results
 
@@ -67,7 +80,7 @@ runs of each bench at the corner named, on the schematic netlists.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error -0.014 % | | | lock | schematic |
+| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error -0.0052 % | | | lock | schematic |
 | Lowest frequency at 1.14 V (coverage_low) | 147.0 MHz | 105.7 MHz | 205.5 MHz | osc | schematic |
 | Highest frequency at 1.14 V (coverage_high) | 937.6 MHz | 738.1 MHz | 1183.4 MHz | osc | schematic |
 | Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.8 MHz | not run by hand | 249.4 MHz | osc | schematic |
@@ -77,13 +90,15 @@ runs of each bench at the corner named, on the schematic netlists.
 | Largest fine step (fine_step) | 0.0997 % | 0.124 % | 0.077 % | fine | schematic |
 | Largest fine step, first mismatch sample (fine_step_mismatch) | 0.093 % | | | fine | schematic |
 | Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
-| Model: largest fit residual of the ring law | 0.088 % | 0.147 % | 0.046 % | model | model fitted to schematic |
-| Model: lock from presets, writes of N and wake (lock_model) | 0 (false lock, see below) | 0 (false lock) | 1 before the bench stopped | model | model |
-| Model: longest relock after a write of N (relock_n) | 1.73 us | 1.81 us | 1.61 us | model | model |
-| Model: wake with +2 % and -2 % drift at N = 12 (relock_wake) | false lock at 1.76 us, -2 %: 1.78 us | false lock at 1.76 us, -2 %: 1.82 us | 9.66 us, -2 %: 1.38 us | model | model |
-| Model: recovery from a 20 mV step at N = 6, 9 and 12 (droop_recovery) | no recovery at N = 6; lock again after 7.9 and 8.2 us at N = 9 and 12 | 9.86 us | no recovery at N = 6 | model | model |
-| Model: carrier above the largest dither spur, N = 12 (spur) | 30.9 dB | 35.0 dB | 42.0 dB | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 41 cases, 4 listed misses | | | logic | RTL |
+| Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 (before the edge count) | 1 (before the edge count) | cycles | schematic |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 7.71 ps | 10.69 ps (before the edge count) | not run with the limit-cycle run | cycles | schematic |
+| Model: largest fit residual of the ring law | 0.086 % | 0.150 % | 0.035 % | model | model fitted to schematic |
+| Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0056 % | 1, 0.0096 % | 1, 0.0054 % | model | model |
+| Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.42 us | 3.45 us | 4.93 us | model | model |
+| Model: longest relock after a write of N (relock_n) | 1.73 us | 1.49 us | 1.69 us | model | model |
+| Model: wake with +2 % and -2 % drift (relock_wake) | 1.70 us | 1.66 us | 2.10 us (not met) | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | N = 6 not measured, N = 12 34.9 dB | 33.2 dB | 35.3 dB | model | model |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 49 cases, 1 listed miss | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 25 and fine 58 preset in the slow
@@ -98,14 +113,32 @@ larger phase errors are left to the acquisition gears. The plot
 
 The model rows come from the model bench, which fits the Verilog-A ring to the
 ring's own runs at the corner and runs the loop with the controller in d_cosim.
-It stops with an error at every corner: at typ and fast the N = 6 droop run's
-mean frequency does not return within 0.5 % before the run ends, and at typ and
-slow a wake or relock flagged a lock that did not hold, which the bench does not
-count as a relock. The figures in the table are read from the logs of those
-runs. After a wake at N = 12 with the ring 2 % faster than at
-storage, lock was flagged with the error still near 1.3 %, the slipping-lock
-fault that the logic testbench also lists. These rows are open in
-`signoff/pending`.
+A case whose loop never locks, or does not hold its lock, leaves its own figure
+unprinted, so that row fails alone. The figures above are from one `signoff sim`
+run of the model bench at each corner with the ring-edge count, one ngspice
+process each (typ 1724 s, slow 1615 s, fast 1343 s). At typ the preset start at
+N = 6 held an eight-period limit cycle in gear 2 and locked only after 21 us, so
+its spur window never held lock. At fast the worst wake at N = 12 took 2.10 us.
+Both rows are open in `signoff/pending`.
+
+The cycles bench takes the lock code from the model bench's ring fit and a probe
+of the core, then runs ten periods of the whole loop in the slow gear from a
+preset five to six fine units slow, where every decision must be late and every
+integral step must speed the ring up. A second whole-loop run beside it starts
+at the lock code, and the spread of its ring periods over five periods of the
+limit cycle, with the proportional kick, is the dither. At slow that run read
+10.69 ps against 8 ps before the ring-edge count entered the controller (design
+note on the dither at slow). The loop bench (`python3 -m jiastride.loop_bench`)
+is written but is not yet in the configuration; `signoff/pending` gives its
+scratch figures and why.
+
+The gain table's slow-gear entries come from a model sweep over the fractional
+lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
+moved N = 9 to p = 10. `make model-plots` draws `doc/model_standby_wake.png` and
+`doc/model_step_8_12.png` from the model fitted at typ with the present
+controller. `make crossings` runs each block's shortest bench at four crossings
+of the ranges; the results and the two open findings are in the design note on
+the crossings.
 
 Table 3 gives the figures of the block testbenches in `benches/`, run by hand on
 the schematic netlists at the corner named. They are design checks, not rows of
@@ -125,7 +158,8 @@ the specification.
 | clock_gate, shortest gck pulse with en toggled at 12 phases, 600 MHz | 48.8 / 48.2 / 49.1 % | `clock_gate_tb.sp`, typ / slow / fast | schematic |
 | out_buf duty added into 200 fF at 600 MHz | -0.04 / -0.24 / 0.00 % | `out_buf_tb.sp`, typ / slow / fast | schematic |
 | out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
-| Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit | model |
+| Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
+| edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
 `.ci/run` on a clean clone with an empty HOME took 85 minutes (5112 s) on 8 cores
 and ended in SIGNOFF OPEN, with every open row listed. The whole-loop lock run
@@ -148,7 +182,9 @@ On a fresh machine, two commands set up and run everything:
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
 | `make test` | builds everything from source, runs the Python tests and then `signoff run` on every configuration in `signoff/` |
 
-`make model-loop` runs the behavioural loop at the typical corner, and `make logic`
+`make model-sweep` and `make model-plots` run the gain table sweep and the model
+plots, `make crossings` the block benches at the crossings of the ranges (each
+run once, outside CI), `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus.
 
 ## 5 Files
