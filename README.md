@@ -90,8 +90,8 @@ runs of each bench at the corner named, on the schematic netlists.
 | Largest fine step (fine_step) | 0.0997 % | 0.124 % | 0.077 % | fine | schematic |
 | Largest fine step, first mismatch sample (fine_step_mismatch) | 0.093 % | | | fine | schematic |
 | Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
-| Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 (before the edge count) | 1 (before the edge count) | cycles | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 7.71 ps | 10.69 ps (before the edge count) | not run with the limit-cycle run | cycles | schematic |
+| Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | cycles | schematic |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 7.71 ps | 9.99 ps (not met) | 4.49 ps | cycles | schematic |
 | Model: largest fit residual of the ring law | 0.086 % | 0.150 % | 0.035 % | model | model fitted to schematic |
 | Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0056 % | 1, 0.0096 % | 1, 0.0054 % | model | model |
 | Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.42 us | 3.45 us | 4.93 us | model | model |
@@ -127,8 +127,7 @@ preset five to six fine units slow, where every decision must be late and every
 integral step must speed the ring up. A second whole-loop run beside it starts
 at the lock code, and the spread of its ring periods over five periods of the
 limit cycle, with the proportional kick, is the dither. At slow that run read
-10.69 ps against 8 ps before the ring-edge count entered the controller (design
-note on the dither at slow). The loop bench (`python3 -m jiastride.loop_bench`)
+9.99 ps against 8 ps (design note on the dither at slow). The loop bench (`python3 -m jiastride.loop_bench`)
 is written but is not yet in the configuration; `signoff/pending` gives its
 scratch figures and why.
 
@@ -161,10 +160,11 @@ the specification.
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
 | edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
-`.ci/run` on a clean clone with an empty HOME took 85 minutes (5112 s) on 8 cores
-and ended in SIGNOFF OPEN, with every open row listed. The whole-loop lock run
-starts only after the osc and fine runs ahead of it in the queue, so it sets the
-wall time.
+`.ci/run` on a clean clone of an earlier commit, with an empty HOME, took 85
+minutes (5112 s) on 8 cores and ended in SIGNOFF OPEN. With the cycles bench
+added, the whole-loop lock run starts about 36 minutes in and ends near 90
+minutes, and signoff runs the faults after it. The model-row fault is kept out
+of the configuration for that reason (`signoff/pending`).
 
 
 ## 4 Use

@@ -4,6 +4,8 @@
 
 The cycles bench at slow (`signoff sim ... cycles --corner slow`, schematic) read a peak-to-peak ring period deviation of 10.69 ps over the last five periods of its limit-cycle run, against the 8 ps of row dither_pp. The run starts in the slow gear at N = 10 from fine 70, 0.35 unit slow of the core's lock code of 69.65, with the first decision at the typical detector threshold. The proportional lines were loaded in 59 % of the window, so the loop was in its limit cycle.
 
+With the ring-edge count in the controller the same run read 9.99 ps at slow, with the kick loaded in 59 % of the window, and 7.71 ps at typ.
+
 The first version of the bench measured only its ten-period table run, in which every decision is late, so the proportional kick never switched and the figure (3.27 ps at typ, 3.55 ps at slow, 2.45 ps at fast) left out the largest term of the dither. That version was never committed.
 
 ## 2 Cause
