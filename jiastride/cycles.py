@@ -21,7 +21,7 @@ from time import monotonic
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import (MeasureError, code_changes, crossings, cycles_between,
                                read_wrdata)
 from jiastride.model_bench import fit_ring, measure_ring
@@ -242,12 +242,7 @@ def register_file(path, band, fine):
 
 
 def loop_deck(path, fields):
-    text = TEMPLATE.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("cycles.sp has a field that the bench does not fill")
-    path.write_text(text)
+    path.write_text(fill_template(TEMPLATE, fields, BenchError))
 
 
 def run_deck(deck, work, wave, stop):

@@ -17,7 +17,7 @@ from time import monotonic
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_bench import (MODEL, RTL, BenchError, Program, fit_ring, measure_ring,
                                    run_pair)
@@ -231,11 +231,7 @@ def loop_deck(case, logic, osdi, params, vdd, tref, park, periods, grid=LOOP_GRI
     shutil.copyfile(osdi, case / "ring.osdi")
     fields = {"vdd": f"{vdd:.4f}", "params": str(params), "tstep": f"{grid:.3e}",
               "tstop": f"{periods * tref:.6e}", "tmax": f"{LOOP_STEP:.3e}", "wave": "wave.txt"}
-    text = (MODEL / "loop_bench.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("loop_bench.sp has a field that is not filled")
+    text = fill_template(MODEL / "loop_bench.sp", fields, BenchError)
     text = set_param(text, "tref", f"{tref:.8e}")
     text = set_param(text, "phase_pre", f"{park:.4f}")
     deck = case / "loop.sp"

@@ -26,3 +26,13 @@ def kit_spiceinit(work, threads=1):
     with open(init, "a") as handle:
         handle.write(f"\nset num_threads={threads}\n")
     return init
+
+
+def fill_template(template, fields, error):
+    """Text of a deck template with every @key@ filled; error when one is left."""
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise error(f"{Path(template).name} has a field that the bench does not fill")
+    return text

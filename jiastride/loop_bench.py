@@ -33,7 +33,7 @@ from time import monotonic
 import numpy as np
 
 from jiastride import model_bench
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import MeasureError, crossings, read_wrdata
 from jiastride.model_bench import BenchError, Program
 from jiastride.model_fit import codes_for, law_period
@@ -264,11 +264,7 @@ def prepare_transistors(work, band, fine):
               "analog": str(ROOT / "spice" / "jiastride_analog.spice"),
               "writes": str(work / "loop_regs.txt"), "ctrl": str(build_ctrl(work)),
               "ref_high": f"{REF_HIGH:.4e}", "stop": f"{stop:.4e}", "wave": "loop_wave.txt"}
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("loop.sp has a field that the bench does not fill")
+    text = fill_template(ROOT / "benches" / "loop.sp", fields, BenchError)
     deck = work / "loop_transistors.sp"
     deck.write_text(text)
     return deck, work

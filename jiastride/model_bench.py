@@ -18,7 +18,7 @@ from time import monotonic, sleep
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
@@ -448,11 +448,7 @@ def prepare_loop(name, program, work, build, vdd):
     fields = {"vdd": f"{vdd:.4f}", "params": str(work / "ring_params.inc"),
               "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{LOOP_STOP:.3e}", "tmax": f"{LOOP_STEP:.3e}",
               "wave": "wave.txt"}
-    text = (MODEL / "loop_bench.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("loop_bench.sp has a field that the bench does not fill")
+    text = fill_template(MODEL / "loop_bench.sp", fields, BenchError)
     deck = case / "loop.sp"
     deck.write_text(text)
     return deck, case

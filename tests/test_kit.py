@@ -25,3 +25,14 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(FileNotFoundError):
         kit_spiceinit(tmp_path)
+
+
+def test_fill_template(tmp_path):
+    from jiastride.kit import fill_template
+    template = tmp_path / "deck.sp"
+    template.write_text(".param a = @a@\n.tran 1p @stop@\n")
+    assert fill_template(template, {"a": "2", "stop": "5n"}, ValueError) == ".param a = 2\n.tran 1p 5n\n"
+    with pytest.raises(ValueError):
+        fill_template(template, {"a": "2"}, ValueError)
+    with pytest.raises(FileNotFoundError):
+        fill_template(tmp_path / "missing.sp", {}, ValueError)
