@@ -21,7 +21,7 @@ from time import monotonic
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit, ngspice_command
 from jiastride.measure import (MeasureError, code_changes, crossings, cycles_between,
                                read_wrdata)
 from jiastride.model_bench import fit_ring, measure_ring
@@ -245,12 +245,12 @@ def loop_deck(path, fields):
     path.write_text(fill_template(TEMPLATE, fields, BenchError))
 
 
-def run_deck(deck, work, wave, stop):
+def run_deck(deck, work, wave, stop, background=False):
     """Run one deck; fail unless ngspice ended cleanly and the wave reaches stop."""
     begin = monotonic()
     log_path = work / (deck.stem + ".log")
     with open(log_path, "w") as log:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+        code = subprocess.run(ngspice_command(deck.name, background), cwd=work, stdout=log,
                               stderr=subprocess.STDOUT,
                               env=dict(os.environ, PDK="ihp-sg13g2")).returncode
     seconds = monotonic() - begin
@@ -519,7 +519,7 @@ def main():
         table_job = pool.submit(run_deck, work / "cycles_run.sp", work, "cycles_wave.txt",
                                 STOP_TIME)
         lock_job = pool.submit(run_deck, work / "cycles_lock.sp", work, "cycles_lock_wave.txt",
-                               LOCK_STOP)
+                               LOCK_STOP, background=True)
         wave, loop_seconds = table_job.result()
         lock_wave, lock_seconds = lock_job.result()
 

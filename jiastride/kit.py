@@ -8,6 +8,7 @@ import shutil
 from pathlib import Path
 
 SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
+BACKGROUND_NICE = 19
 
 
 def kit_spiceinit(work, threads=1):
@@ -36,3 +37,17 @@ def fill_template(template, fields, error):
     if "@" in text:
         raise error(f"{Path(template).name} has a field that the bench does not fill")
     return text
+
+
+def ngspice_command(deck, background=False):
+    """Batch command line of one ngspice run.
+
+    A bench that runs several decks at once starts all but its first in
+    the background, at the lowest priority, so that they take only cores
+    that no other run of the sign-off wants and never slow its longest
+    bench.
+    """
+    command = ["ngspice", "-b", str(deck)]
+    if background:
+        return ["nice", "-n", str(BACKGROUND_NICE)] + command
+    return command

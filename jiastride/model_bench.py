@@ -18,7 +18,7 @@ from time import monotonic, sleep
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit, ngspice_command
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
@@ -78,9 +78,9 @@ class BenchError(RuntimeError):
 # Running ngspice
 # ----------------------------------------------------------------------
 
-def start(deck, work):
+def start(deck, work, background=False):
     log = open(work / (deck.stem + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log,
+    process = subprocess.Popen(ngspice_command(deck.name, background), cwd=work, stdout=log,
                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     return process, log, monotonic()
 
@@ -101,25 +101,33 @@ def finish(job, deck, work):
 
 
 def run_pair(jobs):
-    """Run (deck, work) pairs in order, two at a time or MODEL_BENCH_JOBS."""
-    slots = int(os.environ.get("MODEL_BENCH_JOBS", "2"))
+    """Run (deck, work) pairs in order, MODEL_BENCH_JOBS (default 4) at a time.
+
+    The first slot runs at normal priority and the others in the
+    background, so a bench never takes more than one core from the rest
+    of the sign-off. List the longest deck first.
+    """
+    slots = int(os.environ.get("MODEL_BENCH_JOBS", "4"))
+    if slots < 1:
+        raise BenchError("MODEL_BENCH_JOBS must be at least 1")
     seconds = 0.0
     waiting = list(jobs)
-    running = []
+    running = {}
     try:
         while waiting or running:
-            while waiting and len(running) < slots:
-                deck, work = waiting.pop(0)
-                running.append((start(deck, work), deck, work))
-            for item in running:
+            for slot in range(slots):
+                if waiting and slot not in running:
+                    deck, work = waiting.pop(0)
+                    running[slot] = (start(deck, work, background=slot > 0), deck, work)
+            for slot, item in list(running.items()):
                 if item[0][0].poll() is not None:
-                    running.remove(item)
+                    del running[slot]
                     seconds += finish(*item)
                     break
             else:
                 sleep(1)
     finally:
-        for (process, log, _), _, _ in running:
+        for (process, log, _), _, _ in running.values():
             process.kill()
             process.wait()
             log.close()
@@ -263,10 +271,13 @@ def measure_ring(work, vdd):
                    hold(middle, 64, vdd, estimate(middle), LOAD_HOLD, dith=True)]
     supply_holds = [hold(band, 64, vdd + offset, estimate(band) * (1 + 1.7 * offset), SUPPLY_HOLD)
                     for band in (bands[0], bands[-1]) for offset in SUPPLY_OFFSETS]
-    grid_deck, grid_windows = prepare_ring("ring_grid", grid_holds, work)
+    # the grid in two decks beside the supply deck, each as long as it
+    half = (len(grid_holds) + 1) // 2
+    grid_decks = [prepare_ring(f"ring_grid{part}", holds, work)
+                  for part, holds in enumerate((grid_holds[:half], grid_holds[half:]))]
     supply_deck, supply_windows = prepare_ring("ring_supply", supply_holds, work)
-    seconds += run_pair([(grid_deck, work), (supply_deck, work)])
-    grid_periods = read_ring(grid_deck, grid_windows)
+    seconds += run_pair([(grid_decks[0][0], work), (grid_decks[1][0], work), (supply_deck, work)])
+    grid_periods = np.concatenate([read_ring(deck, windows) for deck, windows in grid_decks])
     supply_periods = read_ring(supply_deck, supply_windows)
 
     size = len(bands) * len(GRID_FINE)

@@ -36,3 +36,9 @@ def test_fill_template(tmp_path):
         fill_template(template, {"a": "2"}, ValueError)
     with pytest.raises(FileNotFoundError):
         fill_template(tmp_path / "missing.sp", {}, ValueError)
+
+
+def test_background_runs_at_lowest_priority():
+    from jiastride.kit import ngspice_command
+    assert ngspice_command("loop.sp") == ["ngspice", "-b", "loop.sp"]
+    assert ngspice_command("loop.sp", background=True) == ["nice", "-n", "19", "ngspice", "-b", "loop.sp"]
