@@ -39,7 +39,6 @@ module jiastride_ctrl (
   localparam int SETTLE       = 2;    // decisions skipped after a code change
   localparam int SEARCH_COUNT = 16;   // decisions counted for one trial band
   localparam int GEAR_WINDOW  = 8;    // decisions between gear steps
-  localparam int GEAR_RUN     = 4;    // run that holds the gear
   localparam int LOCK_WINDOW  = 32;
   localparam int LOCK_RUN     = 5;    // run that fails the lock test
   localparam int LOCK_BALANCE = 4;
@@ -265,7 +264,6 @@ module jiastride_ctrl (
   logic [1:0]  gear,          gear_next;
   logic [2:0]  run_length,    run_length_next;
   logic        last_early,    last_early_next;
-  logic        long_run,      long_run_next;
   logic [3:0]  gear_early,    gear_early_next;
   logic [31:0] history,       history_next;
   logic [5:0]  fill,          fill_next;
@@ -350,10 +348,11 @@ module jiastride_ctrl (
   // Next state
   // ----------------------------------------------------------------------
 
-  // A start with preset = 1 sends exactly the codes of the first controller,
-  // with no band hops and gear steps on the run test alone, as long as the
-  // edge count sees no cycle gained or lost. The whole-loop bench starts
-  // from presets and relies on this. Its lock is held on the count.
+  // A start with preset = 1 holds its band. Its gears step as those of a
+  // start from stored codes do. A preset start in the slow gear, or with
+  // the gear held, sends exactly the codes of the first controller as long
+  // as the edge count sees no cycle gained or lost. The whole-loop, cycles
+  // and loop benches start that way and rely on it.
   always_comb begin
     state_next        = state;
     timer_next        = timer;
@@ -364,7 +363,6 @@ module jiastride_ctrl (
     gear_next         = gear;
     run_length_next   = run_length;
     last_early_next   = last_early;
-    long_run_next     = long_run;
     gear_early_next   = gear_early;
     history_next      = history;
     fill_next         = fill;
@@ -550,22 +548,20 @@ module jiastride_ctrl (
 
           if (gear != 2'(SLOW_GEAR)) begin
             timer_next      = timer + 5'd1;
-            long_run_next   = long_run || run_length_next >= 3'(GEAR_RUN);
             gear_early_next = gear_early + {3'd0, early};
             gear_edges_next = gear_edges + 7'(edge_excess);
             if (timer == 5'(GEAR_WINDOW - 1)) begin
               // A phase that slips whole cycles is not captured, whatever
-              // its runs and counts. The run test stays for preset starts
-              // only, because the count sees the slip that it stood in for
-              // and a run from a pull-in that slips nothing only delays lock.
-              gear_hold = gear_edges_next != 7'sd0
-                       || (fixed && (long_run || run_length_next >= 3'(GEAR_RUN)));
+              // its runs and counts. The first controller's run test is
+              // gone, because the count sees the slip that it stood in for,
+              // and a limit cycle of runs of 4 that slips nothing held an
+              // acquisition gear for good.
+              gear_hold = gear_edges_next != 7'sd0;
               // A rotating phase gives short runs but unequal counts.
-              if (!fixed && (gear_early_next < 4'((GEAR_WINDOW - GEAR_BALANCE) / 2)
-                             || gear_early_next > 4'((GEAR_WINDOW + GEAR_BALANCE) / 2)))
+              if (gear_early_next < 4'((GEAR_WINDOW - GEAR_BALANCE) / 2)
+                  || gear_early_next > 4'((GEAR_WINDOW + GEAR_BALANCE) / 2))
                 gear_hold = 1'b1;
               timer_next      = 5'd0;
-              long_run_next   = 1'b0;
               run_length_next = 3'd0;
               gear_early_next = 4'd0;
               gear_edges_next = 7'sd0;
@@ -627,7 +623,6 @@ module jiastride_ctrl (
     // Entry to tracking
     if (state_next == TRACK && state != TRACK) begin
       timer_next      = 5'd0;
-      long_run_next   = 1'b0;
       run_length_next = 3'd0;
       gear_early_next = 4'd0;
       gear_edges_next = 7'sd0;
@@ -701,7 +696,6 @@ module jiastride_ctrl (
       gear         <= 2'd0;
       run_length   <= 3'd0;
       last_early   <= 1'b0;
-      long_run     <= 1'b0;
       gear_early   <= 4'd0;
       history      <= 32'd0;
       fill         <= 6'd0;
@@ -722,7 +716,6 @@ module jiastride_ctrl (
       gear         <= gear_next;
       run_length   <= run_length_next;
       last_early   <= last_early_next;
-      long_run     <= long_run_next;
       gear_early   <= gear_early_next;
       history      <= history_next;
       fill         <= fill_next;

@@ -76,9 +76,9 @@ module tb_logic;
 
   localparam real STEP         = 0.25;   // ns
   localparam int  HALF_STEPS   = 40;     // 10 ns
-  localparam real RETIME_DELAY = 6.0;    // ns from upd to the loaded code
   localparam int  EARLY_STEPS  = 2;      // decision 0.5 ns after the edge
 
+  real        retime_delay  = 6.0;      // ns from upd to the loaded code
   real        phase         = 0.37;     // ring cycles
   real        phase_before;
   int         ring_edges    = 0;        // rising edges since the ring started
@@ -115,7 +115,7 @@ module tb_logic;
   // Retime loads the codes a fixed delay after upd toggles
   always @(upd) begin
     load_pending = 1'b1;
-    load_time    = $realtime + RETIME_DELAY;
+    load_time    = $realtime + retime_delay;
   end
 
   // The divider counts rising ring edges (integer phases) from the restart,
@@ -423,6 +423,12 @@ module tb_logic;
   // the first controller drops it on the run and balance tests, so lock,
   // lol, gate_en and the status bits of lock and lol are left out, and the
   // twin's lock must stay asserted with lol clear.
+  //
+  // The twin steps acquisition gears on the balance test, where the first
+  // controller stepped on the run test, so preset starts are compared in
+  // the slow gear, with the gear held, and in gear 1 on alternate
+  // decisions, which pass both tests. With the gear held, every window of
+  // decisions holds a run of 4, so the first controller keeps its gear too.
   logic       twin_rst_n   = 1'b0;
   logic       twin_early   = 1'b0;
   logic [3:0] twin_count   = 4'd0;
@@ -435,6 +441,7 @@ module tb_logic;
   logic [37:0] twin_out;
   logic [37:0] first_out;
   logic        twin_done = 1'b0;
+  logic        twin_held = 1'b0;
 
   jiastride_ctrl twin (
     .ref_clk   (ref_clk),
@@ -504,13 +511,17 @@ module tb_logic;
 
   // Output bits compared before and after the first lock
   function automatic logic [37:0] compared(input bit locked);
+    // The first controller has no hold bit to read back
+    if (twin_held && twin_addr == ADDR_CONTROL)
+      return {8'b1101_1111, 30'h3fff_ffff};
     if (!locked)
       return '1;
     return {(twin_addr == ADDR_STATUS) ? 8'b1111_1100 : 8'hff, 26'h3ff_ffff, 4'b0001};
   endfunction
 
   // Sequences: control byte, wake or run start, percentage of early
-  // decisions, decisions
+  // decisions (0 for alternate decisions, -1 for runs of 4 to 7),
+  // decisions
   task automatic twin_sequence(input logic [7:0] control, input bit by_wake, input int early_pct,
                                input int decisions, inout logic [31:0] seed,
                                output int mismatches, output int unlocked,
@@ -518,7 +529,9 @@ module tb_logic;
                                output int band_min, output int band_max,
                                output int code_min, output int code_max);
     bit locked;
+    int run_left;
     mismatches = 0;
+    run_left   = 0;
     unlocked   = 0;
     locks      = 0;
     lol_sets   = 0;
@@ -546,7 +559,13 @@ module tb_logic;
       seed = {seed[30:0], seed[31] ^ seed[21] ^ seed[1] ^ seed[0]};
       if (early_pct > 0)
         twin_early = (seed[15:0] % 100) < early_pct;
-      else
+      else if (early_pct < 0) begin
+        if (run_left == 0) begin
+          twin_early = !twin_early;
+          run_left   = 4 + seed[1:0];
+        end
+        run_left--;
+      end else
         twin_early = (seed[15:0] % 64 == 0) ? twin_early : ((i % 2 == 0) ^ (i / 300 % 2 == 1 && i % 7 < 3));
       twin_addr = 3'(i % 5);
       #1;
@@ -575,19 +594,25 @@ module tb_logic;
     int          band_max;
     int          code_min;
     int          code_max;
-    static logic [7:0]  controls [5]  = '{8'h0f, 8'h0f, 8'h03, 8'h0b, 8'h07};
+    string       decisions;
+    static logic [7:0]  controls [5]  = '{8'h0f, 8'h0f, 8'h23, 8'h2b, 8'h07};
     static bit          wakes [5]     = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
-    static int          percents [5]  = '{0, 50, 70, 30, 0};
+    static int          percents [5]  = '{0, 50, -1, -1, 0};
     static string       names [5]     = '{"preset_wake_slow_gear", "preset_wake_random",
-                                   "preset_run_widest_early", "preset_wake_gear2_late",
+                                   "preset_run_widest_held", "preset_wake_gear2_held",
                                    "preset_run_gear1"};
     seed = 32'h1d2c_3b4a;
     for (int k = 0; k < 5; k++) begin
+      twin_held = controls[k][5];
       twin_sequence(controls[k], wakes[k], percents[k], 2000, seed,
                     mismatches, unlocked, locks, lol_sets, band_min, band_max, code_min, code_max);
+      if (percents[k] > 0)
+        decisions = $sformatf("%0d %% early", percents[k]);
+      else
+        decisions = (percents[k] < 0) ? "runs of 4 to 7" : "alternate";
       report(names[k], mismatches == 0 && unlocked == 0 && band_min == 25 && band_max == 25,
-             $sformatf("%0d mismatched edges of 4000 against the first controller, %0d edges after the first lock without lock or with lol, control 0x%02h by %0s, %0d %% early, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
-                       mismatches, unlocked, controls[k], wakes[k] ? "wake" : "run", percents[k],
+             $sformatf("%0d mismatched edges of 4000 against the first controller, %0d edges after the first lock without lock or with lol, control 0x%02h by %0s, %0s, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
+                       mismatches, unlocked, controls[k], wakes[k] ? "wake" : "run", decisions,
                        band_min, band_max, code_min / 4.0, code_max / 4.0, locks, lol_sets));
     end
     twin_done = 1'b1;
@@ -915,8 +940,7 @@ module tb_logic;
           if (dut.gear > gear_max[k]) gear_max[k] = dut.gear;
         end
       end
-      // A preset start steps on the run test alone, but the edge count
-      // holds its gear too
+      // A preset start takes the same gear rule
       stop_loop();
       start_preset(band, fine, 1);
       gear_fixed = 0;
@@ -1220,6 +1244,60 @@ module tb_logic;
         report($sformatf("droop_recovery_n%0d", droop_n[k]), ok, detail);
       supply_scale = 1.0;
       wait_lock(LOCK_LIMIT, periods, locked);
+    end
+
+    // Preset start in gear 2 at N = 6 on a ring with about the ring cell's
+    // fine step and a kick latency near one period (two ring-clocked flops
+    // and the load edge at 300 MHz). Gear 2 then settles into an
+    // eight-period limit cycle (EEEELLLL) that slips no cycle. On the run
+    // test alone, as preset starts stepped before, it held gear 2 for 152
+    // periods. The balance test passes it, so the start must reach the slow
+    // gear within two gear windows and lock.
+    begin
+      int    band_code;
+      int    gear2_periods;
+      int    start_periods;
+      string pattern;
+      stop_loop();
+      fine_coef    = 0.6 * 0.00178;
+      retime_delay = 10.0;
+      band_code    = int'($floor((f_fast / 0.3 - 1.0 - fine_coef * 64.0) / band_coef));
+      write_register(ADDR_N, 8'd6);
+      start_preset(band_code, int'(lock_fine(6, band_code)), 2);
+      do @(posedge ref_clk); while (!ring_en);
+      @(posedge ref_clk);
+      #0.1;
+      phase         = $floor(phase) + 0.53;
+      phase_restart = phase;
+      phase_edge    = phase;
+      gear2_periods = 0;
+      start_periods = 0;
+      pattern       = "";
+      locked        = 1'b0;
+      error_pct     = 100.0;
+      missing       = HOLD_PERIODS;
+      while (start_periods < LOCK_LIMIT && !locked) begin
+        @(negedge ref_clk);
+        start_periods++;
+        if (dut.state == dut.TRACK && dut.gear == 2'd2) begin
+          gear2_periods++;
+          if (gear2_periods <= 24)
+            pattern = {pattern, early ? "E" : "L"};
+        end
+        locked = lock;
+      end
+      if (locked) begin
+        mean_error(16, error_pct);
+        hold_lock(HOLD_PERIODS, missing);
+      end
+      report("preset_gear2_cycle_n6", locked && gear2_periods <= 2 * dut.GEAR_WINDOW && missing == 0
+                                      && error_pct < ERROR_LIMIT && error_pct > -ERROR_LIMIT,
+             $sformatf("%0d periods in gear 2 (decisions %s), lock %0d periods after the start, band %0d fine %.2f, error %.3f %%, %0d of %0d held periods unlocked",
+                       gear2_periods, pattern, start_periods, band, fine + frac / 4.0,
+                       error_pct, missing, HOLD_PERIODS));
+      stop_loop();
+      fine_coef    = 0.00178;
+      retime_delay = 6.0;
     end
 
     // Whole-run monitors
