@@ -262,3 +262,13 @@ waveforms. Each finding below was shown in a simulation.
      - Not yet changed. A smaller kick at N = 10 must be checked against
        the damping, the spur and the whole-loop start.
      - Bench cycles (limit-cycle run); listed in signoff/pending.
+   * - 26
+     - A preset start in an acquisition gear still stepped gears on the run
+       test alone, so the model's preset start at N = 6 held an eight-period
+       limit cycle in gear 2 for 21 us at typ and its spur was not measured.
+     - serious
+     - Preset starts in gears 0 to 2 step gears by the rule of starts from
+       stored codes (balance test and edge count); slow-gear and held-gear
+       starts send the codes they sent before.
+     - Logic bench (case preset_gear2_cycle_n6 and the held twin cases);
+       model bench at typ, slow and fast (spur met at every corner).

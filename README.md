@@ -92,13 +92,13 @@ runs of each bench at the corner named, on the schematic netlists.
 | Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
 | Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | cycles | schematic |
 | Period deviation in the slow gear's limit cycle (dither_pp) | 7.71 ps | 9.99 ps (not met) | 4.49 ps | cycles | schematic |
-| Model: largest fit residual of the ring law | 0.086 % | 0.150 % | 0.035 % | model | model fitted to schematic |
-| Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0056 % | 1, 0.0096 % | 1, 0.0054 % | model | model |
-| Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.42 us | 3.45 us | 4.93 us | model | model |
-| Model: longest relock after a write of N (relock_n) | 1.73 us | 1.49 us | 1.69 us | model | model |
-| Model: wake with +2 % and -2 % drift (relock_wake) | 1.70 us | 1.66 us | 2.10 us (not met) | model | model |
-| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | N = 6 not measured, N = 12 34.9 dB | 33.2 dB | 35.3 dB | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 49 cases, 1 listed miss | | | logic | RTL |
+| Model: largest fit residual of the ring law | 0.123 % | 0.201 % | 0.081 % | model | model fitted to schematic |
+| Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0071 % | 1, 0.0077 % | 1, 0.0059 % | model | model |
+| Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.12 us | 3.35 us | 4.83 us | model | model |
+| Model: longest relock after a write of N (relock_n) | 1.49 us | 1.65 us | 1.59 us | model | model |
+| Model: wake with +2 % and -2 % drift (relock_wake) | 1.82 us | 1.66 us | 1.90 us | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 31.8 dB | 37.5 dB | 32.5 dB | model | model |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 50 cases, 1 listed miss | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 25 and fine 58 preset in the slow
@@ -114,12 +114,16 @@ larger phase errors are left to the acquisition gears. The plot
 The model rows come from the model bench, which fits the Verilog-A ring to the
 ring's own runs at the corner and runs the loop with the controller in d_cosim.
 A case whose loop never locks, or does not hold its lock, leaves its own figure
-unprinted, so that row fails alone. The figures above are from one `signoff sim`
-run of the model bench at each corner with the ring-edge count, one ngspice
-process each (typ 1724 s, slow 1615 s, fast 1343 s). At typ the preset start at
-N = 6 held an eight-period limit cycle in gear 2 and locked only after 21 us, so
-its spur window never held lock. At fast the worst wake at N = 12 took 2.10 us.
-Both rows are open in `signoff/pending`.
+unprinted, so that row fails alone. The bench runs up to four ngspice
+processes, all but the first at the lowest priority, so that it takes no more
+than one core from the other benches. The figures above are from one
+`signoff sim` run of the model bench at each corner of the present tree, the
+three side by side beside other runs (typ 1198 s, slow 1104 s, fast 1253 s).
+Preset starts in the acquisition gears step gears by the rule of starts from
+stored codes (design note on the ring-edge count). Before that change the
+preset start at N = 6 held an eight-period limit cycle in gear 2 for 21 us at
+typ, and the worst wake at fast took 2.10 us. The wake at fast is now met by
+0.10 us, which `signoff/pending` lists as a thin margin.
 
 The cycles bench takes the lock code from the model bench's ring fit and a probe
 of the core, then runs ten periods of the whole loop in the slow gear from a
