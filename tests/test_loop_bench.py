@@ -5,27 +5,16 @@
 import numpy as np
 import pytest
 
-from jiastride.loop_bench import (CONTROL, agreement_pct, first_decision, integral_codes,
-                                  law_frequency, matched_high, phase_from_edges, read_code,
-                                  register_writes, return_time, window_mean)
+from jiastride.loop_bench import (CONTROL, agreement_pct, band_estimate, first_decision,
+                                  law_frequency, limit_cycle, matched_high,
+                                  phase_from_edges, read_code, register_writes, return_time,
+                                  ring_cycles, window_means)
 from jiastride.measure import MeasureError
 from jiastride.model_fit import law_period
 
 VDD = 1.2
 LAW = {"t0": 936e-12, "tb": 39.4e-12, "tb2": 0.0, "tf": 1.4e-12, "tfb": 0.0,
        "kv": 1.7, "kv2": 0.0, "vnom": VDD, "wd": 0.9}
-
-
-def held_gear(start, decisions, step=9, kick=116):
-    """Codes sent by a held acquisition gear, and its integral codes."""
-    codes, integral = [start], []
-    value = start
-    for early in decisions:
-        sign = 1 if early else -1
-        value += sign * step
-        integral.append(value)
-        codes.append(value + sign * kick)
-    return np.array(codes), np.array(integral)
 
 
 # ----------------------------------------------------------------------
@@ -71,48 +60,12 @@ def test_matched_high_moves_the_start_by_the_phase():
     assert matched_high(model, {"phase": 0.50}, 10e-9) == pytest.approx(9.6e-9)
     assert matched_high(model, {"phase": 0.95}, 10e-9) == pytest.approx(10.7e-9)
     with pytest.raises(MeasureError):
-        matched_high(dict(model, frequency=0.0), {"phase": 0.1})
+        matched_high(dict(model, frequency=0.0), {"phase": 0.1}, 10e-9)
 
 
 # ----------------------------------------------------------------------
-# Integral code
+# Law
 # ----------------------------------------------------------------------
-
-def test_integral_codes_known_answer():
-    decisions = [False, False, False, True, True, False, False, True, True, False]
-    codes, expected = held_gear(268, decisions)
-    integral, step, kick = integral_codes(codes, decisions)
-    assert (step, kick) == (9, 116)
-    assert integral.tolist() == expected.tolist()
-
-
-def test_integral_codes_swapped_sign_fails():
-    decisions = [False, False, True, True, False, True]
-    codes, _ = held_gear(268, decisions)
-    with pytest.raises(MeasureError):
-        integral_codes(codes, [not item for item in decisions])
-
-
-def test_integral_codes_shifted_decisions_fail():
-    decisions = [False, False, False, True, True, False, False, True]
-    codes, _ = held_gear(268, decisions)
-    with pytest.raises(MeasureError):
-        integral_codes(codes, decisions[1:] + [True])
-
-
-def test_integral_codes_garbled_input_fails():
-    decisions = [False, True, True, False]
-    codes, _ = held_gear(268, decisions)
-    codes[3] += 1
-    with pytest.raises(MeasureError):
-        integral_codes(codes, decisions)
-    with pytest.raises(MeasureError):
-        integral_codes(codes[:-1], decisions)
-    with pytest.raises(MeasureError):
-        integral_codes([268, 140], [False])
-    with pytest.raises(MeasureError):
-        integral_codes([268, np.nan, 150], [False, True])
-
 
 def test_law_frequency_counts_the_dither_load():
     whole = law_frequency(LAW, 25, 4 * 57, VDD)
@@ -123,53 +76,98 @@ def test_law_frequency_counts_the_dither_load():
 
 
 # ----------------------------------------------------------------------
-# Return time and agreement
+# Ring mean and return time
 # ----------------------------------------------------------------------
 
-def test_return_time_known_answer():
-    times = np.arange(10) * 20e-9
-    errors = np.array([-0.66, -0.5, -0.35, -0.19, -0.35, -0.29, -0.1, 0.1, -0.1, 0.1])
-    frequencies = 500e6 * (1 + errors / 100)
-    assert return_time(times, frequencies, 500e6, 0.003, hold=4) == pytest.approx(100e-9)
-    assert return_time(times, frequencies, 500e6, 0.006, hold=4) == pytest.approx(20e-9)
-    assert return_time(times, np.full(10, 500e6), 500e6, 0.003, hold=4) == 0.0
+def test_ring_cycles_from_edges_and_phase():
+    edges = np.arange(6) * 2e-9
+    assert ring_cycles(edges, np.arange(6.0), [3e-9, 9.5e-9]) == pytest.approx([1.5, 4.75])
+    with pytest.raises(MeasureError):
+        ring_cycles(edges, np.arange(6.0), 11e-9)
+    with pytest.raises(MeasureError):
+        ring_cycles(edges[::-1], np.arange(6.0), 3e-9)
+    with pytest.raises(MeasureError):
+        ring_cycles(edges, np.arange(6.0)[::-1], 3e-9)
+    with pytest.raises(MeasureError):
+        ring_cycles(edges, [0, 1, np.nan, 3, 4, 5], 3e-9)
+
+
+def test_window_means_known_answer():
+    # 500 MHz for 40 ns, then 505 MHz
+    time = np.linspace(0, 200e-9, 2001)
+    cycles = np.where(time < 40e-9, 500e6 * time, 20 + 505e6 * (time - 40e-9))
+    middles, frequencies = window_means(time, cycles, 0.0, 200e-9, 40e-9, 20e-9)
+    assert middles == pytest.approx(20e-9 + 20e-9 * np.arange(9))
+    assert frequencies[0] == pytest.approx(500e6)
+    assert frequencies[1] == pytest.approx(502.5e6)
+    assert frequencies[2:] == pytest.approx(np.full(7, 505e6))
+    with pytest.raises(MeasureError):
+        window_means(time, cycles, 0.0, 50e-9, 40e-9, 20e-9)
+
+
+def test_window_means_of_a_limit_cycle_carry_no_dither():
+    # the frequency alternates +2 % and -2 % every 20 ns
+    time = np.arange(0, 241) * 1e-9
+    frequency = 500e6 * (1 + 0.02 * np.where((time // 20e-9) % 2 == 0, 1, -1))
+    cycles = np.concatenate([[0.0], np.cumsum(frequency[:-1] * 1e-9)])
+    _, whole = window_means(time, cycles, 0.0, 240e-9, 40e-9, 1e-9)
+    _, part = window_means(time, cycles, 0.0, 240e-9, 30e-9, 1e-9)
+    assert whole == pytest.approx(np.full(whole.size, 500e6))
+    assert np.ptp(part) > 0.01 * 500e6
+
+
+def test_return_time_interpolates_the_crossing():
+    middles = np.arange(10) * 10e-9
+    errors = np.array([0.9, 0.7, 0.5, 0.4, 0.2, 0.1, 0.0, -0.1, 0.1, 0.0]) / 100
+    time, floor = return_time(middles, 500e6 * (1 + errors), 500e6, 0.003, hold=20e-9)
+    assert time == pytest.approx(35e-9)
+    assert not floor
+    time, _ = return_time(middles, 500e6 * (1 + errors), 500e6, 0.006, hold=20e-9)
+    assert time == pytest.approx(15e-9)
 
 
 def test_return_time_sign_of_the_error_does_not_matter():
-    times = np.arange(8) * 20e-9
-    errors = np.array([0.7, 0.5, 0.35, 0.1, -0.1, 0.1, -0.1, 0.1])
-    rising = return_time(times, 500e6 * (1 + errors / 100), 500e6, 0.003, hold=4)
-    falling = return_time(times, 500e6 * (1 - errors / 100), 500e6, 0.003, hold=4)
-    assert rising == falling == pytest.approx(60e-9)
+    middles = np.arange(8) * 10e-9
+    errors = np.array([0.7, 0.5, 0.35, 0.25, -0.1, 0.1, -0.1, 0.1]) / 100
+    rising, _ = return_time(middles, 500e6 * (1 + errors), 500e6, 0.003, hold=20e-9)
+    falling, _ = return_time(middles, 500e6 * (1 - errors), 500e6, 0.003, hold=20e-9)
+    assert rising == pytest.approx(25e-9)
+    assert falling == pytest.approx(25e-9)
+
+
+def test_return_time_at_the_floor():
+    middles = 60e-9 + np.arange(6) * 10e-9
+    time, floor = return_time(middles, np.full(6, 500.5e6), 500e6, 0.003, hold=20e-9)
+    assert time == pytest.approx(60e-9)
+    assert floor
 
 
 def test_return_time_needs_a_held_return():
-    times = np.arange(6) * 20e-9
-    errors = np.array([-0.66, -0.5, -0.35, -0.35, -0.2, -0.1])
+    middles = np.arange(6) * 10e-9
+    errors = np.array([0.66, 0.5, 0.35, 0.35, 0.31, 0.1]) / 100
     with pytest.raises(MeasureError):
-        return_time(times, 500e6 * (1 + errors / 100), 500e6, 0.003, hold=4)
+        return_time(middles, 500e6 * (1 + errors), 500e6, 0.003, hold=20e-9)
     with pytest.raises(MeasureError):
-        return_time(times, np.full(6, 490e6), 500e6, 0.003, hold=1)
+        return_time(middles, np.full(6, 490e6), 500e6, 0.003, hold=0.0)
 
 
 def test_return_time_garbled_input_fails():
-    times = np.arange(4) * 20e-9
+    middles = np.arange(4) * 10e-9
     with pytest.raises(MeasureError):
-        return_time(times, [500e6, np.nan, 500e6, 500e6], 500e6)
+        return_time(middles, [500e6, np.nan, 500e6, 500e6], 500e6)
     with pytest.raises(MeasureError):
-        return_time(times[::-1], np.full(4, 500e6), 500e6, hold=1)
+        return_time(middles[::-1], np.full(4, 500e6), 500e6, hold=0.0)
     with pytest.raises(MeasureError):
-        return_time(times, np.full(3, 500e6), 500e6, hold=1)
+        return_time(middles, np.full(3, 500e6), 500e6, hold=0.0)
     with pytest.raises(MeasureError):
         return_time([], [], 500e6)
 
 
-def test_window_mean_cancels_a_limit_cycle():
-    cycle = np.tile([-0.44, -0.24, -0.05, 0.16, -0.05, -0.24], 3)
-    assert window_mean(cycle, 6) == pytest.approx(np.full(13, -0.86 / 6))
-    assert window_mean([1.0, 2.0, 3.0, 5.0], 2).tolist() == [1.5, 2.5, 4.0]
-    with pytest.raises(MeasureError):
-        window_mean([1.0, 2.0], 3)
+def test_limit_cycle_of_the_decisions():
+    assert limit_cycle([False, False, True] + [False, False, True, True] * 2) == 4
+    assert limit_cycle([True] + [False, False, False, True, True, True] * 2) == 6
+    assert limit_cycle([False, False, True, True, False, False, False, True]) == 0
+    assert limit_cycle([False] * 12) == 0
 
 
 def test_agreement_in_both_orders():
@@ -180,6 +178,31 @@ def test_agreement_in_both_orders():
         agreement_pct(0.0, 0.1)
     with pytest.raises(MeasureError):
         agreement_pct(0.1, np.nan)
+
+
+# ----------------------------------------------------------------------
+# Band of the target
+# ----------------------------------------------------------------------
+
+def test_band_estimate_on_a_parabola():
+    bands = np.array([0, 32, 64])
+    periods = 1.0e-9 + 30e-12 * bands + 0.1e-12 * bands ** 2
+    target = 1.0e-9 + 30e-12 * 25 + 0.1e-12 * 25 ** 2
+    assert band_estimate(bands, periods, target) == pytest.approx(25.0)
+    assert band_estimate(bands, periods, periods[-1]) == pytest.approx(64.0)
+
+
+def test_band_estimate_fails_outside_or_out_of_order():
+    bands = np.array([0, 32, 64])
+    periods = np.array([1.0e-9, 2.0e-9, 3.2e-9])
+    with pytest.raises(MeasureError):
+        band_estimate(bands, periods, 3.5e-9)
+    with pytest.raises(MeasureError):
+        band_estimate(bands, periods[::-1], 2.0e-9)
+    with pytest.raises(MeasureError):
+        band_estimate(bands[:2], periods[:2], 1.5e-9)
+    with pytest.raises(MeasureError):
+        band_estimate(bands, [1.0e-9, np.nan, 3.2e-9], 2.0e-9)
 
 
 # ----------------------------------------------------------------------
@@ -201,5 +224,6 @@ def test_register_writes(tmp_path):
     assert writes == {0: 10, 2: 25, 3: 67, 1: CONTROL}
     assert CONTROL == 0x23
     control_row = [values for values in bits.values() if values[2] and word(values[3:6]) == 1][0]
-    assert control_row[1] == 0
-    assert f"{wake * 1e9:g}n" in bits
+    assert control_row[1] == 1
+    assert bits[f"{wake * 1e9:g}n"][1:3] == [0, 0]
+    assert 130e-9 < wake < 139e-9
