@@ -98,6 +98,7 @@ runs of each bench at the corner named, on the schematic netlists.
 | Model: longest relock after a write of N (relock_n) | 1.49 us | 1.65 us | 1.59 us | model | model |
 | Model: wake with +2 % and -2 % drift (relock_wake) | 1.82 us | 1.66 us | 1.90 us | model | model |
 | Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 31.8 dB | 37.5 dB | 32.5 dB | model | model |
+| Return from ten fine units slow, gear 0 held, model against transistors (model_agreement) | not measured | not measured | 0.56 % | loop | model and schematic |
 | Logic testbench (logic_bench, logic_cases) | 0 failures in 50 cases, 1 listed miss | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
@@ -131,9 +132,18 @@ preset five to six fine units slow, where every decision must be late and every
 integral step must speed the ring up. A second whole-loop run beside it starts
 at the lock code, and the spread of its ring periods over five periods of the
 limit cycle, with the proportional kick, is the dither. At slow that run read
-9.99 ps against 8 ps (design note on the dither at slow). The loop bench (`python3 -m jiastride.loop_bench`)
-is written but is not yet in the configuration; `signoff/pending` gives its
-scratch figures and why.
+9.99 ps against 8 ps (design note on the dither at slow).
+
+The loop bench fits the ring near the lock code of N = 10 and starts the loop
+ten fine units slow with gear 0 held, once on the fitted model and once on
+transistors from the same ring phase, and judges both by the ring's own mean
+over six-period windows. At fast the two returns agree within 0.56 %. At typ and
+slow gear 0 settles into limit cycles of four to seven periods that differ
+between model and transistors, so the row is open there (design note on the
+loop bench's mean). Those runs also showed that the reference edge can sample
+the ring-edge count just after a rising ring edge and read one edge short for a
+period, which the controller takes as a slipped cycle. That is listed in
+`signoff/pending`.
 
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
