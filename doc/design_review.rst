@@ -272,3 +272,22 @@ waveforms. Each finding below was shown in a simulation.
        starts send the codes they sent before.
      - Logic bench (case preset_gear2_cycle_n6 and the held twin cases);
        model bench at typ, slow and fast (spur met at every corner).
+   * - 27
+     - The loop bench judged the return by the integral code through the
+       fitted law, whose local error of up to 0.3 % entered the transistor
+       figure, and gear 0 settles into limit cycles of four to seven periods.
+     - moderate
+     - Both runs are judged by the ring's own mean over six-period windows,
+       with the ring fitted near the lock code. The row stays open at typ
+       and slow, where model and transistors settle into different cycles.
+     - Bench loop at typ, slow and fast; design note on the loop bench's
+       mean; listed in signoff/pending.
+   * - 28
+     - The reference edge can sample the ring-edge count just after a rising
+       ring edge and read one edge short for a period, and the controller
+       then moves the integral code by a whole cycle and back.
+     - serious
+     - Not yet changed. The count's sampling instant, or the controller's
+       response to a single-period excess, must be made immune.
+     - Bench loop (three transistor runs from starts far from lock); listed
+       in signoff/pending.
