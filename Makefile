@@ -11,7 +11,7 @@ XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' 
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
 SWEEP   := build/gain_sweep
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop test logic clean
 
 all: lock
 
@@ -71,6 +71,10 @@ model-plots: model rtl $(SWEEP)/fit.json
 # Block benches at the crossings of the ranges, once and outside CI
 crossings: netlists
 	python3 -m jiastride.crossings
+
+# Band hop 63/64 on the analog core, once and outside CI
+band-hop: netlists
+	python3 -m jiastride.band_hop --corners typ,slow,fast --jobs 2
 
 logic: rtl
 	bash tests/logic/run_logic.sh
