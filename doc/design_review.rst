@@ -291,3 +291,15 @@ waveforms. Each finding below was shown in a simulation.
        response to a single-period excess, must be made immune.
      - Bench loop (three transistor runs from starts far from lock); listed
        in signoff/pending.
+   * - 29
+     - Retime switches every band bit on one ring edge, so most band
+       switches turn while their node is high: the hop cycle's period moves
+       by up to 5.8 % and a plate turned off over a high node keeps a memory
+       of 0.072 %. The controller's band step of 20 fine units is about half
+       the ring's step at typ.
+     - serious
+     - Not yet changed. Node-gated switch gates removed the memory in a
+       trial, but the trial cell shifts the lock code and leaves an off
+       bit's gate floating; the band step must be measured at calibration.
+     - make band-hop; design note on the band hop; listed in
+       signoff/pending.

@@ -148,10 +148,17 @@ period, which the controller takes as a slipped cycle. That is listed in
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
 moved N = 9 to p = 10. `make model-plots` draws `doc/model_standby_wake.png` and
-`doc/model_step_8_12.png` from the model fitted at typ with the present
-controller. `make crossings` runs each block's shortest bench at four crossings
+`doc/model_step_8_12.png` from the model fitted at typ, with the controller
+before preset starts took the gear rule of starts from stored codes. `make crossings` runs each block's shortest bench at four crossings
 of the ranges; the results and the two open findings are in the design note on
 the crossings.
+
+`make band-hop` runs the hop from band 63 to 64 and back on the analog core. On
+the present ring cell no runt reaches clk_tile, but 27 of the 49 band switches
+turn while their node is high at typ, which moves the hop cycle's period by up to 5.8 % and
+leaves band 63 0.072 % slower after two hops; a trial with node-gated switch
+gates and the band step in fine units are in the design note on the band hop
+and in `signoff/pending`.
 
 Table 3 gives the figures of the block testbenches in `benches/`, run by hand on
 the schematic netlists at the corner named. They are design checks, not rows of
@@ -197,7 +204,8 @@ On a fresh machine, two commands set up and run everything:
 | `make test` | builds everything from source, runs the Python tests and then `signoff run` on every configuration in `signoff/` |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
-plots, `make crossings` the block benches at the crossings of the ranges (each
+plots, `make crossings` the block benches at the crossings of the ranges, and
+`make band-hop` the 63/64 band hop on the analog core at three corners (each
 run once, outside CI), `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus.
 
