@@ -181,11 +181,13 @@ the specification.
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
 | edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
-`.ci/run` on a clean clone of an earlier commit, with an empty HOME, took 85
-minutes (5112 s) on 8 cores and ended in SIGNOFF OPEN. With the cycles bench
-added, the whole-loop lock run starts about 36 minutes in and ends near 90
-minutes, and signoff runs the faults after it. The model-row fault is kept out
-of the configuration for that reason (`signoff/pending`).
+`.ci/run` on a clean clone of an earlier commit, with an empty HOME, took 97
+minutes (5802 s) on 8 cores and ended in SIGNOFF OPEN, with two faults. The loop
+bench has entered since, beside the whole-loop lock run, and the benches run
+their extra ngspice processes at the lowest priority, so that the lock run keeps
+its core. signoff plants each fault at every corner, two corners at a time, so
+the model-row fault would add two model-bench runs to CI. It is configured to
+run only with `signoff run --release` (`signoff/pending`).
 
 
 ## 4 Use
