@@ -91,7 +91,7 @@ runs of each bench at the corner named, on the schematic netlists.
 | Largest fine step, first mismatch sample (fine_step_mismatch) | 0.093 % | | | fine | schematic |
 | Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
 | Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | cycles | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 7.71 ps | 9.99 ps (not met) | 4.49 ps | cycles | schematic |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 7.68 ps | 9.99 ps (not met) | 4.49 ps | cycles | schematic |
 | Model: largest fit residual of the ring law | 0.123 % | 0.201 % | 0.081 % | model | model fitted to schematic |
 | Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0071 % | 1, 0.0077 % | 1, 0.0059 % | model | model |
 | Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.12 us | 3.35 us | 4.83 us | model | model |
@@ -181,13 +181,15 @@ the specification.
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
 | edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
-`.ci/run` on a clean clone of an earlier commit, with an empty HOME, took 97
-minutes (5802 s) on 8 cores and ended in SIGNOFF OPEN, with two faults. The loop
-bench has entered since, beside the whole-loop lock run, and the benches run
-their extra ngspice processes at the lowest priority, so that the lock run keeps
-its core. signoff plants each fault at every corner, two corners at a time, so
-the model-row fault would add two model-bench runs to CI. It is configured to
-run only with `signoff run --release` (`signoff/pending`).
+`.ci/run` on a clean clone of the commit before this text (ec87006), with an
+empty HOME, took 104 minutes (6254 s) on 8 cores and ended in SIGNOFF OPEN, over
+the 100 minutes it must keep. The whole-loop lock run started 31 minutes in and
+took 54 minutes, the loop bench at fast ended 2 minutes after it, and the two
+faults took 17 minutes, because signoff plants a fault at every corner, two
+corners at a time, and the fine-range fault reruns the osc bench three times.
+The benches run their extra ngspice processes at the lowest priority, so that
+the lock run keeps its core. The model-row fault would add two model-bench runs,
+so it is configured to run only with `signoff run --release` (`signoff/pending`).
 
 
 ## 4 Use
