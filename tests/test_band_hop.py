@@ -7,6 +7,7 @@ import pytest
 
 from jiastride import band_hop
 from jiastride.measure import MeasureError, read_wrdata
+from waves import clock
 
 VDD = 1.2
 STEP = 5e-12
@@ -14,13 +15,7 @@ EDGE = 40e-12
 
 
 def square(time, rises, falls):
-    """Clock with linear edges centred on the given mid-rail crossings."""
-    value = np.zeros_like(time)
-    for rise in rises:
-        value += VDD * np.clip((time - rise) / EDGE + 0.5, 0, 1)
-    for fall in falls:
-        value -= VDD * np.clip((time - fall) / EDGE + 0.5, 0, 1)
-    return value
+    return clock(time, rises, falls, EDGE, VDD)
 
 
 def edges_of(periods, start):

@@ -7,20 +7,11 @@ import pytest
 
 from jiastride import cycles
 from jiastride.measure import MeasureError
+from waves import clock
 
 VDD = 1.2
 LEVEL = VDD / 2
 STEP = 5e-12
-
-
-def clock(time, rises, falls, edge=20e-12):
-    """Clock with linear edges centred on the given crossing times."""
-    value = np.zeros_like(time)
-    for rise in rises:
-        value += VDD * np.clip((time - rise) / edge + 0.5, 0, 1)
-    for fall in falls:
-        value -= VDD * np.clip((time - fall) / edge + 0.5, 0, 1)
-    return value
 
 
 def lines(time, names, values, changes):
