@@ -12,6 +12,43 @@ The first version of the bench measured only its ten-period table run, in which 
 
 At slow a fine unit is worth 1.79 ps of period at 500 MHz. The slow gear's proportional kick at N = 10 is 12 quarter units, so it alone moves the period by 5.4 ps. The integral adds half a unit a step, the modulator one toggling unit, and the ring's own period at fixed codes varies by 1.3 to 1.8 ps from cycle to cycle with the divider's and retime's loads. The gain sweep of the model at typ, where a unit is about 1.39 ps, gave 6.8 ps for the same gains.
 
-## 3 Status
+## 3 Attempts
 
-Not fixed. A proportional gain of 8 quarter units at N = 10 would lower the kick by 1.8 ps at slow, but the slow-gear damping and the spur must be checked again in the model sweep, and the whole-loop lock at typ starts with these gains. The row stays open with its figure.
+### 3.1 Attempt 1: the gain table with the ring-edge count
+
+The gain table as it stood (p = 12 and step3 = 2 quarter units at N = 10) with the ring-edge count in the controller. The cycles bench on the schematic read 9.99 ps at slow, with the kick loaded in 59 % of the window, and 7.71 ps at typ. Not met.
+
+### 3.2 Attempt 2: the slow gear of N = 11 and 12 at N = 10
+
+The slow gear of N = 10 took the proportional gain and integral step of N = 11 and 12, p = 8 and step3 = 1 quarter units, with cycle left at 1. The kick at slow falls from 5.4 ps to 3.6 ps. The integral step falls with it because the gain table sweep over the lock code (sections 3 and 4 of its record) gave a worse case of 7.54 ps at typ for p = 10 with step3 = 2, against 6.84 ps for p = 12, as the integral wandered further, while N = 11 and 12 held 5.45 ps with p = 8 and step3 = 1. The ratio p / step3 of 8 is that of N = 11 and 12, above the 2.5 that the stability rule of the architecture (section 4.2) asks with a latency of a quarter period.
+
+The runs made with the change are given in Table 1. The transistor rows come from `signoff sim signoff/jiastride.toml cycles --corner slow` and `... lock --corner typ`. The model rows come from a scratch program, not kept in the tree, that ran the gain sweep's four lock-code cases and the model bench's droop run at N = 10 on the ring fitted at slow by the gain sweep's ring fit (residual 0.20 %), with the earlier entry run beside them for comparison. The model figures are the worst of the four lock-code fractions.
+
+| Run | Source | Figures with p = 8, step3 = 1 | Same run with p = 12, step3 = 2 | Result |
+|---|---|---|---|---|
+| logic testbench | Icarus | 0 failures of 50 cases, 0 unknown outputs; droop at N = 10 within 0.5 % after 197 periods (3.9 us) | 83 periods (1.7 us), a listed miss | met |
+| cycles bench at slow, limit-cycle run | schematic | 9.31 ps over five periods, kick loaded 40 % of the window | 9.99 ps (attempt 1) | not met |
+| cycles bench at slow, ten-period table run | schematic | lock_ok 1, 5.89 ps | lock_ok 1 | met |
+| lock bench at typ | schematic | lock_ok 0, no lock by the end of the run at 960 ns | lock at 0.800 us, held 7 periods | not met |
+| droop of 20 mV at N = 10, slow | model | within 0.5 % after 4.61 us, lock again and held, error -0.006 % | 2.19 us | met |
+| preset start at N = 10, slow | model | lock 1.33 us after the write, held, error 0.002 % | 1.33 us, error -0.011 % | met |
+| wake at the lock phase at N = 10, slow | model | lock in 4 of 4, error 0.0017 % at most | 4 of 4, 0.0050 % | met |
+| limit cycle at N = 10, slow | model | spur margin 33.6 dB, dither 6.58 ps | 32.5 dB, 8.31 ps | met |
+
+The cycles bench took 1262 s (ring fit 373 s, probe 109 s and whole-loop runs of 532 s and 928 s of ngspice), the lock bench 38 minutes of one core, the model's ring fit 275 s and its ten loop runs 304 s. The two reruns that saved the nets below took 658 s and 605 s.
+
+The nets of both whole-loop runs of the cycles bench were saved again in reruns of the same decks, which gave the same ring edges to the picosecond, with the modulator's unit, the fine lines at the code, the terminal count and the edge count added. They show three terms besides the kick, whose share is 3.1 ps as the mean of the kicked and unkicked cycles in the window.
+
+1. The ring cycle in which ref_clk falls is 2.7 ps shorter than the mean of the cycles with the same kick (1.2 to 3.8 ps), and the next one 1.9 ps longer, in every period of the window. The deck's supply is ideal, so the disturbance reaches the ring through the loads and lines on its nodes and not through the supply. The behavioural blocks of the model do not have it, which accounts for much of the gap between the model's 6.58 ps and the transistors' 9.31 ps.
+2. When the integral code rolled from 68.75 to 69.00, the modulator's unit, set for four ring cycles by the old fraction, overlapped the new whole unit for about two cycles, so the load stood one unit above the new code. The longest cycle of the window (2004.16 ps) is such a cycle with the kick on.
+3. The shortest cycle (1994.85 ps) is the cycle at the falling reference edge, unkicked, at code 69.00.
+
+The lock bench's run shows why it did not lock. From the preset the decisions ran five late and then eleven early (periods 11 to 21), while the quarter-unit steps slowed the ring back from a falling edge 229 ps ahead of the reference edge, against about 150 ps in the limit cycle that followed. From period 22 the decisions alternated with runs of at most three and no cycle slipped, but the run of eleven restarted the 32-decision window, so lock could not be asserted before about 1.1 us, after the run's end at 960 ns. With p = 12 and step3 = 2 the same start locked at 0.800 us, the earliest instant.
+
+In the table run of the cycles bench the phase slipped 0.41 cycle over the ten periods, not the 0.30 the bench's preset rule predicts with steps of half a unit. In its last period the edge count's lines changed 68 ps after ref_clk sampled them, so the controller read one edge short and moved the integral code by a further quarter unit. That is the sampling race of the edge count already listed, reached here because the smaller step lets the phase slip further.
+
+The attempt is not taken. It met the model's checks and lowered the transistor figure by 0.7 ps, but it left the dither at 9.31 ps against 8 ps and stopped the whole-loop lock at typ from locking within its run. The entry of N = 10 goes back to p = 12 and step3 = 2.
+
+## 4 Status
+
+Not fixed. The gains are not the lever that remains. With the kick at 3.1 ps the other terms still make 6.2 ps, so even a kick of one unit would leave about 7.8 ps, with less damping. The disturbance of the ring at the falling reference edge and the modulator's carry that overlaps a change of the whole code are the terms to remove next, and neither is in the model. The row stays open with its figure of 9.99 ps.
