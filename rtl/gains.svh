@@ -24,10 +24,6 @@ typedef struct packed {
 // At N = 9 the slow gear's integral can wander over two fine integers,
 // which with p = 12 gives 8.2 ps of dither, so N = 9 takes p = 10 from the
 // gain table sweep over the lock code (section 3 of its record).
-// N = 10 takes the slow gear of N = 11 and 12 (p = 8, step3 = 1). With
-// p = 12 its kick alone is 5.4 ps of period at slow, and p = 10 with
-// step3 = 2 let the integral wander further in the sweep, so the integral
-// step falls with the kick.
 //
 // cycle is the slow gear's move of the integral code, in quarter units,
 // for each ring cycle that the edge count sees gained or lost. It closes a
@@ -50,6 +46,6 @@ function automatic gain_t gain_table(input logic [3:0] n_value);
     4'd12: return {6'd20,  6'd10,  6'd5,   6'd6,   6'd3,   6'd1,   6'd1,   4'd8,   6'd1};
     // N = 10, also taken for codes outside 6 to 12
     default:
-           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd1,   4'd8,   6'd1};
+           return {6'd29,  6'd14,  6'd7,   6'd9,   6'd4,   6'd1,   6'd2,   4'd12,  6'd1};
   endcase
 endfunction
