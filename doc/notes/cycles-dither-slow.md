@@ -26,7 +26,7 @@ The runs made with the change are given in Table 1. The transistor rows come fro
 
 | Run | Source | Figures with p = 8, step3 = 1 | Same run with p = 12, step3 = 2 | Result |
 |---|---|---|---|---|
-| logic testbench | Icarus | 0 failures of 50 cases, 0 unknown outputs; droop at N = 10 within 0.5 % after 197 periods (3.9 us) | 83 periods (1.7 us), a listed miss | met |
+| logic testbench | Icarus | 0 failures of 50 cases, 0 unknown outputs; droop at N = 10 within 0.5 % after 197 periods (3.9 us) | 99 periods (2.0 us), a listed miss | met |
 | cycles bench at slow, limit-cycle run | schematic | 9.31 ps over five periods, kick loaded 40 % of the window | 9.99 ps (attempt 1) | not met |
 | cycles bench at slow, ten-period table run | schematic | lock_ok 1, 5.89 ps | lock_ok 1 | met |
 | lock bench at typ | schematic | lock_ok 0, no lock by the end of the run at 960 ns | lock at 0.800 us, held 7 periods | not met |
