@@ -140,10 +140,30 @@ def test_band_fit_rejects_a_ring_that_speeds_up():
         band_for(1.5e9, 1e-9, 0.04e-9)
 
 
+def port_levels(band, fine):
+    """Driver input of every ring control port, and the lines on each driver."""
+    drivers, ring = control_lines(band, fine)
+    inputs = {line.split()[1]: line.split()[2] for line in drivers.splitlines()}
+    words = " ".join(line.lstrip("+") for line in ring.splitlines()).split()
+    nets = words[4:4 + 7 + 127 + 5]
+    assert words[:4] == ["xring", "vdd", "0", "en"] and words[-3:] == ["ck_loop", "ck_out", "ring"]
+    assert len(words) == 4 + 7 + 127 + 5 + 3
+    names = [f"band[{bit}]" for bit in range(6, -1, -1)] + [f"fine_n[{line}]" for line in range(126, -1, -1)]
+    names += [f"prop_n[{bit}]" for bit in range(3, -1, -1)] + ["dith_n"]
+    return {name: inputs[net] for name, net in zip(names, nets)}, [nets.count(net) for net in inputs]
+
+
 def test_control_levels():
-    lines = {line.split()[1]: line.split()[2] for line in control_lines(5, 3).splitlines()}
-    assert len(lines) == 7 + 127 + 4 + 1
-    band_inputs = [lines[f"band[{bit}]"] for bit in range(7)]
-    assert band_inputs == ["0", "vdd", "0", "vdd", "vdd", "vdd", "vdd"]
-    assert [lines[f"fine_n[{line}]"] for line in (0, 2, 3, 126)] == ["vdd", "vdd", "0", "0"]
-    assert lines["prop_n[3]"] == "0" and lines["dith_n"] == "0"
+    levels, loads = port_levels(5, 3)
+    assert [levels[f"band[{bit}]"] for bit in range(7)] == ["0", "vdd", "0", "vdd", "vdd", "vdd", "vdd"]
+    assert [levels[f"fine_n[{line}]"] for line in (0, 2, 3, 126)] == ["vdd", "vdd", "0", "0"]
+    assert levels["prop_n[3]"] == "0" and levels["dith_n"] == "0"
+    assert max(loads) == 16 and min(loads) >= 1
+
+
+def test_control_groups_split_at_the_fine_code():
+    for fine in (64, 63, 65):
+        levels, loads = port_levels(0, fine)
+        assert [levels[f"fine_n[{line}]"] for line in (fine - 1, fine)] == ["vdd", "0"]
+        assert sum(level == "vdd" for level in levels.values()) == 7 + fine
+        assert max(loads) <= 16
