@@ -5,8 +5,8 @@
 through band and fine codes in one transient a deck.
 
 The ring settles within the period that holds a code step, so each code is
-held for about seven cycles and only the first edge after the step is
-dropped.
+held for three and a half cycles, and the last two and a bit are read from
+both edges of all seven stages.
 """
 
 import csv
@@ -21,15 +21,15 @@ from pathlib import Path
 import numpy as np
 
 from jiastride.kit import kit_spiceinit
-from jiastride.measure import MeasureError, crossings, read_wrdata
+from jiastride.fine import hold_frequency
+from jiastride.measure import MeasureError, read_wrdata
 
 BANDS           = 128
 FINE_FULL       = 127
 SERVE_LOW_MHZ   = 300.0
 SERVE_HIGH_MHZ  = 600.0
-HOLD_CYCLES     = 7
-DROP_CYCLES     = 1
-MIN_PERIODS     = 3
+HOLD_CYCLES     = 3.5
+DROP_CYCLES     = 1.2
 EDGE_S          = 100e-12
 START_S         = 4e-9
 STEPS_PER_CYCLE = 50
@@ -37,14 +37,20 @@ DECK_SPAN       = 2.0
 SURVEY_BANDS    = [0, 32, 64, 96, 127]
 CARRY_SPACING   = 16
 FINE_GROUP      = 16
+NODES           = [f"xring.stage[{index}]" for index in range(7)]
+
+# Kit rppd in place of the drivers' pull-down: 1.1 kOhm for an inv_1, and
+# 0.28 kOhm for the inv_4 that drives a group of fine lines or a band bit
+DRIVE_INV1      = "rppd w=1u l=4u"
+DRIVE_INV4      = "rppd w=4u l=4u"
 
 # Frequency estimate that only sets hold times and the time step. It reads
-# about 3 % high at typ and low at ss and ff, and a hold a few per cent
-# short still leaves MIN_PERIODS.
+# about 3 % high at typ and 2 to 14 % low at ss and ff, so every hold
+# leaves at least two crossings in each edge series.
 F_BAND0_TT_MHZ  = 1040.0
 BAND_SLOPE      = 0.04
 FINE_SPAN       = 0.05
-PROCESS_SCALE   = {"tt": 1.0, "ss": 0.65, "ff": 1.45, "sf": 0.9, "fs": 0.9}
+PROCESS_SCALE   = {"tt": 1.0, "ss": 0.69, "ff": 1.2, "sf": 0.85, "fs": 0.85}
 
 
 class OscError(RuntimeError):
@@ -90,19 +96,19 @@ def sweep_settings(bands):
 # ----------------------------------------------------------------------
 
 def pwl(levels, steps, vdd):
-    """PWL text of a driver input: levels[i] is the wanted ring-side bit."""
-    points = [(0.0, vdd * (1 - levels[0]))]
+    """PWL text of a line that holds levels[i] (0 or 1) during steps[i]."""
+    points = [(0.0, vdd * levels[0])]
     for previous, step, level in zip(levels[:-1], steps[1:], levels[1:]):
         if level != previous:
-            points.append((step.start, vdd * (1 - previous)))
-            points.append((step.start + EDGE_S, vdd * (1 - level)))
+            points.append((step.start, vdd * previous))
+            points.append((step.start + EDGE_S, vdd * level))
     return " ".join(f"{time:.6e} {value:.4f}" for time, value in points)
 
 
 def deck(steps, vdd, header, netlist, wave_file, process="tt"):
     fine_groups = (FINE_FULL + FINE_GROUP - 1) // FINE_GROUP
     f_max = max(estimate_mhz(step.band, step.fine, process, vdd) for step in steps) * 1.2e6
-    probes = [f"offbit{bit}" for bit in range(7)]
+    probes = [f'"{node}"' for node in NODES] + [f"v(offbit{bit})" for bit in range(7)]
     lines = [
         "* osc  ring tuning sweep over band and fine codes",
         f".include {header}",
@@ -114,14 +120,18 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
         f"ven      en_in 0  pwl(0 {vdd:.4f} 1n {vdd:.4f} {1e-9 + EDGE_S:.4e} 0)",
         "xen      en    en_in vdd 0 sg13g2_inv_1",
         "",
-        "* band bits, one kit driver each",
+        "* Codes come from PWL sources through kit resistors near the output",
+        "* resistance of the kit drivers, because static inverters would cost",
+        "* more time points than the ring itself.",
+        "",
+        "* band bits",
     ]
     for bit in range(7):
         levels = [(step.band >> bit) & 1 for step in steps]
         lines.append(f"vband{bit}  band_in{bit} 0 pwl({pwl(levels, steps, vdd)})")
-        lines.append(f"xband{bit}  b{bit} band_in{bit} vdd 0 sg13g2_inv_4")
+        lines.append(f"xrband{bit} band_in{bit} b{bit} 0 {DRIVE_INV4}")
 
-    # Only the two ends of the fine range are measured, so one kit driver
+    # Only the two ends of the fine range are measured, so one driver
     # serves 16 lines, each group spread over every stage.
     if any(step.fine not in (0, FINE_FULL) for step in steps):
         raise OscError("the fine lines are driven in groups, so only fine 0 and 127 are allowed")
@@ -129,19 +139,11 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
     for group in range(fine_groups):
         levels = [0 if step.fine > group * FINE_GROUP else 1 for step in steps]
         lines.append(f"vfine{group}  fine_in{group} 0 pwl({pwl(levels, steps, vdd)})")
-        lines.append(f"xfine{group}  fg{group} fine_in{group} vdd 0 sg13g2_inv_4")
+        lines.append(f"xrfine{group} fine_in{group} fg{group} 0 {DRIVE_INV4}")
 
-    lines += [
-        "",
-        "* proportional and dither loads held off",
-        "xprop3   pn3 0 vdd 0 sg13g2_inv_1",
-        "xprop2   pn2 0 vdd 0 sg13g2_inv_1",
-        "xprop1   pn1 0 vdd 0 sg13g2_inv_1",
-        "xprop0   pn0 0 vdd 0 sg13g2_inv_1",
-        "xdith    dn  0 vdd 0 sg13g2_inv_1",
-        "",
-        "* ring",
-    ]
+    lines += ["", "* proportional and dither loads held off"]
+    lines += [f"xr{net:<6} vdd {net} 0 {DRIVE_INV1}" for net in ("pn3", "pn2", "pn1", "pn0", "dn")]
+    lines += ["", "* ring"]
     fine_nodes = [f"fg{line // FINE_GROUP}" for line in range(FINE_FULL - 1, -1, -1)]
     ports = ["vdd", "0", "en"] + [f"b{bit}" for bit in range(6, -1, -1)] + fine_nodes
     ports += ["pn3", "pn2", "pn1", "pn0", "dn", "ck_loop", "ck_out"]
@@ -161,24 +163,23 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
         "xldgate  ld_gate ck_out  vdd 0 sg13g2_inv_1",
         "cwout    ck_out  0 6f",
         "",
-        "* sense-only probes on the bank nodes of stage 0, whose bracketed",
-        "* names the control language cannot read",
+        "* sense-only probes on the bank nodes of stage 0",
     ]
     lines += [f"eoffbit{bit}  offbit{bit} 0 xring.bank{bit}[0] 0 1" for bit in range(7)]
     lines += [
         "",
         "* run",
         ".options method=trap reltol=1e-4 trtol=1",
-        f".tran 5p {steps[-1].stop:.6e} 0 {1 / (STEPS_PER_CYCLE * f_max):.4e}",
+        f".tran 5p {steps[-1].stop + EDGE_S:.6e} 0 {1 / (STEPS_PER_CYCLE * f_max):.4e}",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save v(ck_loop) " + " ".join(f"v({probe})" for probe in probes),
+        "save " + " ".join(probes),
         "run",
-        f"wrdata {wave_file} v(ck_loop) " + " ".join(f"v({probe})" for probe in probes),
+        f"wrdata {wave_file} " + " ".join(probes),
         "quit 0",
         ".endc",
         ".end",
@@ -217,30 +218,18 @@ def run_ngspice(deck_text, folder, name):
 # Measurement
 # ----------------------------------------------------------------------
 
-def step_frequency(edges, start, stop, drop=DROP_CYCLES, least=MIN_PERIODS):
-    """Mean frequency in Hz from the rising edges inside one code step.
-
-    The first `drop` edges after the step are skipped, and only periods
-    that end before the next step count.
-    """
-    inside = np.asarray(edges)[(edges > start) & (edges < stop)]
-    kept = inside[drop:]
-    if kept.size - 1 < least:
-        raise MeasureError(f"only {max(kept.size - 1, 0)} settled periods between "
-                           f"{start * 1e9:.2f} and {stop * 1e9:.2f} ns, {least} needed")
-    return (kept.size - 1) / (kept[-1] - kept[0])
-
-
 def measure_steps(wave, steps, vdd):
-    """Frequency in MHz of every step, and the lowest voltage of each off band node."""
-    if "ck_loop" not in wave:
-        raise MeasureError("the waveform holds no ck_loop")
-    if wave["time"][-1] < steps[-1].stop * 0.999:
+    """Frequency in MHz of every step, and the lowest voltage of each off band node.
+
+    The first DROP_CYCLES of each hold are left out while the ring settles.
+    """
+    wave = {name.strip('"'): values for name, values in wave.items()}
+    if "time" not in wave or wave["time"][-1] < steps[-1].stop * 0.999:
         raise MeasureError("the run stopped before its last code step")
-    edges = crossings(wave["time"], wave["ck_loop"], vdd / 2, "rise")
     frequencies, off_lows = {}, {}
     for step in steps:
-        frequencies[(step.band, step.fine)] = step_frequency(edges, step.start, step.stop) / 1e6
+        settle = step.start + (step.stop - step.start) * DROP_CYCLES / HOLD_CYCLES
+        frequencies[(step.band, step.fine)] = hold_frequency(wave, NODES, vdd / 2, settle, step.stop) / 1e6
         window = (wave["time"] > step.start + EDGE_S * 5) & (wave["time"] < step.stop)
         for bit in range(7):
             node = f"offbit{bit}"

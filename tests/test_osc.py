@@ -20,53 +20,48 @@ def ring_model(band, fine):
     return 1000.0 / (1 + 0.02 * band) / (1 + 0.05 * fine / osc.FINE_FULL)
 
 
-def ramp_wave(steps, frequencies, resolution=2e-12):
-    """ck_loop as a ramped square wave whose frequency follows the steps."""
+def ring_wave(steps, frequencies, resolution=2e-12):
+    """Seven ramped stage nodes whose frequency follows the steps."""
     time = np.arange(0, steps[-1].stop + resolution, resolution)
     rate = np.full(time.size, frequencies[0])
     for step, frequency in zip(steps, frequencies):
         rate[time >= step.start] = frequency
     phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
-    fraction = np.mod(phase, 1.0)
-    wave = np.where(fraction < 0.5, VDD * np.clip(fraction * 40, 0, 1), 0.0)
-    return {"time": time, "ck_loop": wave}
+    wave = {"time": time}
+    for index, node in enumerate(osc.NODES):
+        fraction = np.mod(phase + index / 7, 1.0)
+        wave[f'"{node}"'] = VDD * np.clip(20 * np.minimum(fraction, 1 - fraction) - 4.5, 0, 1)
+    return wave
 
 
 # ----------------------------------------------------------------------
 # Step frequency
 # ----------------------------------------------------------------------
 
-def test_step_frequency_of_a_known_clock():
-    edges = np.arange(0, 40) * 2e-9 + 0.1e-9
-    assert osc.step_frequency(edges, 0, 30e-9) == pytest.approx(500e6, rel=1e-9)
-
-
-def test_step_frequency_drops_the_first_edges():
-    # short periods after the step, then 2 ns periods
-    settling = np.arange(1, osc.DROP_CYCLES + 2) * 0.5e-9
-    edges = np.concatenate((settling, settling[-1] + 2e-9 + np.arange(10) * 2e-9))
-    assert osc.step_frequency(edges, 0, 30e-9) == pytest.approx(500e6, rel=1e-9)
-    assert osc.step_frequency(edges, 0, 30e-9, drop=0) > 500e6
-
-
-def test_step_frequency_needs_enough_periods():
-    edges = np.arange(0, osc.DROP_CYCLES + osc.MIN_PERIODS) * 2e-9
-    with pytest.raises(MeasureError):
-        osc.step_frequency(edges, -1e-9, 40e-9)
-    assert osc.step_frequency(np.append(edges, edges[-1] + 2e-9), -1e-9, 40e-9) == pytest.approx(500e6)
-
-
 def test_measure_steps_follows_the_schedule():
     steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
     truth = [1100e6, 1050e6]
-    frequencies, _ = osc.measure_steps(ramp_wave(steps, truth), steps, VDD)
-    assert frequencies[(0, 0)] == pytest.approx(1100, rel=1e-4)
-    assert frequencies[(0, osc.FINE_FULL)] == pytest.approx(1050, rel=1e-4)
+    frequencies, _ = osc.measure_steps(ring_wave(steps, truth), steps, VDD)
+    assert frequencies[(0, 0)] == pytest.approx(1100, rel=1e-5)
+    assert frequencies[(0, osc.FINE_FULL)] == pytest.approx(1050, rel=1e-5)
+
+
+def test_measure_steps_drops_the_settling_cycles():
+    # a ring 2 % fast for the first cycle of each hold reads at its settled rate
+    steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
+    fast = [osc.Step(0, 0, steps[0].start, steps[0].start + 0.8e-9),
+            osc.Step(0, 0, steps[0].start + 0.8e-9, steps[1].start),
+            osc.Step(0, 0, steps[1].start, steps[1].start + 0.8e-9),
+            osc.Step(0, 0, steps[1].start + 0.8e-9, steps[1].stop)]
+    wave = ring_wave(fast, [1122e6, 1100e6, 1071e6, 1050e6])
+    frequencies, _ = osc.measure_steps(wave, steps, VDD)
+    assert frequencies[(0, 0)] == pytest.approx(1100, rel=1e-5)
+    assert frequencies[(0, osc.FINE_FULL)] == pytest.approx(1050, rel=1e-5)
 
 
 def test_off_band_node_is_read_only_while_its_bit_is_off():
     steps = osc.schedule([(0, 0), (1, 0)], "tt", VDD)
-    wave = ramp_wave(steps, [1100e6, 1080e6])
+    wave = ring_wave(steps, [1100e6, 1080e6])
     wave["offbit0"] = np.where(wave["time"] < steps[1].start, -0.5, -0.9)
     _, lows = osc.measure_steps(wave, steps, VDD)
     assert lows[0] == pytest.approx(-0.5)
@@ -74,12 +69,15 @@ def test_off_band_node_is_read_only_while_its_bit_is_off():
 
 def test_measure_steps_rejects_a_short_or_garbled_run():
     steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
-    wave = ramp_wave(steps, [1100e6, 1050e6])
+    wave = ring_wave(steps, [1100e6, 1050e6])
     short = {name: column[: column.size // 2] for name, column in wave.items()}
     with pytest.raises(MeasureError):
         osc.measure_steps(short, steps, VDD)
     with pytest.raises(MeasureError):
         osc.measure_steps({"time": wave["time"]}, steps, VDD)
+    wave.pop('"xring.stage[3]"')
+    with pytest.raises(MeasureError):
+        osc.measure_steps(wave, steps, VDD)
 
 
 # ----------------------------------------------------------------------
@@ -189,13 +187,24 @@ def test_decks_stay_within_their_span():
         assert max(rates) <= osc.DECK_SPAN * min(rates)
 
 
-def test_driver_levels_are_inverted_and_edges_placed():
+def test_line_levels_and_edges_placed():
     steps = osc.schedule([(0, 0), (1, 0), (0, 0)], "tt", VDD)
     points = [float(word) for word in osc.pwl([0, 1, 0], steps, VDD).split()]
     times, values = points[0::2], points[1::2]
-    assert values[0] == pytest.approx(VDD)
-    assert times[1] == pytest.approx(steps[1].start) and values[2] == pytest.approx(0.0)
-    assert times[3] == pytest.approx(steps[2].start) and values[4] == pytest.approx(VDD)
+    assert values[:3] == pytest.approx([0.0, 0.0, VDD])
+    assert times[1] == pytest.approx(steps[1].start)
+    assert times[2] == pytest.approx(steps[1].start + osc.EDGE_S)
+    assert times[3] == pytest.approx(steps[2].start) and values[4] == pytest.approx(0.0)
+
+
+def test_deck_drives_through_kit_resistors():
+    steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
+    text = osc.deck(steps, VDD, "header.spice", "cells.spice", "wave.txt")
+    resistors = [line.split() for line in text.splitlines() if " rppd " in line]
+    assert len(resistors) == 7 + 8 + 5 and all(words[0].startswith("xr") for words in resistors)
+    assert not any(line.startswith(("xband", "xfine", "xprop")) for line in text.splitlines())
+    fine0 = next(line for line in text.splitlines() if line.startswith("vfine0"))
+    assert fine0.split("pwl(")[1].split()[1] == f"{VDD:.4f}"
 
 
 def test_deck_rejects_a_partial_fine_code():
