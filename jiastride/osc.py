@@ -39,10 +39,11 @@ CARRY_SPACING   = 16
 FINE_GROUP      = 16
 NODES           = [f"xring.stage[{index}]" for index in range(7)]
 
-# Kit rppd in place of the drivers' pull-down: 1.1 kOhm for an inv_1, and
-# 0.28 kOhm for the inv_4 that drives a group of fine lines or a band bit
-DRIVE_INV1      = "rppd w=1u l=4u"
-DRIVE_INV4      = "rppd w=4u l=4u"
+# Kit rppd near the pull-up of the kit drivers they stand for (1.8 kOhm for
+# an inv_1, 0.44 kOhm for the inv_4 of a band bit or 16 fine lines), because
+# f_high reads the ring with every line high
+DRIVE_INV1      = "rppd w=0.5u l=4u"
+DRIVE_INV4      = "rppd w=2u l=4u"
 
 # Frequency estimate that only sets hold times and the time step. It reads
 # about 3 % high at typ and 2 to 14 % low at ss and ff, so every hold
