@@ -3,8 +3,10 @@
 * fine.sp  deck template of the fine-step bench
 * ----------------------------------------------------------------------
 * The bench script fills in every field marked with at signs. Each fine
-* line and band bit is driven by a kit inverter on the ring supply, as
-* retime drives them, from a source that steps at the start of a hold.
+* line and band bit is driven from a source that steps at the start of a
+* hold, through a kit resistor near the output resistance of the kit
+* inverter that retime drives it with. Inverters held static for the
+* whole run would cost twice the ring's transistor count.
 
 .include @header@
 .include @netlist@
@@ -20,12 +22,12 @@ xen      en       en_n vdd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------
 * Codes
 * ----------------------------------------------------------------------
-* prop_n and dith_n stay high (unloaded).
-xprop3   prop_n[3] 0 vdd 0 sg13g2_inv_1
-xprop2   prop_n[2] 0 vdd 0 sg13g2_inv_1
-xprop1   prop_n[1] 0 vdd 0 sg13g2_inv_1
-xprop0   prop_n[0] 0 vdd 0 sg13g2_inv_1
-xdith    dith_n    0 vdd 0 sg13g2_inv_1
+* prop_n and dith_n stay high (unloaded)
+xrprop3  vdd prop_n[3] 0 rppd w=1u l=4u
+xrprop2  vdd prop_n[2] 0 rppd w=1u l=4u
+xrprop1  vdd prop_n[1] 0 rppd w=1u l=4u
+xrprop0  vdd prop_n[0] 0 rppd w=1u l=4u
+xrdith   vdd dith_n    0 rppd w=1u l=4u
 
 @band_drivers@
 

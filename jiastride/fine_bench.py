@@ -9,7 +9,6 @@ step of a band (see benches/fine.sp).
 """
 
 import os
-import re
 import subprocess
 import sys
 from time import monotonic
@@ -19,37 +18,36 @@ import numpy as np
 
 from jiastride.fine import (MeasureError, band_estimate, fine_steps, hold_frequencies, largest_step,
                             serving_band)
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import read_wrdata
+from jiastride.osc import estimate_mhz
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "fine.sp"
 
 TARGETS_MHZ = (600, 300)
 SEARCH_CODE = 64            # fine preset during the controller's band search
-SEARCH_BANDS = (0, 32, 64, 127)
 FINE_CODES = 128            # codes 0 to 127, so 127 steps
 
 # Holds in ring cycles at the band's middle-code frequency. Against
 # static runs of 28 cycles at trtol 1 (steps 0-1, 1-2 and 7-8 of band 17
 # at typ: 0.0831, 0.0888 and 0.0818 %), a hold of 2 cycles read within
-# 0.003 % and a hold of 1.5 cycles within 0.005 %. Over a whole band the
-# steps of one stage scatter by about 0.004 % at 2 cycles, and a single
-# hold can read 0.01 % off (a high step next to a low one), so the
+# 0.003 % and a hold of 1.5 cycles within 0.005 %. On band 16 at typ,
+# holds of 1.7 cycles gave the mean step of holds of 2 (0.0834 %), and
+# any two runs of the sweep part by about 0.0045 % rms a step, so the
 # largest step errs high rather than low. The 300 MHz band has about
 # twice the node capacitance, so its steps are about half as large and
 # the shorter hold serves it. Longer holds read low, because the ring
 # still speeds up by about 0.01 ps a cycle for a hundred cycles after its
-# start, and the start-up before the first hold keeps that small.
-# Search holds only need to tell bands 2 % apart.
+# start. Search holds only need to tell bands 1 % apart.
 SEARCH_START = 5
-SEARCH_HOLD = 3
-SEARCH_DROP = 0.8
+SEARCH_HOLD = 2.5
+SEARCH_DROP = 0.7
 SEARCH_SERIES = 4
-SWEEP_START = 20
+SWEEP_START = 10
 SWEEP = {                   # target MHz: hold, drop, edge series of 14 that span a period
-    600: (2.0, 0.6, 4),
-    300: (1.5, 0.3, 1),
+    600: (1.7, 0.4, 3),
+    300: (1.3, 0.2, 1),
 }
 STEPS_PER_CYCLE = 75
 EDGE = 50e-12               # driver input edge
@@ -66,32 +64,33 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def source(name, node, levels, vdd):
-    """PWL source stepping between 0 and vdd at the given times."""
+    """Line held at levels[i][1] (0 or 1) from time levels[i][0] on.
+
+    A PWL source with finite edges drives the line through a kit rppd of
+    about 1.1 kOhm, near the pull-down resistance of the kit inverter that
+    retime drives it with.
+    """
     points = [f"0 {levels[0][1] * vdd:g}"]
     level = levels[0][1]
     for time, new in levels[1:]:
         if new != level:
             points.append(f"{time:.6e} {level * vdd:g} {time + EDGE:.6e} {new * vdd:g}")
             level = new
-    return f"{name} {node} 0 pwl({' '.join(points)})"
+    return (f"v{name} {name}_src 0 pwl({' '.join(points)})\n"
+            f"xr{name} {name}_src {node} 0 rppd w=1u l=4u")
 
 
 def write_deck(path, schedule, tstop, tmax, wave, vdd):
     """Deck holding (time, band, fine) codes from each time on.
 
-    The drivers invert, so a band bit is on and a fine line loads when the
-    driver input is high.
+    A band bit is on when high, and a fine line loads when low.
     """
-    band_lines = []
-    for bit in range(7):
-        levels = [(time, 1 - ((band >> bit) & 1)) for time, band, _ in schedule]
-        band_lines.append(source(f"vband{bit}", f"band_in[{bit}]", levels, vdd))
-        band_lines.append(f"xband{bit} band[{bit}] band_in[{bit}] vdd 0 sg13g2_inv_1")
-    fine_lines = []
-    for line in range(127):
-        levels = [(time, int(fine > line)) for time, _, fine in schedule]
-        fine_lines.append(source(f"vfine{line}", f"fine_in[{line}]", levels, vdd))
-        fine_lines.append(f"xfine{line} fine_n[{line}] fine_in[{line}] vdd 0 sg13g2_inv_1")
+    band_lines = [source(f"band{bit}", f"band[{bit}]",
+                         [(time, (band >> bit) & 1) for time, band, _ in schedule], vdd)
+                  for bit in range(7)]
+    fine_lines = [source(f"fine{line}", f"fine_n[{line}]",
+                         [(time, int(fine <= line)) for time, _, fine in schedule], vdd)
+                  for line in range(127)]
 
     fields = {
         "header": os.environ["SIGNOFF_HEADER"],
@@ -103,12 +102,7 @@ def write_deck(path, schedule, tstop, tmax, wave, vdd):
         "wave": wave,
         "probes": " ".join(f'"{node}"' for node in NODES),
     }
-    text = TEMPLATE.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if re.search(r"@[a-z_]+@", text):
-        raise BenchError(f"{TEMPLATE.name} has a field that the bench does not fill")
-    Path(path).write_text(text)
+    Path(path).write_text(fill_template(TEMPLATE, fields, BenchError))
 
 
 def simulate(name, schedule, tstop, frequency, vdd):
@@ -163,15 +157,6 @@ def measure_bands(name, bands, estimates, vdd):
     return dict(zip(bands, frequencies))
 
 
-def first_estimate(band):
-    """Frequency at the search code, near the slow corner's.
-
-    It only sets hold lengths and the time step. At the slow corner the
-    holds come out a little short, and the search holds allow for that.
-    """
-    return 0.7 * 1040e6 / (1 + 0.04 * band)
-
-
 def interpolator(measured):
     """Frequency of any band from the measured ones, by period."""
     bands = sorted(measured)
@@ -179,9 +164,23 @@ def interpolator(measured):
     return lambda band: 1 / np.interp(band, bands, periods)
 
 
-def find_bands(vdd):
-    """Bands that the band search picks for each target, at this corner."""
-    measured = measure_bands("search0", list(SEARCH_BANDS), first_estimate, vdd)
+def find_bands(vdd, process):
+    """Bands that the band search picks for each target, at this corner.
+
+    The first search holds the band that the corner's estimate gives for
+    each target, one below and two above. Further rounds follow only when
+    the estimate missed.
+    """
+    def estimate(band):
+        return estimate_mhz(band, SEARCH_CODE, process, vdd) * 1e6
+
+    model = {band: estimate(band) for band in (0, 127)}
+    wanted = set()
+    for target in TARGETS_MHZ:
+        band = band_estimate(model, target * 1e6)
+        wanted |= {b for b in range(band - 1, band + 3) if 0 <= b <= 127}
+    measured = measure_bands("search0", sorted(wanted), estimate, vdd)
+
     chosen = {}
     for round_index in range(1, 5):
         wanted = set()
@@ -221,14 +220,14 @@ def sweep_band(target, band, frequency, vdd):
 # ----------------------------------------------------------------------
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     kit_spiceinit(work)
 
-    chosen, measured = find_bands(vdd)
+    chosen, measured = find_bands(vdd, os.environ["SIGNOFF_PROCESS"])
     for band in sorted(measured):
         print(f"band {band:3d} at fine {SEARCH_CODE}: {measured[band] / 1e6:9.3f} MHz")
 

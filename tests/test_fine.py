@@ -172,3 +172,38 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text(' time "xring.stage[0]"\n 0 1.2\n 1e-12 garbled\n 2e-12 0.0\n')
     with pytest.raises(MeasureError):
         read_wrdata(path)
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def test_deck_drives_each_line_through_a_kit_resistor(tmp_path, monkeypatch):
+    from jiastride import fine_bench
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    path = tmp_path / "sweep.sp"
+    fine_bench.write_deck(path, [(0.0, 16, 0), (2e-9, 16, 1), (4e-9, 16, 2)], 6e-9, 1e-11, "sweep.txt", VDD)
+    text = path.read_text()
+    sources = {line.split()[0]: line.split("pwl(")[1].rstrip(")").split()
+               for line in text.splitlines() if line.startswith(("vband", "vfine"))}
+    assert len(sources) == 7 + 127
+    assert sources["vfine0"] == ["0", "1.2", "2.000000e-09", "1.2", "2.050000e-09", "0"]
+    assert sources["vfine1"] == ["0", "1.2", "4.000000e-09", "1.2", "4.050000e-09", "0"]
+    assert sources["vfine2"] == ["0", "1.2"]
+    assert sources["vband4"] == ["0", "1.2"] and sources["vband3"] == ["0", "0"]
+    resistors = [line.split() for line in text.splitlines() if " rppd " in line]
+    assert len(resistors) == 7 + 127 + 5
+    assert "xrfine126 fine126_src fine_n[126] 0 rppd" in text
+    assert text.count("sg13g2_inv_1") == 1 + 6 + 3
+
+
+def test_deck_template_field_left_fails(tmp_path, monkeypatch):
+    from jiastride import fine_bench
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    template = tmp_path / "fine.sp"
+    template.write_text(fine_bench.TEMPLATE.read_text() + "* @unknown@\n")
+    monkeypatch.setattr(fine_bench, "TEMPLATE", template)
+    with pytest.raises(fine_bench.BenchError):
+        fine_bench.write_deck(tmp_path / "sweep.sp", [(0.0, 0, 0), (1e-9, 0, 1)], 2e-9, 1e-11, "w.txt", VDD)
