@@ -35,19 +35,22 @@ FINE_CODES = 128            # codes 0 to 127, so 127 steps
 # 0.003 % and a hold of 1.5 cycles within 0.005 %. On band 16 at typ,
 # holds of 1.7 cycles gave the mean step of holds of 2 (0.0834 %), and
 # any two runs of the sweep part by about 0.0045 % rms a step, so the
-# largest step errs high rather than low. The 300 MHz band has about
-# twice the node capacitance, so its steps are about half as large and
-# the shorter hold serves it. Longer holds read low, because the ring
-# still speeds up by about 0.01 ps a cycle for a hundred cycles after its
-# start. Search holds only need to tell bands 1 % apart.
+# largest step errs high rather than low. The holds are set from the
+# middle code, and the end codes run up to 7 % apart from it (600 MHz at
+# slow), so every window still holds the series it needs. The 300 MHz
+# band has about twice the node capacitance, so its steps are about half
+# as large and the shorter hold serves it. Longer holds read low,
+# because the ring still speeds up by about 0.01 ps a cycle for a hundred
+# cycles after its start. Search holds only need to tell bands 1 % apart.
 SEARCH_START = 5
 SEARCH_HOLD = 2.5
 SEARCH_DROP = 0.7
 SEARCH_SERIES = 4
+SEARCH_SCALE = {"tt": 0.98, "ss": 0.72, "ff": 1.39}   # ring at fine 64 against the typ estimate
 SWEEP_START = 10
 SWEEP = {                   # target MHz: hold, drop, edge series of 14 that span a period
-    600: (1.7, 0.4, 3),
-    300: (1.3, 0.2, 1),
+    600: (1.8, 0.45, 3),
+    300: (1.4, 0.2, 1),
 }
 STEPS_PER_CYCLE = 75
 EDGE = 50e-12               # driver input edge
@@ -168,17 +171,17 @@ def find_bands(vdd, process):
     """Bands that the band search picks for each target, at this corner.
 
     The first search holds the band that the corner's estimate gives for
-    each target, one below and two above. Further rounds follow only when
+    each target and two on either side. Further rounds follow only when
     the estimate missed.
     """
     def estimate(band):
-        return estimate_mhz(band, SEARCH_CODE, process, vdd) * 1e6
+        return estimate_mhz(band, SEARCH_CODE, "tt", vdd) * SEARCH_SCALE[process] * 1e6
 
     model = {band: estimate(band) for band in (0, 127)}
     wanted = set()
     for target in TARGETS_MHZ:
         band = band_estimate(model, target * 1e6)
-        wanted |= {b for b in range(band - 1, band + 3) if 0 <= b <= 127}
+        wanted |= {b for b in range(band - 2, band + 3) if 0 <= b <= 127}
     measured = measure_bands("search0", sorted(wanted), estimate, vdd)
 
     chosen = {}
