@@ -33,16 +33,39 @@ xdecap3  vdd      0    cap_cmim w=41u l=41u
 * Enable and control levels
 * ----------------------------------------------------------------------
 * Every control comes from a kit inverter on the stepped supply, as the
-* retime outputs do, so its high level follows the droop. Fine lines of
-* one level share an inverter, 16 lines at most.
+* retime outputs do, so its high level follows the droop. Lines of one
+* level share an inv_4, 16 lines at most, because 127 static inverters
+* would cost more than the ring.
 ven      en_n     0    pulse({vdd} 0 1n 80p 80p 1 2)
 xen      en       en_n  vdd 0 sg13g2_inv_1
-@CONTROLS@
+@BANDS@
+
+* fine 64: lines 0 to 63 loaded (low), 64 to 126 and the proportional
+* and dither loads off (high)
+xd_lo0   lo0      vdd   vdd 0 sg13g2_inv_4
+xd_lo1   lo1      vdd   vdd 0 sg13g2_inv_4
+xd_lo2   lo2      vdd   vdd 0 sg13g2_inv_4
+xd_lo3   lo3      vdd   vdd 0 sg13g2_inv_4
+xd_hi0   hi0      0     vdd 0 sg13g2_inv_4
+xd_hi1   hi1      0     vdd 0 sg13g2_inv_4
+xd_hi2   hi2      0     vdd 0 sg13g2_inv_4
+xd_hi3   hi3      0     vdd 0 sg13g2_inv_4
+xd_hi4   hi4      0     vdd 0 sg13g2_inv_4
 
 * ----------------------------------------------------------------------
 * Ring and its loads
 * ----------------------------------------------------------------------
-@RING@
+xring vdd 0 en
++ band[6] band[5] band[4] band[3] band[2] band[1] band[0]
++ hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3 hi3
++ hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2 hi2
++ hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 hi1
++ hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0 hi0
++ lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3 lo3
++ lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2
++ lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1
++ lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0
++ hi4 hi4 hi4 hi4 hi4 ck_loop ck_out ring
 
 * ck_loop: divider and retime clocks, about six flop clock inputs
 xloop0 loop0 ck_loop vdd 0 sg13g2_inv_1

@@ -18,7 +18,7 @@ from jiastride.measure import MeasureError, crossings, read_wrdata
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "droop.sp"
 
 TARGETS_MHZ = (300.0, 600.0)
-FINE = 64
+FINE = 64                   # held in droop.sp
 DROOP_V = 0.06
 STEP_MARK_V = 1e-3
 
@@ -29,7 +29,6 @@ AFTER_CYCLES = 12
 STRETCH_CYCLES = 3
 SETTLED_FROM = 5
 SETTLED_CYCLES = 4
-GROUP = 16
 
 
 # ----------------------------------------------------------------------
@@ -140,41 +139,13 @@ def band_for(target, offset, slope, highest=127):
 # Decks
 # ----------------------------------------------------------------------
 
-def control_lines(band, fine, prop=15, dith=1):
-    """Kit drivers of the ring's controls, inputs tied, and the ring's ports.
-
-    Each band bit has its own inverter. The fine, proportional and dither
-    lines share an inv_4 among at most GROUP neighbours of one level, as
-    in the osc bench, because 127 inverters held static for the whole run
-    would cost more than the ring.
-    """
-    lines, nets = [], {}
-    for bit in range(7):
-        net = f"band[{bit}]"
-        lines.append(f"xd_band{bit:<6} {net:<8} {'0' if (band >> bit) & 1 else 'vdd':<4} vdd 0 sg13g2_inv_1")
-        nets[net] = net
-    shared = [(f"fine_n[{line}]", int(line >= fine)) for line in range(127)]
-    shared += [(f"prop_n[{bit}]", (prop >> bit) & 1) for bit in range(4)] + [("dith_n", dith)]
-    group = []
-    for index, (port, high) in enumerate(shared):
-        if group and (len(group) == GROUP or shared[group[0]][1] != high):
-            group = []
-        if not group:
-            net = f"hold{len(lines) - 7}"
-            lines.append(f"xd_{net:<10} {net:<8} {'0' if high else 'vdd':<4} vdd 0 sg13g2_inv_4")
-        group.append(index)
-        nets[port] = net
-
-    order = [f"band[{bit}]" for bit in range(6, -1, -1)] + [f"fine_n[{line}]" for line in range(126, -1, -1)]
-    order += [f"prop_n[{bit}]" for bit in range(3, -1, -1)] + ["dith_n"]
-    ports = ["vdd", "0", "en"] + [nets[port] for port in order] + ["ck_loop", "ck_out", "ring"]
-    ring = ["xring " + " ".join(ports[:10])]
-    ring += ["+ " + " ".join(ports[first:first + 16]) for first in range(10, len(ports), 16)]
-    return "\n".join(lines), "\n".join(ring)
+def band_lines(band):
+    """Kit inverters that hold the band bits, tied at their inputs."""
+    return "\n".join(f"xd_band{bit}  band[{bit}]  {'0' if (band >> bit) & 1 else 'vdd':<4} vdd 0 sg13g2_inv_1"
+                     for bit in range(7))
 
 
 def write_deck(path, wave, band, droop, step, stop, frequency, steps):
-    controls, ring = control_lines(band, FINE)
     fields = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
@@ -182,8 +153,7 @@ def write_deck(path, wave, band, droop, step, stop, frequency, steps):
         "TSTEP": f"{step:.6g}",
         "TSTOP": f"{stop:.6g}",
         "TMAX": f"{1 / (steps * frequency):.6g}",
-        "CONTROLS": controls,
-        "RING": ring,
+        "BANDS": band_lines(band),
         "WAVE": wave,
     }
     text = TEMPLATE.read_text()

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from jiastride.droop import (band_for, control_lines, fit_period, least, ring_frequency, step_start,
+from jiastride.droop import (band_for, band_lines, fit_period, least, ring_frequency, step_start,
                              stretch)
+from jiastride import droop
 from jiastride.measure import MeasureError, read_wrdata
 
 VDD = 1.2
@@ -140,30 +141,32 @@ def test_band_fit_rejects_a_ring_that_speeds_up():
         band_for(1.5e9, 1e-9, 0.04e-9)
 
 
-def port_levels(band, fine):
-    """Driver input of every ring control port, and the lines on each driver."""
-    drivers, ring = control_lines(band, fine)
-    inputs = {line.split()[1]: line.split()[2] for line in drivers.splitlines()}
-    words = " ".join(line.lstrip("+") for line in ring.splitlines()).split()
-    nets = words[4:4 + 7 + 127 + 5]
+def port_levels(band):
+    """Driver input of every ring control port in the filled deck, and the
+    lines on each driver."""
+    text = droop.TEMPLATE.read_text().replace("@BANDS@", band_lines(band))
+    inputs = {words[1]: words[2] for words in (line.split() for line in text.splitlines())
+              if words and words[0].startswith("xd_")}
+    ring = text[text.index("xring"):text.index(" ring\n") + 5]
+    words = ring.replace("+", " ").split()
     assert words[:4] == ["xring", "vdd", "0", "en"] and words[-3:] == ["ck_loop", "ck_out", "ring"]
     assert len(words) == 4 + 7 + 127 + 5 + 3
+    nets = words[4:-3]
     names = [f"band[{bit}]" for bit in range(6, -1, -1)] + [f"fine_n[{line}]" for line in range(126, -1, -1)]
     names += [f"prop_n[{bit}]" for bit in range(3, -1, -1)] + ["dith_n"]
     return {name: inputs[net] for name, net in zip(names, nets)}, [nets.count(net) for net in inputs]
 
 
 def test_control_levels():
-    levels, loads = port_levels(5, 3)
+    levels, loads = port_levels(5)
     assert [levels[f"band[{bit}]"] for bit in range(7)] == ["0", "vdd", "0", "vdd", "vdd", "vdd", "vdd"]
-    assert [levels[f"fine_n[{line}]"] for line in (0, 2, 3, 126)] == ["vdd", "vdd", "0", "0"]
-    assert levels["prop_n[3]"] == "0" and levels["dith_n"] == "0"
+    fine = [levels[f"fine_n[{line}]"] for line in range(127)]
+    assert fine == ["vdd"] * droop.FINE + ["0"] * (127 - droop.FINE)
+    assert all(levels[f"prop_n[{bit}]"] == "0" for bit in range(4)) and levels["dith_n"] == "0"
     assert max(loads) == 16 and min(loads) >= 1
 
 
-def test_control_groups_split_at_the_fine_code():
-    for fine in (64, 63, 65):
-        levels, loads = port_levels(0, fine)
-        assert [levels[f"fine_n[{line}]"] for line in (fine - 1, fine)] == ["vdd", "0"]
-        assert sum(level == "vdd" for level in levels.values()) == 7 + fine
-        assert max(loads) <= 16
+def test_band_bits_follow_the_code():
+    for band in (0, 127, 64):
+        levels, _ = port_levels(band)
+        assert [levels[f"band[{bit}]"] == "0" for bit in range(7)] == [bool(band >> bit & 1) for bit in range(7)]
