@@ -46,12 +46,13 @@ DRIVE_INV1      = "rppd w=0.5u l=4u"
 DRIVE_INV4      = "rppd w=2u l=4u"
 
 # Frequency estimate that only sets hold times and the time step. It reads
-# about 3 % high at typ and 2 to 14 % low at ss and ff, so every hold
-# leaves at least two crossings in each edge series.
+# up to 3 % high at typ, 1 % high to 10 % low at ss and 20 % high to 5 %
+# low at ff. A hold needs half of its edge series to span a period, so an
+# estimate up to 40 % high still measures.
 F_BAND0_TT_MHZ  = 1040.0
 BAND_SLOPE      = 0.04
 FINE_SPAN       = 0.05
-PROCESS_SCALE   = {"tt": 1.0, "ss": 0.69, "ff": 1.2, "sf": 0.85, "fs": 0.85}
+PROCESS_SCALE   = {"tt": 1.0, "ss": 0.69, "ff": 1.3, "sf": 0.85, "fs": 0.85}
 
 
 class OscError(RuntimeError):
@@ -230,7 +231,8 @@ def measure_steps(wave, steps, vdd):
     frequencies, off_lows = {}, {}
     for step in steps:
         settle = step.start + (step.stop - step.start) * DROP_CYCLES / HOLD_CYCLES
-        frequencies[(step.band, step.fine)] = hold_frequency(wave, NODES, vdd / 2, settle, step.stop) / 1e6
+        frequencies[(step.band, step.fine)] = hold_frequency(wave, NODES, vdd / 2, settle, step.stop,
+                                                             len(NODES)) / 1e6
         window = (wave["time"] > step.start + EDGE_S * 5) & (wave["time"] < step.stop)
         for bit in range(7):
             node = f"offbit{bit}"

@@ -46,6 +46,16 @@ def test_measure_steps_follows_the_schedule():
     assert frequencies[(0, osc.FINE_FULL)] == pytest.approx(1050, rel=1e-5)
 
 
+def test_measure_steps_with_an_estimate_a_third_high():
+    steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
+    truth = [osc.estimate_mhz(0, fine) * 1e6 / 1.35 for fine in (0, osc.FINE_FULL)]
+    frequencies, _ = osc.measure_steps(ring_wave(steps, truth), steps, VDD)
+    assert [frequencies[(0, 0)], frequencies[(0, osc.FINE_FULL)]] == pytest.approx(
+        [value / 1e6 for value in truth], rel=1e-5)
+    with pytest.raises(MeasureError):
+        osc.measure_steps(ring_wave(steps, [value / 1.3 for value in truth]), steps, VDD)
+
+
 def test_measure_steps_drops_the_settling_cycles():
     # a ring 2 % fast for the first cycle of each hold reads at its settled rate
     steps = osc.schedule([(0, 0), (0, osc.FINE_FULL)], "tt", VDD)
