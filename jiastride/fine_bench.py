@@ -34,7 +34,7 @@ FINE_CODES = 128            # codes 0 to 127, so 127 steps
 # at typ: 0.0831, 0.0888 and 0.0818 %), a hold of 2 cycles read within
 # 0.003 % and a hold of 1.5 cycles within 0.005 %. On band 16 at typ,
 # holds of 1.7 cycles gave the mean step of holds of 2 (0.0834 %), and
-# any two runs of the sweep part by about 0.0045 % rms a step, so the
+# any two runs of the sweep part by 0.004 to 0.006 % rms a step, so the
 # largest step errs high rather than low. The holds are set from the
 # middle code, and the end codes run up to 7 % apart from it (600 MHz at
 # slow), so every window still holds the series it needs. The 300 MHz
