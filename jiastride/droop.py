@@ -18,7 +18,7 @@ from jiastride.measure import MeasureError, crossings, read_wrdata
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "droop.sp"
 
 TARGETS_MHZ = (300.0, 600.0)
-FINE = 64
+FINE = 64                   # held in droop.sp
 DROOP_V = 0.06
 STEP_MARK_V = 1e-3
 
@@ -139,17 +139,10 @@ def band_for(target, offset, slope, highest=127):
 # Decks
 # ----------------------------------------------------------------------
 
-def control_lines(band, fine, prop=15, dith=1):
-    """Kit inverters that hold the ring's controls, tied at their inputs."""
-    levels = [(f"band[{bit}]", (band >> bit) & 1) for bit in range(6, -1, -1)]
-    levels += [(f"fine_n[{line}]", int(line >= fine)) for line in range(127)]
-    levels += [(f"prop_n[{bit}]", (prop >> bit) & 1) for bit in range(3, -1, -1)]
-    levels += [("dith_n", dith)]
-    lines = []
-    for net, high in levels:
-        name = "xd_" + net.replace("[", "").replace("]", "")
-        lines.append(f"{name:<14} {net:<12} {'0' if high else 'vdd':<4} vdd 0 sg13g2_inv_1")
-    return "\n".join(lines)
+def band_lines(band):
+    """Kit inverters that hold the band bits, tied at their inputs."""
+    return "\n".join(f"xd_band{bit}  band[{bit}]  {'0' if (band >> bit) & 1 else 'vdd':<4} vdd 0 sg13g2_inv_1"
+                     for bit in range(7))
 
 
 def write_deck(path, wave, band, droop, step, stop, frequency, steps):
@@ -160,7 +153,7 @@ def write_deck(path, wave, band, droop, step, stop, frequency, steps):
         "TSTEP": f"{step:.6g}",
         "TSTOP": f"{stop:.6g}",
         "TMAX": f"{1 / (steps * frequency):.6g}",
-        "CONTROLS": control_lines(band, FINE),
+        "BANDS": band_lines(band),
         "WAVE": wave,
     }
     text = TEMPLATE.read_text()
