@@ -19,8 +19,8 @@ import numpy as np
 
 from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import MeasureError, read_wrdata
-from jiastride.model_bench import (MODEL, RTL, BenchError, Program, fit_ring, measure_ring,
-                                   run_pair)
+from jiastride.model_bench import (LOOP_LAG, MODEL, RTL, BenchError, Program, fit_ring,
+                                   measure_ring, run_pair)
 from jiastride.model_fit import codes_for, law_period
 from jiastride.model_loop import first_rise, held_high, lock_error_pct, spur_margin_db, step_starts
 
@@ -34,7 +34,6 @@ FRACTIONS = (0.0, 0.25, 0.5, 0.75)
 SLOW_GEAR = 3
 
 # Loop runs
-LOOP_STEP = 5e-12           # as the model bench
 LOOP_GRID = 50e-12          # cycle periods are read from phase crossings
 SETTLE_AFTER_LOCK = 4       # periods between lock and the measure window
 MEASURE_PERIODS = 64        # spur and dither window, as the model bench's spur
@@ -230,7 +229,7 @@ def loop_deck(case, logic, osdi, params, vdd, tref, park, periods, grid=LOOP_GRI
     shutil.copyfile(logic, case / "loop_bench.vvp")
     shutil.copyfile(osdi, case / "ring.osdi")
     fields = {"vdd": f"{vdd:.4f}", "params": str(params), "tstep": f"{grid:.3e}",
-              "tstop": f"{periods * tref:.6e}", "tmax": f"{LOOP_STEP:.3e}", "wave": "wave.txt"}
+              "tstop": f"{periods * tref:.6e}", "lag": f"{LOOP_LAG:.3e}", "wave": "wave.txt"}
     text = fill_template(MODEL / "loop_bench.sp", fields, BenchError)
     text = set_param(text, "tref", f"{tref:.8e}")
     text = set_param(text, "phase_pre", f"{park:.4f}")

@@ -50,7 +50,7 @@ SUPPLY_HOLD = (7, 2.0)
 START_CYCLES = 4
 
 # Loop runs
-LOOP_STEP = 5e-12           # about 1/300 of the shortest ring period
+LOOP_LAG = 5e-12            # time point after every ring and reference edge
 LOOP_GRID = 0.5e-9
 LOOP_STOP = 60e-6
 PRESET_OFFSET = 4           # fine codes slow of the fitted lock code
@@ -457,7 +457,7 @@ def prepare_loop(name, program, work, build, vdd):
         shutil.copyfile(build / item, case / item)
     program.save(case / "program.hex")
     fields = {"vdd": f"{vdd:.4f}", "params": str(work / "ring_params.inc"),
-              "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{LOOP_STOP:.3e}", "tmax": f"{LOOP_STEP:.3e}",
+              "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{LOOP_STOP:.3e}", "lag": f"{LOOP_LAG:.3e}",
               "wave": "wave.txt"}
     text = fill_template(MODEL / "loop_bench.sp", fields, BenchError)
     deck = case / "loop.sp"

@@ -27,9 +27,13 @@ cref   ref     0   5f
 * ----------------------------------------------------------------------
 * Ring
 * ----------------------------------------------------------------------
+* The ring model sets the time step itself: a point just after every ring
+* and reference edge (the reference crosses half supply 50 ps into each
+* period), and short steps only through the edges of its code bits.
 .model ring_model jiastride_ring_va t0={ring_t0} tb={ring_tb} tb2={ring_tb2} tf={ring_tf}
 +                                   tfb={ring_tfb} kv={ring_kv} kv2={ring_kv2} vnom={ring_vnom}
 +                                   wp={ring_wp} wd={ring_wd} park={phase_pre}
++                                   tref={tref} tedge=50p lag=@lag@
 
 nring  vdd 0 ring_en band6 band5 band4 band3 band2 band1 band0
 +      fine6 fine5 fine4 fine3 fine2 fine1 fine0
@@ -77,7 +81,7 @@ asupply [d_droop d_drift] [droop drift] to_supply
 * microseconds at the model step would not fit in memory.
 .options method=trap interp
 .temp 25
-.tran @tstep@ @tstop@ 0 @tmax@
+.tran @tstep@ @tstop@
 
 .control
 set num_threads=1

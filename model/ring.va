@@ -36,12 +36,26 @@ module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1,
     parameter real vbit  = 0.6;
     parameter real wbit  = 0.02      from (0:inf);
 
+    // time step; tref = 0 leaves it free
+    parameter real tref  = 0.0       from [0:inf);   // reference period (s)
+    parameter real tedge = 0.0;                      // first reference crossing (s)
+    parameter real lag   = 5e-12     from (0:inf);   // point after an edge, fine step (s)
+    parameter real most  = 0.0625    from (0:inf);   // longest step (periods)
+
     real supply, drop, run, band, fine, prop, dith, load, period, target;
+    real to_edge, to_ref, step;
 
     analog function real level;
         input v, vth, w;
         real v, vth, w;
         level = 0.5 * (1 + tanh((v - vth) / w));
+    endfunction
+
+    // 1 while a bit is between its levels
+    analog function real moving;
+        input v, high;
+        real v, high;
+        moving = (v > 0.02 * high && v < 0.98 * high) ? 1.0 : 0.0;
     endfunction
 
     analog begin
@@ -74,5 +88,40 @@ module jiastride_ring_va(vdd, vss, en, band6, band5, band4, band3, band2, band1,
         I(phase) <+ 1e-12 * (ddt(V(phase)) - run / period + (1 - run) * (V(phase) - target) / tpark);
 
         V(ck, vss) <+ 0.5 * supply * (1 + tanh(sharp * sin(2 * `M_PI * V(phase))));
+
+        // time step
+        // The bridges into the logic see an edge only at a time point, so a
+        // point is placed lag after every ck edge (phase a multiple of one
+        // half) and every reference crossing, and the logic sees each edge
+        // late by exactly lag. A code reaches the ring as the ramp of its
+        // bridge, in which the period jumps, so the step after a bridge
+        // event is kept short by the longest step (most) and is held at
+        // lag while a bit is between its levels.
+        if (tref > 0) begin
+            to_edge = ((floor(2 * V(phase)) + 1) / 2 - V(phase)) * period + lag;
+            to_ref  = $abstime - tedge - lag;
+            to_ref  = tref - (to_ref - tref * floor(to_ref / tref));
+            step    = max(min(min(to_edge, to_ref), most * period), 0.1 * lag);
+
+            // A stopping ring settles on its park phase with a time
+            // constant of tpark, which trap would ring through at a long
+            // step.
+            if (run < 0.999)
+                step = min(step, tpark);
+            if (moving(V(en, vss), vnom)
+                + moving(V(band6, vss), vnom) + moving(V(band5, vss), vnom)
+                + moving(V(band4, vss), vnom) + moving(V(band3, vss), vnom)
+                + moving(V(band2, vss), vnom) + moving(V(band1, vss), vnom)
+                + moving(V(band0, vss), vnom)
+                + moving(V(fine6, vss), vnom) + moving(V(fine5, vss), vnom)
+                + moving(V(fine4, vss), vnom) + moving(V(fine3, vss), vnom)
+                + moving(V(fine2, vss), vnom) + moving(V(fine1, vss), vnom)
+                + moving(V(fine0, vss), vnom)
+                + moving(V(prop_n3, vss), vnom) + moving(V(prop_n2, vss), vnom)
+                + moving(V(prop_n1, vss), vnom) + moving(V(prop_n0, vss), vnom)
+                + moving(V(dith_n, vss), vnom) > 0)
+                step = min(step, lag);
+            $bound_step(step);
+        end
     end
 endmodule
