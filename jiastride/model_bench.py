@@ -22,8 +22,9 @@ from jiastride.kit import fill_template, kit_spiceinit, ngspice_command
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
-from jiastride.model_loop import (first_fall, first_rise, held_high, lock_error_pct,
-                                  recovery_time, spur_margin_db, step_starts, worst)
+from jiastride.model_loop import (cycles_gained, first_fall, first_rise, held_high,
+                                  largest_error_pct, lock_error_pct, recovery_time, spur_margin_db,
+                                  step_starts)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -32,15 +33,16 @@ RTL = ROOT / "rtl"
 TREF = 20e-9
 FREF = 50e6
 N_ALL = (7, 8, 9, 10, 11, 12, 6)      # preset order; the table start is at the last
-DROOP_N = (6, 9, 12)
+DROOP_N = (6, 7, 8, 9, 10, 11, 12)
 SPUR_N = (6, 12)
 RELOCK_STEPS = ((6, 12), (12, 6), (6, 8), (8, 12))
+WAKE_RUNS = ((7, 9, 11), (6, 8, 10))   # N of each further run, woken at both drifts
+DEEP_N = 10
 
 # Ring runs
 STEPS_PER_CYCLE = 60
 EDGE = 50e-12
 SUPPLY_EDGE = 0.3e-9
-SURVEY_BANDS = (0, 32, 64, 96, 127)
 GRID_BANDS = 4
 GRID_FINE = (0, 64, 127)
 SUPPLY_OFFSETS = (0.0, -0.04, -0.02, 0.04)
@@ -48,6 +50,12 @@ HOLD = (6, 1.5)             # cycles held, cycles dropped at the start
 LOAD_HOLD = (8, 2.0)
 SUPPLY_HOLD = (7, 2.0)
 START_CYCLES = 4
+
+# The fit runs one deck a band, so that each steps at its own period and
+# the decks run side by side. The survey only places the grid.
+SURVEY_BANDS = (0, 64, 127)
+SURVEY_HOLD = (4, 1.0)
+FIT_START = 2
 
 # Loop runs
 LOOP_LAG = 5e-12            # time point after every ring and reference edge
@@ -63,11 +71,11 @@ LOCK_TIMEOUT = 400
 DROOP_TIMEOUT = 600
 DROOP_HOLD = 20
 DROOP_V = 0.020
-
-
-# figure of each kind of lock event
-FIGURE_OF = {"preset": "lock_error_pct", "table": "lock_error_pct", "spur": "spur_margin_db",
-             "relock": "relock_n_us", "wake": "relock_wake_us"}
+DEEP_V = 0.060
+DEEP_PERIODS = 50           # 1 us
+PAYBACK = 10e-6
+PROGRAM_SIZE = 128          # steps of model/sequencer.v
+STEP_BITS = 7
 
 
 class BenchError(RuntimeError):
@@ -213,20 +221,20 @@ def hold(band, fine, vdd, estimate, length, prop=False, dith=False):
             "drop": length[1], "prop": prop, "dith": dith}
 
 
-def prepare_ring(name, holds, work):
+def prepare_ring(name, holds, work, start=START_CYCLES, steps=STEPS_PER_CYCLE):
     """Write one ring deck; returns the deck and its measure windows."""
     periods = np.array([1 / item["estimate"] for item in holds])
     lengths = np.array([item["cycles"] for item in holds]) * periods
-    lengths[0] += START_CYCLES * periods[0]
+    lengths[0] += start * periods[0]
     switches = np.concatenate([[0.0], np.cumsum(lengths)])
     windows = []
     for index, item in enumerate(holds):
-        begin = switches[index] + (START_CYCLES * periods[0] if index == 0 else 0.0)
+        begin = switches[index] + (start * periods[0] if index == 0 else 0.0)
         windows.append((begin + item["drop"] * periods[index], switches[index + 1], item["vdd"] / 2))
     tstop = switches[-1] + 0.05 * periods[-1]
     deck = work / f"{name}.sp"
     vctl = max(item["vdd"] for item in holds)
-    ring_deck(deck, holds, switches[:-1], tstop, periods.min() / STEPS_PER_CYCLE, vctl)
+    ring_deck(deck, holds, switches[:-1], tstop, periods.min() / steps, vctl)
     return deck, windows
 
 
@@ -240,12 +248,21 @@ def survey_estimate(band):
     return 0.7 * 1040e6 / (1 + 0.04 * band)
 
 
+def run_bands(name, groups, work):
+    """Periods of every hold, the holds of each band in a deck of their own."""
+    decks = [prepare_ring(f"{name}{index}", holds, work, FIT_START)
+             for index, holds in enumerate(groups)]
+    longest = sorted(range(len(decks)),
+                     key=lambda index: -sum(item["cycles"] / item["estimate"] for item in groups[index]))
+    seconds = run_pair([(decks[index][0], work) for index in longest])
+    return [read_ring(deck, windows) for deck, windows in decks], seconds
+
+
 def measure_ring(work, vdd):
     """Code grid at vdd, loads, and the supply points of the fit."""
-    holds = [hold(band, 64, vdd, survey_estimate(band), HOLD) for band in SURVEY_BANDS]
-    deck, windows = prepare_ring("ring_survey", holds, work)
-    seconds = run_pair([(deck, work)])
-    survey = read_ring(deck, windows)
+    survey, seconds = run_bands("ring_survey", [[hold(band, 64, vdd, survey_estimate(band), SURVEY_HOLD)]
+                                                for band in SURVEY_BANDS], work)
+    survey = np.concatenate(survey)
     for band, period in zip(SURVEY_BANDS, survey):
         print(f"survey band {band:3d} fine 64: {1e-6 / period:8.2f} MHz")
     if np.any(np.diff(survey) <= 0):
@@ -261,32 +278,38 @@ def measure_ring(work, vdd):
     bands = sorted({int(round(value)) for value in np.linspace(first, last, GRID_BANDS)})
     middle = bands[len(bands) // 2]
 
-    def estimate(band):
-        return 1 / np.interp(band, SURVEY_BANDS, survey)
+    def estimate(band, fine=64, offset=0.0):
+        return (1 / np.interp(band, SURVEY_BANDS, survey)) * (1 + 0.027 * (64 - fine) / 64) \
+            * (1 + 1.7 * offset)
 
-    grid_holds = [hold(band, fine, vdd, estimate(band) * (1 + 0.027 * (64 - fine) / 64), HOLD)
-                  for band in bands for fine in GRID_FINE]
-    grid_holds += [hold(middle, 64, vdd, estimate(middle), LOAD_HOLD),
-                   hold(middle, 64, vdd, estimate(middle), LOAD_HOLD, prop=True),
-                   hold(middle, 64, vdd, estimate(middle), LOAD_HOLD, dith=True)]
-    supply_holds = [hold(band, 64, vdd + offset, estimate(band) * (1 + 1.7 * offset), SUPPLY_HOLD)
-                    for band in (bands[0], bands[-1]) for offset in SUPPLY_OFFSETS]
-    # the grid in two decks beside the supply deck, each as long as it
-    half = (len(grid_holds) + 1) // 2
-    grid_decks = [prepare_ring(f"ring_grid{part}", holds, work)
-                  for part, holds in enumerate((grid_holds[:half], grid_holds[half:]))]
-    supply_deck, supply_windows = prepare_ring("ring_supply", supply_holds, work)
-    seconds += run_pair([(grid_decks[0][0], work), (grid_decks[1][0], work), (supply_deck, work)])
-    grid_periods = np.concatenate([read_ring(deck, windows) for deck, windows in grid_decks])
-    supply_periods = read_ring(supply_deck, supply_windows)
+    # per band: the fine codes, then the loads or the supply steps
+    groups, roles = [], []
+    for band in bands:
+        holds = [hold(band, fine, vdd, estimate(band, fine), HOLD) for fine in GRID_FINE]
+        kinds = ["grid"] * len(GRID_FINE)
+        if band == middle:
+            holds += [hold(band, 64, vdd, estimate(band), LOAD_HOLD),
+                      hold(band, 64, vdd, estimate(band), LOAD_HOLD, prop=True),
+                      hold(band, 64, vdd, estimate(band), LOAD_HOLD, dith=True)]
+            kinds += ["unloaded", "prop", "dith"]
+        if band in (bands[0], bands[-1]):
+            holds += [hold(band, 64, vdd + offset, estimate(band, 64, offset), SUPPLY_HOLD)
+                      for offset in SUPPLY_OFFSETS]
+            kinds += ["supply"] * len(SUPPLY_OFFSETS)
+        groups.append(holds)
+        roles.append(kinds)
+    periods, more = run_bands("ring_band", groups, work)
+    seconds += more
 
-    size = len(bands) * len(GRID_FINE)
-    grid = [(item["band"], item["fine"], period)
-            for item, period in zip(grid_holds[:size], grid_periods[:size])]
-    supply = [(item["band"], item["fine"], item["vdd"], period)
-              for item, period in zip(supply_holds, supply_periods)]
-    loads = {"band": middle, "unloaded": grid_periods[size], "prop": grid_periods[size + 1],
-             "dith": grid_periods[size + 2]}
+    grid, supply, loads = [], [], {"band": middle}
+    for holds, kinds, measured in zip(groups, roles, periods):
+        for item, kind, period in zip(holds, kinds, measured):
+            if kind == "grid":
+                grid.append((item["band"], item["fine"], period))
+            elif kind == "supply":
+                supply.append((item["band"], item["fine"], item["vdd"], period))
+            else:
+                loads[kind] = period
     return bands, grid, supply, loads, seconds
 
 
@@ -346,8 +369,8 @@ class Program:
         self.words.append((op << 28) | field)
         return len(self.words) - 1
 
-    def levels(self, rst_n=1, standby=0, droop=0, drift=0):
-        return self.add(4, (rst_n << 3) | (standby << 2) | (droop << 1) | drift)
+    def levels(self, rst_n=1, standby=0, droop=0, drift=0, deep=0):
+        return self.add(4, (deep << 4) | (rst_n << 3) | (standby << 2) | (droop << 1) | drift)
 
     def write(self, addr, data):
         return self.add(1, (addr << 8) | (data & 0xFF))
@@ -375,35 +398,38 @@ class Program:
         self.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="preset", n=n, sampled=True)
 
     def save(self, path):
-        if len(self.words) >= 64:
+        if len(self.words) >= PROGRAM_SIZE:
             raise BenchError("the loop program has more steps than the sequencer holds")
-        words = self.words + [0] * (64 - len(self.words))
+        words = self.words + [0] * (PROGRAM_SIZE - len(self.words))
         Path(path).write_text("\n".join(f"{word:08x}" for word in words) + "\n")
 
 
-def table_program(codes):
-    """Presets at every N, the table start, writes of N and two wakes."""
+def calibrated(codes, spur=False):
+    """Reset, presets at every N, and the start from the table at the last N."""
     program = Program()
     program.reset()
     for index, n in enumerate(N_ALL):
         program.preset(n, *codes[n], first=index == 0)
-        if n in SPUR_N:
+        if spur and n in SPUR_N:
             program.wait_lock(HOLD_AFTER_LOCK + SPUR_PERIODS, LOCK_TIMEOUT, fall_first=False,
                               kind="spur", n=n, sampled=False)
-
     program.write(1, 1)
     program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="table", n=N_ALL[-1], sampled=True)
-    n = N_ALL[-1]
-    for before, after in RELOCK_STEPS:
-        if before != n:
-            raise BenchError("relock steps must follow on from each other")
-        program.write(0, after)
-        program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="relock", n=after, source=before,
-                          sampled=True)
-        n = after
+    return program
 
-    # Drift while stopped: +2 % from the stored codes, then back, which
-    # is 2 % slow against the codes stored at the first wake.
+
+def relock(program, before, after):
+    program.write(0, after)
+    program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="relock", n=after, source=before,
+                      sampled=True)
+
+
+def wakes(program, n):
+    """Standby and wake with the ring 2 % fast of its stored codes, then 2 % slow.
+
+    The drift changes while the ring is stopped. The second wake takes it
+    back, which is 2 % slow against the codes stored at the first.
+    """
     for drift_before, drift_after, label in ((0, 1, "+2 %"), (1, 0, "-2 %")):
         program.levels(standby=1, drift=drift_before)
         program.wait(5)
@@ -412,6 +438,31 @@ def table_program(codes):
         program.levels(drift=drift_after)
         program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="wake", n=n, drift=label,
                           sampled=False)
+
+
+def table_program(codes):
+    """Presets with the spur windows, writes of N and the wakes at N = 12."""
+    program = calibrated(codes, spur=True)
+    n = N_ALL[-1]
+    for before, after in RELOCK_STEPS:
+        if before != n:
+            raise BenchError("relock steps must follow on from each other")
+        relock(program, before, after)
+        n = after
+    wakes(program, n)
+    program.add(0, 0)
+    return program
+
+
+def wake_program(codes, targets):
+    """Writes of N through the targets, each N woken at both drifts."""
+    program = calibrated(codes)
+    n = N_ALL[-1]
+    for target in targets:
+        if target != n:
+            relock(program, n, target)
+            n = target
+        wakes(program, n)
     program.add(0, 0)
     return program
 
@@ -428,6 +479,20 @@ def droop_program(n, codes):
     program.wait(30)
     program.levels(droop=1)
     program.wait_lock(DROOP_HOLD, DROOP_TIMEOUT, kind="droop", n=n, sampled=False)
+    program.add(0, 0)
+    return program
+
+
+def deep_program(codes):
+    """Preset start at DEEP_N, lock, a deep droop of DEEP_PERIODS, then the payback."""
+    program = Program()
+    program.reset()
+    program.preset(DEEP_N, *codes[DEEP_N], first=True)
+    program.wait(30)
+    program.levels(deep=1)
+    program.wait(DEEP_PERIODS - 1)      # the levels step takes one period too
+    program.levels()
+    program.wait(int(round(PAYBACK / TREF)) + 2 * LOCK_SPAN)
     program.add(0, 0)
     return program
 
@@ -472,7 +537,8 @@ def read_loop(case, vdd):
         raise BenchError(f"{case.name}: the program did not finish within {LOOP_STOP * 1e6:.0f} us")
     if np.any(wave["range_err"] > level):
         raise BenchError(f"{case.name}: the controller flagged a range error")
-    steps = step_starts(wave["time"], [wave[f"step{bit}"] for bit in range(5, -1, -1)], level)
+    steps = step_starts(wave["time"], [wave[f"step{bit}"] for bit in range(STEP_BITS - 1, -1, -1)],
+                        level)
     return wave, steps
 
 
@@ -513,6 +579,47 @@ def lock_events(case, wave, steps, program, vdd):
 # Main
 # ----------------------------------------------------------------------
 
+def print_cases(figure, cases, unmet):
+    """Every case of a figure under the figure's name, each after its label.
+
+    A case that could not be measured withholds every value of its figure,
+    so that the row fails as unmeasured instead of being judged on the
+    cases that were.
+    """
+    if figure in unmet:
+        for label, value in cases:
+            print(f"  {label}: {value:.4f}")
+        print(f"{figure} not printed, so its row fails: " + "; ".join(unmet[figure]))
+        return
+    if not cases:
+        raise BenchError(f"{figure}: no case measured")
+    for label, value in cases:
+        print(f"  {label}")
+        print(f"{figure} = {value:.4f}")
+
+
+def deep_droop(name, wave, vdd):
+    """Cycles lost in the deep droop, overspeed after it and cycles paid back."""
+    time, phase = wave["time"], wave["nring#phase"]
+    level = vdd - DEEP_V / 2
+    down = first_fall(time, wave["vdd"], level, time[0])
+    if down is None:
+        raise BenchError(f"{name}: no deep droop")
+    back = first_rise(time, wave["vdd"], level, down)
+    if back is None or back + PAYBACK > time[-1]:
+        raise BenchError(f"{name}: the supply does not return with {PAYBACK * 1e6:.0f} us of run after")
+    target = DEEP_N * FREF
+    lost = -cycles_gained(time, phase, down, back, target)
+    overspeed = largest_error_pct(time, phase, back, back + PAYBACK, target, LOCK_SPAN * TREF)
+    paid = cycles_gained(time, phase, back, back + PAYBACK, target)
+    print(f"{name}: {DEEP_V * 1e3:.0f} mV for {1e6 * (back - down):.3f} us at N = {DEEP_N}: "
+          f"{lost:.2f} cycles lost, largest {LOCK_SPAN}-period error {overspeed:+.3f} % after, "
+          f"{paid:.2f} cycles paid back in {PAYBACK * 1e6:.0f} us")
+    print(f"droop60_lost_cycles = {lost:.4f}")
+    print(f"droop60_overspeed_pct = {overspeed:.4f}")
+    print(f"droop60_paid_cycles = {paid:.4f}")
+
+
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -535,35 +642,44 @@ def main():
         if not bands[0] <= band <= bands[-1]:
             raise BenchError(f"N = {n} falls on band {band}, outside the fitted bands")
 
-    # loop
+    # loop, longest runs first
     build = build_loop(work)
     programs = {"table": table_program(codes)}
+    programs.update({f"wake{index}": wake_program(codes, targets)
+                     for index, targets in enumerate(WAKE_RUNS)})
     programs.update({f"droop{n}": droop_program(n, droop_codes) for n in DROOP_N})
+    programs["deep"] = deep_program(codes)
     jobs = {name: prepare_loop(name, program, work, build, vdd) for name, program in programs.items()}
     loop_seconds = run_pair([jobs[name] for name in programs])
 
-    # A case whose loop never locks, or does not hold it, leaves its
-    # figure unprinted with the reason, so that its row fails on its own
-    # while the other rows are still judged. Only a run that went wrong
-    # as a simulation stops the bench.
+    # A case whose loop never locks, or does not hold it, is named with the
+    # reason and withholds its figure (print_cases). Only a run that went
+    # wrong as a simulation stops the bench.
     unmet = {}
-    locks, errors, relock, wake, recovery, spur = [], {}, {}, {}, {}, {}
+    locks, errors, relock_times, wake_times, recovery, spur = [], [], [], [], [], []
+
+    def miss(figure, text):
+        unmet.setdefault(figure, []).append(text)
+
     for name, program in programs.items():
         deck, case = jobs[name]
         wave, steps = read_loop(case, vdd)
-        events = lock_events(case, wave, steps, program, vdd)
-        for event in events:
+        if name == "deep":
+            deep_droop(name, wave, vdd)
+        for event in lock_events(case, wave, steps, program, vdd):
             label = f"{name} {event['kind']} N={event['n']}"
             if event["kind"] == "relock":
                 label += f" from {event['source']}"
             if event.get("drift"):
                 label += f" drift {event['drift']}"
+            figure = {"spur": "spur_margin_db", "relock": "relock_n_us",
+                      "wake": "relock_wake_us"}.get(event["kind"], "lock_error_pct")
             if event["rise"] is None:
                 print(f"{label}: no lock within the timeout")
                 # the droop row is judged on the mean frequency alone
                 if event["kind"] != "droop":
                     locks.append(0)
-                    unmet.setdefault(FIGURE_OF[event["kind"]], []).append(f"{label}: no lock")
+                    miss(figure, f"{label}: no lock")
                 continue
             delay = event["rise"] - event["origin"]
             print(f"{label}: lock {1e6 * delay:.3f} us after the "
@@ -571,27 +687,26 @@ def main():
                   f"{'yes' if event['held'] else 'no'}, error {event['error']:+.4f} %")
             if event["kind"] == "spur":
                 if event["steady"] is None:
-                    unmet.setdefault("spur_margin_db", []).append(
-                        f"{label}: lock never held for the spur window")
+                    miss(figure, f"{label}: lock never held for the spur window")
                     continue
                 start_time = event["steady"] + HOLD_AFTER_LOCK * TREF
                 stop_time = start_time + SPUR_PERIODS * TREF
-                spur[label] = spur_margin_db(wave["time"], wave["nring#phase"], start_time, stop_time)
-                print(f"{label}: spur margin {spur[label]:.2f} dB over {SPUR_PERIODS} periods "
-                      f"of lock from {1e6 * start_time:.3f} us")
+                margin = spur_margin_db(wave["time"], wave["nring#phase"], start_time, stop_time)
+                spur.append((f"{label}: over {SPUR_PERIODS} periods of lock from "
+                             f"{1e6 * start_time:.3f} us", margin))
                 continue
             if event["kind"] == "droop":
                 continue
             locks.append(int(event["held"]))
-            errors[label] = abs(event["error"])
+            errors.append((f"{label}: mean of {LOCK_SPAN} periods after lock", abs(event["error"])))
             # A lock that drops again is no relock, so it gives no relock time.
-            if event["kind"] in ("relock", "wake") and not event["held"]:
-                unmet.setdefault(FIGURE_OF[event["kind"]], []).append(f"{label}: lock not held")
-                continue
-            if event["kind"] == "relock":
-                relock[label] = 1e6 * delay
-            if event["kind"] == "wake":
-                wake[label] = 1e6 * delay
+            if event["kind"] in ("relock", "wake"):
+                if not event["held"]:
+                    miss(figure, f"{label}: lock not held")
+                    continue
+                (relock_times if event["kind"] == "relock" else wake_times).append(
+                    (f"{label}: lock after the {'write' if event['sampled'] else 'wake'}",
+                     1e6 * delay))
 
         if name.startswith("droop"):
             n = program.events[-1]["n"]
@@ -602,30 +717,25 @@ def main():
             if step_time + LOCK_SPAN * TREF > wave["time"][-1]:
                 raise BenchError(f"{name}: the supply step lies outside the run")
             try:
-                recovery[name] = 1e6 * recovery_time(wave["time"], wave["nring#phase"], step_time,
-                                                     n * FREF, LOCK_SPAN * TREF)
-                print(f"{name}: mean frequency within 0.5 % {recovery[name]:.3f} us after the step")
+                value = 1e6 * recovery_time(wave["time"], wave["nring#phase"], step_time,
+                                            n * FREF, LOCK_SPAN * TREF)
+                recovery.append((f"{name} N={n}: mean frequency within 0.5 % after the "
+                                 f"{DROOP_V * 1e3:.0f} mV step", value))
             except MeasureError as error:
-                unmet.setdefault("recovery_us", []).append(f"{name}: {error}")
+                miss("recovery_us", f"{name} N={n}: {error}")
 
     print(f"ring runs {ring_seconds:.0f} s, loop runs {loop_seconds:.0f} s of ngspice, "
           f"bench {monotonic() - begin:.0f} s")
     print(f"fit_residual_pct = {params['residual_pct']:.4f}")
     print(f"lock_ok = {int(bool(locks) and all(locks))}")
-    figures = [("lock_error_pct", errors, True), ("recovery_us", recovery, True),
-               ("relock_n_us", relock, True), ("relock_wake_us", wake, True),
-               ("spur_margin_db", spur, False)]
-    expected = {"recovery_us": len(DROOP_N), "relock_n_us": len(RELOCK_STEPS),
-                "relock_wake_us": 2, "spur_margin_db": len(SPUR_N)}
-    for figure, values, largest in figures:
-        if figure in unmet:
-            print(f"{figure} not measured: " + "; ".join(unmet[figure]))
-            continue
-        if len(values) < expected.get(figure, 1):
-            raise BenchError(f"{figure}: {len(values)} cases measured")
-        label, value = worst(values, largest)
-        print(f"{figure} = {value:.4f}")
-        print(f"  worst case of {figure}: {label}")
+    expected = {"recovery_us": len(DROOP_N), "spur_margin_db": len(SPUR_N),
+                "relock_wake_us": 2 * (1 + sum(len(targets) for targets in WAKE_RUNS))}
+    for figure, cases in (("lock_error_pct", errors), ("recovery_us", recovery),
+                          ("relock_n_us", relock_times), ("relock_wake_us", wake_times),
+                          ("spur_margin_db", spur)):
+        if figure not in unmet and len(cases) < expected.get(figure, 1):
+            raise BenchError(f"{figure}: {len(cases)} cases measured")
+        print_cases(figure, cases, unmet)
 
 
 if __name__ == "__main__":

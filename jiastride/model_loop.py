@@ -108,6 +108,29 @@ def recovery_time(time, phase, t_step, target, span, tolerance=0.005, observed=2
     return float(settled - t_step)
 
 
+def cycles_gained(time, phase, start, stop, target):
+    """Ring cycles ahead of a clock at target from start to stop (negative: lost)."""
+    if not stop > start:
+        raise MeasureError("cycle window is empty")
+    turns = phase_at(time, phase, [start, stop])
+    return float(turns[1] - turns[0] - target * (stop - start))
+
+
+def largest_error_pct(time, phase, start, stop, target, span):
+    """Largest error (signed, fast positive) of the mean frequency over span.
+
+    Windows start on the grid from start and end by stop.
+    """
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the error window lies outside the run")
+    starts = time[(time >= start) & (time + span <= stop)]
+    if starts.size == 0:
+        raise MeasureError("the error window is shorter than the span")
+    frequency = (phase_at(time, phase, starts + span) - phase_at(time, phase, starts)) / span
+    return float(100 * np.max(frequency / target - 1))
+
+
 # ----------------------------------------------------------------------
 # Spur
 # ----------------------------------------------------------------------

@@ -18,23 +18,24 @@
 //   27:16   wait for lock: timeout in periods
 //   15      wait for lock: lock must fall first
 //   14:0    wait for lock: periods that lock must hold
-//   3:0     set levels: {rst_n, standby, droop, drift}
+//   4:0     set levels: {deep, rst_n, standby, droop, drift}
 //
 // A wait for lock starts again when lock drops within its hold. The
 // timeout counts from the start of the step, and a step that times out
 // goes on with the next one; the bench finds the missing lock in the
 // waveforms.
-module sequencer #(parameter SIZE = 64) (
+module sequencer #(parameter SIZE = 128) (
     input            ref_clk,
     input            lock,
     output reg       rst_n,
     output reg       standby,
     output reg       droop,
+    output reg       deep,
     output reg       drift,
     output reg       reg_we,
     output reg [2:0] reg_addr,
     output reg [7:0] reg_wdata,
-    output reg [5:0] step,
+    output reg [6:0] step,
     output reg       done
 );
     reg [31:0] steps [0:SIZE-1];
@@ -58,11 +59,12 @@ module sequencer #(parameter SIZE = 64) (
         rst_n       = 1'b0;
         standby     = 1'b0;
         droop       = 1'b0;
+        deep        = 1'b0;
         drift       = 1'b0;
         reg_we      = 1'b0;
         reg_addr    = 3'd0;
         reg_wdata   = 8'd0;
-        step        = 6'd0;
+        step        = 7'd0;
         done        = 1'b0;
         count       = 16'd0;
         waited      = 12'd0;
@@ -74,7 +76,7 @@ module sequencer #(parameter SIZE = 64) (
 
     task next;
         begin
-            step        <= step + 6'd1;
+            step        <= step + 7'd1;
             count       <= 16'd0;
             waited      <= 12'd0;
             locked_seen <= 1'b0;
@@ -120,7 +122,7 @@ module sequencer #(parameter SIZE = 64) (
                         next;
                 end
                 4'd4: begin
-                    {rst_n, standby, droop, drift} <= word[3:0];
+                    {deep, rst_n, standby, droop, drift} <= word[4:0];
                     next;
                 end
                 default: done <= 1'b1;
@@ -131,8 +133,9 @@ endmodule
 // ----------------------------------------------------------------------
 // Loop logic with its sequencer
 // ----------------------------------------------------------------------
-//   in[1]        ref_clk       events[11:6]  step
-//   in[0]        ck            events[5]     done
+//   in[1]        ref_clk       events[13:7]  step
+//   in[0]        ck            events[6]     done
+//                              events[5]     deep
 //                              events[4]     droop
 //                              events[3]     drift
 //                              events[2]     standby
@@ -142,18 +145,18 @@ module jiastride_loop_bench (
     input   [1:0] in,
     output [19:0] ring,
     output [15:0] monitor,
-    output [11:0] events
+    output [13:0] events
 );
     wire       ref_clk = in[1];
     wire       ck      = in[0];
-    wire       rst_n, standby, droop, drift, reg_we, done;
+    wire       rst_n, standby, droop, deep, drift, reg_we, done;
     wire [2:0] reg_addr;
     wire [7:0] reg_wdata;
-    wire [5:0] step;
+    wire [6:0] step;
 
     sequencer program_steps (
         .ref_clk(ref_clk), .lock(monitor[14]), .rst_n(rst_n), .standby(standby),
-        .droop(droop), .drift(drift), .reg_we(reg_we), .reg_addr(reg_addr),
+        .droop(droop), .deep(deep), .drift(drift), .reg_we(reg_we), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .step(step), .done(done)
     );
 
@@ -163,5 +166,5 @@ module jiastride_loop_bench (
         .monitor (monitor)
     );
 
-    assign events = {step, done, droop, drift, standby, rst_n, reg_we};
+    assign events = {step, done, deep, droop, drift, standby, rst_n, reg_we};
 endmodule

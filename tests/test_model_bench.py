@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from jiastride.measure import MeasureError
-from jiastride.model_bench import BenchError, Program
+from jiastride.model_bench import (DROOP_N, N_ALL, PROGRAM_SIZE, RELOCK_STEPS, WAKE_RUNS,
+                                   BenchError, Program, print_cases, table_program, wake_program)
 from jiastride.model_fit import (codes_for, fit_law, held_periods, law_period, load_weight,
                                  residual_pct)
-from jiastride.model_loop import (held_high, lock_error_pct, recovery_time, spur_margin_db,
-                                  step_starts, worst)
+from jiastride.model_loop import (cycles_gained, held_high, largest_error_pct, lock_error_pct,
+                                  recovery_time, spur_margin_db, step_starts, worst)
 
 VDD = 1.2
 LAW = {"t0": 936e-12, "tb": 39.4e-12, "tb2": 0.0, "tf": 1.4e-12, "tfb": 0.0,
@@ -190,12 +191,75 @@ def test_held_high_past_the_run_fails():
         held_high(time, np.full(time.size, VDD), VDD / 2, 0.5e-6, 2e-6)
 
 
+def test_cycles_gained_sign_and_size():
+    target = 500e6
+    frequency = np.full(6000, target)
+    frequency[1000:3000] = target * 0.97
+    time, phase = phase_of(frequency)
+    # 1 us at 3 % slow loses 15 cycles, and a window after it loses none
+    assert cycles_gained(time, phase, 0.4e-6, 1.6e-6, target) == pytest.approx(-15.0, abs=1e-6)
+    assert cycles_gained(time, phase, 1.6e-6, 2.8e-6, target) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        cycles_gained(time, phase, 1e-6, 1e-6, target)
+    with pytest.raises(MeasureError):
+        cycles_gained(time, phase, 1e-6, 9e-6, target)
+
+
+def test_largest_error_takes_the_fast_side():
+    target = 500e6
+    span = 320e-9
+    for bump, expected in ((1.02, 2.0), (0.98, 0.0)):
+        frequency = np.full(8000, target)
+        frequency[2000:4000] = target * bump
+        time, phase = phase_of(frequency)
+        assert largest_error_pct(time, phase, 0.5e-6, 3.5e-6, target, span) == \
+            pytest.approx(expected, abs=1e-6)
+    # a window in which the run is at target reads zero, not the bump outside it
+    assert largest_error_pct(time, phase, 2.1e-6, 3.9e-6, target, span) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        largest_error_pct(time, phase, 0.5e-6, 0.6e-6, target, span)
+    with pytest.raises(MeasureError):
+        largest_error_pct(time, phase, 0.5e-6, 9e-6, target, span)
+
+
+def test_every_case_printed_under_its_figure(capsys):
+    print_cases("recovery_us", [("droop6", 4.12), ("droop7", 1.5)], {})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["  droop6", "recovery_us = 4.1200", "  droop7", "recovery_us = 1.5000"]
+
+
+def test_unmeasured_case_withholds_its_figure(capsys):
+    print_cases("recovery_us", [("droop6", 4.12)], {"recovery_us": ["droop7: still off target"]})
+    out = capsys.readouterr().out
+    assert "recovery_us =" not in out
+    assert "droop7: still off target" in out
+    with pytest.raises(BenchError):
+        print_cases("relock_n_us", [], {})
+
+
+def test_programs_cover_every_n():
+    codes = {n: (30, 60) for n in N_ALL}
+    programs = [table_program(codes)] + [wake_program(codes, targets) for targets in WAKE_RUNS]
+    relocks, wakes = set(), []
+    for program in programs:
+        assert len(program.words) < PROGRAM_SIZE
+        relocks |= {(event["source"], event["n"]) for event in program.events
+                    if event["kind"] == "relock"}
+        wakes += [(event["n"], event["drift"]) for event in program.events if event["kind"] == "wake"]
+    assert {(6, 12), (12, 6), (8, 12)} <= relocks
+    assert {after for _, after in relocks} == set(range(6, 13))
+    assert sorted(wakes) == sorted((n, drift) for n in range(6, 13) for drift in ("+2 %", "-2 %"))
+    assert sorted(DROOP_N) == list(range(6, 13))
+    assert RELOCK_STEPS[0][0] == N_ALL[-1]
+
+
 def test_program_encoding():
     program = Program()
     program.write(0, 12)
     program.wait_lock(20, 250, kind="relock", n=12, sampled=True)
     program.levels(standby=1, drift=1)
-    assert program.words == [0x1000000C, 0x30FA8014, 0x40000000 | 0b1101]
+    program.levels(deep=1)
+    assert program.words == [0x1000000C, 0x30FA8014, 0x40000000 | 0b01101, 0x40000000 | 0b11000]
 
 
 def test_garbled_monitors_fail():
@@ -203,7 +267,7 @@ def test_garbled_monitors_fail():
     with pytest.raises(MeasureError):
         step_starts(time, [np.zeros(3)], VDD / 2)
     program = Program()
-    for _ in range(64):
+    for _ in range(PROGRAM_SIZE):
         program.wait(1)
     with pytest.raises(BenchError):
         program.save("unused.hex")
