@@ -51,8 +51,8 @@ LOAD_HOLD = (8, 2.0)
 SUPPLY_HOLD = (7, 2.0)
 START_CYCLES = 4
 
-# The fit runs one deck a band, so that each steps at its own period and
-# the decks run side by side. The survey only places the grid.
+# The fit runs one deck a band, so that the decks run side by side. The
+# survey only places the grid and steps at its own period.
 SURVEY_BANDS = (0, 64, 127)
 SURVEY_HOLD = (4, 1.0)
 FIT_START = 2
@@ -221,8 +221,12 @@ def hold(band, fine, vdd, estimate, length, prop=False, dith=False):
             "drop": length[1], "prop": prop, "dith": dith}
 
 
-def prepare_ring(name, holds, work, start=START_CYCLES, steps=STEPS_PER_CYCLE):
-    """Write one ring deck; returns the deck and its measure windows."""
+def prepare_ring(name, holds, work, start=START_CYCLES, tmax=None):
+    """Write one ring deck; returns the deck and its measure windows.
+
+    The step is at most tmax, or a STEPS_PER_CYCLE-th of the shortest
+    period held.
+    """
     periods = np.array([1 / item["estimate"] for item in holds])
     lengths = np.array([item["cycles"] for item in holds]) * periods
     lengths[0] += start * periods[0]
@@ -234,7 +238,9 @@ def prepare_ring(name, holds, work, start=START_CYCLES, steps=STEPS_PER_CYCLE):
     tstop = switches[-1] + 0.05 * periods[-1]
     deck = work / f"{name}.sp"
     vctl = max(item["vdd"] for item in holds)
-    ring_deck(deck, holds, switches[:-1], tstop, periods.min() / steps, vctl)
+    if tmax is None:
+        tmax = periods.min() / STEPS_PER_CYCLE
+    ring_deck(deck, holds, switches[:-1], tstop, tmax, vctl)
     return deck, windows
 
 
@@ -248,9 +254,9 @@ def survey_estimate(band):
     return 0.7 * 1040e6 / (1 + 0.04 * band)
 
 
-def run_bands(name, groups, work):
+def run_bands(name, groups, work, tmax=None):
     """Periods of every hold, the holds of each band in a deck of their own."""
-    decks = [prepare_ring(f"{name}{index}", holds, work, FIT_START)
+    decks = [prepare_ring(f"{name}{index}", holds, work, FIT_START, tmax)
              for index, holds in enumerate(groups)]
     longest = sorted(range(len(decks)),
                      key=lambda index: -sum(item["cycles"] / item["estimate"] for item in groups[index]))
@@ -298,7 +304,10 @@ def measure_ring(work, vdd):
             kinds += ["supply"] * len(SUPPLY_OFFSETS)
         groups.append(holds)
         roles.append(kinds)
-    periods, more = run_bands("ring_band", groups, work)
+    # The held period moves by about 0.1 % from 60 to 120 steps a cycle,
+    # so every band steps at the fastest band's step, as in one deck.
+    fastest = min(1 / item["estimate"] for holds in groups for item in holds)
+    periods, more = run_bands("ring_band", groups, work, fastest / STEPS_PER_CYCLE)
     seconds += more
 
     grid, supply, loads = [], [], {"band": middle}
