@@ -510,18 +510,50 @@ def deep_program(codes):
 # Loop runs
 # ----------------------------------------------------------------------
 
-def build_loop(work):
+def build_loop(work, delays=None):
+    """Ring model and logic; delays (ps, from measure_delays) replace the fixed ones."""
     build = work / "loop_build"
     build.mkdir(exist_ok=True)
+    overrides = [f"-Pjiastride_loop_bench.{name.upper()}={value / 1e3:.5f}"
+                 for name, value in (delays or {}).items()]
     for command in (["openvaf", "-o", str(build / "ring.osdi"), str(MODEL / "ring.va")],
-                    ["iverilog", "-g2012", "-I", str(RTL), "-s", "jiastride_loop_bench",
-                     "-o", str(build / "loop_bench.vvp"), str(MODEL / "sequencer.v"),
+                    ["iverilog", "-g2012", "-I", str(RTL), "-s", "jiastride_loop_bench"] + overrides
+                    + ["-o", str(build / "loop_bench.vvp"), str(MODEL / "sequencer.v"),
                      str(MODEL / "blocks.v"), str(RTL / "jiastride_ctrl.sv"),
                      str(RTL / "jiastride_ctrl_cosim.sv")]):
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"{command[0]} failed: {result.stdout}{result.stderr}")
     return build
+
+
+DELAY_NAMES = ("tc_rise", "tc_fall", "early_rise", "early_fall")
+
+
+def prepare_delays(work):
+    fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    deck = work / "block_delays.sp"
+    deck.write_text(fill_template(MODEL / "block_delays.sp", fields, BenchError))
+    return deck
+
+
+def read_delays(log):
+    """Delays in ps that block_delays.sp printed, by name."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "delay" and words[1].endswith("_ps"):
+            try:
+                found[words[1][:-3]] = float(words[2])
+            except ValueError as error:
+                raise BenchError(f"unreadable delay line '{line}'") from error
+    missing = [name for name in DELAY_NAMES if name not in found]
+    if missing:
+        raise BenchError(f"{Path(log).name} gives no delay for {', '.join(missing)}")
+    for name, value in found.items():
+        if not 0 < value < 1000:
+            raise BenchError(f"{name} delay of {value} ps is out of range")
+    return {name: found[name] for name in DELAY_NAMES}
 
 
 def prepare_loop(name, program, work, build, vdd):
@@ -638,8 +670,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     kit_spiceinit(work)
 
+    # Divider and sa_flop on transistors, in the background beside the ring
+    # runs, because the logic is built with their delays.
+    delay_deck = prepare_delays(work)
+    delay_job = start(delay_deck, work, background=True)
+    try:
+        bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)
+    finally:
+        ring_seconds += finish(delay_job, delay_deck, work)
+    delays = read_delays(work / "block_delays.log")
+    print("block delays at the corner: " + ", ".join(f"{name} {value:.1f} ps"
+                                                     for name, value in delays.items()))
+    for name, value in delays.items():
+        print(f"{'divider' if name.startswith('tc') else 'sa_flop'}_{name}_ps = {value:.2f}")
+
     # ring
-    bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)
     params = fit_ring(work, vdd, grid, supply, loads)
     codes = {n: codes_for(params, n * FREF, vdd) for n in N_ALL}
     droop_codes = {n: codes_for(params, n * FREF, vdd, DROOP_FINE) for n in DROOP_N}
@@ -652,7 +697,7 @@ def main():
             raise BenchError(f"N = {n} falls on band {band}, outside the fitted bands")
 
     # loop, longest runs first
-    build = build_loop(work)
+    build = build_loop(work, delays)
     programs = {"table": table_program(codes)}
     programs.update({f"wake{index}": wake_program(codes, targets)
                      for index, targets in enumerate(WAKE_RUNS)})

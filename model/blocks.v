@@ -6,7 +6,7 @@
 // ----------------------------------------------------------------------
 // Divider
 // ----------------------------------------------------------------------
-module divider_bhv #(parameter real TCQ = 0.05) (
+module divider_bhv #(parameter real TC_RISE = 0.05, parameter real TC_FALL = 0.05) (
     input        ck,
     input        restart,
     input  [3:0] n,
@@ -32,15 +32,15 @@ module divider_bhv #(parameter real TCQ = 0.05) (
     // half-cycle retimed terminal count
     always @(negedge ck)
         if (count == {1'b0, n})
-            tc <= #(TCQ) 1'b1;
+            tc <= #(TC_RISE) 1'b1;
         else if (count == 5'd1)
-            tc <= #(TCQ) 1'b0;
+            tc <= #(TC_FALL) 1'b0;
 endmodule
 
 // ----------------------------------------------------------------------
 // Sense-amplifier flop
 // ----------------------------------------------------------------------
-module sa_flop_bhv #(parameter real TCQ = 0.3) (
+module sa_flop_bhv #(parameter real RISE = 0.3, parameter real FALL = 0.3) (
     input      clk,
     input      d,
     output reg early
@@ -48,7 +48,10 @@ module sa_flop_bhv #(parameter real TCQ = 0.3) (
     initial early = 1'b0;
 
     always @(posedge clk)
-        early <= #(TCQ) d;
+        if (d)
+            early <= #(RISE) 1'b1;
+        else
+            early <= #(FALL) 1'b0;
 endmodule
 
 // ----------------------------------------------------------------------
@@ -159,7 +162,12 @@ endmodule
 //                              monitor[9]   upd
 //                              monitor[8:2] fine from ctrl[6:0]
 //                              monitor[1:0] frac from ctrl[1:0]
-module jiastride_loop_logic (
+module jiastride_loop_logic #(
+    parameter real TC_RISE    = 0.05,
+    parameter real TC_FALL    = 0.05,
+    parameter real EARLY_RISE = 0.3,
+    parameter real EARLY_FALL = 0.3
+) (
     input  [15:0] in,
     output [19:0] ring,
     output [15:0] monitor
@@ -185,9 +193,13 @@ module jiastride_loop_logic (
         .out ({n, band_in, fine_in, frac, pgain, upd, ring_en, gate_en, lock, lol, range_err})
     );
 
-    divider_bhv divider (.ck(ck), .restart(ref_clk), .n(n), .tc(tc));
+    divider_bhv #(.TC_RISE(TC_RISE), .TC_FALL(TC_FALL)) divider (
+        .ck(ck), .restart(ref_clk), .n(n), .tc(tc)
+    );
 
-    sa_flop_bhv sa_flop (.clk(ref_clk), .d(tc), .early(early));
+    sa_flop_bhv #(.RISE(EARLY_RISE), .FALL(EARLY_FALL)) sa_flop (
+        .clk(ref_clk), .d(tc), .early(early)
+    );
 
     edge_count_bhv edge_count (.ck(ck), .en(ring_en), .count(edges));
 

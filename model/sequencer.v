@@ -141,7 +141,14 @@ endmodule
 //                              events[2]     standby
 //                              events[1]     rst_n
 //                              events[0]     reg_we
-module jiastride_loop_bench (
+// The block delays (ns) are set by the model bench from transistor runs
+// at the corner.
+module jiastride_loop_bench #(
+    parameter real TC_RISE    = 0.05,
+    parameter real TC_FALL    = 0.05,
+    parameter real EARLY_RISE = 0.3,
+    parameter real EARLY_FALL = 0.3
+) (
     input   [1:0] in,
     output [19:0] ring,
     output [15:0] monitor,
@@ -160,7 +167,9 @@ module jiastride_loop_bench (
         .reg_wdata(reg_wdata), .step(step), .done(done)
     );
 
-    jiastride_loop_logic logic_core (
+    jiastride_loop_logic #(
+        .TC_RISE(TC_RISE), .TC_FALL(TC_FALL), .EARLY_RISE(EARLY_RISE), .EARLY_FALL(EARLY_FALL)
+    ) logic_core (
         .in      ({rst_n, ref_clk, ck, standby, reg_we, reg_addr, reg_wdata}),
         .ring    (ring),
         .monitor (monitor)

@@ -314,3 +314,37 @@ def test_run_pair_fails_on_a_failed_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("MODEL_BENCH_JOBS", "0")
     with pytest.raises(BenchError):
         run_pair([(good, tmp_path)])
+
+
+# ----------------------------------------------------------------------
+# Block delays
+# ----------------------------------------------------------------------
+
+DELAY_LOG = """Circuit: * jiastride divider and sa_flop delays for the loop model
+delay tc_rise_ps 167.07
+delay tc_fall_ps 228.36
+delay early_rise_ps 166.79
+delay early_fall_ps 208.01
+ngspice-45 done
+"""
+
+
+def test_delays_read_by_name(tmp_path):
+    from jiastride.model_bench import read_delays
+    log = tmp_path / "block_delays.log"
+    log.write_text(DELAY_LOG)
+    assert read_delays(log) == {"tc_rise": 167.07, "tc_fall": 228.36, "early_rise": 166.79,
+                                "early_fall": 208.01}
+
+
+def test_delays_missing_or_garbled_fail(tmp_path):
+    from jiastride.model_bench import read_delays
+    log = tmp_path / "block_delays.log"
+    for text in (DELAY_LOG.replace("delay early_fall_ps 208.01\n", "block delays not measured\n"),
+                 DELAY_LOG.replace("208.01", "2O8.01"),
+                 DELAY_LOG.replace("208.01", "-1e12"), ""):
+        log.write_text(text)
+        with pytest.raises(BenchError):
+            read_delays(log)
+    with pytest.raises(OSError):
+        read_delays(tmp_path / "none.log")
