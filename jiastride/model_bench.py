@@ -4,9 +4,11 @@
 """Command bench `model`.
 
 The ring leaf cell is held at a sequence of codes and supplies in its own
-decks, the period law of model/ring.va is fitted to it, and the loop
-model (model/loop_bench.sp with the controller in d_cosim) runs its
-cases with those parameters. Everything is measured again on every run.
+decks, the period law of model/ring.va is fitted to it, the divider and
+sa_flop delays are taken from a transistor run (model/block_delays.sp),
+and the loop model (model/loop_bench.sp with the controller in d_cosim)
+runs its cases with those parameters. Everything is measured again on
+every run.
 """
 
 import os
@@ -54,7 +56,6 @@ START_CYCLES = 4
 # The fit runs one deck a band, so that the decks run side by side. The
 # survey only places the grid and steps at its own period.
 SURVEY_BANDS = (0, 64, 127)
-SURVEY_HOLD = (4, 1.0)
 FIT_START = 2
 
 # Loop runs
@@ -266,7 +267,7 @@ def run_bands(name, groups, work, tmax=None):
 
 def measure_ring(work, vdd):
     """Code grid at vdd, loads, and the supply points of the fit."""
-    survey, seconds = run_bands("ring_survey", [[hold(band, 64, vdd, survey_estimate(band), SURVEY_HOLD)]
+    survey, seconds = run_bands("ring_survey", [[hold(band, 64, vdd, survey_estimate(band), HOLD)]
                                                 for band in SURVEY_BANDS], work)
     survey = np.concatenate(survey)
     for band, period in zip(SURVEY_BANDS, survey):
@@ -677,7 +678,8 @@ def main():
     try:
         bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)
     finally:
-        ring_seconds += finish(delay_job, delay_deck, work)
+        delay_seconds = finish(delay_job, delay_deck, work)
+    ring_seconds += delay_seconds
     delays = read_delays(work / "block_delays.log")
     print("block delays at the corner: " + ", ".join(f"{name} {value:.1f} ps"
                                                      for name, value in delays.items()))
