@@ -255,20 +255,26 @@ def survey_estimate(band):
     return 0.7 * 1040e6 / (1 + 0.04 * band)
 
 
-def run_bands(name, groups, work, tmax=None):
-    """Periods of every hold, the holds of each band in a deck of their own."""
+def run_bands(name, groups, work, tmax=None, beside=()):
+    """Periods of every hold, the holds of each band in a deck of their own.
+
+    The (deck, folder) pairs in beside run first, in the same slots.
+    """
     decks = [prepare_ring(f"{name}{index}", holds, work, FIT_START, tmax)
              for index, holds in enumerate(groups)]
     longest = sorted(range(len(decks)),
                      key=lambda index: -sum(item["cycles"] / item["estimate"] for item in groups[index]))
-    seconds = run_pair([(decks[index][0], work) for index in longest])
+    seconds = run_pair(list(beside) + [(decks[index][0], work) for index in longest])
     return [read_ring(deck, windows) for deck, windows in decks], seconds
 
 
-def measure_ring(work, vdd):
-    """Code grid at vdd, loads, and the supply points of the fit."""
+def measure_ring(work, vdd, beside=()):
+    """Code grid at vdd, loads, and the supply points of the fit.
+
+    Decks in beside run with the survey.
+    """
     survey, seconds = run_bands("ring_survey", [[hold(band, 64, vdd, survey_estimate(band), HOLD)]
-                                                for band in SURVEY_BANDS], work)
+                                                for band in SURVEY_BANDS], work, beside=beside)
     survey = np.concatenate(survey)
     for band, period in zip(SURVEY_BANDS, survey):
         print(f"survey band {band:3d} fine 64: {1e-6 / period:8.2f} MHz")
@@ -671,22 +677,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     kit_spiceinit(work)
 
-    # Divider and sa_flop on transistors, in the background beside the ring
-    # runs, because the logic is built with their delays.
+    # ring, with the divider and sa_flop on transistors beside its survey
     delay_deck = prepare_delays(work)
-    delay_job = start(delay_deck, work, background=True)
-    try:
-        bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd)
-    finally:
-        delay_seconds = finish(delay_job, delay_deck, work)
-    ring_seconds += delay_seconds
+    bands, grid, supply, loads, ring_seconds = measure_ring(work, vdd, [(delay_deck, work)])
     delays = read_delays(work / "block_delays.log")
     print("block delays at the corner: " + ", ".join(f"{name} {value:.1f} ps"
                                                      for name, value in delays.items()))
     for name, value in delays.items():
         print(f"{'divider' if name.startswith('tc') else 'sa_flop'}_{name}_ps = {value:.2f}")
 
-    # ring
     params = fit_ring(work, vdd, grid, supply, loads)
     codes = {n: codes_for(params, n * FREF, vdd) for n in N_ALL}
     droop_codes = {n: codes_for(params, n * FREF, vdd, DROOP_FINE) for n in DROOP_N}
