@@ -20,7 +20,7 @@ Against a run of the old deck at a 0.5 ps step, the ring phase after the start a
 
 ### 2.2 Ring fit
 
-The law and its fit are unchanged. The fit now runs one deck a band, so that the decks run side by side, and surveys three bands (0, 64 and 127, four cycles each) instead of five, because the survey only places the grid. Every band deck steps at the step of the fastest band (a sixtieth of its period), as the grid did when it shared one deck. A hold at band 45 moved by 0.1 % in period from 60 to 120 steps a cycle and by 0.06 % more at 240, and its load weights wp and wd moved between 0.227 and 0.257 and between 0.52 and 0.92, so a step of a sixtieth of a slow band's own period was not kept. The load weights carry that uncertainty in every run of the fit, before and after the change.
+The law and its fit are unchanged. The fit now runs one deck a band, so that the decks run side by side, and surveys three bands (0, 64 and 127) instead of five, because the survey only places the grid. The survey holds are as long as the grid's, because a hold of three estimated cycles at slow held two rising edges of the ring. Every band deck steps at the step of the fastest band (a sixtieth of its period), as the grid did when it shared one deck. A hold at band 45 moved by 0.1 % in period from 60 to 120 steps a cycle and by 0.06 % more at 240, and its load weights wp and wd moved between 0.227 and 0.257 and between 0.52 and 0.92, so a step of a sixtieth of a slow band's own period was not kept. The load weights carry that uncertainty in every run of the fit, before and after the change.
 
 ### 2.3 Cases
 
