@@ -97,7 +97,7 @@ The block delays measured at typ (run b773350) are 167 ps and 228 ps from the fa
 
 The wake row is missed at typ (N = 9, -2 %, 2.10 us) and at fast (N = 7 at +2 % and -2 %, N = 11 at -2 %, N = 6 at +2 % and N = 10 at -2 %, 2.16 to 3.06 us), and met at slow by 3 ns. Every other row is met at the three corners. The droop return at slow and N = 10 is 15 ns above the 2 us floor. Within 10 us of the deep droop the loop paid back 87 % of the lost cycles at fast, all of them at typ and 152 % at slow, where the ring ends those 10 us 23 cycles ahead of a clock at target.
 
-With the planted fault of the fine loads at minimum length, the bench at slow (a copy of run 4ea0a7f, MODEL_BENCH_JOBS = 1, 868 s of wall time) fitted a fine step of 0.70 ps against 1.76 ps. The droop runs at N = 6, 7 and 8 were still more than 0.5 % off target at the end of the run, so recovery_us was withheld and droop_recovery failed. The wake at N = 12 with -2 % drift did not lock (lock_ok = 0, relock_wake withheld) and the write from 6 to 7 took 2.17 us.
+With the planted fault of the fine loads at minimum length, the bench at slow (a copy of run 4ea0a7f, MODEL_BENCH_JOBS = 1, 868 s of wall time) fitted a fine step of 0.70 ps against 1.76 ps. The droop runs at N = 6, 7 and 8 were still more than 0.5 % off target at the end of the run, so recovery_us was withheld and droop_recovery failed. The wake at N = 12 with -2 % drift did not lock (lock_ok = 0, relock_wake withheld) and the write from 9 to 11 took 2.17 us.
 
 ### 3.4 Not changed
 
