@@ -76,7 +76,7 @@ The same bench at slow (run 0de87f1) took 285 s of wall time and 584 s of proces
 
 ### 3.3 Figures of the new bench
 
-The block delays measured at typ (run b773350) are 167 ps and 228 ps from the falling ck edge to the rise and fall of the terminal count, and 167 ps and 208 ps from ref_clk to the rise and fall of early, against the fixed 50 ps and 300 ps. The longer terminal count delay moves the balance point while the phase slips (architecture, section 3), and the droop returns at typ shortened from 3.6 to 4.9 us (run 27620ea) to 2.5 to 3.6 us. The figures of run b773350 at each corner are given in Table 4, the largest or least of each row with its case.
+The block delays measured at typ (run b773350) are 167 ps and 228 ps from the falling ck edge to the rise and fall of the terminal count, and 167 ps and 208 ps from ref_clk to the rise and fall of early, against the fixed 50 ps and 300 ps. The longer terminal count delay moves the balance point while the phase slips (architecture, section 3), and the droop returns at typ shortened from 3.6 to 4.9 us (run 27620ea) to 2.5 to 3.6 us. The figures at each corner are given in Table 4, the largest or least of each row with its case. Runs 0de87f1 and 4ea0a7f differ only in when the delay run is started.
 
 | Figure | typ (4ea0a7f) | slow (0de87f1) | fast (4ea0a7f) |
 |---|---|---|---|
@@ -95,7 +95,7 @@ The block delays measured at typ (run b773350) are 167 ps and 228 ps from the fa
 | droop60_overspeed_pct | 2.47 | 3.11 | 1.94 |
 | droop60_paid_cycles | 42.6 | 66.5 | 33.9 |
 
-The wake row is missed at typ (N = 9, -2 %, 2.10 us) and at fast (N = 7 at +2 % and -2 %, N = 11 at -2 %, N = 6 at +2 % and N = 10 at -2 %, 2.16 to 3.06 us), and met at slow by 3 ns. Every other row is met at the three corners. The droop return at slow and N = 10 is 15 ns above the 2 us floor. Within 10 us of the deep droop the loop paid back 87 % of the lost cycles at fast, all of them at typ and 152 % at slow, where the ring ends those 10 us 23 cycles ahead of a clock at target.
+The wake row is missed at typ (N = 9, -2 %, 2.10 us) and at fast (N = 7 at +2 % and -2 %, N = 11 at -2 %, N = 6 at +2 % and N = 10 at -2 %, 2.16 to 3.06 us), and met at slow by 0.3 ns. Every other row is met at the three corners. The droop return at slow and N = 10 is 15 ns above the 2 us floor. Within 10 us of the deep droop the loop paid back 87 % of the lost cycles at fast, all of them at typ and 152 % at slow, where the ring ends those 10 us 23 cycles ahead of a clock at target.
 
 With the planted fault of the fine loads at minimum length, the bench at slow (a copy of run 4ea0a7f, MODEL_BENCH_JOBS = 1, 868 s of wall time) fitted a fine step of 0.70 ps against 1.76 ps. The droop runs at N = 6, 7 and 8 were still more than 0.5 % off target at the end of the run, so recovery_us was withheld and droop_recovery failed. The wake at N = 12 with -2 % drift did not lock (lock_ok = 0, relock_wake withheld) and the write from 9 to 11 took 2.17 us.
 
