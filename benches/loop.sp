@@ -1,4 +1,4 @@
-* loop: whole loop on transistors in the widest gear, held
+* loop: whole loop on transistors from register writes
 * ----------------------------------------------------------------------
 * loop.sp  whole-loop deck template of the loop bench
 * ----------------------------------------------------------------------
@@ -104,13 +104,16 @@ cw_lock lock 0 5f
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
-* The time step is held to 1/50 of the ring period, as in lock.sp.
+* The time step is held to 1/50 of the ring period, as in lock.sp. The
+* proportional lines at the ring (xcore.pn*) are saved so that the kick
+* can be told apart from the integral code on the lines from ctrl.
 .options method=trap reltol=2e-3
 .tran 10p @stop@ 0 40p uic
 .save v(ref_clk) v(ck_loop) v(early) v(ring_en) v(upd)
 + v(bi6) v(bi5) v(bi4) v(bi3) v(bi2) v(bi1) v(bi0)
 + v(fi6) v(fi5) v(fi4) v(fi3) v(fi2) v(fi1) v(fi0) v(fr1) v(fr0)
 + v(pg3) v(pg2) v(pg1) v(pg0)
++ v(xcore.pn3) v(xcore.pn2) v(xcore.pn1) v(xcore.pn0)
 
 .control
 set num_threads=1
@@ -122,6 +125,7 @@ wrdata @wave@ v(ref_clk) v(ck_loop) v(early) v(ring_en) v(upd)
 + v(bi6) v(bi5) v(bi4) v(bi3) v(bi2) v(bi1) v(bi0)
 + v(fi6) v(fi5) v(fi4) v(fi3) v(fi2) v(fi1) v(fi0) v(fr1) v(fr0)
 + v(pg3) v(pg2) v(pg1) v(pg0)
++ v(xcore.pn3) v(xcore.pn2) v(xcore.pn1) v(xcore.pn0)
 quit 0
 .endc
 .end

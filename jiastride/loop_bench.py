@@ -1,23 +1,22 @@
 # ----------------------------------------------------------------------
-# loop_bench.py  model against transistors, widest gear held
+# loop_bench.py  whole loop on transistors against the fitted model
 # ----------------------------------------------------------------------
 """Command bench `loop`.
 
-The ring is fitted near the lock code of N = 10, and the loop starts
-from that code plus ten fine steps, in the widest gear held, once on the
-fitted model and once on transistors, from the same ring phase at the
-first decision.
+The ring is fitted near the lock code of N = 10. Two whole-loop decks
+then run on transistors, one after the other.
 
-The ring's start-up, until retime has loaded the presets, differs
-between the two, so the model is run twice. Its second run moves the
-reference's falling edge, on which the controller starts the ring, by
-the phase difference of the first run, at most half a ring period.
+The return deck starts ten fine steps slow of the lock code in gear 2,
+held, with the ring ahead of the lock phase, so that the first decisions
+are early and the kick first slows the ring further. The fitted model
+runs the same start from the same ring phase at the first decision, and
+both are judged by the ring's own mean frequency over short windows.
 
-Both runs are judged by the ring's own mean frequency over a window of
-whole limit cycles of the gear, from the ring's rising edges on
-transistors and from its phase in the model. The phase returns at the
-end of every limit cycle, so such a window carries no dither once the
-loop has settled. Each mean is placed at the middle of its window.
+The limit deck starts in the slow gear at the lock code and phase. Its
+settled limit cycle, with the proportional kick, gives the dither. A
+register write then restarts the slow gear four fine steps slow of the
+lock code, and its next ten periods must each count N ring edges and
+take a step that speeds the ring up.
 """
 
 import os
@@ -30,7 +29,7 @@ import numpy as np
 
 from jiastride import model_bench
 from jiastride.kit import fill_template, kit_spiceinit
-from jiastride.measure import MeasureError, crossings, read_wrdata
+from jiastride.measure import MeasureError, code_changes, crossings, cycles_between, read_wrdata
 from jiastride.model_bench import BenchError, Program
 from jiastride.model_fit import codes_for, fit_codes, law_period, load_weight, PROP_QUARTERS
 
@@ -40,16 +39,20 @@ RTL = ROOT / "rtl"
 TREF = 20e-9
 FREF = 50e6
 N = 10
-OFFSET = 10                 # fine steps slow of the lock code
-GEAR = 0
-CONTROL = 0x01 | 0x02 | (GEAR << 2) | 0x20     # run, preset, gear, gear held
-SETTLE = 2                  # periods of the preset state after the start
+SLOW_GEAR = 3
+SETTLE = 2                  # periods of the preset state after a start
 TOLERANCE = 0.003
 PHASE_TOLERANCE = 0.02      # ring cycles
 
-# Judged windows
-LIMIT_CYCLE = 6             # periods of the gear's limit cycle at N = 10
-WINDOW = LIMIT_CYCLE        # periods in each mean
+# Return run
+OFFSET = 10                 # fine steps slow of the lock code
+GEAR = 2
+STEP_QUARTERS = 1           # gear 2 at N = 10
+KICK_UNITS = 7
+CONTROL = 0x01 | 0x02 | (GEAR << 2) | 0x20     # run, preset, gear, gear held
+DECISIONS = 9               # judged in both runs
+MODEL_PERIODS = DECISIONS + 4
+WINDOW = 2                  # periods in each mean
 WINDOW_STEP = 0.25e-9       # between window starts
 HOLD = 2                    # periods judged after a return
 
@@ -61,21 +64,40 @@ LOCAL_FINE = (16, 40, 64, 88, 112)      # at the band of the estimate
 SIDE_FINE = (40, 88)                    # at the bands either side
 LOCAL_HOLD = (6, 2.0)
 
-# Runs
-DECISIONS = 14              # judged in both runs
-MODEL_PERIODS = DECISIONS + 4
-# The reference's high time sets the ring phase at the first decision.
-# At every corner it places that decision near 0.18 cycle on transistors,
-# about 0.4 cycle behind the lock phase, so that the first decisions are
-# late, as the offset asks, and the ring must gain that much before it
-# returns. Nearer the detector's wrap the edge count's sample falls on a
-# rising ring edge, and from a smaller lag the loop returns within one
-# window.
-REF_HIGH = {"typ": 9.92e-9, "slow": 11.21e-9, "fast": 10.50e-9}
+# Limit run
+LIMIT_CONTROL = 0x01 | 0x02 | (SLOW_GEAR << 2) | 0x20
+LIMIT_PERIODS = 8           # slow-gear decisions before the restart
+DITHER_PERIODS = 5          # the last of them, in the dither window
+TABLE_OFFSET = 4            # fine steps slow of the lock code after the restart
+TABLE_PERIODS = 10
+STEP_SLOW = 2               # slow-gear integral step at N = 10, quarter units
+
+# Start phases. The ring phase at the first decision, in cycles from the
+# last rising ring edge, is set by the reference's high time, because the
+# ring starts on a falling edge. Each corner's transistor reference is
+# the earlier gear-0 run from ten fine steps slow (high time, phase at
+# the first decision), and a start at another code moves the phase by the
+# frequency difference over the time from the start to the decision.
+# The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
+# the limit run starts. The return run starts 0.08 to 0.2 cycle early of
+# it, and so that the slow ring in the two settle periods before never
+# brings a reference edge within 0.05 cycle of a rising ring edge, where
+# the edge count's sample races its change.
+REFERENCE = {"typ": (9.92e-9, 0.178), "slow": (11.21e-9, 0.199), "fast": (10.50e-9, 0.172)}
+RETURN_PHASE = {"typ": 0.78, "slow": 0.70, "fast": 0.80}
+LOCK_PHASE = {"typ": 0.58, "slow": 0.62, "fast": 0.56}
+START_LAG = 3e-9            # from the falling edge until retime loads the presets
+HIGH_RANGE = (9.2e-9, 11.8e-9)
+
 REF_DELAY = 10e-9           # first transistor reference edge
 MODEL_REF_EDGE = 50e-12     # middle of the model reference's rising edge
 CODE_SAMPLE = 2e-9          # before the decision edge
 DECISION_SAMPLE = 5e-9      # after the decision edge
+
+BAND_LINES = [f"bi{bit}" for bit in range(6, -1, -1)]
+CODE_LINES = [f"fi{bit}" for bit in range(6, -1, -1)] + ["fr1", "fr0"]
+GAIN_LINES = [f"pg{bit}" for bit in range(3, -1, -1)]
+KICK_LINES = [f"xcore.pn{bit}" for bit in range(4)]
 
 
 # ----------------------------------------------------------------------
@@ -249,6 +271,138 @@ def trajectory(time, ref_edges, ring_start, code_bits, early, ring_phase, level)
             "phase": ring_phase(edges[0])}
 
 
+def start_high(target, frequency, reference, reference_frequency, span=3 * TREF,
+               lag=START_LAG, limits=HIGH_RANGE):
+    """Reference high time that puts the first decision at ring phase target.
+
+    The ring runs at frequency from lag after the falling edge that
+    starts it until the first decision, span after the rising edge before
+    that falling edge. reference is (high time, phase) of a start at
+    reference_frequency. Of the solutions one ring period apart, the one
+    nearest the middle of limits is taken.
+    """
+    if not (frequency > 0 and reference_frequency > 0):
+        raise MeasureError("ring frequencies must be positive")
+    high, phase = reference
+    turns = target - phase + reference_frequency * (span - high - lag)
+    base = span - lag - turns / frequency
+    middle = sum(limits) / 2
+    chosen = base + np.round((middle - base) * frequency) / frequency
+    if not limits[0] <= chosen <= limits[1]:
+        raise MeasureError(f"no high time within {limits} for phase {target:.3f}")
+    return float(chosen)
+
+
+def decode(wave, names, instant, level):
+    """Binary value of lines (most significant first) at an instant."""
+    return int(read_code(wave["time"], [wave[name] for name in names], instant, level)[0])
+
+
+def period_table(wave, level, first, periods, preset_sign, ratio=N):
+    """One row a reference period from the first rising ref_clk edge at or after first.
+
+    Period k runs between rising ref_clk edges k and k+1. Its decision is
+    early as ctrl takes it on the next falling ref_clk edge, and its change
+    is the integral code on the lines at edge k+2 less that at edge k+1.
+    The kick is the share of period k+1 in which a proportional line at the
+    ring is loaded. preset_sign is +1 for a preset slow of lock (a code too
+    high), which only late decisions, falling codes and no kick reduce.
+    """
+    for name in ("time", "ref_clk", "ck_loop", "early", *BAND_LINES, *CODE_LINES, *GAIN_LINES,
+                 *KICK_LINES):
+        if name not in wave:
+            raise MeasureError(f"the waveform has no column {name}")
+    if preset_sign not in (1, -1):
+        raise MeasureError("preset_sign must be +1 or -1")
+    time = wave["time"]
+    refs = crossings(time, wave["ref_clk"], level, "rise")
+    refs = refs[refs >= first]
+    ref_falls = crossings(time, wave["ref_clk"], level, "fall")
+    ring = crossings(time, wave["ck_loop"], level, "rise")
+    if refs.size < periods + 2:
+        raise MeasureError(f"{refs.size} reference edges after {first:.4g} s, "
+                           f"{periods + 2} needed")
+
+    loaded = np.any([wave[name] < level for name in KICK_LINES], axis=0)
+    rows = []
+    for k in range(periods):
+        start, stop, after = refs[k], refs[k + 1], refs[k + 2]
+        falls = ref_falls[ref_falls > stop]
+        if falls.size == 0 or falls[0] > after:
+            raise MeasureError(f"no falling ref_clk edge after the edge at {stop:.4g} s")
+        code = decode(wave, CODE_LINES, stop, level)
+        rows.append({
+            "start": float(start),
+            "edges": int(np.count_nonzero((ring > start) & (ring <= stop))),
+            "error_pct": 100 * (cycles_between(ring, start, stop) / ratio - 1),
+            "early": bool(sample(time, wave["early"], falls[0])[0] > level),
+            "band": decode(wave, BAND_LINES, stop, level),
+            "code": code,
+            "change": decode(wave, CODE_LINES, after, level) - code,
+            "pgain": decode(wave, GAIN_LINES, stop, level),
+            "kick": kick_share(wave, level, stop, after, loaded),
+        })
+
+    # Every correction must reduce the preset error: the integral moves
+    # against its sign, and the kick, which adds load, only for a fast one.
+    for row in rows:
+        follows = row["change"] == 0 or (row["change"] > 0) == row["early"]
+        reduces = row["change"] == 0 or np.sign(row["change"]) == -preset_sign
+        kick_ok = row["kick"] < 0.5 or preset_sign < 0
+        row["ok"] = row["edges"] == ratio and follows and reduces and kick_ok
+    return rows
+
+
+def lock_ok(rows):
+    if not rows:
+        raise MeasureError("no periods")
+    if len({row["band"] for row in rows}) != 1 or len({row["pgain"] for row in rows}) != 1:
+        return 0
+    return int(all(row["ok"] for row in rows))
+
+
+def kick_share(wave, level, start, stop, loaded=None):
+    """Share of start to stop in which a proportional line at the ring is loaded."""
+    for name in ("time", *KICK_LINES):
+        if name not in wave:
+            raise MeasureError(f"the waveform has no column {name}")
+    time = wave["time"]
+    if loaded is None:
+        loaded = np.any([wave[name] < level for name in KICK_LINES], axis=0)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples in the kick window")
+    span = np.diff(time[inside])
+    return float(np.sum(span * loaded[inside][1:]) / np.sum(span))
+
+
+def dither_pp(edges, start, stop, least=10):
+    """Peak-to-peak deviation of the ring periods whose both edges lie in start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least + 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} ring cycles in the window, {least} needed")
+    return float(np.ptp(np.diff(edges)))
+
+
+def edge_moves(codes, early, step, kick, preset):
+    """Integral moves, in quarter units, beyond those the decisions explain.
+
+    codes are the codes sent before each decision, the first of them the
+    preset without a kick, and early the decisions. A move is a cycle that
+    the edge count saw gained or lost.
+    """
+    codes = np.asarray(codes, dtype=int)
+    early = np.asarray(early, dtype=bool)
+    if codes.size != early.size + 1 or codes.size < 2:
+        raise MeasureError("one code more than decisions is needed")
+    if codes[0] != preset:
+        raise MeasureError(f"code {codes[0]} before the first decision, {preset} preset")
+    sign = np.where(early, 1, -1)
+    expected = preset + np.cumsum(sign * step) + sign * 4 * kick
+    return np.diff(np.concatenate([[0], codes[1:] - expected]))
+
+
 # ----------------------------------------------------------------------
 # Ring fit near the lock code
 # ----------------------------------------------------------------------
@@ -349,21 +503,27 @@ def fit_local(work, vdd, grid, loads):
 
 
 # ----------------------------------------------------------------------
-# Runs
+# Decks
 # ----------------------------------------------------------------------
 
-def register_writes(path, band, fine):
-    """d_source file: reset, presets and control word in standby, then the wake.
+WAKE = 131e-9
+
+
+def start_rows(band, fine, control):
+    """Register rows of a start: reset, presets and control word in standby, then the wake.
 
     The controller leaves reset with run set and starts the ring on the
     first falling edge that sees the wake, so the control word is taken
     in standby and the wake comes just after the rising edge that takes
     it, well before the falling edge for any high time of 9 to 12 ns.
-    Returns the wake time.
     """
-    rows = [(0.0, 0, 1, None), (12e-9, 1, 1, None), (61e-9, 1, 1, (0, N)),
+    return [(0.0, 0, 1, None), (12e-9, 1, 1, None), (61e-9, 1, 1, (0, N)),
             (81e-9, 1, 1, (2, band)), (101e-9, 1, 1, (3, fine)),
-            (121e-9, 1, 1, (1, CONTROL)), (131e-9, 1, 0, None)]
+            (121e-9, 1, 1, (1, control)), (WAKE, 1, 0, None)]
+
+
+def register_writes(path, rows):
+    """d_source file of (time, rst_n, standby, (address, data) or None) rows."""
     lines = ["* register writes of the loop bench",
              "* time rst_n standby reg_we reg_addr[2:0] reg_wdata[7:0]"]
     for time, reset, standby, write in rows:
@@ -373,7 +533,13 @@ def register_writes(path, band, fine):
         bits += [(data >> bit) & 1 for bit in range(7, -1, -1)]
         lines.append(f"{time * 1e9:g}n " + " ".join(f"{bit}s" for bit in bits))
     Path(path).write_text("\n".join(lines) + "\n")
-    return rows[-1][0]
+
+
+def first_edge(high):
+    """First decision edge of a start, three reference periods after the rising
+    edge before the falling edge that starts the ring."""
+    ring_start = REF_DELAY + high + TREF * np.ceil((WAKE - REF_DELAY - high) / TREF)
+    return ring_start - high + 3 * TREF
 
 
 def build_ctrl(work):
@@ -386,21 +552,14 @@ def build_ctrl(work):
     return target
 
 
-def prepare_transistors(work, band, fine, high):
-    wake = register_writes(work / "loop_regs.txt", band, fine)
-
-    # The ring starts on the first falling edge after the wake and the
-    # divider restarts on the rising edge after that.
-    ring_start = REF_DELAY + high + TREF * np.ceil((wake - REF_DELAY - high) / TREF)
-    restart = ring_start - high + TREF
-    stop = restart + (SETTLE + DECISIONS) * TREF + DECISION_SAMPLE + 1e-9
+def prepare_transistors(name, work, rows, high, stop, ctrl):
+    register_writes(work / f"{name}_regs.txt", rows)
     fields = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
               "analog": str(ROOT / "spice" / "jiastride_analog.spice"),
-              "writes": str(work / "loop_regs.txt"), "ctrl": str(build_ctrl(work)),
-              "ref_high": f"{high:.4e}", "stop": f"{stop:.4e}", "wave": "loop_wave.txt"}
-    text = fill_template(ROOT / "benches" / "loop.sp", fields, BenchError)
-    deck = work / "loop_transistors.sp"
-    deck.write_text(text)
+              "writes": str(work / f"{name}_regs.txt"), "ctrl": str(ctrl),
+              "ref_high": f"{high:.4e}", "stop": f"{stop:.4e}", "wave": f"{name}_wave.txt"}
+    deck = work / f"{name}.sp"
+    deck.write_text(fill_template(ROOT / "benches" / "loop.sp", fields, BenchError))
     return deck, work
 
 
@@ -434,21 +593,29 @@ def prepare_model(name, band, fine, work, build, vdd, high):
     return deck, case
 
 
-def read_transistors(work, vdd):
-    wave = read_wrdata(work / "loop_wave.txt")
+# ----------------------------------------------------------------------
+# Reading the runs
+# ----------------------------------------------------------------------
+
+def read_transistors(wave, vdd, start):
+    """Trajectory of a transistor run from the start whose ring or restart is at start."""
     level = vdd / 2
     time = wave["time"]
-    ring_start = crossings(time, wave["ring_en"], level, "rise")
-    if ring_start.size != 1:
-        raise BenchError(f"ring_en rose {ring_start.size} times")
     ring_edges = crossings(time, wave["ck_loop"], level, "rise")
-    bits = [wave[f"fi{bit}"] for bit in range(6, -1, -1)] + [wave["fr1"], wave["fr0"]]
-    band = read_code(time, [wave[f"bi{bit}"] for bit in range(6, -1, -1)], time[-1], level)
-    result = trajectory(time, crossings(time, wave["ref_clk"], level, "rise"), ring_start[0],
-                        bits, wave["early"], lambda at: phase_from_edges(ring_edges, at), level)
+    bits = [wave[name] for name in CODE_LINES]
+    band = read_code(time, [wave[name] for name in BAND_LINES], time[-1], level)
+    result = trajectory(time, crossings(time, wave["ref_clk"], level, "rise"), start, bits,
+                        wave["early"], lambda at: phase_from_edges(ring_edges, at), level)
     result["band"] = int(band[0])
     result["cycles"] = (ring_edges, np.arange(ring_edges.size, dtype=float))
     return result
+
+
+def ring_start(wave, vdd):
+    rises = crossings(wave["time"], wave["ring_en"], vdd / 2, "rise")
+    if rises.size != 1:
+        raise BenchError(f"ring_en rose {rises.size} times")
+    return float(rises[0])
 
 
 def read_model(case, vdd):
@@ -457,13 +624,13 @@ def read_model(case, vdd):
     time = wave["time"]
     if wave["done"][-1] < level:
         raise BenchError(f"{case.name}: the program did not finish")
-    ring_start = crossings(time, wave["ring_en"], level, "rise")
-    if ring_start.size != 1:
-        raise BenchError(f"{case.name}: ring_en rose {ring_start.size} times")
+    started = crossings(time, wave["ring_en"], level, "rise")
+    if started.size != 1:
+        raise BenchError(f"{case.name}: ring_en rose {started.size} times")
     ref_edges = np.arange(0.0, time[-1], TREF) + MODEL_REF_EDGE
     bits = [wave[f"int{bit}"] for bit in range(6, -1, -1)] + [wave["frac1"], wave["frac0"]]
     band = read_code(time, [wave[f"band{bit}"] for bit in range(6, -1, -1)], time[-1], level)
-    result = trajectory(time, ref_edges, ring_start[0], bits, wave["early"],
+    result = trajectory(time, ref_edges, started[0], bits, wave["early"],
                         lambda at: float(sample(time, wave["nring#phase"], at)[0] % 1), level)
     result["band"] = int(band[0])
     first = result["edges"][0]
@@ -493,9 +660,7 @@ def judged(label, run, band, fine, count=DECISIONS):
     early = run["early"][:count]
     if run["band"] != band:
         raise BenchError(f"band {run['band']} at the ring, {band} preset")
-    if run["codes"][0] != 4 * fine:
-        raise BenchError(f"code {run['codes'][0]} before the first decision, "
-                         f"{4 * fine} preset")
+    moves = edge_moves(run["codes"][:count + 1], early, STEP_QUARTERS, KICK_UNITS, 4 * fine)
     first = run["edges"][0]
     middles, frequencies = window_means(*run["cycles"], first, first + count * TREF,
                                         WINDOW * TREF)
@@ -504,6 +669,9 @@ def judged(label, run, band, fine, count=DECISIONS):
           + " ".join(str(code) for code in run["codes"][:count + 1]))
     print(f"{label}: decisions " + "".join("E" if item else "L" for item in early) +
           (f", the last {2 * cycle} repeat every {cycle}" if cycle else ", no repeat at the end"))
+    if np.any(moves):
+        print(f"{label}: edge-count moves of the integral, quarter units, "
+              + " ".join(f"{move:+d}" for move in moves))
     at_edges = np.round((middles - WINDOW * TREF / 2) / TREF, 6)
     whole = np.nonzero(at_edges == np.round(at_edges))[0]
     print(f"{label}: mean over {WINDOW} periods from each decision, % " +
@@ -516,6 +684,67 @@ def judged(label, run, band, fine, count=DECISIONS):
         print(f"{label}: within {100 * TOLERANCE:g} % from the first window, so the time is "
               "that window's middle")
     return time, floor
+
+
+def limit_figures(wave, vdd, restart, lock_fine):
+    """lock_ok of the ten periods after the restart and the dither before it."""
+    level = vdd / 2
+    changes = code_changes(wave, level, BAND_LINES + CODE_LINES + GAIN_LINES + ["upd"])
+    if changes > 1:
+        raise BenchError(f"the code at the core changed {changes} times in one reference period")
+    time = wave["time"]
+    ring = crossings(time, wave["ck_loop"], level, "rise")
+    start = ring_start(wave, vdd)
+    limit = trajectory(time, crossings(time, wave["ref_clk"], level, "rise"), start,
+                       [wave[name] for name in CODE_LINES], wave["early"],
+                       lambda at: phase_from_edges(ring, at), level)
+    decided = limit["early"][limit["edges"] < restart]
+    print(f"limit: ring phase {limit['phase']:.3f} cycle at the first decision, slow-gear "
+          "decisions " + "".join("E" if item else "L" for item in decided) + ", codes sent "
+          + " ".join(str(code) for code in limit["codes"][:decided.size + 1]))
+
+    window = (restart - DITHER_PERIODS * TREF, restart)
+    kicked = kick_share(wave, level, *window)
+    figure = dither_pp(ring, *window)
+    print(f"limit: dither window {1e9 * window[0]:.2f} to {1e9 * window[1]:.2f} ns, "
+          f"{1e12 * figure:.2f} ps, kick loaded {100 * kicked:.0f} % of it")
+    if kicked == 0:
+        raise BenchError("the dither window holds no proportional kick")
+
+    rows = period_table(wave, level, restart + 2 * TREF - 1e-9, TABLE_PERIODS, 1)
+    if rows[0]["code"] != 4 * (lock_fine + TABLE_OFFSET):
+        raise BenchError(f"code {rows[0]['code']} at the table's first decision, "
+                         f"{4 * (lock_fine + TABLE_OFFSET)} preset")
+    print("period  start ns  edges  error %   decision  code   change  pgain  kick   ok")
+    for index, row in enumerate(rows, 1):
+        print(f"{index:6d}  {row['start'] * 1e9:8.2f}  {row['edges']:5d}  {row['error_pct']:+7.4f}  "
+              f"{'early' if row['early'] else 'late':>8s}  {row['code'] / 4:6.2f}  "
+              f"{row['change'] / 4:+6.2f}  {row['pgain']:5d}  {row['kick']:4.2f}  "
+              f"{'yes' if row['ok'] else 'no'}")
+    ring_phase = phase_from_edges(ring, rows[1]["start"])
+    print(f"limit: ring phase {ring_phase:.3f} cycle at the table's first decision")
+    return lock_ok(rows), figure
+
+
+def core_lock(run, params, band, vdd, periods=WINDOW, count=DECISIONS):
+    """Fine code, with its fraction, at which the core runs at N times the reference.
+
+    The mean ring frequency of the last periods of a run whose decisions
+    there are all late, so that the kick stands, is moved to the target
+    along the law's local slope from the mean code sent.
+    """
+    early = run["early"][:count]
+    if early.size < count or np.any(early[-periods:]):
+        raise MeasureError("the last periods of the return run are not all late")
+    stop = run["edges"][0] + count * TREF
+    cycles = ring_cycles(*run["cycles"], [stop - periods * TREF, stop])
+    frequency = float(np.diff(cycles)[0] / (periods * TREF))
+    code = float(np.mean(run["codes"][count - periods:count + 1]))
+    slope = (law_frequency(params, band, int(round(code)) + 2, vdd)
+             - law_frequency(params, band, int(round(code)) - 2, vdd)) / 4
+    if not slope < 0:
+        raise MeasureError("the law's frequency does not fall with the code")
+    return (code + (N * FREF - frequency) / slope) / 4
 
 
 # ----------------------------------------------------------------------
@@ -531,10 +760,12 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in REF_HIGH:
-        raise BenchError(f"no reference high time for the corner {corner}")
-    high = REF_HIGH[corner]
+    if corner not in REFERENCE:
+        raise BenchError(f"no reference start for the corner {corner}")
     kit_spiceinit(work)
+
+    # One ngspice process at a time, because signoff counts the bench as one core.
+    os.environ["MODEL_BENCH_JOBS"] = "1"
 
     # ring fit and lock code
     grid, loads, ring_seconds = measure_local(work, vdd)
@@ -544,52 +775,88 @@ def main():
     if not bands[0] <= band <= bands[-1]:
         raise BenchError(f"N = {N} falls on band {band}, outside the held bands")
     fine = lock_fine + OFFSET
-    if fine > 127:
+    if fine > 127 or lock_fine < 0:
         raise BenchError(f"the preset fine code {fine} is outside the array")
-    start_error = law_frequency(params, band, 4 * fine, vdd) / (N * FREF) - 1
-    print(f"N = {N}: lock code band {band} fine {lock_fine}, preset fine {fine} "
+    offset_frequency = law_frequency(params, band, 4 * fine, vdd)
+    start_error = offset_frequency / (N * FREF) - 1
+    print(f"N = {N}: lock code band {band} fine {lock_fine}, return run from fine {fine} "
           f"({100 * start_error:+.3f} % by the law)")
     if abs(start_error) <= TOLERANCE:
         raise BenchError("the preset already lies within the tolerance")
 
-    # transistors, and the model at the same reference
+    # return run on transistors, and the model at the same reference
+    return_high = start_high(RETURN_PHASE[corner], offset_frequency, REFERENCE[corner],
+                             offset_frequency)
+    print(f"return run: reference high time {1e9 * return_high:.3f} ns for ring phase "
+          f"{RETURN_PHASE[corner]:.2f} at the first decision")
+    ctrl = build_ctrl(work)
     build = model_bench.build_loop(work)
-    transistors = prepare_transistors(work, band, fine, high)
-    trial = prepare_model("trial", band, fine, work, build, vdd, high)
-    loop_seconds = model_bench.run_pair([transistors, trial])
-    ours = read_transistors(work, vdd)
+    return_stop = first_edge(return_high) + DECISIONS * TREF + DECISION_SAMPLE + 1e-9
+    returned = prepare_transistors("return", work, start_rows(band, fine, CONTROL), return_high,
+                                   return_stop, ctrl)
+    trial = prepare_model("trial", band, fine, work, build, vdd, return_high)
+    seconds = model_bench.run_pair([returned, trial])
+    wave = read_wrdata(work / "return_wave.txt")
+    ours = read_transistors(wave, vdd, ring_start(wave, vdd))
     first = read_model(trial[1], vdd)
 
+    # The core's own lock code, from the return run's last periods, sets the
+    # limit run, because the ring deck misses the loads of the other blocks.
+    core_fine = core_lock(ours, params, band, vdd)
+    lock_code = int(round(core_fine))
+    limit_high = start_high(LOCK_PHASE[corner], law_frequency(params, band, 4 * lock_code, vdd),
+                            (return_high, ours["phase"]), offset_frequency)
+    print(f"core lock code fine {core_fine:.2f} ({core_fine - lock_fine:+.2f} units from the "
+          f"law), limit run from fine {lock_code}, reference high time {1e9 * limit_high:.3f} ns")
+    restart = first_edge(limit_high) + LIMIT_PERIODS * TREF
+    limit_rows = start_rows(band, lock_code, LIMIT_CONTROL) + [
+        (restart - 29e-9, 1, 0, (3, lock_code + TABLE_OFFSET)),
+        (restart - 9e-9, 1, 0, (1, LIMIT_CONTROL)), (restart + 1e-9, 1, 0, None)]
+    limit_stop = restart + (SETTLE + TABLE_PERIODS + 1) * TREF + 1e-9
+    limit = prepare_transistors("limit", work, limit_rows, limit_high, limit_stop, ctrl)
+
     # model again from the transistors' phase at the first decision
-    matched_time = matched_high(first, ours, high)
+    matched_time = matched_high(first, ours, return_high)
     matched = prepare_model("matched", band, fine, work, build, vdd, matched_time)
-    loop_seconds += model_bench.run_pair([matched])
+    seconds += model_bench.run_pair([matched, limit])
     model = read_model(matched[1], vdd)
+
+    # Each figure is judged before any can stop the bench.
+    figures, failures = {}, []
+    try:
+        figures["lock_ok"], dither = limit_figures(read_wrdata(work / "limit_wave.txt"), vdd,
+                                                   restart, lock_code)
+        figures["dither_pp_ps"] = 1e12 * dither
+    except (MeasureError, BenchError) as error:
+        failures.append(f"limit run: {error}")
+
     shift = (model["phase"] - ours["phase"] + 0.5) % 1 - 0.5
     print(f"first decision at ring phase {ours['phase']:.3f} cycle on transistors, "
-          f"{first['phase']:.3f} on the model, {model['phase']:.3f} with its reference high "
-          f"for {1e9 * matched_time:.3f} ns")
+          f"{first['phase']:.3f} on the model, {model['phase']:.3f} with its reference "
+          f"high for {1e9 * matched_time:.3f} ns")
+    times, floors = {}, {}
     if abs(shift) > PHASE_TOLERANCE:
-        raise BenchError(f"model phase {model['phase']:.3f} against {ours['phase']:.3f} "
-                         "cycle at the first decision")
-
-    # Both runs are judged before either can stop the bench.
-    times, floors, failures = {}, {}, []
+        failures.append(f"model phase {model['phase']:.3f} against {ours['phase']:.3f} cycle "
+                        "at the first decision")
     for label, run in (("model", model), ("transistors", ours)):
         try:
             times[label], floors[label] = judged(label, run, band, fine)
+            print(f"t_{label}_us = {1e6 * times[label]:.4f}")
         except (MeasureError, BenchError) as error:
             failures.append(f"{label}: {error}")
-    print(f"ring runs {ring_seconds:.0f} s, loop runs {loop_seconds:.0f} s of ngspice, "
+    if len(times) == 2 and abs(shift) <= PHASE_TOLERANCE:
+        if all(floors.values()):
+            failures.append("both runs return within their first window, so the return time "
+                            "is not resolved")
+        else:
+            figures["agreement_pct"] = agreement_pct(times["transistors"], times["model"])
+
+    print(f"ring runs {ring_seconds:.0f} s, loop runs {seconds:.0f} s of ngspice, "
           f"bench {monotonic() - begin:.0f} s")
-    for label, time in times.items():
-        print(f"t_{label}_us = {1e6 * time:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "lock_ok" else f"{name} = {value:.3f}")
     if failures:
         raise BenchError("; ".join(failures))
-    if all(floors.values()):
-        raise BenchError("both runs return within their first window, so the return time "
-                         "is not resolved")
-    print(f"agreement_pct = {agreement_pct(times['transistors'], times['model']):.3f}")
 
 
 if __name__ == "__main__":
