@@ -43,7 +43,7 @@ or run that covers the finding in this project, or says that none exists yet.
        resolution of p and I through a modulator in retime, and a small
        integral rate.
      - Built in retime and the logic. Rows spur (model bench) and
-       dither_pp (cycles bench); the cycles bench is not written yet.
+       dither_pp (loop bench).
    * - 3
      - One decision cannot rank bands closer than 0.5/N, so relock from 12 to
        6 by band search ends 5.5 % slow and takes 2.5 to 3.7 us.
@@ -86,8 +86,8 @@ or run that covers the finding in this project, or says that none exists yet.
      - serious
      - Model settling at every corner, ten transistor periods started in
        lock, and one whole-loop lock at the typical corner.
-     - Bench lock (row lock_transistors_typ). The cycles bench is not
-       written yet.
+     - Bench lock (row lock_transistors_typ) and the loop bench's ten
+       periods from a slow preset (row lock_transistors).
    * - 9
      - Droop recovery exceeds 10 us at the slow corner with a 40 ps offset on
        the slowing side.
@@ -115,14 +115,15 @@ or run that covers the finding in this project, or says that none exists yet.
      - Fine unit switched with the band MSBs as the first lever; gains chosen
        by a model sweep of lock, spur and dither together.
      - Rows fine_range (bench osc) and fine_step (bench fine); row
-       dither_pp needs the cycles bench, not written yet.
+       dither_pp (loop bench).
    * - 13
      - In the fast gear the model's return time spans 2 to 28 periods with the
        preset phase, so one decision moves the agreement figure by 4 to 50 %.
      - serious
      - Widest gear held, the same preset phase in both runs, about 40
        periods.
-     - Row model_agreement; the loop bench is not written yet.
+     - Row model_agreement (loop bench), now in gear 2 from a start ahead
+       of the lock phase (design note on the loop bench).
    * - 14
      - Lock stays asserted for 4 to 9 periods after a droop begins.
      - minor

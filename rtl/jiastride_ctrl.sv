@@ -351,8 +351,8 @@ module jiastride_ctrl (
   // A start with preset = 1 holds its band. Its gears step as those of a
   // start from stored codes do. A preset start in the slow gear, or with
   // the gear held, sends exactly the codes of the first controller as long
-  // as the edge count sees no cycle gained or lost. The whole-loop, cycles
-  // and loop benches start that way and rely on it.
+  // as the edge count sees no cycle gained or lost. The whole-loop and loop
+  // benches start that way and rely on it.
   always_comb begin
     state_next        = state;
     timer_next        = timer;

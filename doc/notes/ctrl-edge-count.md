@@ -86,7 +86,7 @@ The whole-loop bench (lock.sp) takes the four count lines into the logic through
 
 Preset starts stepped the acquisition gears on the run test alone, so that they sent the first controller's codes. At the typical corner the model's preset start at N = 6, written in gear 1, stepped to gear 2 and held an eight-period limit cycle there (EEEELLLL at a kick of 10 units) for 21.35 us. Every gear window of that cycle held a run of 4 and slipped no cycle. The run test therefore held the gear, where the balance test of starts from stored codes would have passed it.
 
-Preset starts now take the gear rule of starts from stored codes. A gear window holds the gear when its excess sum is not zero or when its early and late counts differ by more than 2, and the run test is gone. Preset starts still never hop bands. A preset start in the slow gear never steps gears, and one with the gear held (control bit 5) never does either, so both send the codes they sent before. The whole-loop lock and cycles benches start in the slow gear, and the loop bench holds gear 0.
+Preset starts now take the gear rule of starts from stored codes. A gear window holds the gear when its excess sum is not zero or when its early and late counts differ by more than 2, and the run test is gone. Preset starts still never hop bands. A preset start in the slow gear never steps gears, and one with the gear held (control bit 5) never does either, so both send the codes they sent before. The whole-loop lock bench starts in the slow gear, and the loop bench holds gear 2 in its return run and the slow gear in its limit run.
 
 The logic testbench's ring holds the cycle only with about the ring cell's fine step (0.6 times its own) and a kick latency near one period (10 ns from upd to the loaded code in place of 6 ns, which is two ring-clocked flops and the load edge at 300 MHz). Case preset_gear2_cycle_n6 starts in gear 2 at N = 6 on that ring, at the lock code, with the ring 0.03 cycle past the decision point at the first reference edge. Its results are given in Table 5.
 
