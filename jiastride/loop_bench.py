@@ -70,7 +70,6 @@ LIMIT_PERIODS = 8           # slow-gear decisions before the restart
 DITHER_PERIODS = 5          # the last of them, in the dither window
 TABLE_OFFSET = 4            # fine steps slow of the lock code after the restart
 TABLE_PERIODS = 10
-STEP_SLOW = 2               # slow-gear integral step at N = 10, quarter units
 
 # Start phases. The ring phase at the first decision, in cycles from the
 # last rising ring edge, is set by the reference's high time, because the
@@ -79,7 +78,7 @@ STEP_SLOW = 2               # slow-gear integral step at N = 10, quarter units
 # the first decision), and a start at another code moves the phase by the
 # frequency difference over the time from the start to the decision.
 # The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
-# the limit run starts. The return run starts 0.08 to 0.2 cycle early of
+# the limit run starts. The return run starts 0.08 to 0.3 cycle early of
 # it, and so that the slow ring in the two settle periods before never
 # brings a reference edge within 0.05 cycle of a rising ring edge, where
 # the edge count's sample races its change.
