@@ -22,11 +22,11 @@ Every integral move that the decisions do not explain is printed as an edge-coun
 
 ### 1.2 Core lock code
 
-The ring decks of the fit hold the ring leaf cell alone, and the loads of the divider, retime and edge count slow the core. The last two periods of the return run on transistors, whose decisions are all late so that the kick stands, give the core's frequency at a known code sent, and the law's local slope moves that code to 500 MHz. The core's lock code was 1.68 units above the law's at typ, 3.83 at slow and 1.24 at fast. The limit run starts from the whole code nearest it.
+The ring decks of the fit hold the ring leaf cell with loads of their own, and the whole core runs faster than they do at the same code, so its lock code lies above the law's. The last two periods of the return run on transistors, whose decisions are all late so that the kick stands, give the core's frequency at a known code sent, and the law's local slope moves that code to 500 MHz. The core's lock code was 1.68 units above the law's at typ, 3.83 at slow and 1.24 at fast. The limit run starts from the whole code nearest it.
 
 ### 1.3 Limit run
 
-The limit run starts in the slow gear at the core's lock code with its first decision at the detector's threshold. The dither is the peak-to-peak spread of the ring periods in the last five of its eight periods, which must hold the proportional kick. A register write of the fine preset and then of the control word restarts the slow gear four units slow of that code, on the rising edge eight periods after the first decision. The ten periods that follow the restart's two settle periods make the table of lock_ok: every period must count N rising ring edges, its decision must be late, its integral step must be -0.5 unit, the kick must not be loaded, and band and proportional gain must not change. The two settle periods at four units slow put the table's first decision 0.06 to 0.09 cycle late of the threshold, and the phase falls further while the code stays above the lock code, so every decision of the table is late with a margin.
+The limit run starts in the slow gear at the core's lock code with its first decision at the detector's threshold. The dither is the peak-to-peak spread of the ring periods in the last five of its eight periods, which must hold the proportional kick. A register write of the fine preset and then of the control word restarts the slow gear four units slow of that code, on the rising edge eight periods after the first decision. The ten periods that follow the restart's two settle periods make the table of lock_ok: every period must count N rising ring edges, its decision must be late, its integral step must be -0.5 unit, the kick must not be loaded, and band and proportional gain must not change. The two settle periods at four units slow put the table's first decision 0.05 to 0.09 cycle late of the threshold, and the phase falls further while the code stays above the lock code, so every decision of the table is late with a margin.
 
 ## 2 Start phases
 
