@@ -304,3 +304,121 @@ waveforms. Each finding below was shown in a simulation.
        bit's gate floating; the band step must be measured at calibration.
      - make band-hop; design note on the band hop; listed in
        signoff/pending.
+
+4 Review of the built design
+============================
+
+Once the logic, the model and the corners were built, the design was read
+again as built (controller, cells, benches and notes) for faults at limits,
+errors and mode changes, and the CI run and some controller cases were run
+beside it. Nothing else was simulated by that review. Its twelve findings
+are numbered 30 to 41 here. Findings 30, 31, 32, 34, 39, 40 and 41 are
+repairs of the controller and the ring-domain cells that are not built yet,
+and each stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ref_clk samples the ring-edge count while it may change. A wake at an
+       N whose first decision puts the reference edge on a count change reads
+       one edge short, the integral moves by 8 to 18 units, and the first
+       gear window is held, which costs about 0.16 us of the wake's margin.
+       The loop bench saw -72 and then +72 quarter units from the same race.
+     - serious
+     - Not built yet. The count is to be captured in the ring domain at a
+       fixed ring edge after each restart, so that ref_clk takes a value
+       that has been stable for several ring cycles.
+     - @R1@
+   * - 31
+     - A band hop moves the fine code by a constant 20 units, while the ring
+       cell's band step is 27 to 28 units on average and 33, 43 and 25 at
+       the 63/64 carry (typ, slow, fast). A hop up leaves the ring 0.7 to
+       1.5 % slow, lock drops, and the walk back is booked as drift.
+     - serious
+     - Not built yet. The band step in fine units is to be measured at
+       calibration and used in the hop and the drift count.
+     - make band-hop (design note on the band hop); listed in
+       signoff/pending (band_hop_carry_case).
+   * - 32
+     - The code table and the drift base are refreshed from the code of every
+       locked period, so after a sustained droop they hold the drooped code,
+       and a standby or a write of N soon after the supply returns loads a
+       code about 3.3 % fast.
+     - serious
+     - Not built yet. The table is to be refreshed from a long average of
+       the locked code.
+     - Listed in signoff/pending (table_refresh_droop).
+   * - 33
+     - The model bench printed only the largest droop return of N = 6, 9 and
+       12, so the 2 us floor of droop_recovery was judged on the slowest
+       case alone, and N = 10, with the largest slow-gear slew, was not run.
+     - serious (bench)
+     - @R4@
+     - @R4c@
+   * - 34
+     - clock_gate's enable synchroniser and latch and retime's update
+       synchroniser have no reset, and after reset the ring starts on
+       retime's power-up codes (up to 1.44 GHz at fast), so clk_tile can
+       pulse while gate_en and lock are low.
+     - serious
+     - Not built yet. Those paths are to be reset while ring_en is low.
+     - Listed in signoff/pending (powerup_reset).
+   * - 35
+     - The model woke only at N = 12 and relocked only among 6, 8 and 12,
+       while the rows hold for any N, and the slow gear's limit cycle and
+       the stored codes differ from N to N.
+     - serious (bench)
+     - @R6@
+     - @R6c@
+   * - 36
+     - In the loop bench gear 0 kicks 29 fine units against a ten-unit
+       offset, so the first kick overshoots, and model and transistors
+       settle into limit cycles of four to seven periods that differ. The
+       row was met at fast only. This revises finding 13.
+     - serious (bench)
+     - @R7@
+     - @R7c@
+   * - 37
+     - signoff starts one run a core in the order of the limits file's rows,
+       and the 54-minute lock run started 31 to 41 minutes in, behind about
+       300 core-minutes of osc and fine runs, so CI took 104 minutes of its
+       120.
+     - serious
+     - @R8@
+     - @R8c@
+   * - 38
+     - The slip correction moves the integral for every lost cycle, so a
+       droop leaves the ring fast for a while after the supply returns and
+       part of the lost cycles are paid back.
+     - moderate (no row)
+     - @R9@
+     - @R9c@
+   * - 39
+     - Writing the N already running restarts acquisition and gates clk_tile
+       for about 1.1 us.
+     - minor
+     - Not built yet. A write of the running N is to change nothing.
+     - Listed in signoff/pending (write_running_n).
+   * - 40
+     - The drift count starts at the first lock after calibration, so entries
+       calibrated early carry whatever the supply or temperature moved
+       during the sequence, and a later write of N can miss 2 us.
+     - serious
+     - Not built yet. The drift count is to start with the first stored
+       entry.
+     - Listed in signoff/pending (drift_count_start).
+   * - 41
+     - While the reference stops, the controller stops too, so lock and the
+       gate stay asserted, and a gap that aliases in the 3-bit count sets no
+       lol.
+     - minor (no row)
+     - Not built yet. A reference-activity check in the ring domain is
+       later work.
+     - Listed in signoff/pending (reference_activity).
