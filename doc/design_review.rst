@@ -335,7 +335,7 @@ and each stands in signoff/pending.
      - Not built yet. The count is to be captured in the ring domain at a
        fixed ring edge after each restart, so that ref_clk takes a value
        that has been stable for several ring cycles.
-     - @R1@
+     - Bench loop: its starts keep every reference edge at least 0.1 cycle from a rising ring edge, and none of its runs showed the race; listed in signoff/pending (edge_count_sample_race).
    * - 31
      - A band hop moves the fine code by a constant 20 units, while the ring
        cell's band step is 27 to 28 units on average and 33, 43 and 25 at
@@ -360,8 +360,8 @@ and each stands in signoff/pending.
        12, so the 2 us floor of droop_recovery was judged on the slowest
        case alone, and N = 10, with the largest slow-gear slew, was not run.
      - serious (bench)
-     - @R4@
-     - @R4c@
+     - The model bench prints every case's figure under the row's name, with a line naming the case, and runs the 20 mV droop at every N from 6 to 12.
+     - Bench model at typ, slow and fast (row droop_recovery judges seven returns at each corner); design note on the model's run time.
    * - 34
      - clock_gate's enable synchroniser and latch and retime's update
        synchroniser have no reset, and after reset the ring starts on
@@ -375,31 +375,31 @@ and each stands in signoff/pending.
        while the rows hold for any N, and the slow gear's limit cycle and
        the stored codes differ from N to N.
      - serious (bench)
-     - @R6@
-     - @R6c@
+     - The model wakes at every N with +2 % and -2 % drift and writes N over steps that include 6 to 12, 12 to 6, 8 to 12 and every N. The wakes missed 2 us at typ (one case) and fast (five cases), which stands in signoff/pending.
+     - Bench model at typ, slow and fast (rows relock_n and relock_wake); listed in signoff/pending (relock_wake).
    * - 36
      - In the loop bench gear 0 kicks 29 fine units against a ten-unit
        offset, so the first kick overshoots, and model and transistors
        settle into limit cycles of four to seven periods that differ. The
        row was met at fast only. This revises finding 13.
      - serious (bench)
-     - @R7@
-     - @R7c@
+     - The return is compared in gear 2, held, from ten fine units slow with the ring started ahead of the lock phase, so the first kicks slow the ring further and the return takes several periods. Both runs are judged on two-period means from the same start phase.
+     - Bench loop at typ, slow and fast (row model_agreement); design note on the loop bench.
    * - 37
      - signoff starts one run a core in the order of the limits file's rows,
        and the 54-minute lock run started 31 to 41 minutes in, behind about
        300 core-minutes of osc and fine runs, so CI took 104 minutes of its
        120.
      - serious
-     - @R8@
-     - @R8c@
+     - The limits file starts the longest runs first. The cycles bench is merged into the loop bench, the ring benches drive their code lines through kit resistors and hold each code for fewer cycles, and the loop model bounds its own time step, so that it steps finely only at edges.
+     - The CI run and the table of bench times in the README.
    * - 38
      - The slip correction moves the integral for every lost cycle, so a
        droop leaves the ring fast for a while after the supply returns and
        part of the lost cycles are paid back.
      - moderate (no row)
-     - @R9@
-     - @R9c@
+     - The model bench runs a 60 mV droop of 1 us at N = 10 and prints the cycles lost, the overspeed after the supply returns and the cycles paid back, which the README gives. No row judges them.
+     - Bench model (figures droop60_lost_cycles, droop60_overspeed_pct and droop60_paid_cycles).
    * - 39
      - Writing the N already running restarts acquisition and gates clk_tile
        for about 1.1 us.

@@ -5,8 +5,10 @@ reference and a ratio N of 6 to 12 it gives a tile a clock of 300 to 600 MHz. A
 seven-stage inverter ring runs straight from the tile supply, so a supply droop
 lengthens the clock period in the same cycle in which it slows the tile's logic. A
 slow bang-bang frequency-locked loop, clocked by the reference, restores only the
-average frequency: its phase detector wraps every ring cycle, so cycles lost in a
-droop are never paid back.
+average frequency. Its phase detector wraps every ring cycle, so it keeps no
+memory of phase beyond half a ring period, but its integral code moves for every
+cycle lost in a droop, and the model shows the ring paying back most of them
+after the supply returns (section 3).
 
 ## 1 Block diagram
 
@@ -42,8 +44,9 @@ less N over its lock window, and the sum telescopes to the last sample less the
 first, so it never wraps and is exact to one edge. Lock needs that sum to be zero
 besides the run and balance tests, and is held while it stays zero. A cycle
 gained or lost holds the gear and moves the integral code, so the loop also
-corrects frequency without paying back cycles (design note on the ring-edge
-count).
+corrects frequency during a droop. That integral winds up while the supply is
+low, so the ring runs fast for a while after it returns (design note on the
+ring-edge count, and section 3).
 
 ## 2 Operation
 
@@ -74,31 +77,31 @@ the transistors in the widest gear.
 ## 3 Results
 
 Rows of the specification that are not met or not built yet are listed, with
-their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures of
-the sign-off benches of `signoff/jiastride.toml`. They come from `signoff sim`
-runs of each bench at the corner named, on the schematic netlists.
+their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
+of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
+clean clone of commit b42aed6, on the schematic netlists. Where a bench prints
+one figure for each case, the table gives the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
 | Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error -0.0052 % | | | lock | schematic |
 | Lowest frequency at 1.14 V (coverage_low) | 147.0 MHz | 105.7 MHz | 205.5 MHz | osc | schematic |
-| Highest frequency at 1.14 V (coverage_high) | 937.6 MHz | 738.1 MHz | 1183.4 MHz | osc | schematic |
-| Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.8 MHz | not run by hand | 249.4 MHz | osc | schematic |
-| Highest frequency at 1.12 V (reach_high_droop) | 903.4 MHz | 712.3 MHz | not run by hand | osc | schematic |
-| Least band overlap at 1.14 V (band_overlap) | 4.17 % | 4.40 % | 3.84 % | osc | schematic |
-| Least fine range at 1.14 V (fine_range) | 5.40 % | 6.46 % | 4.67 % | osc | schematic |
-| Largest fine step (fine_step) | 0.0997 % | 0.124 % | 0.077 % | fine | schematic |
-| Largest fine step, first mismatch sample (fine_step_mismatch) | 0.093 % | | | fine | schematic |
-| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.86 % | 11.53 % | 9.62 % | droop | schematic |
-| Ten slow-gear periods from a slow preset: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | cycles | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 7.68 ps | 9.99 ps (not met) | 4.49 ps | cycles | schematic |
-| Model: largest fit residual of the ring law | 0.123 % | 0.201 % | 0.081 % | model | model fitted to schematic |
-| Model: lock from presets, writes of N and wake (lock_model, lock_accuracy) | 1, 0.0071 % | 1, 0.0077 % | 1, 0.0059 % | model | model |
-| Model: recovery from a 20 mV step, worst of N = 6, 9 and 12 (droop_recovery) | 4.12 us | 3.35 us | 4.83 us | model | model |
-| Model: longest relock after a write of N (relock_n) | 1.49 us | 1.65 us | 1.59 us | model | model |
-| Model: wake with +2 % and -2 % drift (relock_wake) | 1.82 us | 1.66 us | 1.90 us | model | model |
-| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 31.8 dB | 37.5 dB | 32.5 dB | model | model |
-| Return from ten fine units slow, gear 0 held, model against transistors (model_agreement) | not measured | not measured | 0.56 % | loop | model and schematic |
+| Highest frequency at 1.14 V (coverage_high) | 937.6 MHz | 738.2 MHz | 1183.3 MHz | osc | schematic |
+| Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.8 MHz | 127.6 MHz | 249.4 MHz | osc | schematic |
+| Highest frequency at 1.12 V (reach_high_droop) | 903.4 MHz | 712.3 MHz | 1140.7 MHz | osc | schematic |
+| Least band overlap at 1.14 V (band_overlap) | 4.17 % | 4.41 % | 3.84 % | osc | schematic |
+| Least fine range at 1.14 V (fine_range) | 5.40 % | 6.47 % | 4.67 % | osc | schematic |
+| Largest fine step (fine_step) | 0.0955 % | 0.127 % | 0.0761 % | fine | schematic |
+| Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.101 % | | | fine | schematic |
+| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.85 % | 11.54 % | 9.63 % | droop | schematic |
+| Ten slow-gear periods from four units slow: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | loop | schematic |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 7.48 ps | 10.29 ps (not met) | 6.46 ps | loop | schematic |
+| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 7.45 % | 17.93 % | 3.09 % | loop | model and schematic |
+| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0074 % | 1, 0.0115 % | 1, 0.0066 % | model | model |
+| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 2.44 to 3.78 us | 2.01 to 2.89 us | 3.16 to 4.74 us | model | model |
+| Model: longest relock after a write of N, nine steps (relock_n) | 1.67 us | 1.61 us | 1.69 us | model | model |
+| Model: longest wake, every N with +2 % and -2 % drift (relock_wake) | 2.10 us (not met) | 2.00 us | 3.06 us (not met) | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 33.6 dB | 36.0 dB | 36.2 dB | model | model |
 | Logic testbench (logic_bench, logic_cases) | 0 failures in 50 cases, 1 listed miss | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
@@ -112,55 +115,66 @@ larger phase errors are left to the acquisition gears. The plot
 `doc/lock_transient.png` is that run, which `make` repeats. The tuning curves in
 `doc/tuning_curves.png` come from the osc bench at typ and 1.14 V.
 
-The model rows come from the model bench, which fits the Verilog-A ring to the
-ring's own runs at the corner and runs the loop with the controller in d_cosim.
-A case whose loop never locks, or does not hold its lock, leaves its own figure
-unprinted, so that row fails alone. The bench runs up to four ngspice
-processes, all but the first at the lowest priority, so that it takes no more
-than one core from the other benches. The figures above are from one
-`signoff sim` run of the model bench at each corner of the present tree, the
-three side by side beside other runs (typ 1198 s, slow 1104 s, fast 1253 s).
-Preset starts in the acquisition gears step gears by the rule of starts from
-stored codes (design note on the ring-edge count). Before that change the
-preset start at N = 6 held an eight-period limit cycle in gear 2 for 21 us at
-typ, and the worst wake at fast took 2.10 us. The wake at fast is now met by
-0.10 us, which `signoff/pending` lists as a thin margin.
+The model bench measures every block at the corner. It fits the Verilog-A ring
+to the ring cell's own runs, takes the divider's and sa_flop's delays from a
+short transistor run of those cells, and runs the loop with the controller in
+d_cosim. It runs the 20 mV droop at every N from 6 to 12, wakes at every N with
++2 % and -2 % drift, and writes of N that reach every N, and it prints each
+case's figure under the row's name, so that every case is judged against both
+limits of its row. A case that cannot be measured withholds every value of its
+figure, with a line that names it, so its row fails. Since the wakes run at
+every N, six of the 42 wakes missed 2 us: one at typ (N = 9, -2 %, 2.10 us) and
+five at fast (up to 3.06 us at N = 7, +2 %), where the wakes at N = 12 alone read
+1.82 and 1.90 us before. At slow the longest wake is 2.00 us and the droop
+return at N = 10 is 2.01 us, against its floor of 2 us. The ring model places
+its own time points, finely only at the ring's and the reference's edges
+(design note on the model's run time).
 
-The cycles bench takes the lock code from the model bench's ring fit and a probe
-of the core, then runs ten periods of the whole loop in the slow gear from a
-preset five to six fine units slow, where every decision must be late and every
-integral step must speed the ring up. A second whole-loop run beside it starts
-at the lock code, and the spread of its ring periods over five periods of the
-limit cycle, with the proportional kick, is the dither. At slow that run read
-9.99 ps against 8 ps (design note on the dither at slow).
+A 60 mV droop of 1 us at N = 10, run by the model bench, is given in Table 3 as a
+figure of the datasheet. No row judges it. The cycles are counted against a
+500 MHz clock, the overspeed is the largest 16-period mean frequency error after
+the supply returns, and the cycles paid back are counted over the 10 us after it.
+The integral code winds up while the supply is low, so the ring pays back most
+or all of the lost cycles after the droop, and more than all of them at slow.
 
-The loop bench fits the ring near the lock code of N = 10 and starts the loop
-ten fine units slow with gear 0 held, once on the fitted model and once on
-transistors from the same ring phase, and judges both by the ring's own mean
-over six-period windows. At fast the two returns agree within 0.56 %. At typ and
-slow gear 0 settles into limit cycles of four to seven periods that differ
-between model and transistors, so the row is open there (design note on the
-loop bench's mean). Those runs also showed that the reference edge can sample
-the ring-edge count just after a rising ring edge and read one edge short for a
-period, which the controller takes as a slipped cycle. That is listed in
-`signoff/pending`.
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Cycles lost during the droop | 42.6 | 43.8 | 38.9 |
+| Overspeed after the supply returns | 2.47 % | 3.11 % | 1.94 % |
+| Cycles paid back over 10 us | 42.6 | 66.5 | 33.9 |
+
+The loop bench fits the ring near the lock code of N = 10 and runs two
+whole-loop decks on transistors. The return run starts ten fine units slow in
+gear 2, held, with the ring started ahead of the lock phase, so that the first
+kicks slow the ring further and the return takes several periods. It is compared
+with the fitted model started from the same phase. The limit run then starts the
+slow gear at the core's own lock code, and its last five of eight periods give
+the dither. A register write then restarts the slow gear four units slow, and the
+ten periods after it must each count N ring edges and step the integral up.
+Every reference edge of those runs stayed at least 0.1 cycle from a rising ring
+edge, so the count's sampling race of `signoff/pending` did not occur. The
+dither at slow stays over 8 ps after a second attempt with a smaller
+proportional gain at N = 10, which was reverted (design note on the dither at
+slow).
 
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
-moved N = 9 to p = 10. `make model-plots` draws `doc/model_standby_wake.png` and
+moved N = 9 to p = 10. The sweep was run again with the present controller and
+model at typ, where N = 10 read 8.24 ps of model dither, and it has not been run
+at slow or fast. `make model-plots` draws `doc/model_standby_wake.png` and
 `doc/model_step_8_12.png` from the model fitted at typ, with the controller
-before preset starts took the gear rule of starts from stored codes. `make crossings` runs each block's shortest bench at four crossings
-of the ranges; the results and the two open findings are in the design note on
-the crossings.
+before preset starts took the gear rule of starts from stored codes. `make
+crossings` runs each block's shortest bench at four crossings of the ranges; the
+results and the two open findings are in the design note on the crossings.
 
 `make band-hop` runs the hop from band 63 to 64 and back on the analog core. On
 the present ring cell no runt reaches clk_tile, but 27 of the 49 band switches
-turn while their node is high at typ, which moves the hop cycle's period by up to 5.8 % and
-leaves band 63 0.072 % slower after two hops; a trial with node-gated switch
-gates and the band step in fine units are in the design note on the band hop
-and in `signoff/pending`.
+turn while their node is high at typ, which moves the hop cycle's period by up
+to 5.8 % and leaves band 63 0.072 % slower after two hops; a trial with
+node-gated switch gates and the band step in fine units are in the design note on
+the band hop and in `signoff/pending`.
 
-Table 3 gives the figures of the block testbenches in `benches/`, run by hand on
+Table 4 gives the figures of the block testbenches in `benches/`, run by hand on
 the schematic netlists at the corner named. They are design checks, not rows of
 the specification.
 
@@ -181,18 +195,55 @@ the specification.
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
 | edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
-`.ci/run` on a clean clone of the commit before this text (ec87006), with an
-empty HOME, took 104 minutes (6254 s) on 8 cores and ended in SIGNOFF OPEN, over
-the 100 minutes it must keep. The whole-loop lock run started 31 minutes in and
-took 54 minutes, the loop bench at fast ended 2 minutes after it, and the two
-faults took 17 minutes, because signoff plants a fault at every corner, two
-corners at a time, and the fine-range fault reruns the osc bench three times.
-The benches run their extra ngspice processes at the lowest priority, so that
-the lock run keeps its core. The model-row fault would add two model-bench runs,
-so it is configured to run only with `signoff run --release` (`signoff/pending`).
+
+## 4 Verification time
+
+`.ci/run` on a clean clone of b42aed6 beside the locked limits, with an empty
+HOME and CI=true on 8 cores, took 56.5 minutes (3391 s) and ended in SIGNOFF
+OPEN with every failing row in `signoff/pending`: 20 of the 31 items of its
+spec check passed, and the three planted faults were caught in 346 s. signoff
+starts one run a core in the order of the limits file's rows, so the whole-loop
+lock and the loop and model benches start first and the ring benches fill the
+other cores. The loop bench
+at fast was the longest run. Table 5 gives the wall time in minutes of every
+run of that CI run, from its run folder. Each run uses one core, except the model bench,
+which runs up to four ngspice processes, all but the first at the lowest
+priority. Its core time is the sum of its processes' run times, which on the
+loaded machine includes their waits.
+
+| Bench | typ | slow | fast | Other runs | Core-minutes |
+|---|---|---|---|---|---|
+| lock | 44.7 | | | | 44.7 |
+| loop | 43.0 | 34.4 | 50.3 | | 127.7 |
+| model (wall, with its processes' time in the last column) | 12.2 | 10.9 | 14.9 | | 110.5 |
+| fine | 8.8 | 5.3 | 9.3 | five mismatch samples at typ, 6.7 to 8.2 each | 59.8 |
+| osc at 1.12, 1.14 and 1.26 V | 2.1, 4.2, 3.0 | 1.5, 2.7, 2.7 | 2.7, 3.1, 2.9 | | 24.9 |
+| droop | 0.9 | 0.8 | 1.3 | | 3.0 |
+| logic and reset | | | | 0.3 | 0.3 |
+| faults (osc at three corners, model at three corners, logic) | | | | 5.8 wall | about 17 |
+| Total | | | | | about 388 |
+
+The tree before these changes took 104 minutes in CI (ec87006), and a later run
+of it used about 655 minutes of processor time. The loop bench is over the
+25 minutes of one core that a bench may take at a corner, and the total is over
+the 240 core-minutes aimed at for a machine of two cores; both stand in
+`signoff/pending`.
+
+The benches that were made faster were compared with their earlier runs. The
+osc bench's 14 figures at typ, slow and fast (1.14 V, and 1.12 and 1.26 V where
+run) and the droop bench's stretch at typ and slow moved by less than their
+printed resolution (design note on the ring benches' time). The fine bench's
+mean step over the 600 MHz band moved by -0.36 % at typ and -0.34 % at slow,
+and its largest step moves by up to 0.006 % between runs of the same design,
+which is the scatter of a single step. The model's figures at typ, old against
+new, moved by about the amounts by which the old deck moved when its own step
+was halved, except the relock from 8 to 12 (0.48 us) and the droop return at
+N = 6 (0.25 us) (design note on the model's run time). The loop bench's
+agreement at slow read 17.95 % with the earlier model and 17.93 % with the
+present one.
 
 
-## 4 Use
+## 5 Use
 
 The project needs the tools of the chip machine image: ngspice 45 with d_cosim and
 Icarus Verilog (ivlng), xschem, OpenVAF, Icarus Verilog, and the sign-off command
@@ -213,7 +264,7 @@ plots, `make crossings` the block benches at the crossings of the ranges, and
 run once, outside CI), `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus.
 
-## 5 Files
+## 6 Files
 
 The repository is laid out as follows.
 
