@@ -9,7 +9,9 @@ CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf edge_count
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
-SWEEP   := build/gain_sweep
+SWEEP_CORNER ?= typ
+export SWEEP_CORNER
+SWEEP   := build/gain_sweep/$(SWEEP_CORNER)
 
 .PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop test logic clean
 
@@ -54,12 +56,12 @@ model-loop: model
 	cd build/model/loop && ngspice -b $(CURDIR)/model/loop.sp > loop.log
 	@grep -E '^(lock_ok|lock_periods|lock_time_us|lock_error_pct) *=' build/model/loop/loop.log
 
-# The sweep and the plots take the ring fitted at typ. The fit includes the
-# kit's header, so it runs under signoff sim.
+# The sweep and the plots take the ring fitted at SWEEP_CORNER, typ unless
+# it is set. The fit includes the kit's header, so it runs under signoff sim.
 $(SWEEP)/fit.json: $(CELLS:%=build/xschem/%.spice) jiastride/model_bench.py jiastride/model_fit.py
 	@mkdir -p $(SWEEP)
 	python3 -m jiastride.gain_sweep config $(SWEEP)/sweep.toml
-	signoff sim $(SWEEP)/sweep.toml ring_fit --corner typ
+	signoff sim $(SWEEP)/sweep.toml ring_fit --corner $(SWEEP_CORNER) --out build/signoff/sweep-$(SWEEP_CORNER)
 	@test -f $@
 
 model-sweep: model rtl $(SWEEP)/fit.json

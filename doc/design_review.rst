@@ -376,7 +376,7 @@ and each stands in signoff/pending.
        the stored codes differ from N to N.
      - serious (bench)
      - The model wakes at every N with +2 % and -2 % drift and writes N over steps that include 6 to 12, 12 to 6, 8 to 12 and every N. The wakes missed 2 us at typ (one case) and fast (five cases), which stands in signoff/pending.
-     - Bench model at typ, slow and fast (rows relock_n and relock_wake); listed in signoff/pending (relock_wake).
+     - Bench model at typ, slow and fast (rows relock_n and relock_wake); design note on the wakes at every N; listed in signoff/pending (relock_wake).
    * - 36
      - In the loop bench gear 0 kicks 29 fine units against a ten-unit
        offset, so the first kick overshoots, and model and transistors

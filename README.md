@@ -125,7 +125,7 @@ limits of its row. A case that cannot be measured withholds every value of its
 figure, with a line that names it, so its row fails. Since the wakes run at
 every N, six of the 42 wakes missed 2 us: one at typ (N = 9, -2 %, 2.10 us) and
 five at fast (up to 3.06 us at N = 7, +2 %), where the wakes at N = 12 alone read
-1.82 and 1.90 us before. At slow the longest wake is 2.00 us and the droop
+1.82 and 1.90 us before (design note on the wakes at every N). At slow the longest wake is 2.00 us and the droop
 return at N = 10 is 2.01 us, against its floor of 2 us. The ring model places
 its own time points, finely only at the ring's and the reference's edges
 (design note on the model's run time).
@@ -199,7 +199,7 @@ the specification.
 ## 4 Verification time
 
 `.ci/run` on a clean clone of b42aed6 beside the locked limits, with an empty
-HOME and CI=true on 8 cores, took 56.5 minutes (3391 s) and ended in SIGNOFF
+HOME and CI=true on 8 cores, took 56 minutes and 31 seconds (3391 s) and ended in SIGNOFF
 OPEN with every failing row in `signoff/pending`: 20 of the 31 items of its
 spec check passed, and the three planted faults were caught in 346 s. signoff
 starts one run a core in the order of the limits file's rows, so the whole-loop
@@ -223,7 +223,7 @@ loaded machine includes their waits.
 | faults (osc at three corners, model at three corners, logic) | | | | 5.8 wall | about 17 |
 | Total | | | | | about 388 |
 
-The tree before these changes took 104 minutes in CI (ec87006), and a later run
+CI of the tree before these changes (ec87006) ran for 104 minutes, and a later run
 of it used about 655 minutes of processor time. The loop bench is over the
 25 minutes of one core that a bench may take at a corner, and the total is over
 the 240 core-minutes aimed at for a machine of two cores; both stand in
