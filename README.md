@@ -160,8 +160,13 @@ slow).
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
 moved N = 9 to p = 10. The sweep was run again with the present controller and
-model at typ, where N = 10 read 8.24 ps of model dither, and it has not been run
-at slow or fast. `make model-plots` draws `doc/model_standby_wake.png` and
+model at typ and at slow, the corner with the least margin (`make model-sweep
+SWEEP_CORNER=slow`, recorded in `doc/gain_sweep_slow.md`), both with the fixed
+block delays of the model. At typ every entry locks and meets the spur, and
+N = 10 reads 8.24 ps of model dither. At slow the model dither of N = 6 to 10 is
+8.4 to 9.3 ps, and at some fractions of the lock code the spur margin of N = 10
+and N = 12 falls to 29.0 and 29.6 dB, where the model bench's own lock codes
+read 36.0 dB. The gain table was not changed. `make model-plots` draws `doc/model_standby_wake.png` and
 `doc/model_step_8_12.png` from the model fitted at typ, with the controller
 before preset starts took the gear rule of starts from stored codes. `make
 crossings` runs each block's shortest bench at four crossings of the ranges; the
