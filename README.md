@@ -7,7 +7,7 @@ lengthens the clock period in the same cycle in which it slows the tile's logic.
 slow bang-bang frequency-locked loop, clocked by the reference, restores only the
 average frequency. Its phase detector wraps every ring cycle, so it keeps no
 memory of phase beyond half a ring period, but its integral code moves for every
-cycle lost in a droop, and the model shows the ring paying back most of them
+cycle lost in a droop, and the model shows the ring paying back most or all of them
 after the supply returns (section 3).
 
 ## 1 Block diagram
