@@ -31,7 +31,7 @@ from jiastride import model_bench
 from jiastride.kit import fill_template, kit_spiceinit
 from jiastride.measure import MeasureError, code_changes, crossings, cycles_between, read_wrdata
 from jiastride.model_bench import BenchError, Program
-from jiastride.model_fit import codes_for, fit_codes, law_period, load_weight, PROP_QUARTERS
+from jiastride.model_fit import codes_for, fit_codes, law_period
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -477,12 +477,7 @@ def fit_local(work, vdd, grid, loads):
     """
     params = fit_codes(grid, extended=True)
     params.update(vnom=vdd, kv=0.0, kv2=0.0)
-    params["wp"] = load_weight(params, loads["band"], loads["unloaded"], loads["prop"],
-                               PROP_QUARTERS)
-    params["wd"] = load_weight(params, loads["band"], loads["unloaded"], loads["dith"], 1)
-    if params["wp"] <= 0 or params["wd"] <= 0:
-        raise BenchError(f"a load weight is not positive (wp {params['wp']:.4g}, "
-                         f"wd {params['wd']:.4g})")
+    model_bench.add_load_weights(params, loads)
     worst = 0.0
     for band, fine, period in grid:
         error = law_period(params, band, fine, vdd) / period - 1

@@ -333,12 +333,18 @@ def measure_ring(work, vdd, beside=()):
 # Fit
 # ----------------------------------------------------------------------
 
-def fit_ring(work, vdd, grid, supply, loads):
-    params, base_residual, kept = fit_law(grid, supply, vdd)
+def add_load_weights(params, loads):
+    """Proportional and dither load weights, in fine units, from their held runs."""
     params["wp"] = load_weight(params, loads["band"], loads["unloaded"], loads["prop"], PROP_QUARTERS)
     params["wd"] = load_weight(params, loads["band"], loads["unloaded"], loads["dith"], 1)
     if params["wp"] <= 0 or params["wd"] <= 0:
         raise BenchError(f"a load weight is not positive (wp {params['wp']:.4g}, wd {params['wd']:.4g})")
+    return params
+
+
+def fit_ring(work, vdd, grid, supply, loads):
+    params, base_residual, kept = fit_law(grid, supply, vdd)
+    add_load_weights(params, loads)
     for band, fine, period in grid:
         model = law_period(params, band, fine, vdd)
         print(f"fit band {band:3.0f} fine {fine:3.0f} at {vdd:.3f} V: {period * 1e12:8.2f} ps, "
@@ -783,8 +789,9 @@ def main():
           f"bench {monotonic() - begin:.0f} s")
     print(f"fit_residual_pct = {params['residual_pct']:.4f}")
     print(f"lock_ok = {int(bool(locks) and all(locks))}")
-    expected = {"recovery_us": len(DROOP_N), "spur_margin_db": len(SPUR_N),
-                "relock_wake_us": 2 * (1 + sum(len(targets) for targets in WAKE_RUNS))}
+    events = [event["kind"] for program in programs.values() for event in program.events]
+    expected = {"recovery_us": len(DROOP_N), "spur_margin_db": events.count("spur"),
+                "relock_n_us": events.count("relock"), "relock_wake_us": events.count("wake")}
     for figure, cases in (("lock_error_pct", errors), ("recovery_us", recovery),
                           ("relock_n_us", relock_times), ("relock_wake_us", wake_times),
                           ("spur_margin_db", spur)):
