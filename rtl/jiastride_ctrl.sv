@@ -46,7 +46,9 @@ module jiastride_ctrl (
   localparam int CODE_MAX     = 511;  // 127.75 fine units
   localparam int ACQ_GEAR     = 1;    // gear of a start from stored codes
   localparam int GEAR_BALANCE = 2;    // early and late difference that steps
-  localparam int BAND_STEP    = 20;   // band step in fine units
+  localparam int BAND_GUESS   = 28;   // band step before calibration, fine units
+  localparam int HOP_OFFSET   = 8;    // quarter units slower after a hop
+  localparam int REFRESH_AGE  = 2048; // locked periods before the table follows
   localparam int TABLE_SIZE   = N_MAX - N_MIN + 1;
   localparam int DRIFT_BITS   = 14;
   localparam int EDGE_BOUND   = 0;    // ring cycles gained or lost in a lock window
@@ -132,6 +134,7 @@ module jiastride_ctrl (
   logic       table_clear;
   logic       lol_clear;
   logic [3:0] n_written;
+  logic       n_running;
 
   assign n_written = (reg_wdata[3:0] < 4'(N_MIN)) ? 4'(N_MIN)
                    : (reg_wdata[3:0] > 4'(N_MAX)) ? 4'(N_MAX)
@@ -161,7 +164,7 @@ module jiastride_ctrl (
         case (reg_addr)
           3'd0: begin
             n_reg         <= n_written;
-            start_request <= 1'b1;
+            start_request <= !(n_running && n_written == n_reg);
           end
           3'd1: begin
             run           <= reg_wdata[0];
@@ -187,21 +190,35 @@ module jiastride_ctrl (
   // Each entry holds the band and integral code of one N and the drift
   // count at the time they were stored. The fine step is nearly
   // proportional to N, so the integral code times N measures the ring's
-  // drift in the same units for every N. The count follows the integral
-  // code while locked, and the first lock of a run sets it from the change
-  // against the stored entry of its N, which also covers drift while the
-  // ring was stopped.
+  // drift in the same units for every N. The count is set on every store
+  // from the codes against the stored entry of the running N, with a band
+  // counted at the measured band step, so a hop and the walk back from its
+  // offset leave the count where it was.
+  //
+  // An entry is stored at the first lock of a start, and then only once
+  // lock has been held for REFRESH_AGE periods, much longer than a droop's
+  // recovery, so a relock on a drooped supply is never stored.
+  //
+  // Calibration measures the band step at the first N it stores (the
+  // anchor): a hop to the neighbouring band and a relock there. After each
+  // further N it relocks the anchor from its stored codes, and the drift
+  // found there is booked for the entry just stored, so the count starts
+  // with the first entry.
   logic [6:0]                   table_band  [TABLE_SIZE];
   logic [8:0]                   table_integ [TABLE_SIZE];
   logic [DRIFT_BITS-1:0]        table_drift [TABLE_SIZE];
   logic [TABLE_SIZE-1:0]        table_valid;
   logic                         table_store;
   logic                         table_valid_clear;
+  logic                         drift_book;
   logic [DRIFT_BITS-1:0]        drift;
   logic [DRIFT_BITS-1:0]        drift_next;
-  logic signed [DRIFT_BITS-1:0] drift_change;
   logic signed [DRIFT_BITS-1:0] drift_found;
+  logic signed [DRIFT_BITS-1:0] band_shift;
   logic [2:0]                   slot;
+  logic [8:0]                   band_step;
+  logic [2:0]                   anchor;
+  logic [2:0]                   booked_slot;
 
   // First N without stored codes
   logic                         table_full;
@@ -271,6 +288,16 @@ module jiastride_ctrl (
   logic [4:0]  run_age,       run_age_next;
   logic        fixed,         fixed_next;
   logic        calibrate,     calibrate_next;
+  logic        measured,      measured_next;
+  logic        measuring,     measuring_next;
+  logic        revisit,       revisit_next;
+  logic        revisit_due,   revisit_due_next;
+  logic        first_lock,    first_lock_next;
+  logic [10:0] lock_age,      lock_age_next;
+  logic [8:0]  integ_first,   integ_first_next;
+  logic [8:0]  band_step_next;
+  logic [2:0]  anchor_next;
+  logic [2:0]  booked_slot_next;
   logic [2:0]  edge_history [LOCK_WINDOW];
   logic signed [8:0] edge_sum,  edge_sum_next;
   logic signed [6:0] gear_edges, gear_edges_next;
@@ -307,6 +334,13 @@ module jiastride_ctrl (
   logic [9:0]  edge_step;
   logic [7:0]  edge_delta;
   logic [2:0]  edge_size;
+  logic        table_refresh;
+
+  assign slot = 3'(n - 4'(N_MIN));
+
+  // A write of the N that the ring already runs outside calibration starts
+  // nothing, so the clock stays ungated.
+  assign n_running = ring_en && n == n_reg && !calibrate;
 
   // Gains of the current N
   assign gains = gain_table(n);
@@ -344,6 +378,19 @@ module jiastride_ctrl (
     return (value < {1'b0, delta}) ? 9'd0 : value - {1'b0, delta};
   endfunction
 
+  // Code after a hop: the band step in the direction of the hop, then
+  // HOP_OFFSET slower
+  function automatic logic [8:0] hop_code(input logic [8:0] value, input logic up,
+                                          input logic [8:0] shift);
+    logic signed [11:0] total;
+    total = $signed({3'd0, value}) + 12'(HOP_OFFSET);
+    if (up)
+      total = total - $signed({3'd0, shift});
+    else
+      total = total + $signed({3'd0, shift});
+    return (total < 0) ? 9'd0 : (total > 12'(CODE_MAX)) ? 9'(CODE_MAX) : 9'(total);
+  endfunction
+
   // ----------------------------------------------------------------------
   // Next state
   // ----------------------------------------------------------------------
@@ -370,6 +417,18 @@ module jiastride_ctrl (
     run_age_next      = run_age;
     fixed_next        = fixed;
     calibrate_next    = calibrate;
+    measured_next     = measured;
+    measuring_next    = measuring;
+    revisit_next      = revisit;
+    revisit_due_next  = revisit_due;
+    first_lock_next   = first_lock;
+    lock_age_next     = lock_age;
+    integ_first_next  = integ_first;
+    band_step_next    = band_step;
+    anchor_next       = anchor;
+    booked_slot_next  = booked_slot;
+    drift_book        = 1'b0;
+    table_refresh     = 1'b0;
     edge_sum_next     = edge_sum;
     gear_edges_next   = gear_edges;
     edge_shift        = 1'b0;
@@ -426,6 +485,9 @@ module jiastride_ctrl (
       timer_next        = 5'd0;
       search_count_next = 5'd0;
       table_valid_clear = table_clear;
+      first_lock_next   = 1'b1;
+      revisit_next      = 1'b0;
+      measuring_next    = 1'b0;
       if (preset) begin
         n_next          = n_reg;
         state_next      = PRESET;
@@ -434,6 +496,15 @@ module jiastride_ctrl (
         gear_next       = gear_preset;
         fixed_next      = 1'b1;
         calibrate_next  = 1'b0;
+      end else if (calibrate && revisit_due && !table_clear) begin
+        // Anchor relock from its stored codes
+        n_next          = 4'(N_MIN) + {1'b0, anchor};
+        state_next      = PRESET;
+        band_next       = table_band[anchor];
+        integ_next      = table_integ[anchor];
+        gear_next       = 2'(ACQ_GEAR);
+        fixed_next      = 1'b0;
+        revisit_next    = 1'b1;
       end else if (table_full) begin
         n_next          = n_reg;
         state_next      = PRESET;
@@ -452,6 +523,10 @@ module jiastride_ctrl (
         gear_next       = 2'd0;
         fixed_next      = 1'b0;
         calibrate_next  = 1'b1;
+        if (!calibrate || table_clear) begin
+          measured_next    = 1'b0;
+          revisit_due_next = 1'b0;
+        end
       end
       code_next = integ_next;
 
@@ -526,17 +601,17 @@ module jiastride_ctrl (
             integ_next = subtract_limited(integ_next, edge_delta);
 
           // Band hop near either end, in the direction of the decision. The
-          // fine code moves by the band step and then two units slower, so
-          // the ring never speeds up on a hop.
-          if (!fixed) begin
+          // fine code moves by the measured band step and then two units
+          // slower, so the ring never speeds up on a hop.
+          if (!fixed && !measuring) begin
             if (early && integ_next > 9'(CODE_MAX) - hop_margin && band != 7'd127) begin
               hop        = 1'b1;
               band_next  = band + 7'd1;
-              integ_next = integ_next - 9'(4 * BAND_STEP) + 9'd8;
+              integ_next = hop_code(integ_next, 1'b1, band_step);
             end else if (!early && integ_next < hop_margin && band != 7'd0) begin
               hop        = 1'b1;
               band_next  = band - 7'd1;
-              integ_next = integ_next + 9'(4 * BAND_STEP) + 9'd8;
+              integ_next = hop_code(integ_next, 1'b0, band_step);
             end
           end
 
@@ -598,12 +673,44 @@ module jiastride_ctrl (
                          && early_total_next <= 6'(EARLY_HIGH)
                          && edge_sum_next >= -EDGE_BOUND
                          && edge_sum_next <= EDGE_BOUND);
-            table_store = lock_pass;
             if (calibrate) begin
-              // Codes of this N are stored, and the next start takes the
-              // next N without codes, or the requested N.
-              if (lock_pass)
-                state_next = IDLE;
+              if (lock_pass && !measured && !measuring) begin
+                // First lock of the anchor. Its neighbouring band is
+                // tried, on the side with more fine range, and locked
+                // without hops.
+                integ_first_next = integ_next;
+                measuring_next   = 1'b1;
+                state_next       = PRESET;
+                timer_next       = 5'd0;
+                gear_next        = 2'(ACQ_GEAR);
+                pgain_next       = 4'd0;
+                if ((integ_next >= 9'd256 && band != 7'd127) || band == 7'd0) begin
+                  band_next  = band + 7'd1;
+                  integ_next = hop_code(integ_next, 1'b1, band_step);
+                end else begin
+                  band_next  = band - 7'd1;
+                  integ_next = hop_code(integ_next, 1'b0, band_step);
+                end
+                code_next = integ_next;
+              end else if (lock_pass) begin
+                // Codes of this N are stored, and the next start takes the
+                // anchor, the next N without codes, or the requested N.
+                table_store = 1'b1;
+                state_next  = IDLE;
+                if (measuring) begin
+                  band_step_next = (integ_next > integ_first) ? integ_next - integ_first
+                                                              : integ_first - integ_next;
+                  measuring_next = 1'b0;
+                  measured_next  = 1'b1;
+                  anchor_next    = slot;
+                end else if (revisit) begin
+                  drift_book       = 1'b1;
+                  revisit_due_next = 1'b0;
+                end else begin
+                  booked_slot_next = slot;
+                  revisit_due_next = 1'b1;
+                end
+              end
             end else begin
               lock_next = lock_pass;
               if (lock && !lock_pass) begin
@@ -612,6 +719,16 @@ module jiastride_ctrl (
               end
               if (lock_pass)
                 gate_en_next = 1'b1;
+
+              // Table store at the first lock of a start, and after a long
+              // held lock
+              lock_age_next = (lock && lock_pass && lock_age != 11'(REFRESH_AGE - 1))
+                            ? lock_age + 11'd1
+                            : (lock && lock_pass) ? lock_age : 11'd0;
+              table_refresh = lock_pass && lock_age == 11'(REFRESH_AGE - 1);
+              table_store   = lock_pass && (first_lock || table_refresh);
+              if (lock_pass)
+                first_lock_next = 1'b0;
             end
           end
         end
@@ -641,19 +758,15 @@ module jiastride_ctrl (
       run_age_next     = 5'd31;
     end
 
-    // Drift count, never moved by a hop
-    slot         = 3'(n - 4'(N_MIN));
-    drift_change = $signed({5'd0, integ_next}) - $signed({5'd0, integ});
-    drift_found  = $signed(table_drift[slot])
-                 + ($signed({5'd0, integ_next}) - $signed({5'd0, table_integ[slot]})
-                    + ($signed({7'd0, band_next}) - $signed({7'd0, table_band[slot]}))
-                      * $signed(DRIFT_BITS'(4 * BAND_STEP)))
-                   * $signed({10'd0, n});
-    drift_next   = drift;
-    if (lock_pass && !lock && !calibrate && table_valid[slot])
+    // Drift count from the codes against the stored entry of the running N
+    band_shift  = ($signed({7'd0, band_next}) - $signed({7'd0, table_band[slot]}))
+                * $signed({5'd0, band_step});
+    drift_found = $signed(table_drift[slot])
+                + ($signed({5'd0, integ_next}) - $signed({5'd0, table_integ[slot]}) + band_shift)
+                  * $signed({10'd0, n});
+    drift_next  = drift;
+    if (table_store && table_valid[slot] && (!calibrate || revisit))
       drift_next = drift_found;
-    else if (lock_pass && lock && !hop)
-      drift_next = drift + drift_change * $signed({10'd0, n});
 
     // Code sent
     if (state_next == TRACK) begin
@@ -703,6 +816,16 @@ module jiastride_ctrl (
       run_age      <= 5'd31;
       fixed        <= 1'b0;
       calibrate    <= 1'b0;
+      measured     <= 1'b0;
+      measuring    <= 1'b0;
+      revisit      <= 1'b0;
+      revisit_due  <= 1'b0;
+      first_lock   <= 1'b0;
+      lock_age     <= 11'd0;
+      integ_first  <= 9'd0;
+      band_step    <= 9'(4 * BAND_GUESS);
+      anchor       <= 3'd0;
+      booked_slot  <= 3'd0;
       drift        <= '0;
       edge_sum     <= 9'sd0;
       gear_edges   <= 7'sd0;
@@ -723,6 +846,16 @@ module jiastride_ctrl (
       run_age      <= run_age_next;
       fixed        <= fixed_next;
       calibrate    <= calibrate_next;
+      measured     <= measured_next;
+      measuring    <= measuring_next;
+      revisit      <= revisit_next;
+      revisit_due  <= revisit_due_next;
+      first_lock   <= first_lock_next;
+      lock_age     <= lock_age_next;
+      integ_first  <= integ_first_next;
+      band_step    <= band_step_next;
+      anchor       <= anchor_next;
+      booked_slot  <= booked_slot_next;
       drift        <= drift_next;
       edge_sum     <= edge_sum_next;
       gear_edges   <= gear_edges_next;
@@ -741,7 +874,8 @@ module jiastride_ctrl (
     end
 
   // Table registers. A store takes the codes of the edge that passed the
-  // lock test, so the entry of the running N follows it while locked.
+  // lock test. An anchor relock in calibration also books its drift count
+  // for the entry stored before it.
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       table_valid <= '0;
@@ -759,6 +893,8 @@ module jiastride_ctrl (
         table_integ[n - 4'(N_MIN)] <= integ_next;
         table_drift[n - 4'(N_MIN)] <= drift_next;
       end
+      if (drift_book)
+        table_drift[booked_slot] <= drift_next;
     end
 
   // ----------------------------------------------------------------------

@@ -59,13 +59,17 @@ module tb_logic;
   // Ring, retime and detector model
   // ----------------------------------------------------------------------
 
-  // f = f_fast / (1 + band_coef band + fine_coef load), with the load in
-  // fine units. The fine step is then 0.07 % at 300 MHz and 0.13 % at
-  // 600 MHz, and a band step is 20 fine units.
+  // f = f_fast / (1 + band_coef band + fine_coef (carry + load)), with the
+  // load in fine units. The fine step is then 0.07 % at 300 MHz and 0.13 %
+  // at 600 MHz, and a band step is 20 fine units. Bands above carry_band
+  // carry carry_extra fine units more, so the step from carry_band to the
+  // next band is larger by that much, as at the ring's 63/64 carry.
   real f_fast       = 0.8;       // GHz
   real band_coef    = 0.0356;
   real fine_coef    = 0.00178;
   real supply_scale = 1.0;
+  int  carry_band   = 127;
+  real carry_extra  = 0.0;       // fine units
 
   // Ring held at a fixed frequency whatever the codes (0 for off), and a
   // sinusoidal ripple on the ring frequency
@@ -94,6 +98,10 @@ module tb_logic;
   logic       load_pending = 1'b0;
   realtime    load_time;
 
+  function automatic real carry_load(input int band_code);
+    return (band_code > carry_band) ? carry_extra : 0.0;
+  endfunction
+
   function automatic real ring_ghz();
     real load;
     if (!ring_en)
@@ -101,7 +109,7 @@ module tb_logic;
     if (hold_ghz > 0.0)
       return hold_ghz;
     load = fine_ring + frac_ring / 4.0 + (early ? pgain_ring / 4.0 : 0.0);
-    return supply_scale * f_fast / (1.0 + band_coef * band_ring + fine_coef * load)
+    return supply_scale * f_fast / (1.0 + band_coef * band_ring + fine_coef * (carry_load(band_ring) + load))
            * (1.0 + ripple * $sin(6.283185307179586 * ripple_ghz * ($realtime - ripple_start)));
   endfunction
 
@@ -275,7 +283,16 @@ module tb_logic;
 
   // Fine code at which the model ring runs at N x 50 MHz on a band
   function automatic real lock_fine(input int n_code, input int band_code);
-    return ((supply_scale * f_fast / (n_code * 0.05)) - 1.0 - band_coef * band_code) / fine_coef;
+    return ((supply_scale * f_fast / (n_code * 0.05)) - 1.0 - band_coef * band_code) / fine_coef
+           - carry_load(band_code);
+  endfunction
+
+  // Error of the model ring on the output codes, without the proportional
+  // load, against N x 50 MHz
+  function automatic real code_error_pct();
+    return 100.0 * (supply_scale * f_fast
+                    / (1.0 + band_coef * band + fine_coef * (carry_load(band) + fine + frac / 4.0))
+                    / (n * 0.05) - 1.0);
   endfunction
 
   task automatic wait_lock(input int limit, output int periods, output bit locked);
@@ -370,17 +387,23 @@ module tb_logic;
   // within 2 us, and lol stays clear. The loaded code is compared with the
   // model's lock code on the loaded band.
   task automatic check_relock(input string name, input bit start_ok, input string note,
-                              input bit listed = 1'b0);
+                              input bit listed = 1'b0, input real loaded_limit = 0.0);
     int  periods;
     int  missing;
     int  band_loaded;
     bit  locked;
     real   error_pct;
     real   loaded_error;
+    real   loaded_pct;
     bit    ok;
     string detail;
     band_loaded  = band;
     loaded_error = fine + frac / 4.0 - lock_fine(n, band);
+    loaded_pct   = code_error_pct();
+    if (loaded_limit > 0.0) begin
+      note = $sformatf(", loaded codes %+.2f %% from the target%s", loaded_pct, note);
+      start_ok &= loaded_pct < loaded_limit && loaded_pct > -loaded_limit;
+    end
     start_ok     = start_ok && !gate_en && !lock && ring_en && dut.gear == 2'(dut.ACQ_GEAR);
     wait_lock(RELOCK_LIMIT, periods, locked);
     if (!locked) begin
@@ -405,10 +428,89 @@ module tb_logic;
       report(name, ok, detail);
   endtask
 
-  task automatic check_write(input string name, input int n_code);
+  task automatic check_write(input string name, input int n_code, input real loaded_limit = 0.0);
     write_register(ADDR_STATUS, 8'h00);
     write_register(ADDR_N, 8'(n_code));
-    check_relock(name, n == 4'(n_code), "");
+    check_relock(name, n == 4'(n_code), "", 1'b0, loaded_limit);
+  endtask
+
+
+  // Table cleared and calibrated again, ending at n_code
+  task automatic calibrate_fresh(input int n_code, output int periods, output bit locked);
+    stop_loop();
+    write_register(ADDR_N, 8'(n_code));
+    write_register(ADDR_CONTROL, 8'h11);
+    wait_lock(CALIBRATION_LIMIT, periods, locked);
+  endtask
+
+  // Restart from the stored codes and settle in lock
+  task automatic restart_locked(output bit locked);
+    int periods;
+    stop_loop();
+    write_register(ADDR_CONTROL, 8'h01);
+    wait_lock(LOCK_LIMIT, periods, locked);
+    repeat (64) @(posedge ref_clk);
+  endtask
+
+  // Load of a band in fine units
+  function automatic real band_load(input int band_code);
+    return band_code * band_coef / fine_coef + carry_load(band_code);
+  endfunction
+
+  // Band hop while locked: the supply ramps until the fine code reaches
+  // the end that hops in the wanted direction, and is then held. The hop
+  // must keep lock and move the ring 1 to 3 fine units slower, and the
+  // mean error must stay within the limit.
+  task automatic check_hop(input string name, input bit up, input bit listed);
+    int  band_before;
+    int  band_after;
+    int  unlocked;
+    int  hop_period;
+    real fine_edge;
+    real fine_after;
+    real fine_last;
+    real slower;
+    real error_pct;
+    real start_scale;
+    bit  ok;
+    string detail;
+    band_before = band;
+    band_after  = band;
+    start_scale = supply_scale;
+    hop_period  = -1;
+    fine_last   = fine + frac / 4.0;
+    fine_edge   = fine_last;
+    fine_after  = fine_last;
+    unlocked    = 0;
+    for (int i = 1; i <= 6000 && hop_period < 0; i++) begin
+      @(posedge ref_clk);
+      supply_scale = start_scale * (1.0 + (up ? 0.15 : -0.15) * i / 6000.0);
+      if (!lock) unlocked++;
+      if (band != band_before) begin
+        hop_period = i;
+        band_after = band;
+        fine_edge  = fine_last;
+        fine_after = fine + frac / 4.0;
+      end
+      fine_last = fine + frac / 4.0;
+    end
+    slower = band_load(band_after) - band_load(band_before) + fine_after - fine_edge;
+    repeat (100) begin
+      @(posedge ref_clk);
+      if (!lock) unlocked++;
+    end
+    mean_error(16, error_pct);
+    ok = hop_period > 0 && band_after == band_before + (up ? 1 : -1) && unlocked == 0
+      && slower >= 1.0 && slower <= 3.0 && error_pct < ERROR_LIMIT && error_pct > -ERROR_LIMIT;
+    detail = $sformatf("band %0d to %0d after %0d periods of ramp (supply %.4f), fine %.2f to %.2f, band step %.2f units, %.2f units slower, %0d periods unlocked up to 100 after the hop, error %.3f %%",
+                       band_before, band_after, hop_period, supply_scale, fine_edge, fine_after,
+                       band_load(band_after > band_before ? band_after : band_before)
+                       - band_load(band_after > band_before ? band_before : band_after),
+                       slower, unlocked, error_pct);
+    if (listed)
+      report_listed(name, !ok, detail);
+    else
+      report(name, ok, detail);
   endtask
 
   // ----------------------------------------------------------------------
@@ -658,7 +760,8 @@ module tb_logic;
         calibration_periods++;
         locked = lock;
         if (gate_en && !lock) gate_opens++;
-        if (dut.calibrate && n != 4'(n_expected)) begin
+        // Relocks of the first N between the others book the drift
+        if (dut.calibrate && n != 4'(n_expected) && !(dut.revisit && n == 4'd6)) begin
           if (n == 4'(n_expected + 1)) n_expected++;
           else order_errors++;
         end
@@ -674,28 +777,36 @@ module tb_logic;
                  n_code, band_code, fine_code, lock_fine(n_code, band_code));
       end
       ok &= $abs(worst) <= 3.0;
+      ok &= $abs(dut.band_step / 4.0 - band_coef / fine_coef) <= 1.5;
       report("reset_code_table", ok,
-             $sformatf("N = 6 to 12 stored in order, lock at N = %0d after %0d periods (%.1f us), widest stored code %.2f units from the model's lock code, gate opened %0d periods before lock",
-                       n, calibration_periods, calibration_periods * 0.02, worst, gate_opens));
+             $sformatf("N = 6 to 12 stored in order, lock at N = %0d after %0d periods (%.1f us), widest stored code %.2f units from the model's lock code, band step %.2f units (model %.2f), gate opened %0d periods before lock",
+                       n, calibration_periods, calibration_periods * 0.02, worst,
+                       dut.band_step / 4.0, band_coef / fine_coef, gate_opens));
     end
     check_lock("reset_startup_n10", LOCK_LIMIT);
 
-    // The entry of the running N follows the loop while locked
+    // The entry of the running N follows the loop once lock has been held
+    // for REFRESH_AGE periods, and not before
     begin
       real fine_before;
+      real fine_early;
       real fine_after;
       real fine_now;
+      int  unlocked;
       read_table(10, valid, band_code, fine_before);
       ramp_supply(1.005, 200);
       repeat (100) @(posedge ref_clk);
+      read_table(10, valid, band_code, fine_early);
+      hold_lock(dut.REFRESH_AGE, unlocked);
       fine_now = fine + frac / 4.0;
       read_table(10, valid, band_code, fine_after);
-      report("code_table_refresh", valid && lock && band_code == band
+      report("code_table_refresh", valid && lock && unlocked == 0 && band_code == band
+                                   && fine_early == fine_before
                                    && $abs(fine_after - fine_now) <= 2.0 && fine_after - fine_before >= 3.0,
-             $sformatf("stored fine %.2f before a 0.5 %% drift, %.2f after it, running code %.2f, model %.2f",
-                       fine_before, fine_after, fine_now, lock_fine(10, band)));
+             $sformatf("stored fine %.2f before a 0.5 %% drift, %.2f 100 periods after it, %.2f after %0d more locked periods, running code %.2f, model %.2f",
+                       fine_before, fine_early, fine_after, dut.REFRESH_AGE, fine_now, lock_fine(10, band)));
       ramp_supply(1.0, 200);
-      repeat (100) @(posedge ref_clk);
+      hold_lock(dut.REFRESH_AGE + 100, unlocked);
     end
 
     // Register read-back
@@ -1299,6 +1410,127 @@ module tb_logic;
       fine_coef    = 0.00178;
       retime_delay = 6.0;
     end
+
+
+    // Measured band step: calibration on rings whose band step is 27 and
+    // 35 fine units, hops both ways at N = 10, a write of N after the hop
+    // down, and hops across a carry whose step differs from the mean
+    // (33 and 25 against 27, 43 against 35)
+    for (int k = 0; k < 2; k++) begin
+      static int   steps [2]     = '{27, 35};
+      static int   carries [2][2] = '{'{33, 25}, '{43, 0}};
+      int          unlocked;
+      int          band_ten;
+      int          band_start;
+      int          drift_start;
+      real         supply_start;
+      real         drift_units;
+      real         model_units;
+      bit          good;
+      band_coef = steps[k] * fine_coef;
+      calibrate_fresh(10, periods, locked);
+      report($sformatf("band_step_b%0d", steps[k]),
+             locked && $abs(dut.band_step / 4.0 - steps[k]) <= 1.5,
+             $sformatf("lock %0s after %0d periods of calibration, band step %.2f units against %0d",
+                       locked ? "at N = 10" : "missing", periods, dut.band_step / 4.0, steps[k]));
+      restart_locked(good);
+      check_hop($sformatf("band_hop_up_b%0d", steps[k]), 1'b1, 1'b0);
+      supply_scale = 1.0;
+      restart_locked(good);
+      band_start   = band;
+      drift_start  = $signed(dut.drift);
+      supply_start = supply_scale;
+      check_hop($sformatf("band_hop_down_b%0d", steps[k]), 1'b0, 1'b0);
+      // Held until the entry of N = 10 is refreshed on its new band. The
+      // drift count must move as the model's lock code on the first band.
+      hold_lock(dut.REFRESH_AGE + 100, unlocked);
+      drift_units = ($signed(dut.drift) - drift_start) / 40.0;
+      model_units = (supply_scale - supply_start) * f_fast / (10 * 0.05 * fine_coef);
+      report($sformatf("drift_after_hop_b%0d", steps[k]),
+             unlocked == 0 && band == band_start - 1 && $abs(drift_units - model_units) <= 2.5,
+             $sformatf("drift count moved %.2f fine units at N = 10 from band %0d to %0d, model lock code %.2f, %0d periods unlocked",
+                       drift_units, band_start, band, model_units, unlocked));
+      supply_scale = 1.0;
+      for (int c = 0; c < 2; c++) begin
+        if (carries[k][c] == 0)
+          continue;
+        write_register(ADDR_N, 8'd10);
+        restart_locked(good);
+        band_ten    = band;
+        carry_extra = carries[k][c] - steps[k];
+        carry_band  = band_ten;
+        restart_locked(good);
+        check_hop($sformatf("band_hop_up_b%0d_carry%0d", steps[k], carries[k][c]), 1'b1, 1'b1);
+        supply_scale = 1.0;
+        carry_band   = band_ten - 1;
+        restart_locked(good);
+        check_hop($sformatf("band_hop_down_b%0d_carry%0d", steps[k], carries[k][c]), 1'b0, 1'b1);
+        supply_scale = 1.0;
+        carry_band   = 127;
+        carry_extra  = 0.0;
+      end
+    end
+    band_coef = 0.0356;
+
+    // Droop, recovery on the drooped supply, supply back, then a standby
+    // and wake, or a write of N, within 2 us. The loaded codes must be
+    // those of the nominal supply.
+    calibrate_fresh(10, periods, locked);
+    for (int k = 0; k < 2; k++) begin
+      int unlocked;
+      int relock_periods;
+      supply_scale = 0.97;
+      do @(posedge ref_clk); while (lock);
+      wait_lock(600, relock_periods, locked);
+      hold_lock(200, unlocked);
+      supply_scale = 1.0;
+      repeat (3) @(posedge ref_clk);
+      write_register(ADDR_STATUS, 8'h00);
+      if (k == 0) begin
+        enter_standby();
+        repeat (10) @(posedge ref_clk);
+        wake();
+        check_relock("droop_standby_wake_n10", 1'b1,
+                     $sformatf(", relock on the drooped supply after %0d periods, held %0d of 200", relock_periods, 200 - unlocked),
+                     1'b0, 1.0);
+      end else
+        check_write("droop_write_n10_to_n8", 8, 1.0);
+    end
+
+    // Drift of 2 % during calibration, then a write of every N
+    begin
+      static int write_order [6] = '{6, 7, 8, 9, 11, 12};
+      stop_loop();
+      fork
+        ramp_supply(1.02, 1500);
+        calibrate_fresh(10, periods, locked);
+      join
+      report("calibration_drift_lock", locked && n == 4'd10,
+             $sformatf("lock at N = %0d %0d periods after the start of a 2 %% drift over 1500 periods", n, periods));
+      for (int k = 0; k < 6; k++)
+        check_write($sformatf("calibration_drift_write_n%0d", write_order[k]), write_order[k], 0.5);
+    end
+
+    // A write of the N that is running changes nothing
+    begin
+      int gate_low;
+      int lock_low;
+      int restarts;
+      gate_low = 0;
+      lock_low = 0;
+      restarts = 0;
+      write_register(ADDR_N, 8'd12);
+      repeat (64) begin
+        @(posedge ref_clk);
+        if (!gate_en) gate_low++;
+        if (!lock) lock_low++;
+        if (dut.state != dut.TRACK || dut.gear != 2'd3) restarts++;
+      end
+      report("write_running_n12", n == 4'd12 && gate_low == 0 && lock_low == 0 && restarts == 0,
+             $sformatf("over 64 periods after a write of N = 12 at N = %0d: gate low %0d, lock low %0d, out of the slow gear %0d",
+                       n, gate_low, lock_low, restarts));
+    end
+    supply_scale = 1.0;
 
     // Whole-run monitors
     report("lock_only_in_slow_gear", lock_gear_errors == 0,
