@@ -40,6 +40,8 @@ SPUR_N = (6, 12)
 RELOCK_STEPS = ((6, 12), (12, 6), (6, 8), (8, 12))
 WAKE_RUNS = ((7, 9, 11), (6, 8, 10))   # N of each further run, woken at both drifts
 DEEP_N = 10
+N_RESET = 10                          # N of the controller after reset
+CALIBRATION_N = (6, 7, 8, 9, 11, 12, 10)   # writes after the calibration
 
 # Ring runs
 STEPS_PER_CYCLE = 60
@@ -62,6 +64,7 @@ FIT_START = 2
 LOOP_LAG = 5e-12            # time point after every ring and reference edge
 LOOP_GRID = 0.5e-9
 LOOP_STOP = 60e-6
+CALIBRATION_STOP = 100e-6   # stop of the run that calibrates from reset
 PRESET_OFFSET = 4           # fine codes slow of the fitted lock code
 PRESET_GEAR = 1             # the gear of a start from stored codes
 DROOP_FINE = 100            # lock code of a droop run, room for 3.4 %
@@ -71,6 +74,8 @@ SPUR_PERIODS = 64
 LOCK_TIMEOUT = 400
 DROOP_TIMEOUT = 600
 DROOP_HOLD = 20
+CALIBRATION_TIMEOUT = 4000
+CALIBRATION_DRIFT = 600     # periods from reset to the drift step
 DROOP_V = 0.020
 DEEP_V = 0.060
 DEEP_PERIODS = 50           # 1 us
@@ -383,9 +388,10 @@ def fit_ring(work, vdd, grid, supply, loads):
 class Program:
     """Sequencer steps (model/sequencer.v) with the events to measure."""
 
-    def __init__(self):
+    def __init__(self, stop=LOOP_STOP):
         self.words = []
         self.events = []
+        self.stop = stop
 
     def add(self, op, field):
         self.words.append((op << 28) | field)
@@ -462,8 +468,27 @@ def wakes(program, n):
                           sampled=False)
 
 
+def wake_after_droop(program, n):
+    """Droop, relock on the drooped supply, supply back, then standby and a wake.
+
+    The wake comes 0.2 us after the supply returns, so it loads whatever
+    the relock on the drooped supply left in the table.
+    """
+    program.wait(30)
+    program.levels(droop=1)
+    program.wait_lock(DROOP_HOLD, DROOP_TIMEOUT, kind="droop", n=n, sampled=False)
+    program.levels()
+    program.wait(5)
+    program.levels(standby=1)
+    program.wait(5)
+    program.levels()
+    program.wait_lock(HOLD_AFTER_LOCK, LOCK_TIMEOUT, kind="wake", n=n, drift="none, after a droop",
+                      sampled=False)
+
+
 def table_program(codes):
-    """Presets with the spur windows, writes of N and the wakes at N = 12."""
+    """Presets with the spur windows, writes of N, the wakes at N = 12 and a
+    wake after a droop."""
     program = calibrated(codes, spur=True)
     n = N_ALL[-1]
     for before, after in RELOCK_STEPS:
@@ -472,6 +497,22 @@ def table_program(codes):
         relock(program, before, after)
         n = after
     wakes(program, n)
+    wake_after_droop(program, n)
+    program.add(0, 0)
+    return program
+
+
+def calibration_program():
+    """Calibration from reset with a 2 % drift step part way, then a write of every N."""
+    program = Program(CALIBRATION_STOP)
+    program.reset()
+    program.wait(CALIBRATION_DRIFT)
+    program.levels(drift=1)
+    program.wait_lock(HOLD_AFTER_LOCK, CALIBRATION_TIMEOUT, kind="table", n=N_RESET, sampled=False)
+    n = N_RESET
+    for after in CALIBRATION_N:
+        relock(program, n, after)
+        n = after
     program.add(0, 0)
     return program
 
@@ -576,7 +617,7 @@ def prepare_loop(name, program, work, build, vdd):
         shutil.copyfile(build / item, case / item)
     program.save(case / "program.hex")
     fields = {"vdd": f"{vdd:.4f}", "params": str(work / "ring_params.inc"),
-              "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{LOOP_STOP:.3e}", "lag": f"{LOOP_LAG:.3e}",
+              "tstep": f"{LOOP_GRID:.3e}", "tstop": f"{program.stop:.3e}", "lag": f"{LOOP_LAG:.3e}",
               "wave": "wave.txt"}
     text = fill_template(MODEL / "loop_bench.sp", fields, BenchError)
     deck = case / "loop.sp"
@@ -584,11 +625,11 @@ def prepare_loop(name, program, work, build, vdd):
     return deck, case
 
 
-def read_loop(case, vdd):
+def read_loop(case, vdd, stop):
     wave = read_wrdata(case / "wave.txt")
     level = vdd / 2
     if wave["done"][-1] < level:
-        raise BenchError(f"{case.name}: the program did not finish within {LOOP_STOP * 1e6:.0f} us")
+        raise BenchError(f"{case.name}: the program did not finish within {stop * 1e6:.0f} us")
     if np.any(wave["range_err"] > level):
         raise BenchError(f"{case.name}: the controller flagged a range error")
     steps = step_starts(wave["time"], [wave[f"step{bit}"] for bit in range(STEP_BITS - 1, -1, -1)],
@@ -705,7 +746,7 @@ def main():
 
     # loop, longest runs first
     build = build_loop(work, delays)
-    programs = {"table": table_program(codes)}
+    programs = {"calibration": calibration_program(), "table": table_program(codes)}
     programs.update({f"wake{index}": wake_program(codes, targets)
                      for index, targets in enumerate(WAKE_RUNS)})
     programs.update({f"droop{n}": droop_program(n, droop_codes) for n in DROOP_N})
@@ -724,7 +765,7 @@ def main():
 
     for name, program in programs.items():
         deck, case = jobs[name]
-        wave, steps = read_loop(case, vdd)
+        wave, steps = read_loop(case, vdd, program.stop)
         if name == "deep":
             deep_droop(name, wave, vdd)
         for event in lock_events(case, wave, steps, program, vdd):

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from jiastride.measure import MeasureError
-from jiastride.model_bench import (DROOP_N, N_ALL, PROGRAM_SIZE, RELOCK_STEPS, WAKE_RUNS,
-                                   BenchError, Program, print_cases, table_program, wake_program)
+from jiastride.model_bench import (DROOP_N, LOOP_STOP, N_ALL, N_RESET, PROGRAM_SIZE, RELOCK_STEPS,
+                                   WAKE_RUNS, BenchError, Program, calibration_program, print_cases,
+                                   table_program, wake_program)
 from jiastride.model_fit import (codes_for, fit_law, held_periods, law_period, load_weight,
                                  residual_pct)
 from jiastride.model_loop import (cycles_gained, held_high, largest_error_pct, lock_error_pct,
@@ -248,9 +249,25 @@ def test_programs_cover_every_n():
         wakes += [(event["n"], event["drift"]) for event in program.events if event["kind"] == "wake"]
     assert {(6, 12), (12, 6), (8, 12)} <= relocks
     assert {after for _, after in relocks} == set(range(6, 13))
-    assert sorted(wakes) == sorted((n, drift) for n in range(6, 13) for drift in ("+2 %", "-2 %"))
+    drifted = [(n, drift) for n, drift in wakes if drift in ("+2 %", "-2 %")]
+    assert sorted(drifted) == sorted((n, drift) for n in range(6, 13) for drift in ("+2 %", "-2 %"))
+    assert [wake for wake in wakes if wake not in drifted] == [(12, "none, after a droop")]
     assert sorted(DROOP_N) == list(range(6, 13))
     assert RELOCK_STEPS[0][0] == N_ALL[-1]
+
+
+def test_calibration_program_drifts_then_writes_every_n():
+    program = calibration_program()
+    assert len(program.words) < PROGRAM_SIZE
+    assert program.stop > LOOP_STOP
+    drift_steps = [index for index, word in enumerate(program.words)
+                   if word >> 28 == 4 and word & 1]
+    table = [event for event in program.events if event["kind"] == "table"]
+    assert len(drift_steps) == 1 and len(table) == 1 and drift_steps[0] < table[0]["step"]
+    writes = [(event["source"], event["n"]) for event in program.events if event["kind"] == "relock"]
+    assert writes[0][0] == N_RESET
+    assert {after for _, after in writes} == set(range(6, 13))
+    assert all(before != after for before, after in writes)
 
 
 def test_program_encoding():
