@@ -342,19 +342,27 @@ and each stands in signoff/pending.
        the 63/64 carry (typ, slow, fast). A hop up leaves the ring 0.7 to
        1.5 % slow, lock drops, and the walk back is booked as drift.
      - serious
-     - Not built yet. The band step in fine units is to be measured at
-       calibration and used in the hop and the drift count.
-     - make band-hop (design note on the band hop); listed in
-       signoff/pending (band_hop_carry_case).
+     - Calibration measures the band step at its first N by a hop to the
+       neighbouring band and a relock there. Hops move the fine code by the
+       measured step and two units slower, and the drift count takes a band
+       difference at the measured step (design note on the band step
+       measured at calibration). A hop across a carry whose step exceeds the
+       measured one by 6 units or more still loses lock.
+     - Logic cases band_step_b27 to drift_after_hop_b35 (steps of 27 and 35
+       units, hops both ways, drift count across a hop); carry cases of 33,
+       43 and 25 units are listed misses where they lose lock; make band-hop.
    * - 32
      - The code table and the drift base are refreshed from the code of every
        locked period, so after a sustained droop they hold the drooped code,
        and a standby or a write of N soon after the supply returns loads a
        code about 3.3 % fast.
      - serious
-     - Not built yet. The table is to be refreshed from a long average of
-       the locked code.
-     - Listed in signoff/pending (table_refresh_droop).
+     - An entry is stored at the first lock of a start and otherwise only
+       after 2048 periods (41 us) of held lock, and the drift count moves
+       only on a store (design note on table refresh after a long lock).
+     - Logic cases code_table_refresh, droop_standby_wake_n10 and
+       droop_write_n10_to_n8; bench model, table run, wake after a droop at
+       N = 12 (row relock_wake).
    * - 33
      - The model bench printed only the largest droop return of N = 6, 9 and
        12, so the 2 us floor of droop_recovery was judged on the slowest
@@ -404,16 +412,20 @@ and each stands in signoff/pending.
      - Writing the N already running restarts acquisition and gates clk_tile
        for about 1.1 us.
      - minor
-     - Not built yet. A write of the running N is to change nothing.
-     - Listed in signoff/pending (write_running_n).
+     - A write of the N already running outside calibration raises no start
+       (design note on a write of the running N).
+     - Logic case write_running_n12.
    * - 40
      - The drift count starts at the first lock after calibration, so entries
        calibrated early carry whatever the supply or temperature moved
        during the sequence, and a later write of N can miss 2 us.
      - serious
-     - Not built yet. The drift count is to start with the first stored
-       entry.
-     - Listed in signoff/pending (drift_count_start).
+     - Calibration relocks its first N from the stored codes after each
+       further N and books the drift found there for the entry stored just
+       before (design note on the drift count from the first stored entry).
+     - Logic cases calibration_drift_write_n6 to
+       calibration_drift_write_n12; bench model, calibration run (rows
+       lock_accuracy and relock_n).
    * - 41
      - While the reference stops, the controller stops too, so lock and the
        gate stay asserted, and a gap that aliases in the 3-bit count sets no

@@ -49,6 +49,7 @@ module jiastride_ctrl (
   localparam int BAND_GUESS   = 28;   // band step before calibration, fine units
   localparam int HOP_OFFSET   = 8;    // quarter units slower after a hop
   localparam int REFRESH_AGE  = 2048; // locked periods before the table follows
+  localparam int STORE_WINDOW = 32;   // periods stored after the first lock of a start
   localparam int TABLE_SIZE   = N_MAX - N_MIN + 1;
   localparam int DRIFT_BITS   = 14;
   localparam int EDGE_BOUND   = 0;    // ring cycles gained or lost in a lock window
@@ -195,9 +196,10 @@ module jiastride_ctrl (
   // counted at the measured band step, so a hop and the walk back from its
   // offset leave the count where it was.
   //
-  // An entry is stored at the first lock of a start, and then only once
-  // lock has been held for REFRESH_AGE periods, much longer than a droop's
-  // recovery, so a relock on a drooped supply is never stored.
+  // An entry is stored over the first STORE_WINDOW periods of the first
+  // lock of a start, and then only once lock has been held for REFRESH_AGE
+  // periods, much longer than a droop's recovery, so a relock on a drooped
+  // supply is never stored.
   //
   // Calibration measures the band step at the first N it stores (the
   // anchor): a hop to the neighbouring band and a relock there. After each
@@ -720,14 +722,15 @@ module jiastride_ctrl (
               if (lock_pass)
                 gate_en_next = 1'b1;
 
-              // Table store at the first lock of a start, and after a long
-              // held lock
+              // Table store early in the first lock of a start, and after a
+              // long held lock
               lock_age_next = (lock && lock_pass && lock_age != 11'(REFRESH_AGE - 1))
                             ? lock_age + 11'd1
                             : (lock && lock_pass) ? lock_age : 11'd0;
               table_refresh = lock_pass && lock_age == 11'(REFRESH_AGE - 1);
-              table_store   = lock_pass && (first_lock || table_refresh);
-              if (lock_pass)
+              table_store   = lock_pass && ((first_lock && lock_age < 11'(STORE_WINDOW))
+                                            || table_refresh);
+              if (lock && !lock_pass)
                 first_lock_next = 1'b0;
             end
           end

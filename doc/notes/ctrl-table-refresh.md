@@ -1,0 +1,42 @@
+# ctrl: table refresh after a long lock
+
+## 1 Failure
+
+The entry of the running N was stored on every locked period, and the drift count followed the integral code on every locked period. After a sustained droop the loop relocks on the drooped supply, so both took the drooped code. When the supply returned, lock dropped and neither moved again until the next lock, so a standby and wake, or a write of N, in the microseconds after the return loaded codes about 3 % fast.
+
+In the logic testbench (phase model, 3 % supply step at N = 10, relock on the drooped supply after 177 periods, 200 periods held, supply back, standby and wake 0.2 us later) the wake loaded codes 3.14 % fast of the target and locked after 91 periods, and a write of N = 8 in the same place loaded codes 3.08 % fast and locked after 89 periods (cases droop_standby_wake_n10 and droop_write_n10_to_n8, run on the controller before this change). In the model at typ (saved fit of an earlier typ run, table run with a 20 mV droop at N = 12, supply back, standby and wake 0.2 us later; run folder build/ctrl-modelcheck/old) the wake took 2.16 us.
+
+## 2 Design
+
+An entry is stored at the first lock of every start (write of N, run, wake or table start), and afterwards only once lock has been held without a break for REFRESH_AGE periods (2048 periods, 41 us, four times the longest droop recovery of 10 us allowed by the droop row). While the held lock lasts, the entry is stored on every period, so a slow drift of temperature or supply is followed with a lag of 41 us. A relock after a droop is neither a start nor a long lock, so the drooped code is stored only if the supply stays drooped for 41 us of held lock, when it is the supply the ring runs on.
+
+The drift count is set on every store from the codes against the stored entry of the running N (design note on the band step measured at calibration), and is otherwise left alone. Between stores it keeps the value that matches the stored entries, so a load after a droop takes the codes of the supply before it. Calibration stores at the first lock of each N as before.
+
+A long average of the locked code was the other choice. It needs an accumulator of about 20 bits for every average longer than the droop recovery, against an 11-bit count of held periods, and it would still be pulled by a droop that lasts a good part of its time constant.
+
+The new registers are given in Table 1.
+
+| Register | Bits | Description |
+|---|---|---|
+| lock_age | 11 | periods of held lock, saturating at REFRESH_AGE - 1 |
+| first_lock | 1 | no lock yet since the last start |
+
+## 3 Use
+
+Case code_table_refresh was changed with this design. It used to require the entry to follow a 0.5 % drift within 300 periods. It now requires the entry to stay put 300 periods after the drift and to follow it within 2 units after 2048 more periods of held lock. The controller before this change fails the first part (the entry moved from 76.00 to 80.50 within 300 periods).
+
+Two cases cover the droop: droop_standby_wake_n10 and droop_write_n10_to_n8. Each must relock within 100 periods, hold lock for 128 periods with the mean within 0.5 %, and load codes within 1 % of the target frequency on the model ring.
+
+The model bench's table run ends at N = 12 with the same sequence: 30 periods of lock, a sustained 20 mV droop, relock on the drooped supply held for 20 periods, supply back, standby after 5 periods and a wake 5 periods later. Its time from wake to lock is printed under relock_wake_us (label `table wake N=12 drift none, after a droop`).
+
+## 4 Results
+
+The logic testbench gives the figures of Table 2 (Icarus, this change and in brackets the controller before it).
+
+| Case | Loaded codes against target | Lock after |
+|---|---|---|
+| droop_standby_wake_n10 | +0.12 % (+3.14 %) | 56 periods (91) |
+| droop_write_n10_to_n8 | +0.12 % (+3.08 %) | 66 periods (89) |
+| code_table_refresh | entry 75.50 after 300 periods, 80.00 after 2348, running code 80.00 | |
+
+In the model at typ on the saved fit of section 1 (run folder build/ctrl-modelcheck/new), the wake after the droop took 1.24 us against 2.16 us before. The model bench's figures at each corner are given in the design note on the drift count from the first stored entry.
