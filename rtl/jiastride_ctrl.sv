@@ -328,7 +328,6 @@ module jiastride_ctrl (
   logic        window_restart;
   logic        gear_hold;
   logic        start;
-  logic        hop;
   logic [8:0]  hop_margin;
   logic        edge_shift;
   logic        lock_hold;
@@ -450,7 +449,6 @@ module jiastride_ctrl (
     lock_pass         = 1'b0;
     window_restart    = 1'b0;
     gear_hold         = 1'b0;
-    hop               = 1'b0;
     table_store       = 1'b0;
     table_valid_clear = 1'b0;
 
@@ -607,11 +605,9 @@ module jiastride_ctrl (
           // slower, so the ring never speeds up on a hop.
           if (!fixed && !measuring) begin
             if (early && integ_next > 9'(CODE_MAX) - hop_margin && band != 7'd127) begin
-              hop        = 1'b1;
               band_next  = band + 7'd1;
               integ_next = hop_code(integ_next, 1'b1, band_step);
             end else if (!early && integ_next < hop_margin && band != 7'd0) begin
-              hop        = 1'b1;
               band_next  = band - 7'd1;
               integ_next = hop_code(integ_next, 1'b0, band_step);
             end

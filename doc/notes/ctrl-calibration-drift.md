@@ -35,11 +35,13 @@ The logic testbench gives the figures of Table 2 (Icarus, this change and in bra
 
 | Write after the calibration | Loaded codes against target | Lock after |
 |---|---|---|
-| N = 6 | -0.03 % (+1.09 %) | 54 periods (80) |
-| N = 7 | +0.19 % (-0.15 %) | 71 periods (87) |
-| N = 8 | +0.11 % (-0.13 %) | 56 periods (78) |
+| N = 6 | -0.03 % (+1.09 %) | 62 periods (80) |
+| N = 7 | +0.10 % (-0.15 %) | 98 periods (87) |
+| N = 8 | +0.24 % (-0.13 %) | 67 periods (78) |
 | N = 9 | +0.07 % (-0.08 %) | 66 periods (55) |
 | N = 11 | +0.08 % (-0.42 %) | 63 periods (71) |
-| N = 12 | +0.16 % (-0.13 %) | 58 periods (73) |
+| N = 12 | +0.03 % (-0.13 %) | 72 periods (73) |
 
-In the model at typ on the saved fit of section 1 (run folder build/ctrl-modelcheck/new) the seven writes locked after 1.01 to 1.45 us, against 1.01 to 2.01 us before.
+Before this change only the write of N = 6 fails, on its loaded codes. Every write locks within 100 periods with both controllers, so the relock time of this testbench does not separate them. The write of N = 7 at 98 periods has 2 periods of margin, which comes from the path of the acquisition gears and not from the loaded codes.
+
+In the model at typ on the saved fit of section 1 (run folder build/ctrl-modelcheck/new, with the first version of the table store of the design note on table refresh after a long lock) the seven writes locked after 1.01 to 1.45 us, against 1.01 to 2.01 us before.

@@ -8,7 +8,7 @@ In the logic testbench (phase model, 3 % supply step at N = 10, relock on the dr
 
 ## 2 Design
 
-An entry is stored at the first lock of every start (write of N, run, wake or table start), and afterwards only once lock has been held without a break for REFRESH_AGE periods (2048 periods, 41 us, four times the longest droop recovery of 10 us allowed by the droop row). While the held lock lasts, the entry is stored on every period, so a slow drift of temperature or supply is followed with a lag of 41 us. A relock after a droop is neither a start nor a long lock, so the drooped code is stored only if the supply stays drooped for 41 us of held lock, when it is the supply the ring runs on.
+An entry is stored on each of the first STORE_WINDOW periods (32, one lock window) of the first lock after every start (write of N, run, wake or table start), and afterwards only once lock has been held without a break for REFRESH_AGE periods (2048 periods, 41 us, four times the longest droop recovery of 10 us allowed by the droop row). While the held lock lasts, the entry is stored on every period, so a slow drift of temperature or supply is followed with a lag of 41 us. A relock after a loss of lock is not the first lock of a start, so the drooped code is stored only if the supply stays drooped for 41 us of held lock, when it is the supply the ring runs on. A droop that begins within 0.64 us of the first lock of a start can still reach the entry before lock drops.
 
 The drift count is set on every store from the codes against the stored entry of the running N (design note on the band step measured at calibration), and is otherwise left alone. Between stores it keeps the value that matches the stored entries, so a load after a droop takes the codes of the supply before it. Calibration stores at the first lock of each N as before.
 
@@ -19,7 +19,7 @@ The new registers are given in Table 1.
 | Register | Bits | Description |
 |---|---|---|
 | lock_age | 11 | periods of held lock, saturating at REFRESH_AGE - 1 |
-| first_lock | 1 | no lock yet since the last start |
+| first_lock | 1 | lock not yet lost since the last start |
 
 ## 3 Use
 
@@ -29,14 +29,18 @@ Two cases cover the droop: droop_standby_wake_n10 and droop_write_n10_to_n8. Eac
 
 The model bench's table run ends at N = 12 with the same sequence: 30 periods of lock, a sustained 20 mV droop, relock on the drooped supply held for 20 periods, supply back, standby after 5 periods and a wake 5 periods later. Its time from wake to lock is printed under relock_wake_us (label `table wake N=12 drift none, after a droop`).
 
-## 4 Results
+## 4 Attempts
 
-The logic testbench gives the figures of Table 2 (Icarus, this change and in brackets the controller before it).
+The first version stored an entry at the first lock of a start only, one period. On the model bench at typ (run folder build/ctrl-model-typ-attempt1) the wakes at N = 7 and 9 with -2 % drift took 2.16 and 2.20 us, where the controller before this change took 1.74 and 2.10 us on the same fit (build/ctrl-modelcheck/old-typ). The stored code is one sample of a code that wanders by a few quarter units in the slow gear's limit cycle, and the loop's path from it differs, so these moves are the scatter of the bang-bang loop rather than an error of the table. The store window was then made one lock window long, which keeps the stores of the model bench's starts (each holds lock for 20 periods before its next step) the same as before, and the wake runs gave the figures of the controller before this change to the hundredth of a microsecond.
+
+## 5 Results
+
+The logic testbench gives the figures of Table 2 (Icarus, run by tests/logic/run_logic.sh, this change and in brackets the controller before it).
 
 | Case | Loaded codes against target | Lock after |
 |---|---|---|
-| droop_standby_wake_n10 | +0.12 % (+3.14 %) | 56 periods (91) |
-| droop_write_n10_to_n8 | +0.12 % (+3.08 %) | 66 periods (89) |
-| code_table_refresh | entry 75.50 after 300 periods, 80.00 after 2348, running code 80.00 | |
+| droop_standby_wake_n10 | +0.34 % (+3.14 %) | 51 periods (91) |
+| droop_write_n10_to_n8 | +0.20 % (+3.08 %) | 51 periods (89) |
+| code_table_refresh | entry 75.50 after 300 periods (80.50), 80.00 after 2348, running code 80.00 | |
 
-In the model at typ on the saved fit of section 1 (run folder build/ctrl-modelcheck/new), the wake after the droop took 1.24 us against 2.16 us before. The model bench's figures at each corner are given in the design note on the drift count from the first stored entry.
+On the model bench the wake after the droop at N = 12 took 1.20 us at typ (run folder build/signoff/ctrl-model), against 2.16 us with the controller before this change on the same fit (build/ctrl-modelcheck/old-typ-table). The other corners are given in the design note on the drift count from the first stored entry.
