@@ -216,6 +216,7 @@ module jiastride_ctrl (
   logic [DRIFT_BITS-1:0]        drift;
   logic [DRIFT_BITS-1:0]        drift_next;
   logic signed [DRIFT_BITS-1:0] drift_found;
+  logic signed [7:0]            band_change;
   logic signed [DRIFT_BITS-1:0] band_shift;
   logic [2:0]                   slot;
   logic [8:0]                   band_step;
@@ -675,21 +676,24 @@ module jiastride_ctrl (
               if (lock_pass && !measured && !measuring) begin
                 // First lock of the anchor. Its neighbouring band is
                 // tried, on the side with more fine range, and locked
-                // without hops.
-                integ_first_next = integ_next;
-                measuring_next   = 1'b1;
-                state_next       = PRESET;
-                timer_next       = 5'd0;
-                gear_next        = 2'(ACQ_GEAR);
-                pgain_next       = 4'd0;
-                if ((integ_next >= 9'd256 && band != 7'd127) || band == 7'd0) begin
-                  band_next  = band + 7'd1;
-                  integ_next = hop_code(integ_next, 1'b1, band_step);
-                end else begin
-                  band_next  = band - 7'd1;
-                  integ_next = hop_code(integ_next, 1'b0, band_step);
+                // without hops. A lock on the edge of a hop waits for the
+                // next lock test.
+                if (band_next == band) begin
+                  integ_first_next = integ_next;
+                  measuring_next   = 1'b1;
+                  state_next       = PRESET;
+                  timer_next       = 5'd0;
+                  gear_next        = 2'(ACQ_GEAR);
+                  pgain_next       = 4'd0;
+                  if ((integ_next >= 9'd256 && band != 7'd127) || band == 7'd0) begin
+                    band_next  = band + 7'd1;
+                    integ_next = hop_code(integ_next, 1'b1, band_step);
+                  end else begin
+                    band_next  = band - 7'd1;
+                    integ_next = hop_code(integ_next, 1'b0, band_step);
+                  end
+                  code_next = integ_next;
                 end
-                code_next = integ_next;
               end else if (lock_pass) begin
                 // Codes of this N are stored, and the next start takes the
                 // anchor, the next N without codes, or the requested N.
@@ -757,9 +761,17 @@ module jiastride_ctrl (
       run_age_next     = 5'd31;
     end
 
-    // Drift count from the codes against the stored entry of the running N
-    band_shift  = ($signed({7'd0, band_next}) - $signed({7'd0, table_band[slot]}))
-                * $signed({5'd0, band_step});
+    // Drift count from the codes against the stored entry of the running N.
+    // A band difference beyond two counts as two, which needs a drift of
+    // about 4 % between two stores.
+    band_change = $signed({1'b0, band_next}) - $signed({1'b0, table_band[slot]});
+    case (band_change)
+      8'sd0:   band_shift = '0;
+      8'sd1:   band_shift = $signed({5'd0, band_step});
+      -8'sd1:  band_shift = -$signed({5'd0, band_step});
+      default: band_shift = (band_change < 0) ? -$signed({4'd0, band_step, 1'b0})
+                                              : $signed({4'd0, band_step, 1'b0});
+    endcase
     drift_found = $signed(table_drift[slot])
                 + ($signed({5'd0, integ_next}) - $signed({5'd0, table_integ[slot]}) + band_shift)
                   * $signed({10'd0, n});
