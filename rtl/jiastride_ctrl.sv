@@ -763,7 +763,7 @@ module jiastride_ctrl (
 
     // Drift count from the codes against the stored entry of the running N.
     // A band difference beyond two counts as two, which needs a drift of
-    // about 4 % between two stores.
+    // about 6 % between two stores.
     band_change = $signed({1'b0, band_next}) - $signed({1'b0, table_band[slot]});
     case (band_change)
       8'sd0:   band_shift = '0;

@@ -55,4 +55,14 @@ The figures are from the logic testbench (`tests/logic/run_logic.sh`, Icarus) on
 
 The carries that are larger than the measured step are listed misses. With 33 against a measured 26.5 units the hop up leaves the ring 9 units slow and loses lock for 80 of 100 periods, and the hop down moves the ring 5 units faster and keeps lock. With 43 against 35 the hop up is 10.5 units slow and loses lock for 93 periods, and the hop down 6.5 units faster. In each case lock returns and the mean is within 0.5 % afterwards. A single measured step matches the carries of the ring only where the anchor's band pair has the same carry as the hop's. Measuring the step of each carry length at calibration (seven relocks and 63 registers) would cover them.
 
-The model bench never calibrates from presets, so its preset runs keep the step of 28 units, which matches the fitted law's tb / tf of about 27.7 at typ. Its calibration run from reset measures the step at the corner (design note on the drift count from the first stored entry).
+The model bench's calibration run from reset measured the steps of Table 3 at its anchor (N = 6). The figures come from a scratch copy of the controller with a print of the measured step, run on the loop deck of that run with the bench's own fit at each corner (run folders build/ctrl-modelcheck/probe-typ, probe-slow and probe-fast), and the law's step is the fitted ring law's band step over its fine step at the anchor's band and fine 60.
+
+| Corner | Bands | Measured | Fitted law |
+|---|---|---|---|
+| typ | 58 to 59 | 29.00 units (116 quarter units) | 28.57 units |
+| slow | 30 to 31 | 35.50 units | 35.54 units |
+| fast | 102 to 103 | 22.50 units | 22.57 units |
+
+The model bench's other runs start from presets, which never calibrate, so their hops use the reset step of 28 units. That is the ring law's step at typ, but 7 to 12 units short at slow and 5.5 units long at fast, so the hops of those runs at slow and fast are not those of a calibrated controller. In the wake run at fast a hop from band 84 to 85 falls in the wake at N = 7 with +2 % drift, which took 2.16 us with this change (run folder build/signoff/ctrl-model-fast) and 3.06 us with the fixed step of 20 (build/ctrl-modelcheck/old-fast, same fit). A register that presets the band step, written by the bench from the corner's fit, would let those runs hop as a calibrated controller does.
+
+The drift count takes a band difference of up to two bands exactly and counts a larger one as two. A multiplier of the band difference by the step cost about 300 more two-input gates in a generic synthesis (yosys, build/ctrl-synth) than the selection of one or two steps, and a difference of three bands between two stores needs a drift of about 6 %.

@@ -44,4 +44,14 @@ The logic testbench gives the figures of Table 2 (Icarus, this change and in bra
 
 Before this change only the write of N = 6 fails, on its loaded codes. Every write locks within 100 periods with both controllers, so the relock time of this testbench does not separate them. The write of N = 7 at 98 periods has 2 periods of margin, which comes from the path of the acquisition gears and not from the loaded codes.
 
-In the model at typ on the saved fit of section 1 (run folder build/ctrl-modelcheck/new, with the first version of the table store of the design note on table refresh after a long lock) the seven writes locked after 1.01 to 1.45 us, against 1.01 to 2.01 us before.
+The model bench's calibration run gives the figures of Table 3 (model, run folders build/signoff/ctrl-model-typ, -slow and -fast). The controller before this change was run on the same fits with the same loop deck (build/ctrl-modelcheck/old, old-slow and old-fast).
+
+| Corner | Calibration to lock | Writes of 6, 7, 8, 9, 11, 12, 10, this change | Before |
+|---|---|---|---|
+| typ | 30.84 us (21.18) | 1.39, 1.31, 1.25, 1.13, 1.21, 1.07, 1.33 us | 1.69, 2.01, 1.93, 1.27, 1.25, 1.01, 1.17 us |
+| slow | 27.62 us (19.08) | 1.11, 1.33, 1.23, 1.01, 1.13, 1.13, 1.13 us | 1.33, 1.67, 1.73, 1.11, 1.21, 1.05, 1.13 us |
+| fast | 28.54 us (29.10) | 1.81, 1.85, 1.55, 1.27, 1.49, 1.11, 1.65 us | 3.07, 2.19, 2.19, 1.13, 1.25, 1.29, 1.57 us |
+
+Before this change the writes of the entries stored before the drift step (N = 6, 7 and 8) took the longest, and missed 2 us once at typ and three times at fast. The 1.85 us at fast is the longest relock_n case of the bench at that corner, against 1.69 us among the other runs.
+
+Each corner of the bench took 4.1 to 5.6 minutes of wall time with MODEL_BENCH_JOBS = 2 (237 to 337 s of the bench's own time), with the calibration run the longest loop deck (its ngspice run 25 to 30 s).

@@ -31,7 +31,7 @@ The model bench's table run ends at N = 12 with the same sequence: 30 periods of
 
 ## 4 Attempts
 
-The first version stored an entry at the first lock of a start only, one period. On the model bench at typ (run folder build/ctrl-model-typ-attempt1) the wakes at N = 7 and 9 with -2 % drift took 2.16 and 2.20 us, where the controller before this change took 1.74 and 2.10 us on the same fit (build/ctrl-modelcheck/old-typ). The stored code is one sample of a code that wanders by a few quarter units in the slow gear's limit cycle, and the loop's path from it differs, so these moves are the scatter of the bang-bang loop rather than an error of the table. The store window was then made one lock window long, which keeps the stores of the model bench's starts (each holds lock for 20 periods before its next step) the same as before, and the wake runs gave the figures of the controller before this change to the hundredth of a microsecond.
+The first version stored an entry at the first lock of a start only, one period. On the model bench at typ (run folder build/ctrl-model-typ-attempt1) the wakes at N = 7 and 9 with -2 % drift took 2.16 and 2.20 us, where the controller before this change took 1.74 and 2.10 us on the same fit (build/ctrl-modelcheck/old-typ). The stored code is one sample of a code that wanders by a few quarter units in the slow gear's limit cycle, and the loop's path from it differs, so these moves are the scatter of the bang-bang loop rather than an error of the table. The store window was then made one lock window long, which keeps the stores of the model bench's starts (each holds lock for 20 periods before its next step) the same as before. At typ the wake runs then gave the figures of the controller before this change to the hundredth of a microsecond, and the table run's wake at N = 12 with +2 % drift took 2.04 us against 1.86 us (run folder build/signoff/ctrl-model-typ). In that run the entry of N = 6 is now stored over the first 32 of the 84 locked periods of its spur window, and the run parts from the run before this change at its table start (1.31 against 1.29 us).
 
 ## 5 Results
 
@@ -43,4 +43,12 @@ The logic testbench gives the figures of Table 2 (Icarus, run by tests/logic/run
 | droop_write_n10_to_n8 | +0.20 % (+3.08 %) | 51 periods (89) |
 | code_table_refresh | entry 75.50 after 300 periods (80.50), 80.00 after 2348, running code 80.00 | |
 
-On the model bench the wake after the droop at N = 12 took 1.20 us at typ (run folder build/signoff/ctrl-model), against 2.16 us with the controller before this change on the same fit (build/ctrl-modelcheck/old-typ-table). The other corners are given in the design note on the drift count from the first stored entry.
+The model bench's wake after the droop at N = 12 gives the figures of Table 3 (model, run folders build/signoff/ctrl-model-typ, -slow and -fast). The controller before this change was run on the same fits with the same loop deck (build/ctrl-modelcheck/old-typ-table, old-slow and old-fast).
+
+| Corner | This change | Before |
+|---|---|---|
+| typ | 1.20 us | 2.16 us |
+| slow | 1.02 us | 1.80 us |
+| fast | 1.02 us | 1.98 us |
+
+Before this change the case misses 2 us at typ only, but at every corner the wake after the droop took 0.8 to 1.0 us longer than with this change.
