@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-A band hop moved the fine code by a fixed 20 fine units and then two units slower. The ring cell's band step is 27 to 28 fine units on average and 33, 43 and 25 units at the 63/64 carry at typ, slow and fast (design note on the band hop, section 5), because the fine element is a MOS gate and the band unit a MIM capacitor. A hop up then left the ring 7 to 23 units slow and a hop down 5 to 21 units fast. The drift count took the band difference at 20 units too, and followed the walk back after the hop, so a later write of N loaded codes that carried the error.
+A band hop moved the fine code by a fixed 20 fine units and then two units slower. The ring cell's band step is 27 to 28 fine units on average and 33, 43 and 25 units at the 63/64 carry at typ, slow and fast (design note on the band hop, section 5), because the fine element is a MOS gate and the band unit a MIM capacitor. Over steps of 25 to 43 units a hop up then left the ring 7 to 25 units slow and a hop down 3 to 21 units fast. The drift count took the band difference at 20 units too, and followed the walk back after the hop, so a later write of N loaded codes that carried the error.
 
 With the fixed step, the logic testbench's phase model with a band step of 27 units hopped up at N = 10 with the ring 9.5 units slow and lost lock for 90 of the 100 periods after the hop, and hopped down with the ring 5.5 units fast. With 35 units the hop up left the ring 17.5 units slow and the hop down 13.5 units fast, and both lost lock for 95 or more periods. The drift count moved 28.5 and 37.5 fine units across a hop down where the model's lock code moved 33.3 and 50.5 (cases band_hop_up_b27 to drift_after_hop_b35, run on the controller before this change).
 
