@@ -66,7 +66,8 @@ Xn3     n3 nb3 vdd vss sg13g2_inv_1
 * Blocks and loads
 * ----------------------------------------------------------------------
 Xrx     vdd vss ref ref_clk ref_rx
-Xdiv    vdd vss ck ref_clk n3 n2 n1 n0 tc divider
+Xdiv    vdd vss ck ref_clk n3 n2 n1 n0 tc strobe divider
+Cstrobe strobe vss 14f
 Xsa     vdd vss ref_clk tc early sa_flop
 Xbridge refl ref_clk vdd vss sg13g2_inv_1
 Xearly1 el1 early vdd vss sg13g2_inv_1

@@ -41,7 +41,8 @@ Xrx     vdd vss ref ref_clk ref_rx
 Vstat   stat    0  0
 Xckdrv  ck stat vdd vss sg13g2_inv_1
 Xtcdrv  tcs stat vdd vss sg13g2_inv_1
-Xdiv    vdd vss ck ref_clk vss vss vss vss tc divider
+Xdiv    vdd vss ck ref_clk vss vss vss vss tc strobe divider
+Cstrobe strobe vss 14f
 Xsa     vdd vss ref_clk tcs early sa_flop
 Xbridge bl ref_clk vdd vss sg13g2_inv_1
 Xearly1 el1 early vdd vss sg13g2_inv_1

@@ -52,7 +52,8 @@ Xddrv   d pd vdd vss sg13g2_inv_1
 * early by the retime input and the bridge to the logic.
 Xrx     vdd vss ref ref_clk ref_rx
 Xbridge refl ref_clk vdd vss sg13g2_inv_1
-Xdiv    vdd vss ck ref_clk n3 n2 n1 n0 tc divider
+Xdiv    vdd vss ck ref_clk n3 n2 n1 n0 tc strobe divider
+Cstrobe strobe vss 14f
 Xsa     vdd vss ref_clk tc early sa_flop
 Xel1    el1 early vdd vss sg13g2_inv_1
 Xel2    el2 early vdd vss sg13g2_inv_1

@@ -10,7 +10,8 @@ module divider_bhv #(parameter real TC_RISE = 0.05, parameter real TC_FALL = 0.0
     input        ck,
     input        restart,
     input  [3:0] n,
-    output reg   tc
+    output reg   tc,
+    output       strobe
 );
     reg       armed = 1'b0;
     reg       armed_seen = 1'b0;
@@ -28,6 +29,9 @@ module divider_bhv #(parameter real TC_RISE = 0.05, parameter real TC_FALL = 0.0
             count      <= 5'd1;
         end else if (count != 5'd0 && count != 5'd31)
             count <= count + 5'd1;
+
+    // high for the one cycle after the first edge that sees the restart
+    assign strobe = (count == 5'd1);
 
     // half-cycle retimed terminal count
     always @(negedge ck)
@@ -57,20 +61,28 @@ endmodule
 // ----------------------------------------------------------------------
 // Edge counter
 // ----------------------------------------------------------------------
-// Four-flop Johnson counter of rising ring edges, held in reset while the
-// ring is stopped
+// Four-flop Johnson counter of rising ring edges, captured on the edge at
+// which the divider's strobe falls; both are held in reset while the ring
+// is stopped
 module edge_count_bhv #(parameter real TCQ = 0.05) (
     input            ck,
     input            en,
+    input            strobe,
     output reg [3:0] count
 );
+    reg [3:0] johnson = 4'd0;
+
     initial count = 4'd0;
 
     always @(posedge ck or negedge en)
-        if (!en)
-            count <= 4'd0;
-        else
-            count <= #(TCQ) {count[2:0], ~count[3]};
+        if (!en) begin
+            johnson <= 4'd0;
+            count   <= 4'd0;
+        end else begin
+            johnson <= #(TCQ) {johnson[2:0], ~johnson[3]};
+            if (strobe)
+                count <= #(TCQ) johnson;
+        end
 endmodule
 
 // ----------------------------------------------------------------------
@@ -140,8 +152,8 @@ endmodule
 // ----------------------------------------------------------------------
 // Loop logic for d_cosim
 // ----------------------------------------------------------------------
-// The edge counter runs in the logic on the bridged ring clock, as the
-// divider does.
+// The edge counter and its capture run in the logic on the bridged ring
+// clock, as the divider does.
 // The Icarus shim of d_cosim passes at most 32 bits a port, so the
 // outputs are split into the ring's codes and the monitors. The ring
 // model takes the fine load as a binary count, so the thermometer is
@@ -181,7 +193,7 @@ module jiastride_loop_logic #(
     wire   [1:0] frac;
     wire   [3:0] pgain;
     wire         upd, ring_en, gate_en, lock, lol, range_err;
-    wire         tc, early;
+    wire         tc, strobe, early;
     wire   [3:0] edges;
     wire   [6:0] band;
     wire [126:0] fine_n;
@@ -194,14 +206,14 @@ module jiastride_loop_logic #(
     );
 
     divider_bhv #(.TC_RISE(TC_RISE), .TC_FALL(TC_FALL)) divider (
-        .ck(ck), .restart(ref_clk), .n(n), .tc(tc)
+        .ck(ck), .restart(ref_clk), .n(n), .tc(tc), .strobe(strobe)
     );
 
     sa_flop_bhv #(.RISE(EARLY_RISE), .FALL(EARLY_FALL)) sa_flop (
         .clk(ref_clk), .d(tc), .early(early)
     );
 
-    edge_count_bhv edge_count (.ck(ck), .en(ring_en), .count(edges));
+    edge_count_bhv edge_count (.ck(ck), .en(ring_en), .strobe(strobe), .count(edges));
 
     retime_bhv retime (
         .ck(ck), .upd(upd), .band_in(band_in), .fine_in(fine_in), .frac(frac),

@@ -84,11 +84,14 @@ module jiastride_ctrl (
   // ----------------------------------------------------------------------
 
   // edge_count is a Johnson count of rising ring edges, reset while the
-  // ring is stopped. One bit changes an edge, so an asynchronous sample is
-  // the count before or after that edge and is never off by more than one.
-  // In lock the reference edge lies near a falling ring edge, half a cycle
-  // from any change, so the sample is exact there.
-  logic [3:0] count_meta;
+  // ring is stopped. The cell captures it on the second ring edge after
+  // the divider sees the restart, and holds it until the same edge of the
+  // next period, so the value taken here has been stable since that edge.
+  // One flop takes it, which keeps the latency of the former two-flop
+  // synchroniser: count_sync holds the count of about the last reference
+  // edge but one. The capture lies at least one ring cycle and a clock to
+  // output after the reference edge, which is the hold budget of this
+  // flop's clock insertion delay.
   logic [3:0] count_sync;
   logic [2:0] count_seen;
   logic [2:0] count_now;
@@ -102,12 +105,10 @@ module jiastride_ctrl (
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      count_meta <= 4'd0;
       count_sync <= 4'd0;
       count_seen <= 3'd0;
     end else begin
-      count_meta <= edge_count;
-      count_sync <= count_meta;
+      count_sync <= edge_count;
       count_seen <= count_now;
     end
 

@@ -33,15 +33,15 @@ xring vdd vss ring_en
 * Frequency detector
 * ----------------------------------------------------------------------
 xref_rx  vdd vss ref ref_clk ref_rx
-xdivider vdd vss ck_loop ref_clk n3 n2 n1 n0 tc divider
+xdivider vdd vss ck_loop ref_clk n3 n2 n1 n0 tc strobe divider
 xsa_flop vdd vss ref_clk tc early sa_flop
 
 * ----------------------------------------------------------------------
 * Ring edge count
 * ----------------------------------------------------------------------
-* Sampled by the logic on ref_clk, so that a slip of whole ring cycles
-* over the lock window is seen
-xedge_count vdd vss ck_loop ring_en ec3 ec2 ec1 ec0 edge_count
+* Captured on the ring edge at which the divider's strobe falls, and
+* taken by the logic on the next rising edge of ref_clk
+xedge_count vdd vss ck_loop ring_en strobe ec3 ec2 ec1 ec0 edge_count
 
 * ----------------------------------------------------------------------
 * Code retiming
@@ -75,6 +75,7 @@ cw_ck_loop ck_loop vss 12f
 cw_ck_out  ck_out  vss 6f
 cw_ref_clk ref_clk vss 20f
 cw_tc      tc      vss 4f
+cw_strobe  strobe  vss 8f
 cw_early   early   vss 10f
 cw_gck     gck     vss 4f
 cw_ec3     ec3     vss 10f

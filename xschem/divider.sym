@@ -17,6 +17,7 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=ck dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=restart dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=n[3:0] dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=tc dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=strobe dir=out}
 L 4 0 -40 0 -20 {}
 T {vdd} 5 -18 0 0 0.2 0.2 {}
 L 4 0 80 0 100 {}
@@ -29,6 +30,8 @@ L 4 -80 40 -60 40 {}
 T {n[3:0]} -55 34 0 0 0.2 0.2 {}
 L 4 60 0 80 0 {}
 T {tc} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {strobe} 55 14 0 1 0.2 0.2 {}
 T {@symname} -55 85 0 0 0.25 0.25 {}
 T {@name} -55 -38 0 0 0.25 0.25 {}
 T {------------------------------------------------------------

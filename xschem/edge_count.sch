@@ -5,50 +5,128 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------
-edge_count.sch  Johnson counter of rising ring edges
+edge_count.sch  Johnson count of ring edges, captured at restart
 --------------------------------------------------------} -40 -360 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -180 0 0 {name=p3 lab=ck}
 C {ipin.sym} -600 -150 0 0 {name=p4 lab=en}
-C {opin.sym} -600 -120 0 0 {name=p5 lab=q3}
-C {opin.sym} -600 -90 0 0 {name=p6 lab=q2}
-C {opin.sym} -600 -60 0 0 {name=p7 lab=q1}
-C {opin.sym} -600 -30 0 0 {name=p8 lab=q0}
+C {ipin.sym} -600 -120 0 0 {name=p9 lab=strobe}
+C {opin.sym} -600 -90 0 0 {name=p5 lab=q3}
+C {opin.sym} -600 -60 0 0 {name=p6 lab=q2}
+C {opin.sym} -600 -30 0 0 {name=p7 lab=q1}
+C {opin.sym} -600 0 0 0 {name=p8 lab=q0}
 T {clock buffer} -20 -120 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 60 0 0 0 {name=xck VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 20 0 0 0 {name=l1 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 100 0 2 0 {name=l2 sig_type=std_logic lab=ck_buf}
 T {One gate load on the ring's ck_loop tap. buf_2
-drives the four clock pins and their wire.} -20 40 0 0 0.25 0.25 {layer=8}
+drives the eight clock pins and about 25 um of
+wire. Counter and capture flops share this net,
+so the count's change after an edge never races
+the capture on that edge.} -20 40 0 0 0.25 0.25 {layer=8}
+C {capa.sym} 60 240 0 0 {name=Cwck value=6f m=1}
+C {lab_pin.sym} 60 210 0 0 {name=l30 sig_type=std_logic lab=ck_buf}
+C {lab_pin.sym} 60 270 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {wire estimate, 30 um at 0.2 fF/um} 100 230 0 0 0.25 0.25 {layer=8}
 T {counter} 400 -120 0 0 0.4 0.4 {}
 T {Kit flops with reset. Every path is one flop to the next,
 so clock to Q and setup must fit one ring period, 714 ps
-at 1.4 GHz (edge_count_tb.sp counts right there at ss,
-125 C, 1.14 V). One bit changes on each rising edge of ck,
-so a sample taken at any time reads the count before or
-after that edge. en low (ring stopped) holds 0000.} 400 -90 0 0 0.25 0.25 {layer=8}
+at 1.4 GHz. One bit changes on each rising edge of ck.
+en low (ring stopped) holds 0000.} 400 -90 0 0 0.25 0.25 {layer=8}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 100 0 0 {name=xq0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 430 80 0 0 {name=l3 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 430 100 0 0 {name=l4 sig_type=std_logic lab=q3_n}
+C {lab_pin.sym} 430 100 0 0 {name=l4 sig_type=std_logic lab=c3_n}
 C {lab_pin.sym} 430 120 0 0 {name=l5 sig_type=std_logic lab=en}
-C {lab_pin.sym} 610 80 2 0 {name=l6 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 610 100 2 0 {name=l7 sig_type=std_logic lab=q0_n}
+C {lab_pin.sym} 610 80 2 0 {name=l6 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 610 100 2 0 {name=l7 sig_type=std_logic lab=c0_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 250 0 0 {name=xq1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 430 230 0 0 {name=l8 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 430 250 0 0 {name=l9 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 430 250 0 0 {name=l9 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 430 270 0 0 {name=l10 sig_type=std_logic lab=en}
-C {lab_pin.sym} 610 230 2 0 {name=l11 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 610 250 2 0 {name=l12 sig_type=std_logic lab=q1_n}
+C {lab_pin.sym} 610 230 2 0 {name=l11 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 610 250 2 0 {name=l12 sig_type=std_logic lab=c1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 400 0 0 {name=xq2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 430 380 0 0 {name=l13 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 430 400 0 0 {name=l14 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 430 400 0 0 {name=l14 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 430 420 0 0 {name=l15 sig_type=std_logic lab=en}
-C {lab_pin.sym} 610 380 2 0 {name=l16 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 610 400 2 0 {name=l17 sig_type=std_logic lab=q2_n}
+C {lab_pin.sym} 610 380 2 0 {name=l16 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 610 400 2 0 {name=l17 sig_type=std_logic lab=c2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 520 550 0 0 {name=xq3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 430 530 0 0 {name=l18 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 430 550 0 0 {name=l19 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 430 550 0 0 {name=l19 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 430 570 0 0 {name=l20 sig_type=std_logic lab=en}
-C {lab_pin.sym} 610 530 2 0 {name=l21 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 610 550 2 0 {name=l22 sig_type=std_logic lab=q3_n}
+C {lab_pin.sym} 610 530 2 0 {name=l21 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 610 550 2 0 {name=l22 sig_type=std_logic lab=c3_n}
+T {capture} 1000 -120 0 0 0.4 0.4 {}
+T {The count is taken on the rising ck edge at which the
+divider's strobe falls, the second ring edge after the
+divider first sees restart high. It then holds until
+the same edge of the next reference period, so ref_clk
+samples a value stable for one ring cycle at 150 MHz
+and for about 19 ns at 1.4 GHz. The capture lies 1 to
+2 ring cycles after the reference edge. strobe changes
+about six gate delays after ck against the two of the
+buffer, which is the hold margin of the select.
+Mux and flop are the kit's smallest, since the paths
+have a whole ring cycle. Reset with the counter.} 1000 -90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 200 0 0 {name=xs0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 180 0 0 {name=l23 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1060 220 0 0 {name=l24 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 1060 260 0 0 {name=l25 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1140 200 2 0 {name=l26 sig_type=std_logic lab=d0}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 200 0 0 {name=xp0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 180 0 0 {name=l27 sig_type=std_logic lab=ck_buf}
+C {lab_pin.sym} 1230 200 0 0 {name=l28 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 1230 220 0 0 {name=l29 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 180 2 0 {name=l30 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1410 200 2 0 {name=l31 sig_type=std_logic lab=q0_n}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 400 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 380 0 0 {name=l32 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1060 420 0 0 {name=l33 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1060 460 0 0 {name=l34 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1140 400 2 0 {name=l35 sig_type=std_logic lab=d1}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 400 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 380 0 0 {name=l36 sig_type=std_logic lab=ck_buf}
+C {lab_pin.sym} 1230 400 0 0 {name=l37 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1230 420 0 0 {name=l38 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 380 2 0 {name=l39 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1410 400 2 0 {name=l40 sig_type=std_logic lab=q1_n}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 600 0 0 {name=xs2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 580 0 0 {name=l41 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1060 620 0 0 {name=l42 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1060 660 0 0 {name=l43 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1140 600 2 0 {name=l44 sig_type=std_logic lab=d2}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 600 0 0 {name=xp2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 580 0 0 {name=l45 sig_type=std_logic lab=ck_buf}
+C {lab_pin.sym} 1230 600 0 0 {name=l46 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1230 620 0 0 {name=l47 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 580 2 0 {name=l48 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1410 600 2 0 {name=l49 sig_type=std_logic lab=q2_n}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 800 0 0 {name=xs3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 780 0 0 {name=l50 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1060 820 0 0 {name=l51 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1060 860 0 0 {name=l52 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1140 800 2 0 {name=l53 sig_type=std_logic lab=d3}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 800 0 0 {name=xp3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 780 0 0 {name=l54 sig_type=std_logic lab=ck_buf}
+C {lab_pin.sym} 1230 800 0 0 {name=l55 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1230 820 0 0 {name=l56 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 780 2 0 {name=l57 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1410 800 2 0 {name=l58 sig_type=std_logic lab=q3_n}
+T {wire estimates, 10 um each at 0.2 fF/um} 1600 -120 0 0 0.4 0.4 {}
+C {capa.sym} 1600 40 0 0 {name=Cwc0 value=2f m=1}
+C {lab_pin.sym} 1600 10 0 0 {name=l59 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 1600 70 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {capa.sym} 1720 40 0 0 {name=Cwc1 value=2f m=1}
+C {lab_pin.sym} 1720 10 0 0 {name=l61 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1720 70 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {capa.sym} 1840 40 0 0 {name=Cwc2 value=2f m=1}
+C {lab_pin.sym} 1840 10 0 0 {name=l63 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1840 70 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {capa.sym} 1960 40 0 0 {name=Cwc3 value=2f m=1}
+C {lab_pin.sym} 1960 10 0 0 {name=l65 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1960 70 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {capa.sym} 2080 40 0 0 {name=Cwstrobe value=2f m=1}
+C {lab_pin.sym} 2080 10 0 0 {name=l67 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 2080 70 0 0 {name=l68 sig_type=std_logic lab=vss}

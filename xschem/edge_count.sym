@@ -23,6 +23,9 @@ T {ck} -76 -17 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=en dir=in}
 L 4 -100 10 -80 10 {}
 T {en} -76 3 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=strobe dir=in}
+L 4 -100 30 -80 30 {}
+T {strobe} -76 23 0 0 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=q3 dir=out}
 L 4 80 -30 100 -30 {}
 T {q3} 76 -37 0 1 0.2 0.2 {}

@@ -82,6 +82,9 @@ module tb_logic;
   real        phase         = 0.37;     // ring cycles
   real        phase_before;
   int         ring_edges    = 0;        // rising edges since the ring started
+  int         capture_edges = 0;        // count taken by the next capture
+  real        capture_phase = 0.0;
+  logic       capture_due   = 1'b0;
   real        phase_restart = 0.37;
   real        phase_edge    = 0.37;
   logic       stopped       = 1'b1;
@@ -128,6 +131,10 @@ module tb_logic;
       phase_restart = phase;
       phase_edge    = phase;
       stopped       = 1'b0;
+      // edge_count captures on the second rising edge after the restart
+      capture_due   = ring_en;
+      capture_edges = ring_edges + 1;
+      capture_phase = $floor(phase) + 2.0;
 
       for (int step = 0; step < 2 * HALF_STEPS; step++) begin
         if (step == EARLY_STEPS)
@@ -148,7 +155,13 @@ module tb_logic;
         phase        = phase + ring_ghz() * STEP;
         // The edge counter is held in reset while the ring is stopped.
         ring_edges   = ring_en ? ring_edges + int'($floor(phase) - $floor(phase_before)) : 0;
-        edge_count   = johnson_code(ring_edges);
+        if (!ring_en) begin
+          capture_due = 1'b0;
+          edge_count  = 4'd0;
+        end else if (capture_due && phase >= capture_phase) begin
+          capture_due = 1'b0;
+          edge_count  = johnson_code(capture_edges);
+        end
       end
     end
   end
