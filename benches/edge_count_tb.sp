@@ -1,13 +1,16 @@
 * edge_count_tb
 * ----------------------------------------------------------------------
-* edge_count_tb.sp  edge counter and its synchroniser on a ring clock
+* edge_count_tb.sp  edge count taken by ref_clk at stepped phases
 * ----------------------------------------------------------------------
-* The netlist of edge_count is written by xschem beside this deck. The
-* corner block below is the typical corner. The slow corner sets mos_ss,
-* cap_wcs, res_wcs, vdd = 1.14 and temp 125, the fast corner mos_ff,
-* cap_bcs, res_bcs, vdd = 1.26 and temp -40. The deck runs at 150 MHz
-* and at 1.4 GHz and ends with the number of failed checks, and exits 1
-* on a failed check or a failed run.
+* The netlists of edge_count, divider and sa_flop are written by xschem
+* beside this deck. The corner block below is the typical corner. The
+* slow corner sets mos_ss, cap_wcs, res_wcs, vdd = 1.14 and temp 125, the
+* fast corner mos_ff, cap_bcs, res_bcs, vdd = 1.26 and temp -40. With
+* cell = 0 the deck judges the earlier cell, sampled by ref_clk directly,
+* whose netlist beside the deck must then wrap it in the same pins with
+* the strobe left open. The deck runs
+* at 150 MHz, 600 MHz and 1.4 GHz, ends with the number of misreads, and
+* exits 1 on a misread or a failed run.
 
 * ----------------------------------------------------------------------
 * Corner
@@ -18,27 +21,31 @@
 .temp 25
 .param vdd = 1.20
 
+.param cell = 1
+
 .include sg13g2_stdcell.spice
 .include edge_count.spice
+.include divider.spice
+.include sa_flop.spice
 
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* The sample clock is a whole number of ring periods plus 1/16 of one, at
-* least 2 ns, so successive samples step through every phase of the ring
-* cycle, edges included.
-.param fck    = 150e6
-.param tck0   = 6n
-.param edges  = 64
-.param tsmp   = '(ceil(2e-9 * fck) + 0.0625) / fck'
-.param tsmp0  = 'tck0 + 0.3n'
-.param tstop  = 'tck0 + (edges + 0.5) / fck + 2 * tsmp'
-.csparam vddc   = 'vdd'
-.csparam tck0c  = 'tck0'
-.csparam edgesc = 'edges'
-.csparam tsmpc  = 'tsmp'
-.csparam tsmp0c = 'tsmp0'
-.csparam tstopc = 'tstop'
+* The reference period is 20 ns plus 1/phases of a ring period, so its
+* rising edge steps through a whole ring cycle in phases periods.
+.param fck     = 150e6
+.param phases  = 20
+.param periods = 'phases + 2'
+.param tck0    = 6n
+.param tref    = '20n + 1 / (fck * phases)'
+.param tref0   = 8n
+.param tstop   = 'tref0 + (periods + 1.5) * tref'
+.csparam vddc     = 'vdd'
+.csparam cellc    = 'cell'
+.csparam tck0c    = 'tck0'
+.csparam trefc    = 'tref'
+.csparam periodsc = 'periods'
+.csparam tstopc   = 'tstop'
 
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
@@ -49,128 +56,178 @@ Xck1 ckn pck vdd vss sg13g2_inv_1
 Xck2 ck  ckn vdd vss sg13g2_inv_2
 Cwck ck  vss 12f
 
+* reference receiver stand-in
+Vpref pref 0 pulse(0 {vdd} {tref0} 100p 100p {0.5 * tref - 100p} {tref})
+Xrf1  refn    pref vdd vss sg13g2_inv_1
+Xrf2  ref_clk refn vdd vss sg13g2_inv_4
+Cwref ref_clk vss 20f
+
 * ring enable from the logic, released 1 ns ahead of the first edge
 Vpen pen 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 Xen  en  pen vdd vss sg13g2_inv_1
 
 * ----------------------------------------------------------------------
-* Counter
+* Divider, decision flop and counter
 * ----------------------------------------------------------------------
-Xcount vdd vss ck en q3 q2 q1 q0 edge_count
+* N = 6; only the strobe matters here, and tc loads sa_flop as in the core
+Xdiv vdd vss ck ref_clk vss vdd vdd vss tc strobe divider
+Xsa  vdd vss ref_clk tc early sa_flop
+Xel  el early vdd vss sg13g2_inv_1
+Cwtc tc vss 4f
+Cwst strobe vss 8f
 
-* ----------------------------------------------------------------------
-* Synchroniser and logic pins
-* ----------------------------------------------------------------------
-* Two kit flops a bit on an asynchronous sample clock stand in for the
-* controller's synchroniser on ref_clk. Each output also drives a logic
-* input pin and its wire.
-Vpsmp psmp 0 pulse(0 {vdd} {tsmp0} 50p 50p {0.5 * tsmp - 50p} {tsmp})
-Xsmp1 smpn psmp vdd vss sg13g2_inv_1
-Xsmp2 smp  smpn vdd vss sg13g2_inv_1
-
-Xm0 m0 m0_n smp q0 vdd vdd vss sg13g2_dfrbp_1
-Xm1 m1 m1_n smp q1 vdd vdd vss sg13g2_dfrbp_1
-Xm2 m2 m2_n smp q2 vdd vdd vss sg13g2_dfrbp_1
-Xm3 m3 m3_n smp q3 vdd vdd vss sg13g2_dfrbp_1
-Xs0 s0 s0_n smp m0 vdd vdd vss sg13g2_dfrbp_1
-Xs1 s1 s1_n smp m1 vdd vdd vss sg13g2_dfrbp_1
-Xs2 s2 s2_n smp m2 vdd vdd vss sg13g2_dfrbp_1
-Xs3 s3 s3_n smp m3 vdd vdd vss sg13g2_dfrbp_1
-
-Xp0 p0 q0 vdd vss sg13g2_inv_1
-Xp1 p1 q1 vdd vss sg13g2_inv_1
-Xp2 p2 q2 vdd vss sg13g2_inv_1
-Xp3 p3 q3 vdd vss sg13g2_inv_1
+Xcount vdd vss ck en strobe q3 q2 q1 q0 edge_count
 Cw0 q0 vss 10f
 Cw1 q1 vss 10f
 Cw2 q2 vss 10f
 Cw3 q3 vss 10f
 
 * ----------------------------------------------------------------------
+* Controller's first flops
+* ----------------------------------------------------------------------
+* A buffer pair and 30 fF stand in for the controller's clock tree.
+Xtr1  rck     ref_clk vdd vss sg13g2_buf_1
+Xtr2  clk_ctl rck     vdd vss sg13g2_buf_4
+Cwtr  clk_ctl vss 30f
+
+Xs0 s0 s0_n clk_ctl q0 vdd vdd vss sg13g2_dfrbp_1
+Xs1 s1 s1_n clk_ctl q1 vdd vdd vss sg13g2_dfrbp_1
+Xs2 s2 s2_n clk_ctl q2 vdd vdd vss sg13g2_dfrbp_1
+Xs3 s3 s3_n clk_ctl q3 vdd vdd vss sg13g2_dfrbp_1
+
+* ----------------------------------------------------------------------
 * Run and checks
 * ----------------------------------------------------------------------
-* The count is read 0.95 ring period after each edge of the stand-in
-* source and must equal the number of edges since en rose, modulo 8. A
-* synchronised sample, read 0.6 sample period after the edge that
-* brought it out, must be a Johnson code within one of the number of
-* edges before the edge that took it.
+* Each rise of the strobe follows edge k, the first rising ck edge at
+* which the divider sees the restart, and E is the number of rising ck
+* edges up to and including edge k. The strobe must fall after edge
+* k + 1. The value that the controller's flop takes on the next
+* reference edge must be the Johnson code of E + 1 (captured cell). The
+* earlier cell's value taken on the same reference edge must be that of
+* E - 1, the edges before the divider's first counted one, or ctrl and
+* divider disagree about the period, which is a misread. Values are read
+* half a reference period after the edge that took them. The capture's
+* margins are the capture clock's delay after edge k + 1 less the
+* count's delay after a ck edge, and one ring period less that.
 .options method=trap reltol=1e-4
 
 .control
 set num_threads=1
-let failures = 0
-let checks   = 0
-foreach frequency 150e6 1.4e9
+let misreads = 0
+let samples  = 0
+let strobe_faults = 0
+foreach frequency 150e6 600e6 1.4e9
   alterparam fck = $frequency
   reset
   let period = 1 / $frequency
-  let step   = 5e-12
   let tmax   = period / 50
-  tran $&step $&tstopc 0 $&tmax
+  tran 5p $&tstopc 0 $&tmax
   if length(time) lt 100
     echo "edge_count_tb: run at $frequency Hz failed"
     quit 1
   end
-  linearize v(q0) v(q1) v(q2) v(q3) v(s0) v(s1) v(s2) v(s3)
   let half = $&vddc / 2
 
-  * count after every edge
-  let count_fail = 0
-  let k = 1
-  while k le $&edgesc
-    let i  = floor(($&tck0c + (k - 0.05) * period) / step + 0.5)
-    let m  = k % 8
-    let e0 = (m le 4) * (0 lt m) + (m gt 4) * (0 ge m - 4)
-    let e1 = (m le 4) * (1 lt m) + (m gt 4) * (1 ge m - 4)
-    let e2 = (m le 4) * (2 lt m) + (m gt 4) * (2 ge m - 4)
-    let e3 = (m le 4) * (3 lt m) + (m gt 4) * (3 ge m - 4)
-    let b0 = v(q0)[i] gt half
-    let b1 = v(q1)[i] gt half
-    let b2 = v(q2)[i] gt half
-    let b3 = v(q3)[i] gt half
-    let wrong = (b0 ne e0) + (b1 ne e1) + (b2 ne e2) + (b3 ne e3)
-    let count_fail = count_fail + (wrong gt 0)
-    let k = k + 1
+  * ring tap, count and clock tree delays
+  let dck = -1
+  meas tran dck trig v(pck) val=$&half rise=1 targ v(ck) val=$&half rise=1
+  let dtree = -1
+  meas tran dtree trig v(ref_clk) val=$&half rise=2 targ v(clk_ctl) val=$&half rise=2
+  if (dck lt 0) or (dtree lt 0)
+    echo "edge_count_tb: no ck or clock tree edge at $frequency Hz"
+    quit 1
+  end
+  let dcount = 0
+  if $&cellc eq 1
+    let dcount = -1
+    meas tran dcount trig v(ck) val=$&half rise=1 targ v(xcount.c0) val=$&half rise=1
+    if dcount lt 0
+      echo "edge_count_tb: no count edge at $frequency Hz"
+      quit 1
+    end
   end
 
-  * synchronised samples
-  let sync_fail = 0
-  let sync_off  = 0
-  let samples   = 0
-  let j = 0
-  let t_read = $&tsmp0c + 1.6 * $&tsmpc
-  while t_read lt $&tstopc - 2 * step
-    let t_take = $&tsmp0c + j * $&tsmpc
-    let i  = floor(t_read / step + 0.5)
-    let b0 = v(s0)[i] gt half
-    let b1 = v(s1)[i] gt half
-    let b2 = v(s2)[i] gt half
-    let b3 = v(s3)[i] gt half
-    let ones  = b0 + b1 + b2 + b3
-    let value = b0 * ones + (1 - b0) * ((8 - ones) % 8)
-    let e0 = (value le 4) * (0 lt value) + (value gt 4) * (0 ge value - 4)
-    let e1 = (value le 4) * (1 lt value) + (value gt 4) * (1 ge value - 4)
-    let e2 = (value le 4) * (2 lt value) + (value gt 4) * (2 ge value - 4)
-    let e3 = (value le 4) * (3 lt value) + (value gt 4) * (3 ge value - 4)
-    let invalid = (b0 ne e0) + (b1 ne e1) + (b2 ne e2) + (b3 ne e3)
-    let passed  = floor((t_take - $&tck0c - 25e-12) / period) + 1
-    let passed  = passed * (passed gt 0)
-    let offset  = (value - passed % 8 + 8) % 8
-    let bad     = (invalid gt 0) + ((offset ne 0) * (offset ne 1) * (offset ne 7))
-    let sync_fail = sync_fail + (bad gt 0)
-    let sync_off  = sync_off + (offset ne 0)
-    let samples   = samples + 1
+  let wrong     = 0
+  let faults    = 0
+  let checked   = 0
+  let gap_min   = 1
+  let early_min = 1
+  let late_min  = 1
+  let j = 1
+  while j le $&periodsc
+    let tr = -1
+    meas tran tr when v(ref_clk)=$&half rise=$&j
+    let tsr = -1
+    meas tran tsr when v(strobe)=$&half rise=1 td=$&tr
+    let tsf = -1
+    meas tran tsf when v(strobe)=$&half fall=1 td=$&tsr
+    if (tr lt 0) or (tsr le tr) or (tsf le tsr)
+      let faults = faults + 1
+      let j = j + 1
+      continue
+    end
+    let edges  = floor((tsr - $&tck0c - dck) / period) + 1
+    let fall_k = floor((tsf - $&tck0c - dck) / period) + 1
+    let faults = faults + (fall_k ne edges + 1)
+    let tk1    = $&tck0c + dck + edges * period
+
+    * capture clock of the captured cell
+    if $&cellc eq 1
+      let tcap = -1
+      meas tran tcap when v(xcount.capture)=$&half rise=1 td=$&tsr
+      if tcap le tsr
+        let faults = faults + 1
+      else
+        let early = tcap - tk1 - dcount
+        let late  = period - early
+        let early_min = (early lt early_min) ? early : early_min
+        let late_min  = (late lt late_min) ? late : late_min
+        let gap_min   = (tcap - tr lt gap_min) ? tcap - tr : gap_min
+      end
+    end
+
+    * the value taken on the next reference edge, or on this one
+    let taken = tr + $&trefc * $&cellc
+    let tread = taken + 0.5 * $&trefc
+    if tread lt $&tstopc
+      let b0 = -1
+      let b1 = -1
+      let b2 = -1
+      let b3 = -1
+      meas tran b0 find v(s0) at=$&tread
+      meas tran b1 find v(s1) at=$&tread
+      meas tran b2 find v(s2) at=$&tread
+      meas tran b3 find v(s3) at=$&tread
+      let m  = (edges - 1 + 2 * $&cellc) % 8
+      let e0 = (m le 4) * (0 lt m) + (m gt 4) * (0 ge m - 4)
+      let e1 = (m le 4) * (1 lt m) + (m gt 4) * (1 ge m - 4)
+      let e2 = (m le 4) * (2 lt m) + (m gt 4) * (2 ge m - 4)
+      let e3 = (m le 4) * (3 lt m) + (m gt 4) * (3 ge m - 4)
+      let bad = ((b0 gt half) ne e0) + ((b1 gt half) ne e1) + ((b2 gt half) ne e2) + ((b3 gt half) ne e3)
+      let bad = bad + (b0 lt 0) + (b1 lt 0) + (b2 lt 0) + (b3 lt 0)
+      let wrong   = wrong + (bad gt 0)
+      let checked = checked + 1
+      if bad gt 0
+        let phase = (tr - $&tck0c - dck) / period
+        let phase = phase - floor(phase)
+        echo "misread at $frequency Hz, reference edge $&j, $&phase cycle after a rising ck edge"
+      end
+    end
     let j = j + 1
-    let t_read = t_read + $&tsmpc
   end
 
-  echo "fck = $frequency Hz: count wrong after $&count_fail of $&edgesc edges, sample invalid or off by more than one in $&sync_fail of $&samples, off by one in $&sync_off"
-  let failures = failures + count_fail + sync_fail
-  let checks   = checks + $&edgesc + samples
+  echo "fck = $frequency Hz: misreads $&wrong of $&checked, strobe faults $&faults, clock tree $&dtree s"
+  if $&cellc eq 1
+    echo "fck = $frequency Hz: capture $&early_min s after the count settles and $&late_min s before it changes, at least $&gap_min s after ref_clk"
+  end
+  let misreads = misreads + wrong
+  let samples  = samples + checked
+  let strobe_faults = strobe_faults + faults
 end
-echo "edge_count_checks = $&checks"
-echo "edge_count_failures = $&failures"
-if failures gt 0
+echo "edge_count_samples = $&samples"
+echo "edge_count_strobe_faults = $&strobe_faults"
+echo "edge_count_misreads = $&misreads"
+if (misreads gt 0) or (strobe_faults gt 0) or (samples lt 60)
   quit 1
 end
 quit 0

@@ -61,9 +61,9 @@ endmodule
 // ----------------------------------------------------------------------
 // Edge counter
 // ----------------------------------------------------------------------
-// Four-flop Johnson counter of rising ring edges, captured on the edge at
-// which the divider's strobe falls; both are held in reset while the ring
-// is stopped
+// Four-flop Johnson counter of rising ring edges. The count after the
+// edge at which the divider's strobe falls is captured and held until the
+// same edge of the next period. Both are reset while the ring is stopped.
 module edge_count_bhv #(parameter real TCQ = 0.05) (
     input            ck,
     input            en,
@@ -81,7 +81,7 @@ module edge_count_bhv #(parameter real TCQ = 0.05) (
         end else begin
             johnson <= #(TCQ) {johnson[2:0], ~johnson[3]};
             if (strobe)
-                count <= #(TCQ) johnson;
+                count <= #(TCQ) {johnson[2:0], ~johnson[3]};
         end
 endmodule
 

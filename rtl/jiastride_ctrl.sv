@@ -84,14 +84,12 @@ module jiastride_ctrl (
   // ----------------------------------------------------------------------
 
   // edge_count is a Johnson count of rising ring edges, reset while the
-  // ring is stopped. The cell captures it on the second ring edge after
-  // the divider sees the restart, and holds it until the same edge of the
-  // next period, so the value taken here has been stable since that edge.
-  // One flop takes it, which keeps the latency of the former two-flop
-  // synchroniser: count_sync holds the count of about the last reference
-  // edge but one. The capture lies at least one ring cycle and a clock to
-  // output after the reference edge, which is the hold budget of this
-  // flop's clock insertion delay.
+  // ring is stopped. The cell captures the count after the second ring
+  // edge that follows the restart and holds it for a reference period, so
+  // one flop takes it here. The former two-flop synchroniser sampled the
+  // count itself, so the latency is unchanged. The capture comes at least
+  // 1.2 ns after the reference edge, which bounds the clock insertion
+  // delay of these flops.
   logic [3:0] count_sync;
   logic [2:0] count_seen;
   logic [2:0] count_now;

@@ -21,10 +21,7 @@ C {sg13g2_stdcells/sg13g2_buf_2.sym} 60 0 0 0 {name=xck VDD=vdd VSS=vss prefix=s
 C {lab_pin.sym} 20 0 0 0 {name=l1 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 100 0 2 0 {name=l2 sig_type=std_logic lab=ck_buf}
 T {One gate load on the ring's ck_loop tap. buf_2
-drives the eight clock pins and about 25 um of
-wire. Counter and capture flops share this net,
-so the count's change after an edge never races
-the capture on that edge.} -20 40 0 0 0.25 0.25 {layer=8}
+drives the four clock pins and about 30 um of wire.} -20 40 0 0 0.25 0.25 {layer=8}
 C {capa.sym} 60 240 0 0 {name=Cwck value=6f m=1}
 C {lab_pin.sym} 60 210 0 0 {name=l30 sig_type=std_logic lab=ck_buf}
 C {lab_pin.sym} 60 270 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -59,62 +56,52 @@ C {lab_pin.sym} 430 570 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 610 530 2 0 {name=l21 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 610 550 2 0 {name=l22 sig_type=std_logic lab=c3_n}
 T {capture} 1000 -120 0 0 0.4 0.4 {}
-T {The count is taken on the rising ck edge at which the
-divider's strobe falls, the second ring edge after the
-divider first sees restart high. It then holds until
-the same edge of the next reference period, so ref_clk
-samples a value stable for one ring cycle at 150 MHz
-and for about 19 ns at 1.4 GHz. The capture lies 1 to
-2 ring cycles after the reference edge. strobe changes
-about six gate delays after ck against the two of the
-buffer, which is the hold margin of the select.
-Mux and flop are the kit's smallest, since the paths
-have a whole ring cycle. Reset with the counter.} 1000 -90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 200 0 0 {name=xs0 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 180 0 0 {name=l23 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1060 220 0 0 {name=l24 sig_type=std_logic lab=c0}
-C {lab_pin.sym} 1060 260 0 0 {name=l25 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 1140 200 2 0 {name=l26 sig_type=std_logic lab=d0}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 200 0 0 {name=xp0 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1230 180 0 0 {name=l27 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 1230 200 0 0 {name=l28 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 1230 220 0 0 {name=l29 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1410 180 2 0 {name=l30 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1410 200 2 0 {name=l31 sig_type=std_logic lab=q0_n}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 400 0 0 {name=xs1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 380 0 0 {name=l32 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 1060 420 0 0 {name=l33 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1060 460 0 0 {name=l34 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 1140 400 2 0 {name=l35 sig_type=std_logic lab=d1}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 400 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1230 380 0 0 {name=l36 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 1230 400 0 0 {name=l37 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1230 420 0 0 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1410 380 2 0 {name=l39 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 1410 400 2 0 {name=l40 sig_type=std_logic lab=q1_n}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 600 0 0 {name=xs2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 580 0 0 {name=l41 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1060 620 0 0 {name=l42 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1060 660 0 0 {name=l43 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 1140 600 2 0 {name=l44 sig_type=std_logic lab=d2}
+T {The count is taken on the falling edge of the divider's
+strobe, which follows the second rising ck edge after the
+divider first sees restart high. The flops therefore hold
+the count after that edge until the same edge of the next
+reference period, and ref_clk samples a value that has
+been stable for at least a ring cycle at 150 MHz and for
+about 19 ns at 1.4 GHz. The strobe falls about eight gate
+delays after ck (TSPC stage, nand, two inverters here and
+in the divider) and the count changes three after it
+(buf_2, clock to Q), so the capture lies in the middle of
+a stable count. Its margins, capture delay less count
+delay on one side and ring period less that difference
+on the other, are measured by edge_count_tb.sp.} 1000 -90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 160 0 0 {name=xcap VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 160 0 0 {name=l200 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1140 160 2 0 {name=l201 sig_type=std_logic lab=capture}
+T {inv_2 keeps the strobe wire's load at one
+gate and drives four clock pins sharply} 1000 200 0 0 0.25 0.25 {layer=8}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 300 0 0 {name=xp0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 280 0 0 {name=l202 sig_type=std_logic lab=capture}
+C {lab_pin.sym} 1230 300 0 0 {name=l203 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 1230 320 0 0 {name=l204 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 280 2 0 {name=l205 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 1410 300 2 0 {name=l206 sig_type=std_logic lab=q0_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 450 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 430 0 0 {name=l207 sig_type=std_logic lab=capture}
+C {lab_pin.sym} 1230 450 0 0 {name=l208 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1230 470 0 0 {name=l209 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 430 2 0 {name=l210 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1410 450 2 0 {name=l211 sig_type=std_logic lab=q1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 600 0 0 {name=xp2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1230 580 0 0 {name=l45 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 1230 600 0 0 {name=l46 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1230 620 0 0 {name=l47 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1410 580 2 0 {name=l48 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1410 600 2 0 {name=l49 sig_type=std_logic lab=q2_n}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 1100 800 0 0 {name=xs3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 780 0 0 {name=l50 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1060 820 0 0 {name=l51 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1060 860 0 0 {name=l52 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 1140 800 2 0 {name=l53 sig_type=std_logic lab=d3}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 800 0 0 {name=xp3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1230 780 0 0 {name=l54 sig_type=std_logic lab=ck_buf}
-C {lab_pin.sym} 1230 800 0 0 {name=l55 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1230 820 0 0 {name=l56 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1410 780 2 0 {name=l57 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1410 800 2 0 {name=l58 sig_type=std_logic lab=q3_n}
-T {wire estimates, 10 um each at 0.2 fF/um} 1600 -120 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1230 580 0 0 {name=l212 sig_type=std_logic lab=capture}
+C {lab_pin.sym} 1230 600 0 0 {name=l213 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1230 620 0 0 {name=l214 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 580 2 0 {name=l215 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1410 600 2 0 {name=l216 sig_type=std_logic lab=q2_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1320 750 0 0 {name=xp3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1230 730 0 0 {name=l217 sig_type=std_logic lab=capture}
+C {lab_pin.sym} 1230 750 0 0 {name=l218 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1230 770 0 0 {name=l219 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1410 730 2 0 {name=l220 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 1410 750 2 0 {name=l221 sig_type=std_logic lab=q3_n}
+T {Kit flops with reset, reset with the counter
+while the ring is stopped. The smallest will do,
+since the count is stable for most of a cycle.} 1500 300 0 0 0.25 0.25 {layer=8}
+T {wire estimates, 10 to 15 um each at 0.2 fF/um} 1600 -120 0 0 0.4 0.4 {}
 C {capa.sym} 1600 40 0 0 {name=Cwc0 value=2f m=1}
 C {lab_pin.sym} 1600 10 0 0 {name=l59 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 1600 70 0 0 {name=l60 sig_type=std_logic lab=vss}
@@ -130,3 +117,6 @@ C {lab_pin.sym} 1960 70 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {capa.sym} 2080 40 0 0 {name=Cwstrobe value=2f m=1}
 C {lab_pin.sym} 2080 10 0 0 {name=l67 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 2080 70 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {capa.sym} 2200 40 0 0 {name=Cwcapture value=3f m=1}
+C {lab_pin.sym} 2200 10 0 0 {name=l300 sig_type=std_logic lab=capture}
+C {lab_pin.sym} 2200 70 0 0 {name=l301 sig_type=std_logic lab=vss}

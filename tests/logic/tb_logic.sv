@@ -131,9 +131,10 @@ module tb_logic;
       phase_restart = phase;
       phase_edge    = phase;
       stopped       = 1'b0;
-      // edge_count captures on the second rising edge after the restart
+      // edge_count captures the count after the second rising edge that
+      // follows the restart
       capture_due   = ring_en;
-      capture_edges = ring_edges + 1;
+      capture_edges = ring_edges + 2;
       capture_phase = $floor(phase) + 2.0;
 
       for (int step = 0; step < 2 * HALF_STEPS; step++) begin
