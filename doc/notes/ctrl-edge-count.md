@@ -19,11 +19,12 @@ A Johnson counter of four flops (cell edge_count) counts the rising edges of ck_
 | vdd, vss | supply | tile supply |
 | ck | in | ck_loop, one buf_2 input |
 | en | in | ring_en, resets the count while low |
-| q3, q2, q1, q0 | out | Johnson count (0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000) |
+| strobe | in | the divider's load strobe, one inv_2 input |
+| q3, q2, q1, q0 | out | captured Johnson count (0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000) |
 
-The controller samples the four lines on the rising edge of ref_clk through two flops, decodes them, and takes the excess of each period, the edges counted less N, modulo 8 (-4 to 3). The excess lags the decision by one period. Over a run of periods the excesses sum to the last sample less the first, so the sum is exact to one edge however long the run.
+The count is captured in the ring domain on the falling edge of the divider's strobe and held for a reference period, and the controller takes the four lines on the rising edge of ref_clk in one flop (design note on the capture of the ring-edge count). It decodes them and takes the excess of each period, the edges counted less N, modulo 8 (-4 to 3). The excess lags the decision by one period. Over a run of periods the excesses sum to the last sample less the first, so the sum is exact to one edge however long the run.
 
-In lock the reference edge lies near a falling ring edge, because the terminal count is retimed on the falling edge after the N-th rising edge. Every counter change is then half a ring cycle away from the sampling edge (0.8 to 1.7 ns at 300 to 600 MHz), so the samples are exact there.
+The first cell had no capture, and the controller sampled the counter through two flops. In lock the reference edge lies near a falling ring edge, so every counter change was half a ring cycle from the sampling edge there, but a start or a wake can put the reference edge on a change.
 
 ## 3 Use in the controller
 
@@ -40,7 +41,7 @@ A preset start in the slow gear, or with the gear held, sends exactly the codes 
 
 ### 4.1 Cell
 
-The transistor testbench of the cell alone (edge_count_tb.sp) drives ck through kit inverters and reads the count 0.95 ring period after each of 64 edges. Two kit flops a bit on a sample clock that steps 1/16 of a ring cycle a sample stand in for the synchroniser. Its results are given in Table 2.
+The first transistor testbench of the cell alone drove ck through kit inverters and read the count 0.95 ring period after each of 64 edges. Two kit flops a bit on a sample clock that stepped 1/16 of a ring cycle a sample stood in for the synchroniser. It checked that a sample was never off by more than one, not that it agreed with the divider. Its results on the first cell are given in Table 2. The testbench now judges the captured cell against the divider's strobe (design note on the capture of the ring-edge count).
 
 | Corner | Count wrong, 150 MHz / 1.4 GHz | Sample invalid or off by more than one | Samples off by one, 150 MHz / 1.4 GHz | Wall time |
 |---|---|---|---|---|
