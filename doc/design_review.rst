@@ -288,10 +288,11 @@ waveforms. Each finding below was shown in a simulation.
        ring edge and read one edge short for a period, and the controller
        then moves the integral code by a whole cycle and back.
      - serious
-     - Not yet changed. The count's sampling instant, or the controller's
-       response to a single-period excess, must be made immune.
-     - Bench loop (three transistor runs from starts far from lock); listed
-       in signoff/pending.
+     - The count is captured in the ring domain on the fall of the
+       divider's load strobe and taken by the controller in one flop
+       (finding 30).
+     - edge_count_tb.sp; bench loop at typ; design note on the capture of
+       the ring-edge count.
    * - 29
      - Retime switches every band bit on one ring edge, so most band
        switches turn while their node is high: the hop cycle's period moves
@@ -332,10 +333,14 @@ and each stands in signoff/pending.
        gear window is held, which costs about 0.16 us of the wake's margin.
        The loop bench saw -72 and then +72 quarter units from the same race.
      - serious
-     - Not built yet. The count is to be captured in the ring domain at a
-       fixed ring edge after each restart, so that ref_clk takes a value
-       that has been stable for several ring cycles.
-     - Bench loop: its starts keep every reference edge at least 0.1 cycle from a rising ring edge, and none of its runs showed the race; listed in signoff/pending (edge_count_sample_race).
+     - edge_count captures the count after the second ring edge that
+       follows the restart, on the fall of the divider's load strobe, and
+       holds it for a reference period. The controller takes it in one
+       flop, which keeps the count's latency.
+     - edge_count_tb.sp with the reference edge stepped over a ring cycle
+       in 20 phases at 150 MHz, 600 MHz and 1.4 GHz, at typ, slow and
+       fast; the first cell misread at typ. Bench loop at typ. Design note
+       on the capture of the ring-edge count.
    * - 31
      - A band hop moves the fine code by a constant 20 units, while the ring
        cell's band step is 27 to 28 units on average and 33, 43 and 25 at
