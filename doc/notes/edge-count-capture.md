@@ -22,7 +22,7 @@ The divider's sampler takes restart (ref_clk) on the rising ck edge that follows
 
 The capture clock follows edge k + 1 by about eight gate delays (the divider's clock buffer, TSPC stage, nand and strobe inverter, then the inv_2), and the count changes about three gate delays after an edge (buf_2 and clock to Q). The capture therefore lies near the middle of a stable count, with the count's delay on one side and a ring period less the capture delay on the other. Both margins scale with the gate delays of the corner. The first attempt of section 5 used the strobe as a select on the ck edge and left too little setup at 1.4 GHz.
 
-The captured value is stable from the capture, at most two ring cycles and the capture delay after the reference edge, until the next capture, at least one ring cycle and the capture delay after the next reference edge. At 150 MHz and typ the capture clock came at most 13.77 ns after ref_clk and the captured lines changed 231 to 308 ps after it (diagnostic run with the deck's waveforms), so the controller's flop has about 5.9 ns of setup in a 20 ns period. At 1.4 GHz the next capture comes at least 1.20 ns after ref_clk at typ, 1.40 ns at slow and FASTGAP at fast (section 4), and the lines change a clock to Q later. That time is the hold budget of the controller's count flops: their clock insertion delay plus hold time must stay below it, about 1 ns with margin at every corner. The logic's flow is not built yet, so the insertion delay is not known. The testbench's stand-in tree (buf_1 and buf_4 into 30 fF) measured 174 to 183 ps at typ, 244 to 252 ps at slow and FASTTREE at fast.
+The captured value is stable from the capture, at most two ring cycles and the capture delay after the reference edge, until the next capture, at least one ring cycle and the capture delay after the next reference edge. At 150 MHz and typ the capture clock came at most 13.77 ns after ref_clk and the captured lines changed 231 to 308 ps after it (diagnostic run with the deck's waveforms), so the controller's flop has about 5.9 ns of setup in a 20 ns period. At 1.4 GHz the next capture comes at least 1.20 ns after ref_clk at typ, 1.40 ns at slow and 1.06 ns at fast (section 4), and the lines change a clock to Q later. That time is the hold budget of the controller's count flops: their clock insertion delay plus hold time must stay below it, below about 1 ns at every corner. The logic's flow is not built yet, so the insertion delay is not known. The testbench's stand-in tree (buf_1 and buf_4 into 30 fF) measured 174 to 183 ps at typ, 244 to 252 ps at slow and 126 to 135 ps at fast.
 
 Capture and counter share the ring clock net of the cell, and the capture clock is derived from the divider's strobe, so the capture is synchronous with the ring and never resolves a race. The only asynchronous decision left is the divider's sampler, and the count follows the same decision as the divider's period, so count and decision always describe the same ring edges.
 
@@ -30,7 +30,7 @@ Capture and counter share the ring clock net of the cell, and the capture clock 
 
 The controller takes the captured lines in one flop, where it had a two-flop synchroniser. The count that reaches count_sync on a reference edge is the count after the second ring edge that followed the reference edge before, where it was the count at that edge, sampled one edge earlier. The difference is a constant two edges, so the excess of every period is that of the first controller, with the same latency of one period behind the decision. The first excess after a start differs by two edges, and it falls in the two settle periods, which ignore the count.
 
-The model's counter (edge_count_bhv in the loop logic) takes the strobe of divider_bhv, high for the cycle after the first edge that sees the restart, and captures the count on the edge at which the strobe falls. The logic testbench's phase model gives the controller the count after the second rising edge that follows each restart, held until the next capture. The logic testbench ends with 0 failures in 50 cases and one listed miss (droop_recovery_n10, 99 periods as before), and the reset test with 0 unknown outputs.
+The model's counter (edge_count_bhv in the loop logic) takes the strobe of divider_bhv, high for the cycle after the first edge that sees the restart, and captures the count on the edge at which the strobe falls. The logic testbench's phase model gives the controller the count after the second rising edge that follows each restart, held until the next capture. The logic testbench ends with 0 failures in 50 cases and one listed miss (droop_recovery_n10, 99 periods as before), and the reset test with 0 unknown outputs. The behavioural loop (`make model-loop`, typ parameters, N = 10 from fine 52 in the slow gear) locks after 79 periods with a mean error of 0.0007 %, as it did before the change, so the model's count latency is unchanged too.
 
 ## 4 Results
 
@@ -48,9 +48,9 @@ The results are given in Table 2. Each run is one ngspice process on the schemat
 | captured, slow | 150 MHz | 0 of 22 | 246 ps | 6.35 ns | 7.34 ns | 1171 s |
 | | 600 MHz | 0 of 22 | 300 ps | 1.36 ns | 2.32 ns | |
 | | 1.4 GHz | 0 of 22 | 303 ps | 409 ps | 1.40 ns | |
-| captured, fast | 150 MHz | 0 of 22 | 140 ps | 6.50 ns | 7.32 ns | FAST_WALL |
-| | 600 MHz | FAST600 | | | | |
-| | 1.4 GHz | FAST1400 | | | | |
+| captured, fast | 150 MHz | 0 of 22 | 140 ps | 6.50 ns | 7.32 ns | 955 s |
+| | 600 MHz | 0 of 22 | 166 ps | 1.50 ns | 2.07 ns | |
+| | 1.4 GHz | 0 of 22 | 167 ps | 546 ps | 1.06 ns | |
 | first cell, typ | 150 MHz | 1 of 22 | | | | 78 s, stopped at 600 MHz |
 | first cell, slow | 150 MHz | 0 of 22 | | | | 62 s |
 | first cell, fast | 150 MHz | 1 of 22 | | | | 68 s |
