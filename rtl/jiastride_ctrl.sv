@@ -88,8 +88,8 @@ module jiastride_ctrl (
   // edge that follows the restart and holds it for a reference period, so
   // one flop takes it here. The former two-flop synchroniser sampled the
   // count itself, so the latency is unchanged. The capture comes at least
-  // 1.2 ns after the reference edge, which bounds the clock insertion
-  // delay of these flops.
+  // 1 ns after the reference edge, which bounds the clock insertion delay
+  // of these flops.
   logic [3:0] count_sync;
   logic [2:0] count_seen;
   logic [2:0] count_now;

@@ -28,7 +28,7 @@ Capture and counter share the ring clock net of the cell, and the capture clock 
 
 ## 3 Use in the controller and the model
 
-The controller takes the captured lines in one flop, where it had a two-flop synchroniser. The count that reaches count_sync on a reference edge is the count after the second ring edge that followed the reference edge before, where it was the count at that edge, sampled one edge earlier. The difference is a constant two edges, so the excess of every period is that of the first controller, with the same latency of one period behind the decision. The first excess after a start differs by two edges, and it falls in the two settle periods, which ignore the count.
+The controller takes the captured lines in one flop, where it had a two-flop synchroniser. The count that reaches count_sync on a reference edge is the count after the second ring edge that followed the reference edge before. In the first controller count_sync held the count at that earlier reference edge, which count_meta had taken there. The difference is a constant two edges, so the excess of every period is that of the first controller, with the same latency of one period behind the decision. The first excess after a start differs by two edges, and it falls in the two settle periods, which ignore the count.
 
 The model's counter (edge_count_bhv in the loop logic) takes the strobe of divider_bhv, high for the cycle after the first edge that sees the restart, and captures the count on the edge at which the strobe falls. The logic testbench's phase model gives the controller the count after the second rising edge that follows each restart, held until the next capture. The logic testbench ends with 0 failures in 50 cases and one listed miss (droop_recovery_n10, 99 periods as before), and the reset test with 0 unknown outputs. The behavioural loop (`make model-loop`, typ parameters, N = 10 from fine 52 in the slow gear) locks after 79 periods with a mean error of 0.0007 %, as it did before the change, so the model's count latency is unchanged too.
 
