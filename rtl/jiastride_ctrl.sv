@@ -87,11 +87,12 @@ module jiastride_ctrl (
   // ----------------------------------------------------------------------
 
   // edge_count is a Johnson count of rising ring edges, reset while the
-  // ring is stopped. One bit changes an edge, so an asynchronous sample is
-  // the count before or after that edge and is never off by more than one.
-  // In lock the reference edge lies near a falling ring edge, half a cycle
-  // from any change, so the sample is exact there.
-  logic [3:0] count_meta;
+  // ring is stopped. The cell captures the count after the second ring
+  // edge that follows the restart and holds it for a reference period, so
+  // one flop takes it here. The former two-flop synchroniser sampled the
+  // count itself, so the latency is unchanged. The capture comes at least
+  // 1 ns after the reference edge, which bounds the clock insertion delay
+  // of these flops.
   logic [3:0] count_sync;
   logic [2:0] count_seen;
   logic [2:0] count_now;
@@ -105,12 +106,10 @@ module jiastride_ctrl (
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      count_meta <= 4'd0;
       count_sync <= 4'd0;
       count_seen <= 3'd0;
     end else begin
-      count_meta <= edge_count;
-      count_sync <= count_meta;
+      count_sync <= edge_count;
       count_seen <= count_now;
     end
 
