@@ -518,7 +518,7 @@ def main(argv=None):
     parser.add_argument("--title", default="band hop")
     parser.add_argument("--measure", metavar="FOLDER",
                         help="measure a finished run folder again, run nothing")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2, 3))
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the cell netlists")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the run folders")
     options = parser.parse_args(argv)
