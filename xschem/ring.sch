@@ -452,7 +452,7 @@ T {Window of node j: AOI of tap[j], tap[j-2] and en_n, so win is high while both
 T {ring is stopped. The taps, not the nodes, drive it, so the ring nodes see no new gate. The series devices} 1040 1650 0 0 0.25 0.25 {}
 T {are 1.5 to 2 times the single ones and keep both edges near 40 ps at typ into seven pass gates, seven} 1040 1670 0 0 0.25 0.25 {}
 T {keepers and 3 fF of wire along the node's bank (45 um estimated). win closes within about 90 ps of} 1040 1690 0 0 0.25 0.25 {}
-T {stage[j-2] rising, inside the two stage delays (100 ps at band 0 and 1.44 GHz, ff) before stage[j] rises.} 1040 1710 0 0 0.25 0.25 {}
+T {stage[j-2] rising, inside the two stage delays (238 ps at 600 MHz, the fastest served code) before stage[j] rises.} 1040 1710 0 0 0.25 0.25 {}
 T {While en is low the nodes stand still, so every latch follows band, as the direct lines did, and a wake} 1040 1730 0 0 0.25 0.25 {}
 T {starts on the written code. en_n runs to all seven nodes (10 fF estimated).} 1040 1750 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1840 0 0 {name=MSN[48:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
