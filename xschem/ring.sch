@@ -316,7 +316,7 @@ T {two stage delays before stage[j] rises, so a switch turns only in its own nod
 T {before the node rises. A switch turned off in the low phase leaves its plate at ground, so no clamped} 440 890 0 0 0.25 0.25 {}
 T {charge and no memory of the hop remain. The latch keeps every gate driven while the window is shut.} 440 910 0 0 0.25 0.25 {}
 T {Junction areas follow the kit's pre-layout rule (as = ad = w x 0.34u, ps = pd = 2 (w + 0.34u) at ng = 1).} 440 940 0 0 0.25 0.25 {}
-T {The ring nodes carry no new device. Each tap gains two window gate inputs, about 5 fF.} 440 960 0 0 0.25 0.25 {}
+T {The ring nodes carry no new device. Each tap gains two window gate inputs, about 5 fF, which delays ck_loop and ck_out by 23 to 25 ps at typ.} 440 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1120 0 0 {name=MBP[6:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 1090 520 1070 {lab=vdd}
 C {lab_pin.sym} 520 1070 2 0 {name=l201 sig_type=std_logic lab=vdd}

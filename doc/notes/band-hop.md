@@ -62,7 +62,7 @@ While en is low the ring nodes stand still (stage[0] high, odd nodes low), and e
 
 The keeper is a clocked inverter from bgate back to sgate, off while the window is open and on while it is shut. band_n never fights it, and a level that the closing window left part way is restored within about 100 ps, inside the two stage delays. The gate driver keeps every switch gate at a rail in both phases, so the gate of an off bit no longer floats while its node is high.
 
-The ring nodes carry no new device. Each tap drives two window inputs, about 5 fF, which delays the taps by an estimated 20 to 40 ps at typ, ck_loop and ck_out included; the dummy taps keep the seven node loads matched. The wire estimates are 10 fF on each band_n and on en_n (about 100 um past the seven banks) and 3 fF on each win and win_n (45 um along a node's bank); sgate and bgate are local (under 0.5 fF, not drawn). Junction areas follow the kit's pre-layout rule from w and ng. The added cells are the same for every node, so the bank of each node is drawn once and repeated.
+The ring nodes carry no new device. Each tap drives two window inputs, about 5 fF, which delays ck_loop by 23 ps (rising) and 25 ps (falling) and ck_out by 23 ps from their stage nodes at typ, band 25 and fine 58 (`ring_tune.sp` with the delays added, run folders `build/preset/old/tapdelay` and `build/preset/new2/tapdelay`, schematic, 147 and 137 ps before); the dummy taps keep the seven node loads matched. The wire estimates are 10 fF on each band_n and on en_n (about 100 um past the seven banks) and 3 fF on each win and win_n (45 um along a node's bank); sgate and bgate are local (under 0.5 fF, not drawn). Junction areas follow the kit's pre-layout rule from w and ng. The added cells are the same for every node, so the bank of each node is drawn once and repeated.
 
 ## 4 Use
 
@@ -107,7 +107,7 @@ The osc bench with the node-gated cell at 1.14 V gave the figures in Table 4 (sc
 | Least fine range (fine_range_min) | 5.400 % | 6.477 % | 4.677 % | 5.40 / 6.47 / 4.67 % |
 | Wall time, one core | 7.7 min | 5.8 min | 8.9 min | |
 
-Every row stays met with the same margins. f_high rises by 0.4 to 0.6 %, in the direction of the 0.1 % of section 5.3; the cause was not traced. The stage-0 plates of off bits still reach -0.33 to -0.39 V in this bench. It starts from an operating point with en low, where stage 0 rests high over plates at 0 V, and bits that stay off from there keep that clamp; the bench does not tell them apart from bits switched off later.
+Every row stays met with the same margins. At the supplies of the two reach rows the highest frequency at slow and 1.12 V was 715.03 MHz (712.3 MHz before) and the lowest at fast and 1.26 V 249.49 MHz (249.4 MHz before), run folders `build/osc_gated/slow_1.12` and `build/osc_gated/fast_1.26`. f_high rises by 0.4 to 0.6 %, in the direction of the 0.1 % of section 5.3; the cause was not traced. The stage-0 plates of off bits still reach -0.33 to -0.39 V in this bench. It starts from an operating point with en low, where stage 0 rests high over plates at 0 V, and bits that stay off from there keep that clamp; the bench does not tell them apart from bits switched off later.
 
 ### 5.3 Preset of the lock bench
 
@@ -142,10 +142,10 @@ The fine element is a MOS gate, whose capacitance follows process and temperatur
 
 ## 7 Open points
 
-The osc bench took 5.8 to 8.9 minutes a supply on one core (Table 4) against 2.7 to 4.2 minutes before (README, bench times), close to its 10-minute limit, and the same runs under `signoff sim` at typ and fast did not finish in 10 minutes while eight to ten simulations shared the machine. The cell adds 464 devices and 232 nodes to the ring's 264 devices. @FINE@
+The osc bench took 5.8 to 8.9 minutes a supply on one core (Table 4) against 2.7 to 4.2 minutes before (README, bench times), close to its 10-minute limit, and the same runs under `signoff sim` at typ and fast did not finish in 10 minutes while eight to ten simulations shared the machine. The cell adds 464 devices and 232 nodes to the ring's 264 devices. The fine bench, run the same way (`python3 -m jiastride.fine_bench`, run folders `build/fine_gated/typ` and `build/fine_gated/fast`, schematic), read a largest fine step of 0.0942 % at typ and 0.0798 % at fast (0.0955 % and 0.0761 % before, limit 0.15 %) and took 12.5 and 14.7 minutes on one core, against 8.8 and 9.3 minutes before and its 15-minute limit. Both benches are at risk of their limits in CI until the limits or the cell's simulation cost change.
 
 In the three hop runs the band lines changed as stage 6 rose, the instant at which the window of node 1 closes, and node 1 took the new code in that window each time (its gates moved with those of node 3). A change of retime's timing moves that race, which the clocked keeper is meant to settle within about 100 ps. No run shows it, and win and sgate were not saved.
 
 The cycle that carries a load can run with the new fine code and part of the old band (section 4). At fast the hop cycle moved by -0.137 % on the hop up before the +0.27 % step, and by +0.148 % on the hop down.
 
-Band 63 returns 0.006 to 0.011 % slow after the two hops (section 5.1). The two window inputs on each tap delay ck_loop and ck_out by an estimated 20 to 40 ps at typ, not measured. The lock bench ran at typ only, and the model bench, whose worst wake at fast took 1.98 us with the trial cell, was not run with this cell. ring_fine_min_length was not run on the new cell.
+Band 63 returns 0.006 to 0.011 % slow after the two hops (section 5.1). The lock bench ran at typ only, and the model bench, whose worst wake at fast took 1.98 us with the trial cell, was not run with this cell. ring_fine_min_length was not run on the new cell.
