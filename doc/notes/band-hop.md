@@ -10,7 +10,7 @@ The frequency of each code is the mean over the steady cycles, which start four 
 
 ## 2 Failure
 
-In the ring cell retime drives each band line straight to the switches of that bit on all seven stage nodes, so every switch of a bit turns at the same instant. At typ (run `build/band_hop/typ`, schematic, 2395 s) the band lines moved about 0.1 to 0.7 ns after the load strobe, while stages 0, 2 and 4 (and 5 or 6 for some bits) were high. In all, 27 of the 49 switches turned while their node was high on the hop up and 28 on the hop down.
+In the ring cell as first built, retime drove each band line straight to the switches of that bit on all seven stage nodes, so every switch of a bit turned at the same instant. At typ (run `build/band_hop/typ`, schematic, 2395 s) the band lines moved about 0.1 to 0.7 ns after the load strobe, while stages 0, 2 and 4 (and 5 or 6 for some bits) were high. In all, 27 of the 49 switches turned while their node was high on the hop up and 28 on the hop down.
 
 A switch that turns on over a high node pulls the node down by the charge of its floating plate, which the node's swing had lifted to about +1.1 V. Stage 2, which held high throughout the hop up, fell from 1.20 to 0.78 V. No runt reached clk_tile (shortest half period 92 % of the steady one), but the period of the hop cycle moved by -4.2 % on the hop up and +5.8 % on the hop down. The small bits switched within 0.1 ns of each other and bit 6 over 0.5 ns, so for part of that cycle the ring carried almost no band load on the hop up and almost all of it on the hop down.
 
@@ -56,13 +56,17 @@ The ring cell now takes the trial's gating with three changes: a window that clo
 | clocked keeper from bgate to sgate | 49 | 196 | 0.3 / 0.13 P, 0.15 / 0.13 N | |
 | gate driver (sgate to bgate) | 49 | 98 | bits 0 to 3 0.3 / 0.15, bit 4 0.6 / 0.3, bit 5 1.2 / 0.6, bit 6 2.4 / 1.2 | |
 
-The window of node j is open while stage[j] and stage[j-2] are both low, or while en is low. It is an AOI gate on tap[j], tap[j-2] and en_n, followed by an inverter. It opens as stage[j] falls and closes as stage[j-2] rises, which is two stage delays before stage[j] rises, so a line that moves as the window closes still has those two stage delays to settle while the node is low. The pass gate closes an estimated 90 ps after stage[j-2] rises at typ (tap, AOI and inverter). At band 63 two stage delays are 516 ps at typ and 344 ps at fast, and at 600 MHz, the fastest served code, 238 ps. The window is about five stage delays long.
+The window of node j is open while stage[j] and stage[j-2] are both low, or while en is low. It is an AOI gate on tap[j], tap[j-2] and en_n, followed by an inverter. It opens as stage[j] falls and closes as stage[j-2] rises, which is two stage delays before stage[j] rises, so a line that moves as the window closes still has those two stage delays to settle while the node is low. The pass gate closes an estimated 90 ps after stage[j-2] rises at typ (tap, AOI and inverter, not measured). At band 63 two stage delays are 516 ps at typ and 344 ps at fast, and at 600 MHz, the fastest served code, 238 ps. The window is about five stage delays long.
 
 While en is low the ring nodes stand still (stage[0] high, odd nodes low), and every window is open, so the latches follow band as the direct lines did. A code written in standby is then in every node's bank at the wake, and the first cycle runs on it. A window that opened only in the node's low phase would leave nodes 0, 1, 2, 4 and 6 on the code from before standby (at power-up, every bit on) until their first low phase after the wake, and the slow-gear start of the lock bench depends on that first cycle to a few hundredths of a cycle. A bit written off in standby over a high node keeps the clamped plate of section 2 until it is next switched on, as before.
 
-The keeper is a clocked inverter from bgate back to sgate, off while the window is open and on while it is shut. band_n never fights it, and a level that the closing window left part way is restored within about 100 ps, inside the two stage delays. The gate driver keeps every switch gate at a rail in both phases, so the gate of an off bit no longer floats while its node is high.
+The keeper is a clocked inverter from bgate back to sgate, off while the window is open and on while it is shut. band_n never fights it, and a level that the closing window left part way is restored within an estimated 100 ps, inside the two stage delays. The gate driver keeps every switch gate at a rail in both phases, so the gate of an off bit no longer floats while its node is high.
 
 The ring nodes carry no new device. Each tap drives two window inputs, about 5 fF, which delays ck_loop by 23 ps (rising) and 25 ps (falling) and ck_out by 23 ps from their stage nodes at typ, band 25 and fine 58 (`ring_tune.sp` with the delays added, run folders `build/preset/old/tapdelay` and `build/preset/new2/tapdelay`, schematic, 147 and 137 ps before); the dummy taps keep the seven node loads matched. The wire estimates are 10 fF on each band_n and on en_n (about 100 um past the seven banks) and 3 fF on each win and win_n (45 um along a node's bank); sgate and bgate are local (under 0.5 fF, not drawn). Junction areas follow the kit's pre-layout rule from w and ng. The added cells are the same for every node, so the bank of each node is drawn once and repeated.
+
+### 3.3 Attempts
+
+A first draft of the cell had windows on tap[j] and tap[j-2] alone and a plain keeper inverter (0.15 / 0.5 um) in place of the clocked one. A ring_tune run at typ, band 25 and fine 56 to 60 (run folders `build/preset/new/f56` to `f60`, schematic) showed every gate line at the written code. It was changed before any hop run, for two reasons found on reading the draft. While the ring is stopped only nodes 3 and 5 have both nodes low, so the other five banks would have started a wake on the code from before standby, at power-up every bit on. A level left part way by the closing window would have been restored by the weak keeper over an estimated 400 ps, longer than the two stage delays at typ. Section 3.2 is the second design, and the only one run in the benches below.
 
 ## 4 Use
 
@@ -97,7 +101,7 @@ Band 63 returns within 0.011 % (0.22 fine units at fast), against 0.072 % (1.8 u
 
 ### 5.2 Tuning range
 
-The osc bench with the node-gated cell at 1.14 V gave the figures in Table 4 (schematic, `python3 -m jiastride.osc` with the corner's signoff header, run folders `build/osc_gated/<corner>`; the same runs under `signoff sim` passed their 10-minute limit while eight to ten simulations shared the machine, section 7). The figures before the change are those of the CI run in the README.
+The osc bench with the node-gated cell at 1.14 V gave the figures in Table 4 (schematic, `python3 -m jiastride.osc` with the corner's signoff header, run folders `build/osc_gated/<corner>`; the same runs under `signoff sim` at typ and fast ran past their 10-minute limit and gave no value while eight to ten simulations shared the machine, section 7). The figures before the change are those of the CI run in the README.
 
 | Figure at 1.14 V | typ | slow | fast | Before (typ / slow / fast) |
 |---|---|---|---|---|
