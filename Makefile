@@ -13,7 +13,7 @@ SWEEP_CORNER ?= typ
 export SWEEP_CORNER
 SWEEP   := build/gain_sweep/$(SWEEP_CORNER)
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop powerup test logic clean
 
 all: lock
 
@@ -73,6 +73,19 @@ model-plots: model rtl $(SWEEP)/fit.json
 # Block benches at the crossings of the ranges, once and outside CI
 crossings: netlists
 	python3 -m jiastride.crossings
+
+# Power-up of the analog core at fast, once and outside CI
+POWERUP_RUN ?= cells
+POWERUP     := build/powerup/$(POWERUP_RUN)
+powerup: netlists
+	rm -rf $(POWERUP)
+	@mkdir -p $(POWERUP)
+	cp benches/powerup.sp spice/jiastride_analog.spice $(CELLS:%=build/xschem/%.spice) $(POWERUP)/
+	python3 -c 'import sys; from jiastride.kit import kit_spiceinit; kit_spiceinit(sys.argv[1])' $(POWERUP)
+	cd $(POWERUP) && /usr/bin/time -f 'wall_s = %e' -o wall.txt nice ngspice -b powerup.sp > powerup.log 2>&1
+	@cat $(POWERUP)/wall.txt
+	@grep -E '^(clk_tile_edges|clk_tile_edges_low|ring_edges|clk_tile_max|fails) +=' $(POWERUP)/powerup.log
+	@awk '/^fails += / { fails = $$3 } END { exit !(fails != "" && fails + 0 == 0) }' $(POWERUP)/powerup.log
 
 # Band hop 63/64 on the analog core, once and outside CI
 band-hop: netlists

@@ -45,10 +45,14 @@ Ven   en_s 0 pwl(0 0
 +  {t0+10*tg} 0      {t0+10*tg+te} {vdd}  {t0+11*tg} {vdd}  {t0+11*tg+te} 0)
 xben  en   en_s vdrv 0 sg13g2_buf_1
 
+* ring_en rises 0.2 ns before the first ck edge, as the ring starts
+Vren  ren_s 0 pwl(0 0 0.2n 0 0.3n {vdd})
+xbren ring_en ren_s vdrv 0 sg13g2_buf_1
+
 * ----------------------------------------------------------------------
 * Device and its real load
 * ----------------------------------------------------------------------
-xdut  vdd 0 ck en gck clock_gate
+xdut  vdd 0 ck en ring_en gck clock_gate
 xobuf vdd 0 gck clk_tile out_buf
 XCload clk_tile 0 cap_cmim w=11.5u l=11.5u
 

@@ -26,7 +26,15 @@
 .param tu3 = 200n  tu4 = 350n  tu5 = 500n
 .param te  = 100p
 
-Vdd vdd 0 {vdd}
+* The ring's own top rate, or 0 for none. The crossings set it from the
+* ring's fastest setting measured at the same corner.
+.param ftop = 0
+.csparam ftop = 'ftop'
+
+* The supply ramps up in 0.5 ns and every run starts from zero (uic), so
+* no operating point is needed. ring_en holds the synchroniser set and
+* the code latches open until it rises, 0.4 ns before the first ck edge.
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 
 * ----------------------------------------------------------------------
 * Ring tap stand-in
@@ -51,6 +59,8 @@ Vfr1   fr1_s  0 pwl(0 0 {tu4} 0 {tu4+te} {vdd})
 Vpg    pg_s   0 pwl(0 {vdd} {tu3} {vdd} {tu3+te} 0)
 Vearly early_s 0 pulse(0 {vdd} 11.3n {te} {te} 8.5n 17.3n)
 
+Vren   ren_s  0 pwl(0 0 0.7n 0 {0.7n+te} {vdd})
+xbren  ring_en ren_s  vdd 0 sg13g2_buf_1
 xbupd  upd    upd_s   vdd 0 sg13g2_buf_1
 xbi0   bi0    b0_s    vdd 0 sg13g2_buf_1
 xbi1   bi1    b1_s    vdd 0 sg13g2_buf_1
@@ -77,7 +87,7 @@ xbear  early  early_s vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
-xdut vdd 0 ck upd bi6 bi5 bi4 bi3 bi2 bi1 bi0 fi6 fi5 fi4 fi3 fi2 fi1 fi0
+xdut vdd 0 ck upd ring_en bi6 bi5 bi4 bi3 bi2 bi1 bi0 fi6 fi5 fi4 fi3 fi2 fi1 fi0
 + fr1 fr0 pg3 pg2 pg1 pg0 early b6 b5 b4 b3 b2 b1 b0
 + fn126 fn125 fn124 fn123 fn122 fn121 fn120 fn119 fn118 fn117 fn116 fn115 fn114 fn113 fn112 fn111
 + fn110 fn109 fn108 fn107 fn106 fn105 fn104 fn103 fn102 fn101 fn100 fn99 fn98 fn97 fn96 fn95
@@ -139,14 +149,16 @@ XMlb0 0 b0  0 0 sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
 * Runs and checks
 * ----------------------------------------------------------------------
 * Three ring rates: 500 MHz with the four dither windows, then 150 MHz
-* and 1.4 GHz over U1 and U2. A changing code line must cross mid-rail
-* exactly once, and all lines of an update must cross after the same
-* falling edge of ck and before the next one. A line that must hold may
-* not reach mid-rail. Failures are counted for each rate.
+* and 1.4 GHz over U1 and U2, and the ring's top rate where it is set.
+* A changing code line must cross mid-rail exactly once, and all lines
+* of an update must cross after the same falling edge of ck and before
+* the next one. A line that must hold may not reach mid-rail. Failures
+* are counted for each rate.
 .control
 set num_threads=1
 let run = 0
-while run < 3
+let runs = 3 + (ftop > 0)
+while run < runs
   let fails = 0
   if run eq 0
     alterparam tck=2n
@@ -166,6 +178,13 @@ while run < 3
     set tstep = 14p
     let tck = 714.3e-12
   end
+  if run eq 3
+    let tck = 1/ftop
+    let tstep_top = tck/50
+    alterparam tck=$&tck
+    set tstop = 72n
+    set tstep = $&tstep_top
+  end
   reset
   save ck early vdd dn pn0 pn1 pn2 pn3 b0 b1 b2 b3 b4 b5 b6
   let i = 0
@@ -173,7 +192,7 @@ while run < 3
     save fn$&i
     let i = i + 1
   end
-  tran $tstep $tstop
+  tran $tstep $tstop 0 $tstep uic
   let vmid = v(vdd)[0]/2
   let fmhz = 1e-6/tck
   echo

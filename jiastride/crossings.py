@@ -41,6 +41,7 @@ class Crossing:
     temp: float
     vdd: float
     passives: str
+    top_rate: bool = False
 
     @property
     def vdd_ref(self):
@@ -53,11 +54,13 @@ class Crossing:
 
 
 CROSSINGS = {
-    "slow_cold": Crossing("slow_cold", "ss", -40, 1.14, "wcs"),
+    "slow_cold": Crossing("slow_cold", "ss", -40, 1.14, "wcs", top_rate=True),
     "fast_hot":  Crossing("fast_hot",  "ff", 125, 1.14, "bcs"),
     "fast_wcs":  Crossing("fast_wcs",  "ff", -40, 1.26, "wcs"),
-    "slow_bcs":  Crossing("slow_bcs",  "ss", 125, 1.14, "bcs"),
+    "slow_bcs":  Crossing("slow_bcs",  "ss", 125, 1.14, "bcs", top_rate=True),
     "typ":       Crossing("typ",       "tt", 25,  1.20, "typ"),
+    "slow":      Crossing("slow",      "ss", 125, 1.14, "wcs"),
+    "fast":      Crossing("fast",      "ff", -40, 1.26, "bcs"),
 }
 DEFAULT_CROSSINGS = ("slow_cold", "fast_hot", "fast_wcs", "slow_bcs")
 
@@ -80,6 +83,7 @@ class Deck:
     figures: dict = field(default_factory=dict)
     limits: dict = field(default_factory=dict)
     params: dict = field(default_factory=dict)
+    ramp: bool = False
 
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -91,7 +95,7 @@ DECKS = {
          "delay_rise_ps": r"ref_to_ref_clk_rise_ps " + NUMBER,
          "delay_fall_ps": r"ref_to_ref_clk_fall_ps " + NUMBER}),
     "divider": Deck(
-        "divider_tb.sp", r"divider_tb failures " + NUMBER, 1, 12, params={"mode": 1}),
+        "divider_tb.sp", r"divider_tb failures " + NUMBER, 1, 12, params={"mode": 1}, ramp=True),
     "sa_flop": Deck(
         "sa_flop_tb.sp", r"sa_flop_tb failures " + NUMBER, 1, 6,
         {"clk_to_early_rise_ps": r"clk_to_early_rise_ps " + NUMBER,
@@ -114,7 +118,15 @@ DECKS = {
 }
 
 # The out_buf deck counts no failures, so its duty cycle is held here to
-# the block budget of 45 to 55 %.
+# the block budget of 45 to 55 %. The divider deck starts from a DC
+# operating point, which does not converge at every crossing, so its
+# copy starts from a supply ramp (the retime deck ramps by itself).
+# At the crossings on the slow process retime also runs at the ring's own
+# top rate, the coverage_high figure of the osc bench at the same crossing
+# (1.14 V, the crossing's own supply).
+
+RAMP = "0.5n"
+TOP_RATE_ROW = "coverage_high"
 
 
 def corner_deck(text, crossing, params=None):
@@ -138,9 +150,28 @@ def corner_deck(text, crossing, params=None):
     return text
 
 
-def read_log(block, text):
+def ramped(text):
+    """The deck with its constant supplies ramped up from zero, and every
+    transient started from zero (uic), so that it needs no operating point."""
+    text, count = re.subn(r"(?im)^(V\w+\s+(vdd\w*)\s+0\s+)\{(vdd\w*)\}\s*$",
+                          lambda match: f"{match.group(1)}pwl(0 0 {RAMP} {{{match.group(3)}}})", text)
+    if count == 0:
+        raise CrossingsError("the deck has no constant supply to ramp")
+    text, count = re.subn(r"(?im)^(\s*\.?tran\s+\S+\s+\S+)(?:\s+(\S+))?(?:\s+(\S+))?\s*$",
+                          lambda match: (match.group(1) + " " + (match.group(2) or "0") + " "
+                                         + (match.group(3) or match.group(1).split()[1]) + " uic"),
+                          text)
+    if count == 0:
+        raise CrossingsError("the deck has no transient to start from zero")
+    if re.search(r"(?im)^\s*\.?tran\b(?!.*\buic\s*$)", text):
+        raise CrossingsError("a transient of the deck does not start from zero")
+    return text
+
+
+def read_log(block, text, runs=None):
     """Failures, failed measures and figures of one run of a block deck."""
     deck = DECKS[block]
+    runs = deck.runs if runs is None else runs
     if re.search(r"operating point could not be simulated", text):
         raise CrossingsError(f"{block}: no DC operating point")
     # a failed measure is counted below, and by the deck where it checks it
@@ -150,8 +181,8 @@ def read_log(block, text):
     result = {"failures": 0, "checks": deck.checks, "figures": {}}
     if deck.count:
         counts = re.findall(r"(?m)" + deck.count + r"\s*$", text)
-        if len(counts) != deck.runs:
-            raise CrossingsError(f"{block}: {len(counts)} failure counts, {deck.runs} expected")
+        if len(counts) != runs:
+            raise CrossingsError(f"{block}: {len(counts)} failure counts, {runs} expected")
         for count in counts:
             value = float(count)
             if value < 0 or value != int(value):
@@ -194,6 +225,16 @@ def folder_name(crossing, shunt):
     return crossing.name + ("_rshunt" if shunt else "")
 
 
+def top_rate(crossing, out=OUT):
+    """The ring's top rate in Hz at the crossing, from its osc run."""
+    path = out / "osc" / folder_name(crossing, False) / "result.json"
+    try:
+        result = json.loads(path.read_text())
+        return float(result["figures"][TOP_RATE_ROW][0]) * 1e6
+    except (OSError, ValueError, KeyError, IndexError, TypeError):
+        raise CrossingsError(f"no ring top rate at {crossing.name}: the osc bench has no result there")
+
+
 def run_deck(block, crossing, shunt=False, out=OUT):
     """One block deck at one crossing, in its own folder."""
     folder = out / block / folder_name(crossing, shunt)
@@ -201,7 +242,14 @@ def run_deck(block, crossing, shunt=False, out=OUT):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = DECKS[block].deck
-    text = corner_deck((ROOT / "benches" / deck).read_text(), crossing, DECKS[block].params)
+    params = dict(DECKS[block].params)
+    runs = DECKS[block].runs
+    if block == "retime" and crossing.top_rate:
+        params["ftop"] = f"{top_rate(crossing, out):.6g}"
+        runs += 1
+    text = corner_deck((ROOT / "benches" / deck).read_text(), crossing, params)
+    if DECKS[block].ramp:
+        text = ramped(text)
     if shunt:
         text = shunted(text)
     (folder / deck).write_text(text)
@@ -216,7 +264,9 @@ def run_deck(block, crossing, shunt=False, out=OUT):
                                   stdout=log, stderr=subprocess.STDOUT)
     wall = time.monotonic() - start
     text = (folder / "run.log").read_text(errors="replace")
-    result = read_log(block, text)
+    result = read_log(block, text, runs)
+    if "ftop" in params:
+        result["figures"]["top_rate_mhz"] = [float(params["ftop"]) / 1e6]
     if finished.returncode != 0:
         raise CrossingsError(f"{block} at {crossing.name}: ngspice exit {finished.returncode}")
     result["wall_s"] = wall
@@ -224,8 +274,11 @@ def run_deck(block, crossing, shunt=False, out=OUT):
 
 
 # ----------------------------------------------------------------------
-# Ring droop bench through signoff
+# Ring benches through signoff
 # ----------------------------------------------------------------------
+# Each runs through signoff sim on a configuration whose one corner is
+# the crossing, with its rows copied from the limits file. The osc rows
+# set their own supply, so they do not follow the crossing's vdd.
 
 DROOP_ROW = """
 [[spec]]
@@ -236,14 +289,92 @@ unit   = "%"
 about  = "period increase within three cycles of a 60 mV supply step down with a 1 ns edge"
 """
 
+OSC_ROWS = """
+[[spec]]
+name   = "coverage_low"
+figure = "osc.f_low_mhz"
+max    = 300
+unit   = "MHz"
+about  = "lowest frequency reached, slowest band and full fine load, at 1.14 V"
+at     = {vdd = 1.14}
 
-def droop_config(crossing):
+[[spec]]
+name   = "coverage_high"
+figure = "osc.f_high_mhz"
+min    = 600
+unit   = "MHz"
+about  = "highest frequency reached, fastest band and no fine load, at 1.14 V"
+at     = {vdd = 1.14}
+
+[[spec]]
+name   = "reach_low_fast_supply"
+figure = "osc.f_low_mhz"
+max    = 300
+unit   = "MHz"
+about  = "lowest frequency reached at 1.26 V"
+at     = {vdd = 1.26}
+
+[[spec]]
+name   = "reach_high_droop"
+figure = "osc.f_high_mhz"
+min    = 600
+unit   = "MHz"
+about  = "highest frequency reached at 1.12 V"
+at     = {vdd = 1.12}
+
+[[spec]]
+name   = "band_overlap"
+figure = "osc.overlap_min_pct"
+min    = 1
+unit   = "%"
+about  = "least overlap of adjacent bands among the bands that serve 300 to 600 MHz, at 1.14 V"
+at     = {vdd = 1.14}
+
+[[spec]]
+name   = "fine_range"
+figure = "osc.fine_range_min_pct"
+min    = 4
+unit   = "%"
+about  = "least fine tuning range among the bands that serve 300 to 600 MHz, at 1.14 V"
+at     = {vdd = 1.14}
+"""
+
+FINE_ROW = """
+[[spec]]
+name   = "fine_step"
+figure = "fine.step_max_pct"
+max    = 0.15
+unit   = "%"
+about  = "largest single fine step over every code of the bands that serve 300 and 600 MHz"
+"""
+
+
+@dataclass(frozen=True)
+class RingBench:
+    bench: str
+    command: str
+    minutes: int
+    rows: str
+    names: tuple
+
+
+RING_BENCHES = {
+    "ring": RingBench("droop", "python3 -m jiastride.droop", 20, DROOP_ROW, ("droop_stretch",)),
+    "osc": RingBench("osc", "python3 -m jiastride.osc", 30, OSC_ROWS,
+                     ("coverage_low", "coverage_high", "reach_low_fast_supply", "reach_high_droop",
+                      "band_overlap", "fine_range")),
+    "fine": RingBench("fine", "python3 -m jiastride.fine_bench", 30, FINE_ROW, ("fine_step",)),
+}
+
+
+def ring_config(crossing, block="ring"):
     """A configuration whose one corner is the crossing."""
+    bench = RING_BENCHES[block]
     return f"""kind = "models"
 kit  = "ihp-sg13g2"
 
 [models]
-no_liberty = "the ring's droop bench at one crossing of the ranges"
+no_liberty = "the ring's {bench.bench} bench at one crossing of the ranges"
 
 [[corner]]
 name    = "{crossing.name}"
@@ -260,43 +391,72 @@ cells     = ["ring", "ref_rx", "divider", "sa_flop", "retime", "clock_gate", "ou
 schematic = "build/xschem/{{cell}}.spice"
 
 [[bench]]
-name    = "droop"
-command = "python3 -m jiastride.droop"
+name    = "{bench.bench}"
+command = "{bench.command}"
 cell    = "ring"
-minutes = 20
-""" + DROOP_ROW
+minutes = {bench.minutes}
+""" + bench.rows
+
+
+def droop_config(crossing):
+    return ring_config(crossing, "ring")
+
+
+def read_rows(text, names):
+    """Verdict and figure of every named row in the output of signoff sim."""
+    figures = {}
+    status = {}
+    failures = 0
+    for name in names:
+        rows = re.findall(r"(?m)^row " + name + r", ([^:\n]+): " + NUMBER, text)
+        if len(rows) != 1:
+            raise CrossingsError(f"{len(rows)} verdicts of {name} in the output")
+        verdict_text, value = rows[0]
+        if not (verdict_text.startswith("met") or verdict_text.startswith("missed")):
+            raise CrossingsError(f"{name}: verdict '{verdict_text}' not read")
+        figures[name] = [float(value)]
+        status[name] = verdict_text
+        if not verdict_text.startswith("met"):
+            failures += 1
+    return {"failures": failures, "checks": len(names), "measures_failed": 0,
+            "figures": figures, "status": status}
 
 
 def read_droop(text):
     """Row verdict and figures from the output of signoff sim on the droop bench."""
-    row = re.findall(r"(?m)^row droop_stretch, ([^:]+): " + NUMBER, text)
-    if len(row) != 1:
-        raise CrossingsError(f"droop: {len(row)} verdicts of droop_stretch in the output")
-    status, value = row[0]
-    figures = {"stretch_pct": [float(value)]}
+    rows = read_rows(text, ("droop_stretch",))
+    figures = {"stretch_pct": rows["figures"]["droop_stretch"]}
     for name in ("f_mhz_300", "f_mhz_600", "stretch_pct_300", "stretch_pct_600"):
         found = re.findall(r"\b" + name + r"=" + NUMBER, text)
         if len(found) != 1:
             raise CrossingsError(f"droop: no single {name} in the output")
         figures[name] = [float(found[0])]
-    met = status.startswith("met")
-    return {"failures": 0 if met else 1, "checks": 1, "measures_failed": 0,
-            "figures": figures, "status": status}
+    return {"failures": rows["failures"], "checks": 1, "measures_failed": 0,
+            "figures": figures, "status": rows["status"]["droop_stretch"]}
 
 
-def run_droop(crossing, out=OUT):
-    folder = out / "ring"
+def read_ring(block, text):
+    if block == "ring":
+        return read_droop(text)
+    return read_rows(text, RING_BENCHES[block].names)
+
+
+def run_ring(block, crossing, out=OUT):
+    bench = RING_BENCHES[block]
+    folder = out / block
     folder.mkdir(parents=True, exist_ok=True)
-    config = folder / f"crossings_droop_{crossing.name}.toml"
-    config.write_text(droop_config(crossing))
+    config = folder / f"crossings_{bench.bench}_{crossing.name}.toml"
+    config.write_text(ring_config(crossing, block))
     start = time.monotonic()
-    finished = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "droop", "--corner", crossing.name],
+    finished = subprocess.run(["signoff", "sim", "-j", "1", str(config.relative_to(ROOT)), bench.bench,
+                               "--corner", crossing.name,
+                               "--out", str((folder / f"signoff_{crossing.name}").relative_to(ROOT))],
                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     wall = time.monotonic() - start
     (folder / f"{crossing.name}.log").write_text(finished.stdout)
-    if finished.returncode != 0 and "row droop_stretch" not in finished.stdout:
-        raise CrossingsError(f"ring at {crossing.name}: signoff sim exit {finished.returncode}")
-    result = read_droop(finished.stdout)
+    if finished.returncode != 0 and "\nrow " not in finished.stdout:
+        raise CrossingsError(f"{block} at {crossing.name}: signoff sim exit {finished.returncode}")
+    result = read_ring(block, finished.stdout)
     result["wall_s"] = wall
     return result
 
@@ -324,7 +484,7 @@ def table(results, shunt=False):
              "|---|---|---|---|---|---|---|---|---|"]
     for (block, name), result in results.items():
         corner = CROSSINGS[name].describe()
-        if shunt and block != "ring":
+        if shunt and block not in RING_BENCHES:
             corner += ", rshunt 1 Tohm"
         if "error" in result:
             lines.append(f"| {block} | {name} | {corner} | error | | | | {result['error']} | |")
@@ -343,13 +503,13 @@ def table(results, shunt=False):
 
 def task(block, crossing, shunt=False):
     try:
-        if block == "ring":
-            result = run_droop(crossing)
+        if block in RING_BENCHES:
+            result = run_ring(block, crossing)
         else:
             result = run_deck(block, crossing, shunt)
     except (CrossingsError, OSError) as error:
         result = {"error": str(error)}
-    folder = OUT / block / folder_name(crossing, shunt and block != "ring")
+    folder = OUT / block / folder_name(crossing, shunt and block not in RING_BENCHES)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -357,7 +517,7 @@ def task(block, crossing, shunt=False):
 
 def collected(block, name, shunt=False):
     """Result of an earlier run, or an error where there is none."""
-    path = OUT / block / folder_name(CROSSINGS[name], shunt and block != "ring") / "result.json"
+    path = OUT / block / folder_name(CROSSINGS[name], shunt and block not in RING_BENCHES) / "result.json"
     try:
         return json.loads(path.read_text())
     except (OSError, ValueError):
@@ -367,7 +527,9 @@ def collected(block, name, shunt=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jiastride.crossings")
     # longest runs first, so that two workers end together
-    parser.add_argument("--blocks", default="retime,divider,ring,clock_gate,ref_rx,sa_flop,out_buf")
+    # the osc runs go first, because retime on the slow process takes the
+    # ring's top rate from them
+    parser.add_argument("--blocks", default="osc,fine,retime,divider,ring,clock_gate,ref_rx,sa_flop,out_buf")
     parser.add_argument("--crossings", default=",".join(DEFAULT_CROSSINGS))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--table", default="results")
@@ -380,7 +542,7 @@ def main(argv=None):
     blocks = options.blocks.split(",")
     names = options.crossings.split(",")
     for block in blocks:
-        if block != "ring" and block not in DECKS:
+        if block not in RING_BENCHES and block not in DECKS:
             parser.error(f"unknown block {block}")
     for name in names:
         if name not in CROSSINGS:

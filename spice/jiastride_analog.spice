@@ -46,7 +46,7 @@ xedge_count vdd vss ck_loop ring_en ec3 ec2 ec1 ec0 edge_count
 * ----------------------------------------------------------------------
 * Code retiming
 * ----------------------------------------------------------------------
-xretime vdd vss ck_loop upd
+xretime vdd vss ck_loop upd ring_en
 + bi6 bi5 bi4 bi3 bi2 bi1 bi0
 + fi6 fi5 fi4 fi3 fi2 fi1 fi0
 + fr1 fr0 pg3 pg2 pg1 pg0 early
@@ -65,7 +65,7 @@ xretime vdd vss ck_loop upd
 * ----------------------------------------------------------------------
 * Clock output
 * ----------------------------------------------------------------------
-xclock_gate vdd vss ck_out gate_en gck clock_gate
+xclock_gate vdd vss ck_out gate_en ring_en gck clock_gate
 xout_buf    vdd vss gck clk_tile out_buf
 
 * ----------------------------------------------------------------------
@@ -77,6 +77,7 @@ cw_ref_clk ref_clk vss 20f
 cw_tc      tc      vss 4f
 cw_early   early   vss 10f
 cw_gck     gck     vss 4f
+cw_ring_en ring_en vss 15f
 cw_ec3     ec3     vss 10f
 cw_ec2     ec2     vss 10f
 cw_ec1     ec1     vss 10f

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from jiastride.crossings import (CROSSINGS, CrossingsError, corner_deck, read_droop,
-                                 read_log, shunted, verdict)
+from jiastride.crossings import (CROSSINGS, CrossingsError, corner_deck, ramped, read_droop,
+                                 read_log, read_rows, ring_config, shunted, top_rate, verdict)
 
 DECK = """* t
 .lib cornerMOSlv.lib mos_tt
@@ -164,3 +164,86 @@ def test_droop_verdict():
 def test_droop_without_verdict_fails():
     with pytest.raises(CrossingsError):
         read_droop("droop slow_cold: f_mhz_300=298.48\n")
+
+
+OSC = """row coverage_low, met on the schematic: 105.7 MHz (at most 300) at slow_cold
+row coverage_high, met on the schematic: 738.2 MHz (at least 600) at slow_cold
+row reach_low_fast_supply, met on the schematic: 127.6 MHz (at most 300) at slow_cold
+row reach_high_droop, met on the schematic: 712.3 MHz (at least 600) at slow_cold
+row band_overlap, missed: 0.84 % (at least 1) at slow_cold
+row fine_range, met on the schematic: 6.47 % (at least 4) at slow_cold
+"""
+
+
+def test_osc_rows():
+    result = read_rows(OSC, RING_NAMES)
+    assert result["figures"]["coverage_high"] == [738.2]
+    assert result["figures"]["coverage_low"] == [105.7]
+    assert result["failures"] == 1 and result["checks"] == 6
+    assert verdict(result) == "fail"
+    met = read_rows(OSC.replace("missed: 0.84", "met on the schematic: 1.84"), RING_NAMES)
+    assert met["failures"] == 0 and met["figures"]["band_overlap"] == [1.84]
+    assert verdict(met) == "pass"
+
+
+def test_osc_missing_or_garbled_row_fails():
+    with pytest.raises(CrossingsError):
+        read_rows(OSC.replace("row fine_range", "fine_range"), RING_NAMES)
+    with pytest.raises(CrossingsError):
+        read_rows(OSC.replace("738.2 MHz", "x MHz"), RING_NAMES)
+    with pytest.raises(CrossingsError):
+        read_rows(OSC + OSC.splitlines()[1] + "\n", RING_NAMES)
+    with pytest.raises(CrossingsError):
+        read_rows(OSC.replace("missed: 0.84", "failed: 0.84"), RING_NAMES)
+
+
+RING_NAMES = ("coverage_low", "coverage_high", "reach_low_fast_supply", "reach_high_droop",
+              "band_overlap", "fine_range")
+
+
+def test_ring_config_has_one_corner_and_the_rows():
+    text = ring_config(CROSSINGS["slow_cold"], "osc")
+    assert text.count("[[corner]]") == 1 and 'process = "ss"' in text
+    assert 'command = "python3 -m jiastride.osc"' in text
+    assert text.count("[[spec]]") == 6 and "at     = {vdd = 1.12}" in text
+    fine = ring_config(CROSSINGS["fast_hot"], "fine")
+    assert 'name    = "fine"' in fine and 'figure = "fine.step_max_pct"' in fine
+    assert "samples" not in fine
+
+
+def test_top_rate_from_osc_result(tmp_path):
+    crossing = CROSSINGS["slow_bcs"]
+    folder = tmp_path / "osc" / "slow_bcs"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text('{"figures": {"coverage_high": [738.2]}}')
+    assert top_rate(crossing, tmp_path) == pytest.approx(738.2e6)
+    (folder / "result.json").write_text('{"error": "signoff sim exit 1"}')
+    with pytest.raises(CrossingsError):
+        top_rate(crossing, tmp_path)
+    with pytest.raises(CrossingsError):
+        top_rate(CROSSINGS["slow_cold"], tmp_path)
+
+
+def test_ramp_replaces_constant_supplies_and_starts_from_zero():
+    deck = (DECK + "Vddref  vdd_ref 0  {vdd_ref}\n.control\n  tran 5p 8n\n"
+            "  tran 5p 86n 0 10p\n  meas tran tx when v(a)=0.6 rise=1\n.endc\n")
+    text = ramped(deck)
+    assert "Vdd vdd 0 pwl(0 0 0.5n {vdd})" in text
+    assert "Vddref  vdd_ref 0  pwl(0 0 0.5n {vdd_ref})" in text
+    assert "  tran 5p 8n 0 5p uic" in text and "  tran 5p 86n 0 10p uic" in text
+    assert "  meas tran tx when v(a)=0.6 rise=1" in text
+    with pytest.raises(CrossingsError):
+        ramped(deck.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 1n {vdd})")
+               .replace("Vddref  vdd_ref 0  {vdd_ref}", ""))
+    with pytest.raises(CrossingsError):
+        ramped(DECK)
+
+
+def test_retime_with_top_rate_expects_four_runs():
+    text = RETIME + "fails = 0.000000e+00\nedge_to_last_ps = 9.9e+02\nworst_delay_ps = 3.4e+02\n"
+    result = read_log("retime", text, 4)
+    assert result["figures"]["edge_to_last_ps"][-1] == 990.0
+    with pytest.raises(CrossingsError):
+        read_log("retime", RETIME, 4)
+    with pytest.raises(CrossingsError):
+        read_log("retime", text)

@@ -11,6 +11,7 @@ C {iopin.sym} -600 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -180 0 0 {name=p3 lab=ck}
 C {ipin.sym} -600 -150 0 0 {name=p4 lab=en}
+C {ipin.sym} -600 -90 0 0 {name=p6 lab=ring_en}
 C {opin.sym} -600 -120 0 0 {name=p5 lab=gck}
 T {clock phases} -20 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=MPck1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -229,3 +230,38 @@ C {lab_pin.sym} 2320 470 2 0 {name=l157 sig_type=std_logic lab=gck}
 C {lab_pin.sym} 2280 500 0 0 {name=l158 sig_type=std_logic lab=gck_n}
 C {lab_pin.sym} 2320 530 2 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 500 2 0 {name=l160 sig_type=std_logic lab=vss}
+T {reset} 2780 -120 0 0 0.4 0.4 {}
+T {ring_en low holds the ring with ck low, so the latch is open and both
+flop outputs float (y precharged, clock device off). One small device on
+each output then sets en_s1n high and en_s2 low, the latch passes the low
+enable, and the first ring edge after ring_en rises finds the gate shut.
+A set output sees no fight while ck stays low, and each device only has
+to win against leakage over a reset of many ns, so all are near minimum
+width to keep the load on the flop outputs small.} 2780 -60 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 200 0 0 {name=MPrst l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 170 2 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 200 0 0 {name=l162 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 2880 230 2 0 {name=l163 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2880 200 2 0 {name=l164 sig_type=std_logic lab=vdd}
+T {drives one 0.15u gate} 3050 190 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 300 0 0 {name=MNrst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 270 2 0 {name=l165 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2840 300 0 0 {name=l166 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 2880 330 2 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 300 2 0 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 400 0 0 {name=MPs1_rst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 370 2 0 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 400 0 0 {name=l170 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 2880 430 2 0 {name=l171 sig_type=std_logic lab=en_s1n}
+C {lab_pin.sym} 2880 400 2 0 {name=l172 sig_type=std_logic lab=vdd}
+T {sets stage 1 to en = 0} 3050 390 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 500 0 0 {name=MNs2_rst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 470 2 0 {name=l173 sig_type=std_logic lab=en_s2}
+C {lab_pin.sym} 2840 500 0 0 {name=l174 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2880 530 2 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 500 2 0 {name=l176 sig_type=std_logic lab=vss}
+T {sets stage 2 to en = 0} 3050 490 0 0 0.25 0.25 {layer=8}
+C {capa.sym} 2880 620 0 0 {name=Cwring_en value=2f m=1}
+C {lab_pin.sym} 2880 590 2 0 {name=l177 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 2880 650 2 0 {name=l178 sig_type=std_logic lab=vss}
+T {wire estimate, ring_en across the cell} 3050 610 0 0 0.25 0.25 {layer=8}

@@ -23,6 +23,9 @@ T {ck} -76 -17 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=en dir=in}
 L 4 -100 10 -80 10 {}
 T {en} -76 3 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=ring_en dir=in}
+L 4 80 10 100 10 {}
+T {ring_en} 76 3 0 1 0.2 0.2 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=gck dir=out}
 L 4 80 -10 100 -10 {}
 T {gck} 76 -17 0 1 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {iopin.sym} -600 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -210 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -180 0 0 {name=p3 lab=ck}
 C {ipin.sym} -600 -150 0 0 {name=p4 lab=upd}
+C {ipin.sym} -600 150 0 0 {name=p14 lab=ring_en}
 C {ipin.sym} -600 -120 0 0 {name=p5 lab=band_in[6:0]}
 C {ipin.sym} -600 -90 0 0 {name=p6 lab=fine_in[6:0]}
 C {ipin.sym} -600 -60 0 0 {name=p7 lab=frac[1:0]}
@@ -46,6 +47,36 @@ C {lab_pin.sym} 80 300 2 0 {name=l16 sig_type=std_logic lab=vss}
 T {update synchroniser} 540 -120 0 0 0.4 0.4 {}
 T {upd toggles with the codes. Two flops resolve it,
 a third keeps the last value seen.} 540 -60 0 0 0.25 0.25 {layer=8}
+T {reset} 540 900 0 0 0.4 0.4 {}
+T {ring_en low holds the ring with ck low, so every flop output floats
+(y precharged, clock device off) and one small PMOS sets it with no fight.
+Set upd_s2 = 1 and upd_s3 = 0 make change high, so load is high and the
+code latches and the decoder follow ctrl's codes for as long as ring_en
+is low. The first rising edge closes them, and the settings shift through
+to upd_s2 = 0, upd_s3 = 1, which loads once more in the first low phase.
+The codes ctrl gives with ring_en may race the first edge, but from the
+second ring cycle on the ring runs on them, never on power-up codes.
+Each device only has to win against leakage over a reset of many ns, so
+all are at minimum width to keep the flop outputs light.} 540 960 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1234 0 0 {name=MPs1_rst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1204 2 0 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1234 0 0 {name=l179 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 640 1264 2 0 {name=l180 sig_type=std_logic lab=upd_s1n}
+C {lab_pin.sym} 640 1234 2 0 {name=l181 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1334 0 0 {name=MPs2_rst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1304 2 0 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1334 0 0 {name=l183 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 640 1364 2 0 {name=l184 sig_type=std_logic lab=upd_s2}
+C {lab_pin.sym} 640 1334 2 0 {name=l185 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1434 0 0 {name=MPs3_rst l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1404 2 0 {name=l186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1434 0 0 {name=l187 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 640 1464 2 0 {name=l188 sig_type=std_logic lab=upd_s3n}
+C {lab_pin.sym} 640 1434 2 0 {name=l189 sig_type=std_logic lab=vdd}
+C {capa.sym} 620 1560 0 0 {name=Cwring_en value=3f m=1}
+C {lab_pin.sym} 620 1530 0 0 {name=l190 sig_type=std_logic lab=ring_en}
+C {lab_pin.sym} 620 1590 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {wire estimate, ring_en to the three flops} 700 1550 0 0 0.25 0.25 {layer=8}
 C {retime_tspc.sym} 700 114 0 0 {name=xsync1}
 C {lab_pin.sym} 660 64 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 64 0 0 {name=l18 sig_type=std_logic lab=vss}

@@ -23,6 +23,9 @@ T {ck} -156 -67 0 0 0.2 0.2 {}
 B 5 -182.5 -42.5 -177.5 -37.5 {name=upd dir=in}
 L 4 -180 -40 -160 -40 {}
 T {upd} -156 -47 0 0 0.2 0.2 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=ring_en dir=in}
+L 4 0 -100 0 -80 {}
+T {ring_en} 4 -78 0 0 0.2 0.2 {}
 B 5 -182.5 -22.5 -177.5 -17.5 {name=band_in[6:0] dir=in}
 L 4 -180 -20 -160 -20 {}
 T {band_in[6:0]} -156 -27 0 0 0.2 0.2 {}
