@@ -157,7 +157,7 @@ XMlb0 0 b0  0 0 sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
 .control
 set num_threads=1
 let run = 0
-let runs = 3 + (ftop > 0)
+let runs = 3 + (ftop gt 0)
 while run < runs
   let fails = 0
   if run eq 0
@@ -193,7 +193,7 @@ while run < runs
     let i = i + 1
   end
   tran $tstep $tstop 0 $tstep uic
-  let vmid = v(vdd)[0]/2
+  let vmid = v(vdd)[length(v(vdd))-1]/2
   let fmhz = 1e-6/tck
   echo
   echo "ck at $&fmhz MHz"
@@ -362,7 +362,7 @@ while run < runs
       let t2 = t1 + 64*tck
       let av = -1
       meas tran av avg v(dn) from=$&t1 to=$&t2
-      let duty = 1 - av/v(vdd)[0]
+      let duty = 1 - av/(2*vmid)
       let err = duty - f/4
       echo "frac $&f: dith_n low for $&duty of 64 ck cycles"
       if abs(err) > 0.01

@@ -368,8 +368,13 @@ and each stands in signoff/pending.
        retime's power-up codes (up to 1.44 GHz at fast), so clk_tile can
        pulse while gate_en and lock are low.
      - serious
-     - Not built yet. Those paths are to be reset while ring_en is low.
-     - Listed in signoff/pending (powerup_reset).
+     - clock_gate sets its two enable flops to a low enable while ring_en
+       is low, and its latch, open while the stopped ring rests low, takes
+       that enable. retime sets its update synchroniser so that its code
+       latches follow ctrl's codes while ring_en is low and load once more
+       in the first ring cycle.
+     - make powerup (design note on the power-up reset): one clk_tile edge
+       with gate_en low on the cells before, none after, at fast.
    * - 35
      - The model woke only at N = 12 and relocked only among 6, 8 and 12,
        while the rows hold for any N, and the slow gear's limit cycle and

@@ -166,12 +166,13 @@ def test_droop_without_verdict_fails():
         read_droop("droop slow_cold: f_mhz_300=298.48\n")
 
 
-OSC = """row coverage_low, met on the schematic: 105.7 MHz (at most 300) at slow_cold
-row coverage_high, met on the schematic: 738.2 MHz (at least 600) at slow_cold
-row reach_low_fast_supply, met on the schematic: 127.6 MHz (at most 300) at slow_cold
-row reach_high_droop, met on the schematic: 712.3 MHz (at least 600) at slow_cold
-row band_overlap, missed: 0.84 % (at least 1) at slow_cold
-row fine_range, met on the schematic: 6.47 % (at least 4) at slow_cold
+OSC = """osc slow_bcs vdd=1.14: f_low_mhz=124.82, f_high_mhz=738.8, overlap_min_pct=0.84, fine_range_min_pct=6.43
+row coverage_low, met on the schematic: 105.7 MHz (at most 300) at slow_bcs vdd=1.14
+row coverage_high, met on the schematic: 738.2 MHz (at least 600) at slow_bcs vdd=1.14
+row reach_low_fast_supply, met on the schematic: 127.6 MHz (at most 300) at slow_bcs vdd=1.26
+row reach_high_droop, met on the schematic: 712.3 MHz (at least 600) at slow_bcs vdd=1.12
+row band_overlap, missed: 0.84 % (at least 1) at slow_bcs vdd=1.14
+row fine_range, met on the schematic: 6.47 % (at least 4) at slow_bcs vdd=1.14
 """
 
 
@@ -192,7 +193,7 @@ def test_osc_missing_or_garbled_row_fails():
     with pytest.raises(CrossingsError):
         read_rows(OSC.replace("738.2 MHz", "x MHz"), RING_NAMES)
     with pytest.raises(CrossingsError):
-        read_rows(OSC + OSC.splitlines()[1] + "\n", RING_NAMES)
+        read_rows(OSC + OSC.splitlines()[2] + "\n", RING_NAMES)
     with pytest.raises(CrossingsError):
         read_rows(OSC.replace("missed: 0.84", "failed: 0.84"), RING_NAMES)
 
