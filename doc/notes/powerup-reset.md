@@ -42,8 +42,9 @@ The power-up runs are given in Table 3. Both are schematic runs of 62 ns at fast
 |---|---|---|---|---|---|
 | build/powerup/old_cells | before the change | 1 / 1 | 1.287 V at 23.2 ns | 18 | 208 s |
 | build/powerup/new_cells | reset by ring_en | 0 / 0 | 0.053 V | 17 | 201 s |
+| build/powerup/old_cells_final | before the change, final deck | 1 / 1 | 1.287 V at 23.2 ns | 18 | 173 s |
 
-The old-cell run used the deck with a floor of 20 ring edges, which its 18 edges missed (fails = 3); the floor was then set to 10, which both runs clear. In the new-cell run en_s1n, en_s2 and en_lat sat at 1.26 V, 0 V and 0 V during the reset, retime's load strobe was high, and band bit 6 followed ctrl to 1 within 0.5 ns of ring_en.
+The first old-cell run used the deck with a floor of 20 ring edges, which its 18 edges missed (fails = 3). The floor was then set to 10, and the final deck on the old cells (run old_cells_final, the netlists of run old_cells) counted the same edge and failed its two edge checks (fails = 2), while the new cells pass (fails = 0). In the new-cell run en_s1n, en_s2 and en_lat sat at 1.26 V, 0 V and 0 V during the reset, retime's load strobe was high, and band bit 6 followed ctrl to 1 within 0.5 ns of ring_en.
 
 ### 4.2 Block testbenches
 
