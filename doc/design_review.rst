@@ -313,9 +313,10 @@ Once the logic, the model and the corners were built, the design was read
 again as built (controller, cells, benches and notes) for faults at limits,
 errors and mode changes, and the CI run and some controller cases were run
 beside it. Nothing else was simulated by that review. Its twelve findings
-are numbered 30 to 41 here. Findings 30, 31, 32, 34, 39, 40 and 41 are
-repairs of the controller and the ring-domain cells that are not built yet,
-and each stands in signoff/pending.
+are numbered 30 to 41 here. Findings 30, 31, 32, 34, 39 and 40 are
+repaired in the controller, the ring and the ring-domain cells, each with
+the case that showed it. Finding 41 is not built and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -352,10 +353,18 @@ and each stands in signoff/pending.
        measured step and two units slower, and the drift count takes a band
        difference at the measured step (design note on the band step
        measured at calibration). A hop across a carry whose step exceeds the
-       measured one by 6 units or more still loses lock.
+       measured one by 6 units or more still loses lock. Register 6 takes
+       the step with preset codes. In the ring cell each band switch is
+       driven from a latch that follows its band line only while its node
+       and the node two stages back are low, with a keeper, so every switch
+       turns in its own node's low phase (design note on the band hop).
      - Logic cases band_step_b27 to drift_after_hop_b35 (steps of 27 and 35
-       units, hops both ways, drift count across a hop); carry cases of 33,
-       43 and 25 units are listed misses where they lose lock; make band-hop.
+       units, hops both ways, drift count across a hop) and
+       band_hop_up_written_step; carry cases of 33, 43 and 25 units are
+       listed misses where they lose lock or move the ring faster. make
+       band-hop at typ, slow and fast: no switch turns while its node is
+       high, no runt, band 63 within 0.011 % after two hops (27 of 49
+       switches turned over a high node, and 0.072 %, on the cell before).
    * - 32
      - The code table and the drift base are refreshed from the code of every
        locked period, so after a sustained droop they hold the drooped code,

@@ -22,7 +22,7 @@ import numpy as np
 
 from jiastride.kit import fill_template, kit_spiceinit, ngspice_command
 from jiastride.measure import MeasureError, read_wrdata
-from jiastride.model_fit import (PROP_QUARTERS, codes_for, fit_law, held_periods, law_period,
+from jiastride.model_fit import (PROP_QUARTERS, band_step, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
 from jiastride.model_loop import (cycles_gained, first_fall, first_rise, held_high,
                                   largest_error_pct, lock_error_pct, recovery_time, spur_margin_db,
@@ -385,6 +385,12 @@ def fit_ring(work, vdd, grid, supply, loads):
 # Loop programs
 # ----------------------------------------------------------------------
 
+def preset_codes(params, n, vdd, fine_mid=64):
+    """Band, fine code and band step (fine units) that the presets write."""
+    band, fine = codes_for(params, n * FREF, vdd, fine_mid)
+    return band, fine, int(round(band_step(params, band, fine, vdd)))
+
+
 class Program:
     """Sequencer steps (model/sequencer.v) with the events to measure."""
 
@@ -417,7 +423,8 @@ class Program:
         self.levels()
         self.wait(2)
 
-    def preset(self, n, band, fine, first=False):
+    def preset(self, n, band, fine, step, first=False):
+        self.write(6, step)
         self.write(2, band)
         self.write(3, min(127, fine + PRESET_OFFSET))
         self.write(0, n)
@@ -734,13 +741,13 @@ def main():
         print(f"{'divider' if name.startswith('tc') else 'sa_flop'}_{name}_ps = {value:.2f}")
 
     params = fit_ring(work, vdd, grid, supply, loads)
-    codes = {n: codes_for(params, n * FREF, vdd) for n in N_ALL}
-    droop_codes = {n: codes_for(params, n * FREF, vdd, DROOP_FINE) for n in DROOP_N}
-    print("lock codes from the law: " + ", ".join(f"N = {n} band {band} fine {fine}"
-                                                  for n, (band, fine) in sorted(codes.items())))
-    print("droop run codes: " + ", ".join(f"N = {n} band {band} fine {fine}"
-                                          for n, (band, fine) in sorted(droop_codes.items())))
-    for n, (band, _) in list(codes.items()) + list(droop_codes.items()):
+    codes = {n: preset_codes(params, n, vdd) for n in N_ALL}
+    droop_codes = {n: preset_codes(params, n, vdd, DROOP_FINE) for n in DROOP_N}
+    print("lock codes from the law: " + ", ".join(f"N = {n} band {band} fine {fine} step {step}"
+                                                  for n, (band, fine, step) in sorted(codes.items())))
+    print("droop run codes: " + ", ".join(f"N = {n} band {band} fine {fine} step {step}"
+                                          for n, (band, fine, step) in sorted(droop_codes.items())))
+    for n, (band, _, _) in list(codes.items()) + list(droop_codes.items()):
         if not bands[0] <= band <= bands[-1]:
             raise BenchError(f"N = {n} falls on band {band}, outside the fitted bands")
 

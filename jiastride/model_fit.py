@@ -157,6 +157,15 @@ def fit_law(grid, supply, vnom):
 # Codes for a target
 # ----------------------------------------------------------------------
 
+def band_step(params, band, fine, vdd):
+    """Band step of the law in fine units at a code, mean of both neighbours."""
+    across = law_period(params, band + 1, fine, vdd) - law_period(params, band - 1, fine, vdd)
+    per_code = law_period(params, band, fine + 1, vdd) - law_period(params, band, fine, vdd)
+    if not per_code > 0 or not across > 0:
+        raise MeasureError(f"the law gives no band step at band {band}, fine {fine}")
+    return float(across / (2 * per_code))
+
+
 def codes_for(params, frequency, vdd, fine_mid=64):
     """Band and fine code that the law gives for a frequency.
 

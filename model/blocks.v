@@ -90,6 +90,7 @@ endmodule
 // ----------------------------------------------------------------------
 module retime_bhv #(parameter real TCQ = 0.05) (
     input            ck,
+    input            ring_en,
     input            upd,
     input      [6:0] band_in,
     input      [6:0] fine_in,
@@ -124,6 +125,31 @@ module retime_bhv #(parameter real TCQ = 0.05) (
             pgain_q  <= #(TCQ) pgain;
         end
     end
+
+    // While the ring is stopped the code latches follow ctrl, and the first
+    // low phase after the start loads once more, as the reset synchroniser
+    // of the cell does.
+    reg       start_load = 1'b0;
+
+    always @(ring_en or upd or band_in or fine_in or frac or pgain)
+        if (!ring_en) begin
+            band       = band_in;
+            fine_q     = fine_in;
+            frac_q     = frac;
+            pgain_q    = pgain;
+            upd_sync   = {upd, upd};
+            upd_seen   = upd;
+            start_load = 1'b1;
+        end
+
+    always @(negedge ck)
+        if (start_load) begin
+            start_load <= 1'b0;
+            band       <= #(TCQ) band_in;
+            fine_q     <= #(TCQ) fine_in;
+            frac_q     <= #(TCQ) frac;
+            pgain_q    <= #(TCQ) pgain;
+        end
 
     // proportional path
     always @(posedge ck)
@@ -216,7 +242,7 @@ module jiastride_loop_logic #(
     edge_count_bhv edge_count (.ck(ck), .en(ring_en), .strobe(strobe), .count(edges));
 
     retime_bhv retime (
-        .ck(ck), .upd(upd), .band_in(band_in), .fine_in(fine_in), .frac(frac),
+        .ck(ck), .ring_en(ring_en), .upd(upd), .band_in(band_in), .fine_in(fine_in), .frac(frac),
         .pgain(pgain), .early(early), .band(band), .fine_n(fine_n),
         .prop_n(prop_n), .dith_n(dith_n)
     );

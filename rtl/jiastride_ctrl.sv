@@ -133,6 +133,8 @@ module jiastride_ctrl (
   logic       start_request;
   logic       table_clear;
   logic       lol_clear;
+  logic [6:0] step_preset;
+  logic       step_write;
   logic [3:0] n_written;
   logic       n_running;
 
@@ -156,10 +158,13 @@ module jiastride_ctrl (
       start_request <= 1'b0;
       table_clear   <= 1'b0;
       lol_clear     <= 1'b0;
+      step_preset   <= 7'(BAND_GUESS);
+      step_write    <= 1'b0;
     end else begin
       start_request <= 1'b0;
       table_clear   <= 1'b0;
       lol_clear     <= 1'b0;
+      step_write    <= 1'b0;
       if (reg_we) begin
         case (reg_addr)
           3'd0: begin
@@ -178,6 +183,10 @@ module jiastride_ctrl (
           3'd3:    fine_preset <= reg_wdata[6:0];
           3'd4:    lol_clear   <= 1'b1;
           3'd5:    table_index <= reg_wdata[3:0];
+          3'd6: begin
+            step_preset   <= reg_wdata[6:0];
+            step_write    <= 1'b1;
+          end
           default: ;
         endcase
       end
@@ -777,6 +786,10 @@ module jiastride_ctrl (
     drift_next  = drift;
     if (table_store && table_valid[slot] && (!calibrate || revisit))
       drift_next = drift_found;
+
+    // Band step written with preset codes, in fine units
+    if (step_write)
+      band_step_next = {2'd0, step_preset} << 2;
 
     // Code sent
     if (state_next == TRACK) begin

@@ -9,7 +9,7 @@ from jiastride.measure import MeasureError
 from jiastride.model_bench import (DROOP_N, LOOP_STOP, N_ALL, N_RESET, PROGRAM_SIZE, RELOCK_STEPS,
                                    WAKE_RUNS, BenchError, Program, calibration_program, print_cases,
                                    table_program, wake_program)
-from jiastride.model_fit import (codes_for, fit_law, held_periods, law_period, load_weight,
+from jiastride.model_fit import (band_step, codes_for, fit_law, held_periods, law_period, load_weight,
                                  residual_pct)
 from jiastride.model_loop import (cycles_gained, held_high, largest_error_pct, lock_error_pct,
                                   recovery_time, spur_margin_db, step_starts, worst)
@@ -98,6 +98,15 @@ def test_codes_reach_the_target():
         band, fine = codes_for(LAW, frequency, VDD)
         assert 0 <= fine <= 127
         assert law_period(LAW, band, fine, VDD) * frequency == pytest.approx(1, abs=0.6 * 1.4e-12 * frequency)
+
+
+def test_band_step_in_fine_units():
+    assert band_step(LAW, 40, 64, VDD) == pytest.approx(39.4 / 1.4)
+    curved = dict(LAW, tb2=0.05e-12, tfb=0.01e-12)
+    slope = 39.4e-12 + 2 * 40 * 0.05e-12 + 0.01e-12 * 64
+    assert band_step(curved, 40, 64, VDD) == pytest.approx(slope / (1.4e-12 + 0.4e-12))
+    with pytest.raises(MeasureError):
+        band_step(dict(LAW, tb=-39.4e-12), 40, 64, VDD)
 
 
 def test_garbled_fit_input_fails():
@@ -239,7 +248,7 @@ def test_unmeasured_case_withholds_its_figure(capsys):
 
 
 def test_programs_cover_every_n():
-    codes = {n: (30, 60) for n in N_ALL}
+    codes = {n: (30, 60, 28) for n in N_ALL}
     programs = [table_program(codes)] + [wake_program(codes, targets) for targets in WAKE_RUNS]
     relocks, wakes = set(), []
     for program in programs:

@@ -235,6 +235,7 @@ module tb_logic;
   localparam logic [2:0] ADDR_STATUS     = 3'd4;
   localparam logic [2:0] ADDR_INDEX      = 3'd5;
   localparam logic [2:0] ADDR_TABLE_BAND = 3'd6;
+  localparam logic [2:0] ADDR_BAND_STEP  = 3'd6;   // write only
   localparam logic [2:0] ADDR_TABLE_FINE = 3'd7;
 
   localparam int  LOCK_LIMIT        = 1500;   // periods
@@ -1485,6 +1486,20 @@ module tb_logic;
       end
     end
     band_coef = 0.0356;
+
+    // Band step written with the presets. The last calibration measured 35
+    // units, the ring's step is now 20, and a hop with the written step
+    // must keep lock.
+    begin
+      bit good;
+      write_register(ADDR_BAND_STEP, 8'd20);
+      report("band_step_write", dut.band_step == 9'd80,
+             $sformatf("band step %.2f units after a write of 20", dut.band_step / 4.0));
+      write_register(ADDR_N, 8'd10);
+      restart_locked(good);
+      check_hop("band_hop_up_written_step", 1'b1, 1'b0);
+      supply_scale = 1.0;
+    end
 
     // Droop, recovery on the drooped supply, supply back, then a standby
     // and wake, or a write of N, within 2 us. The loaded codes must be

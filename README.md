@@ -66,7 +66,7 @@ The registers are listed in Table 1.
 | 3 | fine preset | fine code in use |
 | 4 | any value clears lol | lock, lol, range_err, gear |
 | 5 | table index (an N) | valid, stored fraction, index |
-| 6 | | stored band of the indexed N |
+| 6 | band step in fine units, for starts from preset codes (28 until written or calibrated) | stored band of the indexed N |
 | 7 | | stored fine code of the indexed N |
 
 A start with preset = 1 takes the preset band, fine code and gear and holds the

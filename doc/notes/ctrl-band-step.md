@@ -63,6 +63,7 @@ The model bench's calibration run from reset measured the steps of Table 3 at it
 | slow | 30 to 31 | 35.50 units | 35.54 units |
 | fast | 102 to 103 | 22.50 units | 22.57 units |
 
-The model bench's other runs start from presets, which never calibrate, so their hops use the reset step of 28 units. That is the ring law's step at typ, but 7 to 12 units short at slow and 5.5 units long at fast, so the hops of those runs at slow and fast are not those of a calibrated controller. In the wake run at fast a hop from band 84 to 85 falls in the wake at N = 7 with +2 % drift, which took 2.16 us with this change (run folder build/signoff/ctrl-model-fast) and 3.06 us with the fixed step of 20 (build/ctrl-modelcheck/old-fast, same fit). A register that presets the band step, written by the bench from the corner's fit, would let those runs hop as a calibrated controller does.
+The model bench's other runs start from presets, which never calibrate, so their hops use the reset step of 28 units. That is the ring law's step at typ, but 7 to 12 units short at slow and 5.5 units long at fast, so the hops of those runs at slow and fast are not those of a calibrated controller. In the wake run at fast a hop from band 84 to 85 falls in the wake at N = 7 with +2 % drift, which took 2.16 us with this change (run folder build/signoff/ctrl-model-fast) and 3.06 us with the fixed step of 20 (build/ctrl-modelcheck/old-fast, same fit). Register 6 now takes the band step in fine units with the presets; until it is written or calibrated the step is 28 units. The model bench writes the step of the fitted law at each preset's code (33 to 35 units at slow and 22 to 23 at fast in its runs), so its preset runs hop as a calibrated controller does. Case band_step_write checks the write, and band_hop_up_written_step hops with a written step of 20 on a ring whose step is 20, after a calibration that measured 35: it keeps lock and moves the ring 2.5 units slower, where with the step left at 35 it moved the ring 12.5 units faster and lost lock for 94 of 100 periods (logic testbench).
 
 The drift count takes a band difference of up to two bands exactly and counts a larger one as two. A multiplier of the band difference by the step cost about 300 more two-input gates in a generic synthesis (yosys, build/ctrl-synth) than the selection of one or two steps, and a difference of three bands between two stores needs a drift of about 6 %.
+
