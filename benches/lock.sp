@@ -5,7 +5,7 @@
 .include ../spice/jiastride_analog.spice
 .param divide_ratio = 10
 .param stop_time = 960n
-.param ref_high = 9.55n
+.param ref_high = 10.0n
 .csparam ratio_echo = {divide_ratio}
 .csparam supply_echo = {vdd}
 
@@ -17,9 +17,10 @@
 * loop converges.
 * The reference comes from a buffer on the vdd_ref supply, driven through
 * 200 ohm with 100 ps edges, as from a clock tree in the other domain.
-* Its high time of 9.55 ns (47.75 % duty) sets the ring's start, which
-* follows a falling edge, so that the first slow-gear decision falls
-* 0.025 ring cycle late of the lock phase. Starts 0.12 and 0.18 cycle off
+* Its high time of 10.0 ns sets the ring's start, which follows a falling
+* edge, so that the first slow-gear decision falls 0.025 ring cycle late
+* of the lock phase. retime's latches follow the presets while the ring is
+* stopped, so the ring runs on them from its first edge. Starts 0.12 and 0.18 cycle off
 * took 11 periods and more than 15 periods longer (design note on the
 * slow-gear start).
 vdd     vdd     0 pwl(0 0 10n {vdd})

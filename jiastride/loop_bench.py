@@ -73,16 +73,20 @@ TABLE_PERIODS = 10
 
 # Start phases. The ring phase at the first decision, in cycles from the
 # last rising ring edge, is set by the reference's high time, because the
-# ring starts on a falling edge. Each corner's transistor reference is
-# the earlier gear-0 run from ten fine steps slow (high time, phase at
-# the first decision), and a start at another code moves the phase by the
-# frequency difference over the time from the start to the decision.
+# ring starts on a falling edge. retime's latches follow the presets while
+# the ring is stopped, so the ring runs on them from its first edge. The
+# references of typ and fast are the return runs of this bench on that
+# retime (high time, phase at the first decision); that of slow is placed
+# from them with the ring starting 1.13 ns after the falling edge, against
+# 0.88 ns at typ and 0.68 ns at fast. A start at another code moves the
+# phase by the frequency difference over the time from the start to the
+# decision.
 # The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
 # the limit run starts. The return run starts 0.08 to 0.3 cycle early of
 # it, and so that the slow ring in the two settle periods before never
 # brings a reference edge within 0.05 cycle of a rising ring edge, where
 # the edge count's sample races its change.
-REFERENCE = {"typ": (9.92e-9, 0.178), "slow": (11.21e-9, 0.199), "fast": (10.50e-9, 0.172)}
+REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.218e-9, 0.700), "fast": (11.248e-9, 0.934)}
 RETURN_PHASE = {"typ": 0.78, "slow": 0.70, "fast": 0.80}
 LOCK_PHASE = {"typ": 0.58, "slow": 0.62, "fast": 0.56}
 START_LAG = 3e-9            # from the falling edge until retime loads the presets
@@ -765,9 +769,10 @@ def main():
     grid, loads, ring_seconds = measure_local(work, vdd)
     params = fit_local(work, vdd, grid, loads)
     bands = sorted({int(row[0]) for row in grid})
-    band, lock_fine = codes_for(params, N * FREF, vdd)
-    if not bands[0] <= band <= bands[-1]:
-        raise BenchError(f"N = {N} falls on band {band}, outside the held bands")
+    try:
+        band, lock_fine = codes_for(params, N * FREF, vdd, bands=range(bands[0], bands[-1] + 1))
+    except MeasureError as error:
+        raise BenchError(f"N = {N} falls outside the held bands {bands[0]} to {bands[-1]}") from error
     fine = lock_fine + OFFSET
     if fine > 127 or lock_fine < 0:
         raise BenchError(f"the preset fine code {fine} is outside the array")

@@ -166,17 +166,18 @@ def band_step(params, band, fine, vdd):
     return float(across / (2 * per_code))
 
 
-def codes_for(params, frequency, vdd, fine_mid=64):
+def codes_for(params, frequency, vdd, fine_mid=64, bands=range(128)):
     """Band and fine code that the law gives for a frequency.
 
     The band is the one whose code lies nearest the middle of the fine
-    range, as the controller's search leaves it.
+    range, as the controller's search leaves it. A law fitted over a few
+    bands is searched over those bands only.
     """
     if not frequency > 0:
         raise MeasureError("target frequency must be positive")
     period = 1 / frequency
     best = None
-    for band in range(128):
+    for band in bands:
         at_zero = law_period(params, band, 0, vdd)
         per_code = law_period(params, band, 1, vdd) - at_zero
         if per_code <= 0:

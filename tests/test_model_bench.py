@@ -109,6 +109,16 @@ def test_band_step_in_fine_units():
         band_step(dict(LAW, tb=-39.4e-12), 40, 64, VDD)
 
 
+def test_codes_of_a_local_law_stay_in_its_bands():
+    # A local law with a strong curvature that bends back beyond its bands
+    local = dict(LAW, t0=1147.364e-12, tb=103.9788e-12, tb2=-2538.9951e-15, tf=1.7083e-12,
+                 tfb=9.3043e-15, kv=0.0)
+    band, _ = codes_for(local, 500e6, VDD, bands=range(8, 11))
+    assert band == 9
+    with pytest.raises(MeasureError):
+        codes_for(local, 300e6, VDD, bands=range(8, 11))
+
+
 def test_garbled_fit_input_fails():
     grid, supply = points(LAW)
     with pytest.raises(MeasureError):

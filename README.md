@@ -22,7 +22,7 @@ ngspice through d_cosim and Icarus Verilog.
                                ▲                               │              │ update toggle
                                │ ck_loop                       └─► retime ◄───┘ (ring-clocked)
                               ring ◄── band, fine thermometer, proportional and dither loads
-                               │ ck_loop ─► edge_count ─ Johnson count ─► ctrl (sampled on ref_clk)
+                               │ ck_loop ─► edge_count ─ Johnson count ─► ctrl (captured at the divider's strobe)
                                │ ck_out                      ring_en (direct from ctrl)
                                └─► clock_gate ─► out_buf ─► clk_tile (200 fF)
 ```
@@ -39,7 +39,9 @@ ring edge.
 
 Because the detector wraps every ring cycle, a slipping phase gives balanced
 decisions. A four-flop Johnson counter of rising ring edges (edge_count) is
-therefore sampled on every reference edge. The controller sums the edges counted
+therefore captured in the ring domain, on the second ring edge after each
+restart (the fall of the divider's load strobe), and taken by the controller
+on every reference edge, when it has been stable for most of a period. The controller sums the edges counted
 less N over its lock window, and the sum telescopes to the last sample less the
 first, so it never wraps and is exact to one edge. Lock needs that sum to be zero
 besides the run and balance tests, and is held while it stays zero. A cycle
@@ -52,10 +54,20 @@ ring-edge count, and section 3).
 
 At reset the controller calibrates every N from 6 to 12 in turn (band search,
 acquisition gears, slow gear, lock) and stores each N's band and integral code,
-then runs the requested N. A write of N or a wake from standby loads that N's
-stored codes, corrected by the drift the running N has seen since they were
-stored, and acquires from the first acquisition gear. The clock is gated until
-lock is asserted, and standby gates it one period before it stops the ring.
+then runs the requested N, in about 31 us. At its first N it also measures the
+band step in fine units, by a hop to the neighbouring band and a relock there,
+and after every further N it relocks that first N, so that drift during the
+calibration is booked to the entries stored before it. Band hops move the fine
+code by the measured step and two units slower. A write of N or a wake from
+standby loads that N's stored codes, corrected by the drift the running N has
+seen since they were stored, and acquires from the first acquisition gear. A
+write of the N already running changes nothing. An entry is stored over the
+first lock window of a start and afterwards only once lock has been held for
+2048 periods, so a relock on a drooped supply is not remembered. The clock is
+gated until lock is asserted, and standby gates it one period before it stops
+the ring. While ring_en is low, clock_gate holds its enable path shut and
+retime's code latches follow the controller's codes, so no edge reaches
+clk_tile at power-up and the ring starts on the controller's codes.
 The registers are listed in Table 1.
 
 | Address | Write | Read |
@@ -70,7 +82,8 @@ The registers are listed in Table 1.
 | 7 | | stored fine code of the indexed N |
 
 A start with preset = 1 takes the preset band, fine code and gear and holds the
-band (no band hops), as for bring-up and for the whole-loop testbench. With bit 5
+band (no band hops), as for bring-up and for the whole-loop testbench. Such a
+start does not calibrate, so the band step is written with the presets. With bit 5
 set it also holds the gear, which the loop bench uses to compare the model with
 the transistors in the widest gear.
 
@@ -105,9 +118,11 @@ one figure for each case, the table gives the worst case.
 | Logic testbench (logic_bench, logic_cases) | 0 failures in 50 cases, 1 listed miss | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
-The whole-loop run starts from standby with band 25 and fine 58 preset in the slow
-gear at N = 10, 0.12 % fast of target without the proportional load. The
-reference's high time of 9.55 ns places the first slow-gear decision 0.025 ring
+The whole-loop run starts from standby with band 25 and fine 59 preset in the slow
+gear at N = 10, 1.6 fine units fast of the lock point without the proportional
+load (fine 58 on the ring before its node-gated band switches, which runs
+0.094 % slower at that code). The
+reference's high time of 10.0 ns places the first slow-gear decision 0.025 ring
 cycle from the lock phase. Lock can be asserted at 0.80 us at the earliest, after
 the 32-decision window. Starts 0.12 and 0.18 cycle from the lock phase locked
 11 periods later and not within 1.1 us (design note on the slow-gear start), so
@@ -151,8 +166,9 @@ with the fitted model started from the same phase. The limit run then starts the
 slow gear at the core's own lock code, and its last five of eight periods give
 the dither. A register write then restarts the slow gear four units slow, and the
 ten periods after it must each count N ring edges and step the integral up.
-Every reference edge of those runs stayed at least 0.1 cycle from a rising ring
-edge, so the count's sampling race of `signoff/pending` did not occur. The
+The edge count is captured in the ring domain, so no reference phase can make
+the controller read a changing count (design note on the capture of the
+ring-edge count). The
 dither at slow stays over 8 ps after a second attempt with a smaller
 proportional gain at N = 10, which was reverted (design note on the dither at
 slow).
@@ -172,12 +188,19 @@ before preset starts took the gear rule of starts from stored codes. `make
 crossings` runs each block's shortest bench at four crossings of the ranges; the
 results and the two open findings are in the design note on the crossings.
 
-`make band-hop` runs the hop from band 63 to 64 and back on the analog core. On
-the present ring cell no runt reaches clk_tile, but 27 of the 49 band switches
-turn while their node is high at typ, which moves the hop cycle's period by up
-to 5.8 % and leaves band 63 0.072 % slower after two hops; a trial with
-node-gated switch gates and the band step in fine units are in the design note on
-the band hop and in `signoff/pending`.
+`make band-hop` runs the hop from band 63 to 64 and back on the analog core. In
+the ring cell every band switch is driven from a latch that follows its band
+line only while its node and the node two stages back are low, with a keeper.
+At typ, slow and fast no switch turned while its node was high, no runt reached
+clk_tile, the hop cycle's period moved by at most 0.80 % (the hop's own
+frequency step) and band 63 came back within 0.011 % after two hops, where the
+cell with direct band lines turned 27 of 49 switches over a high node, moved the
+period by up to 5.8 % and left band 63 0.072 % slower (design note on the band
+hop, schematic). The same runs put the 63/64 band step at 34.1, 43.8 and 25.4
+fine units. `make powerup` starts the analog core from a supply ramp at fast
+with gate_en low and counts clk_tile edges: none, where the cells before the
+power-up reset gave one (design note on the power-up reset, 201 s of one
+core).
 
 Table 4 gives the figures of the block testbenches in `benches/`, run by hand on
 the schematic netlists at the corner named. They are design checks, not rows of
@@ -198,7 +221,7 @@ the specification.
 | out_buf duty added into 200 fF at 600 MHz | -0.04 / -0.24 / 0.00 % | `out_buf_tb.sp`, typ / slow / fast | schematic |
 | out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
 | Behavioural loop, N = 10, fine preset 52 in the slow gear: lock after ring start | 79 periods, mean error 0.0007 % | `make model-loop`, typ fit, before the edge count | model |
-| edge_count: count at 150 MHz and 1.4 GHz, sample off by at most one | 0 of 212 checks failed at each corner | `edge_count_tb.sp`, typ / slow / fast | schematic |
+| edge_count: captured count read on ref_clk with the reference edge stepped over a ring cycle in 20 phases, at 150 MHz, 600 MHz and 1.4 GHz | 0 of 66 misread at each corner (the first cell misread 1 of 22 at 150 MHz at typ and fast) | `edge_count_tb.sp`, typ / slow / fast | schematic |
 
 
 ## 4 Verification time
@@ -266,7 +289,8 @@ On a fresh machine, two commands set up and run everything:
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
 `make band-hop` the 63/64 band hop on the analog core at three corners (each
-run once, outside CI), `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
+run once, outside CI), `make powerup` the power-up bench of the analog core at
+fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus.
 
 ## 6 Files
@@ -275,7 +299,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (ring, ref_rx, divider, sa_flop, retime, clock_gate, out_buf) |
+| `xschem/` | leaf cells (ring, ref_rx, divider, sa_flop, retime, clock_gate, out_buf, edge_count) |
 | `spice/` | hand-written assembly of the analog core |
 | `rtl/` | controller, gain table and co-simulation wrapper |
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |

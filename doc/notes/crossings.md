@@ -29,7 +29,7 @@ The divider runs its 750 MHz count checks (mode 1), which are the shorter of its
 
 ## 2 Results
 
-The runs of this section were made with the cells that are reset by ring_en (design note on the power-up reset), in build/crossings/BLOCK/CROSSING. They were started as parts of `python3 -m jiastride.crossings` with `--blocks` and `--crossings` subsets and one process each, one part at a time until two cores were free and two after, so at most two ngspice processes ran at once. The whole `make crossings` was not run, because it did not fit the time available. `python3 -m jiastride.crossings --collect --table collected` wrote the combined table to `build/crossings/collected.md`, where every job not run reads 'not run'. Table 3 gives the results. Every count is the testbench's own or the row's verdict, and every figure is from the schematic.
+The runs of this section were made with the cells that are reset by ring_en (design note on the power-up reset) and with the ring cell before its node-gated band switches, in build/crossings/BLOCK/CROSSING. The osc bench on the node-gated ring at typ, slow and fast moved its figures by at most 0.6 % (design note on the band hop), and the ring at the crossings was not run again. They were started as parts of `python3 -m jiastride.crossings` with `--blocks` and `--crossings` subsets and one process each, one part at a time until two cores were free and two after, so at most two ngspice processes ran at once. The whole `make crossings` was not run, because it did not fit the time available. `python3 -m jiastride.crossings --collect --table collected` wrote the combined table to `build/crossings/collected.md`, where every job not run reads 'not run'. Table 3 gives the results. Every count is the testbench's own or the row's verdict, and every figure is from the schematic.
 
 | Block | Checks | slow_cold | fast_hot | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|
