@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -277,76 +278,39 @@ def run_deck(block, crossing, shunt=False, out=OUT):
 # Ring benches through signoff
 # ----------------------------------------------------------------------
 # Each runs through signoff sim on a configuration whose one corner is
-# the crossing, with its rows copied from the limits file. The osc rows
-# set their own supply, so they do not follow the crossing's vdd.
+# the crossing, with its rows taken from the locked limits file. The osc
+# rows set their own supply, so they do not follow the crossing's vdd.
 
-DROOP_ROW = """
-[[spec]]
-name   = "droop_stretch"
-figure = "droop.stretch_pct"
-min    = 3
-unit   = "%"
-about  = "period increase within three cycles of a 60 mV supply step down with a 1 ns edge"
-"""
+LIMITS = ROOT / "signoff" / "jiastride.limits.toml"
 
-OSC_ROWS = """
-[[spec]]
-name   = "coverage_low"
-figure = "osc.f_low_mhz"
-max    = 300
-unit   = "MHz"
-about  = "lowest frequency reached, slowest band and full fine load, at 1.14 V"
-at     = {vdd = 1.14}
 
-[[spec]]
-name   = "coverage_high"
-figure = "osc.f_high_mhz"
-min    = 600
-unit   = "MHz"
-about  = "highest frequency reached, fastest band and no fine load, at 1.14 V"
-at     = {vdd = 1.14}
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise CrossingsError(f"limit value {value!r} cannot be written")
 
-[[spec]]
-name   = "reach_low_fast_supply"
-figure = "osc.f_low_mhz"
-max    = 300
-unit   = "MHz"
-about  = "lowest frequency reached at 1.26 V"
-at     = {vdd = 1.26}
 
-[[spec]]
-name   = "reach_high_droop"
-figure = "osc.f_high_mhz"
-min    = 600
-unit   = "MHz"
-about  = "highest frequency reached at 1.12 V"
-at     = {vdd = 1.12}
-
-[[spec]]
-name   = "band_overlap"
-figure = "osc.overlap_min_pct"
-min    = 1
-unit   = "%"
-about  = "least overlap of adjacent bands among the bands that serve 300 to 600 MHz, at 1.14 V"
-at     = {vdd = 1.14}
-
-[[spec]]
-name   = "fine_range"
-figure = "osc.fine_range_min_pct"
-min    = 4
-unit   = "%"
-about  = "least fine tuning range among the bands that serve 300 to 600 MHz, at 1.14 V"
-at     = {vdd = 1.14}
-"""
-
-FINE_ROW = """
-[[spec]]
-name   = "fine_step"
-figure = "fine.step_max_pct"
-max    = 0.15
-unit   = "%"
-about  = "largest single fine step over every code of the bands that serve 300 and 600 MHz"
-"""
+def limit_rows(names, limits=LIMITS):
+    """The named [[spec]] rows of the limits file, as TOML text."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text())["spec"]}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CrossingsError(f"limits file {limits} not read: {error}") from error
+    text = ""
+    for name in names:
+        if name not in rows:
+            raise CrossingsError(f"no row {name} in {limits}")
+        text += "\n[[spec]]\n" + "".join(f"{key:6} = {toml_value(value)}\n"
+                                         for key, value in rows[name].items())
+    return text
 
 
 @dataclass(frozen=True)
@@ -354,16 +318,15 @@ class RingBench:
     bench: str
     command: str
     minutes: int
-    rows: str
     names: tuple
 
 
 RING_BENCHES = {
-    "ring": RingBench("droop", "python3 -m jiastride.droop", 20, DROOP_ROW, ("droop_stretch",)),
-    "osc": RingBench("osc", "python3 -m jiastride.osc", 30, OSC_ROWS,
+    "ring": RingBench("droop", "python3 -m jiastride.droop", 20, ("droop_stretch",)),
+    "osc": RingBench("osc", "python3 -m jiastride.osc", 30,
                      ("coverage_low", "coverage_high", "reach_low_fast_supply", "reach_high_droop",
                       "band_overlap", "fine_range")),
-    "fine": RingBench("fine", "python3 -m jiastride.fine_bench", 30, FINE_ROW, ("fine_step",)),
+    "fine": RingBench("fine", "python3 -m jiastride.fine_bench", 30, ("fine_step",)),
 }
 
 
@@ -395,7 +358,7 @@ name    = "{bench.bench}"
 command = "{bench.command}"
 cell    = "ring"
 minutes = {bench.minutes}
-""" + bench.rows
+""" + limit_rows(bench.names)
 
 
 def droop_config(crossing):

@@ -4,7 +4,8 @@
 import pytest
 
 from jiastride.crossings import (CROSSINGS, CrossingsError, corner_deck, ramped, read_droop,
-                                 read_log, read_rows, ring_config, shunted, top_rate, verdict)
+                                 limit_rows, read_log, read_rows, ring_config, shunted, top_rate,
+                                 verdict)
 
 DECK = """* t
 .lib cornerMOSlv.lib mos_tt
@@ -248,3 +249,20 @@ def test_retime_with_top_rate_expects_four_runs():
         read_log("retime", RETIME, 4)
     with pytest.raises(CrossingsError):
         read_log("retime", text)
+
+
+def test_rows_come_from_the_limits_file(tmp_path):
+    import tomllib
+    text = limit_rows(("reach_high_droop", "fine_step"))
+    rows = tomllib.loads(text)["spec"]
+    assert [row["name"] for row in rows] == ["reach_high_droop", "fine_step"]
+    assert rows[0]["min"] == 600 and rows[0]["at"] == {"vdd": 1.12}
+    assert rows[1]["max"] == 0.15
+    with pytest.raises(CrossingsError):
+        limit_rows(("no_such_row",))
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(CrossingsError):
+        limit_rows(("fine_step",), garbled)
+    with pytest.raises(CrossingsError):
+        limit_rows(("fine_step",), tmp_path / "missing.toml")
