@@ -340,8 +340,11 @@ signoff/pending.
        flop, which keeps the count's latency.
      - edge_count_tb.sp with the reference edge stepped over a ring cycle
        in 20 phases at 150 MHz, 600 MHz and 1.4 GHz, at typ, slow and
-       fast; the first cell misread at typ. Bench loop at typ. Design note
-       on the capture of the ring-edge count.
+       fast; the first cell misread at typ. Bench loop at typ, slow and
+       fast in the CI run of 8a121d3: no edge-count move of the integral in
+       the return runs on transistors or the model, and N edges in every
+       period of the ten-period runs. Design note on the capture of the
+       ring-edge count.
    * - 31
      - A band hop moves the fine code by a constant 20 units, while the ring
        cell's band step is 27 to 28 units on average and 33, 43 and 25 at

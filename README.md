@@ -92,30 +92,30 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit b42aed6, on the schematic netlists. Where a bench prints
+clean clone of commit 8a121d3, on the schematic netlists. Where a bench prints
 one figure for each case, the table gives the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error -0.0052 % | | | lock | schematic |
-| Lowest frequency at 1.14 V (coverage_low) | 147.0 MHz | 105.7 MHz | 205.5 MHz | osc | schematic |
-| Highest frequency at 1.14 V (coverage_high) | 937.6 MHz | 738.2 MHz | 1183.3 MHz | osc | schematic |
-| Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.8 MHz | 127.6 MHz | 249.4 MHz | osc | schematic |
-| Highest frequency at 1.12 V (reach_high_droop) | 903.4 MHz | 712.3 MHz | 1140.7 MHz | osc | schematic |
-| Least band overlap at 1.14 V (band_overlap) | 4.17 % | 4.41 % | 3.84 % | osc | schematic |
-| Least fine range at 1.14 V (fine_range) | 5.40 % | 6.47 % | 4.67 % | osc | schematic |
-| Largest fine step (fine_step) | 0.0955 % | 0.127 % | 0.0761 % | fine | schematic |
+| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error 0.0113 % | | | lock | schematic |
+| Lowest frequency at 1.14 V (coverage_low) | 147.0 MHz | 105.7 MHz | 205.6 MHz | osc | schematic |
+| Highest frequency at 1.14 V (coverage_high) | 941.3 MHz | 741.0 MHz | 1188.3 MHz | osc | schematic |
+| Lowest frequency at 1.26 V (reach_low_fast_supply) | 178.9 MHz | 127.6 MHz | 249.5 MHz | osc | schematic |
+| Highest frequency at 1.12 V (reach_high_droop) | 906.9 MHz | 715.0 MHz | 1145.4 MHz | osc | schematic |
+| Least band overlap at 1.14 V (band_overlap) | 4.18 % | 4.37 % | 3.85 % | osc | schematic |
+| Least fine range at 1.14 V (fine_range) | 5.40 % | 6.48 % | 4.68 % | osc | schematic |
+| Largest fine step (fine_step) | 0.0942 % | 0.119 % | 0.0798 % | fine | schematic |
 | Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.101 % | | | fine | schematic |
-| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.85 % | 11.54 % | 9.63 % | droop | schematic |
+| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.88 % | 11.55 % | 9.63 % | droop | schematic |
 | Ten slow-gear periods from four units slow: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | loop | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 7.48 ps | 10.29 ps (not met) | 6.46 ps | loop | schematic |
-| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 7.45 % | 17.93 % | 3.09 % | loop | model and schematic |
-| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0074 % | 1, 0.0115 % | 1, 0.0066 % | model | model |
-| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 2.44 to 3.78 us | 2.01 to 2.89 us | 3.16 to 4.74 us | model | model |
-| Model: longest relock after a write of N, nine steps (relock_n) | 1.67 us | 1.61 us | 1.69 us | model | model |
-| Model: longest wake, every N with +2 % and -2 % drift (relock_wake) | 2.10 us (not met) | 2.00 us | 3.06 us (not met) | model | model |
-| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 33.6 dB | 36.0 dB | 36.2 dB | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 50 cases, 1 listed miss | | | logic | RTL |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 8.60 ps (not met) | 9.78 ps (not met) | 5.69 ps | loop | schematic |
+| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 5.78 % | 14.43 % | 4.74 % | loop | model and schematic |
+| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0091 % | 1, 0.0119 % | 1, 0.0075 % | model | model |
+| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 2.47 to 3.57 us | 1.78 to 3.44 us (not met) | 3.36 to 4.72 us | model | model |
+| Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.79 us | 1.67 us | 2.49 us (not met) | model | model |
+| Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.26 us (not met) | 2.82 us (not met) | 2.52 us (not met) | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 40.2 dB | 38.6 dB | 38.2 dB | model | model |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 76 cases, 4 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 25 and fine 59 preset in the slow
@@ -137,11 +137,16 @@ d_cosim. It runs the 20 mV droop at every N from 6 to 12, wakes at every N with
 +2 % and -2 % drift, and writes of N that reach every N, and it prints each
 case's figure under the row's name, so that every case is judged against both
 limits of its row. A case that cannot be measured withholds every value of its
-figure, with a line that names it, so its row fails. Since the wakes run at
-every N, six of the 42 wakes missed 2 us: one at typ (N = 9, -2 %, 2.10 us) and
-five at fast (up to 3.06 us at N = 7, +2 %), where the wakes at N = 12 alone read
-1.82 and 1.90 us before (design note on the wakes at every N). At slow the longest wake is 2.00 us and the droop
-return at N = 10 is 2.01 us, against its floor of 2 us. The ring model places
+figure, with a line that names it, so its row fails. It also calibrates from
+reset with a 2 % drift step during the calibration and then writes every N, and
+wakes at N = 12 after a droop, recovery and the supply's return. With the
+node-gated ring, the captured edge count and the measured band step, two wakes
+at typ, two at slow and seven at fast miss 2 us (longest 2.26, 2.82 and 2.52 us,
+design note on the wakes at every N), the droop return at slow falls under its
+2 us floor at N = 10 and N = 9 (1.78 and 1.96 us, design note on the droop floor
+at slow), and the calibration's relock from N = 6 to 7 at fast takes 2.49 us.
+The wake after a droop takes 1.0 to 1.4 us, where the controller that stored
+the drooped code took 1.8 to 2.2 us on the same fits. The ring model places
 its own time points, finely only at the ring's and the reference's edges
 (design note on the model's run time).
 
@@ -150,13 +155,13 @@ figure of the datasheet. No row judges it. The cycles are counted against a
 500 MHz clock, the overspeed is the largest 16-period mean frequency error after
 the supply returns, and the cycles paid back are counted over the 10 us after it.
 The integral code winds up while the supply is low, so the ring pays back most
-or all of the lost cycles after the droop, and more than all of them at slow.
+or all of the lost cycles after the droop, and more than all of them at typ and slow.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Cycles lost during the droop | 42.6 | 43.8 | 38.9 |
-| Overspeed after the supply returns | 2.47 % | 3.11 % | 1.94 % |
-| Cycles paid back over 10 us | 42.6 | 66.5 | 33.9 |
+| Cycles lost during the droop | 42.6 | 44.0 | 38.8 |
+| Overspeed after the supply returns | 2.48 % | 3.15 % | 1.99 % |
+| Cycles paid back over 10 us | 52.9 | 64.4 | 37.9 |
 
 The loop bench fits the ring near the lock code of N = 10 and runs two
 whole-loop decks on transistors. The return run starts ten fine units slow in
@@ -226,32 +231,39 @@ the specification.
 
 ## 4 Verification time
 
-`.ci/run` on a clean clone of b42aed6 beside the locked limits, with an empty
-HOME and CI=true on 8 cores, took 56 minutes and 31 seconds (3391 s) and ended in SIGNOFF
-OPEN with every failing row in `signoff/pending`: 20 of the 31 items of its
-spec check passed, and the three planted faults were caught in 346 s. signoff
-starts one run a core in the order of the limits file's rows, so the whole-loop
-lock and the loop and model benches start first and the ring benches fill the
-other cores. The loop bench
-at fast was the longest run. Table 5 gives the wall time in minutes of every
-run of that CI run, from its run folder. Each run uses one core, except the model bench,
-which runs up to four ngspice processes, all but the first at the lowest
-priority. Its core time is the sum of its processes' run times, which on the
-loaded machine includes their waits.
+`.ci/run` on a clean clone of 8a121d3 beside the locked limits, with an empty
+HOME and CI=true on 8 cores, took 64 minutes and 20 seconds (3860 s). Its spec
+check ended OPEN with every failing row in `signoff/pending` (18 of 31 items
+passed), and the planted faults took 922 s: two were caught, and the droop fault
+(fine elements at minimum length) could catch nothing because its row,
+droop_recovery, already fails at slow, so that run ended in SIGNOFF FAIL on the
+faults item alone. That fault is now listed in `signoff/pending`, and `signoff
+run --only faults` on the next commit is recorded in the design note on the
+droop floor at slow. signoff starts one run a core in the order of the limits
+file's rows, so the whole-loop lock and the loop and model benches start first
+and the ring benches fill the other cores. Table 5 gives the wall time in
+minutes of every run of that CI run, from the first to the last file of its run
+folder. Each run uses one core, except the model bench, which runs up to four
+ngspice processes, all but the first at the lowest priority.
 
 | Bench | typ | slow | fast | Other runs | Core-minutes |
 |---|---|---|---|---|---|
-| lock | 44.7 | | | | 44.7 |
-| loop | 43.0 | 34.4 | 50.3 | | 127.7 |
-| model (wall, with its processes' time in the last column) | 12.2 | 10.9 | 14.9 | | 110.5 |
-| fine | 8.8 | 5.3 | 9.3 | five mismatch samples at typ, 6.7 to 8.2 each | 59.8 |
-| osc at 1.12, 1.14 and 1.26 V | 2.1, 4.2, 3.0 | 1.5, 2.7, 2.7 | 2.7, 3.1, 2.9 | | 24.9 |
-| droop | 0.9 | 0.8 | 1.3 | | 3.0 |
+| lock | 41.5 | | | | 41.5 |
+| loop | 40.3 | 29.8 | 43.8 | | 113.9 |
+| model (wall) | 10.4 | 9.2 | 13.9 | | 33.5 of wall, up to four processes |
+| fine | 12.5 | 9.7 | 15.7 | five mismatch samples at typ, 12.5 to 13.9 each | 102.8 |
+| osc at 1.12, 1.14 and 1.26 V | 3.8, 7.5, 8.3 | 3.6, 5.6, 7.3 | 3.1, 9.0, 5.6 | | 53.8 |
+| droop | 2.2 | 1.6 | 1.1 | | 4.9 |
 | logic and reset | | | | 0.3 | 0.3 |
-| faults (osc at three corners, model at three corners, logic) | | | | 5.8 wall | about 17 |
-| Total | | | | | about 388 |
+| faults (osc and model at three corners, logic) | | | | 15.4 wall | |
 
-CI of the tree before these changes (ec87006) ran for 104 minutes, and a later run
+The ring's node-gated band switches add 464 devices to the ring cell, so the
+osc and fine benches take two to three times as long as before, and their time
+limits in `signoff/jiastride.toml` were raised from 10 and 15 minutes to 20 and
+25 (listed in `signoff/pending`). The run of b42aed6 before these changes took
+56 minutes and 31 seconds.
+
+CI of an earlier tree (ec87006) ran for 104 minutes, and a later run
 of it used about 655 minutes of processor time. The loop bench is over the
 25 minutes of one core that a bench may take at a corner, and the total is over
 the 240 core-minutes aimed at for a machine of two cores; both stand in
