@@ -237,9 +237,8 @@ check ended OPEN with every failing row in `signoff/pending` (18 of 31 items
 passed), and the planted faults took 922 s: two were caught, and the droop fault
 (fine elements at minimum length) could catch nothing because its row,
 droop_recovery, already fails at slow, so that run ended in SIGNOFF FAIL on the
-faults item alone. That fault is now listed in `signoff/pending`, and `signoff
-run --only faults` on the next commit is recorded in the design note on the
-droop floor at slow. signoff starts one run a core in the order of the limits
+faults item alone. That fault is now listed in `signoff/pending`; no full
+`.ci/run` was made on the commit that lists it. signoff starts one run a core in the order of the limits
 file's rows, so the whole-loop lock and the loop and model benches start first
 and the ring benches fill the other cores. Table 5 gives the wall time in
 minutes of every run of that CI run, from the first to the last file of its run
