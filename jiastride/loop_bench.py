@@ -83,13 +83,11 @@ TABLE_PERIODS = 10
 # decision.
 # The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
 # the limit run starts. The return run starts 0.08 to 0.3 cycle early of
-# it, and so that the slow ring in the two settle periods before never
-# brings a reference edge within 0.05 cycle of a rising ring edge, where
-# the edge count's sample races its change.
+# it.
 REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.218e-9, 0.700), "fast": (11.248e-9, 0.934)}
 RETURN_PHASE = {"typ": 0.78, "slow": 0.70, "fast": 0.80}
 LOCK_PHASE = {"typ": 0.58, "slow": 0.62, "fast": 0.56}
-START_LAG = 3e-9            # from the falling edge until retime loads the presets
+START_LAG = 3e-9            # only scales the phase of a start at another code
 HIGH_RANGE = (9.2e-9, 11.8e-9)
 
 REF_DELAY = 10e-9           # first transistor reference edge
