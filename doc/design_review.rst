@@ -93,8 +93,13 @@ or run that covers the finding in this project, or says that none exists yet.
        the slowing side.
      - serious
      - Integral rate set from the slow slope; offset under 10 ps on the
-       slowing side; gains scaled by N and the band code.
-     - Row droop_recovery (model bench).
+       slowing side; gains scaled by N and the band code. Built: gains set
+       by N, and the slow gear's integral step halved once lock has been
+       held for 64 periods, so a droop meets the settled pull and every
+       start relocks at the full step (scaling by the band code was tried
+       and cost the relock; design note on the droop floor at slow).
+     - Row droop_recovery (model bench, 20 mV droop at every N after a
+       settled lock); logic case slow_gear_settled_step.
    * - 10
      - In phase lock a fixed restart-to-sample offset moves the lock phase,
        not the mean frequency.

@@ -74,6 +74,8 @@ SPUR_PERIODS = 64
 LOCK_TIMEOUT = 400
 DROOP_TIMEOUT = 600
 DROOP_HOLD = 20
+DROOP_SETTLE = 50            # periods held before the droop, past the 64 locked periods
+                             # after which the slow gear's integral step halves
 CALIBRATION_TIMEOUT = 4000
 CALIBRATION_DRIFT = 600     # periods from reset to the drift step
 DROOP_V = 0.020
@@ -546,7 +548,7 @@ def droop_program(n, codes):
     program = Program()
     program.reset()
     program.preset(n, *codes[n], first=True)
-    program.wait(30)
+    program.wait(DROOP_SETTLE)
     program.levels(droop=1)
     program.wait_lock(DROOP_HOLD, DROOP_TIMEOUT, kind="droop", n=n, sampled=False)
     program.add(0, 0)

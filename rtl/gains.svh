@@ -33,8 +33,14 @@ typedef struct packed {
 // ring). The bang-bang step adds more pull at large N and where step3 is 2,
 // so the entries fall faster than 1 / N^2. A sustained 3 % droop then
 // returns within 0.5 % after 2.1 to 3.1 us in the logic testbench, whose
-// fine step is about 1.5 times the ring's, and a 20 mV droop after 3.7 to
-// 4.4 us in the model at typ (N = 6, 9 and 12).
+// fine step is about 1.5 times the ring's.
+//
+// step3 is the slow gear's integral step of a start. Once lock has been
+// held for 64 periods the controller halves it (SETTLE_AGE), so a droop
+// that finds a settled lock is followed at half the pull: a 20 mV droop
+// then returns after 4.2 to 6.2, 3.0 to 4.4 and 5.3 to 7.7 us at typ, slow
+// and fast in the model bench (N = 6 to 12, schematic fits), while every
+// start still relocks at the full step.
 function automatic gain_t gain_table(input logic [3:0] n_value);
   case (n_value)
     //              kick0   kick1   kick2   step0   step1   step2   step3   prop   cycle

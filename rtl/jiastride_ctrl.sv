@@ -50,6 +50,7 @@ module jiastride_ctrl (
   localparam int HOP_OFFSET   = 8;    // quarter units slower after a hop
   localparam int REFRESH_AGE  = 2048; // locked periods before the table follows
   localparam int STORE_WINDOW = 32;   // periods stored after the first lock of a start
+  localparam int SETTLE_AGE   = 64;   // locked periods before the slow gear's step halves
   localparam int TABLE_SIZE   = N_MAX - N_MIN + 1;
   localparam int DRIFT_BITS   = 14;
   localparam int EDGE_BOUND   = 0;    // ring cycles gained or lost in a lock window
@@ -289,6 +290,8 @@ module jiastride_ctrl (
   logic        band_check,    band_check_next;
   logic [4:0]  search_count,  search_count_next;
   logic [8:0]  integ,         integ_next;
+  logic        integ_half,    integ_half_next;
+  logic        settled,       settled_next;
   logic [1:0]  gear,          gear_next;
   logic [2:0]  run_length,    run_length_next;
   logic        last_early,    last_early_next;
@@ -345,6 +348,8 @@ module jiastride_ctrl (
   logic [7:0]  edge_delta;
   logic [2:0]  edge_size;
   logic        table_refresh;
+  logic [9:0]  integ_wide;
+  logic [7:0]  slow_step;
 
   assign slot = 3'(n - 4'(N_MIN));
 
@@ -373,6 +378,23 @@ module jiastride_ctrl (
               : (gear == 2'd1) ? gains.step1
               : (gear == 2'd2) ? gains.step2
               :                  gains.step3;
+
+  // The slow gear's integral step in eighth units: the table's entry, and
+  // half of it once lock has been held for SETTLE_AGE periods of a start.
+  // A held lock then follows a droop at half the pull, while every start
+  // (write of N, wake, calibration) acquires at the full step.
+  assign slow_step = settled ? {2'd0, gains.step3} : {1'b0, gains.step3, 1'b0};
+
+  // The slow gear's integral code with a bit below the quarter unit
+  function automatic logic [9:0] add_wide(input logic [9:0] value, input logic [8:0] delta);
+    logic [10:0] total;
+    total = {1'b0, value} + {2'd0, delta};
+    return (total > 11'h3ff) ? 10'h3ff : 10'(total);
+  endfunction
+
+  function automatic logic [9:0] subtract_wide(input logic [9:0] value, input logic [8:0] delta);
+    return (value < {1'b0, delta}) ? 10'd0 : value - {1'b0, delta};
+  endfunction
 
   // p + 2 fine units from either end of the integral code
   assign hop_margin = {5'd0, prop} + 9'd8;
@@ -408,8 +430,9 @@ module jiastride_ctrl (
   // A start with preset = 1 holds its band. Its gears step as those of a
   // start from stored codes do. A preset start in the slow gear, or with
   // the gear held, sends exactly the codes of the first controller as long
-  // as the edge count sees no cycle gained or lost. The whole-loop and loop
-  // benches start that way and rely on it.
+  // as the edge count sees no cycle gained or lost and lock has not been
+  // held for SETTLE_AGE periods. The whole-loop and loop benches start that
+  // way and rely on it within their runs.
   always_comb begin
     state_next        = state;
     timer_next        = timer;
@@ -417,6 +440,9 @@ module jiastride_ctrl (
     band_check_next   = band_check;
     search_count_next = search_count;
     integ_next        = integ;
+    integ_half_next   = 1'b0;
+    integ_wide        = {integ, integ_half};
+    settled_next      = settled;
     gear_next         = gear;
     run_length_next   = run_length;
     last_early_next   = last_early;
@@ -495,6 +521,7 @@ module jiastride_ctrl (
       search_count_next = 5'd0;
       table_valid_clear = table_clear;
       first_lock_next   = 1'b1;
+      settled_next      = 1'b0;
       revisit_next      = 1'b0;
       measuring_next    = 1'b0;
       if (preset) begin
@@ -594,31 +621,44 @@ module jiastride_ctrl (
 
         // Acquisition gears and slow gear
         TRACK: begin
-          if (early)
-            integ_next = add_limited(integ, {2'd0, step});
-          else
-            integ_next = subtract_limited(integ, {2'd0, step});
-
           // Frequency path from the edge count. The decision wraps every
           // ring cycle, so a phase that rotates gives balanced decisions and
           // leaves the integral code where it is. Every whole cycle that the
           // count sees gained or lost moves the code to slow or speed the
           // ring. It corrects frequency and never pays back cycles.
-          if (edge_excess > 0)
-            integ_next = add_limited(integ_next, edge_delta);
-          else if (edge_excess < 0)
-            integ_next = subtract_limited(integ_next, edge_delta);
+          if (gear == 2'(SLOW_GEAR)) begin
+            if (early)
+              integ_wide = add_wide(integ_wide, {1'b0, slow_step});
+            else
+              integ_wide = subtract_wide(integ_wide, {1'b0, slow_step});
+            if (edge_excess > 0)
+              integ_wide = add_wide(integ_wide, {edge_delta, 1'b0});
+            else if (edge_excess < 0)
+              integ_wide = subtract_wide(integ_wide, {edge_delta, 1'b0});
+            {integ_next, integ_half_next} = integ_wide;
+          end else begin
+            if (early)
+              integ_next = add_limited(integ, {2'd0, step});
+            else
+              integ_next = subtract_limited(integ, {2'd0, step});
+            if (edge_excess > 0)
+              integ_next = add_limited(integ_next, edge_delta);
+            else if (edge_excess < 0)
+              integ_next = subtract_limited(integ_next, edge_delta);
+          end
 
           // Band hop near either end, in the direction of the decision. The
           // fine code moves by the measured band step and then two units
           // slower, so the ring never speeds up on a hop.
           if (!fixed && !measuring) begin
             if (early && integ_next > 9'(CODE_MAX) - hop_margin && band != 7'd127) begin
-              band_next  = band + 7'd1;
-              integ_next = hop_code(integ_next, 1'b1, band_step);
+              band_next       = band + 7'd1;
+              integ_next      = hop_code(integ_next, 1'b1, band_step);
+              integ_half_next = 1'b0;
             end else if (!early && integ_next < hop_margin && band != 7'd0) begin
-              band_next  = band - 7'd1;
-              integ_next = hop_code(integ_next, 1'b0, band_step);
+              band_next       = band - 7'd1;
+              integ_next      = hop_code(integ_next, 1'b0, band_step);
+              integ_half_next = 1'b0;
             end
           end
 
@@ -700,6 +740,7 @@ module jiastride_ctrl (
                     band_next  = band - 7'd1;
                     integ_next = hop_code(integ_next, 1'b0, band_step);
                   end
+                  integ_half_next = 1'b0;
                   code_next = integ_next;
                 end
               end else if (lock_pass) begin
@@ -736,6 +777,8 @@ module jiastride_ctrl (
                             ? lock_age + 11'd1
                             : (lock && lock_pass) ? lock_age : 11'd0;
               table_refresh = lock_pass && lock_age == 11'(REFRESH_AGE - 1);
+              if (lock_pass && lock_age_next >= 11'(SETTLE_AGE))
+                settled_next = 1'b1;
               table_store   = lock_pass && ((first_lock && lock_age < 11'(STORE_WINDOW))
                                             || table_refresh);
               if (lock && !lock_pass)
@@ -829,6 +872,8 @@ module jiastride_ctrl (
       band_check   <= 1'b0;
       search_count <= 5'd0;
       integ        <= 9'd0;
+      integ_half   <= 1'b0;
+      settled      <= 1'b0;
       gear         <= 2'd0;
       run_length   <= 3'd0;
       last_early   <= 1'b0;
@@ -859,6 +904,8 @@ module jiastride_ctrl (
       band_check   <= band_check_next;
       search_count <= search_count_next;
       integ        <= integ_next;
+      integ_half   <= integ_half_next;
+      settled      <= settled_next;
       gear         <= gear_next;
       run_length   <= run_length_next;
       last_early   <= last_early_next;

@@ -536,7 +536,10 @@ module tb_logic;
   // same inputs: the presets and start of the whole-loop lock run, then
   // fixed pseudo-random decisions. Every output, and reg_rdata at every
   // address the first controller had, must match on every edge up to the
-  // first lock. After it the twin holds lock on its clean edge count, where
+  // first lock. The first controller has no settled slow gear, so the
+  // outputs are compared until the twin has held lock for SETTLE_AGE
+  // periods and halves its integral step; lock, band and lol are checked
+  // over the whole run. After the first lock the twin holds lock on its clean edge count, where
   // the first controller drops it on the run and balance tests, so lock,
   // lol, gate_en and the status bits of lock and lol are left out, and the
   // twin's lock must stay asserted with lol clear.
@@ -644,10 +647,12 @@ module tb_logic;
                                output int mismatches, output int unlocked,
                                output int locks, output int lol_sets,
                                output int band_min, output int band_max,
-                               output int code_min, output int code_max);
+                               output int code_min, output int code_max,
+                               output int compared_edges);
     bit locked;
     int run_left;
     mismatches = 0;
+    compared_edges = 0;
     run_left   = 0;
     unlocked   = 0;
     locks      = 0;
@@ -686,10 +691,16 @@ module tb_logic;
         twin_early = (seed[15:0] % 64 == 0) ? twin_early : ((i % 2 == 0) ^ (i / 300 % 2 == 1 && i % 7 < 3));
       twin_addr = 3'(i % 5);
       #1;
-      if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
+      if (!twin.settled) begin
+        if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
+        compared_edges++;
+      end
       @(negedge ref_clk);
       #1;
-      if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
+      if (!twin.settled) begin
+        if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
+        compared_edges++;
+      end
       if (locked && (!twin_out[2] || twin_out[1])) unlocked++;
       locked   |= twin_out[2];
       locks    += twin_out[2];
@@ -711,6 +722,7 @@ module tb_logic;
     int          band_max;
     int          code_min;
     int          code_max;
+    int          compared_edges;
     string       decisions;
     static logic [7:0]  controls [5]  = '{8'h0f, 8'h0f, 8'h23, 8'h2b, 8'h07};
     static bit          wakes [5]     = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
@@ -722,17 +734,40 @@ module tb_logic;
     for (int k = 0; k < 5; k++) begin
       twin_held = controls[k][5];
       twin_sequence(controls[k], wakes[k], percents[k], 2000, seed,
-                    mismatches, unlocked, locks, lol_sets, band_min, band_max, code_min, code_max);
+                    mismatches, unlocked, locks, lol_sets, band_min, band_max, code_min, code_max,
+                    compared_edges);
       if (percents[k] > 0)
         decisions = $sformatf("%0d %% early", percents[k]);
       else
         decisions = (percents[k] < 0) ? "runs of 4 to 7" : "alternate";
-      report(names[k], mismatches == 0 && unlocked == 0 && band_min == 25 && band_max == 25,
-             $sformatf("%0d mismatched edges of 4000 against the first controller, %0d edges after the first lock without lock or with lol, control 0x%02h by %0s, %0s, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
-                       mismatches, unlocked, controls[k], wakes[k] ? "wake" : "run", decisions,
+      report(names[k], mismatches == 0 && compared_edges >= 128 && unlocked == 0
+                       && band_min == 25 && band_max == 25,
+             $sformatf("%0d mismatched edges of %0d compared against the first controller (of 4000, until the twin settled), %0d edges after the first lock without lock or with lol, control 0x%02h by %0s, %0s, band %0d to %0d, code %.2f to %.2f, %0d periods locked, %0d with lol",
+                       mismatches, compared_edges, unlocked, controls[k], wakes[k] ? "wake" : "run", decisions,
                        band_min, band_max, code_min / 4.0, code_max / 4.0, locks, lol_sets));
     end
     twin_done = 1'b1;
+  end
+
+  // Slow-gear integral steps in eighth units, on clean periods (no cycle
+  // gained or lost, no hop), before and after the controller settles
+  bit step_watch   = 1'b0;
+  int step_full    = 0;
+  int step_settled = 0;
+  int step_clean   = 0;
+  always @(negedge ref_clk) begin
+    int delta;
+    if (step_watch && dut.state == dut.TRACK && dut.state_next == dut.TRACK
+        && dut.gear == 2'd3 && dut.edge_excess == 0 && dut.band_next == dut.band) begin
+      delta = int'({dut.integ_next, dut.integ_half_next}) - int'({dut.integ, dut.integ_half});
+      if (delta < 0)
+        delta = -delta;
+      step_clean++;
+      if (dut.settled) begin
+        if (delta > step_settled) step_settled = delta;
+      end else if (delta > step_full)
+        step_full = delta;
+    end
   end
 
   // ----------------------------------------------------------------------
@@ -1558,6 +1593,35 @@ module tb_logic;
       report("write_running_n12", n == 4'd12 && gate_low == 0 && lock_low == 0 && restarts == 0,
              $sformatf("over 64 periods after a write of N = 12 at N = %0d: gate low %0d, lock low %0d, out of the slow gear %0d",
                        n, gate_low, lock_low, restarts));
+    end
+
+    // The slow gear's integral step (2 quarter units at N = 10) halves once
+    // lock has been held for SETTLE_AGE periods of a start, and a write of
+    // N starts again at the full step.
+    begin
+      int lock_periods;
+      int settle_after;
+      int first_settled;
+      write_register(ADDR_N, 8'd10);
+      step_full    = 0;
+      step_settled = 0;
+      step_clean   = 0;
+      step_watch   = 1'b1;
+      first_settled = -1;
+      wait_lock(RELOCK_LIMIT, lock_periods, locked);
+      first_settled = dut.settled;
+      settle_after = -1;
+      for (int i = 1; i <= 160 && locked; i++) begin
+        @(posedge ref_clk);
+        if (dut.settled && settle_after < 0)
+          settle_after = i;
+      end
+      step_watch = 1'b0;
+      report("slow_gear_settled_step",
+             locked && first_settled == 0 && settle_after >= 64 && settle_after <= 66
+             && step_full == 4 && step_settled == 2 && step_clean >= 100,
+             $sformatf("lock %0d periods after a write of N = 10, settled %0d at lock and %0d periods after it, largest clean step %.3f quarter units before and %.3f after, over %0d clean periods",
+                       lock_periods, first_settled, settle_after, step_full / 2.0, step_settled / 2.0, step_clean));
     end
     supply_scale = 1.0;
 
