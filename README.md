@@ -58,7 +58,11 @@ then runs the requested N, in about 31 us. At its first N it also measures the
 band step in fine units, by a hop to the neighbouring band and a relock there,
 and after every further N it relocks that first N, so that drift during the
 calibration is booked to the entries stored before it. Band hops move the fine
-code by the measured step and two units slower. A write of N or a wake from
+code by the measured step and two units slower. Once lock has been held for 64
+periods of a start, the slow gear halves its integral step, so a droop that
+finds a settled lock is followed at half the pull and the ring keeps its
+stretched period for longer, while every start (write of N, wake, calibration)
+relocks at the full step. A write of N or a wake from
 standby loads that N's stored codes, corrected by the drift the running N has
 seen since they were stored, and acquires from the first acquisition gear. A
 write of the N already running changes nothing. An entry is stored over the
@@ -92,7 +96,8 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit 8a121d3, on the schematic netlists. Where a bench prints
+clean clone of commit 03f446e, on the schematic netlists (the ring, lock and loop
+figures are the same as in the run of 8a121d3 before it). Where a bench prints
 one figure for each case, the table gives the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
@@ -111,11 +116,11 @@ one figure for each case, the table gives the worst case.
 | Period deviation in the slow gear's limit cycle (dither_pp) | 8.60 ps (not met) | 9.78 ps (not met) | 5.69 ps | loop | schematic |
 | Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 5.78 % | 14.43 % | 4.74 % | loop | model and schematic |
 | Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0091 % | 1, 0.0119 % | 1, 0.0075 % | model | model |
-| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 2.47 to 3.57 us | 1.78 to 3.44 us (not met) | 3.36 to 4.72 us | model | model |
+| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 4.24 to 6.21 us | 3.03 to 4.39 us | 5.29 to 7.68 us | model | model |
 | Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.79 us | 1.67 us | 2.49 us (not met) | model | model |
 | Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.26 us (not met) | 2.82 us (not met) | 2.52 us (not met) | model | model |
 | Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 40.2 dB | 38.6 dB | 38.2 dB | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 76 cases, 4 listed misses | | | logic | RTL |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 77 cases, 6 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 25 and fine 59 preset in the slow
@@ -142,9 +147,10 @@ reset with a 2 % drift step during the calibration and then writes every N, and
 wakes at N = 12 after a droop, recovery and the supply's return. With the
 node-gated ring, the captured edge count and the measured band step, two wakes
 at typ, two at slow and seven at fast miss 2 us (longest 2.26, 2.82 and 2.52 us,
-design note on the wakes at every N), the droop return at slow falls under its
-2 us floor at N = 10 and N = 9 (1.78 and 1.96 us, design note on the droop floor
-at slow), and the calibration's relock from N = 6 to 7 at fast takes 2.49 us.
+design note on the wakes at every N), and the calibration's relock from N = 6
+to 7 at fast takes 2.49 us. The droop runs hold lock for 70 periods before the
+step, so the droop finds the settled slow gear (design note on the droop floor
+at slow).
 The wake after a droop takes 1.0 to 1.4 us, where the controller that stored
 the drooped code took 1.8 to 2.2 us on the same fits. The ring model places
 its own time points, finely only at the ring's and the reference's edges
@@ -231,17 +237,15 @@ the specification.
 
 ## 4 Verification time
 
-`.ci/run` on a clean clone of 8a121d3 beside the locked limits, with an empty
-HOME and CI=true on 8 cores, took 64 minutes and 20 seconds (3860 s). Its spec
-check ended OPEN with every failing row in `signoff/pending` (18 of 31 items
-passed), and the planted faults took 922 s: two were caught, and the droop fault
-(fine elements at minimum length) could catch nothing because its row,
-droop_recovery, already fails at slow, so that run ended in SIGNOFF FAIL on the
-faults item alone. That fault is now listed in `signoff/pending`; no full
-`.ci/run` was made on the commit that lists it. signoff starts one run a core in the order of the limits
+`.ci/run` on a clean clone of 03f446e beside the locked limits, with an empty
+HOME and CI=true on 8 cores, took 63 minutes and 53 seconds (3833 s) and ended
+SIGNOFF OPEN with exit status 0. Its spec check ended OPEN with every failing
+row in `signoff/pending` (19 of 31 items passed), and the three planted faults
+were caught in 908 s. signoff starts one run a core in the order of the limits
 file's rows, so the whole-loop lock and the loop and model benches start first
 and the ring benches fill the other cores. Table 5 gives the wall time in
-minutes of every run of that CI run, from the first to the last file of its run
+minutes of every run of the CI run of 8a121d3 before it, whose benches other
+than the model bench ran the same decks, from the first to the last file of its run
 folder. Each run uses one core, except the model bench, which runs up to four
 ngspice processes, all but the first at the lowest priority.
 
