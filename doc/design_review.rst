@@ -461,3 +461,93 @@ signoff/pending.
      - Not built yet. A reference-activity check in the ring domain is
        later work.
      - Listed in signoff/pending (reference_activity).
+
+5 Review of the loop after the repairs
+======================================
+
+After the repairs of section 4 and the verification budget were built, the
+controller, the ring cell's band switches, the model bench and the notes
+were read once more, and the CI run was repeated on a clean clone. Nothing
+else was simulated by that review. Its five findings are numbered 42 to 46
+here. None is built yet. Each stands in signoff/pending under its own key
+until the change and the case named in its last column exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The slow gear halves its integral step only after 64 locked periods
+       of a start, and the model bench and the logic testbench droop 64 to
+       70 periods after lock. A droop that comes earlier, when the gate
+       opens and the tile draws its load step, is returned at the full
+       step. The model fitted at slow with the droop 37 periods after the
+       first lock returned N = 10 in 1.78 us, under the 2 us floor.
+     - serious
+     - Not built yet. The floor must hold for a droop at any lock age. In
+       lock the integral's slew (bang-bang step and slip path together) is
+       to be bounded so that the largest fine step at slow cannot return a
+       20 mV droop in under 100 periods.
+     - Not built yet. Planned: bench model, the 20 mV droop at every N and
+       corner both from the period in which the gate opens and from a
+       settled lock (row droop_recovery). Listed in signoff/pending
+       (review_droop_any_age).
+   * - 43
+     - N = 7 is stored during calibration and standby comes before the
+       anchor's relock. The ring drifts 2 % while stopped. At the wake the
+       anchor relocks, and the drift it finds is booked to the entry of
+       N = 7, whose codes are from before the standby, so every later load
+       of N = 7 is 2 % off until the table is cleared.
+     - serious
+     - Not built yet. A stop while an anchor relock is due must not book
+       the stop's drift to the entry stored before it. That entry is to be
+       calibrated again after the wake.
+     - Not built yet. Planned: logic case of a standby just after an entry
+       is stored during calibration, 2 % drift while stopped, then writes
+       into and out of that N. Listed in signoff/pending
+       (review_standby_in_calibration).
+   * - 44
+     - A die whose ring cannot reach 600 MHz stores N = 6 to 11 and fails
+       its search at N = 12. The controller then stays in FAIL with
+       calibrate set, ignores writes of any other N, and restarts the same
+       failing N on run off and on. If N = 6 fails, N = 7 to 12 are never
+       tried.
+     - serious
+     - Not built yet. Calibration is to record the range error of each N
+       and go on to the next. A write of a calibrated N starts normally,
+       and a write of a failed N keeps the gate shut and range_err set.
+     - Not built yet. Planned: logic cases of a ring too slow for N = 12
+       alone and too fast for N = 6 alone, each followed by writes.
+       Listed in signoff/pending (review_one_n_out_of_range).
+   * - 45
+     - After the 64-period settle at N = 12, a supply ripple of about 2 mV
+       at 1 MHz slips a cycle within the 32-period window at the halved
+       step, so lock falls and lol is set. On the model fitted at typ and
+       slow the same ripple left lock asserted in 7 % of the periods while
+       the 16-period mean stayed within 0.5 %. The slip path and the
+       integral form a second loop on phase with no damping term.
+     - serious
+     - Not built yet. The mode is to be found first (its natural period
+       and damping from the gains and from the model) and repaired at its
+       cause. Lock must then hold through ripple of a few mV between 0.5
+       and 5 MHz at every N.
+     - Not built yet. Planned: logic cases and model cases of 2 and 5 mV
+       ripple at 0.5, 1 and 5 MHz in lock. Listed in signoff/pending
+       (review_ripple_lock).
+   * - 46
+     - The drift count is set from the running code only when the code
+       table is stored (the first 32 locked periods of a start, then every
+       2048). Drift that arrives in between is carried whole into the
+       codes that the next write of N loads.
+     - moderate
+     - Not built yet. The drift count is to follow the running code in
+       lock, from an average long enough that a droop is not taken as
+       drift (finding 32).
+     - Not built yet. Planned: logic case of a 2 % drift ramped over
+       10 us in lock at N = 12, then writes of N = 6 and 9. Listed in
+       signoff/pending (review_drift_between_stores).
