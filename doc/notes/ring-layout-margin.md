@@ -8,7 +8,7 @@ The ring's top rate at slow is set by each node's capacitance at band 0, and the
 
 The cell is built from seven slices, one a node. Slice j holds stage j (the driver of node j), the tap and window of node j, the band bank of node j with its seven switches, latches and gate drivers, and the fine elements on node j with the proportional or dither load of that node. The slices stand in two columns, back to back, so the seven stages form a spine down the middle of the cell. The left column holds slices 0 to 3 from the top, and the right column holds slices 6, 5 and 4, offset by half a slice pitch. Every hop from stage j to the gate of stage j + 1 then spans one slice pitch (14 um), and the two hops that cross the spine (3 to 4 and 6 to 0) span half a pitch and the width of a stage, 13 um, and are drawn 14 um long. Every node therefore carries the same wire.
 
-The floorplan is sketched below, with dimensions in um. Column B's free corners take the seven band_n drivers and the en_n driver (top) and the ck_loop and ck_out buffers (bottom). The buffers sit next to slice 3, whose tap drives ck_loop.
+The floorplan is sketched below, with dimensions in um. The right column's free corners take the seven band_n drivers and the en_n driver (top) and the ck_loop and ck_out buffers (bottom). The buffers sit next to slice 3, whose tap drives ck_loop.
 
 ```
  x = 0   4                        37     41    47  49    55     59                        92   96
@@ -31,7 +31,7 @@ y=0  +----+-------------------------+------+-----+ +-----+------+---------------
 
 Each bank holds its seven cap_cmim in four columns, 33 um wide and 12.5 um high: bit 6 alone (11.3 um square in a 12.5 um bottom plate), bit 5, bits 4 and 3 stacked, and bits 2, 1 and 0 stacked. The plate sizes follow the kit's MIM rules (layout rules, section 6.11: 1.14 um least width, 0.6 um spacing, 0.6 um Metal5 enclosure, 0.36 um enclosure of TopVia1). The MIM top plate (PLUS) is the ring node, so the node reaches its plates through TopVia1 and one TopMetal1 strap (1.64 um least width). The bottom plate on Metal5 is the bank node. Each switch sits under the rim of its own bottom plate with its shared drain facing the via stack up to the plate, so the even finger counts of bits 2 to 6 keep the drain junction on the capacitor side, and the sources and the latch sit outward on vss and the band_n line. The fine elements sit at the slice's outer edge, in two columns of nine or ten, so their 18 or 19 fine_n lines enter on Metal2 from the cell's edge without crossing the stage or the bank. retime's fine lines therefore arrive on both outer edges of the cell, 73 on the left and 54 on the right.
 
-The wire of node j runs from the drains of stage j (Metal1 in the stage), on Metal3 past the tap to the bank's inner edge, up a via stack to TopMetal1, along the top plates, down at the outer edge to a Metal3 strap through the fine elements (Metal1 stubs to each gate), and on Metal4 along the spine to the gate of stage j + 1. The tap's input is taken at the stage end. The band_n lines run on Metal3 under the banks, down each column and across the bottom, about 100 um, as the schematic's estimate already assumes.
+The wire of node j runs from the drains of stage j (Metal1 in the stage), on Metal3 past the tap to the bank's inner edge, up a via stack to TopMetal1, along the top plates, down at the outer edge to a Metal3 strap through the fine elements (Metal1 stubs to each gate), and on Metal4 along the spine to the gate of stage j + 1. The tap's input is taken at the stage end. The band_n lines run on Metal3 under the banks, from their drivers across the top and down each column, about 100 um, as the schematic's estimate already assumes.
 
 ## 3 Wire estimate
 
