@@ -13,7 +13,7 @@ SWEEP_CORNER ?= typ
 export SWEEP_CORNER
 SWEEP   := build/gain_sweep/$(SWEEP_CORNER)
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop powerup test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop ref-pull powerup test logic clean
 
 all: lock
 
@@ -90,6 +90,10 @@ powerup: netlists
 # Band hop 63/64 on the analog core, once and outside CI
 band-hop: netlists
 	python3 -m jiastride.band_hop --corners typ,slow,fast --jobs 2
+
+# Ring periods against the reference phase, open loop, outside CI
+ref-pull: netlists
+	python3 -m jiastride.ref_pull --corners typ,slow --jobs 2
 
 logic: rtl
 	bash tests/logic/run_logic.sh
