@@ -93,7 +93,7 @@ band-hop: netlists
 
 # Ring periods against the reference phase, open loop, outside CI
 ref-pull: netlists
-	python3 -m jiastride.ref_pull --corners typ,slow --jobs 2
+	python3 -m jiastride.ref_pull --corners typ,slow --jobs 3
 
 logic: rtl
 	bash tests/logic/run_logic.sh

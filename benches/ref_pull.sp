@@ -98,8 +98,10 @@ e_stage0 stage0 0 xcore.xring.stage[0] 0 1
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
-.options method=trap reltol=1e-4 trtol=1
-.tran 5p @stop@ 0 @max_step@ uic
+* The loop-tolerance run takes the whole-loop decks' reltol and step,
+* with trtol at the 1 to which their XSPICE devices cut it.
+.options method=trap @tolerance@ trtol=1
+.tran @step@ @stop@ 0 @max_step@ uic
 
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
 # ref_pull.py  ring period against the reference phase
 # ----------------------------------------------------------------------
-"""Runs benches/ref_pull.sp at a corner, once with the reference running
-and once with it held, and prints each ring cycle's mean period by its
-position after the rising reference edge.
+"""Runs benches/ref_pull.sp at a corner with the reference running, with
+it held, and running again at the whole-loop decks' tolerances, and
+prints each ring cycle's mean period by its position after the rising
+reference edge.
 
 Run from the project root after make netlists:
     python3 -m jiastride.ref_pull --corners typ,slow
@@ -34,7 +35,7 @@ OUT = ROOT / "build" / "ref_pull"
 # Settings
 # ----------------------------------------------------------------------
 # Codes near the lock code of N = 10 at each corner
-CODES = {"typ": (25, 59), "slow": (8, 64)}
+CODES = {"typ": (25, 59), "slow": (9, 86)}
 
 TREF      = 20e-9
 REF_DELAY = 10e-9
@@ -44,8 +45,14 @@ UPDATE    = 0.5e-9              # upd after the falling reference edge
 LOGIC_EDGE = 50e-12
 SETTLE    = 24e-9
 PERIODS   = 4
-MAX_STEP  = 20e-12
-RUNS      = ("running", "held")
+RUNS      = ("running", "held", "loop_tolerance")
+
+# reltol, least and largest step of each run
+TOLERANCES = {
+    "running":        ("reltol=1e-4", 5e-12, 20e-12),
+    "held":           ("reltol=1e-4", 5e-12, 20e-12),
+    "loop_tolerance": ("reltol=2e-3", 10e-12, 40e-12),
+}
 
 
 class RefPullError(RuntimeError):
@@ -163,9 +170,11 @@ def prepare(corner, run, folder, netlists=NETLISTS, codes=None):
                      f"{REF_HIGH - REF_EDGE:g} {TREF:g})")
         update = (f"pulse({{vdd}} 0 {REF_DELAY + REF_HIGH + UPDATE:g} {LOGIC_EDGE:g} "
                   f"{LOGIC_EDGE:g} {TREF - LOGIC_EDGE:g} {2 * TREF:g})")
+    tolerance, step, max_step = TOLERANCES[run]
     fields = bit_fields(band, fine)
     fields.update(header="corner.spice", netlist="cells.spice", core=CORE.name,
-                  reference=reference, update=update, stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.4e}")
+                  reference=reference, update=update, tolerance=tolerance, step=f"{step:.4e}",
+                  stop=f"{stop:.6e}", max_step=f"{max_step:.4e}")
     (folder / "ref_pull.sp").write_text(fill_template(TEMPLATE, fields, RefPullError))
     kit_spiceinit(folder)
     return stop
@@ -219,11 +228,11 @@ def report(corner, run, results, wall):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="typ,slow")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
     corners = [CORNERS[name] for name in args.corners.split(",")]
-    cases = [(corner, run) for corner in corners for run in RUNS]
+    cases = [(corner, run) for run in RUNS for corner in corners]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(simulate, corner, run, args.out) for corner, run in cases]
         failed = False

@@ -197,7 +197,13 @@ read 36.0 dB. The gain table was not changed. `make model-plots` draws `doc/mode
 `doc/model_step_8_12.png` from the model fitted at typ, with the controller
 before preset starts took the gear rule of starts from stored codes. `make
 crossings` runs each block's shortest bench at four crossings of the ranges; the
-results and the two open findings are in the design note on the crossings.
+results and the two open findings are in the design note on the crossings. `make
+ref-pull` runs the free-running core at the lock code of N = 10 at typ and
+slow and prints each ring cycle's period by its position after the
+reference edge. No position moves by more than 0.1 ps at the bench's
+tolerance, while the whole-loop decks' tolerance shortens the cycle of the
+falling reference edge by more than 1 ps (design note on the reference's
+pull on the ring).
 
 `make band-hop` runs the hop from band 63 to 64 and back on the analog core. In
 the ring cell every band switch is driven from a latch that follows its band
