@@ -201,9 +201,9 @@ results and the two open findings are in the design note on the crossings. `make
 ref-pull` runs the free-running core at the lock code of N = 10 at typ and
 slow and prints each ring cycle's period by its position after the
 reference edge. No position moves by more than 0.1 ps at the bench's
-tolerance, while the whole-loop decks' tolerance shortens the cycle of the
-falling reference edge by more than 1 ps (design note on the reference's
-pull on the ring).
+tolerance, while the whole-loop decks' tolerance moves single positions by
+up to 0.9 ps, most at the reference's edges (design note on the
+reference's pull on the ring).
 
 `make band-hop` runs the hop from band 63 to 64 and back on the analog core. In
 the ring cell every band switch is driven from a latch that follows its band
