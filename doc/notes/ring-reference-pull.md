@@ -17,7 +17,7 @@ The codes of each corner are given in Table 1.
 | Corner | Band | Fine | Ring period at the bench's tolerance |
 |---|---|---|---|
 | typ | 25 | 59 | 1991.7 ps (502.1 MHz), the lock bench's preset |
-| slow | 9 | 86 | 2018.9 ps (495.3 MHz), chosen from the ring law's estimate |
+| slow | 9 | 86 | 2018.9 ps (495.3 MHz), from the ring law's estimate corrected by a first run at band 8, fine 64 (r7, 1918.2 ps) |
 
 The script reads the rising edges of stage[0] (through a sense-only copy) and of ck_loop from 24 ns, four reference periods after it. A cycle runs from one rising edge to the next. The cycle that holds a rising edge of ref_clk is position 0, and the others count on from it, so the falling edge falls in position 5. For each position it prints the mean period and its offset from the mean of the cycles that hold no reference edge, and it prints the offsets of the cycles that hold a rising and a falling edge (rise_ps, fall_ps), the largest offset of any position (worst_ps) and the peak-to-peak spread of all cycles (pp_ps). Its tests in tests/test_ref_pull.py plant offsets of known size at known positions.
 
