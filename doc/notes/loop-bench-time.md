@@ -38,7 +38,7 @@ Every segment after the ring starts is read by a figure or sets the state that a
 
 ## 3 Reproducibility of the figures
 
-The bench is deterministic, so a rerun of the same decks prints the same digits. A change that leaves the time grid or the matrix arithmetic different is another matter. The return deck of the baseline was rerun with `.options klu` and nothing else changed, which alters only the rounding of each linear solve. Its accepted time points were the same as the baseline's for the first 4,817 points (about 20 ns after the ring starts) and then parted. The rising ring edges moved by 0.000006 ps at edge 10, 0.0015 ps at edge 50 and 1.6 ps at edge 100, because the bridges into the logic sample on the time grid, so a moved grid moves an event by up to a step. Every code and decision stayed the same, but t_transistors moved from 0.087886 to 0.087704 us and the core's lock code from 61.170 to 61.191 units. The agreement is 100 |t_transistors - t_model| / t_transistors, so 0.2 % of t_transistors moves agreement_pct by about 0.2 points, two hundred times its printed resolution.
+The bench is deterministic, so a rerun of the same decks prints the same digits. A change that leaves the time grid or the matrix arithmetic different is another matter. The return deck of the baseline was rerun with `.options klu` and nothing else changed, which alters only the rounding of each linear solve. Its accepted time points were the same as the baseline's for the first 4,817 points (about 20 ns after the ring starts) and then parted. The rising ring edges moved by 0.000006 ps at edge 10, 0.0015 ps at edge 50 and 1.6 ps at edge 100. The bridges into the logic take their inputs on the time grid (tool notes, section 2), so a moved grid can move a logic event by up to a step, which is the likely cause of the growth. Every code and decision stayed the same, but t_transistors moved from 0.087886 to 0.087704 us and the core's lock code from 61.170 to 61.191 units. The agreement is 100 |t_transistors - t_model| / t_transistors, so 0.2 % of t_transistors moves agreement_pct by about 0.2 points, two hundred times its printed resolution.
 
 The model side is as sensitive. The baseline's first model deck, rerun with t0 of the fitted law raised by 1e-6, moved t_model by 5 ps and the first decision's phase by 0.0001 cycle, which would move agreement_pct by 0.006 points.
 
