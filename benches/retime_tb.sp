@@ -21,10 +21,17 @@
 * Codes and upd change together, as ctrl drives them on the falling
 * edge of ref_clk. U1 is fine 63 to 64, U2 is fine 64 to 0 with band
 * 5 to 6, U3 to U5 step frac from 1 to 3 (U3 also sets pgain to 0101).
+* U6 to U9 carry the whole code at 500 MHz: 0.75 to 1.00, back to 0.75,
+* to 1.25 and back to 0.75.
 .param tck = 2n
 .param tu0 = 4n    tu1 = 30n   tu2 = 50n
 .param tu3 = 200n  tu4 = 350n  tu5 = 500n
+.param tu6 = 660n  tu7 = 730n  tu8 = 800n  tu9 = 870n
 .param te  = 100p
+.csparam tu6 = 'tu6'
+.csparam tu7 = 'tu7'
+.csparam tu8 = 'tu8'
+.csparam tu9 = 'tu9'
 
 * The ring's own top rate, or 0 for none. The crossings set it from the
 * ring's fastest setting measured at the same corner.
@@ -48,14 +55,22 @@ xckbuf ck     ck_i vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------
 Vupd   upd_s  0 pwl(0 0 {tu0} 0 {tu0+te} {vdd} {tu1} {vdd} {tu1+te} 0
 +                   {tu2} 0 {tu2+te} {vdd} {tu3} {vdd} {tu3+te} 0
-+                   {tu4} 0 {tu4+te} {vdd} {tu5} {vdd} {tu5+te} 0)
++                   {tu4} 0 {tu4+te} {vdd} {tu5} {vdd} {tu5+te} 0
++                   {tu6} 0 {tu6+te} {vdd} {tu7} {vdd} {tu7+te} 0
++                   {tu8} 0 {tu8+te} {vdd} {tu9} {vdd} {tu9+te} 0)
 Vfl    fl_s   0 pwl(0 {vdd} {tu1} {vdd} {tu1+te} 0)
+Vf0    f0_s   0 pwl(0 {vdd} {tu1} {vdd} {tu1+te} 0 {tu6} 0 {tu6+te} {vdd}
++                   {tu7} {vdd} {tu7+te} 0 {tu8} 0 {tu8+te} {vdd}
++                   {tu9} {vdd} {tu9+te} 0)
 Vfh    fh_s   0 pwl(0 0 {tu1} 0 {tu1+te} {vdd} {tu2} {vdd} {tu2+te} 0)
 Vb0    b0_s   0 pwl(0 {vdd} {tu2} {vdd} {tu2+te} 0)
 Vb1    b1_s   0 pwl(0 0 {tu2} 0 {tu2+te} {vdd})
 Vfr0   fr0_s  0 pwl(0 0 {tu3} 0 {tu3+te} {vdd} {tu4} {vdd} {tu4+te} 0
-+                   {tu5} 0 {tu5+te} {vdd})
-Vfr1   fr1_s  0 pwl(0 0 {tu4} 0 {tu4+te} {vdd})
++                   {tu5} 0 {tu5+te} {vdd} {tu6} {vdd} {tu6+te} 0
++                   {tu7} 0 {tu7+te} {vdd})
+Vfr1   fr1_s  0 pwl(0 0 {tu4} 0 {tu4+te} {vdd} {tu6} {vdd} {tu6+te} 0
++                   {tu7} 0 {tu7+te} {vdd} {tu8} {vdd} {tu8+te} 0
++                   {tu9} 0 {tu9+te} {vdd})
 Vpg    pg_s   0 pwl(0 {vdd} {tu3} {vdd} {tu3+te} 0)
 Vearly early_s 0 pulse(0 {vdd} 11.3n {te} {te} 8.5n 17.3n)
 
@@ -69,7 +84,7 @@ xbi3   bi3    0       vdd 0 sg13g2_buf_1
 xbi4   bi4    0       vdd 0 sg13g2_buf_1
 xbi5   bi5    0       vdd 0 sg13g2_buf_1
 xbi6   bi6    0       vdd 0 sg13g2_buf_1
-xfi0   fi0    fl_s    vdd 0 sg13g2_buf_1
+xfi0   fi0    f0_s    vdd 0 sg13g2_buf_1
 xfi1   fi1    fl_s    vdd 0 sg13g2_buf_1
 xfi2   fi2    fl_s    vdd 0 sg13g2_buf_1
 xfi3   fi3    fl_s    vdd 0 sg13g2_buf_1
@@ -148,8 +163,9 @@ XMlb0 0 b0  0 0 sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
 * ----------------------------------------------------------------------
 * Runs and checks
 * ----------------------------------------------------------------------
-* Three ring rates: 500 MHz with the four dither windows, then 150 MHz
-* and 1.4 GHz over U1 and U2, and the ring's top rate where it is set.
+* Three ring rates: 500 MHz with the four dither windows and the carries
+* of the whole code, then 150 MHz and 1.4 GHz over U1 and U2, and the
+* ring's top rate where it is set.
 * A changing code line must cross mid-rail exactly once, and all lines
 * of an update must cross after the same falling edge of ck and before
 * the next one. A line that must hold may not reach mid-rail. Failures
@@ -162,7 +178,7 @@ while run < runs
   let fails = 0
   if run eq 0
     alterparam tck=2n
-    set tstop = 645n
+    set tstop = 940n
     set tstep = 40p
     let tck = 2e-9
   end
@@ -369,6 +385,81 @@ while run < runs
         let fails = fails + 1
       end
       let f = f + 1
+    end
+  end
+  * carries of the whole code, 500 MHz only. The load is counted in
+  * units, every fine line and the dither unit below mid-rail. The idle
+  * lines all dip by about 10 mV when a line moves, which a sum of the
+  * voltages would count as a whole unit.
+  * After each load it may not pass the larger of the old and new whole
+  * codes with their units, and from four ck cycles after the load the
+  * mean over 16 ck cycles (four modulator cycles) must be the new code.
+  * U6 and U8 load while the old unit is on, or the case proves nothing.
+  if run eq 0
+    let units = v(dn) lt vmid
+    let i = 0
+    while i < 127
+      let units = units + (v(fn$&i) lt vmid)
+      let i = i + 1
+    end
+    let nu = 6
+    while nu <= 9
+      if nu eq 6
+        let tu = tu6
+        let code_old = 0.75
+        let code_new = 1
+        let bound = 1
+      end
+      if nu eq 7
+        let tu = tu7
+        let code_old = 1
+        let code_new = 0.75
+        let bound = 1
+      end
+      if nu eq 8
+        let tu = tu8
+        let code_old = 0.75
+        let code_new = 1.25
+        let bound = 2
+      end
+      if nu eq 9
+        let tu = tu9
+        let code_old = 1.25
+        let code_new = 0.75
+        let bound = 2
+      end
+      let tend = tu + 70e-9 - 1e-9
+      let tline = -1
+      meas tran tline when v(fn0)=$&vmid cross=1 from=$&tu to=$&tend
+      if tline < 0
+        let fails = fails + 1
+        echo "carry U$&nu: line 1 never moved"
+      else
+        let peak_units = -1
+        meas tran peak_units max units from=$&tu to=$&tend
+        let tm1 = tline + 4*tck
+        let tm2 = tm1 + 16*tck
+        let mean_units = -1
+        meas tran mean_units avg units from=$&tm1 to=$&tm2
+        let tpre = tline - 500e-12
+        let unit_before = -1
+        meas tran unit_before find v(dn) at=$&tpre
+        let unit_on_before = unit_before lt vmid
+        echo "carry U$&nu: $&code_old to $&code_new, bound $&bound units"
+        print peak_units mean_units unit_on_before
+        if peak_units > bound + 0.5
+          let fails = fails + 1
+        end
+        if abs(mean_units - code_new) > 0.05
+          let fails = fails + 1
+        end
+        if (nu eq 6) + (nu eq 8)
+          if unit_on_before eq 0
+            let fails = fails + 1
+          end
+        end
+      end
+      let nu = nu + 1
     end
   end
   echo "failures at $&fmhz MHz"
