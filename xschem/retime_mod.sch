@@ -271,14 +271,41 @@ C {lab_pin.sym} 1720 1764 0 0 {name=l194 sig_type=std_logic lab=half}
 C {lab_pin.sym} 1760 1794 2 0 {name=l195 sig_type=std_logic lab=carry_in_n}
 C {lab_pin.sym} 1760 1764 2 0 {name=l196 sig_type=std_logic lab=vdd}
 T {output} 2220 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MPdith l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -30 2 0 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 0 0 0 {name=l198 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 2320 30 2 0 {name=l199 sig_type=std_logic lab=dith_n}
-C {lab_pin.sym} 2320 0 2 0 {name=l200 sig_type=std_logic lab=vdd}
-T {static drive for the ring load} 2490 -10 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=MNdith l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 70 2 0 {name=l201 sig_type=std_logic lab=dith_n}
-C {lab_pin.sym} 2280 100 0 0 {name=l202 sig_type=std_logic lab=carry}
-C {lab_pin.sym} 2320 130 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 100 2 0 {name=l204 sig_type=std_logic lab=vss}
+T {dith_n = NOT(carry AND (frac_q[1] OR frac_q[0])).
+A load of frac 0 drops the unit in the load phase, ahead of the
+decoder's lines, so a carry of the whole code (0.75 to 1.00) never
+meets the unit that the old fraction set for four ck cycles.
+A steady frac 0 never sets carry, so nothing else changes.} 2220 -90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MPdith_c l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 2 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 100 0 0 {name=l206 sig_type=std_logic lab=carry}
+C {lab_pin.sym} 2320 130 2 0 {name=l207 sig_type=std_logic lab=dith_n}
+C {lab_pin.sym} 2320 100 2 0 {name=l208 sig_type=std_logic lab=vdd}
+T {static drive for the ring load, as before} 2490 90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPdith_f1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 170 2 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 200 0 0 {name=l210 sig_type=std_logic lab=frac_q[1]}
+C {lab_pin.sym} 2320 230 2 0 {name=l211 sig_type=std_logic lab=dith_n_p1}
+C {lab_pin.sym} 2320 200 2 0 {name=l212 sig_type=std_logic lab=vdd}
+T {two in series, twice the width} 2490 240 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MPdith_f0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 270 2 0 {name=l213 sig_type=std_logic lab=dith_n_p1}
+C {lab_pin.sym} 2280 300 0 0 {name=l214 sig_type=std_logic lab=frac_q[0]}
+C {lab_pin.sym} 2320 330 2 0 {name=l215 sig_type=std_logic lab=dith_n}
+C {lab_pin.sym} 2320 300 2 0 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MNdith_c l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 2 0 {name=l217 sig_type=std_logic lab=dith_n}
+C {lab_pin.sym} 2280 400 0 0 {name=l218 sig_type=std_logic lab=carry}
+C {lab_pin.sym} 2320 430 2 0 {name=l219 sig_type=std_logic lab=dith_n_n1}
+C {lab_pin.sym} 2320 400 2 0 {name=l220 sig_type=std_logic lab=vss}
+T {two in series, twice the width} 2490 440 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=MNdith_f1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 470 2 0 {name=l221 sig_type=std_logic lab=dith_n_n1}
+C {lab_pin.sym} 2280 500 0 0 {name=l222 sig_type=std_logic lab=frac_q[1]}
+C {lab_pin.sym} 2320 530 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 500 2 0 {name=l224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MNdith_f0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 570 2 0 {name=l225 sig_type=std_logic lab=dith_n_n1}
+C {lab_pin.sym} 2280 600 0 0 {name=l226 sig_type=std_logic lab=frac_q[0]}
+C {lab_pin.sym} 2320 630 2 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 600 2 0 {name=l228 sig_type=std_logic lab=vss}
