@@ -164,7 +164,9 @@ module retime_bhv #(parameter real TCQ = 0.05) (
             {carry, acc} <= #(TCQ) {1'b0, acc} + {1'b0, frac_q};
     end
 
-    assign dith_n = ~carry;
+    // A load of frac 0 drops the unit at once, so a carry of the whole
+    // code never meets the unit left by the old fraction.
+    assign dith_n = ~(carry & |frac_q);
 
     // thermometer decoder
     genvar i;
