@@ -447,6 +447,10 @@ while run < runs
         let unit_on_before = unit_before lt vmid
         echo "carry U$&nu: $&code_old to $&code_new, bound $&bound units"
         print peak_units mean_units unit_on_before
+        if (peak_units < -0.5) + (mean_units < -0.5) + (unit_before < -0.5)
+          let fails = fails + 1
+          echo "carry U$&nu: a measure failed"
+        end
         if peak_units > bound + 0.5
           let fails = fails + 1
         end
