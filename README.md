@@ -228,6 +228,7 @@ the specification.
 | retime decoder, fine 64 to 0 with band 5 to 6: every line follows one falling edge | 285 to 730 ps after it | `retime_tb.sp`, typ, 500 MHz | schematic |
 | retime at 1.4 GHz: last decoder line settles after the next falling edge | 873 ps (period 714 ps) | `retime_tb.sp`, typ | schematic |
 | Modulator dither duty for frac 0 to 3 | 0, 0.249, 0.498, 0.749 | `retime_tb.sp`, typ | schematic |
+| Carries of the whole code at 500 MHz (0.75 to 1.00, 1.00 to 0.75, 0.75 to 1.25, 1.25 to 0.75): most units loaded after the load, against the larger code with its unit | 1 of 1, 1 of 1, 2 of 2, 1 of 2 | `retime_tb.sp`, typ | schematic |
 | clock_gate, shortest gck pulse with en toggled at 12 phases, 600 MHz | 48.8 / 48.2 / 49.1 % | `clock_gate_tb.sp`, typ / slow / fast | schematic |
 | out_buf duty added into 200 fF at 600 MHz | -0.04 / -0.24 / 0.00 % | `out_buf_tb.sp`, typ / slow / fast | schematic |
 | out_buf power with its 200 fF load at 600 MHz | 262 uW | `out_buf_tb.sp`, typ | schematic |
