@@ -44,7 +44,7 @@ The whole testbench after the change is given in Table 2 for each corner, on the
 | Dither duty for frac 0 to 3 | 0, 0.249, 0.498, 0.749 | 0, 0.249, 0.498, 0.749 | |
 | Wall time | 1431 s | 1101 s | |
 
-The guard that counts a failed measure of a carry case as a failure was added after the typ run. It changes nothing in a run whose measures all succeed, and the typ run's measures all succeeded.
+The guard that counts a failed measure of a carry case as a failure was added after the typ and slow runs had started, so only the fast run has it. It changes nothing in a run whose carry measures all succeed, as those of typ and slow did.
 
 ## 4 Attempts
 
