@@ -58,6 +58,8 @@ Each lever was run on a copy of the baseline's return deck at typ, edited by han
 
 The baseline's iterations were not recorded. Run 2 took the same points as the baseline through the pre-roll, and run 3 took 526 fewer points there. With Sparse 1.3 (run 3) factor and solve took 128 s of 1,035 s, and with KLU (run 2) 46 s of 921 s. With xtrtol = 7 only 14 time points were rejected, against 2,707 to 2,746 with the tolerance that ngspice sets for the XSPICE devices, and the ring ran slower from its start, so the first decision fell 0.049 cycle earlier, the third decision turned late, and the core's lock code fell by 2.4 units, which would start the limit run from fine 59 instead of 61. Run 5 is the one change that would halve the deck.
 
+Run 6 applied the changes of run 5 to the baseline's limit deck, at the same codes (fine 61). It took 69,365 iterations and 1,069 s of analysis, against 1,870 s for the baseline's deck. Its first decision fell at ring phase 0.537 cycle against 0.580, all eight slow-gear decisions were late (LLLLLLLL against LLELLEEL), and the dither window held no kick, so the bench would stop with no dither_pp_ps.
+
 The levers that were considered, with their effect on the time of a corner and on the figures, are given in Table 4. The shares are of the baseline run at typ.
 
 | Lever | Time | Figures |
@@ -75,6 +77,6 @@ The levers that were considered, with their effect on the time of a corner and o
 
 The bench is unchanged. No lever that keeps every printed figure saves more than about 1 % of a corner, and the limit deck alone took 1,870 s at typ, 1,689 s without its pre-roll, more than the 1,500 s of the budget. The budget can therefore be met only if the figures are allowed to move, or if the limit run holds fewer periods.
 
-Run 5 shows what the levers that move the figures give. Applied to both whole-loop decks at the ratio of run 5 to the baseline, they would bring the bench at typ to about 1,800 s (316 s of ring decks, about 500 s of return deck and 950 s of limit deck), still above the budget on this machine. This is an estimate from one deck, not a run of the bench. A tolerance for the figures must first come from their numerical spread, measured at every corner from decks that differ only in rounding (as run 2), so that a lever can be judged against it. xtrtol = 7 is not within any such spread, because it changed the decisions.
+Run 5 shows what the levers that move the figures give. With the return deck of run 5 and the limit deck of run 6 the bench at typ would take about 1,890 s (316 s of ring decks, 499 s and 1,069 s of whole-loop decks), still above the budget on this machine. This is a sum of deck runs, not a run of the bench. A tolerance for the figures must first come from their numerical spread, measured at every corner from decks that differ only in rounding (as run 2), so that a lever can be judged against it. xtrtol = 7 is not within any such spread, because it changed the decisions.
 
-Runs not made: no run at slow or fast, no run of the whole bench with a lever applied, and no ring deck with a lever applied.
+Runs not made: no run at slow or fast, no run of the whole bench with a lever applied, no limit deck with a single lever, and no ring deck with a lever applied.
