@@ -46,7 +46,7 @@ A figure therefore keeps its printed digits only if both whole-loop decks and bo
 
 ## 4 Levers
 
-Each lever was run on a copy of the baseline's return deck at typ, edited by hand and run as `ngspice -b return.sp` with the kit's .spiceinit beside it and PDK=ihp-sg13g2, one ngspice process a run, beside the baseline on a machine with 7 to 8 busy cores. Analysis times are ngspice's own (rusage), and they vary by about 20 % with the load of the machine. The figures of each run were computed with the bench's own functions from the wave it wrote. Their results are given in Table 3 against the baseline.
+Each lever was run on a copy of the baseline's return deck (runs 2 to 5) or limit deck (run 6) at typ, edited by hand and run as `ngspice -b return.sp` with the kit's .spiceinit beside it and PDK=ihp-sg13g2, one ngspice process a run, beside the baseline on a machine with 7 to 8 busy cores. Analysis times are ngspice's own (rusage), and they vary by about 20 % with the load of the machine. The figures of each run were computed with the bench's own functions from the wave it wrote. Their results are given in Table 3 against the baseline.
 
 | Run | Change | Iterations | Analysis time | Phase | Codes and decisions | t_transistors_us | Core lock code |
 |---|---|---|---|---|---|---|---|
@@ -77,6 +77,6 @@ The levers that were considered, with their effect on the time of a corner and o
 
 The bench is unchanged. No lever that keeps every printed figure saves more than about 1 % of a corner, and the limit deck alone took 1,870 s at typ, 1,689 s without its pre-roll, more than the 1,500 s of the budget. The budget can therefore be met only if the figures are allowed to move, or if the limit run holds fewer periods.
 
-Run 5 shows what the levers that move the figures give. With the return deck of run 5 and the limit deck of run 6 the bench at typ would take about 1,890 s (316 s of ring decks, 499 s and 1,069 s of whole-loop decks), still above the budget on this machine. This is a sum of deck runs, not a run of the bench. A tolerance for the figures must first come from their numerical spread, measured at every corner from decks that differ only in rounding (as run 2), so that a lever can be judged against it. xtrtol = 7 is not within any such spread, because it changed the decisions.
+Runs 5 and 6 show what the levers that move the figures give. With the return deck of run 5 and the limit deck of run 6 the bench at typ would take about 1,890 s (316 s of ring decks, 499 s and 1,069 s of whole-loop decks), still above the budget on this machine. This is a sum of deck runs, not a run of the bench. A tolerance for the figures must first come from their numerical spread, measured at every corner from decks that differ only in rounding (as run 2), so that a lever can be judged against it. xtrtol = 7 is not within any such spread, because it changed the decisions.
 
 Runs not made: no run at slow or fast, no run of the whole bench with a lever applied, no limit deck with a single lever, and no ring deck with a lever applied.
