@@ -33,16 +33,16 @@ The carry cases of retime_tb at typ are given in Table 1, on the schematic. Each
 | U8, 0.75 to 1.25 | 2 | 2, 1.2490 | 2, 1.2490 |
 | U9, 1.25 to 0.75 | 2 | 1, 0.7484 | 1, 0.7484 |
 
-The whole testbench after the change is given in Table 2 for each corner, on the schematic, from the same kind of run (slow is ss, 125 C, 1.14 V with wcs passives, fast is ff, -40 C, 1.26 V with bcs passives). The failure at 1.4 GHz at typ is the one known before the change (design note on the power-up reset, section 4): the last line of U2 settles after the next falling edge. The failures at 1.4 GHz at slow are those of a rate that the ring does not reach on the slow process (design note on the crossings). The failure at 500 MHz at slow is U8, which loaded while the old unit was off, so that case proved nothing there. The modulator's quarter-rate phase comes from its state after the supply ramp, which differs between corners. U6, the carry that failed before, loaded with the old unit on at every corner and passed. The fast run's 150 MHz and 1.4 GHz parts had not finished when this note was written. The wall times were taken on a machine shared with other runs.
+The whole testbench after the change is given in Table 2 for each corner, on the schematic, from the same kind of run (slow is ss, 125 C, 1.14 V with wcs passives, fast is ff, -40 C, 1.26 V with bcs passives). The failure at 1.4 GHz at typ is the one known before the change (design note on the power-up reset, section 4): the last line of U2 settles after the next falling edge. The failures at 1.4 GHz at slow are those of a rate that the ring does not reach on the slow process (design note on the crossings). The failure at 500 MHz at slow is U8, which loaded while the old unit was off, so that case proved nothing there. The modulator's quarter-rate phase comes from its state after the supply ramp, which differs between corners. U6, the carry that failed before, loaded with the old unit on at every corner and passed. The wall times were taken on a machine shared with other runs.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Failures at 500 MHz, 150 MHz, 1.4 GHz | 0, 0, 1 | 1, 0, 67 | 0, not finished, not finished |
+| Failures at 500 MHz, 150 MHz, 1.4 GHz | 0, 0, 1 | 1, 0, 67 | 0, 0, 0 |
 | Carries U6 to U9, most units loaded (bounds 1, 1, 2, 2) | 1, 1, 2, 1 | 1, 1, 2, 2 | 1, 1, 2, 1 |
 | Decoder, fine 64 to 0 at 500 MHz: first and last line after the falling edge | 285, 730 ps | 401, 1032 ps | 204, 518 ps |
-| 1.4 GHz: last decoder line of U2 after its edge (period 714 ps) | 874 ps | 66 lines never moved | not finished |
+| 1.4 GHz: last decoder line of U2 after its edge (period 714 ps) | 874 ps | 66 lines never moved | no failure reported (not read separately) |
 | Dither duty for frac 0 to 3 | 0, 0.249, 0.498, 0.749 | 0, 0.249, 0.498, 0.749 | 0, 0.249, 0.498, 0.749 |
-| Wall time | 1431 s | 1101 s | over 18 min for 500 MHz |
+| Wall time | 1431 s | 1101 s | 1309 s |
 
 The guard that counts a failed measure of a carry case as a failure was added after the typ and slow runs had started, so only the fast run has it. It changes nothing in a run whose carry measures all succeed, as those of typ and slow did.
 
