@@ -75,17 +75,18 @@ TABLE_PERIODS = 10
 # last rising ring edge, is set by the reference's high time, because the
 # ring starts on a falling edge. retime's latches follow the presets while
 # the ring is stopped, so the ring runs on them from its first edge. The
-# references of typ and fast are the return runs of this bench on that
-# retime (high time, phase at the first decision); that of slow is placed
-# from them with the ring starting 1.13 ns after the falling edge, against
-# 0.88 ns at typ and 0.68 ns at fast. A start at another code moves the
-# phase by the frequency difference over the time from the start to the
-# decision.
+# references are return runs of this bench (high time, phase at the first
+# decision): typ and fast on that retime, slow on the ring with its layout
+# wire estimate. At slow a start at 0.66 turned the transistors' second
+# decision late and the model's early, and one at 0.78 the model's third
+# early, while starts at 0.70 and 0.74 gave both the same decisions. A start
+# at another code moves the phase by the frequency difference over the time
+# from the start to the decision.
 # The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
 # the limit run starts. The return run starts 0.08 to 0.3 cycle early of
 # it.
-REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.218e-9, 0.700), "fast": (11.248e-9, 0.934)}
-RETURN_PHASE = {"typ": 0.78, "slow": 0.70, "fast": 0.80}
+REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.218e-9, 0.659), "fast": (11.248e-9, 0.934)}
+RETURN_PHASE = {"typ": 0.78, "slow": 0.74, "fast": 0.80}
 LOCK_PHASE = {"typ": 0.58, "slow": 0.62, "fast": 0.56}
 START_LAG = 3e-9            # only scales the phase of a start at another code
 HIGH_RANGE = (9.2e-9, 11.8e-9)
