@@ -49,6 +49,24 @@ In the table run of the cycles bench the phase slipped 0.41 cycle over the ten p
 
 The attempt is not taken. It met the model's checks and lowered the transistor figure by 0.7 ps, but it left the dither at 9.31 ps against 8 ps and stopped the whole-loop lock at typ from locking within its run. The entry of N = 10 goes back to p = 12 and step3 = 2.
 
+### 3.3 Attempt 3: the modulator's carry, and the reference's pull measured
+
+The two terms of section 3 that are not in the model were taken up in turn.
+
+The modulator's unit no longer outlives a carry of the whole code. retime gates the unit with the loaded fraction, so a load of fraction 0 drops it before the decoder moves a fine line (design note on the modulator's carry in retime). retime_tb's carry of 0.75 to 1.00 loaded 2 units on the cell before the change and 1 after it, at typ, slow and fast.
+
+The pull of the ring at the reference's edges was looked for on an open-loop bench of the analog core (`make ref-pull`, design note on the reference's pull on the ring). At reltol 1e-4 no ring cycle moved by more than 0.1 ps at typ or slow with every block that the reference reaches connected, and with upd, early and the code lines toggling. The same core at the whole-loop decks' reltol of 2e-3 and 40 ps steps shortened the cycle of the falling reference edge by 1.35 ps and lengthened the mean period by 0.17 to 0.44 %. The term is therefore a numerical error of the whole-loop decks, not a circuit path, so no circuit was changed for it. The loop bench keeps the decks' tolerance, because at reltol 1e-4 the core alone costs about four times as much a simulated nanosecond, which the bench's time cannot take (design note on the loop bench's CPU time).
+
+The loop bench ran with the changed retime and the ring with its layout wire estimate (design note on the ring's floorplan) in the `.ci/run` of commit 78719f7 on a clean clone. Its figures are given in Table 2, with those of the CI run of 8a121d3 for comparison.
+
+| Corner | dither_pp, CI run of 8a121d3 | dither_pp, CI run of 78719f7 | Kick loaded in the window |
+|---|---|---|---|
+| typ | 8.60 ps | 6.40 ps | 39 % |
+| slow | 9.78 ps | 8.78 ps | 40 % |
+| fast | 5.69 ps | 4.03 ps | 19 % |
+
+The row is met at typ and fast and missed at slow by 0.78 ps. The slow run's eight slow-gear decisions (ELLLELEL) sent codes that moved between 50.00 and 51.50, so the window holds the integral's own steps as well as the kick. A part of the 8.78 ps is the decks' numerical term, whose size in the open-loop core at slow was 0.66 ps on stage[0] and 0.90 ps on ck_loop at the same tolerance. The figure was not measured at reltol 1e-4, because a limit run at that tolerance would take about two hours of one core.
+
 ## 4 Status
 
-Not fixed. The gains are not the lever that remains. With the kick at 3.1 ps the other terms still make 6.2 ps, so even a kick of one unit would leave about 7.8 ps, with less damping. The disturbance of the ring at the falling reference edge and the modulator's carry that overlaps a change of the whole code are the terms to remove next, and neither is in the model. The row stays open with its figure of 9.99 ps.
+Not met at slow after three recorded attempts. The best figure at slow is 8.78 ps, from the CI run of 78719f7 (attempt 3). The modulator's carry is repaired, and the reference's pull was found to be a numerical term of the whole-loop decks rather than of the circuit. The row stays in signoff/pending with that figure.
