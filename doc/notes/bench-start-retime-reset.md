@@ -19,3 +19,15 @@ The CI run of 8a121d3 (schematic) gave the figures of Table 1.
 | lock: lock_ok, lock time, mean error | 1, 0.800 us, 0.0113 % | | |
 | loop: ring phase at the return run's first decision, aimed at | 0.780 (0.78) | 0.691 (0.70) | 0.804 (0.80) |
 | loop: lock_ok, agreement | 1, 5.78 % | 1, 14.43 % | 1, 4.74 % |
+
+## 4 The slow start with the ring's layout wire estimate
+
+In the CI run of 78719f7, with the ring's node wire estimate raised from 12 to 20 fF, the loop bench's return run at slow started at ring phase 0.659, aimed at 0.70, because its reference had been placed from an estimated start delay. There the transistors took their second decision late and the model early, and model_agreement read 61.1 %. The return run of that CI run became the slow reference (11.218 ns, 0.659). The bench's own return and model code was then run at three aims on the same netlists, with a scratch driver that stops before the limit run. Its results are given in Table 2.
+
+| Aim | Phase reached | Decisions, transistors / model | agreement_pct |
+|---|---|---|---|
+| 0.70 | 0.701 | EELLLLLLL / EELLLLLLL | 15.38 |
+| 0.74 | 0.741 | EELLLLLLL / EELLLLLLL | 15.39 |
+| 0.78 | 0.781 | EELLLLLLL / EEELLLLLL | 52.78 |
+
+The slow return run now aims at 0.74. The limit run's start follows from the return run's measured phase, so its lock code and dither at slow may differ from those of the CI run of 78719f7.
