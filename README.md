@@ -96,13 +96,9 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit 78719f7, on the schematic netlists with the ring's layout
-wire estimate. That run read 61.1 % for model_agreement at slow, because its
-return run started at ring phase 0.659, where the second decision parts model
-and transistors, so the loop bench's slow start was moved (section 4), and the
-slow agreement in the table comes from a run of the bench's own return and
-model code at the new start on the same netlists. Where a bench prints one
-figure for each case, the table gives the worst case.
+clean clone of commit 190df16, on the schematic netlists with the ring's layout
+wire estimate. Where a bench prints one figure for each case, the table gives
+the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
@@ -117,8 +113,8 @@ figure for each case, the table gives the worst case.
 | Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.0992 % | | | fine | schematic |
 | Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.78 % | 11.45 % | 9.62 % | droop | schematic |
 | Ten slow-gear periods from four units slow: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | loop | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 6.40 ps | 8.78 ps (not met) | 4.03 ps | loop | schematic |
-| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 8.93 % | 15.39 % (61.1 % in the CI run, section 4) | 3.58 % | loop | model and schematic |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 6.40 ps | 7.58 ps (window not a settled cycle, see below) | 4.03 ps | loop | schematic |
+| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 8.93 % | 15.39 % | 3.58 % | loop | model and schematic |
 | Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0074 % | 1, 0.0118 % | 1, 0.0045 % | model | model |
 | Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 4.26 to 6.41 us | 3.12 to 4.42 us | 5.41 to 7.48 us | model | model |
 | Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.63 us | 1.91 us | 2.37 us (not met) | model | model |
@@ -181,11 +177,16 @@ ten periods after it must each count N ring edges and step the integral up.
 The edge count is captured in the ring domain, so no reference phase can make
 the controller read a changing count (design note on the capture of the
 ring-edge count). The
-dither at slow stays over 8 ps after three recorded attempts (design note on the
-dither at slow). The third gated the modulator's unit with the loaded fraction,
-so that a carry of the whole code no longer loads one unit above the new code,
-and it moved the dither from 8.60 to 6.40 ps at typ and from 9.78 to 8.78 ps at
-slow, with the ring's layout wire estimate in the same run.
+dither took three recorded attempts (design note on the dither at slow). The
+third gated the modulator's unit with the loaded fraction, so that a carry of
+the whole code no longer loads one unit above the new code. With it and the
+ring's layout wire estimate the CI run of 78719f7 read 6.40, 8.78 and 4.03 ps at
+typ, slow and fast. That run's slow return run started where model and
+transistors part (61.1 % agreement), so the slow start was moved (design note
+on the benches' start phases, section 4). The limit run then started one unit
+further from its cycle and read 7.58 ps at slow, but its window holds the
+integral's walk toward the lock code with the kick loaded in 18 % of it, so the
+margin at slow is not established (listed in `signoff/pending`).
 
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
@@ -254,54 +255,38 @@ the specification.
 
 ## 4 Verification time
 
-`.ci/run` on a clean clone of 03f446e beside the locked limits, with an empty
-HOME and CI=true on 8 cores, took 63 minutes and 53 seconds (3833 s) and ended
-SIGNOFF OPEN with exit status 0. Its spec check ended OPEN with every failing
-row in `signoff/pending` (19 of 31 items passed), and the three planted faults
-were caught in 908 s. signoff starts one run a core in the order of the limits
-file's rows, so the whole-loop lock and the loop and model benches start first
-and the ring benches fill the other cores. Table 5 gives the wall time in
-minutes of every run of the CI run of 8a121d3 before it, whose benches other
-than the model bench ran the same decks, from the first to the last file of its run
-folder. Each run uses one core, except the model bench, which runs up to four
-ngspice processes, all but the first at the lowest priority.
+`.ci/run` on a clean clone of 190df16 beside the locked limits, with an empty
+HOME and CI=true on 8 cores, took @TOTAL@ and ended @VERDICT@. Its spec check
+took 3813 s, and the planted faults @FAULTS@. That is over the 75 minutes that
+the plan allows for everything built before the ring's layout. The chain that
+sets it is the loop bench at fast, which started first and ran for 63.3
+minutes, followed by the faults. signoff starts one run a core in the order of
+the limits file's rows, so the whole-loop lock and the loop and model benches
+start first and the ring benches fill the other cores. Table 5 gives the wall
+time in minutes of every run of that CI run, from the first to the last file of
+its run folder. Each run uses one core, except the model bench, which runs up
+to four ngspice processes, all but the first at the lowest priority, so the
+machine held up to eleven processes on its eight cores while the model benches
+ran.
 
 | Bench | typ | slow | fast | Other runs | Core-minutes |
 |---|---|---|---|---|---|
-| lock | 41.5 | | | | 41.5 |
-| loop | 40.3 | 29.8 | 43.8 | | 113.9 |
-| model (wall) | 10.4 | 9.2 | 13.9 | | 33.5 of wall, up to four processes |
-| fine | 12.5 | 9.7 | 15.7 | five mismatch samples at typ, 12.5 to 13.9 each | 102.8 |
-| osc at 1.12, 1.14 and 1.26 V | 3.8, 7.5, 8.3 | 3.6, 5.6, 7.3 | 3.1, 9.0, 5.6 | | 53.8 |
-| droop | 2.2 | 1.6 | 1.1 | | 4.9 |
-| logic and reset | | | | 0.3 | 0.3 |
-| faults (osc and model at three corners, logic) | | | | 15.4 wall | |
+| lock | 55.6 | | | | 55.6 |
+| loop | 54.2 | 39.7 | 63.3 | | 157.2 |
+| model (wall) | 14.7 | 12.9 | 19.3 | | 46.9 of wall, up to four processes |
+| fine | 15.4 | 12.9 | 20.9 | five mismatch samples at typ, 15.2 to 17.1 each | 130.3 |
+| osc at 1.12, 1.14 and 1.26 V | 8.3, 9.5, 11.5 | 6.7, 6.7, 10.2 | 7.7, 11.0, 12.3 | | 83.9 |
+| droop | 2.7 | 1.9 | 3.3 | | 7.9 |
+| logic and reset | | | | 0.6 | 0.6 |
 
-The ring's node-gated band switches add 464 devices to the ring cell, so the
-osc and fine benches take two to three times as long as before, and their time
-limits in `signoff/jiastride.toml` were raised from 10 and 15 minutes to 20 and
-25 (listed in `signoff/pending`). The run of b42aed6 before these changes took
-56 minutes and 31 seconds.
-
-CI of an earlier tree (ec87006) ran for 104 minutes, and a later run
-of it used about 655 minutes of processor time. The loop bench is over the
-25 minutes of one core that a bench may take at a corner, and the total is over
-the 240 core-minutes aimed at for a machine of two cores; both stand in
-`signoff/pending`.
-
-The benches that were made faster were compared with their earlier runs. The
-osc bench's 14 figures at typ, slow and fast (1.14 V, and 1.12 and 1.26 V where
-run) and the droop bench's stretch at typ and slow moved by less than their
-printed resolution (design note on the ring benches' time). The fine bench's
-mean step over the 600 MHz band moved by -0.36 % at typ and -0.34 % at slow,
-and its largest step moves by up to 0.006 % between runs of the same design,
-which is the scatter of a single step. The model's figures at typ, old against
-new, moved by about the amounts by which the old deck moved when its own step
-was halved, except the relock from 8 to 12 (0.48 us) and the droop return at
-N = 6 (0.25 us) (design note on the model's run time). The loop bench's
-agreement at slow read 17.95 % with the earlier model and 17.93 % with the
-present one.
-
+Every bench took longer than in the run of 8a121d3 of Table 5 before it (osc
+by about half in sum, fine by about a quarter, lock by 14 minutes). The ring with its layout
+wire estimate and the gated modulator unit add no device that runs at the ring
+rate, and the cause of the rise was not traced. The loop bench is over the 25
+minutes of one core that a bench may take at a corner at every corner. No
+change that keeps its printed figures saves more than about 1 % of it (design
+note on the loop bench's CPU time), so it stands in `signoff/pending` with the
+total, which is over the 240 core-minutes aimed at for a machine of two cores.
 
 ## 5 Use
 

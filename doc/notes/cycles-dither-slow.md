@@ -67,6 +67,8 @@ The loop bench ran with the changed retime and the ring with its layout wire est
 
 The row is met at typ and fast and missed at slow by 0.78 ps. The slow run's eight slow-gear decisions (ELLLELEL) sent codes that moved between 50.00 and 51.50, so the window holds the integral's own steps as well as the kick. A part of the 8.78 ps is the decks' numerical term, whose size in the open-loop core at slow was 0.66 ps on stage[0] and 0.90 ps on ck_loop at the same tolerance. The figure was not measured at reltol 1e-4, because a limit run at that tolerance would take about two hours of one core.
 
+The slow return start was then moved, because the ring with its wire estimate started the slow return run where model and transistors part (note on the benches' start phases, section 4). The limit run's start follows from the return run, and in the `.ci/run` of commit 190df16 on a clean clone it started from fine 52 (core lock code 51.54) where the run of 78719f7 started from fine 51 (51.42). Its decisions were ELLLLLLE, the integral walked from 51.0 to 49.5 units through the window, the kick was loaded in 18 % of it, and the figure read 7.58 ps. typ and fast ran the same decks as before and read the same figures. The row is therefore met at every corner in that run, but the slow window holds the integral's walk toward its lock code rather than a settled limit cycle. The core's lock code lies 2.5 units from the fitted law at slow, about the shift of the decks' numerical term, so the limit run starts off its cycle.
+
 ## 4 Status
 
-Not met at slow after three recorded attempts. The best figure at slow is 8.78 ps, from the CI run of 78719f7 (attempt 3). The modulator's carry is repaired, and the reference's pull was found to be a numerical term of the whole-loop decks rather than of the circuit. The row stays in signoff/pending with that figure.
+Met at every corner in the CI run of 190df16 (6.40, 7.58 and 4.03 ps at typ, slow and fast) after three recorded attempts. At slow the margin is not established: the same design read 8.78 ps from a start one unit away, with the kick loaded in 40 % of the window, and the window of 7.58 ps is not a settled limit cycle. This stands in signoff/pending under dither_window_slow. The next step is a limit run that starts on its settled cycle, from a lock code found on the whole-loop deck itself rather than on the ring law.
