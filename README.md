@@ -256,13 +256,12 @@ the specification.
 ## 4 Verification time
 
 `.ci/run` on a clean clone of 190df16 beside the locked limits, with an empty
-HOME and CI=true on 8 cores, ran its spec check in 3813 s. The check failed on
-one item alone, the pending row of dither_pp, under which nothing failed any
-more, and that row was removed after the run. The planted faults had run for
-20 minutes, with the logic fault caught and the last of the three still
-running, when this section was written, so the whole run is over 84 minutes,
-beyond the 75 that the plan allows for everything built before the ring's
-layout. The chain that
+HOME and CI=true on 8 cores, took 81 minutes and 21 seconds (4881 s), beyond
+the 75 that the plan allows for everything built before the ring's layout. Its
+spec check took 3813 s and failed on one item alone, the pending row of
+dither_pp, under which nothing failed any more, so the run ended SIGNOFF FAIL;
+that row was removed after the run. The three planted faults were caught in
+1049 s. The chain that
 sets it is the loop bench at fast, which started first and ran for 63.3
 minutes, followed by the faults. signoff starts one run a core in the order of
 the limits file's rows, so the whole-loop lock and the loop and model benches
