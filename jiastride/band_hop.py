@@ -12,18 +12,15 @@ Run from the project root after make netlists:
 import argparse
 import json
 import math
-import os
 import shutil
-import subprocess
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit, run_deck
 from jiastride.measure import MeasureError, crossings, read_wrdata
 from jiastride.osc import estimate_mhz
 
@@ -184,21 +181,7 @@ def simulate(corner, out=OUT, netlists=NETLISTS):
     if folder.exists():
         shutil.rmtree(folder)
     updates, stop = prepare(corner, folder, netlists)
-    begin = clock.monotonic()
-    with open(folder / "band_hop.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "band_hop.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")).returncode
-    wall = clock.monotonic() - begin
-    text = (folder / "band_hop.log").read_text(errors="replace")
-    if code != 0:
-        raise BandHopError(f"{corner.name}: ngspice exited {code} (see band_hop.log)")
-    for word in ("Timestep too small", "aborted", "Error:", "no such vector"):
-        if word in text:
-            raise BandHopError(f"{corner.name}: ngspice reported '{word}' (see band_hop.log)")
-    wave = read_wrdata(folder / "band_hop_wave.txt")
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise BandHopError(f"{corner.name}: the run stopped at {wave['time'][-1] * 1e9:.2f} ns")
+    wave, wall = run_deck(folder, "band_hop.sp", BandHopError, stop)
     return wave, updates, wall
 
 

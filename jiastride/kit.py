@@ -5,7 +5,11 @@
 
 import os
 import shutil
+import subprocess
+import time as clock
 from pathlib import Path
+
+from jiastride.measure import read_wrdata
 
 SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 BACKGROUND_NICE = 19
@@ -51,3 +55,28 @@ def ngspice_command(deck, background=False):
     if background:
         return ["nice", "-n", str(BACKGROUND_NICE)] + command
     return command
+
+
+def run_deck(folder, deck, error, stop):
+    """Run one ngspice deck in its folder and read the wave it wrote.
+
+    The wave is DECK_wave.txt beside the deck. Returns the wave and the
+    wall time. Any exit code, ngspice complaint or early stop raises error.
+    """
+    name = Path(deck).stem
+    begin = clock.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")).returncode
+    wall = clock.monotonic() - begin
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise error(f"{folder.name}: ngspice exited {code} (see {name}.log)")
+    for word in ("Timestep too small", "aborted", "Error:", "no such vector"):
+        if word in text:
+            raise error(f"{folder.name}: ngspice reported '{word}' (see {name}.log)")
+    wave = read_wrdata(folder / f"{name}_wave.txt")
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise error(f"{folder.name}: the run stopped at {wave['time'][-1] * 1e9:.2f} ns")
+    return wave, wall

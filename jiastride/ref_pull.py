@@ -11,19 +11,16 @@ Run from the project root after make netlists:
 """
 
 import argparse
-import os
 import shutil
-import subprocess
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from jiastride.band_hop import CORNERS, header
-from jiastride.kit import fill_template, kit_spiceinit
-from jiastride.measure import MeasureError, crossings, read_wrdata
+from jiastride.kit import fill_template, kit_spiceinit, run_deck
+from jiastride.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "ref_pull.sp"
@@ -185,21 +182,7 @@ def simulate(corner, run, out=OUT, netlists=NETLISTS, codes=None):
     if folder.exists():
         shutil.rmtree(folder)
     stop = prepare(corner, run, folder, netlists, codes)
-    begin = clock.monotonic()
-    with open(folder / "ref_pull.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "ref_pull.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")).returncode
-    wall = clock.monotonic() - begin
-    text = (folder / "ref_pull.log").read_text(errors="replace")
-    if code != 0:
-        raise RefPullError(f"{folder.name}: ngspice exited {code} (see ref_pull.log)")
-    for word in ("Timestep too small", "aborted", "Error:", "no such vector"):
-        if word in text:
-            raise RefPullError(f"{folder.name}: ngspice reported '{word}' (see ref_pull.log)")
-    wave = read_wrdata(folder / "ref_pull_wave.txt")
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise RefPullError(f"{folder.name}: run stopped at {wave['time'][-1]:.3e} s")
+    wave, wall = run_deck(folder, "ref_pull.sp", RefPullError, stop)
     return measure(wave, corner.vdd, run == "held", stop), wall
 
 
