@@ -4,6 +4,7 @@
 """The kit's ngspice start-up file beside a bench's decks, one thread a run."""
 
 import os
+import re
 import shutil
 import subprocess
 import time as clock
@@ -13,6 +14,8 @@ from jiastride.measure import read_wrdata
 
 SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 BACKGROUND_NICE = 19
+COMPLAINTS = ("Error", "error:", "Timestep too small", "aborted")
+LINE_ERROR = re.compile(r"(?im)^\s*error")
 
 
 def kit_spiceinit(work, threads=1):
@@ -55,6 +58,70 @@ def ngspice_command(deck, background=False):
     if background:
         return ["nice", "-n", str(BACKGROUND_NICE)] + command
     return command
+
+
+# ----------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------
+
+def start(deck, work, background=False):
+    log = open(work / (deck.stem + ".log"), "w")
+    process = subprocess.Popen(ngspice_command(deck.name, background), cwd=work, stdout=log,
+                               stderr=subprocess.STDOUT,
+                               env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    return process, log, clock.monotonic()
+
+
+def finish(job, deck, work, error):
+    process, log, begin = job
+    code = process.wait()
+    log.close()
+    seconds = clock.monotonic() - begin
+    print(f"{deck.name}: ngspice {seconds:.0f} s", flush=True)
+    if code != 0:
+        raise error(f"ngspice exited {code} on {deck.name}")
+    text = (work / (deck.stem + ".log")).read_text(errors="replace")
+    for word in COMPLAINTS:
+        if word in text:
+            raise error(f"ngspice reported '{word}' on {deck.name} (see {deck.stem}.log)")
+    if LINE_ERROR.search(text):
+        raise error(f"ngspice reported an error on {deck.name} (see {deck.stem}.log)")
+    return seconds
+
+
+def run_decks(jobs, slots, error=RuntimeError):
+    """Run (deck, folder) pairs, at most `slots` at a time, in the order given.
+
+    The first slot runs at normal priority and the others in the
+    background, so a bench never takes more than one core from the rest
+    of the sign-off. List the longest deck first. Returns the wall time
+    of each deck in the order of jobs. A deck that fails raises error
+    and stops the others.
+    """
+    if slots < 1:
+        raise error(f"decks need at least one slot, not {slots}")
+    seconds = [None] * len(jobs)
+    waiting = [(index, Path(deck), Path(work)) for index, (deck, work) in enumerate(jobs)]
+    running = {}
+    try:
+        while waiting or running:
+            for slot in range(slots):
+                if waiting and slot not in running:
+                    index, deck, work = waiting.pop(0)
+                    running[slot] = (start(deck, work, background=slot > 0), index, deck, work)
+            for slot, (job, index, deck, work) in list(running.items()):
+                if job[0].poll() is not None:
+                    del running[slot]
+                    seconds[index] = finish(job, deck, work, error)
+                    break
+            else:
+                clock.sleep(1)
+    finally:
+        for (process, log, _), _, _, _ in running.values():
+            process.kill()
+            process.wait()
+            log.close()
+    return seconds
 
 
 def run_deck(folder, deck, error, stop):

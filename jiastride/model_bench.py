@@ -16,11 +16,11 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from time import monotonic, sleep
+from time import monotonic
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit, ngspice_command
+from jiastride.kit import fill_template, kit_spiceinit, run_decks
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, band_step, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
@@ -94,60 +94,9 @@ class BenchError(RuntimeError):
 # Running ngspice
 # ----------------------------------------------------------------------
 
-def start(deck, work, background=False):
-    log = open(work / (deck.stem + ".log"), "w")
-    process = subprocess.Popen(ngspice_command(deck.name, background), cwd=work, stdout=log,
-                               stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    return process, log, monotonic()
-
-
-def finish(job, deck, work):
-    process, log, begin = job
-    code = process.wait()
-    log.close()
-    seconds = monotonic() - begin
-    print(f"{deck.name}: ngspice {seconds:.0f} s", flush=True)
-    if code != 0:
-        raise BenchError(f"ngspice exited {code} on {deck.name}")
-    text = (work / (deck.stem + ".log")).read_text(errors="replace")
-    for word in ("Error", "error:", "Timestep too small", "aborted"):
-        if word in text:
-            raise BenchError(f"ngspice reported '{word}' on {deck.name} (see {deck.stem}.log)")
-    return seconds
-
-
 def run_pair(jobs):
-    """Run (deck, work) pairs in order, MODEL_BENCH_JOBS (default 4) at a time.
-
-    The first slot runs at normal priority and the others in the
-    background, so a bench never takes more than one core from the rest
-    of the sign-off. List the longest deck first.
-    """
-    slots = int(os.environ.get("MODEL_BENCH_JOBS", "4"))
-    if slots < 1:
-        raise BenchError("MODEL_BENCH_JOBS must be at least 1")
-    seconds = 0.0
-    waiting = list(jobs)
-    running = {}
-    try:
-        while waiting or running:
-            for slot in range(slots):
-                if waiting and slot not in running:
-                    deck, work = waiting.pop(0)
-                    running[slot] = (start(deck, work, background=slot > 0), deck, work)
-            for slot, item in list(running.items()):
-                if item[0][0].poll() is not None:
-                    del running[slot]
-                    seconds += finish(*item)
-                    break
-            else:
-                sleep(1)
-    finally:
-        for (process, log, _), _, _ in running.values():
-            process.kill()
-            process.wait()
-            log.close()
-    return seconds
+    """Total wall time of (deck, work) pairs, MODEL_BENCH_JOBS (default 4) at a time."""
+    return sum(run_decks(jobs, int(os.environ.get("MODEL_BENCH_JOBS", "4")), BenchError))
 
 
 # ----------------------------------------------------------------------

@@ -42,3 +42,99 @@ def test_background_runs_at_lowest_priority():
     from jiastride.kit import ngspice_command
     assert ngspice_command("loop.sp") == ["ngspice", "-b", "loop.sp"]
     assert ngspice_command("loop.sp", background=True) == ["nice", "-n", "19", "ngspice", "-b", "loop.sp"]
+
+
+# ----------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------
+
+RC_DECK = """* rc
+v1 in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.tran 0.1n 20n
+.control
+run
+{end}
+.endc
+.end
+"""
+
+
+def shell(deck, background=False):
+    """Stand-in for ngspice: the deck is a shell script, told its slot."""
+    return ["sh", deck, "background" if background else "foreground"]
+
+
+def scripts(folder, bodies):
+    decks = []
+    for name, body in bodies.items():
+        deck = folder / f"{name}.sp"
+        deck.write_text(body + "\n")
+        decks.append((deck, folder))
+    return decks
+
+
+def test_runs_every_ngspice_deck_once(tmp_path):
+    import shutil
+    from jiastride.kit import run_decks
+    if shutil.which("ngspice") is None or shutil.which("nice") is None:
+        pytest.fail("ngspice and nice are needed")
+    decks = []
+    for index in range(3):
+        deck = tmp_path / f"rc{index}.sp"
+        deck.write_text(RC_DECK.format(end=f"echo deck {index} done\nquit 0"))
+        decks.append((deck, tmp_path))
+    seconds = run_decks(decks, 2)
+    assert len(seconds) == 3 and all(value >= 0 for value in seconds)
+    for index in range(3):
+        assert f"deck {index} done" in (tmp_path / f"rc{index}.log").read_text()
+
+
+def test_first_slot_in_the_foreground(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    decks = scripts(tmp_path, {name: 'echo "$1"' for name in ("a", "b", "c")})
+    kit.run_decks(decks, 2)
+    assert (tmp_path / "a.log").read_text() == "foreground\n"
+    assert (tmp_path / "b.log").read_text() == "background\n"
+    assert (tmp_path / "c.log").read_text() in ("foreground\n", "background\n")
+    kit.run_decks(decks, 1)
+    assert all((tmp_path / f"{name}.log").read_text() == "foreground\n" for name in "abc")
+
+
+def test_wall_times_follow_the_input_order(tmp_path, monkeypatch, capsys):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    decks = scripts(tmp_path, {
+        "slow": "while [ ! -e quick.done ]; do sleep 0.05; done; sleep 3",
+        "quick": "touch quick.done",
+    })
+    slow, quick = kit.run_decks(decks, 2)
+    printed = capsys.readouterr().out
+    assert printed.index("quick.sp") < printed.index("slow.sp")
+    assert slow > quick + 1
+
+
+def test_failed_deck_raises(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    good = scripts(tmp_path, {"good": "echo fine"})
+    for body in ("exit 3", "echo 'Error: no such device'", "echo 'error in the netlist'",
+                 "echo 'Timestep too small; time = 1e-9'", "echo 'simulation(s) aborted'"):
+        with pytest.raises(ValueError):
+            kit.run_decks(good + scripts(tmp_path, {"bad": body}), 2, ValueError)
+    with pytest.raises(ValueError):
+        kit.run_decks(scripts(tmp_path, {"bad": "exit 1"}) + good, 1, ValueError)
+    with pytest.raises(ValueError):
+        kit.run_decks([(tmp_path / "missing.sp", tmp_path)], 1, ValueError)
+    assert kit.run_decks(good, 1, ValueError)[0] >= 0
+
+
+def test_slots_below_one_fail(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    good = scripts(tmp_path, {"good": "echo fine"})
+    for slots in (0, -1):
+        with pytest.raises(ValueError):
+            kit.run_decks(good, slots, ValueError)
