@@ -12,15 +12,13 @@ both edges of all seven stages.
 import csv
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import kit_spiceinit, run_decks
 from jiastride.fine import hold_frequency
 from jiastride.measure import MeasureError, read_wrdata
 
@@ -37,6 +35,7 @@ DECK_SPAN       = 2.0
 SURVEY_BANDS    = [0, 32, 64, 96, 127]
 CARRY_SPACING   = 16
 FINE_GROUP      = 16
+SLOTS           = 3
 NODES           = [f"xring.stage[{index}]" for index in range(7)]
 
 # Kit rppd near the pull-up of the kit drivers they stand for (1.8 kOhm for
@@ -189,11 +188,10 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, folder, name):
-    """Writes and runs one deck; returns its waveform columns."""
+def write_deck(deck_text, folder, name):
+    """Writes one deck and the kit start-up file beside it; returns the deck's path."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     wave_path = folder / f"{name}_wave.txt"
     deck_path.write_text(deck_text)
     if wave_path.exists():
@@ -203,17 +201,7 @@ def run_ngspice(deck_text, folder, name):
         kit_spiceinit(folder)
     except FileNotFoundError as error:
         raise OscError(str(error)) from error
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise OscError(f"ngspice exited with {result.returncode}, see {log_path.name}")
-    if re.search(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted", text):
-        raise OscError(f"ngspice reported an error, see {log_path.name}")
-    return read_wrdata(wave_path)
+    return deck_path
 
 
 # ----------------------------------------------------------------------
@@ -378,13 +366,21 @@ def split_settings(settings, process, vdd, span=DECK_SPAN):
 
 
 def sweep(settings, process, vdd, folder, name, header, netlist, frequencies, off_lows):
-    """Runs the decks of one pass; returns the simulated time."""
-    simulated = 0.0
+    """Runs the decks of one pass side by side; returns the simulated time."""
+    runs = []
     for index, group in enumerate(split_settings(settings, process, vdd)):
         deck_name = f"{name}{index}"
         steps = schedule(group, process, vdd)
         text = deck(steps, vdd, header, netlist, f"{deck_name}_wave.txt", process)
-        wave = run_ngspice(text, folder, deck_name)
+        runs.append((write_deck(text, folder, deck_name), steps))
+
+    # longest simulated time first, in the foreground slot
+    longest = sorted(runs, key=lambda run: -run[1][-1].stop)
+    run_decks([(deck_path, folder) for deck_path, _ in longest], SLOTS, OscError)
+
+    simulated = 0.0
+    for deck_path, steps in runs:
+        wave = read_wrdata(deck_path.with_name(f"{deck_path.stem}_wave.txt"))
         measured, lows = measure_steps(wave, steps, vdd)
         frequencies.update(measured)
         for bit, low in lows.items():

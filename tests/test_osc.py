@@ -234,4 +234,4 @@ def test_deck_loads_every_fine_line():
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(osc.OscError):
-        osc.run_ngspice("* empty\n.end\n", tmp_path, "empty")
+        osc.write_deck("* empty\n.end\n", tmp_path, "empty")
