@@ -9,16 +9,14 @@ step of a band (see benches/fine.sp).
 """
 
 import os
-import subprocess
 import sys
-from time import monotonic
 from pathlib import Path
 
 import numpy as np
 
 from jiastride.fine import (MeasureError, band_estimate, fine_steps, hold_frequencies, largest_step,
                             serving_band)
-from jiastride.kit import fill_template, kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit, run_decks
 from jiastride.measure import read_wrdata
 from jiastride.osc import estimate_mhz
 
@@ -53,6 +51,7 @@ SWEEP = {                   # target MHz: hold, drop, edge series of 14 that spa
     300: (1.4, 0.2, 1),
 }
 STEPS_PER_CYCLE = 75
+SLOTS = 2
 EDGE = 50e-12               # driver input edge
 
 NODES = [f"xring.stage[{index}]" for index in range(7)]
@@ -108,35 +107,13 @@ def write_deck(path, schedule, tstop, tmax, wave, vdd):
     Path(path).write_text(fill_template(TEMPLATE, fields, BenchError))
 
 
-def simulate(name, schedule, tstop, frequency, vdd):
-    """Run one deck in the run folder and return its waveform."""
-    work = Path(os.environ["SIGNOFF_DIR"])
-    deck = work / f"{name}.sp"
-    wave = work / f"{name}.txt"
-    log = work / f"{name}.log"
-    if wave.exists():
-        wave.unlink()
-    write_deck(deck, schedule, tstop, 1 / (STEPS_PER_CYCLE * frequency), wave.name, vdd)
-    with open(log, "w") as handle:
-        begin = monotonic()
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    print(f"{deck.name}: {tstop * 1e9:.1f} ns simulated in {monotonic() - begin:.0f} s", flush=True)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck.name} (see {log.name})")
-    text = log.read_text(errors="replace")
-    for word in ("Error", "error:", "Timestep too small"):
-        if word in text:
-            raise BenchError(f"ngspice reported '{word}' on {deck.name} (see {log.name})")
-    return {name.strip('"'): values for name, values in read_wrdata(wave).items()}
-
-
-def held_run(name, holds, start_cycles, hold_cycles, drop_cycles, vdd, least=None):
-    """Frequencies of (band, fine, estimate) holds, each held hold_cycles.
+def prepare_held(name, holds, start_cycles, hold_cycles, vdd):
+    """Deck of (band, fine, estimate) holds, each held hold_cycles.
 
     The estimate (Hz) sets each hold's length, and the slowest one the
     largest time step; the ring runs start_cycles of the first hold
-    before its first hold begins.
+    before its first hold begins. Returns the run for run_held and
+    read_held.
     """
     periods = np.array([1 / estimate for _, _, estimate in holds])
     lengths = hold_cycles * periods
@@ -144,9 +121,31 @@ def held_run(name, holds, start_cycles, hold_cycles, drop_cycles, vdd, least=Non
     switches = np.concatenate([[0.0], np.cumsum(lengths)])
     schedule = [(time, band, fine) for time, (band, fine, _) in zip(switches, holds)]
     frequency = min(estimate for _, _, estimate in holds)
-    wave = simulate(name, schedule, switches[-1] + 0.1 * periods[-1], frequency, vdd)
+    tstop = switches[-1] + 0.1 * periods[-1]
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    deck = work / f"{name}.sp"
+    wave = work / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    write_deck(deck, schedule, tstop, 1 / (STEPS_PER_CYCLE * frequency), wave.name, vdd)
     switches[0] = start_cycles * periods[0]
-    return hold_frequencies(wave, NODES, vdd / 2, switches, drop_cycles * periods, least)
+    return {"deck": deck, "tstop": tstop, "switches": switches, "periods": periods}
+
+
+def run_held(runs):
+    """Run the decks of runs side by side, the longest simulated time first."""
+    longest = sorted(runs, key=lambda run: -run["tstop"])
+    seconds = run_decks([(run["deck"], run["deck"].parent) for run in longest], SLOTS, BenchError)
+    for run, wall in zip(longest, seconds):
+        print(f"{run['deck'].name}: {run['tstop'] * 1e9:.1f} ns simulated in {wall:.0f} s", flush=True)
+
+
+def read_held(run, drop_cycles, vdd, least=None):
+    """Frequency of every hold of a run, the first drop_cycles of each left out."""
+    wave = read_wrdata(run["deck"].with_suffix(".txt"))
+    wave = {name.strip('"'): values for name, values in wave.items()}
+    return hold_frequencies(wave, NODES, vdd / 2, run["switches"], drop_cycles * run["periods"], least)
 
 
 # ----------------------------------------------------------------------
@@ -156,8 +155,9 @@ def held_run(name, holds, start_cycles, hold_cycles, drop_cycles, vdd, least=Non
 def measure_bands(name, bands, estimates, vdd):
     """Frequency at the search code of each band, in one transient."""
     holds = [(band, SEARCH_CODE, estimates(band)) for band in bands]
-    frequencies = held_run(name, holds, SEARCH_START, SEARCH_HOLD, SEARCH_DROP, vdd, SEARCH_SERIES)
-    return dict(zip(bands, frequencies))
+    run = prepare_held(name, holds, SEARCH_START, SEARCH_HOLD, vdd)
+    run_held([run])
+    return dict(zip(bands, read_held(run, SEARCH_DROP, vdd, SEARCH_SERIES)))
 
 
 def interpolator(measured):
@@ -207,15 +207,15 @@ def find_bands(vdd, process):
     return chosen, measured
 
 
-def sweep_band(target, band, frequency, vdd):
-    """Frequency at every fine code of a band, codes held in rising order.
+def prepare_sweep(target, band, frequency, vdd):
+    """Every fine code of a band, held in rising order.
 
     The fine range is about 5 %, so the middle-code frequency serves as
     the estimate of every hold.
     """
-    hold, drop, least = SWEEP[target]
+    hold = SWEEP[target][0]
     holds = [(band, code, frequency) for code in range(FINE_CODES)]
-    return held_run(f"sweep_{target}", holds, SWEEP_START, hold, drop, vdd, least)
+    return prepare_held(f"sweep_{target}", holds, SWEEP_START, hold, vdd)
 
 
 # ----------------------------------------------------------------------
@@ -234,11 +234,16 @@ def main():
     for band in sorted(measured):
         print(f"band {band:3d} at fine {SEARCH_CODE}: {measured[band] / 1e6:9.3f} MHz")
 
+    sweeps = {target: prepare_sweep(target, chosen[target], measured[chosen[target]], vdd)
+              for target in TARGETS_MHZ}
+    run_held(list(sweeps.values()))
+
     worst = []
     rows = []
     for target in TARGETS_MHZ:
         band = chosen[target]
-        frequencies = sweep_band(target, band, measured[band], vdd)
+        _, drop, least = SWEEP[target]
+        frequencies = read_held(sweeps[target], drop, vdd, least)
         steps = fine_steps(frequencies)
         step, code = largest_step(steps)
         worst.append(step)
