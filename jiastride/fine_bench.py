@@ -138,11 +138,12 @@ def run_held(runs):
     longest = sorted(runs, key=lambda run: -run["tstop"])
     seconds = run_decks([(run["deck"], run["deck"].parent) for run in longest], SLOTS, BenchError)
     for run, wall in zip(longest, seconds):
-        print(f"{run['deck'].name}: {run['tstop'] * 1e9:.1f} ns simulated in {wall:.0f} s", flush=True)
+        run["seconds"] = wall
 
 
 def read_held(run, drop_cycles, vdd, least=None):
     """Frequency of every hold of a run, the first drop_cycles of each left out."""
+    print(f"{run['deck'].name}: {run['tstop'] * 1e9:.1f} ns simulated in {run['seconds']:.0f} s", flush=True)
     wave = read_wrdata(run["deck"].with_suffix(".txt"))
     wave = {name.strip('"'): values for name, values in wave.items()}
     return hold_frequencies(wave, NODES, vdd / 2, run["switches"], drop_cycles * run["periods"], least)
