@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_kit.py  the kit start-up file beside a bench's decks
+# test_kit.py  kit start-up file and the deck runner
 # ----------------------------------------------------------------------
 import pytest
 

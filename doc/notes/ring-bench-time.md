@@ -180,3 +180,46 @@ before. The run took 138 s.
 The mismatch samples of the fine bench were not run. They run the deck of
 the typical corner, so each costs about one typical run. The osc bench was
 not run at 1.12 V at slow and fast, nor at 1.26 V at typ and slow.
+
+## 5 Decks side by side
+
+The decks of one osc pass do not depend on each other, nor do the two
+sweeps of the fine bench, so both benches now run them side by side
+through run_decks of the kit, the routine that the model bench used as
+run_pair. The deck with the longest simulated time runs at normal
+priority and the others at the lowest (nice 19), so a bench takes one core
+from the rest of the sign-off and only idle cores beyond it. The osc bench
+runs up to three decks at a time (a pass holds two or three), and the fine
+bench runs the 300 MHz sweep in the foreground beside the 600 MHz one. The
+rounds of the band search still run one after another, because each round
+is placed from the one before. The routine rejects a log with any
+complaint that the model or osc bench looked for before. The model and
+loop benches keep their slots (MODEL_BENCH_JOBS) and their decks, and
+were not run with this change.
+
+No deck changed. Every deck of the runs below matches the deck of the
+same name in the CI run of 190df16 except for the paths of its two include
+files, the netlists are the same, and every waveform file is the same to
+the byte. Every figure that the runs printed is therefore identical to
+that of the CI run, and so are the files osc_curve.csv and fine_steps.csv.
+
+The wall times before and after are given in Table 5. A time before is
+that of the CI run of 190df16 on a fully loaded machine of 8 cores, taken
+from the file times of its run folder. A time after is that of a
+`signoff sim -j 1 signoff/jiastride.toml` run of this tree on the
+schematic netlist, taken the same way, while up to four ngspice runs of
+other work shared the 8 cores (three band_hop runs and one osc run). The
+fine bench was run twice, the second time after a change that moved only
+where its log prints each sweep's time.
+
+| Bench, corner | Before | After | Decks after, seconds each |
+|---|---|---|---|
+| osc, fast, 1.14 V | 11.0 min | 4.7 min (`osc --corner fast --at vdd=1.14`) | survey 91, 69 and 34 side by side, detail 189 and 184 side by side |
+| fine, typ | 15.4 min | 9.9 min (`fine --corner typ --samples 0`) | search 70 and 13, sweeps 512 (300 MHz) and 383 (600 MHz) side by side |
+| fine, typ, second run | 15.4 min | 11.1 min (same command) | search 70 and 15, sweeps 580 (300 MHz) and 396 (600 MHz) side by side |
+
+The CI run's decks took 30, 74 and 110 s (osc survey), 217 and 229 s (osc
+detail), 65 and 13 s (fine search), and 339 and 509 s (600 and 300 MHz
+sweeps), one after another. The bench time after is set by the longest
+deck of each pass. The rerun of the fine-range fault, and the osc runs at
+the other corners and supplies, were not run with this change.
