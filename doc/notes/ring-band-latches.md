@@ -58,27 +58,29 @@ The rule of section 2.1 counts stage delays and takes the window gate as fast ag
 | Narrowest window at mid-rail, its peak | 198 ps, 1.22 V | 413 ps, 1.09 V | 588 ps |
 | Every gate line followed each band move | yes, within 862 ps (1.1 cycles) | yes, within 1.8 ns (1.1 cycles) | not read |
 
-A window therefore closes 250 to 330 ps after the node that it must protect has risen at slow near 630 MHz, in the cell before as in the new one, and at fast near 600 MHz its close takes about the two stage delays that the rule sets aside for the gate to settle. A band line that moves late in a window can then turn a switch while its node rises or is high. The band hop bench does not see this, because its hops run at 182 to 419 MHz and retime moves the band lines at one phase of the ring cycle. At slow the gate lines of the second node of a pair moved while that node stood at 0.69 to 1.06 V, and the window of node j in the cell before closes as late (Table 4). The rule of the band hop note therefore holds at the hop bench's rates but not at the top of the served range, for either cell.
+A window therefore closes 250 to 330 ps after the node that it must protect has risen at slow near 630 MHz, in the cell before as in the new one, and at fast near 600 MHz its close takes about the two stage delays that the rule sets aside for the gate to settle. A band line that moves late in a window can then turn a switch while its node rises or is high. The band hop bench does not see this, because its hops run at 179 to 420 MHz and retime moves the band lines at one phase of the ring cycle. At slow the gate lines of the second node of a pair moved while that node stood at 0.69 to 1.06 V, and the window of node j in the cell before closes as late (Table 4). The rule of the band hop note therefore holds at the hop bench's rates but not at the top of the served range, for either cell.
 
 At fast and 1.26 V the three-stage windows stay full-swing pulses of at least 198 ps, and every gate line followed every band move within about a ring cycle, so the windows still serve band 0 at the rates of the band search.
 
 ## 4 Results
 
-### 4.1 Tuning range
+### 4.1 Tuning range and droop
 
-The osc bench on the new cell at slow and 1.12 V (`signoff sim -j 1 signoff/jiastride.toml osc --corner slow --at vdd=1.12 --out /tmp/ringpair/osc_slow_1.12`, schematic, 372 s on one core with eight simulations on the machine) met every row: band 0 at 640.02 MHz (coverage_high and reach_high_droop, 1.6 % above the 630 MHz target), f_low 100.30 MHz, least overlap 4.811 %, least fine range 6.561 %. The CI run of 190df16 read 640.97 MHz, 100.31 MHz, 4.817 % and 6.565 % in 404 s.
-
-The first pairing of section 5 was run at every osc row's corner at 1.14 V and at slow and 1.12 V, and the droop bench at typ. The results are given in Table 5 against the CI run of 190df16 (schematic, `signoff sim -j 1 ... --out /tmp/ringpair/A_<bench>_<corner>`, one core each, four to eight simulations on the machine). No other row was run on the cell of section 2.
+The osc bench on the cell of section 2 met every row at every supply and corner run. Its figures are given in Table 5, each against the CI run of 190df16 (`signoff sim -j 1 signoff/jiastride.toml osc --corner C --at vdd=V --out /tmp/ringpair/osc_C_V`, schematic, one core each with four to eight simulations on the machine).
 
 | Figure | slow, 1.12 V | slow, 1.14 V | typ, 1.14 V | fast, 1.14 V |
 |---|---|---|---|---|
-| f_high (coverage_high, reach_high_droop) | 639.96 / 640.97 MHz | 663.17 / 664.25 MHz | 843.75 / 845.16 MHz | 1067.32 / 1069.24 MHz |
-| f_low (coverage_low) | 100.29 / 100.31 MHz | 103.95 / 103.97 MHz | 144.46 / 144.48 MHz | 201.66 / 201.70 MHz |
-| Least band overlap (band_overlap) | 4.814 / 4.817 % | 4.802 / 4.802 % | 4.187 / 4.184 % | 3.832 / 3.835 % |
-| Least fine range (fine_range) | 6.563 / 6.565 % | 6.413 / 6.414 % | 5.407 / 5.409 % | 4.670 / 4.673 % |
-| Wall time | 290 / 404 s | 254 / 403 s | 320 / 568 s | 489 / 660 s |
+| f_high (coverage_high, reach_high_droop) | 640.02 / 640.97 MHz | 663.26 / 664.25 MHz | 843.89 / 845.16 MHz | 1067.51 / 1069.24 MHz |
+| f_low (coverage_low) | 100.30 / 100.31 MHz | 103.95 / 103.97 MHz | 144.46 / 144.48 MHz | 201.67 / 201.70 MHz |
+| Least band overlap (band_overlap) | 4.811 / 4.817 % | 4.801 / 4.802 % | 4.187 / 4.184 % | 3.832 / 3.835 % |
+| Least fine range (fine_range) | 6.561 / 6.565 % | 6.412 / 6.414 % | 5.408 / 5.409 % | 4.670 / 4.673 % |
+| Wall time | 372 / 404 s | 357 / 403 s | 437 / 568 s | 529 / 660 s |
 
-The droop bench at typ read a stretch of 10.775 % against 10.785 % (droop_stretch), in 156 s against 162 s. A run of the same bench on the cell before at slow and 1.12 V, under the same load, took 356 s, so about a fifth of the osc bench's time at slow is saved. The rest of the difference to CI is load on the machine. Band 0 runs 0.15 to 0.18 % slower in every run and f_low moves by 0.02 % or less. All switches are off at band 0, so the cause lies in the off gate lines, which a stiffer driver now holds against the coupling of the bottom plates; it was not traced further.
+Band 0 at slow and 1.12 V reads 640.02 MHz, 1.6 % above the 630 MHz target. The droop bench at typ (`signoff sim -j 1 signoff/jiastride.toml droop --corner typ`, run folder `/tmp/ringpair/droop_typ`) read a stretch of 10.786 % against 10.785 % (droop_stretch) in 165 s against 162 s.
+
+Band 0 runs 0.15 to 0.16 % slower at every corner and f_low moves by 0.02 % or less. All switches are off at band 0, so the cause lies in the off gate lines, which a stiffer driver now holds against the coupling of the bottom plates. It was not traced further.
+
+The wall times above were taken with up to eight simulations on the machine. The first pairing of section 5 ran the same four osc runs with four to six, in 290, 254, 320 and 489 s, and a run of the cell before at slow and 1.12 V under that load took 356 s, so about a fifth of the osc bench's time is saved there. The first pairing read the same rows within 0.2 MHz and 0.003 % of the cell of section 2 (run folders `/tmp/ringpair/A_osc_<corner>_<supply>`).
 
 ### 4.2 Band hop
 
@@ -103,10 +105,10 @@ The loop bench's local fit at typ (`signoff sim -j 1 signoff/jiastride.toml loop
 ## 5 Attempts
 
 1. Windows at nodes 3 (nodes 3, 1), 6 (6, 4) and 2 (2, 0), node 5 alone, 5 fF of wire on each paired line (the pairs sat in one column of the floorplan). The osc rows, droop and band hop runs of section 4 held. In the scratch deck of section 3 at fast and 1.26 V, window 3 opened on tap 3, 54 ps behind the other taps, and closed on tap 6, so it fell to a pulse of 81 to 111 ps that peaked at 0.83 V. Its gate lines still followed, one ring cycle late. Replaced by the windows of section 2.1.
-2. Windows of section 2.1. Osc at slow and 1.12 V met every row (section 4.1), and every window is a full pulse at fast (section 3).
+2. Windows of section 2.1. The osc and droop runs met every row (section 4.1), and every window is a full pulse at fast (section 3).
 
 ## 6 Open points
 
 - The window gate closes about 250 to 330 ps after its protected node rises at slow near 630 MHz, in the cell before and in the new one (section 3). Neither cell keeps a switch from turning while its node is high at the top of the served range, and the window path (tap, AOI, inverter) has to become faster or close earlier before that rule can be claimed there.
-- On the cell of section 2 only the osc bench at slow and 1.12 V and the scratch timing runs were made. The other osc rows, fine, droop, band hop, loop and lock benches were not run on it.
+- On the cell of section 2 the osc bench (four runs), the droop bench at typ and the scratch timing runs were made. The fine, band hop, loop and lock benches were not run on it, and the band hop ran on the first pairing only.
 - The lock bench's presets sit 0.7 fine units fast of the lock point with this cell (section 4.3), against the 1.4 units the bench is placed for.
