@@ -2,15 +2,15 @@
 
 ## 1 Purpose
 
-The ring cell held 679 MOS, 392 of them in the band-switch latches: one latch (pass gate, clocked keeper and gate driver, 8 MOS) for every band bit on every node, and one window gate for every node (design note on the band hop, section 3.2). Every ring bench and both whole-loop decks evaluate these devices at every time point, and CI is bound by CPU work. This note halves the latches by letting one latch drive the switches of two nodes.
+The ring cell held 679 MOS, 392 of them in the band-switch latches: one latch (pass gate, clocked keeper and gate driver, 8 MOS) for every band bit on every node, and one window gate for every node (design note on the band hop, section 3.2). Every ring bench and both whole-loop decks evaluate these devices at every time point, and CI is bound by CPU work. This note cuts the latches from 49 to 28 by letting one latch drive the switches of two nodes.
 
 ## 2 Design
 
 ### 2.1 Windows
 
-The ring propagates from stage j - 1 to stage j, so node j - 2 switches with the same polarity as node j, two stage delays d earlier. With node j falling at t = 0, node j is low over [0, 7d), node j - 2 over [-2d, 5d) and node j - 4 over [-4d, 3d). A window open while stage[j] and stage[j-4] are both low covers [0, 3d). It lies inside the low phase of both node j and node j - 2, and it closes 2d before node j - 2 rises and 4d before node j rises. One latch behind that window can therefore drive the switches of nodes j and j - 2 under the rule of the present cell, which closes the window of node j 2d before it rises.
+The ring propagates from stage j - 1 to stage j, so node j - 2 switches with the same polarity as node j, two stage delays d earlier. With node j falling at t = 0, node j is low over [0, 7d), node j - 2 over [-2d, 5d) and node j - 4 over [-4d, 3d). A window open while stage[j] and stage[j-4] are both low covers [0, 3d). It lies inside the low phase of both node j and node j - 2, and it closes 2d before node j - 2 rises and 4d before node j rises. One latch behind that window can therefore drive the switches of nodes j and j - 2 under the rule of the cell before, which closes the window of node j 2d before it rises.
 
-Three such windows and one single-node window cover the seven nodes. They are listed in Table 1. Taps 3 and 5 drive the ck_loop and ck_out buffers and lag the other taps (54 against 17 to 34 ps at fast, 108 against 40 to 71 ps at slow, section 4.1), so no three-stage window opens on them: a window that opens late and closes on time shrinks by the difference (section 5). Node 3 keeps a five-stage window of its own, as every node had before.
+Three such windows and one single-node window cover the seven nodes. They are listed in Table 1. Taps 3 and 5 drive the ck_loop and ck_out buffers and lag the other taps (54 against 17 to 34 ps at fast, 108 against 40 to 71 ps at slow, section 3), so no three-stage window opens on them: a window that opens late and closes on time shrinks by the difference (section 5). Node 3 keeps a five-stage window of its own, as every node had before.
 
 | Window | Opens on | Closes on | Serves nodes | Width |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Taps 0, 1, 3 and 4 each drive two window inputs, as every tap did before. Tap 5 
 
 ### 2.2 Latches and drivers
 
-Each window drives seven latches of the present design, 28 in all. A paired latch drives the switch gates of two nodes and the wire between them. In the floorplan of the ring cell (design note on the ring's floorplan, section 2) the two nodes of every pair sit in facing slices across the spine, so the wire runs from a switch on Metal2 to the spine, across it and out to its twin, up to 100 um. With the kit's nominal Metal2 coefficients (18.2 aF/um^2, 34.8 aF/um fringe each edge, sidewall 41.0 / (s - 0.033) aF/um) a 0.2 um line with one neighbour at 0.6 um carries about 0.15 fF/um, so every paired gate line carries 15 fF, an ideal capacitor labelled as an estimate. The drivers were resized for the paired loads as given in Table 2. Bit 6 has a pass gate and keeper of twice the minimum width for its larger driver gate.
+Each window drives seven latches of the design before, 28 in all. A paired latch drives the switch gates of two nodes and the wire between them. In the floorplan of the ring cell (design note on the ring's floorplan, section 2) the two nodes of every pair sit in facing slices across the spine, so the wire runs from a switch on Metal2 to the spine, across it and out to its twin, up to 100 um. With the kit's nominal Metal2 coefficients (18.2 aF/um^2, 34.8 aF/um fringe each edge, sidewall 41.0 / (s - 0.033) aF/um) a 0.2 um line with one neighbour at 0.6 um carries about 0.15 fF/um, so every paired gate line carries 15 fF, an ideal capacitor labelled as an estimate. The drivers were resized for the paired loads as given in Table 2. Bit 6 has a pass gate and keeper of twice the minimum width for its larger driver gate.
 
 | Bit | Switch gates of two nodes | Load with wire | Driver before (P / N, um) | Driver now (P / N, um) |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The cell holds 489 MOS against 679, counted in the netlists of `make netlists`. 
 
 ## 3 Window timing
 
-The rule of section 2.1 counts stage delays and takes the window gate as fast against them. The present cell's text put the close of a window about 90 ps after its closing tap at typ, an estimate. The window delay was measured here in a scratch copy of `ring_tune.sp` with band bit 0 toggled through a kit inverter every 2.4 ns at phases unrelated to the ring (band 0, fine 0, run folders `/tmp/ringpair/win144`, `/tmp/ringpair/winslow_B` and `/tmp/ringpair/winslow_old`, schematic, one ngspice process each, 84 to 155 s). The results are given in Table 4.
+The rule of section 2.1 counts stage delays and takes the window gate as fast against them. The text of the cell before put the close of a window about 90 ps after its closing tap at typ, an estimate. The window delay was measured here in a scratch copy of `ring_tune.sp` with band bit 0 toggled through a kit inverter every 2.4 ns at phases unrelated to the ring (band 0, fine 0, run folders `/tmp/ringpair/win144`, `/tmp/ringpair/winslow_B` and `/tmp/ringpair/winslow_old`, schematic, one ngspice process each, 84 to 155 s). The results are given in Table 4.
 
 | Figure | fast, 1.26 V, -40 C, new cell | slow, 1.12 V, 125 C, new cell | slow, 1.12 V, 125 C, cell before |
 |---|---|---|---|
@@ -58,7 +58,7 @@ The rule of section 2.1 counts stage delays and takes the window gate as fast ag
 | Narrowest window at mid-rail, its peak | 198 ps, 1.22 V | 413 ps, 1.09 V | 588 ps |
 | Every gate line followed each band move | yes, within 862 ps (1.1 cycles) | yes, within 1.8 ns (1.1 cycles) | not read |
 
-A window therefore closes 250 to 330 ps after the node that it must protect has risen at slow near 630 MHz, in the cell before as in the new one, and at fast near 600 MHz its close takes about the two stage delays that the rule sets aside for the gate to settle. A band line that moves late in a window can then turn a switch while its node rises or is high. The band hop bench does not see this, because its hops run at 179 to 420 MHz and retime moves the band lines at one phase of the ring cycle. At slow the gate lines of the second node of a pair moved while that node stood at 0.69 to 1.06 V, and the window of node j in the cell before closes as late (Table 4). The rule of the band hop note therefore holds at the hop bench's rates but not at the top of the served range, for either cell.
+A window therefore closes 250 to 330 ps after the node that it must protect has risen at slow near 630 MHz, in the cell before as in the new one, and at fast its close (225 to 269 ps, measured at 1.27 GHz) takes about the two stage delays that the rule sets aside at 600 MHz (238 ps) for the gate to settle. A band line that moves late in a window can then turn a switch while its node rises or is high. The band hop bench does not see this, because its hops run at 179 to 420 MHz and retime moves the band lines at one phase of the ring cycle. At slow the gate lines of the second node of a pair moved while that node stood at 0.69 to 1.06 V, and the window of node j in the cell before closes as late (Table 4). The rule of the band hop note therefore holds at the hop bench's rates but not at the top of the served range, for either cell.
 
 At fast and 1.26 V the three-stage windows stay full-swing pulses of at least 198 ps, and every gate line followed every band move within about a ring cycle, so the windows still serve band 0 at the rates of the band search.
 
