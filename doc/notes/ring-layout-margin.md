@@ -8,7 +8,7 @@ The ring's top rate at slow is set by each node's capacitance at band 0, and the
 
 The cell is built from seven slices, one a node. Slice j holds stage j (the driver of node j), the tap and window of node j, the band bank of node j with its seven switches, latches and gate drivers, and the fine elements on node j with the proportional or dither load of that node. The slices stand in two columns, back to back, so the seven stages form a spine down the middle of the cell. The left column holds slices 0 to 3 from the top, and the right column holds slices 6, 5 and 4, offset by half a slice pitch. Every hop from stage j to the gate of stage j + 1 then spans one slice pitch (14 um), and the two hops that cross the spine (3 to 4 and 6 to 0) span half a pitch and the width of a stage, 13 um, and are drawn 14 um long. Every node therefore carries the same wire.
 
-The floorplan is sketched below, with dimensions in um. With one band latch for two nodes (design note on the ring's band latches), slices 0, 1, 3 and 4 hold the windows and latches, and the switch gate lines of slices 0, 1 and 4 cross the spine to their twins in slices 5, 6 and 2. The right column's free corners take the seven band_n drivers and the en_n driver (top) and the ck_loop and ck_out buffers (bottom). The buffers sit next to slice 3, whose tap drives ck_loop.
+The floorplan is sketched below, with dimensions in um. The right column's free corners take the seven band_n drivers and the en_n driver (top) and the ck_loop and ck_out buffers (bottom). The buffers sit next to slice 3, whose tap drives ck_loop.
 
 ```
  x = 0   4                        37     41    47  49    55     59                        92   96
@@ -78,7 +78,7 @@ The osc bench was run on the schematic with 20 fF at each corner (`signoff sim s
 | band_overlap (1.14 V) | at least 1 % | 4.18 / 4.18 % | 4.37 / 4.80 % | 3.85 / 3.84 % |
 | fine_range (1.14 V) | at least 4 % | 5.40 / 5.41 % | 6.48 / 6.41 % | 4.68 / 4.67 % |
 
-Band 0 at slow and 1.12 V reads 641.0 MHz, 1.7 % above the 630 MHz target, so nothing was resized. The rate fell by 9.2 MHz for each fF added (715.0 to 641.0 MHz for 8 fF), so the target holds up to about 21 fF a node by a straight line through the two runs. That is the budget the drawn node must meet, and an extraction above it calls for a wider stage. With one band latch for two nodes (design note on the ring's band latches) band 0 reads 640.02 MHz there (`signoff sim -j 1 signoff/jiastride.toml osc --corner slow --at vdd=1.12`, run folder `/tmp/ringpair/osc_slow_1.12`, schematic), 1.6 % above the target, and the budget is about 21.1 fF a node. The fine range at fast, the tightest row, is unchanged (4.67 %), because the band that serves 300 MHz carries the same total capacitance at the same rate whatever share of it is wire. The least band overlap rose at slow (4.37 to 4.80 %) and held at typ and fast, and the cause was not traced.
+Band 0 at slow and 1.12 V reads 641.0 MHz, 1.7 % above the 630 MHz target, so nothing was resized. The rate fell by 9.2 MHz for each fF added (715.0 to 641.0 MHz for 8 fF), so the target holds up to about 21 fF a node by a straight line through the two runs. That is the budget the drawn node must meet, and an extraction above it calls for a wider stage. The fine range at fast, the tightest row, is unchanged (4.67 %), because the band that serves 300 MHz carries the same total capacitance at the same rate whatever share of it is wire. The least band overlap rose at slow (4.37 to 4.80 %) and held at typ and fast, and the cause was not traced.
 
 The fine bench was run at slow as well (`signoff sim signoff/jiastride.toml fine --corner slow -j 1 --out /tmp/floorplan/fine_slow_a`, schematic, 12 minutes for the nominal run; the mismatch samples that the command went on to start were stopped). Its largest step read 0.1234 % (row fine_step, at most 0.15 %), on band 0 between codes 15 and 16 near 655 MHz, against 0.119 % in the CI run with 12 fF. Band 0 now reaches down to 579 MHz at slow, where with 12 fF its 13 % fine range ended near 645 MHz, so the 600 MHz sweep runs on the band with the least node capacitance, and its fastest codes give the largest step.
 
