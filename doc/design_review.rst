@@ -551,3 +551,43 @@ until the change and the case named in its last column exist.
      - Not built yet. Planned: logic case of a 2 % drift ramped over
        10 us in lock at N = 12, then writes of N = 6 and 9. Listed in
        signoff/pending (review_drift_between_stores).
+
+6 Review of the ring before its drawing
+=======================================
+
+Before the ring is drawn, a cell with one band-switch latch for two nodes
+was tried and not adopted (design note on the ring's band latches). On the
+way, the window that opens each latch was timed for the first time in a
+scratch copy of the ring's tuning deck with a band bit toggled at phases unrelated
+to the ring (schematic, slow at 1.12 V and 125 C near 630 MHz, fast at
+1.26 V and -40 C near 1.27 GHz). Its one finding is numbered 47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The rule of the band switches is that a switch turns only in its
+       own node's low phase and has settled two stage delays before the
+       node rises. The window gate that opens a latch closes 480 to 558 ps
+       after its closing stage rises at slow near 630 MHz, against two
+       stage delays of 228 ps, so a band line that moves late in a window
+       can turn a switch while its node rises or is high. The cell with a
+       latch a node closes its windows 486 to 548 ps after the closing
+       stage rises there, as the paired cell did. At fast the
+       close takes about the two stage delays that the rule sets aside.
+       The band hop bench does not see it, because its hops run at 179 to
+       420 MHz.
+     - moderate
+     - Not built yet. The window path (tap, AOI and inverter) is to be made
+       faster, or the window closed a stage earlier, before the ring is
+       drawn, and the timing measured at the top of the served range at
+       slow and fast.
+     - Not built yet. Planned: the window timing as a case of the band hop
+       bench at 600 MHz and slow. Listed in signoff/pending
+       (review_band_window_late).

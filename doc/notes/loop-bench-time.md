@@ -80,3 +80,36 @@ The bench is unchanged. No lever that keeps every printed figure saves more than
 Runs 5 and 6 show what the levers that move the figures give. With the return deck of run 5 and the limit deck of run 6 the bench at typ would take about 1,890 s (316 s of ring decks, 499 s and 1,069 s of whole-loop decks), still above the budget on this machine. This is a sum of deck runs, not a run of the bench. A tolerance for the figures must first come from their numerical spread, measured at every corner from decks that differ only in rounding (as run 2), so that a lever can be judged against it. xtrtol = 7 is not within any such spread, because it changed the decisions.
 
 Runs not made: no run at slow or fast, no run of the whole bench with a lever applied, no limit deck with a single lever, and no ring deck with a lever applied.
+
+## 6 Devices and the load of the machine
+
+The return deck of the loop bench at fast from the CI run of 190df16 was run
+again alone, with nothing else on the machine (`ngspice -b return.sp` in a
+copy of that run folder, the kit's .spiceinit beside it, one thread). It
+wrote a waveform file identical to the CI run's to the byte and took 983 s
+of CPU in 985 s, against 1,199 s in CI, where eight simulations shared the
+eight cores. A deck therefore runs about a fifth slower on a full machine
+than alone, so the whole of CI is bound by the work of its ngspice runs,
+and the loop bench at fast, which sets CI's length, shortens when the other
+runs need less work.
+
+The whole-loop decks hold the devices given in Table 5, counted from the
+netlists of `make netlists` through the kit's standard cells. The ring's
+band-switch latches are 392 of its 679 MOS, and the retime cell, whose
+decoder and cells drive the 127 fine lines, is almost half of the core.
+
+| Block | MOS | Share of the core |
+|---|---|---|
+| retime (decoder, modulator, latches) | 1,114 | 48 % |
+| ring (stages, banks, fine loads, taps, 49 band latches) | 679 | 29 % |
+| edge_count (8 kit flops) | 278 | 12 % |
+| divider | 178 | 8 % |
+| clock_gate, sa_flop, ref_rx, out_buf | 82 | 4 % |
+| Core in all | 2,331 | |
+
+A ring with one band latch for two nodes (design note on the ring's band
+latches, not adopted) held 489 MOS, 190 fewer, which is 8 % of the core of
+the whole-loop decks. Its loop bench at typ and fast took 3,321 and 4,124 s
+on a machine with six to eight simulations, no less than the cell with a
+latch a node in CI, so a saving of that size is not seen through the
+machine's load.
