@@ -97,7 +97,8 @@ Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
 clean clone of commit 190df16, on the schematic netlists with the ring's layout
-wire estimate. Where a bench prints one figure for each case, the table gives
+wire estimate. The `.ci/run` on a clean clone of 13650e4 printed the same
+figure for every row. Where a bench prints one figure for each case, the table gives
 the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
@@ -255,41 +256,47 @@ the specification.
 
 ## 4 Verification time
 
-`.ci/run` on a clean clone of 190df16 beside the locked limits, with an empty
-HOME and CI=true on 8 cores, took 81 minutes and 21 seconds (4881 s), beyond
-the 75 that the plan allows for everything built before the ring's layout. Its
-spec check took 3813 s and failed on one item alone, the pending row of
-dither_pp, under which nothing failed any more, so the run ended SIGNOFF FAIL;
-that row was removed after the run. The three planted faults were caught in
-1049 s. The chain that
-sets it is the loop bench at fast, which started first and ran for 63.3
-minutes, followed by the faults. signoff starts one run a core in the order of
-the limits file's rows, so the whole-loop lock and the loop and model benches
-start first and the ring benches fill the other cores. Table 5 gives the wall
-time in minutes of every run of that CI run, from the first to the last file of
-its run folder. Each run uses one core, except the model bench, which runs up
-to four ngspice processes, all but the first at the lowest priority, so the
-machine held up to eleven processes on its eight cores while the model benches
-ran.
+`.ci/run` on a clean clone of 13650e4 beside the locked limits, with an empty
+HOME and CI=true on 8 cores, took 87 minutes and 26 seconds (5246 s), beyond the 75
+minutes that the plan allows for everything built before the ring's layout
+and longer than the 81 minutes and 21 seconds of the run of 190df16 before
+it. Its spec check took 4147 s and ended OPEN, with every failure on a
+pending row, and the three planted faults were caught in 1061 s. Every
+figure it printed equals that of the run of 190df16, because no deck changed.
+The chain that sets it is the loop bench at fast, which started first and
+ran for 69.1 minutes, followed by the faults. signoff starts one run a core
+in the order of the limits file's rows, so the whole-loop lock and the loop
+and model benches start first and the ring benches fill the other cores.
+Table 5 gives the wall time in minutes of every run of that CI run, from the
+first to the last file of its run folder.
 
-| Bench | typ | slow | fast | Other runs | Core-minutes |
+| Bench | typ | slow | fast | Other runs | Minutes in all |
 |---|---|---|---|---|---|
-| lock | 55.6 | | | | 55.6 |
-| loop | 54.2 | 39.7 | 63.3 | | 157.2 |
-| model (wall) | 14.7 | 12.9 | 19.3 | | 46.9 of wall, up to four processes |
-| fine | 15.4 | 12.9 | 20.9 | five mismatch samples at typ, 15.2 to 17.1 each | 130.3 |
-| osc at 1.12, 1.14 and 1.26 V | 8.3, 9.5, 11.5 | 6.7, 6.7, 10.2 | 7.7, 11.0, 12.3 | | 83.9 |
-| droop | 2.7 | 1.9 | 3.3 | | 7.9 |
-| logic and reset | | | | 0.6 | 0.6 |
+| lock | 58.4 | | | | 58.4 |
+| loop | 56.7 | 40.3 | 69.1 | | 166.1 |
+| model (wall) | 15.6 | 14.6 | 19.5 | | 49.7 of wall, up to four processes |
+| fine (wall) | 24.0 | 16.7 | 23.6 | five mismatch samples at typ, 13.6 to 19.8 each | 149.2 of wall, up to two processes |
+| osc at 1.12, 1.14 and 1.26 V (wall) | 7.5, 11.9, 12.1 | 6.0, 7.8, 10.7 | 7.0, 11.7, 11.8 | | 86.5 of wall, up to three processes |
+| droop | 3.1 | 2.1 | 3.3 | | 8.5 |
+| logic and reset | | | | 0.7 | 0.7 |
 
-Every bench took longer than in the run of 8a121d3 of Table 5 before it (osc
-by about half in sum, fine by about a quarter, lock by 14 minutes). The ring with its layout
-wire estimate and the gated modulator unit add no device that runs at the ring
-rate, and the cause of the rise was not traced. The loop bench is over the 25
-minutes of one core that a bench may take at a corner at every corner. No
-change that keeps its printed figures saves more than about 1 % of it (design
-note on the loop bench's CPU time), so it stands in `signoff/pending` with the
-total, which is over the 240 core-minutes aimed at for a machine of two cores.
+The osc and fine benches of this run started their independent decks side
+by side, the first at normal priority and the others at the lowest (design
+note on the ring benches' CPU time, section 5). On a loaded machine the
+decks at the lowest priority still took the cores that fell idle, and every
+simulation ran slower beside them: the loop bench at fast took 5.8 minutes
+longer than in the run of 190df16 with the same decks, the lock bench 2.8
+and the loop bench at typ 2.5, and in the faults the model bench took 8.7 to
+9.2 minutes a corner against 5.2 to 5.5 before. A return deck of the loop
+bench ran 18 % faster alone than inside CI (design note on the loop bench's
+CPU time, section 6), so CI on this machine is bound by the work and the
+memory traffic of its simulations, and decks side by side lengthen it. They
+stand in `signoff/pending` (ci_core_minutes) until they are run one at a time
+again or only on idle cores. The loop bench is over the 25 minutes of one
+core that a bench may take at a corner at every corner. No change that keeps
+its printed figures saves more than about 1 % of it (design note on the loop
+bench's CPU time), so it stands in `signoff/pending` with the total, which is
+over the 240 core-minutes aimed at for a machine of two cores.
 
 ## 5 Use
 

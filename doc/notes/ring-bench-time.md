@@ -223,3 +223,18 @@ detail), 65 and 13 s (fine search), and 339 and 509 s (600 and 300 MHz
 sweeps), one after another. The bench time after is set by the longest
 deck of each pass. The rerun of the fine-range fault, and the osc runs at
 the other corners and supplies, were not run with this change.
+
+The whole of `.ci/run` was then run on a clean clone of 13650e4, which
+carries this change and no other deck change. Every figure of its report
+equals that of the run of 190df16, but it took 87 minutes and 26 seconds
+against 81 minutes and 21 seconds. The wall times of its runs are in the
+README's table of verification time. On the full machine the decks at the
+lowest priority ran on every core that fell idle, and the simulations
+beside them slowed: the loop bench at fast, which sets the length of CI,
+took 69.1 minutes against 63.3, and in the faults the model bench took 8.7
+to 9.2 minutes a corner against 5.2 to 5.5, while the osc bench at 1.14 V
+took 7.2, 8.4 and 3.4 minutes at slow, typ and fast against 7.3, 8.7 and
+10.2. Decks side by side therefore lengthen CI on this machine, whose
+simulations are bound by their work and memory traffic (design note on the
+loop bench's CPU time, section 6). They are to run one at a time again, or
+only while the machine has idle cores, before the next CI run.
