@@ -35,7 +35,9 @@ DECK_SPAN       = 2.0
 SURVEY_BANDS    = [0, 32, 64, 96, 127]
 CARRY_SPACING   = 16
 FINE_GROUP      = 16
-SLOTS           = 3
+# One deck at a time: decks side by side slowed the loop bench, which
+# sets the length of the sign-off, on a loaded machine.
+SLOTS           = 1
 NODES           = [f"xring.stage[{index}]" for index in range(7)]
 
 # Kit rppd near the pull-up of the kit drivers they stand for (1.8 kOhm for
@@ -366,7 +368,7 @@ def split_settings(settings, process, vdd, span=DECK_SPAN):
 
 
 def sweep(settings, process, vdd, folder, name, header, netlist, frequencies, off_lows):
-    """Runs the decks of one pass side by side; returns the simulated time."""
+    """Runs the decks of one pass, SLOTS at a time; returns the simulated time."""
     runs = []
     for index, group in enumerate(split_settings(settings, process, vdd)):
         deck_name = f"{name}{index}"
@@ -374,7 +376,7 @@ def sweep(settings, process, vdd, folder, name, header, netlist, frequencies, of
         text = deck(steps, vdd, header, netlist, f"{deck_name}_wave.txt", process)
         runs.append((write_deck(text, folder, deck_name), steps))
 
-    # longest simulated time first, in the foreground slot
+    # longest simulated time first
     longest = sorted(runs, key=lambda run: -run[1][-1].stop)
     run_decks([(deck_path, folder) for deck_path, _ in longest], SLOTS, OscError)
 

@@ -290,9 +290,9 @@ and the loop bench at typ 2.5, and in the faults the model bench took 8.7 to
 9.2 minutes a corner against 5.2 to 5.5 before. A return deck of the loop
 bench ran 18 % faster alone than inside CI (design note on the loop bench's
 CPU time, section 6), so CI on this machine is bound by the work and the
-memory traffic of its simulations, and decks side by side lengthen it. They
-stand in `signoff/pending` (ci_core_minutes) until they are run one at a time
-again or only on idle cores. The loop bench is over the 25 minutes of one
+memory traffic of its simulations, and decks side by side lengthen it. After
+that run both benches were set back to one deck at a time, and no CI run
+with that setting has finished yet (`signoff/pending`, ci_core_minutes). The loop bench is over the 25 minutes of one
 core that a bench may take at a corner at every corner. No change that keeps
 its printed figures saves more than about 1 % of it (design note on the loop
 bench's CPU time), so it stands in `signoff/pending` with the total, which is

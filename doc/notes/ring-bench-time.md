@@ -236,5 +236,6 @@ to 9.2 minutes a corner against 5.2 to 5.5, while the osc bench at 1.14 V
 took 7.2, 8.4 and 3.4 minutes at slow, typ and fast against 7.3, 8.7 and
 10.2. Decks side by side therefore lengthen CI on this machine, whose
 simulations are bound by their work and memory traffic (design note on the
-loop bench's CPU time, section 6). They are to run one at a time again, or
-only while the machine has idle cores, before the next CI run.
+loop bench's CPU time, section 6). After that run both benches were set back to one deck at a
+time (SLOTS = 1 in osc and fine), through the same routine. No CI run
+with that setting had finished when this was written.
