@@ -51,7 +51,7 @@ SWEEP = {                   # target MHz: hold, drop, edge series of 14 that spa
     300: (1.4, 0.2, 1),
 }
 STEPS_PER_CYCLE = 75
-SLOTS = 1                   # one deck at a time, as osc
+SLOTS = 2                   # the second only on idle cores, as osc
 EDGE = 50e-12               # driver input edge
 
 NODES = [f"xring.stage[{index}]" for index in range(7)]
@@ -134,9 +134,10 @@ def prepare_held(name, holds, start_cycles, hold_cycles, vdd):
 
 
 def run_held(runs):
-    """Run the decks of runs, SLOTS at a time, the longest simulated time first."""
+    """Run the decks of runs, up to SLOTS at a time, the longest simulated time first."""
     longest = sorted(runs, key=lambda run: -run["tstop"])
-    seconds = run_decks([(run["deck"], run["deck"].parent) for run in longest], SLOTS, BenchError)
+    seconds = run_decks([(run["deck"], run["deck"].parent) for run in longest], SLOTS, BenchError,
+                        when_idle=True)
     for run, wall in zip(longest, seconds):
         run["seconds"] = wall
 

@@ -14,6 +14,9 @@ from jiastride.measure import read_wrdata
 
 SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 BACKGROUND_NICE = 19
+STAT = Path("/proc/stat")
+IDLE_WINDOW = 10.0          # seconds the machine must have been idle
+IDLE_CORES = 1.5            # idle cores that a deck beside the first needs
 COMPLAINTS = ("Error", "error:", "Timestep too small", "aborted")
 LINE_ERROR = re.compile(r"(?im)^\s*error")
 
@@ -89,26 +92,95 @@ def finish(job, deck, work, error):
     return seconds
 
 
-def run_decks(jobs, slots, error=RuntimeError):
+def cpu_times(text):
+    """Idle and total jiffies of all cores from the text of /proc/stat."""
+    fields = text.split("\n", 1)[0].split()
+    if len(fields) < 6 or fields[0] != "cpu":
+        raise ValueError("the first line of /proc/stat is not the cpu line")
+    values = [int(field) for field in fields[1:9]]
+    if min(values) < 0:
+        raise ValueError("negative jiffies in /proc/stat")
+    return values[3] + values[4], sum(values)
+
+
+def idle_cores(before, after, cores):
+    """Idle cores between two cpu_times readings, the earlier first."""
+    idle, total = after[0] - before[0], after[1] - before[1]
+    if total <= 0 or not 0 <= idle <= total:
+        raise ValueError("the later /proc/stat reading does not follow the earlier")
+    return cores * idle / total
+
+
+class IdleWatch:
+    """Tells whether cores stood idle over the last IDLE_WINDOW seconds.
+
+    A reading of /proc/stat that fails is reported once, and the
+    machine then counts as busy, so the decks run one at a time.
+    """
+
+    def __init__(self):
+        self.readings = []
+        self.failed = False
+
+    def reading(self):
+        try:
+            return cpu_times(STAT.read_text())
+        except (OSError, ValueError) as problem:
+            if not self.failed:
+                print(f"decks run one at a time: /proc/stat unread ({problem})", flush=True)
+            self.failed = True
+            return None
+
+    def idle(self):
+        now = self.reading()
+        if now is None:
+            return False
+        self.readings.append((clock.monotonic(), now))
+        oldest = self.readings[0]
+        if self.readings[-1][0] - oldest[0] < IDLE_WINDOW:
+            return False
+        while len(self.readings) > 2 and self.readings[-1][0] - self.readings[1][0] >= IDLE_WINDOW:
+            self.readings.pop(0)
+        try:
+            cores = idle_cores(self.readings[0][1], now, os.cpu_count() or 1)
+        except ValueError:
+            self.readings = []
+            return False
+        return cores >= IDLE_CORES
+
+    def restart(self):
+        """Forget the history, so that the next deck sees the load of this one."""
+        self.readings = []
+
+
+def run_decks(jobs, slots, error=RuntimeError, background=True, when_idle=False):
     """Run (deck, folder) pairs, at most `slots` at a time, in the order given.
 
     The first slot runs at normal priority and the others in the
     background, so a bench never takes more than one core from the rest
-    of the sign-off. List the longest deck first. Returns the wall time
-    of each deck in the order of jobs. A deck that fails raises error
-    and stops the others.
+    of the sign-off; with background False every slot runs at normal
+    priority. With when_idle a deck beside the first starts only after
+    the machine has had IDLE_CORES idle for IDLE_WINDOW seconds. List the
+    longest deck first. Returns the wall time of each deck in the order
+    of jobs. A deck that fails raises error and stops the others.
     """
     if slots < 1:
         raise error(f"decks need at least one slot, not {slots}")
     seconds = [None] * len(jobs)
     waiting = [(index, Path(deck), Path(work)) for index, (deck, work) in enumerate(jobs)]
     running = {}
+    watch = IdleWatch() if when_idle else None
     try:
         while waiting or running:
             for slot in range(slots):
                 if waiting and slot not in running:
+                    if watch is not None and slot > 0:
+                        if not watch.idle():
+                            break
+                        watch.restart()
                     index, deck, work = waiting.pop(0)
-                    running[slot] = (start(deck, work, background=slot > 0), index, deck, work)
+                    running[slot] = (start(deck, work, background=background and slot > 0), index, deck,
+                                     work)
             for slot, (job, index, deck, work) in list(running.items()):
                 if job[0].poll() is not None:
                     del running[slot]
@@ -130,19 +202,9 @@ def run_deck(folder, deck, error, stop):
     The wave is DECK_wave.txt beside the deck. Returns the wave and the
     wall time. Any exit code, ngspice complaint or early stop raises error.
     """
+    folder = Path(folder)
     name = Path(deck).stem
-    begin = clock.monotonic()
-    with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")).returncode
-    wall = clock.monotonic() - begin
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise error(f"{folder.name}: ngspice exited {code} (see {name}.log)")
-    for word in ("Timestep too small", "aborted", "Error:", "no such vector"):
-        if word in text:
-            raise error(f"{folder.name}: ngspice reported '{word}' (see {name}.log)")
+    wall = run_decks([(folder / Path(deck).name, folder)], 1, error)[0]
     wave = read_wrdata(folder / f"{name}_wave.txt")
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise error(f"{folder.name}: the run stopped at {wave['time'][-1] * 1e9:.2f} ns")

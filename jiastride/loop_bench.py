@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 """Command bench `loop`.
 
-The ring is fitted near the lock code of N = 10. Two whole-loop decks
-then run on transistors, one after the other.
+The ring is fitted near the lock code of N = 10. The whole-loop decks
+then run on transistors, the return deck first and the other two side
+by side.
 
 The return deck starts ten fine steps slow of the lock code in gear 2,
 held, with the ring ahead of the lock phase, so that the first decisions
@@ -13,10 +14,10 @@ runs the same start from the same ring phase at the first decision, and
 both are judged by the ring's own mean frequency over short windows.
 
 The limit deck starts in the slow gear at the lock code and phase. Its
-settled limit cycle, with the proportional kick, gives the dither. A
-register write then restarts the slow gear four fine steps slow of the
-lock code, and its next ten periods must each count N ring edges and
-take a step that speeds the ring up.
+settled limit cycle, with the proportional kick, gives the dither. The
+table deck wakes the slow gear four fine steps slow of the lock code,
+and its first ten periods must each count N ring edges and take a step
+that speeds the ring up.
 """
 
 import os
@@ -28,7 +29,7 @@ from time import monotonic
 import numpy as np
 
 from jiastride import model_bench
-from jiastride.kit import fill_template, kit_spiceinit
+from jiastride.kit import fill_template, kit_spiceinit, run_decks
 from jiastride.measure import MeasureError, code_changes, crossings, cycles_between, read_wrdata
 from jiastride.model_bench import BenchError, Program
 from jiastride.model_fit import codes_for, fit_codes, law_period
@@ -683,12 +684,16 @@ def judged(label, run, band, fine, count=DECISIONS):
     return time, floor
 
 
-def limit_figures(wave, vdd, restart, lock_fine):
-    """lock_ok of the ten periods after the restart and the dither before it."""
-    level = vdd / 2
+def single_changes(wave, level):
     changes = code_changes(wave, level, BAND_LINES + CODE_LINES + GAIN_LINES + ["upd"])
     if changes > 1:
         raise BenchError(f"the code at the core changed {changes} times in one reference period")
+
+
+def limit_figures(wave, vdd, restart):
+    """Dither of the slow gear's last periods before the restart."""
+    level = vdd / 2
+    single_changes(wave, level)
     time = wave["time"]
     ring = crossings(time, wave["ck_loop"], level, "rise")
     start = ring_start(wave, vdd)
@@ -707,8 +712,15 @@ def limit_figures(wave, vdd, restart, lock_fine):
           f"{1e12 * figure:.2f} ps, kick loaded {100 * kicked:.0f} % of it")
     if kicked == 0:
         raise BenchError("the dither window holds no proportional kick")
+    return figure
 
-    rows = period_table(wave, level, restart + 2 * TREF - 1e-9, TABLE_PERIODS, 1)
+
+def table_figures(wave, vdd, first, lock_fine):
+    """lock_ok of the ten periods from a wake four units slow of the lock code."""
+    level = vdd / 2
+    single_changes(wave, level)
+    ring = crossings(wave["time"], wave["ck_loop"], level, "rise")
+    rows = period_table(wave, level, first - 1e-9, TABLE_PERIODS, 1)
     if rows[0]["code"] != 4 * (lock_fine + TABLE_OFFSET):
         raise BenchError(f"code {rows[0]['code']} at the table's first decision, "
                          f"{4 * (lock_fine + TABLE_OFFSET)} preset")
@@ -719,8 +731,8 @@ def limit_figures(wave, vdd, restart, lock_fine):
               f"{row['change'] / 4:+6.2f}  {row['pgain']:5d}  {row['kick']:4.2f}  "
               f"{'yes' if row['ok'] else 'no'}")
     ring_phase = phase_from_edges(ring, rows[1]["start"])
-    print(f"limit: ring phase {ring_phase:.3f} cycle at the table's first decision")
-    return lock_ok(rows), figure
+    print(f"table: ring phase {ring_phase:.3f} cycle at the table's first decision")
+    return lock_ok(rows)
 
 
 def core_lock(run, params, band, vdd, periods=WINDOW, count=DECISIONS):
@@ -806,27 +818,41 @@ def main():
                             (return_high, ours["phase"]), offset_frequency)
     print(f"core lock code fine {core_fine:.2f} ({core_fine - lock_fine:+.2f} units from the "
           f"law), limit run from fine {lock_code}, reference high time {1e9 * limit_high:.3f} ns")
+    # The limit run stops just after its restart. The ten table periods
+    # start from a wake of their own in a deck beside it, so the two
+    # decks of the bench's longest stage run at once.
     restart = first_edge(limit_high) + LIMIT_PERIODS * TREF
     limit_rows = start_rows(band, lock_code, LIMIT_CONTROL) + [
         (restart - 29e-9, 1, 0, (3, lock_code + TABLE_OFFSET)),
         (restart - 9e-9, 1, 0, (1, LIMIT_CONTROL)), (restart + 1e-9, 1, 0, None)]
-    limit_stop = restart + (SETTLE + TABLE_PERIODS + 1) * TREF + 1e-9
+    limit_stop = restart + DECISION_SAMPLE + 1e-9
     limit = prepare_transistors("limit", work, limit_rows, limit_high, limit_stop, ctrl)
+    # The table's first period ends on the wake's first decision.
+    table_first = first_edge(limit_high) - TREF
+    table_stop = table_first + (TABLE_PERIODS + 1) * TREF + DECISION_SAMPLE + 1e-9
+    table = prepare_transistors("table", work,
+                                start_rows(band, lock_code + TABLE_OFFSET, LIMIT_CONTROL),
+                                limit_high, table_stop, ctrl)
+    seconds += sum(run_decks([limit, table], 2, BenchError, background=False))
 
     # model again from the transistors' phase at the first decision
     matched_time = matched_high(first, ours, return_high)
     matched = prepare_model("matched", band, fine, work, build, vdd, matched_time)
-    seconds += model_bench.run_pair([matched, limit])
+    seconds += model_bench.run_pair([matched])
     model = read_model(matched[1], vdd)
 
     # Each figure is judged before any can stop the bench.
     figures, failures = {}, []
     try:
-        figures["lock_ok"], dither = limit_figures(read_wrdata(work / "limit_wave.txt"), vdd,
-                                                   restart, lock_code)
+        dither = limit_figures(read_wrdata(work / "limit_wave.txt"), vdd, restart)
         figures["dither_pp_ps"] = 1e12 * dither
     except (MeasureError, BenchError) as error:
         failures.append(f"limit run: {error}")
+    try:
+        figures["lock_ok"] = table_figures(read_wrdata(work / "table_wave.txt"), vdd,
+                                           table_first, lock_code)
+    except (MeasureError, BenchError) as error:
+        failures.append(f"table run: {error}")
 
     shift = (model["phase"] - ours["phase"] + 0.5) % 1 - 0.5
     print(f"first decision at ring phase {ours['phase']:.3f} cycle on transistors, "

@@ -95,8 +95,10 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def run_pair(jobs):
-    """Total wall time of (deck, work) pairs, MODEL_BENCH_JOBS (default 4) at a time."""
-    return sum(run_decks(jobs, int(os.environ.get("MODEL_BENCH_JOBS", "4")), BenchError))
+    """Total wall time of (deck, work) pairs, up to MODEL_BENCH_JOBS (default 4) at a
+    time, those beside the first only on idle cores."""
+    return sum(run_decks(jobs, int(os.environ.get("MODEL_BENCH_JOBS", "4")), BenchError,
+                         when_idle=True))
 
 
 # ----------------------------------------------------------------------

@@ -35,9 +35,9 @@ DECK_SPAN       = 2.0
 SURVEY_BANDS    = [0, 32, 64, 96, 127]
 CARRY_SPACING   = 16
 FINE_GROUP      = 16
-# One deck at a time: decks side by side slowed the loop bench, which
-# sets the length of the sign-off, on a loaded machine.
-SLOTS           = 1
+# Decks beside the first start only on idle cores, because decks side by
+# side slowed the rest of the sign-off on a loaded machine.
+SLOTS           = 3
 NODES           = [f"xring.stage[{index}]" for index in range(7)]
 
 # Kit rppd near the pull-up of the kit drivers they stand for (1.8 kOhm for
@@ -368,7 +368,7 @@ def split_settings(settings, process, vdd, span=DECK_SPAN):
 
 
 def sweep(settings, process, vdd, folder, name, header, netlist, frequencies, off_lows):
-    """Runs the decks of one pass, SLOTS at a time; returns the simulated time."""
+    """Runs the decks of one pass, up to SLOTS at a time; returns the simulated time."""
     runs = []
     for index, group in enumerate(split_settings(settings, process, vdd)):
         deck_name = f"{name}{index}"
@@ -378,7 +378,7 @@ def sweep(settings, process, vdd, folder, name, header, netlist, frequencies, of
 
     # longest simulated time first
     longest = sorted(runs, key=lambda run: -run[1][-1].stop)
-    run_decks([(deck_path, folder) for deck_path, _ in longest], SLOTS, OscError)
+    run_decks([(deck_path, folder) for deck_path, _ in longest], SLOTS, OscError, when_idle=True)
 
     simulated = 0.0
     for deck_path, steps in runs:
@@ -425,7 +425,42 @@ def report(frequencies, first, last, pairs, ranges, off_lows, process, vdd, simu
     print(f"fastest serving setting: band {first} fine 0, {fastest[first]:.1f} MHz")
 
 
-def main():
+def survey_report(frequencies, off_lows, process, vdd, simulated):
+    """Log table of a survey-only run; figures are printed by main."""
+    fastest, slowest = column(frequencies, 0), column(frequencies, FINE_FULL)
+    print(f"run: process {process}, vdd {vdd:.3f} V, {simulated * 1e9:.0f} ns simulated, "
+          "survey only")
+    print("band  fine0_MHz  fine127_MHz")
+    for band in sorted(fastest):
+        print(f"{band:4d}  {fastest[band]:9.2f}  {slowest[band]:11.2f}")
+    for bit in sorted(off_lows):
+        print(f"off band bit {bit}: bank node of stage 0 reaches {off_lows[bit]:+.3f} V")
+
+
+def serving_supply(argv):
+    """Supply given by --serving-at, at which alone the serving bands are measured.
+
+    None (no option) measures them at every supply.
+    """
+    if not argv:
+        return None
+    if len(argv) != 2 or argv[0] != "--serving-at":
+        raise OscError(f"usage: python3 -m jiastride.osc [--serving-at VOLTS], not {' '.join(argv)}")
+    try:
+        value = float(argv[1])
+    except ValueError as error:
+        raise OscError(f"--serving-at needs a supply in volts, not {argv[1]}") from error
+    if not 0.5 < value < 2.0:
+        raise OscError(f"--serving-at {value:g} V is not a supply of this kit's core devices")
+    return value
+
+
+def main(argv=()):
+    try:
+        serving_at = serving_supply(list(argv))
+    except OscError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -443,6 +478,14 @@ def main():
     try:
         simulated += sweep(sweep_settings(SURVEY_BANDS), name="osc_survey", **run)
         check_monotonic(frequencies)
+
+        # Away from the supply of the serving-band rows the survey's end
+        # codes give f_low and f_high, and the carries are not run.
+        if serving_at is not None and abs(vdd - serving_at) > 1e-6:
+            survey_report(frequencies, off_lows, process, vdd, simulated)
+            print(f"f_low_mhz = {frequencies[(BANDS - 1, FINE_FULL)]:.3f}")
+            print(f"f_high_mhz = {frequencies[(0, 0)]:.3f}")
+            return 0
 
         simulated += sweep(detail_settings(frequencies), name="osc_detail", **run)
         check_monotonic(frequencies)
@@ -472,4 +515,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -101,6 +101,8 @@ def test_first_slot_in_the_foreground(tmp_path, monkeypatch):
     assert (tmp_path / "c.log").read_text() in ("foreground\n", "background\n")
     kit.run_decks(decks, 1)
     assert all((tmp_path / f"{name}.log").read_text() == "foreground\n" for name in "abc")
+    kit.run_decks(decks, 2, background=False)
+    assert all((tmp_path / f"{name}.log").read_text() == "foreground\n" for name in "abc")
 
 
 def test_wall_times_follow_the_input_order(tmp_path, monkeypatch, capsys):
@@ -138,3 +140,99 @@ def test_slots_below_one_fail(tmp_path, monkeypatch):
     for slots in (0, -1):
         with pytest.raises(ValueError):
             kit.run_decks(good, slots, ValueError)
+
+
+STAT_TEXT = "cpu  100 5 20 600 10 0 5 0 0 0\ncpu0 50 2 10 300 5 0 2 0 0 0\n"
+
+
+def test_cpu_times_known_answer():
+    from jiastride import kit
+    assert kit.cpu_times(STAT_TEXT) == (610, 740)
+
+
+def test_cpu_times_garbled_fails():
+    from jiastride import kit
+    for text in ("", "cpu0 1 2 3 4 5 6\n", "cpu  1 2 x 4 5 6\n", "cpu  1 2 3\n",
+                 "cpu  1 2 3 -4 5 6\n"):
+        with pytest.raises(ValueError):
+            kit.cpu_times(text)
+
+
+def test_idle_cores_in_order_only():
+    from jiastride import kit
+    assert kit.idle_cores((600, 1000), (700, 1400), 8) == pytest.approx(2.0)
+    assert kit.idle_cores((600, 1000), (1000, 1400), 8) == pytest.approx(8.0)
+    with pytest.raises(ValueError):
+        kit.idle_cores((700, 1400), (600, 1000), 8)
+    with pytest.raises(ValueError):
+        kit.idle_cores((600, 1000), (1100, 1400), 8)
+
+
+def fake_stat(monkeypatch, tmp_path, idle_share):
+    """A /proc/stat whose cores stand idle_share idle, advancing at each reading."""
+    from jiastride import kit
+    state = {"reading": 0}
+    path = tmp_path / "stat"
+
+    class Stat:
+        def read_text(self):
+            state["reading"] += 1
+            total = 1000 * state["reading"]
+            idle = int(idle_share * total)
+            return f"cpu  {total - idle} 0 0 {idle} 0 0 0 0 0 0\n"
+
+    monkeypatch.setattr(kit, "STAT", Stat())
+    monkeypatch.setattr(kit, "IDLE_WINDOW", 1.5)
+    monkeypatch.setattr(kit.os, "cpu_count", lambda: 8)
+    return path
+
+
+def test_idle_machine_takes_a_deck_beside(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    fake_stat(monkeypatch, tmp_path, 0.5)
+    decks = scripts(tmp_path, {
+        "a": 'echo "$1"; while [ ! -e b.done ]; do sleep 0.05; done',
+        "b": 'echo "$1" > b.done; echo "$1"',
+    })
+    kit.run_decks(decks, 2, when_idle=True)
+    assert (tmp_path / "b.log").read_text() == "background\n"
+
+
+def test_busy_machine_runs_one_at_a_time(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    fake_stat(monkeypatch, tmp_path, 0.1)
+    decks = scripts(tmp_path, {
+        "a": 'echo "$1"; sleep 3; touch a.done',
+        "b": 'echo "$1"; [ -e a.done ] && echo after',
+    })
+    kit.run_decks(decks, 2, when_idle=True)
+    assert (tmp_path / "b.log").read_text() == "foreground\nafter\n"
+
+
+def test_unread_stat_runs_one_at_a_time(tmp_path, monkeypatch, capsys):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    monkeypatch.setattr(kit, "STAT", tmp_path / "no_stat")
+    decks = scripts(tmp_path, {
+        "a": 'echo "$1"; sleep 2; touch a.done',
+        "b": 'echo "$1"; [ -e a.done ] && echo after',
+    })
+    kit.run_decks(decks, 2, when_idle=True)
+    assert (tmp_path / "b.log").read_text() == "foreground\nafter\n"
+    assert "/proc/stat unread" in capsys.readouterr().out
+
+
+def test_run_deck_reads_the_wave_and_its_stop(tmp_path, monkeypatch):
+    from jiastride import kit
+    monkeypatch.setattr(kit, "ngspice_command", shell)
+    wave = "printf 'time v(a)\\n0 0\\n1e-9 1\\n2e-9 0\\n' > one_wave.txt"
+    scripts(tmp_path, {"one": wave})
+    read, wall = kit.run_deck(tmp_path, "one.sp", ValueError, 2e-9)
+    assert list(read["a"]) == [0, 1, 0] and wall >= 0
+    with pytest.raises(ValueError):
+        kit.run_deck(tmp_path, "one.sp", ValueError, 3e-9)
+    scripts(tmp_path, {"two": wave.replace("one_", "two_") + "; echo 'Error: no such vector'"})
+    with pytest.raises(ValueError):
+        kit.run_deck(tmp_path, "two.sp", ValueError, 2e-9)

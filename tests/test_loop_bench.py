@@ -286,7 +286,7 @@ def loop_wave(ring_period=2.006e-9, steps=None, early=None, kick_periods=()):
     edge, and early[k] is the decision that ctrl takes on it.
     """
     time = np.arange(0, STOP + 2e-9, STEP)
-    ref_rises = 10e-9 + 20e-9 * np.arange(18)
+    ref_rises = 10e-9 + 20e-9 * np.arange(20)
     ref_rises = ref_rises[ref_rises < time[-1]]
     ref_falls = ref_rises + REF_HIGH
     wave = {"time": time, "ref_clk": clock(time, ref_rises, ref_falls)}
@@ -367,6 +367,21 @@ def test_a_wrong_count_fails():
     rows = table(loop_wave(ring_period=1.8e-9))
     assert rows[0]["edges"] == 11
     assert lock_ok(rows) == 0
+
+
+def test_table_figures_from_the_wake_preset(monkeypatch):
+    import sys
+    from jiastride.model_bench import BenchError
+    monkeypatch.setattr(sys.modules[__name__], "STOP", STOP + 20e-9)
+    wave = loop_wave()
+    wave["upd"] = np.zeros_like(wave["time"])
+    lock_fine = 62 - loop_bench.TABLE_OFFSET
+    assert loop_bench.table_figures(wave, VDD, TABLE_FIRST, lock_fine) == 1
+    with pytest.raises(BenchError):
+        loop_bench.table_figures(wave, VDD, TABLE_FIRST, lock_fine + 1)
+    # one period late, the first row already holds the first step
+    with pytest.raises(BenchError):
+        loop_bench.table_figures(wave, VDD, TABLE_FIRST + 20e-9, lock_fine)
 
 
 def test_missing_line_and_short_run_fail():

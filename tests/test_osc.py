@@ -235,3 +235,17 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(osc.OscError):
         osc.write_deck("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_serving_supply_option():
+    assert osc.serving_supply([]) is None
+    assert osc.serving_supply(["--serving-at", "1.14"]) == pytest.approx(1.14)
+    for argv in (["--serving-at"], ["--serving-at", "x"], ["--serving-at", "114"],
+                 ["--serving", "1.14"], ["--serving-at", "1.14", "1.12"]):
+        with pytest.raises(osc.OscError):
+            osc.serving_supply(argv)
+
+
+def test_garbled_option_stops_the_bench(capsys):
+    assert osc.main(["--serving-at", "volts"]) == 2
+    assert "--serving-at" in capsys.readouterr().err

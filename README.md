@@ -173,8 +173,9 @@ gear 2, held, with the ring started ahead of the lock phase, so that the first
 kicks slow the ring further and the return takes several periods. It is compared
 with the fitted model started from the same phase. The limit run then starts the
 slow gear at the core's own lock code, and its last five of eight periods give
-the dither. A register write then restarts the slow gear four units slow, and the
-ten periods after it must each count N ring edges and step the integral up.
+the dither. Beside it, a third deck wakes the slow gear four units slow of that
+code, and its first ten periods must each count N ring edges and step the
+integral up.
 The edge count is captured in the ring domain, so no reference phase can make
 the controller read a changing count (design note on the capture of the
 ring-edge count). The

@@ -113,3 +113,38 @@ the whole-loop decks. Its loop bench at typ and fast took 3,321 and 4,124 s
 on a machine with six to eight simulations, no less than the cell with a
 latch a node in CI, so a saving of that size is not seen through the
 machine's load.
+
+## 7 Limit and table decks side by side
+
+The limit deck held two runs in one transient: the slow gear's eight
+periods at the core's lock code, whose last five give dither_pp_ps, and,
+after a register write that restarted the slow gear four units slow, the
+ten table periods that give lock_ok. The table needs only a start four
+units slow of the lock code, not the state that the limit run leaves, so
+it now runs as a deck of its own (table), which wakes the slow gear at
+that code with the limit run's reference. The limit deck keeps its
+register writes and stops 6 ns after the restart, so up to the restart it
+is the deck it was, and the dither keeps its digits. Both decks run side
+by side at normal priority, because the loop bench at fast set the length
+of CI. The return deck still runs first, since both take the core's lock
+code from it.
+
+The first run of the bench with the split (`signoff sim -j 1
+signoff/jiastride.toml loop --corner typ --samples 0`, run folder
+`/work/exp/s1/loop_typ`, schematic, with up to eight simulations on the
+machine for its first 15 minutes and two after) stopped with "code 282 at
+the table's first decision, 284 preset". The table's first period ends on
+the first decision of the wake, and the bench had placed it one period
+later, after the first step. The run itself was right: the table read from
+its wave with the first period one period earlier gave lock_ok = 1, ten
+late decisions of -0.5 unit from 71.00 to 66.50 units, ten ring edges in
+every period and no kick, with the first decision at ring phase 0.523
+(0.517 after the restart of the CI run of 190df16). The bench was mended
+to place the first period so, with a test that reads a table one period
+late as a failure, and its stop moved one period earlier.
+
+In that run dither_pp_ps read 6.397 and agreement_pct 8.929, the figures of
+the CI run of 190df16 at typ, with the same decisions (ELLLLELE) and codes.
+Its decks took 55 and 180 s (ring), 878 s (return), and 770 s (limit) beside
+977 s (table, one period longer than now), and the bench 2,095 s. The limit
+deck of the CI run of 190df16 held both parts in one transient of 611 ns.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The loop bench gives the three figures of the whole loop on transistors at a corner: lock_ok, dither_pp_ps and agreement_pct. It fits the ring near the lock code of N = 10, runs two whole-loop decks on transistors (benches/loop.sp, with the register file that the bench writes beside it) and two short runs of the fitted model. One ngspice process runs at a time. The runs of one corner are listed in Table 1, in the order in which they run.
+The loop bench gives the three figures of the whole loop on transistors at a corner: lock_ok, dither_pp_ps and agreement_pct. It fits the ring near the lock code of N = 10, runs three whole-loop decks on transistors (benches/loop.sp, with the register file that the bench writes beside it) and two short runs of the fitted model. The limit and table decks run side by side, both at normal priority, and every other run alone. The runs of one corner are listed in Table 1, in the order in which they run.
 
 | Run | Start | Periods after the start | Gives |
 |---|---|---|---|
@@ -10,7 +10,8 @@ The loop bench gives the three figures of the whole loop on transistors at a cor
 | return, transistors | gear 2 held, fine code ten units slow of the law's lock code, ring ahead of the lock phase | 2 settle, 9 judged | t_transistors_us, the core's lock code |
 | return, model | the same codes and register writes | 2 settle, 13 | the model's phase at its first decision |
 | return, model again | the reference high time moved to the transistors' phase | 2 settle, 13 | t_model_us, agreement_pct |
-| limit, transistors | slow gear at the core's lock code, first decision at the detector's threshold; 8 decisions, then a write of the fine preset and control word that restarts the slow gear four units slow | 2 settle, 8, 2 settle, 10 | dither_pp_ps, lock_ok |
+| limit, transistors | slow gear at the core's lock code, first decision at the detector's threshold; 8 decisions, then the writes of a restart four units slow, on which the run stops | 2 settle, 8 | dither_pp_ps |
+| table, transistors (beside the limit run) | slow gear four units slow of the core's lock code, with the limit run's reference | 2 settle, 10 | lock_ok |
 
 ### 1.1 Return run
 
@@ -26,7 +27,7 @@ The ring decks of the fit hold the ring leaf cell with loads of their own, and t
 
 ### 1.3 Limit run
 
-The limit run starts in the slow gear at the core's lock code with its first decision at the detector's threshold. The dither is the peak-to-peak spread of the ring periods in the last five of its eight periods, which must hold the proportional kick. A register write of the fine preset and then of the control word restarts the slow gear four units slow of that code, on the rising edge eight periods after the first decision. The ten periods that follow the restart's two settle periods make the table of lock_ok: every period must count N rising ring edges, its decision must be late, its integral step must be -0.5 unit, the kick must not be loaded, and band and proportional gain must not change. The two settle periods at four units slow put the table's first decision 0.05 to 0.09 cycle late of the threshold, and the phase falls further while the code stays above the lock code, so every decision of the table is late with a margin.
+The limit run starts in the slow gear at the core's lock code with its first decision at the detector's threshold. The dither is the peak-to-peak spread of the ring periods in the last five of its eight periods, which must hold the proportional kick. The table deck runs beside it. It wakes the slow gear four units slow of that code with the limit run's reference, and its first ten periods, the first of which ends on its first decision, make the table of lock_ok: every period must count N rising ring edges, its decision must be late, its integral step must be -0.5 unit, the kick must not be loaded, and band and proportional gain must not change. Until 190df16 the table followed a register write that restarted the slow gear in the limit deck itself, on the rising edge eight periods after the first decision (design note on the loop bench's CPU time, section 7). The two settle periods at four units slow put the table's first decision late of the threshold (at typ 0.523 cycle from the wake and 0.517 after the restart, with the threshold near 0.58), and the phase falls further while the code stays above the lock code, so every decision of the table is late with a margin.
 
 ## 2 Start phases
 

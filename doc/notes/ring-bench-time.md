@@ -239,3 +239,45 @@ simulations are bound by their work and memory traffic (design note on the
 loop bench's CPU time, section 6). After that run both benches were set back to one deck at a
 time (SLOTS = 1 in osc and fine), through the same routine. No CI run
 with that setting had finished when this was written.
+
+## 6 Survey at the reach supplies, decks on idle cores
+
+The CI run of 190df16 shows what sets the length of CI (README, section 4).
+Its spec check ended with the loop bench at fast after 63 minutes, and its
+faults took 17.5 minutes, set by the fine-range fault, whose osc runs at
+1.14 V went through two slots at slow and then fast (7.3 and 10.2 minutes).
+The model bench's decks beside the first, at the lowest priority, took 4.5
+to 6 times their time alone (ring_band2 at typ 500 s in CI and 111 s
+alone, ring_survey0 113 and 19 s), so that bench took little processor
+time from the others, and the sum of its deck times is no measure of it.
+
+Two changes follow from that.
+
+1. At 1.12 and 1.26 V only rows reach_high_droop and reach_low_fast_supply
+   stand, which read band 0 at fine 0 and band 127 at fine 127. Both are
+   settings of the survey, so the bench now stops after the survey at every
+   supply other than the one given by `--serving-at` (1.14 V in
+   `signoff/jiastride.toml`), where the carries and the edges of the serving
+   range are run as before. Without the option every supply is run in full,
+   as `make crossings` does. The survey's decks are unchanged, so the
+   figures at 1.12 and 1.26 V keep every digit: `signoff sim -j 1
+   signoff/jiastride.toml osc --corner typ --at vdd=1.26` (run folder
+   `/work/exp/s1/osc_typ_126`, schematic) read f_low 175.752 MHz and f_high
+   1027.771 MHz, as the CI run of 190df16, in about 2 minutes against 11.
+   `signoff run ... --only =spec --items=reach_low_fast_supply` ran the
+   three corners at 1.26 V in 120 s and judged the row met at each.
+2. run_decks of the kit starts a deck beside the first only when the
+   machine has had 1.5 cores idle over the last 10 s, read from /proc/stat,
+   and then waits another 10 s before the next. The decks beside the first
+   still run at the lowest priority. A machine whose /proc/stat cannot be
+   read runs the decks one at a time and says so in the bench's log. The
+   osc bench runs up to three decks at a time on that rule, the fine bench
+   two and the model bench its four. On the full machine of the spec check
+   the benches run one deck at a time, as in the run of 190df16, and in the
+   faults and in the spec check's tail they take the cores that fall idle.
+   The loop bench sets its own slots (design note on the loop bench's CPU
+   time, section 7).
+
+No deck changed with the second change, so it cannot move a figure. Its
+effect on the length of CI is given in the README's table of verification
+time.
