@@ -292,8 +292,15 @@ and the loop bench at typ 2.5, and in the faults the model bench took 8.7 to
 bench ran 18 % faster alone than inside CI (design note on the loop bench's
 CPU time, section 6), so CI on this machine is bound by the work and the
 memory traffic of its simulations, and decks side by side lengthen it. After
-that run both benches were set back to one deck at a time, and no CI run
-with that setting has finished yet (`signoff/pending`, ci_core_minutes). The loop bench is over the 25 minutes of one
+that run both benches were set back to one deck at a time, and the CI of
+484d0eb that landed with that setting took 4936 s. From 1c1949e the loop
+bench runs its table periods in a deck of its own beside the limit run
+(44.5 minutes at fast in a run of that bench alone, against 63.3 in the CI
+run of 190df16), the osc bench runs only its survey at 1.12 and 1.26 V,
+and the osc, fine and model benches start decks beside the first only on
+idle cores (design notes on the loop bench's and the ring benches' CPU
+time, sections 7 and 6). No clean-clone CI run of 1c1949e had finished
+when this was written (`signoff/pending`, ci_core_minutes). The loop bench is over the 25 minutes of one
 core that a bench may take at a corner at every corner. No change that keeps
 its printed figures saves more than about 1 % of it (design note on the loop
 bench's CPU time), so it stands in `signoff/pending` with the total, which is
