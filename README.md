@@ -299,8 +299,10 @@ bench runs its table periods in a deck of its own beside the limit run
 run of 190df16), the osc bench runs only its survey at 1.12 and 1.26 V,
 and the osc, fine and model benches start decks beside the first only on
 idle cores (design notes on the loop bench's and the ring benches' CPU
-time, sections 7 and 6). No clean-clone CI run of 1c1949e had finished
-when this was written (`signoff/pending`, ci_core_minutes). The loop bench is over the 25 minutes of one
+time, sections 7 and 6). `.ci/run` on a clean clone of 1c1949e with an empty HOME
+and CI=true on 8 cores took 3824 s (63 minutes and 44 seconds), exit 0,
+SIGNOFF OPEN: its spec check took 3052 s with the same failing rows, all
+pending, and the three faults were caught in 723 s. The loop bench is over the 25 minutes of one
 core that a bench may take at a corner at every corner. No change that keeps
 its printed figures saves more than about 1 % of it (design note on the loop
 bench's CPU time), so it stands in `signoff/pending` with the total, which is
