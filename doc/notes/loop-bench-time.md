@@ -131,7 +131,7 @@ code from it.
 
 The first run of the bench with the split (`signoff sim -j 1
 signoff/jiastride.toml loop --corner typ --samples 0`, run folder
-`/work/exp/s1/loop_typ`, schematic, with up to eight simulations on the
+scratch run folder, not kept, schematic, with up to eight simulations on the
 machine for its first 15 minutes and two after) stopped with "code 282 at
 the table's first decision, 284 preset". The table's first period ends on
 the first decision of the wake, and the bench had placed it one period
