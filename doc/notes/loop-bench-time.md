@@ -130,7 +130,7 @@ of CI. The return deck still runs first, since both take the core's lock
 code from it.
 
 The first run of the bench with the split (`signoff sim -j 1
-signoff/jiastride.toml loop --corner typ --samples 0`, run folder
+signoff/jiastride.toml loop --corner typ --samples 0`, in a
 scratch run folder, not kept, schematic, with up to eight simulations on the
 machine for its first 15 minutes and two after) stopped with "code 282 at
 the table's first decision, 284 preset". The table's first period ends on

@@ -261,7 +261,7 @@ Two changes follow from that.
    range are run as before. Without the option every supply is run in full,
    as `make crossings` does. The survey's decks are unchanged, so the
    figures at 1.12 and 1.26 V keep every digit: `signoff sim -j 1
-   signoff/jiastride.toml osc --corner typ --at vdd=1.26` (run folder
+   signoff/jiastride.toml osc --corner typ --at vdd=1.26` (in a
    scratch run folder, not kept, schematic) read f_low 175.752 MHz and f_high
    1027.771 MHz, as the CI run of 190df16, in about 2 minutes against 11.
    `signoff run ... --only =spec --items=reach_low_fast_supply` ran the
