@@ -12,6 +12,7 @@ Run from the project root after make netlists:
 import argparse
 import json
 import math
+import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -117,9 +118,25 @@ def gate_names():
     return [f"gate{bit}_{node}" for bit in range(BITS) for node in range(STAGES)]
 
 
-def node_gates(ring_netlist):
-    """True where the ring gives every node its own band switch gate lines."""
-    return "bgate6[0]" in Path(ring_netlist).read_text()
+def switch_gates(ring_netlist):
+    """Net on the gate of every band switch, by (bit, node).
+
+    None where the band lines drive the switches straight. Two nodes can
+    share a gate line where one latch serves both.
+    """
+    text = Path(ring_netlist).read_text()
+    gates = {}
+    for bit in range(BITS):
+        for node in range(STAGES):
+            match = re.search(rf"^XMB{bit}\[{node}\] \S+ (\S+) ", text, re.MULTILINE)
+            if match is None:
+                raise BandHopError(f"no band switch XMB{bit}[{node}] in {ring_netlist}")
+            gates[(bit, node)] = match.group(1)
+    if all(net.startswith("bgate") for net in gates.values()):
+        return gates
+    if any(net.startswith("bgate") for net in gates.values()):
+        raise BandHopError(f"some band switches of {ring_netlist} have gate lines and some not")
+    return None
 
 
 def probe_lines(gates):
@@ -128,7 +145,7 @@ def probe_lines(gates):
         lines += [f"e_plate{bit}_{node} plate{bit}_{node} 0 xcore.xring.bank{bit}[{node}] 0 1"
                   for node in range(STAGES)]
     if gates:
-        lines += [f"e_gate{bit}_{node} gate{bit}_{node} 0 xcore.xring.bgate{bit}[{node}] 0 1"
+        lines += [f"e_gate{bit}_{node} gate{bit}_{node} 0 xcore.xring.{gates[(bit, node)]} 0 1"
                   for bit in range(BITS) for node in range(STAGES)]
     return "\n".join(lines)
 
@@ -162,7 +179,7 @@ def prepare(corner, folder, netlists=NETLISTS):
     cells = sorted(Path(netlists).glob("*.spice"))
     if not any(cell.name == "ring.spice" for cell in cells):
         raise BandHopError(f"no ring netlist in {netlists} (make netlists)")
-    gates = node_gates(Path(netlists) / "ring.spice")
+    gates = switch_gates(Path(netlists) / "ring.spice")
     for cell in cells:
         shutil.copyfile(cell, folder / cell.name)
     (folder / "cells.spice").write_text("".join(f".include {cell.name}\n" for cell in cells))

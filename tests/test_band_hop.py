@@ -206,3 +206,40 @@ def test_garbled_waveform_file_fails(tmp_path):
         read_wrdata(path)
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+# ----------------------------------------------------------------------
+# Gate lines of the ring netlist
+# ----------------------------------------------------------------------
+
+def switch_netlist(tmp_path, gate_of):
+    lines = [f"XMB{bit}[{node}] bank{bit}[{node}] {gate_of(bit, node)} vss vss sg13_lv_nmos w=0.15u"
+             for bit in range(band_hop.BITS) for node in range(band_hop.STAGES)]
+    path = tmp_path / "ring.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_shared_gate_lines_map_to_every_node(tmp_path):
+    lead = {0: 2, 1: 3, 2: 2, 3: 3, 4: 6, 5: 5, 6: 6}
+    path = switch_netlist(tmp_path, lambda bit, node: f"bgate{bit}[{lead[node]}]")
+    gates = band_hop.switch_gates(path)
+    assert gates[(6, 4)] == "bgate6[6]"
+    assert gates[(0, 1)] == "bgate0[3]"
+    assert gates[(3, 0)] == "bgate3[2]"
+    assert "xcore.xring.bgate5[2] " in band_hop.probe_lines(gates).split("e_gate5_0 ")[1]
+
+
+def test_direct_band_lines_give_no_gate_lines(tmp_path):
+    path = switch_netlist(tmp_path, lambda bit, node: f"band[{bit}]")
+    assert band_hop.switch_gates(path) is None
+
+
+def test_missing_or_mixed_switch_gates_fail(tmp_path):
+    path = switch_netlist(tmp_path, lambda bit, node: f"bgate{bit}[{node}]")
+    path.write_text(path.read_text().replace("XMB3[4]", "XMX3[4]"))
+    with pytest.raises(band_hop.BandHopError):
+        band_hop.switch_gates(path)
+    path = switch_netlist(tmp_path, lambda bit, node: f"band[{bit}]" if node == 0 else f"bgate{bit}[{node}]")
+    with pytest.raises(band_hop.BandHopError):
+        band_hop.switch_gates(path)
