@@ -80,7 +80,7 @@ POWERUP     := build/powerup/$(POWERUP_RUN)
 powerup: netlists
 	rm -rf $(POWERUP)
 	@mkdir -p $(POWERUP)
-	cp benches/powerup.sp spice/jiastride_analog.spice $(CELLS:%=build/xschem/%.spice) $(POWERUP)/
+	cp benches/powerup.sp spice/jiastride_analog.spice spice/ring_wire.spice $(CELLS:%=build/xschem/%.spice) $(POWERUP)/
 	python3 -c 'import sys; from jiastride.kit import kit_spiceinit; kit_spiceinit(sys.argv[1])' $(POWERUP)
 	cd $(POWERUP) && /usr/bin/time -f 'wall_s = %e' -o wall.txt nice ngspice -b powerup.sp > powerup.log 2>&1
 	@cat $(POWERUP)/wall.txt

@@ -6,6 +6,7 @@
 * copy for each setting and measures the waveform it writes.
 .include @HEADER@
 .include @NETLIST@
+.include @WIRE@
 .include sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------
@@ -65,7 +66,7 @@ xring vdd 0 en
 + lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2
 + lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1
 + lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0
-+ hi4 hi4 hi4 hi4 hi4 ck_loop ck_out ring
++ hi4 hi4 hi4 hi4 hi4 ck_loop ck_out ring_wire
 
 * ck_loop: divider and retime clocks, about six flop clock inputs
 xloop0 loop0 ck_loop vdd 0 sg13g2_inv_1

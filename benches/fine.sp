@@ -10,6 +10,7 @@
 
 .include @header@
 .include @netlist@
+.include @wire@
 .include sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------
@@ -51,7 +52,7 @@ xring vdd 0 en
 + fine_n[26] fine_n[25] fine_n[24] fine_n[23] fine_n[22] fine_n[21] fine_n[20] fine_n[19] fine_n[18] fine_n[17]
 + fine_n[16] fine_n[15] fine_n[14] fine_n[13] fine_n[12] fine_n[11] fine_n[10] fine_n[9] fine_n[8] fine_n[7]
 + fine_n[6] fine_n[5] fine_n[4] fine_n[3] fine_n[2] fine_n[1] fine_n[0]
-+ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring
++ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring_wire
 
 
 * ck_loop: divider and retime clocks, about six flop clock inputs

@@ -93,7 +93,7 @@ xb_p0 pg0 vdd vdd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------
 * Sense-only copy of a stage node, whose bracketed name the control
 * language cannot read
-e_stage0 stage0 0 xcore.xring.stage[0] 0 1
+e_stage0 stage0 0 xcore.xring.x0.stage[0] 0 1
 
 * ----------------------------------------------------------------------
 * Run

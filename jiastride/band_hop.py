@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit, run_deck
+from jiastride.kit import RING_WIRE, fill_template, kit_spiceinit, run_deck
 from jiastride.measure import MeasureError, crossings, read_wrdata
 from jiastride.osc import estimate_mhz
 
@@ -140,12 +140,12 @@ def switch_gates(ring_netlist):
 
 
 def probe_lines(gates):
-    lines = [f"e_stage{node} stage{node} 0 xcore.xring.stage[{node}] 0 1" for node in range(STAGES)]
+    lines = [f"e_stage{node} stage{node} 0 xcore.xring.x0.stage[{node}] 0 1" for node in range(STAGES)]
     for bit in (6, 0):
-        lines += [f"e_plate{bit}_{node} plate{bit}_{node} 0 xcore.xring.bank{bit}[{node}] 0 1"
+        lines += [f"e_plate{bit}_{node} plate{bit}_{node} 0 xcore.xring.x0.bank{bit}[{node}] 0 1"
                   for node in range(STAGES)]
     if gates:
-        lines += [f"e_gate{bit}_{node} gate{bit}_{node} 0 xcore.xring.{gates[(bit, node)]} 0 1"
+        lines += [f"e_gate{bit}_{node} gate{bit}_{node} 0 xcore.xring.x0.{gates[(bit, node)]} 0 1"
                   for bit in range(BITS) for node in range(STAGES)]
     return "\n".join(lines)
 
@@ -184,6 +184,7 @@ def prepare(corner, folder, netlists=NETLISTS):
         shutil.copyfile(cell, folder / cell.name)
     (folder / "cells.spice").write_text("".join(f".include {cell.name}\n" for cell in cells))
     shutil.copyfile(CORE, folder / CORE.name)
+    shutil.copyfile(RING_WIRE, folder / RING_WIRE.name)
     fields = {f"tu{index}": f"{value:.6e}" for index, value in enumerate(updates)}
     fields.update(header="corner.spice", netlist="cells.spice", core=CORE.name,
                   stop=f"{stop:.6e}", max_step=f"{max_step:.4e}",

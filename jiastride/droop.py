@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit
+from jiastride.kit import RING_WIRE, kit_spiceinit
 from jiastride.measure import MeasureError, crossings, read_wrdata
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "droop.sp"
@@ -149,6 +149,7 @@ def write_deck(path, wave, band, droop, step, stop, frequency, steps):
     fields = {
         "HEADER": os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "WIRE": str(RING_WIRE),
         "DROOP": f"{droop:g}",
         "TSTEP": f"{step:.6g}",
         "TSTOP": f"{stop:.6g}",

@@ -16,7 +16,7 @@ import numpy as np
 
 from jiastride.fine import (MeasureError, band_estimate, fine_steps, hold_frequencies, largest_step,
                             serving_band)
-from jiastride.kit import fill_template, kit_spiceinit, run_decks
+from jiastride.kit import RING_WIRE, fill_template, kit_spiceinit, run_decks
 from jiastride.measure import read_wrdata
 from jiastride.osc import estimate_mhz
 
@@ -54,7 +54,7 @@ STEPS_PER_CYCLE = 75
 SLOTS = 2                   # the second only on idle cores, as osc
 EDGE = 50e-12               # driver input edge
 
-NODES = [f"xring.stage[{index}]" for index in range(7)]
+NODES = [f"xring.x0.stage[{index}]" for index in range(7)]
 
 
 class BenchError(RuntimeError):
@@ -97,6 +97,7 @@ def write_deck(path, schedule, tstop, tmax, wave, vdd):
     fields = {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
+        "wire": str(RING_WIRE),
         "band_drivers": "\n".join(band_lines),
         "fine_drivers": "\n".join(fine_lines),
         "tstop": f"{tstop:.6e}",

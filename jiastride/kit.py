@@ -12,6 +12,8 @@ from pathlib import Path
 
 from jiastride.measure import read_wrdata
 
+ROOT = Path(__file__).resolve().parent.parent
+RING_WIRE = ROOT / "spice" / "ring_wire.spice"
 SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 BACKGROUND_NICE = 19
 STAT = Path("/proc/stat")

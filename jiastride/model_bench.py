@@ -20,7 +20,7 @@ from time import monotonic
 
 import numpy as np
 
-from jiastride.kit import fill_template, kit_spiceinit, run_decks
+from jiastride.kit import RING_WIRE, fill_template, kit_spiceinit, run_decks
 from jiastride.measure import MeasureError, read_wrdata
 from jiastride.model_fit import (PROP_QUARTERS, band_step, codes_for, fit_law, held_periods, law_period,
                                  load_weight)
@@ -122,6 +122,7 @@ def ring_deck(path, holds, switches, tstop, tmax, vctl):
         "* model bench ring run",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {RING_WIRE}",
         ".include sg13g2_stdcell.spice",
         "",
     ]
@@ -152,7 +153,7 @@ def ring_deck(path, holds, switches, tstop, tmax, vctl):
         "",
         "xring vdd 0 en band[6] band[5] band[4] band[3] band[2] band[1] band[0]",
         f"+ {fine_ports}",
-        "+ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring",
+        "+ prop_n[3] prop_n[2] prop_n[1] prop_n[0] dith_n ck_loop ck_out ring_wire",
     ]
     # ck_loop inputs of the divider, retime and edge counter
     lines += [f"xloop{index} loop{index} ck_loop vdd 0 sg13g2_inv_1" for index in range(7)]

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiastride.kit import kit_spiceinit, run_decks
+from jiastride.kit import RING_WIRE, kit_spiceinit, run_decks
 from jiastride.fine import hold_frequency
 from jiastride.measure import MeasureError, read_wrdata
 
@@ -38,7 +38,7 @@ FINE_GROUP      = 16
 # Decks beside the first start only on idle cores, because decks side by
 # side slowed the rest of the sign-off on a loaded machine.
 SLOTS           = 3
-NODES           = [f"xring.stage[{index}]" for index in range(7)]
+NODES           = [f"xring.x0.stage[{index}]" for index in range(7)]
 
 # Kit rppd near the pull-up of the kit drivers they stand for (1.8 kOhm for
 # an inv_1, 0.44 kOhm for the inv_4 of a band bit or 16 fine lines), because
@@ -117,6 +117,7 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
         f".include {header}",
         ".include sg13g2_stdcell.spice",
         f".include {netlist}",
+        f".include {RING_WIRE}",
         "",
         "* supply and enable",
         "vdd      vdd   0  {vdd}",
@@ -153,7 +154,7 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
     lines.append("xring " + " ".join(ports[:10]))
     for first in range(10, len(ports), 16):
         lines.append("+ " + " ".join(ports[first:first + 16]))
-    lines.append("+ ring")
+    lines.append("+ ring_wire")
 
     lines += [
         "",
@@ -168,7 +169,7 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
         "",
         "* sense-only probes on the bank nodes of stage 0",
     ]
-    lines += [f"eoffbit{bit}  offbit{bit} 0 xring.bank{bit}[0] 0 1" for bit in range(7)]
+    lines += [f"eoffbit{bit}  offbit{bit} 0 xring.x0.bank{bit}[0] 0 1" for bit in range(7)]
     lines += [
         "",
         "* run",

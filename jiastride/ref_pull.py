@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from jiastride.band_hop import CORNERS, header
-from jiastride.kit import fill_template, kit_spiceinit, run_deck
+from jiastride.kit import RING_WIRE, fill_template, kit_spiceinit, run_deck
 from jiastride.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,6 +160,7 @@ def prepare(corner, run, folder, netlists=NETLISTS, codes=None):
         shutil.copyfile(cell, folder / cell.name)
     (folder / "cells.spice").write_text("".join(f".include {cell.name}\n" for cell in cells))
     shutil.copyfile(CORE, folder / CORE.name)
+    shutil.copyfile(RING_WIRE, folder / RING_WIRE.name)
     if run == "held":
         reference, update = "dc 0", "dc {vdd}"
     else:

@@ -4,6 +4,8 @@
 * Leaf cells come from the xschem netlists. Wire loads below are
 * estimates for a core of about 150 um by 100 um, at 0.2 fF/um.
 
+.include ring_wire.spice
+
 .subckt jiastride_analog vdd vss ref
 + n3 n2 n1 n0
 + bi6 bi5 bi4 bi3 bi2 bi1 bi0
@@ -27,7 +29,7 @@ xring vdd vss ring_en
 + fn30 fn29 fn28 fn27 fn26 fn25 fn24 fn23 fn22 fn21 fn20 fn19 fn18 fn17 fn16 fn15
 + fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + pn3 pn2 pn1 pn0 dith_n ck_loop ck_out
-+ ring
++ ring_wire
 
 * ----------------------------------------------------------------------
 * Frequency detector

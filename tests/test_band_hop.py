@@ -227,7 +227,7 @@ def test_shared_gate_lines_map_to_every_node(tmp_path):
     assert gates[(6, 4)] == "bgate6[6]"
     assert gates[(0, 1)] == "bgate0[3]"
     assert gates[(3, 0)] == "bgate3[2]"
-    assert "xcore.xring.bgate5[2] " in band_hop.probe_lines(gates).split("e_gate5_0 ")[1]
+    assert "xcore.xring.x0.bgate5[2] " in band_hop.probe_lines(gates).split("e_gate5_0 ")[1]
 
 
 def test_direct_band_lines_give_no_gate_lines(tmp_path):

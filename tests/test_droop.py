@@ -147,9 +147,9 @@ def port_levels(band):
     text = droop.TEMPLATE.read_text().replace("@BANDS@", band_lines(band))
     inputs = {words[1]: words[2] for words in (line.split() for line in text.splitlines())
               if words and words[0].startswith("xd_")}
-    ring = text[text.index("xring"):text.index(" ring\n") + 5]
+    ring = text[text.index("xring"):text.index(" ring_wire\n") + 10]
     words = ring.replace("+", " ").split()
-    assert words[:4] == ["xring", "vdd", "0", "en"] and words[-3:] == ["ck_loop", "ck_out", "ring"]
+    assert words[:4] == ["xring", "vdd", "0", "en"] and words[-3:] == ["ck_loop", "ck_out", "ring_wire"]
     assert len(words) == 4 + 7 + 127 + 5 + 3
     nets = words[4:-3]
     names = [f"band[{bit}]" for bit in range(6, -1, -1)] + [f"fine_n[{line}]" for line in range(126, -1, -1)]

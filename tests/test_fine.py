@@ -169,7 +169,7 @@ def test_garbled_steps_fail():
 
 def test_garbled_waveform_file_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text(' time "xring.stage[0]"\n 0 1.2\n 1e-12 garbled\n 2e-12 0.0\n')
+    path.write_text(' time "xring.x0.stage[0]"\n 0 1.2\n 1e-12 garbled\n 2e-12 0.0\n')
     with pytest.raises(MeasureError):
         read_wrdata(path)
 

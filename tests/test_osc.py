@@ -85,7 +85,7 @@ def test_measure_steps_rejects_a_short_or_garbled_run():
         osc.measure_steps(short, steps, VDD)
     with pytest.raises(MeasureError):
         osc.measure_steps({"time": wave["time"]}, steps, VDD)
-    wave.pop('"xring.stage[3]"')
+    wave.pop('"xring.x0.stage[3]"')
     with pytest.raises(MeasureError):
         osc.measure_steps(wave, steps, VDD)
 
