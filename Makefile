@@ -12,8 +12,11 @@ LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
 SWEEP_CORNER ?= typ
 export SWEEP_CORNER
 SWEEP   := build/gain_sweep/$(SWEEP_CORNER)
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop ref-pull powerup test logic clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop ref-pull powerup test logic layout-bank clean
 
 all: lock
 
@@ -98,6 +101,23 @@ ref-pull: netlists
 logic: rtl
 	bash tests/logic/run_logic.sh
 	bash tests/logic/run_reset.sh
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+# One band bank drawn by the ring's script, extracted and checked. Its
+# configuration has no spec row, so signoff runs drc and lvs only.
+layout-bank:
+	rm -rf $(LAYOUT)
+	@mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && echo 'source ../../layout/ring.tcl; quit -noprompt' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@grep -q '^bank outline' $(LAYOUT)/magic.log && test -f $(LAYOUT)/ring_bank.gds || \
+	  (tail -20 $(LAYOUT)/magic.log; exit 1)
+	signoff extract tests/cases/ring_bank.toml ring_bank
+	signoff run tests/cases/ring_bank.toml --only drc,lvs -j 2
+	$(PYTHON_EXE) layout/bank_check.py $(LAYOUT)/ring_bank.gds tests/cases/ring_bank.spice \
+	  build/extracted/ring_bank.spice
 
 # ----------------------------------------------------------------------
 # Tests
