@@ -328,7 +328,9 @@ plots, `make crossings` the block benches at the crossings of the ranges, and
 `make band-hop` the 63/64 band hop on the analog core at three corners (each
 run once, outside CI), `make powerup` the power-up bench of the analog core at
 fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
-runs the controller's testbench and reset test in Icarus.
+runs the controller's testbench and reset test in Icarus. `make layout-bank` draws
+one band bank of the ring with the ring's Magic script into `build/layout/`,
+extracts it and runs signoff's DRC and LVS on it (about 10 s).
 
 ## 6 Files
 
@@ -340,6 +342,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written assembly of the analog core |
 | `rtl/` | controller, gain table and co-simulation wrapper |
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |
+| `layout/` | Magic drawing script of the ring and its bank check |
 | `benches/` | ngspice testbenches of the blocks and of the whole loop |
 | `jiastride/` | waveform measurements and plots used by the benches |
 | `tests/` | Python tests, logic testbenches, bench inputs (`tests/cases/`), planted faults (`tests/faults/`) |
