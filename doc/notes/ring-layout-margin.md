@@ -53,17 +53,22 @@ As a check, the kit's technology LEF gives 92 aF/um for a 0.2 um Metal3 or Metal
 | Stage drains and output | Metal1, 5 um at 0.16 um, one neighbour at 0.3 um | 1.02 |
 | Stage to bank | Metal3, 6 um at 0.2 um | 0.39 |
 | Via stack to TopMetal1 and its landing pads | | 0.20 |
-| Top-plate strap over the four bank columns | TopMetal1, 36 um at 1.64 um | 3.03 |
-| Strap over the bottom plates' 0.6 um rims | TopMetal1 over Metal5, 7 crossings | 0.59 |
-| Seven bottom plates in series with their MIM, bits off | Metal5, 2.6 to 12.5 um square | 7.05 |
+| Top-plate strap, the 8 um not over the node's own top plates | TopMetal1, 1.64 um wide | 0.67 |
+| Strap branches to the three stacked plates, between plates | TopMetal1, 3 of 2.4 um | 0.60 |
+| Strap over the bottom plates' 0.6 um rims | TopMetal1 over Metal5, 7 crossings, in series with the bit's own plate | under 0.05 |
+| Seven bottom plates in series with their MIM, bits off | Metal5, 2.6 to 12.5 um square | 7.75 |
 | Strap through the fine elements | Metal3, 13 um, over 18 fine_n lines | 0.89 |
 | Stubs to the fine gates | Metal1, 18 of 0.5 um | 0.76 |
 | Gate poly over field, 18 fine elements and the tap | contact head and end cap, 0.15 um^2 and 1.8 um edge each | 1.77 |
 | Gate poly of the next stage across the P/N gap | 2 lines of 1 um, contact heads | 0.39 |
 | Hop along the spine | Metal4, 14 um at 0.2 um, one neighbour at 0.6 um | 1.99 |
-| Sum | | 18.1 |
+| Sum | | 16.4 |
 
-The bottom plates (7.1 fF) and the top-plate strap (3.6 fF) are more than half of the total, so the bank's plates, not the routing, set the estimate. Vias, jogs and corners not counted above are allowed 2 fF, and the schematic carries 20 fF a node in CW[6:0], an ideal capacitor labelled as an estimate. It is removed once the ring is drawn and extracted.
+The bottom plates (7.75 fF) are nearly half of the total, so the bank's plates, not the routing, set the estimate. Vias, jogs and corners not counted above are allowed 2 fF, so the node carries 18.5 fF. The estimate sits in the wrapper ring_wire (parameter cnode), not in the ring's leaf schematic, which is the layout's LVS source and holds no ideal element. The wrapper is removed once the ring is drawn and extracted.
+
+Table 2 is the corrected count. The first count (20 fF, sections 4 and 5) had three errors. It took 7.05 fF for the bottom plates, where the plates with their 0.6 um rims, 30 % over Metal2, in series with each bit's MIM, come to 7.75 fF. It counted the strap over the rims as node capacitance, but the rim below the strap is the bit's own bank node, so that coupling lies in parallel with the bit's MIM and in series with its bottom plate's parasitic, and adds almost nothing at band 0. It counted the whole 36 um strap against the field, where 28 um of it lie over the node's own top plates, which shield it. A straight strap besides reaches only four of the seven plates, because bits 4 and 3 and bits 2, 1 and 0 are stacked in their columns, so three short branches cross between plates.
+
+The stage width is a parameter of the ring's drawing script (6.4 um PMOS and 3.2 um NMOS in stages 1 to 6, twice the NMOS in the NAND stage). If the extracted node is heavier than the estimate, the stages are widened within their slice, whose height is set by the bank and not by the stage, so the floorplan stays as it is.
 
 ## 4 Results
 
@@ -82,6 +87,17 @@ Band 0 at slow and 1.12 V reads 641.0 MHz, 1.7 % above the 630 MHz target, so no
 
 The fine bench was run at slow as well (`signoff sim signoff/jiastride.toml fine --corner slow -j 1 --out /tmp/floorplan/fine_slow_a`, schematic, 12 minutes for the nominal run; the mismatch samples that the command went on to start were stopped). Its largest step read 0.1234 % (row fine_step, at most 0.15 %), on band 0 between codes 15 and 16 near 655 MHz, against 0.119 % in the CI run with 12 fF. Band 0 now reaches down to 579 MHz at slow, where with 12 fF its 13 % fine range ended near 645 MHz, so the 600 MHz sweep runs on the band with the least node capacitance, and its fastest codes give the largest step.
 
+### 4.1 The corrected estimate and its bracket
+
+The corrected 18.5 fF was bracketed by 20 % each way on the osc bench at slow and 1.12 V, where band 0 sets row reach_high_droop (`signoff sim signoff/jiastride.toml osc --corner slow --at vdd=1.12 -j 1`, schematic of the cell with one band latch for two nodes, the wrapper's cnode set to each value in a scratch copy of the tree, about one minute each). The results are given in Table 3a.
+
+| Node wire | 14.8 fF (less 20 %) | 18.5 fF | 22.2 fF (more 20 %) |
+|---|---|---|---|
+| Band 0, fine 0 (f_high) | 686.1 MHz | 652.7 MHz | 622.4 MHz |
+| Band 127, fine 127 (f_low) | 101.4 MHz | 100.6 MHz | 99.9 MHz |
+
+Band 0 reads 652.7 MHz with the corrected estimate, 3.6 % above the 630 MHz target, and 622.4 MHz at the top of the bracket, still 3.7 % above 600 MHz, so the stage was not widened. The rate falls by about 8.6 MHz for each fF across the bracket, so the target of 630 MHz holds up to about 21.1 fF a node.
+
 ## 5 Lock point and the lock bench's presets
 
 The lock point of N = 10 at typ and 1.2 V was taken from the loop bench's local fit run alone (jiastride.loop_bench measure_local and fit_local, the ring cell with its ck_loop and ck_out loads, one ngspice process, run folders `/tmp/floorplan/lock_12f` and `/tmp/floorplan/lock_20f`, schematic). The same fit was run on the ring with 12 fF, so that the whole loop's offset from the ring deck is carried over. Its results are given in Table 4.
@@ -96,9 +112,10 @@ With 12 fF the lock point of the whole loop lay 1.6 units slow of the preset fin
 ## 6 Attempts
 
 1. 20 fF from the floorplan of section 2, no device resized. osc at slow read 641.0 MHz on band 0 at 1.12 V, and every osc row held at every corner, with fine_step at slow at 0.1234 %. Kept.
+2. The count corrected to 18.5 fF (section 3) and moved into the wrapper. Band 0 at slow and 1.12 V reads 652.7 MHz, and 622.4 MHz with 20 % more wire (section 4.1). Kept, no device resized.
 
 ## 7 Open points
 
-- The estimate is a hand count from a floorplan, not an extraction. The drawn cell must stay within about 21 fF a node, or the stage must be widened.
+- The estimate is a hand count from a floorplan, not an extraction. The drawn cell must stay within about 21 fF a node, or the stage must be widened (a parameter of the drawing script).
 - The lock bench has not been run with band 22 and fine 65, and the README's figures of the lock, osc and fine benches are those of the CI run with 12 fF.
 - The fine bench ran at slow only. No device was resized, so it was not needed at typ and fast.
