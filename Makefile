@@ -124,6 +124,7 @@ layout-bank:
 # ----------------------------------------------------------------------
 test: build
 	python3 -m pytest -q tests
+	$(MAKE) layout-bank
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -321,7 +321,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, runs the Python tests and then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything from source, runs the Python tests and `make layout-bank`, and then `signoff run` on every configuration in `signoff/` |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
@@ -330,7 +330,8 @@ run once, outside CI), `make powerup` the power-up bench of the analog core at
 fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus. `make layout-bank` draws
 one band bank of the ring with the ring's Magic script into `build/layout/`,
-extracts it and runs signoff's DRC and LVS on it (about 10 s).
+extracts it, runs signoff's DRC and LVS on it and checks its plates (about 10 s),
+and `make test` runs it too.
 
 ## 6 Files
 

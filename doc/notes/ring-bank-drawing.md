@@ -31,7 +31,15 @@ The trial cell's ports are labelled in the top cell, as listed in Table 2.
 
 ## 3 Use
 
-`make layout-bank` runs the script in Magic with the kit's magicrc inside build/layout/, which receives ring_bank.gds and the .mag files. It then runs `signoff extract tests/cases/ring_bank.toml ring_bank`, `signoff run tests/cases/ring_bank.toml --only drc,lvs -j 2` and the bank check (layout/bank_check.py with the Python that has the klayout module). The bank check prints the extracted sizes beside those of the hand-written schematic (tests/cases/ring_bank.spice, the schematic's seven sizes), counts the Vmim and TopVia1 cuts over every MIM from the GDS, and fails on an area error above 1 %, a plate without a cut or an enclosure below 0.36 um.
+`make layout-bank` runs the script in Magic with the kit's magicrc inside build/layout/, which receives ring_bank.gds and the .mag files. It then runs `signoff extract tests/cases/ring_bank.toml ring_bank`, `signoff run tests/cases/ring_bank.toml --only drc,lvs -j 2` and the bank check (layout/bank_check.py with the Python that has the klayout module). The bank check prints the extracted sizes beside those of the hand-written schematic (tests/cases/ring_bank.spice, the schematic's seven sizes) and counts the Vmim and TopVia1 cuts over every MIM from the GDS. Each plate is matched by size to a capacitor of the schematic, smallest first, and both sides and the area must agree within 1 %. The check fails on any of the cases below, and a file it cannot read fails with the reason.
+
+- an area or side error above 1 %, in the extracted netlist or on a plate (exactly 1 % passes)
+- a plate whose size is not in the schematic, or a plate that is not a rectangle
+- a count of extracted capacitors or of MIM plates that differs from the schematic's
+- a plate without a Vmim cut, or a cut less than 0.36 um inside the MIM
+- a missing file, a netlist or GDS without cap_cmim or MIM, or a cap_cmim line that cannot be parsed (m other than 1 included)
+
+The tests in tests/test_bank_check.py write small decks and a GDS with known answers. `make test` runs `make layout-bank` after the Python tests and before `signoff run`, so the bank is drawn and checked in CI, and CI stops when magic or the klayout module is missing.
 
 The trial configuration (tests/cases/ring_bank.toml) is of kind analog with ring_bank as its one cell and no spec row. A plain `signoff run` on it stops with an error on spec ("the configuration has no [[spec]] row") and exits 1, so DRC and LVS are run with `--only drc,lvs`. `--only drawn` runs pex as well. The configuration stays out of signoff/, which CI runs whole.
 
