@@ -308,6 +308,13 @@ its printed figures saves more than about 1 % of it (design note on the loop
 bench's CPU time), so it stands in `signoff/pending` with the total, which is
 over the 240 core-minutes aimed at for a machine of two cores.
 
+The faults of those runs included two in the ring's schematic, which no bench
+will simulate once the ring is drawn. They were replaced by two slips in the
+divider, a clock PMOS left at the symbol's default width and a thick-oxide PMOS
+driving tc, each caught by row droop_recovery of the model bench at slow
+(design note on the divider faults that replace the ring faults). No CI run
+has planted them yet.
+
 ## 5 Use
 
 The project needs the tools of the chip machine image: ngspice 45 with d_cosim and
