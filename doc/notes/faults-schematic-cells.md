@@ -8,7 +8,7 @@ The two circuit faults of the sign-off configuration patched the ring's schemati
 
 ### 2.1 What reaches the loop model
 
-Of the cells that stay schematic, only the model, loop and lock benches simulate any, and the loop and lock benches take 40 to 70 minutes and an hour a corner, so a fault must be caught by the model bench. That bench fits its ring to the ring cell alone and takes four delays from a transistor run of ref_rx, the divider and two sa_flops (the divider and sa_flop delays of the model's own description). Retime, clock_gate, out_buf and edge_count reach none of its figures, and ref_rx only drives the edge that the sa_flop delays are timed from. The sa_flop delays only move the start of the proportional load by at most one ring cycle, because the controller samples early on the falling ref_clk edge, and the fall of tc comes after the sample it feeds. The rise of tc after the falling ck edge (divider_tc_rise_ps, d below) is therefore the one delay that can move a row, and both faults are slips in its path.
+Only the model, loop and lock benches simulate any of the cells that stay schematic, and the loop and lock benches take 40 to 70 minutes and an hour a corner, so a fault must be caught by the model bench. That bench fits its ring to the ring cell alone and takes four delays from a transistor run of ref_rx, the divider and two sa_flops. Retime, clock_gate, out_buf and edge_count reach none of its figures, and ref_rx only drives the edge that the sa_flop delays are timed from. The sa_flop delays only move the start of the proportional load by at most one ring cycle, because the controller samples early on the falling ref_clk edge, and the fall of tc comes after the sample it feeds. The rise of tc after the falling ck edge (divider_tc_rise_ps, d below) is therefore the one delay that can move a row, and both faults are slips in its path.
 
 ### 2.2 Hand estimate
 
@@ -49,8 +49,10 @@ The model bench ran at slow with `signoff sim signoff/jiastride.toml model --cor
 
 In every failing case the mean frequency crossed into the 0.5 % band and then ran on fast for the rest of the run, so its return lies beyond the run and beyond the row's 10 us limit, and the bench withholds recovery_us as it does for any case that never returns. The other cases returned faster than unpatched, as the late bias of section 2.2 predicts for a ring that is slow while it slips. lock_accuracy, spur and lock_model were met in both patched runs.
 
+The model bench also ran at typ on both patches, with MODEL_BENCH_JOBS=1. droop_recovery was met there, at 3.68 to 5.01 us with the clock PMOS slip (d = 340.2 ps, 600 s) and at 2.98 to 4.52 us with the thick-oxide slip (d = 467.6 ps, 605 s), so both faults are caught at slow only. On the thick-oxide slip the pending row relock_wake read 9.68 us at typ. The unpatched bench and the fast corner were not run for this note.
+
 ## 5 Cost and confirmation
 
-A fault reruns its row at every corner, two corners at a time, so each divider fault costs three model bench runs, about 6 minutes a corner here with two decks at a time. The ring fault on fine_range reran the osc bench instead, which took 7.8 to 11.9 minutes a corner at 1.14 V in the CI run of 13650e4.
+A fault reruns its row at every corner, two corners at a time, so each divider fault costs three model bench runs, about 6 minutes a corner with two decks at a time and 10 minutes with one (section 4). The ring fault on fine_range reran the osc bench instead, which took 7.8 to 11.9 minutes a corner at 1.14 V in the CI run of 13650e4.
 
 `signoff run --only faults` runs the clean check of the faults' target in full, which here is every row of the specification, the loop and lock benches included, so the faults were not run through signoff. Each was confirmed instead by the patched `signoff sim` run of its row at slow (Table 3), and the netlist that each patch builds was compared with the one in that run's folder. 
