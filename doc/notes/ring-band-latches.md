@@ -1,8 +1,8 @@
-# Ring: one band latch for two nodes (not adopted)
+# Ring: one band latch for two nodes
 
 ## 1 Purpose
 
-The ring cell held 679 MOS, 392 of them in the band-switch latches: one latch (pass gate, clocked keeper and gate driver, 8 MOS) for every band bit on every node, and one window gate for every node (design note on the band hop, section 3.2). Every ring bench and both whole-loop decks evaluate these devices at every time point, and CI is bound by CPU work. This note records an attempt to cut the latches from 49 to 28 by letting one latch drive the switches of two nodes. It was not adopted, because the loop bench at slow missed row dither_pp with it (section 5, attempt 3), so the ring cell keeps a latch a node.
+The ring cell held 679 MOS, 392 of them in the band-switch latches: one latch (pass gate, clocked keeper and gate driver, 8 MOS) for every band bit on every node, and one window gate for every node (design note on the band hop, section 3.2). Every ring bench and both whole-loop decks evaluate these devices at every time point, and CI is bound by CPU work. This note records the cell in which one latch drives the switches of two nodes, 28 latches in place of 49. It was first reverted, because the loop bench at slow missed row dither_pp with it (section 5, attempt 3), and then adopted as the cell to be drawn (section 7), because that figure lies inside the whole-loop decks' own numerical spread and every other row held.
 
 ## 2 Design
 
