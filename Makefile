@@ -16,7 +16,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop ref-pull powerup test logic layout-bank clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout-bank clean
 
 all: lock
 
@@ -93,6 +93,10 @@ powerup: netlists
 # Band hop 63/64 on the analog core, once and outside CI
 band-hop: netlists
 	python3 -m jiastride.band_hop --corners typ,slow,fast --jobs 2
+
+# Band latch windows against their nodes, band 0 at slow and fast, outside CI
+band-windows: netlists
+	python3 -m jiastride.band_window --points slow,fast --jobs 2
 
 # Ring periods against the reference phase, open loop, outside CI
 ref-pull: netlists

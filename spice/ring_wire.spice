@@ -50,37 +50,54 @@ cband4   x0.band_n[4] vss  10f
 cband5   x0.band_n[5] vss  10f
 cband6   x0.band_n[6] vss  10f
 * Windows, along the lead node's bank (about 45 um)
-cwin0    x0.win[0]    vss  3f
+cwin6    x0.win[6]    vss  3f
+cwin5    x0.win[5]    vss  3f
+cwin2    x0.win[2]    vss  3f
 cwin1    x0.win[1]    vss  3f
-cwin3    x0.win[3]    vss  3f
-cwin4    x0.win[4]    vss  3f
-cwinn0   x0.win_n[0]  vss  3f
+cwinn6   x0.win_n[6]  vss  3f
+cwinn5   x0.win_n[5]  vss  3f
+cwinn2   x0.win_n[2]  vss  3f
 cwinn1   x0.win_n[1]  vss  3f
-cwinn3   x0.win_n[3]  vss  3f
-cwinn4   x0.win_n[4]  vss  3f
+* Window taps, Metal2 at 0.15 fF/um, 4 um to each gate in the own slice
+ctap0    x0.tap[0]    vss  0.6f
+ctap1    x0.tap[1]    vss  1.2f
+ctap2    x0.tap[2]    vss  0.6f
+ctap3    x0.tap[3]    vss  0.6f
+ctap4    x0.tap[4]    vss  0.6f
+ctap5    x0.tap[5]    vss  0.6f
+ctap6    x0.tap[6]    vss  0.6f
+* Clock taps to their buffers at the bottom right, Metal2 (21.5 and 24.5 um)
+cctap3   x0.ctap[3]   vss  3.2f
+cctap5   x0.ctap[5]   vss  3.7f
+* Close lines, Metal2 at 0.15 fF/um from the close buffer in the far
+* tap's slice to the window (25, 39, 25 and 28 um)
+cclose6  x0.wclose[6] vss  3.8f
+cclose5  x0.wclose[5] vss  5.9f
+cclose2  x0.wclose[2] vss  3.8f
+cclose1  x0.wclose[1] vss  4.2f
 * en_n to the four windows
 cen     x0.en_n      vss  10f
-* Paired switch gates, Metal2 across the spine to the twin (up to 100 um)
-cgate0_0 x0.bgate0[0] vss  15f
-cgate0_1 x0.bgate0[1] vss  15f
-cgate0_4 x0.bgate0[4] vss  15f
-cgate1_0 x0.bgate1[0] vss  15f
-cgate1_1 x0.bgate1[1] vss  15f
-cgate1_4 x0.bgate1[4] vss  15f
-cgate2_0 x0.bgate2[0] vss  15f
-cgate2_1 x0.bgate2[1] vss  15f
-cgate2_4 x0.bgate2[4] vss  15f
-cgate3_0 x0.bgate3[0] vss  15f
-cgate3_1 x0.bgate3[1] vss  15f
-cgate3_4 x0.bgate3[4] vss  15f
-cgate4_0 x0.bgate4[0] vss  15f
-cgate4_1 x0.bgate4[1] vss  15f
-cgate4_4 x0.bgate4[4] vss  15f
-cgate5_0 x0.bgate5[0] vss  15f
-cgate5_1 x0.bgate5[1] vss  15f
-cgate5_4 x0.bgate5[4] vss  15f
-cgate6_0 x0.bgate6[0] vss  15f
-cgate6_1 x0.bgate6[1] vss  15f
-cgate6_4 x0.bgate6[4] vss  15f
+* Paired switch gates, Metal2 between the two nodes' switches (up to 100 um)
+cgate0_2 x0.bgate0[2] vss  15f
+cgate0_5 x0.bgate0[5] vss  15f
+cgate0_6 x0.bgate0[6] vss  15f
+cgate1_2 x0.bgate1[2] vss  15f
+cgate1_5 x0.bgate1[5] vss  15f
+cgate1_6 x0.bgate1[6] vss  15f
+cgate2_2 x0.bgate2[2] vss  15f
+cgate2_5 x0.bgate2[5] vss  15f
+cgate2_6 x0.bgate2[6] vss  15f
+cgate3_2 x0.bgate3[2] vss  15f
+cgate3_5 x0.bgate3[5] vss  15f
+cgate3_6 x0.bgate3[6] vss  15f
+cgate4_2 x0.bgate4[2] vss  15f
+cgate4_5 x0.bgate4[5] vss  15f
+cgate4_6 x0.bgate4[6] vss  15f
+cgate5_2 x0.bgate5[2] vss  15f
+cgate5_5 x0.bgate5[5] vss  15f
+cgate5_6 x0.bgate5[6] vss  15f
+cgate6_2 x0.bgate6[2] vss  15f
+cgate6_5 x0.bgate6[5] vss  15f
+cgate6_6 x0.bgate6[6] vss  15f
 
 .ends ring_wire
