@@ -110,6 +110,6 @@ The loop bench's local fit at typ (`signoff sim -j 1 signoff/jiastride.toml loop
 
 ## 6 Open points
 
-- The window gate closes about 250 to 330 ps after its protected node rises at slow near 630 MHz, in the cell before and in the new one (section 3). Neither cell keeps a switch from turning while its node is high at the top of the served range, and the window path (tap, AOI, inverter) has to become faster or close earlier before that rule can be claimed there.
+- The window gate closes about 250 to 330 ps after its protected node rises at slow near 630 MHz, in the cell before and in the new one (section 3). Neither cell keeps a switch from turning while its node is high at the top of the served range, and the window path (tap, AOI, inverter) has to become faster or close earlier before that rule can be claimed there. The windows now close two stage delays after they open, on the far node's tap through a close buffer, and pair nodes 6 and 4, 5 and 3, and 2 and 0 (design note on the band latch windows). At band 0 every window closes at least 0.3 stage delays before the nodes it serves rise, at slow and at fast.
 - On the cell of section 2 the osc bench (four runs), the droop bench at typ and the scratch timing runs were made. The fine, band hop, loop and lock benches were not run on it, and the band hop ran on the first pairing only.
 - The lock bench's presets would sit 0.7 fine units fast of the lock point with this cell (section 4.3), against the 1.4 units the bench is placed for. A run of the lock bench with fine 64 was stopped unfinished when the cell was reverted.
