@@ -13,8 +13,8 @@
 * Code sequence
 * ----------------------------------------------------------------------
 * Codes and upd change together 0.5 ns after a falling reference edge,
-* as ctrl drives them. U0 loads band 63 with fine 120, U1 hops to band 64
-* with fine 100, U2 hops back to band 63 with fine 120, and U3 lowers
+* as ctrl drives them. U0 loads the lower band with fine 120, U1 hops to
+* the band above with fine 100, U2 hops back with fine 120, and U3 lowers
 * the fine code to 116, which gives the local fine step.
 .param tu0 = @tu0@
 .param tu1 = @tu1@
@@ -66,8 +66,8 @@ xpin_ec0   pin_ec0_n   ec0     vdd 0 sg13g2_inv_1
 * source where they move together.
 vl_upd l_upd 0 pwl(0 {vdd} {tu0} {vdd} {tu0+te} 0 {tu1} 0 {tu1+te} {vdd}
 +                  {tu2} {vdd} {tu2+te} 0 {tu3} 0 {tu3+te} {vdd})
-vl_b6  l_b6  0 pwl(0 {vdd} {tu1} {vdd} {tu1+te} 0 {tu2} 0 {tu2+te} {vdd})
-vl_b50 l_b50 0 pwl(0 0 {tu1} 0 {tu1+te} {vdd} {tu2} {vdd} {tu2+te} 0)
+vl_up  l_up  0 pwl(0 {vdd} {tu1} {vdd} {tu1+te} 0 {tu2} 0 {tu2+te} {vdd})
+vl_dn  l_dn  0 pwl(0 0 {tu1} 0 {tu1+te} {vdd} {tu2} {vdd} {tu2+te} 0)
 vl_f4  l_f4  0 pwl(0 0 {tu1} 0 {tu1+te} {vdd} {tu2} {vdd} {tu2+te} 0)
 vl_f3  l_f3  0 pwl(0 0 {tu1} 0 {tu1+te} {vdd} {tu2} {vdd} {tu2+te} 0
 +                  {tu3} 0 {tu3+te} {vdd})
@@ -79,14 +79,15 @@ xb_upd     upd     l_upd vdd 0 sg13g2_inv_1
 xb_ring_en ring_en l_en  vdd 0 sg13g2_inv_1
 xb_gate_en gate_en 0     vdd 0 sg13g2_inv_1
 
-* band 63 = 0111111, band 64 = 1000000
-xb_b6 bi6 l_b6  vdd 0 sg13g2_inv_1
-xb_b5 bi5 l_b50 vdd 0 sg13g2_inv_1
-xb_b4 bi4 l_b50 vdd 0 sg13g2_inv_1
-xb_b3 bi3 l_b50 vdd 0 sg13g2_inv_1
-xb_b2 bi2 l_b50 vdd 0 sg13g2_inv_1
-xb_b1 bi1 l_b50 vdd 0 sg13g2_inv_1
-xb_b0 bi0 l_b50 vdd 0 sg13g2_inv_1
+* band @band_low@ to @band_high@: a bit is held, set on the hop (l_up) or
+* cleared on it (l_dn)
+xb_b6 bi6 @in_b6@ vdd 0 sg13g2_inv_1
+xb_b5 bi5 @in_b5@ vdd 0 sg13g2_inv_1
+xb_b4 bi4 @in_b4@ vdd 0 sg13g2_inv_1
+xb_b3 bi3 @in_b3@ vdd 0 sg13g2_inv_1
+xb_b2 bi2 @in_b2@ vdd 0 sg13g2_inv_1
+xb_b1 bi1 @in_b1@ vdd 0 sg13g2_inv_1
+xb_b0 bi0 @in_b0@ vdd 0 sg13g2_inv_1
 
 * fine 120 = 1111000, 100 = 1100100, 116 = 1110100
 xb_f6 fi6 0     vdd 0 sg13g2_inv_1

@@ -35,7 +35,14 @@ OUT = ROOT / "build" / "band_hop"
 # Settings
 # ----------------------------------------------------------------------
 # Codes of the four updates, as the deck drives them
-CODES = [(63, 120), (64, 100), (63, 120), (63, 116)]
+def hop_codes(band):
+    """The four updates of a hop from band to band + 1 and back."""
+    if not 0 <= band < 127:
+        raise ValueError(f"no hop from band {band}")
+    return [(band, 120), (band + 1, 100), (band, 120), (band, 116)]
+
+
+CODES = hop_codes(63)
 HOPS = {"up": 1, "down": 2}
 FINE_STEP_UNITS = CODES[2][1] - CODES[3][1]
 
@@ -93,18 +100,18 @@ CORNERS = {
 # Schedule and deck
 # ----------------------------------------------------------------------
 
-def schedule(corner):
+def schedule(corner, codes=CODES):
     """Update times and stop time, each segment long enough in ring cycles."""
-    slowest = min(estimate_mhz(band, fine, corner.process, corner.vdd) for band, fine in CODES)
+    slowest = min(estimate_mhz(band, fine, corner.process, corner.vdd) for band, fine in codes)
     cycles_per_ref = slowest * 1e6 * TREF
     per_segment = math.ceil((LOAD_CYCLES + SETTLE_CYCLES + STEADY_CYCLES) / cycles_per_ref)
     first = math.ceil(START_CYCLES / cycles_per_ref)
     updates = [FIRST_UPDATE]
     updates.append(updates[0] + TREF * (first + per_segment))
-    for _ in CODES[2:]:
+    for _ in codes[2:]:
         updates.append(updates[-1] + TREF * per_segment)
     stop = updates[-1] + TREF * per_segment
-    fastest = max(estimate_mhz(band, fine, corner.process, corner.vdd) for band, fine in CODES)
+    fastest = max(estimate_mhz(band, fine, corner.process, corner.vdd) for band, fine in codes)
     return updates, stop, 1 / (STEPS_PER_CYCLE * fastest * 1e6 * 1.2)
 
 
@@ -171,9 +178,22 @@ def header(corner):
     ]) + "\n"
 
 
-def prepare(corner, folder, netlists=NETLISTS):
+def band_inputs(codes):
+    """Inverter input of each band bit: held, set on the hop or cleared on it."""
+    low, high = codes[0][0], codes[1][0]
+    inputs = {}
+    for bit in range(BITS):
+        before, after = low >> bit & 1, high >> bit & 1
+        if before == after:
+            inputs[f"in_b{bit}"] = "0" if before else "vdd"
+        else:
+            inputs[f"in_b{bit}"] = "l_up" if after else "l_dn"
+    return inputs
+
+
+def prepare(corner, folder, netlists=NETLISTS, codes=CODES):
     """Writes the deck, its corner header and netlists into folder."""
-    updates, stop, max_step = schedule(corner)
+    updates, stop, max_step = schedule(corner, codes)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(header(corner))
     cells = sorted(Path(netlists).glob("*.spice"))
@@ -188,17 +208,22 @@ def prepare(corner, folder, netlists=NETLISTS):
     fields = {f"tu{index}": f"{value:.6e}" for index, value in enumerate(updates)}
     fields.update(header="corner.spice", netlist="cells.spice", core=CORE.name,
                   stop=f"{stop:.6e}", max_step=f"{max_step:.4e}",
-                  probes=probe_lines(gates), saves=saved(gates))
+                  probes=probe_lines(gates), saves=saved(gates),
+                  band_low=str(codes[0][0]), band_high=str(codes[1][0]), **band_inputs(codes))
     (folder / "band_hop.sp").write_text(fill_template(TEMPLATE, fields, BandHopError))
     kit_spiceinit(folder)
     return updates, stop
 
 
-def simulate(corner, out=OUT, netlists=NETLISTS):
-    folder = out / corner.name
+def run_folder(out, corner, codes):
+    return out / corner.name if codes == CODES else out / f"{corner.name}_hop{codes[0][0]}"
+
+
+def simulate(corner, out=OUT, netlists=NETLISTS, codes=CODES):
+    folder = run_folder(out, corner, codes)
     if folder.exists():
         shutil.rmtree(folder)
-    updates, stop = prepare(corner, folder, netlists)
+    updates, stop = prepare(corner, folder, netlists, codes)
     wave, wall = run_deck(folder, "band_hop.sp", BandHopError, stop)
     return wave, updates, wall
 
@@ -414,10 +439,10 @@ def measure(wave, updates, vdd):
     return result
 
 
-def figures(result):
+def figures(result, codes=CODES):
     """The name = value lines of one corner."""
     lines = []
-    for index, (band, fine) in enumerate(CODES):
+    for index, (band, fine) in enumerate(codes):
         lines.append(f"f_mhz_b{band}_f{fine}_u{index} = {result['segment_mhz'][index]:.4f}")
     for name in ("fine_step_pct", "hop_up_pct", "hop_down_pct", "hop_up_units",
                  "hop_down_units", "return_pct"):
@@ -441,9 +466,9 @@ def figures(result):
     return lines
 
 
-def remeasure(folder, corner):
+def remeasure(folder, corner, codes=CODES):
     """Measures a run folder of the corner again from its saved waveform."""
-    updates, _, _ = schedule(corner)
+    updates, _, _ = schedule(corner, codes)
     wave = read_wrdata(folder / "band_hop_wave.txt")
     result = measure(wave, updates, corner.vdd)
     previous = folder / "result.json"
@@ -451,19 +476,19 @@ def remeasure(folder, corner):
         result["wall_s"] = json.loads(previous.read_text()).get("wall_s")
     previous.write_text(json.dumps(result, indent=1) + "\n")
     wall = result.get("wall_s") or 0.0
-    text = "\n".join([f"corner {corner.name}, wall {wall:.0f} s"] + figures(result)) + "\n"
+    text = "\n".join([f"corner {corner.name}, wall {wall:.0f} s"] + figures(result, codes)) + "\n"
     (folder / "figures.txt").write_text(text)
     return text
 
 
-def run_corner(name, out=OUT, netlists=NETLISTS):
+def run_corner(name, out=OUT, netlists=NETLISTS, codes=CODES):
     corner = CORNERS[name]
-    wave, updates, wall = simulate(corner, out, netlists)
+    wave, updates, wall = simulate(corner, out, netlists, codes)
     result = measure(wave, updates, corner.vdd)
     result["wall_s"] = wall
-    folder = out / corner.name
+    folder = run_folder(out, corner, codes)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-    text = "\n".join([f"corner {name}, wall {wall:.0f} s"] + figures(result)) + "\n"
+    text = "\n".join([f"corner {name}, wall {wall:.0f} s"] + figures(result, codes)) + "\n"
     (folder / "figures.txt").write_text(text)
     return text
 
@@ -520,6 +545,8 @@ def main(argv=None):
     parser.add_argument("--measure", metavar="FOLDER",
                         help="measure a finished run folder again, run nothing")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2, 3))
+    parser.add_argument("--hop", type=int, default=CODES[0][0],
+                        help="lower band of the hop, 63 unless given (0 hops near the top rate)")
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder of the cell netlists")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the run folders")
     options = parser.parse_args(argv)
@@ -528,7 +555,7 @@ def main(argv=None):
         return 0
     names = options.corners.split(",")
     if options.measure:
-        print(remeasure(Path(options.measure), CORNERS[names[0]]), end="")
+        print(remeasure(Path(options.measure), CORNERS[names[0]], hop_codes(options.hop)), end="")
         return 0
     for name in names:
         if name not in CORNERS:
@@ -536,7 +563,8 @@ def main(argv=None):
 
     failed = False
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {name: pool.submit(run_corner, name, options.out, options.netlists)
+        futures = {name: pool.submit(run_corner, name, options.out, options.netlists,
+                                     hop_codes(options.hop))
                    for name in names}
         for name, future in futures.items():
             try:

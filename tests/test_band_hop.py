@@ -243,3 +243,20 @@ def test_missing_or_mixed_switch_gates_fail(tmp_path):
     path = switch_netlist(tmp_path, lambda bit, node: f"band[{bit}]" if node == 0 else f"bgate{bit}[{node}]")
     with pytest.raises(band_hop.BandHopError):
         band_hop.switch_gates(path)
+
+
+def test_hop_63_drives_the_carry():
+    inputs = band_hop.band_inputs(band_hop.hop_codes(63))
+    assert inputs["in_b6"] == "l_up"
+    assert all(inputs[f"in_b{bit}"] == "l_dn" for bit in range(6))
+
+
+def test_hop_0_moves_bit_0_alone():
+    inputs = band_hop.band_inputs(band_hop.hop_codes(0))
+    assert inputs["in_b0"] == "l_up"
+    assert all(inputs[f"in_b{bit}"] == "vdd" for bit in range(1, 7))
+
+
+def test_hop_from_band_127_is_refused():
+    with pytest.raises(ValueError):
+        band_hop.hop_codes(127)
