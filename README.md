@@ -218,6 +218,15 @@ floorplan). With it band 0 at slow reaches 641.0 MHz at 1.12 V, 1.7 % over the
 1 fF a node beyond the estimate before that margin is spent. No device was
 resized.
 
+`make band-windows` runs the band latch windows at band 0 at slow and 1.12 V
+and at fast and 1.26 V and fails when a window closes less than 0.3 stage
+delays before a node it serves rises, opens before one falls or is not a full
+pulse. Each window now closes as the node two stages after its lead falls,
+through a close buffer, and closes 0.43 to 0.86 stage delays before its partner
+node rises (0.32 with 14.8 fF of node wire). Band 0 at slow and 1.12 V reads
+641.7 MHz with the larger taps (design note on the band latch windows, 75 s on
+two cores).
+
 `make band-hop` runs the hop from band 63 to 64 and back on the analog core. In
 the ring cell every band switch is driven from a latch that follows its band
 line only while its node and the node two stages back are low, with a keeper.
@@ -326,7 +335,8 @@ On a fresh machine, two commands set up and run everything:
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
 `make band-hop` the 63/64 band hop on the analog core at three corners (each
-run once, outside CI), `make powerup` the power-up bench of the analog core at
+run once, outside CI), `make band-windows` the band latch window timing at slow
+and fast, `make powerup` the power-up bench of the analog core at
 fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
 runs the controller's testbench and reset test in Icarus. `make layout-bank` draws
 one band bank of the ring with the ring's Magic script into `build/layout/`,
