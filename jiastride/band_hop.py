@@ -383,21 +383,22 @@ def gate_window(time, line, after, vdd, what):
     return tuple(sorted((float(low.min()), float(high.min()))))
 
 
-def switch_report(wave, loads, vdd, gates):
+def switch_report(wave, loads, vdd, gates, bits_moved=range(BITS)):
     """Voltage of each node while the gate of its band switch turns.
 
     The gate of a node's switch is its own line gate<bit>_<node> where the
     ring has one, or else the band line, which then serves all seven nodes.
     For each hop, bit and node this gives the highest voltage of the node
     while the gate moves between 0.2 and 0.8 of the supply, and the nodes
-    that stood above mid-rail then.
+    that stood above mid-rail then. Only the bits that the hop moves are
+    judged.
     """
     time = wave["time"]
     report = {}
     for hop, index in HOPS.items():
         after = loads[index] - 0.2e-9
         bits = {}
-        for bit in range(BITS):
+        for bit in bits_moved:
             windows, peaks = [], []
             for node in range(STAGES):
                 line = wave[f"gate{bit}_{node}"] if gates else wave[f"xcore.b{bit}"]
@@ -420,7 +421,12 @@ def switch_report(wave, loads, vdd, gates):
 # Report
 # ----------------------------------------------------------------------
 
-def measure(wave, updates, vdd):
+def moving_bits(codes):
+    """Band bits that differ between the two bands of the hop."""
+    return [bit for bit in range(BITS) if (codes[0][0] ^ codes[1][0]) >> bit & 1]
+
+
+def measure(wave, updates, vdd, codes=CODES):
     for name in ("time", "clk_tile", "xcore.xretime.load", *(f"xcore.b{bit}" for bit in range(BITS)),
                  *probe_names()):
         if name not in wave:
@@ -435,7 +441,7 @@ def measure(wave, updates, vdd):
     result = {"loads_s": loads, "segment_mhz": mhz}
     result.update(frequency_report(mhz))
     result["hops"] = {hop: hop_report(wave, loads, windows, hop, vdd) for hop in HOPS}
-    result["switches"] = switch_report(wave, loads, vdd, all(present))
+    result["switches"] = switch_report(wave, loads, vdd, all(present), moving_bits(codes))
     return result
 
 
@@ -470,7 +476,7 @@ def remeasure(folder, corner, codes=CODES):
     """Measures a run folder of the corner again from its saved waveform."""
     updates, _, _ = schedule(corner, codes)
     wave = read_wrdata(folder / "band_hop_wave.txt")
-    result = measure(wave, updates, corner.vdd)
+    result = measure(wave, updates, corner.vdd, codes)
     previous = folder / "result.json"
     if previous.exists():
         result["wall_s"] = json.loads(previous.read_text()).get("wall_s")
@@ -484,7 +490,7 @@ def remeasure(folder, corner, codes=CODES):
 def run_corner(name, out=OUT, netlists=NETLISTS, codes=CODES):
     corner = CORNERS[name]
     wave, updates, wall = simulate(corner, out, netlists, codes)
-    result = measure(wave, updates, corner.vdd)
+    result = measure(wave, updates, corner.vdd, codes)
     result["wall_s"] = wall
     folder = run_folder(out, corner, codes)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")

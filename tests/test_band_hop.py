@@ -260,3 +260,9 @@ def test_hop_0_moves_bit_0_alone():
 def test_hop_from_band_127_is_refused():
     with pytest.raises(ValueError):
         band_hop.hop_codes(127)
+
+
+def test_only_the_hop_bits_are_judged():
+    assert band_hop.moving_bits(band_hop.hop_codes(63)) == list(range(7))
+    assert band_hop.moving_bits(band_hop.hop_codes(0)) == [0]
+    assert band_hop.moving_bits(band_hop.hop_codes(1)) == [0, 1]

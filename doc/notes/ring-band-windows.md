@@ -105,6 +105,22 @@ The open was checked at the low end of the range with bit 0 flipping between ban
 
 The osc bench at slow and 1.12 V (`signoff sim signoff/jiastride.toml osc --corner slow --at vdd=1.12 -j 1`, schematic, 18.5 fF, run folder `osc_slow_112_final`, 63 s of ngspice) read 641.68 MHz on band 0 and fine 0 (rows coverage_high and reach_high_droop) against 652.7 MHz before the change (design note on the ring's floorplan, section 4.1), and 100.32 MHz at the bottom of the range. The loss of 11.0 MHz matches the 1.5 fF of mean added gate at about 8.6 MHz for each fF, and band 0 stays 1.9 % above the 630 MHz target.
 
+### 4.4 Band hop near 600 MHz
+
+The band hop bench (design note on the band hop, section 1) took a hop from band 0 to band 1 and back at slow (`python3 -m jiastride.band_hop --corners slow --hop 0`, ss, 125 C, 1.14 V, schematic, run folder `slow_hop0`, 1176 s of ngspice on one core). The bench judges only the band bits that the hop moves, here bit 0. Its figures are given in Table 6.
+
+| Figure | Hop up / down |
+|---|---|
+| Band 0 fine 120 / band 1 fine 100 | 587.48 MHz / 579.52 MHz |
+| Hop in fine units | -11.80 / +11.95 |
+| Band 0 after both hops against before | -0.0010 % |
+| Runts on clk_tile | 0 / 0 |
+| Shortest and longest half period | 99.52 and 101.40 % / 98.64 and 100.46 % |
+| Switches that moved while their node was high | 0 / 0 |
+| Highest node voltage while a switch gate moved | 0.00 V / 0.00 V |
+
+Every bit-0 gate line passed from 20 to 80 % of the supply within 0.1 ns while all seven nodes stood at ground, so the rule of the band hop note holds at this rate for the phase at which retime loads the code.
+
 ## 5 Attempts
 
 Every attempt ran the bench of section 4.1 on a scratch netlist, at slow with 18.5 fF unless a point is named, each in its own run with folders named by point and wire (for example `slow_18.5fF`).
@@ -122,5 +138,5 @@ Every attempt ran the bench of section 4.1 on a scratch netlist, at slow with 18
 ## 6 Open points
 
 - A gate line can still finish its move while a served node rises, although its window closed in time: at most 2 of 18 moves at slow and 1 of 9 at fast (Table 5). The latch and driver take about 230 ps at slow from the open to the start of a bit-0 gate line's move, and the rising move of the 15 fF line takes 100 to 200 ps more, so a move ends close to the partner node's rise. The bench prints these counts but does not fail on them. A keeper fed from sgate rather than from the gate line, or a stronger driver with its own pass gate, would remove them.
-- The band hop bench was not run near 600 MHz at slow, so a hop there has not been checked for switches that turn while their node is high or for runts on clk_tile.
+- The hop near 600 MHz of section 4.4 loads the code at the one phase that retime gives it and moves bit 0 only. A hop that moves several bits at that rate (for example 7/8 or 63/64 at the top of a lower corner) was not run.
 - Nodes 3 and 5 carry 2.4 fF more gate than the others, and ck_loop and ck_out moved by 81 and 21 ps at slow against the estimate before. The fine, droop, lock and loop benches were not run on this cell, and the osc bench only at slow and 1.12 V.
