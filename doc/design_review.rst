@@ -556,7 +556,8 @@ until the change and the case named in its last column exist.
 =======================================
 
 Before the ring is drawn, a cell with one band-switch latch for two nodes
-was tried and not adopted (design note on the ring's band latches). On the
+was tried, first reverted and then adopted as the cell to be drawn (design
+note on one band latch for two nodes, section 7). On the
 way, the window that opens each latch was timed for the first time in a
 scratch copy of the ring's tuning deck with a band bit toggled at phases unrelated
 to the ring (schematic, slow at 1.12 V and 125 C near 630 MHz, fast at
@@ -584,10 +585,96 @@ to the ring (schematic, slow at 1.12 V and 125 C near 630 MHz, fast at
        The band hop bench does not see it, because its hops run at 179 to
        420 MHz.
      - moderate
-     - Not built yet. The window path (tap, AOI and inverter) is to be made
-       faster, or the window closed a stage earlier, before the ring is
-       drawn, and the timing measured at the top of the served range at
-       slow and fast.
-     - Not built yet. Planned: the window timing as a case of the band hop
-       bench at 600 MHz and slow. Listed in signoff/pending
-       (review_band_window_late).
+     - The window closes two stage delays after it opens, on the far
+       node's tap through a close buffer, and the pairs were rearranged so
+       that no window waits on a clock buffer's tap (design note on the band
+       latch windows).
+     - make band-windows (window timing bench at slow, 1.12 V, band 0 and at
+       fast, 1.26 V, band 0, with the tap and close line estimates): every
+       window closes 0.43 to 2.83 stage delays before each node it serves
+       rises, and 0.32 or more with 20 % less node wire. The band hop from
+       band 0 to 1 and back near 590 MHz at slow turned no switch over a
+       high node. Up to 2 of 18 gate-line moves still finish while a served
+       node rises, listed in signoff/pending (band_gate_line_late).
+
+7 Review of the ring cell before its drawing
+============================================
+
+One more review read the ring cell, its floorplan, band latch, band hop and
+reference's pull notes, the assembly's loads on the ring and the kit's
+Magic and netgen set-up (no simulation) before the ring is drawn, and
+repeated the CI run on a clean clone. Its findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - Bits 0 and 1 of every band bank are cap_cmim of 1.37 and 1.96 um
+       squares, under the 2.00 um least size of the kit's Magic PCell,
+       which draws 2.00 um instead and only prints a message. LVS would
+       then fail on the area, the bank would not be binary, and bit 0's
+       top plate would hold no via inside the PCell's inset.
+     - serious
+     - The drawing script's first part draws one bank: bits 0 to 3 by the
+       PCell with wmin and lmin of 1.14 um (bit 0 with a 0.1 um contact
+       inset), bits 4 to 6 from layers (design note on the drawing of the
+       band bank). The kit's cut from the MIM to TopMetal1 is on the Vmim
+       layer, not TopVia1, so the cuts are counted on Vmim.
+     - make layout-bank, run by make test: extracted sizes equal to the
+       schematic's (0.00 % area error), 1 to 64 Vmim cuts over every plate
+       with at least 0.475 um of MIM around them, DRC and LVS clean.
+   * - 49
+     - The windows' far tap lines, 25 to 39 um from one slice to another,
+       and the clock taps' lines to their buffers were in neither the
+       floorplan nor the schematic, and the windows closed after the node
+       they protect had risen at the top of the served range.
+     - serious
+     - Tap and close lines planned slice by slice and their estimates put
+       in the schematic's wire wrapper; the window closes on the far
+       node's tap through a close buffer; clock taps of their own (design
+       note on the band latch windows).
+     - make band-windows, as for finding 47.
+   * - 50
+     - The ring's schematic held 29 ideal capacitors as wire estimates, so
+       it could not be the LVS source of the drawn ring, and both circuit
+       faults patched it, so once every bench simulates the extracted ring
+       neither fault would reach a bench.
+     - serious
+     - The estimates sit in spice/ring_wire.spice, a level above the ring
+       that only the schematic's benches include, on the instance's inner
+       nets by hierarchical name. The circuit faults patch the divider
+       (design note on the faults in cells that stay schematic).
+     - tests/test_ring_wire.py: no ideal element in the ring's netlist,
+       every estimate on a net of the ring; the faults of
+       signoff/jiastride.toml, caught by droop_recovery at slow in CI.
+   * - 51
+     - The dither figure at slow (7.58 ps against 8 ps) lies inside the
+       whole-loop decks' own numerical spread: with codes held, the
+       open-loop core spreads its cycles by 1.8 to 1.9 ps at the decks'
+       tolerance, and the slow window is not a settled limit cycle.
+     - serious
+     - Not built yet. The decks' tolerance is to be chosen from a ladder of
+       held-code runs and the dither read from a settled limit cycle, on
+       the drawn ring.
+     - Not built yet. Planned: make ref-pull over a ladder of tolerances
+       and the loop bench's dither from a settled window (the work on the
+       whole-loop decks' tolerance). Listed in signoff/pending
+       (dither_window_slow).
+   * - 52
+     - The node wire estimate was 2 to 2.5 fF too heavy (bottom plates
+       under-counted, the strap over the rims and over the node's own top
+       plates over-counted, the branches to the stacked plates left out),
+       more than the margin it left at band 0, slow and 1.12 V.
+     - moderate
+     - Estimate corrected to 18.5 fF and bracketed by 20 % each way; the
+       stage width is a parameter of the drawing script (design note on the
+       ring's floorplan, sections 3 and 4.1).
+     - osc bench at slow and 1.12 V on the cell to be drawn: 674.0, 641.7
+       and 612.3 MHz on band 0 with 14.8, 18.5 and 22.2 fF. The extracted
+       node against the estimate is recorded when the ring is drawn.

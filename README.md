@@ -211,12 +211,17 @@ tolerance, while the whole-loop decks' tolerance moves single positions by
 up to 0.9 ps, most at the reference's edges (design note on the
 reference's pull on the ring).
 
-The ring's node wire is estimated at 20 fF from a floorplan of the cell planned
-ahead of its drawing, in place of the first 12 fF (design note on the ring's
-floorplan). With it band 0 at slow reaches 641.0 MHz at 1.12 V, 1.7 % over the
-630 MHz that leaves 5 % of margin above 600 MHz, and the drawing may add about
-1 fF a node beyond the estimate before that margin is spent. No device was
-resized.
+The ring's leaf schematic holds no ideal element, because it is the source
+for the drawn ring's LVS. The wire estimates of its floorplan sit in
+`spice/ring_wire.spice`, a level above the ring that only the schematic's
+benches include. The node estimate is 18.5 fF, corrected from the 20 fF of
+the first count (design note on the ring's floorplan, sections 3 and 4.1).
+With it band 0 at slow and 1.12 V reads 641.7 MHz, 1.9 % over the 630 MHz
+that leaves 5 % of margin above 600 MHz, and 674.0 and 612.3 MHz with 20 %
+less and more node wire, so no stage was widened. The stage width is a
+parameter of the drawing script. The ring cell has one band latch for two
+nodes (499 MOS, against 679 with a latch a node), the cell chosen for the
+drawing (design note on one band latch for two nodes, section 7).
 
 `make band-windows` runs the band latch windows at band 0 at slow and 1.12 V
 and at fast and 1.26 V and fails when a window closes less than 0.3 stage
@@ -357,7 +362,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells (ring, ref_rx, divider, sa_flop, retime, clock_gate, out_buf, edge_count) |
-| `spice/` | hand-written assembly of the analog core |
+| `spice/` | hand-written assembly of the analog core, and the ring's wire estimates for the schematic's benches |
 | `rtl/` | controller, gain table and co-simulation wrapper |
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |
 | `layout/` | Magic drawing script of the ring and its bank check |

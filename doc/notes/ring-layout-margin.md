@@ -89,14 +89,15 @@ The fine bench was run at slow as well (`signoff sim signoff/jiastride.toml fine
 
 ### 4.1 The corrected estimate and its bracket
 
-The corrected 18.5 fF was bracketed by 20 % each way on the osc bench at slow and 1.12 V, where band 0 sets row reach_high_droop (`signoff sim signoff/jiastride.toml osc --corner slow --at vdd=1.12 -j 1`, schematic of the cell with one band latch for two nodes, the wrapper's cnode set to each value in a scratch copy of the tree, about one minute each). The results are given in Table 3a.
+The corrected 18.5 fF was bracketed by 20 % each way on the osc bench at slow and 1.12 V, where band 0 sets row reach_high_droop (`signoff sim signoff/jiastride.toml osc --corner slow --at vdd=1.12 -j 1`, schematic, the wrapper's cnode set to each value in a scratch copy of the tree, about one minute each). It was run on the cell with one band latch for two nodes before and after its windows were resized (design note on the band latch windows, section 3), which added 1.5 fF of gate to a node on average. The results are given in Table 3a.
 
 | Node wire | 14.8 fF (less 20 %) | 18.5 fF | 22.2 fF (more 20 %) |
 |---|---|---|---|
-| Band 0, fine 0 (f_high) | 686.1 MHz | 652.7 MHz | 622.4 MHz |
-| Band 127, fine 127 (f_low) | 101.4 MHz | 100.6 MHz | 99.9 MHz |
+| Band 0, fine 0 (f_high), windows before | 686.1 MHz | 652.7 MHz | 622.4 MHz |
+| Band 0, fine 0 (f_high), windows resized | 674.0 MHz | 641.7 MHz | 612.3 MHz |
+| Band 127, fine 127 (f_low), windows resized | 101.1 MHz | 100.3 MHz | 99.6 MHz |
 
-Band 0 reads 652.7 MHz with the corrected estimate, 3.6 % above the 630 MHz target, and 622.4 MHz at the top of the bracket, still 3.7 % above 600 MHz, so the stage was not widened. The rate falls by about 8.6 MHz for each fF across the bracket, so the target of 630 MHz holds up to about 21.1 fF a node.
+Band 0 of the cell to be drawn reads 641.7 MHz with the corrected estimate, 1.9 % above the 630 MHz target, and 612.3 MHz at the top of the bracket, still 2.1 % above 600 MHz, so the stage was not widened. The rate falls by about 8.4 MHz for each fF across the bracket, so the target of 630 MHz holds up to about 19.9 fF a node, 1.4 fF above the estimate. The bank outline of the drawing's first part is 33.265 by 12.525 um (design note on the drawing of the band bank), 0.265 um wider than the floorplan's 33 um, because the columns need 0.24 um of Metal5 spacing between them, so each slice grows by that much and every node's wire by well under 0.1 fF.
 
 ## 5 Lock point and the lock bench's presets
 
@@ -109,13 +110,18 @@ The lock point of N = 10 at typ and 1.2 V was taken from the loop bench's local 
 
 With 12 fF the lock point of the whole loop lay 1.6 units slow of the preset fine 59 (README, section 3), at about fine 60.6, which is 1.23 units above the ring deck's 59.37. Carried over, N = 10 locks at band 22 near fine 66.4 with 20 fF, and band 22 is the band whose code lies nearest the middle of the fine range, as the controller's band search leaves it. The presets are now band 22 and fine 65, 1.4 units fast of the lock point (0.10 %), the nearest whole code to the 1.6 units of before. Band 23 with fine 37 would give 1.6 units but puts the lock code at 38.6. The difference of 0.2 units moves the ring's phase at the first slow-gear decision by about 0.002 cycle over the ten cycles before it, against the 0.025 cycle of the start, so the reference's high time (10.0 ns) is left as it is. The lock bench was not run with the new presets.
 
+### 5.1 With the corrected estimate
+
+The same fit was run on the cell to be drawn with 18.5 fF and its resized windows (`signoff sim signoff/jiastride.toml loop --corner typ -j 1`, stopped after the fit, schematic, run loopfit_typ_b). Band 22 held 1998.03 ps at fine 64, so 500 MHz lies at fine 65.4 there, and with the whole loop's 1.23 units of before the lock point is near fine 66.7. The presets are band 22 and fine 65 again, 1.7 units fast of it. On the cell before its windows were resized, where the fit put 500 MHz at band 22 fine 79.5, the lock bench from band 22 and fine 79 (1.7 units fast by the same count) asserted lock at 0.820 us and held it 6 periods to the end of the run, with a mean error of -0.0117 % (run lock_typ_a, 58 minutes of one core).
+
 ## 6 Attempts
 
 1. 20 fF from the floorplan of section 2, no device resized. osc at slow read 641.0 MHz on band 0 at 1.12 V, and every osc row held at every corner, with fine_step at slow at 0.1234 %. Kept.
 2. The count corrected to 18.5 fF (section 3) and moved into the wrapper. Band 0 at slow and 1.12 V reads 652.7 MHz, and 622.4 MHz with 20 % more wire (section 4.1). Kept, no device resized.
+3. The windows resized (1.5 fF more gate a node on average). Band 0 at slow and 1.12 V reads 641.7 MHz, and 612.3 MHz with 20 % more wire. Kept, no stage widened.
 
 ## 7 Open points
 
-- The estimate is a hand count from a floorplan, not an extraction. The drawn cell must stay within about 21 fF a node, or the stage must be widened (a parameter of the drawing script).
+- The estimate is a hand count from a floorplan, not an extraction. The drawn cell must stay within about 19.9 fF a node, or the stage must be widened (a parameter of the drawing script).
 - The lock bench has not been run with band 22 and fine 65, and the README's figures of the lock, osc and fine benches are those of the CI run with 12 fF.
 - The fine bench ran at slow only. No device was resized, so it was not needed at typ and fast.
