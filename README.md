@@ -98,7 +98,12 @@ their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
 clean clone of commit 190df16, on the schematic netlists with the ring's layout
 wire estimate. The `.ci/run` on a clean clone of 13650e4 printed the same
-figure for every row. Where a bench prints one figure for each case, the table gives
+figure for every row. Those runs simulated the ring with a band latch for
+each node and a node wire estimate of 20 fF. The cell chosen for the
+drawing, with one band latch for two nodes and 18.5 fF, has been run only
+bench by bench (design note on the ring's band latches, section 7) and in a
+CI run that stopped at its time-outs (section 4), so the table is not yet
+that cell's. Where a bench prints one figure for each case, the table gives
 the worst case.
 
 | Figure (row) | typ | slow | fast | Bench | Source |
@@ -271,6 +276,44 @@ the specification.
 
 ## 4 Verification time
 
+The latest `.ci/run` on a clean clone, of 1770b43 with an empty HOME and
+CI=true on 8 cores, did not pass. It ran on a slower machine than the runs
+below (AMD EPYC of family 23, 2.0 GHz, 8 virtual cores). The build, the
+Python tests and `make layout-bank` passed in 101 s, and the spec check
+ended ERROR after 6,000 s with 5 of 31 items passed, because a run of every
+transistor bench at typ, and of most at fast, was still going at its
+time-out in `signoff/jiastride.toml`. The faults check was stopped by hand
+after 6 minutes, so the run left no report and no exit status. The figures of
+the runs that finished equal to the last digit those of the same benches
+run one at a time with `signoff sim` on an earlier machine, where the loop
+bench at slow took 25.9 minutes against 73.8 here. On this machine CI's work takes about twice as
+long, over the 120 minutes after which a run does not land, so it must fall
+by about half (design note on CI on a slower machine). Table 5 gives, for
+every run of the spec check, its wall time in minutes from the first to the
+last file of its run folder, with its core-minutes after it: the CPU time,
+user plus system, of the run folder's processes, read from /proc every 5 s
+during the run. A run marked t/o was stopped at its time-out.
+
+| Bench | typ | slow | fast | Other runs | Core-minutes in all |
+|---|---|---|---|---|---|
+| lock | 100 t/o, 90.3 | | | | 90.3 |
+| loop | 75 t/o, 84.6 | 73.8, 90.0 | 75 t/o, 72.1 | | 246.7 |
+| model | 30 t/o, 28.4 | 29.5, 26.7 | 30 t/o, 28.6 | | 83.7 |
+| fine | 25 t/o, 23.8 | 25 t/o, 23.0 | 25 t/o, 22.1 | five mismatch samples at typ, 25 t/o each, 19.7 to 22.3 | 173.9 |
+| osc at 1.12, 1.14 and 1.26 V | 8.2, 20 t/o, 7.8; 7.8, 15.6, 7.4 | 8.3, 15.5, 7.9; 7.9, 14.7, 7.5 | 7.3, 20 t/o, 8.0; 8.1, 22.0, 7.6 | | 98.6 |
+| droop | 5 t/o, 4.8 | 5 t/o, 4.7 | 5 t/o, 4.9 | | 14.4 |
+| logic and reset | | | | 2.2 of wall | |
+
+The spec check used 708 core-minutes and finished few of its runs, where
+the spec runs of a clean-clone CI run of 0a4795f, which finished every run,
+added up to 386.5. Run one bench at a time afterwards on the same machine,
+the lock bench at typ took 5,881 s, inside its 100 minutes, and the loop
+bench at typ and fast again stopped at 75 (design note on CI on a slower
+machine, section 5). The runs below were made on earlier machines, whose
+models were not recorded.
+
+### Earlier runs
+
 `.ci/run` on a clean clone of 13650e4 beside the locked limits, with an empty
 HOME and CI=true on 8 cores, took 87 minutes and 26 seconds (5246 s), beyond the 75
 minutes that the plan allows for everything built before the ring's layout
@@ -282,7 +325,7 @@ The chain that sets it is the loop bench at fast, which started first and
 ran for 69.1 minutes, followed by the faults. signoff starts one run a core
 in the order of the limits file's rows, so the whole-loop lock and the loop
 and model benches start first and the ring benches fill the other cores.
-Table 5 gives the wall time in minutes of every run of that CI run, from the
+Table 6 gives the wall time in minutes of every run of that CI run, from the
 first to the last file of its run folder.
 
 | Bench | typ | slow | fast | Other runs | Minutes in all |
@@ -327,7 +370,8 @@ will simulate once the ring is drawn. They were replaced by two slips in the
 divider, a clock PMOS left at the symbol's default width and a thick-oxide PMOS
 driving tc, each caught by row droop_recovery of the model bench at slow
 (design note on the divider faults that replace the ring faults). No CI run
-has planted them yet.
+has caught them yet: the run of 1770b43 was stopped 6 minutes into its
+faults check.
 
 ## 5 Use
 

@@ -115,7 +115,7 @@ The loop bench's local fit at typ (`signoff sim -j 1 signoff/jiastride.toml loop
 
 ## 7 The cell chosen for the drawing
 
-The cell was judged again before the drawing, with its windows resized (design note on the band latch windows) and the node wire estimate corrected to 18.5 fF (design note on the ring's floorplan, section 3), on every row other than the dither. Each run below is a `signoff sim ... -j 1` of one bench at one corner on the schematic. Their figures are given in Table 7.
+The cell was judged again before the drawing, with its windows resized (design note on the band latch windows) and the node wire estimate corrected to 18.5 fF (design note on the ring's floorplan, section 3), on every row other than the dither. Each run below is a `signoff sim ... -j 1` of one bench at one corner on the schematic. The first four ran on an earlier machine; the others ran on a machine about twice as slow, with up to eight simulations beside them unless marked alone (design note on CI on a slower machine), in run folders under `/tmp/final` and `/tmp/speed`. The fine run at fast first stopped at its 25-minute time-out and was repeated in a scratch copy of the project whose configuration tripled every time-out (signoff's patience = 3). Their figures are given in Table 7.
 
 | Bench, corner | Figures | Bench time |
 |---|---|---|
@@ -123,6 +123,11 @@ The cell was judged again before the drawing, with its windows resized (design n
 | fine, slow, no samples | largest step 0.1198 % (at most 0.15) | about 12 minutes |
 | model, slow | lock_ok 1, droop return 3.22 to 4.56 us (2 to 10), relock_n 1.81 us, lock error at most 0.012 %, spur margin 38.5 dB; relock_wake 2.24 us (listed before) | about 6 minutes |
 | loop, slow | lock_ok 1, agreement 16.61 % (at most 20), dither 8.796 ps (at most 8, missed) | 1556 s |
-| lock, typ | RESULT_LOCK | about 58 minutes |
+| lock, typ | lock_ok 1: lock at 0.820 us, held 6 periods to the end of the run, mean error 0.0215 % | 5,881 s, slower machine, alone for its first 13 minutes |
+| osc, typ, 1.14 V | 144.48 to 845.37 MHz, overlap 4.19 % (at least 1), fine range 5.411 % (at least 4) | 714 s, slower machine |
+| osc, fast, 1.14 V | 201.66 to 1068.41 MHz, overlap 3.835 %, fine range 4.672 % | 778 s, slower machine |
+| fine, fast, no samples | largest step 0.07693 % | 1,627 s, slower machine, time-outs tripled in a scratch copy |
+| droop, typ | stretch 10.81 % (at least 3) | 234 s, slower machine, alone |
+| loop, typ and fast | no figures: stopped at the bench's 75-minute time-out in the limit and table decks; core lock codes fine 67.52 and 62.94 | return decks 2,162 and 2,543 s, slower machine |
 
-The cell saves 180 of 679 MOS (499 with the resized windows), which every ring bench and both whole-loop decks evaluate at every time point, and CI is bound by its total work, so it is adopted for the drawing. The dither at slow misses 8 ps with it, as it did before the windows were resized (8.81 ps), where the cell with a latch a node read 7.58 ps. That figure lies inside the whole-loop decks' numerical spread (design review table, finding 51) and its window is not a settled limit cycle, so the row is listed in signoff/pending with its figure until it is read at a converged tolerance from a settled cycle on the drawn ring. Every row at every corner on this cell is given in the README, section 3, from the CI run that landed it.
+The cell saves 180 of 679 MOS (499 with the resized windows), which every ring bench and both whole-loop decks evaluate at every time point, and CI is bound by its total work, so it is adopted for the drawing. The dither at slow misses 8 ps with it, as it did before the windows were resized (8.81 ps), where the cell with a latch a node read 7.58 ps. That figure lies inside the whole-loop decks' numerical spread (design review table, finding 51) and its window is not a settled limit cycle, so the row is listed in signoff/pending with its figure until it is read at a converged tolerance from a settled cycle on the drawn ring. The whole loop locks from its presets at typ on this cell one reference period later than on the cell with a latch a node in the CI run of 190df16 (0.800 us, held 7 periods, 0.0104 %). No CI run has yet finished on this cell: the clean-clone run of 1770b43 stopped at its time-outs on the slower machine, and the loop bench at typ and fast has given no figures on it yet.
