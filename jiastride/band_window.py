@@ -35,7 +35,7 @@ POINTS = {
     "fast": Corner("fast", "ff", -40, 1.26, 1.26, "bcs"),
 }
 
-# Window (by its lead node) and the nodes whose switches it serves
+# Window (by its leading node) and the nodes whose switches it serves
 WINDOWS = {6: (6, 4), 5: (5, 3), 2: (2, 0), 1: (1,)}
 STAGES = 7
 

@@ -49,7 +49,7 @@ cband3   x0.band_n[3] vss  10f
 cband4   x0.band_n[4] vss  10f
 cband5   x0.band_n[5] vss  10f
 cband6   x0.band_n[6] vss  10f
-* Windows, along the lead node's bank (about 45 um)
+* Windows, along the leading node's bank (about 45 um)
 cwin6    x0.win[6]    vss  3f
 cwin5    x0.win[5]    vss  3f
 cwin2    x0.win[2]    vss  3f

@@ -231,7 +231,7 @@ drawing (design note on one band latch for two nodes, section 7).
 `make band-windows` runs the band latch windows at band 0 at slow and 1.12 V
 and at fast and 1.26 V and fails when a window closes less than 0.3 stage
 delays before a node it serves rises, opens before one falls or is not a full
-pulse. Each window now closes as the node two stages after its lead falls,
+pulse. Each window now closes as the node two stages after its leading node falls,
 through a close buffer, and closes 0.43 to 0.86 stage delays before its partner
 node rises (0.32 with 14.8 fF of node wire). Band 0 at slow and 1.12 V reads
 641.7 MHz with the larger taps (design note on the band latch windows, 75 s on

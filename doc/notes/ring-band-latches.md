@@ -52,7 +52,7 @@ The rule of section 2.1 counts stage delays and takes the window gate as fast ag
 | Figure | fast, 1.26 V, -40 C, new cell | slow, 1.12 V, 125 C, new cell | slow, 1.12 V, 125 C, cell before |
 |---|---|---|---|
 | Ring frequency, stage delay | 1272.6 MHz, 56.1 ps | 627.3 MHz, 113.9 ps | 628.7 MHz, 113.6 ps |
-| Window opens after its lead stage falls | 188 to 228 ps | 386 to 464 ps | 372 to 451 ps |
+| Window opens after its leading stage falls | 188 to 228 ps | 386 to 464 ps | 372 to 451 ps |
 | Window closes after its closing stage rises | 225 to 269 ps | 480 to 558 ps | 486 to 548 ps |
 | Two stage delays | 112 ps | 228 ps | 227 ps |
 | Narrowest window at mid-rail, its peak | 198 ps, 1.22 V | 413 ps, 1.09 V | 588 ps |

@@ -51,7 +51,7 @@ The window path was sized for its loads. win carries seven pass NMOS and seven k
 | Close buffer of win[1] MWBP1, MWBN1 | | 0.6 / 0.4 | slow on purpose: win[1] has 5d to its node's rise, and with the buffer of the others its pulse swung 90 % at fast with 14.8 fF |
 | AOI en_n PMOS MWPC | 0.6 | 5.0 | in series with MWPB on the close, and en_n is static in operation |
 | AOI close PMOS MWPB | 0.6 | 4.0 | pulls win_n up on the close |
-| AOI lead PMOS MWPA | 0.6 | 0.6 | acts only when the lead node rises, after the close |
+| AOI leading-node PMOS MWPA | 0.6 | 0.6 | acts only when the leading node rises, after the close |
 | AOI series NMOS MWNA, MWNB | 0.45 | 1.2 | open the window in about 150 ps at slow |
 | Window inverter MWIP, MWIN | 0.6 / 0.3 | 1.1 / 1.25 | win falls on the close, so the NMOS leads, while the PMOS still gives a full pulse at fast with 14.8 fF |
 | en inverter MEP, MEN | 0.6 / 0.3 | 1.2 / 0.6 | en_n carries four 5.0 um AOI PMOS and 10 fF |
@@ -88,7 +88,7 @@ Every window now closes at least 0.32d before the nodes it serves rise, against 
 
 | Figure | slow, 18.5 fF | slow, 14.8 fF | fast, 18.5 fF | fast, 14.8 fF |
 |---|---|---|---|---|
-| Open after the lead node falls | 154 to 197 ps | 152 to 195 ps | 77 to 99 ps | 76 to 98 ps |
+| Open after the leading node falls | 154 to 197 ps | 152 to 195 ps | 77 to 99 ps | 76 to 98 ps |
 | Narrowest pulse, least swing | 317 ps, 98 % | 307 ps, 98 % | 157 ps, 97 % | 151 ps, 96 % |
 | Gate line moves of win[6], [5], [2], [1] | 19, 18, 18, 19 | 19, 19, 18, 19 | 9 each | 9 each |
 | Of those, finished over a high node | 0, 1, 0, 0 | 0, 0, 2, 0 | 1, 1, 0, 0 | 1, 0, 1, 0 |
@@ -99,7 +99,7 @@ Before the change, ck_loop followed stage[3] by 285 ps at slow and 138 ps at fas
 
 The narrowest pulse at fast with 14.8 fF (1.34 GHz) is 151 ps. At 1.5 GHz a stage delay is 47.6 ps, 5.8 ps shorter, and a window that spans two stage delays shrinks by about 12 ps, so it stays near 140 ps, several times the rise and fall of win.
 
-The open was checked at the low end of the range with bit 0 flipping between bands 126 and 127 (run `final2`, folders `slow_18.5fF_band126` and `fast_18.5fF_band126`, 12 ring cycles, 60 and 58 s). At slow the ring ran at 103.0 MHz, and every window opened 265 to 348 ps after its lead node fell and 1634 ps or more after its partner fell. At fast it ran at 254.3 MHz, and every window opened 116 to 154 ps after its lead node fell. Every window closed 2.3d or more before a served node rose, and no gate line finished a move over a high node.
+The open was checked at the low end of the range with bit 0 flipping between bands 126 and 127 (run `final2`, folders `slow_18.5fF_band126` and `fast_18.5fF_band126`, 12 ring cycles, 60 and 58 s). At slow the ring ran at 103.0 MHz, and every window opened 265 to 348 ps after its leading node fell and 1634 ps or more after its partner fell. At fast it ran at 254.3 MHz, and every window opened 116 to 154 ps after its leading node fell. Every window closed 2.3d or more before a served node rose, and no gate line finished a move over a high node.
 
 ### 4.3 Band 0 rate
 
