@@ -116,8 +116,12 @@ cw_lock lock 0 5f
 * ----------------------------------------------------------------------
 * The time step is held to 1/50 of the ring period for the frequency
 * decisions. The ring starts at 120 ns, and lock can be asserted at
-* 800 ns at the earliest, after 32 slow-gear decisions.
-.options method=trap reltol=2e-3
+* 800 ns at the earliest, after 32 slow-gear decisions. The XSPICE devices
+* cut trtol to 1, and xtrtol = 7 returns it to its default; with KLU the
+* run takes under half the time. The ring then runs a few tenths of a
+* percent slow, which moves the lock code and the mean error but not
+* lock_ok (design note on CI on a slower machine).
+.options method=trap reltol=2e-3 klu xtrtol=7
 .tran 10p {stop_time} 0 40p uic
 .save v(ref_clk) v(ck_loop) v(lock) v(clk_tile) v(early) v(upd)
 + v(ec3) v(ec2) v(ec1) v(ec0)

@@ -106,8 +106,11 @@ cw_lock lock 0 5f
 * ----------------------------------------------------------------------
 * The time step is held to 1/50 of the ring period, as in lock.sp. The
 * proportional lines at the ring (xcore.pn*) are saved so that the kick
-* can be told apart from the integral code on the lines from ctrl.
-.options method=trap reltol=2e-3
+* can be told apart from the integral code on the lines from ctrl. KLU
+* saves about a quarter of the time; trtol stays at the 1 that the XSPICE
+* devices set, because xtrtol = 7 runs the ring a few tenths of a percent
+* slow, against the fitted model (design note on CI on a slower machine).
+.options method=trap reltol=2e-3 klu
 .tran 10p @stop@ 0 40p uic
 .save v(ref_clk) v(ck_loop) v(early) v(ring_en) v(upd)
 + v(bi6) v(bi5) v(bi4) v(bi3) v(bi2) v(bi1) v(bi0)

@@ -172,8 +172,11 @@ def deck(steps, vdd, header, netlist, wave_file, process="tt"):
     lines += [f"eoffbit{bit}  offbit{bit} 0 xring.x0.bank{bit}[0] 0 1" for bit in range(7)]
     lines += [
         "",
-        "* run",
-        ".options method=trap reltol=1e-4 trtol=1",
+        "* run: reltol 1e-4 with trtol at its default of 7. Against trtol 1",
+        "* the deck takes under half the time and reads f_high 0.18 %",
+        "* and f_low 0.03 % low at fast and 1.14 V, the ratios within 0.004",
+        "* points (design note on CI on a slower machine).",
+        ".options method=trap reltol=1e-4",
         f".tran 5p {steps[-1].stop + EDGE_S:.6e} 0 {1 / (STEPS_PER_CYCLE * f_max):.4e}",
         "",
         ".control",
