@@ -561,7 +561,11 @@ note on one band latch for two nodes, section 7). On the
 way, the window that opens each latch was timed for the first time in a
 scratch copy of the ring's tuning deck with a band bit toggled at phases unrelated
 to the ring (schematic, slow at 1.12 V and 125 C near 630 MHz, fast at
-1.26 V and -40 C near 1.27 GHz). Its one finding is numbered 47.
+1.26 V and -40 C near 1.27 GHz). Its one finding is numbered 47. Findings
+48 to 52 came from the drawing of the band bank, the floorplan, the
+faults and the dither at slow, and finding 53 from the first loop bench
+runs of the chosen cell at typ and fast, which finished only once KLU
+shortened the whole-loop decks.
 
 .. list-table::
    :header-rows: 1
@@ -678,3 +682,17 @@ repeated the CI run on a clean clone. Its findings continue the numbering.
      - osc bench at slow and 1.12 V on the cell to be drawn: 674.0, 641.7
        and 612.3 MHz on band 0 with 14.8, 18.5 and 22.2 fF. The extracted
        node against the estimate is recorded when the ring is drawn.
+   * - 53
+     - On the cell chosen for the drawing the loop bench at fast reads
+       model_agreement 27.0 %, over its 20 %: from ten fine units slow in
+       gear 2 the fitted model takes four early decisions where the
+       transistors take three, and returns one reference period later.
+       The transistor return is the same with and without KLU to nine
+       digits, so the miss is the cell's fit, not the solver's.
+     - moderate
+     - Not repaired. The model's response to gear 2 at fast is to be
+       traced from the return waves (the fit's dither weight is 1.18 fine
+       units at fast against 0.91 and 0.93 at typ and slow) with the work
+       on the whole-loop decks' tolerance.
+     - Loop bench at fast (design note on CI on a slower machine, section
+       6.3). Listed in signoff/pending (jiastride:spec:model_agreement).

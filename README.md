@@ -96,36 +96,33 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit 190df16, on the schematic netlists with the ring's layout
-wire estimate. The `.ci/run` on a clean clone of 13650e4 printed the same
-figure for every row. Those runs simulated the ring with a band latch for
-each node and a node wire estimate of 20 fF. The cell chosen for the
-drawing, with one band latch for two nodes and 18.5 fF, has been run only
-bench by bench (design note on the ring's band latches, section 7) and in a
-CI run that stopped at its time-outs (section 4), so the table is not yet
-that cell's. Where a bench prints one figure for each case, the table gives
-the worst case.
+clean clone of commit 2dfebc3 (section 4), on the schematic netlists of the
+ring cell chosen for the drawing, with one band latch for two nodes and a
+node wire estimate of 18.5 fF. Where a bench prints one figure for each
+case, the table gives the worst case. The whole-loop decks run with KLU, and
+the lock deck also with trtol 7; the fine sweeps run at reltol 2e-4 and the
+osc decks with trtol 7 (design note on CI on a slower machine, section 6).
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.800 us, held 7 periods to the end of the run, mean error 0.0104 % | | | lock | schematic |
-| Lowest frequency at 1.14 V (coverage_low) | 144.5 MHz | 104.0 MHz | 201.7 MHz | osc | schematic |
-| Highest frequency at 1.14 V (coverage_high) | 845.2 MHz | 664.3 MHz | 1069.2 MHz | osc | schematic |
-| Lowest frequency at 1.26 V (reach_low_fast_supply) | 175.8 MHz | 125.5 MHz | 244.8 MHz | osc | schematic |
-| Highest frequency at 1.12 V (reach_high_droop) | 814.3 MHz | 641.0 MHz | 1030.7 MHz | osc | schematic |
-| Least band overlap at 1.14 V (band_overlap) | 4.18 % | 4.80 % | 3.84 % | osc | schematic |
+| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.820 us, held 6 periods to the end of the run, mean error -0.034 % | | | lock | schematic |
+| Lowest frequency at 1.14 V (coverage_low) | 144.5 MHz | 104.0 MHz | 201.6 MHz | osc | schematic |
+| Highest frequency at 1.14 V (coverage_high) | 843.9 MHz | 663.7 MHz | 1066.5 MHz | osc | schematic |
+| Lowest frequency at 1.26 V (reach_low_fast_supply) | 175.7 MHz | 125.5 MHz | 244.7 MHz | osc | schematic |
+| Highest frequency at 1.12 V (reach_high_droop) | 813.1 MHz | 640.4 MHz | 1028.2 MHz | osc | schematic |
+| Least band overlap at 1.14 V (band_overlap) | 4.19 % | 4.80 % | 3.83 % | osc | schematic |
 | Least fine range at 1.14 V (fine_range) | 5.41 % | 6.41 % | 4.67 % | osc | schematic |
-| Largest fine step (fine_step) | 0.0970 % | 0.123 % | 0.0751 % | fine | schematic |
-| Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.0992 % | | | fine | schematic |
-| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.78 % | 11.45 % | 9.62 % | droop | schematic |
+| Largest fine step (fine_step) | 0.0914 % | 0.119 % | 0.0747 % | fine | schematic |
+| Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.0970 % | | | fine | schematic |
+| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.81 % | 11.46 % | 9.62 % | droop | schematic |
 | Ten slow-gear periods from four units slow: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | loop | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 6.40 ps | 7.58 ps (window not a settled cycle, see below) | 4.03 ps | loop | schematic |
-| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 8.93 % | 15.39 % | 3.58 % | loop | model and schematic |
-| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0074 % | 1, 0.0118 % | 1, 0.0045 % | model | model |
-| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 4.26 to 6.41 us | 3.12 to 4.42 us | 5.41 to 7.48 us | model | model |
-| Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.63 us | 1.91 us | 2.37 us (not met) | model | model |
-| Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.16 us (not met) | 2.40 us (not met) | 2.54 us (not met) | model | model |
-| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.9 dB | 37.3 dB | 34.1 dB | model | model |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 4.99 ps | 8.80 ps (not met; window not a settled cycle) | 3.86 ps | loop | schematic |
+| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 9.51 % | 16.61 % | 27.03 % (not met) | loop | model and schematic |
+| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0095 % | 1, 0.0120 % | 1, 0.0054 % | model | model |
+| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 4.22 to 6.06 us | 3.22 to 4.56 us | 5.25 to 7.54 us | model | model |
+| Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.63 us | 1.81 us | 1.85 us | model | model |
+| Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.02 us (not met) | 2.24 us (not met) | 2.28 us (not met) | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.6 dB | 38.5 dB | 38.1 dB | model | model |
 | Logic testbench (logic_bench, logic_cases) | 0 failures in 77 cases, 6 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
@@ -136,8 +133,11 @@ of 10.0 ns places the first slow-gear decision near the lock phase. Lock can be 
 the 32-decision window. Starts 0.12 and 0.18 cycle from the lock phase locked
 11 periods later and not within 1.1 us (design note on the slow-gear start), so
 larger phase errors are left to the acquisition gears. The plot
-`doc/lock_transient.png` is that run, which `make` repeats. The tuning curves in
-`doc/tuning_curves.png` come from the osc bench at typ and 1.14 V.
+`doc/lock_transient.png` is the lock run of the CI run of 2dfebc3, drawn by
+`python3 -m jiastride.plot_lock` (`make` repeats it). The tuning curves in
+`doc/tuning_curves.png` (osc bench at typ and 1.14 V, committed with 7571871)
+were made on an earlier version of the ring cell and have not been made again
+for the cell chosen for the drawing.
 
 The model bench measures every block at the corner. It fits the Verilog-A ring
 to the ring cell's own runs, takes the divider's and sa_flop's delays from a
@@ -193,7 +193,12 @@ transistors part (61.1 % agreement), so the slow start was moved (design note
 on the benches' start phases, section 4). The limit run then started one unit
 further from its cycle and read 7.58 ps at slow, but its window holds the
 integral's walk toward the lock code with the kick loaded in 18 % of it, so the
-margin at slow is not established (listed in `signoff/pending`).
+margin at slow is not established (listed in `signoff/pending`). On the ring
+cell chosen for the drawing the CI run of 2dfebc3 read 4.99, 8.80 and 3.86 ps,
+and its return run at fast read model_agreement 27.0 %, over the 20 % of the
+row, because the fitted model takes one early decision more than the
+transistors there (design review table, finding 53); both are listed in
+`signoff/pending`.
 
 The gain table's slow-gear entries come from a model sweep over the fractional
 lock code at typ (`make model-sweep`, recorded in `doc/gain_sweep.md`), which
@@ -276,9 +281,55 @@ the specification.
 
 ## 4 Verification time
 
-The latest `.ci/run` on a clean clone, of 1770b43 with an empty HOME and
+The latest `.ci/run` on a clean clone, of 2dfebc3 with an empty HOME and
+CI=true on 8 cores, ran on the slower machine of the run of 1770b43 below
+(AMD EPYC of family 23, 2.0 GHz, 8 virtual cores) and took 108 minutes
+and 44 seconds (6,524 s), exit 0, SIGNOFF OPEN. The build, the Python tests and `make layout-bank` took
+about 2 minutes. The spec check took 4,967 s (82.8 minutes) and ended OPEN
+with 19 of 31 items passed, every failure on a pending row; the faults check
+caught all three planted faults in 1,466 s (24.4 minutes). Before this run the work of the benches was cut where the
+figures allow it: KLU in both whole-loop decks, trtol back to 7 in the lock
+deck, reltol 2e-4 in the fine sweeps and trtol 7 in the osc decks; the
+time-outs of `signoff/jiastride.toml` were set from runs on this machine
+(design note on CI on a slower machine, sections 4 and 6). Table 5 gives, for
+every run of the spec check, its wall time in minutes from the first to the
+last sample of its processes, with its core-minutes after it: the CPU time,
+user plus system, of the run folder's processes, read from /proc every 5 s
+during the run.
+
+| Bench | typ | slow | fast | Other runs | Core-minutes in all |
+|---|---|---|---|---|---|
+| lock | 52.4, 46.9 | | | | 46.9 |
+| loop | 67.9, 81.1 | 49.4, 61.1 | 82.7, 99.8 | | 242.0 |
+| model | 27.8, 25.8 | 21.6, 20.2 | 33.1, 31.1 | | 77.1 |
+| fine | 22.1, 21.6 | 20.9, 17.8 | 35.3, 28.7 | five mismatch samples at typ, 25.9 to 28.4 wall and 22.1 to 23.1 core-minutes each | 181.9 |
+| osc at 1.12, 1.14 and 1.26 V | 3.9, 9.9, 3.9; 3.3, 8.2, 3.3 | 3.6, 8.0, 4.2; 3.2, 6.4, 3.5 | 3.6, 11.6, 4.0; 3.1, 9.8, 3.5 | | 44.3 |
+| droop | 4.8, 4.5 | 3.5, 3.1 | 6.1, 5.9 | | 13.5 |
+
+The spec runs added up to 605.7 core-minutes, against 708 for the run of
+1770b43, which finished few of its runs. The chain that sets the spec check
+is the loop bench at fast, which starts first and ran for 82.7 minutes: its
+ring decks, its return deck and then its limit and table decks side by side.
+Each divider fault reran the model bench at typ and slow side by side and
+then at fast, in 12.6 to 14.5, 11.8 to 12.1 and 11.7 to 11.8 minutes of wall
+time (20 to 32 core-minutes a run, with up to four decks a run on idle
+cores); both were caught by row droop_recovery, whose bench withholds
+recovery_us for a case that never returns (design note on the divider
+faults that replace the ring faults), and the logic fault by logic_bench.
+
+The run is within the 120 minutes after which a run does not land, but over
+the plan's 75 minutes on 8 cores, and the loop, fine and model benches are
+over the 25 minutes of one core that a bench may take at a corner at one
+corner or more (the whole-loop lock, allowed 60, took 46.9); both stand in
+`signoff/pending` (loop_bench_time, ring_bench_time, ci_core_minutes). The
+runs below were made on the same machine (1770b43) and on earlier machines,
+whose models were not recorded.
+
+### Earlier runs
+
+The `.ci/run` on a clean clone of 1770b43, with an empty HOME and
 CI=true on 8 cores, did not pass. It ran on a slower machine than the runs
-below (AMD EPYC of family 23, 2.0 GHz, 8 virtual cores). The build, the
+before it (AMD EPYC of family 23, 2.0 GHz, 8 virtual cores). The build, the
 Python tests and `make layout-bank` passed in 101 s, and the spec check
 ended ERROR after 6,000 s with 5 of 31 items passed, because a run of every
 transistor bench at typ, and of most at fast, was still going at its
@@ -288,7 +339,7 @@ the runs that finished equal to the last digit those of the same benches
 run one at a time with `signoff sim` on an earlier machine, where the loop
 bench at slow took 25.9 minutes against 73.8 here. On this machine CI's work takes about twice as
 long, over the 120 minutes after which a run does not land, so it must fall
-by about half (design note on CI on a slower machine). Table 5 gives, for
+by about half (design note on CI on a slower machine). Table 6 gives, for
 every run of the spec check, its wall time in minutes from the first to the
 last file of its run folder, with its core-minutes after it: the CPU time,
 user plus system, of the run folder's processes, read from /proc every 5 s
@@ -309,10 +360,8 @@ the spec runs of a clean-clone CI run of 0a4795f, which finished every run,
 added up to 386.5. Run one bench at a time afterwards on the same machine,
 the lock bench at typ took 5,881 s, inside its 100 minutes, and the loop
 bench at typ and fast again stopped at 75 (design note on CI on a slower
-machine, section 5). The runs below were made on earlier machines, whose
-models were not recorded.
+machine, section 5).
 
-### Earlier runs
 
 `.ci/run` on a clean clone of 13650e4 beside the locked limits, with an empty
 HOME and CI=true on 8 cores, took 87 minutes and 26 seconds (5246 s), beyond the 75
@@ -325,7 +374,7 @@ The chain that sets it is the loop bench at fast, which started first and
 ran for 69.1 minutes, followed by the faults. signoff starts one run a core
 in the order of the limits file's rows, so the whole-loop lock and the loop
 and model benches start first and the ring benches fill the other cores.
-Table 6 gives the wall time in minutes of every run of that CI run, from the
+Table 7 gives the wall time in minutes of every run of that CI run, from the
 first to the last file of its run folder.
 
 | Bench | typ | slow | fast | Other runs | Minutes in all |
@@ -369,9 +418,10 @@ The faults of those runs included two in the ring's schematic, which no bench
 will simulate once the ring is drawn. They were replaced by two slips in the
 divider, a clock PMOS left at the symbol's default width and a thick-oxide PMOS
 driving tc, each caught by row droop_recovery of the model bench at slow
-(design note on the divider faults that replace the ring faults). No CI run
-has caught them yet: the run of 1770b43 was stopped 6 minutes into its
-faults check.
+(design note on the divider faults that replace the ring faults). The run of
+1770b43 was stopped 6 minutes into its faults check; the run of 2dfebc3 above
+caught both: row droop_recovery had no value in two of the three corner runs
+with the clock PMOS slip and in all three with the thick-oxide slip.
 
 ## 5 Use
 

@@ -77,3 +77,9 @@ Attempt 2, the 139 kit inverters that drive the control lines of the model bench
 ### 6.3 Agreement at fast on the chosen cell
 
 The loop bench had not finished at typ or fast on the ring cell chosen for the drawing before these runs. At fast it now reads agreement_pct 27.033 %, over the 20 % of row model_agreement. The miss is not the solver's: the return wave of the run without KLU (run folder /tmp/final/loop_fast, stopped at its time-out in its limit and table decks) gives the same decisions, codes and t_transistors to nine digits (0.0862233 us), and the model decks do not use KLU. The fitted model takes four early decisions where the transistors take three (EEEELLLLL against EEELLLLLL). Its mean over the two periods from the third decision reads -1.00 % against -0.84 % on transistors, so its fourth decision is early too and it returns one reference period later (0.1095 against 0.0862 us). The local fit at fast gives the dither load a weight of 1.18 fine units, against 0.91 and 0.93 at typ and slow. The row stands in `signoff/pending` with its figure; the cause in the model's response to gear 2 at fast is not traced further here.
+
+## 7 CI run after the cuts
+
+`.ci/run` on a clean clone of 2dfebc3, with an empty HOME and CI=true on 8 cores, on this machine, took 108 minutes and 44 seconds (6,524 s) and ended with exit 0 and SIGNOFF OPEN. Its spec check took 4,967 s with 19 of 31 items passed and every failure on a pending row (dither_pp at slow, model_agreement at fast, relock_wake, and the rows not built yet), and its faults check caught all three faults in 1,466 s. The spec runs used 605.7 core-minutes, against 708 for the run of 1770b43, which finished few of its runs; README section 4 gives every run's wall time and core-minutes. Every figure that section 6 also measured bench by bench is equal to its last digit: lock at 0.820 us with a mean error of -0.0342 %, loop at typ, slow and fast 4.987, 8.796 and 3.861 ps with agreement 9.511, 16.609 and 27.033 %, fine at slow and fast 0.11900 and 0.07468 %, osc at fast and 1.14 V 201.607 to 1,066.530 MHz. The fine bench at typ, first run at reltol 2e-4 here, read 0.09139 %, and its five mismatch samples 0.09500 to 0.09704 %.
+
+The chain of the spec check is the loop bench at fast (82.7 minutes, 99.8 core-minutes): its ring decks, its return deck and its limit and table decks side by side. The faults check then reran the model bench for each divider fault at typ and slow side by side and then at fast, 24.4 minutes in all. The run is inside the 120 minutes after which a run does not land, with 11 minutes to spare on this machine, and over the plan's 75. A further cut needs the loop bench at fast, whose whole-loop decks can be halved only by a tolerance that the work on the decks' tolerance chooses (section 6.2), and the model bench in the faults, whose ring decks can be cut only with a fit that keeps the relock figures (section 6.2, attempt 2).
