@@ -33,7 +33,7 @@ On this machine the same work takes about twice as long as on the earlier ones, 
 
 The work of the benches was cut where a lever keeps their figures (section 6): KLU in both whole-loop decks and, in the lock deck, trtol returned to its default of 7; reltol 2e-4 in the fine sweeps; trtol 7 in the osc decks. The lock deck then takes under half its time, the loop bench about two thirds, the fine bench about 60 % and the osc bench about 40 %. The levers that would halve the loop bench, xtrtol = 7 in its decks and resistors for the drivers of the ring decks that the model is fitted to, moved rows and are not kept; they wait for the work on the whole-loop decks' tolerance and on the loop's dynamics.
 
-The time-outs in `signoff/jiastride.toml` were set from the runs of section 6 on this machine, each at least half again above its run: loop 110 minutes (75 before), model 45 (30), fine 45 (25) and droop 10 (5); lock stays at 100 and osc at 20. The plan's budget of 25 minutes of one core a bench and corner is not met on this machine by the loop, lock and fine benches, and stays in `signoff/pending`.
+The time-outs in `signoff/jiastride.toml` were set from the runs of section 6 on this machine, each at least half again above its run there: loop 110 minutes (75 before), model 45 (30), fine 45 (25) and droop 10 (5); lock stays at 100 and osc at 20. Inside the CI run of section 7 the margins were smaller: the loop and fine benches at fast took 82.7 and 35.3 minutes, the model bench at fast 33.1. The plan's budget of 25 minutes of one core a bench and corner is not met on this machine by the loop, lock and fine benches, and stays in `signoff/pending`.
 
 ## 5 Runs after the CI run
 
