@@ -41,18 +41,18 @@ Single benches were then run on this machine with `signoff sim -j 1` (design not
 
 ## 6 Cutting the work
 
-Every lever below was run on this machine with `signoff sim -j 1` of the sign-off configuration on the schematic netlists, in a worktree of f3bce7e with the lever applied, one bench at one corner, with four to eight other simulations on the machine. A lever was kept only where the bench's figures stayed within the spread that the bench itself shows between runs that differ in rounding alone (design note on the loop bench's CPU time, section 3; design note on the ring benches' CPU time, section 4.2), or where its figure is a pass or fail that a numerical rate error cannot turn.
+Every lever below was run on this machine with `signoff sim -j 1` of the sign-off configuration on the schematic netlists, in a worktree of f3bce7e with the lever applied and scratch run folders that were not kept, one bench at one corner, with four to eight other simulations on the machine. A lever was kept only where the bench's figures stayed within the spread that the bench itself shows between runs that differ in rounding alone (design note on the loop bench's CPU time, section 3; design note on the ring benches' CPU time, section 4.2), or where its figure is a pass or fail that a numerical rate error cannot turn.
 
 ### 6.1 Levers kept
 
 | Bench | Change | Time before, after | Figures before, after |
 |---|---|---|---|
-| lock, typ | `.options klu xtrtol=7` (run folder /tmp/exp/lockA) | 5,881 s, 2,709 s of wall time | lock_ok 1, lock at 0.820 us, held 6, mean error +0.0215 %; lock_ok 1, lock at 0.820 us, held 6, mean error -0.0342 % |
-| loop, whole-loop decks | `.options klu` (run folders /tmp/exp/loop_typ, loop_slow, loop_fast) | typ: return deck 2,162 s, 1,441 s; bench 3,473 s (ring decks 522 s, whole-loop decks 4,197 s of ngspice). slow: 73.8 minutes in the CI run of 1770b43 (90.0 core-minutes), 2,591 s (385 s and 3,175 s). fast: return deck 2,543 s, 1,705 s; bench 4,224 s (715 s and 5,035 s) | typ: no figures before (time-outs); lock_ok 1, dither 4.987 ps, agreement 9.511 %. slow: lock_ok 1, dither 8.796 ps, agreement 16.609 % before and after. fast: no figures before (time-outs); lock_ok 1, dither 3.861 ps, agreement 27.033 %, over the 20 % of row model_agreement (section 6.3) |
+| lock, typ | `.options klu xtrtol=7` | 5,881 s, 2,709 s of wall time | lock_ok 1, lock at 0.820 us, held 6, mean error +0.0215 %; lock_ok 1, lock at 0.820 us, held 6, mean error -0.0342 % |
+| loop, whole-loop decks | `.options klu` | typ: return deck 2,162 s, 1,441 s; bench 3,473 s (ring decks 522 s, whole-loop decks 4,197 s of ngspice). slow: 73.8 minutes in the CI run of 1770b43 (90.0 core-minutes), 2,591 s (385 s and 3,175 s). fast: return deck 2,543 s, 1,705 s; bench 4,224 s (715 s and 5,035 s) | typ: no figures before (time-outs); lock_ok 1, dither 4.987 ps, agreement 9.511 %. slow: lock_ok 1, dither 8.796 ps, agreement 16.609 % before and after. fast: no figures before (time-outs); lock_ok 1, dither 3.861 ps, agreement 27.033 %, over the 20 % of row model_agreement (section 6.3) |
 | fine | reltol 2e-4 in place of 1e-4 | slice of the 600 MHz sweep at fast (80 ns, 19 steps): 196 s and 5,874 points, 123 s and 4,391 points; whole bench at slow 1,118 s of ngspice | slow: 0.1198 %, 0.1190 % |
 | osc | trtol at its default of 7 in place of 1 | fast, 1.14 V: 1,440 s, 549 s of ngspice | fast, 1.14 V: 201.66 to 1,068.41 MHz, overlap 3.835 %, fine range 4.672 %; 201.607 to 1,066.530 MHz, 3.832 %, 4.668 % |
 
-KLU alone changes only the rounding of each linear solve. In the lock deck it took 4,398 s (run folder /tmp/exp/lockB) with lock at 0.820 us and a mean error of +0.0212 %, and the loop bench at slow printed every figure to its last digit as before. The loop bench runs its limit and table decks side by side, so its wall time is shorter than its core time.
+KLU alone changes only the rounding of each linear solve. In the lock deck it took 4,398 s with lock at 0.820 us and a mean error of +0.0212 %, and the loop bench at slow printed every figure to its last digit as before. The loop bench runs its limit and table decks side by side, so its wall time is shorter than its core time.
 
 The lock bench's one figure is lock_ok, and the loop locks to the reference whatever the ring's simulated rate, so a rate error of the deck moves only its lock code and mean error. ngspice sets trtol to 1 for every deck that holds XSPICE devices (the bridges and d_cosim), and xtrtol = 7 returns it to its default; with it the deck rejects far fewer time points (design note on the loop bench's CPU time, section 4).
 
@@ -70,13 +70,13 @@ The osc figures f_high and f_low are absolute. With trtol 7 they read 0.18 % and
 
 ### 6.2 Levers tried and not kept
 
-Attempt 1, the whole-loop decks of the loop bench with `.options klu xtrtol=7` (run folders /tmp/exp/xtrtol/loop_typ, loop_slow, loop_fast): each deck took about half the time (return decks 920, 815 and 998 s at typ, slow and fast, against 2,162 and 2,543 s at typ and fast before). The ring in the deck runs slower, so the core's lock code moved from 67.52 to 64.70 at typ and from 62.94 to 58.10 at fast (-0.30 and -3.90 units from the fitted law, whose code the return run starts ten units slow of). At slow the bench read lock_ok 1, dither 7.779 ps and agreement 12.378 %. At typ it read lock_ok 1 and dither 5.864 ps, but the model took three early decisions where the transistors took two, and agreement_pct read 27.526 %, over the 20 % of row model_agreement. At fast the transistors were still 0.331 % from the target at the end of the return run, so agreement_pct had no value. The model is fitted to ring decks at reltol 1e-4, so the agreement figure takes the deck's rate error as a loop error. The lever is not kept; it waits for the work on the whole-loop decks' tolerance (design review table, finding 51).
+Attempt 1, the whole-loop decks of the loop bench with `.options klu xtrtol=7`: each deck took about half the time (return decks 920, 815 and 998 s at typ, slow and fast, against 2,162 and 2,543 s at typ and fast before). The ring in the deck runs slower, so the core's lock code moved from 67.52 to 64.70 at typ and from 62.94 to 58.10 at fast (-0.30 and -3.90 units from the fitted law, whose code the return run starts ten units slow of). At slow the bench read lock_ok 1, dither 7.779 ps and agreement 12.378 %. At typ it read lock_ok 1 and dither 5.864 ps, but the model took three early decisions where the transistors took two, and agreement_pct read 27.526 %, over the 20 % of row model_agreement. At fast the transistors were still 0.331 % from the target at the end of the return run, so agreement_pct had no value. The model is fitted to ring decks at reltol 1e-4, so the agreement figure takes the deck's rate error as a loop error. The lever is not kept; it waits for the work on the whole-loop decks' tolerance (design review table, finding 51).
 
 Attempt 2, the 139 kit inverters that drive the control lines of the model bench's ring decks replaced by a PWL source and a kit rppd of 1 x 4 um each, at the level of the hold's supply, as in the fine bench: the ring decks at slow took 669 s of ngspice in place of 1,097 s. The fitted law put the lock codes of N = 6 and N = 9 one fine unit lower, and the model's figures moved: relock_n_us from 1.810 to 2.010 us (over the 2 us of row relock_n), relock_wake_us from 2.240 to 2.000 us, spur_margin_db from 38.52 to 33.66 dB, recovery_us from 3.22-4.56 to 3.09-4.82 us. The relock figures at slow move by ten reference periods with a unit of the lock code, which belongs to the loop's dynamics, so the change is not kept.
 
 ### 6.3 Agreement at fast on the chosen cell
 
-The loop bench had not finished at typ or fast on the ring cell chosen for the drawing before these runs. At fast it now reads agreement_pct 27.033 %, over the 20 % of row model_agreement. The miss is not the solver's: the return wave of the run without KLU (run folder /tmp/final/loop_fast, stopped at its time-out in its limit and table decks) gives the same decisions, codes and t_transistors to nine digits (0.0862233 us), and the model decks do not use KLU. The fitted model takes four early decisions where the transistors take three (EEEELLLLL against EEELLLLLL). Its mean over the two periods from the third decision reads -1.00 % against -0.84 % on transistors, so its fourth decision is early too and it returns one reference period later (0.1095 against 0.0862 us). The local fit at fast gives the dither load a weight of 1.18 fine units, against 0.91 and 0.93 at typ and slow. The row stands in `signoff/pending` with its figure; the cause in the model's response to gear 2 at fast is not traced further here.
+The loop bench had not finished at typ or fast on the ring cell chosen for the drawing before these runs. At fast it now reads agreement_pct 27.033 %, over the 20 % of row model_agreement. The miss is not the solver's: the return wave of the run without KLU (the run of section 5, stopped at its time-out in its limit and table decks) gives the same decisions, codes and t_transistors to nine digits (0.0862233 us), and the model decks do not use KLU. The fitted model takes four early decisions where the transistors take three (EEEELLLLL against EEELLLLLL). Its mean over the two periods from the third decision reads -1.00 % against -0.84 % on transistors, so its fourth decision is early too and it returns one reference period later (0.1095 against 0.0862 us). The local fit at fast gives the dither load a weight of 1.18 fine units, against 0.91 and 0.93 at typ and slow. The row stands in `signoff/pending` with its figure; the cause in the model's response to gear 2 at fast is not traced further here.
 
 ## 7 CI run after the cuts
 
