@@ -13,10 +13,11 @@ SWEEP_CORNER ?= typ
 export SWEEP_CORNER
 SWEEP   := build/gain_sweep/$(SWEEP_CORNER)
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout-bank clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout-parts clean
 
 all: lock
 
@@ -109,17 +110,23 @@ logic: rtl
 # ----------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------
-# One band bank drawn by the ring's script, extracted and checked. Its
-# configuration has no spec row, so signoff runs drc and lvs only.
-layout-bank:
+# The drawn parts of the ring, each a trial cell of the ring's script,
+# extracted and checked. Their configuration has no spec row, so signoff
+# runs drc and lvs only. The band bank's plates are measured on the GDS.
+PARTS := ring_bank ring_bankslice ring_stage ring_stage0 ring_inv ring_clock \
+         ring_fine19 ring_fine18p ring_window
+
+layout-parts:
 	rm -rf $(LAYOUT)
 	@mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && echo 'source ../../layout/ring.tcl; quit -noprompt' | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
-	@grep -q '^bank outline' $(LAYOUT)/magic.log && test -f $(LAYOUT)/ring_bank.gds || \
-	  (tail -20 $(LAYOUT)/magic.log; exit 1)
-	signoff extract tests/cases/ring_bank.toml ring_bank
-	signoff run tests/cases/ring_bank.toml --only drc,lvs -j 2
+	@for cell in $(PARTS); do \
+	  grep -q "^$$cell outline" $(LAYOUT)/magic.log && test -f $(LAYOUT)/$$cell.gds || \
+	    { tail -20 $(LAYOUT)/magic.log; echo "$$cell not drawn"; exit 1; }; \
+	done
+	signoff extract tests/cases/ring_parts.toml ring_bank
+	signoff run tests/cases/ring_parts.toml --only drc,lvs -j 2
 	$(PYTHON_EXE) layout/bank_check.py $(LAYOUT)/ring_bank.gds tests/cases/ring_bank.spice \
 	  build/extracted/ring_bank.spice
 
@@ -128,7 +135,7 @@ layout-bank:
 # ----------------------------------------------------------------------
 test: build
 	python3 -m pytest -q tests
-	$(MAKE) layout-bank
+	$(MAKE) layout-parts
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

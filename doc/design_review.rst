@@ -630,7 +630,7 @@ repeated the CI run on a clean clone. Its findings continue the numbering.
        inset), bits 4 to 6 from layers (design note on the drawing of the
        band bank). The kit's cut from the MIM to TopMetal1 is on the Vmim
        layer, not TopVia1, so the cuts are counted on Vmim.
-     - make layout-bank, run by make test: extracted sizes equal to the
+     - make layout-parts, run by make test: extracted sizes equal to the
        schematic's (0.00 % area error), 1 to 64 Vmim cuts over every plate
        with at least 0.475 um of MIM around them, DRC and LVS clean.
    * - 49
@@ -696,3 +696,22 @@ repeated the CI run on a clean clone. Its findings continue the numbering.
        on the whole-loop decks' tolerance.
      - Loop bench at fast (design note on CI on a slower machine, section
        6.3). Listed in signoff/pending (jiastride:spec:model_agreement).
+   * - 54
+     - The drawn parts load each ring node more than the floorplan's count:
+       the stage's output 2.39 fF against 1.02 fF (Metal1 coupling of the
+       kit cell's shared drain column to its source columns), the bank
+       slice 9.76 fF against 7.75 fF at band 0 (Metal1 source and drain
+       strips of the bit 6 and bit 5 switches), the fine column 3.67 fF
+       against 3.42 fF. Together about 3.6 fF over the 18.5 fF estimate,
+       near the 22.2 fF at which band 0 at slow and 1.12 V reads 612.3 MHz.
+     - moderate
+     - Drain vias only at the ends of the stage's drain column, half
+       contact coverage on the bit 4 to 6 switches (1.6 fF less), the fine
+       column's node strap on Metal2 with the control lines crossing it on
+       Metal3 (1.5 fF less than a Metal3 strap), drain pads at their least
+       area (design note on the drawing of the ring's parts). The stages
+       are widened by the script's parameters if the extracted ring misses
+       630 MHz on band 0 at slow and 1.12 V.
+     - Parts extracted alone (make layout-parts for DRC and LVS, scratch
+       pex runs for the loads). The extracted ring and the osc bench on it
+       are not built yet; listed in signoff/pending (ring_layout).

@@ -5,7 +5,6 @@
 # can be set before this file is sourced.
 
 foreach {name value} {
-    cell           ring_bank
     stage_width_p  6.4
     stage_width_n  3.2
 } {
@@ -140,21 +139,1306 @@ proc band_bank {x y tag node banks {ports 0}} {
     return [list $x $y $right [expr {$y + $height}]]
 }
 
+
 # ----------------------------------------------------------------------
-# Cell
+# Bank switches
 # ----------------------------------------------------------------------
+
+# Switch by bit, as netlisted: total width (um) and finger count
+set band_switches {{0.15 1} {0.3 1} {0.6 2} {1.2 2} {2.4 2} {4.8 4} {9.6 8}}
+
+# Strip under the bank, from the rail up to the gate ports
+set strip_top   3.0
+set rail_top    0.46
+set channel_y0  0.80
+
+# Plate rim row for the Via4 cuts, below every MIM of the lower edge
+set rim_via_y   0.30
+
+# Contact coverage (%) of fingers 1 um wide or more. Half coverage still
+# leaves two contacts a strip and takes about 1.6 fF of Metal1 coupling
+# off the node at band 0, where every bank net loads it through its MIM.
+set switch_cover 50
+
+# Bottom plates {x0 y0 x1 y1} by bit, as band_bank places them with the
+# bank's corner at the origin
+proc band_plate_boxes {} {
+    global band_plates rim m5_space stack_gap
+
+    foreach bit {0 1 2 3 4 5 6} {
+        set plate($bit) [expr {[lindex $band_plates $bit] + 2 * $rim}]
+    }
+    set height $plate(6)
+    set col_b [expr {$plate(6) + $m5_space}]
+    set col_c [expr {$col_b + $plate(5) + $m5_space}]
+    set col_d [expr {$col_c + $plate(4) + $m5_space}]
+
+    set at(6) [list 0 0]
+    set at(5) [list $col_b 0]
+    set at(3) [list $col_c 0]
+    set at(4) [list $col_c [expr {$height - $plate(4)}]]
+    set at(0) [list [expr {$col_d + ($plate(2) - $plate(0)) / 2}] 0]
+    set at(1) [list [expr {$col_d + ($plate(2) - $plate(1)) / 2}] \
+                    [expr {$plate(0) + $stack_gap}]]
+    set at(2) [list $col_d [expr {$height - $plate(2)}]]
+
+    set boxes {}
+    foreach bit {0 1 2 3 4 5 6} {
+        lassign $at($bit) px py
+        lappend boxes [list $px $py [expr {$px + $plate($bit)}] [expr {$py + $plate($bit)}]]
+    }
+    return $boxes
+}
+
+# Via tiles of the given layers over one box. Magic cuts each tile with
+# 0.19 um squares 5 nm inside it.
+proc paint_vias {layers x0 y0 x1 y1} {
+    foreach layer $layers { paint_box $layer $x0 $y0 $x1 $y1 }
+}
+
+# Finger width, contact pitch and device width of the kit's nmos PCell.
+# Diffusion contacts of a finger under 0.3 um are pushed out 0.03 um.
+proc switch_geometry {width fingers} {
+    set w [expr {$width / $fingers}]
+    set pitch [expr {$w < 0.3 ? 0.57 : 0.51}]
+    return [list $w $pitch [expr {$fingers * $pitch + 0.3}]]
+}
+
+# One switch with the lower-left corner of its device at x, y. The PCell
+# puts its drain on the outer diffusions, so its odd strips are used as
+# the bank side and the even ones as vss: the bank diffusion is the
+# shared inner one whenever nf is even. Returns {drains gate_x gate_y},
+# each drain as {x pad_y0 pad_y1 pad_half_width} of its Metal2 to Metal4
+# pad.
+proc bank_switch {name width fingers x y} {
+    global strip_top rail_top switch_cover
+
+    lassign [switch_geometry $width $fingers] w pitch device_w
+    set cover [expr {$w >= 1.0 ? $switch_cover : 100}]
+    # The gate contact of a finger under 0.3 um also moves out
+    set poly_reach [expr {$w < 0.3 ? 0.22 + (0.3 - $w) / 2 : 0.22}]
+    set device_h [expr {0.18 + $w + $poly_reach + 0.15}]
+
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf $fingers \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 guard 0 doports 0 \
+        diffcov $cover
+
+    set yc [expr {$y + 0.18 + $w / 2}]
+    set gate_bar [expr {$y + $device_h - 0.15}]
+    set drains {}
+
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$x + 0.15 + $k * $pitch}]
+
+        # Sources down to the rail
+        if {$k % 2 == 0} {
+            paint_box metal1 [expr {$xs - 0.13}] [expr {$rail_top - 0.1}] \
+                [expr {$xs + 0.13}] $yc
+            continue
+        }
+
+        # Drain: Via1 to Via3 on the strip, pads on Metal2 and Metal3
+        if {$w >= 0.6} {
+            set m1_half [expr {($w - 0.14) * $cover / 200.0}]
+            set v0 [expr {$yc - $m1_half + 0.05}]
+            set v1 [expr {$yc + $m1_half - 0.05}]
+            set p0 [expr {$v0 - 0.05}]
+        } else {
+            # Strip too short for a cut: Metal1 grows downward and
+            # sideways only, to keep its 0.18 um from the gate contact
+            set v1 [expr {$yc + 0.035}]
+            set v0 [expr {$v1 - 0.2}]
+            paint_box metal1 [expr {$xs - 0.16}] [expr {$v0 - 0.045}] \
+                [expr {$xs + 0.16}] [expr {$yc + 0.08}]
+            set p0 [expr {$v1 + 0.05 - 0.4}]
+        }
+        # Pads as narrow as their least area allows, as every fringe to
+        # the source strips loads the node through the MIM while off
+        set p1 [expr {$v1 + 0.05}]
+        set half [expr {max(0.1, ceil(0.145 / ($p1 - $p0) / 0.01) * 0.005)}]
+        foreach layer {metal2 metal3 metal4} {
+            paint_box $layer [expr {$xs - $half}] $p0 [expr {$xs + $half}] $p1
+        }
+        paint_vias {via1 via2 via3} [expr {$xs - 0.1}] $v0 [expr {$xs + 0.1}] $v1
+        lappend drains [list $xs $p0 $p1 $half]
+    }
+
+    # Gate: Metal1 up from the contact bar to a Via1 0.21 um above the
+    # drain pads, then Metal2 to the top of the strip
+    set pad_top [lindex $drains 0 2]
+    set gate_x [expr {$x + $device_w / 2}]
+    set gate_y [grid [expr {max($gate_bar + 0.065, $pad_top + 0.21 + 0.145)}]]
+    paint_box metal1 [expr {$gate_x - 0.145}] $gate_bar \
+        [expr {$gate_x + 0.145}] [expr {$gate_y + 0.145}]
+    paint_box metal2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.145}] \
+        [expr {$gate_x + 0.1}] $strip_top
+    paint_vias via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] \
+        [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+
+    return [list $drains $gate_x $gate_y]
+}
+
+# ----------------------------------------------------------------------
+# Bank slice
+# ----------------------------------------------------------------------
+
+# The band bank with its seven switches in a strip along its lower edge,
+# y 0 to 3 um. Bits 6, 5, 3 and 0 sit under their own plates and drop
+# Metal4 to a Via4 row on the plate's lower rim, outside the MIM. Bits 4,
+# 1 and 2, whose plates stand higher, climb on Metal4 to their plate's
+# rim. The rest of the area under the plates is left free up to Metal3.
+# Returns the outline.
+proc ring_bankslice {cell} {
+    global band_switches strip_top rail_top channel_y0 rim_via_y
+
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+
+    set banks {}
+    foreach bit {0 1 2 3 4 5 6} { lappend banks "bank\[$bit\]" }
+    set outline [band_bank 0 0 0 node $banks 0]
+    lassign $outline - - right top
+    set plates [band_plate_boxes]
+
+    # Switch centres. Bit 4 stands in the gap right of bit 3's plate, and
+    # bits 2, 0 and 1 share column D from left to right.
+    lassign [lindex $plates 3] bit3_x0 - bit3_x1
+    lassign [lindex $plates 4] - bit4_y0
+    lassign [lindex $plates 0] bit0_x0 - bit0_x1
+    lassign [lindex $plates 1] - bit1_y0 bit1_x1
+    lassign [lindex $plates 2] bit2_x0 bit2_y0
+    foreach bit {6 5} {
+        lassign [lindex $plates $bit] x0 - x1
+        set centre($bit) [expr {($x0 + $x1) / 2}]
+    }
+    set centre(3) [expr {$bit3_x0 + 1.6}]
+    set centre(4) [expr {$bit3_x1 + 0.53}]
+    set centre(2) [expr {$bit2_x0 + 0.71}]
+    set centre(0) [expr {($bit0_x0 + $bit0_x1) / 2 + 0.08}]
+    set centre(1) [expr {$bit1_x1 - 0.4}]
+
+    # Switches
+    foreach bit {0 1 2 3 4 5 6} {
+        lassign [lindex $band_switches $bit] width fingers
+        set device_w [lindex [switch_geometry $width $fingers] 2]
+        set x0 [grid [expr {$centre($bit) - $device_w / 2}]]
+        set placed($bit) [bank_switch MB$bit $width $fingers $x0 \
+            [expr {$channel_y0 - 0.18}]]
+    }
+
+    # Plates on the lower edge: Metal4 down to the rim, one Via4 a drain
+    foreach bit {0 3 5 6} {
+        foreach drain [lindex $placed($bit) 0] {
+            lassign $drain xs p0 - half
+            paint_box metal4 [expr {$xs - $half}] [expr {$rim_via_y - 0.145}] \
+                [expr {$xs + $half}] $p0
+            paint_vias via4 [expr {$xs - 0.1}] [expr {$rim_via_y - 0.1}] \
+                [expr {$xs + 0.1}] [expr {$rim_via_y + 0.1}]
+        }
+    }
+
+    # Bit 4: up the gap beside bit 3's plate to bit 4's lower rim
+    lassign [lindex $placed(4) 0 0] xs p0
+    set via_y [expr {$bit4_y0 + 0.3}]
+    paint_box metal4 [expr {$xs - 0.2}] $p0 [expr {$xs + 0.2}] [expr {$via_y + 0.145}]
+    paint_vias via4 [expr {$xs - 0.1}] [expr {$via_y - 0.1}] \
+        [expr {$xs + 0.1}] [expr {$via_y + 0.1}]
+
+    # Bit 1: up beside bit 0's plate to bit 1's lower rim
+    lassign [lindex $placed(1) 0 0] xs p0
+    set via_y [expr {$bit1_y0 + 0.3}]
+    paint_box metal4 [expr {$xs - 0.2}] $p0 [expr {$xs + 0.2}] [expr {$via_y + 0.145}]
+    paint_vias via4 [expr {$xs - 0.1}] [expr {$via_y - 0.1}] \
+        [expr {$xs + 0.1}] [expr {$via_y + 0.1}]
+
+    # Bit 2: along the column's left edge, clear of bits 0 and 1, to
+    # bit 2's lower-left rim
+    lassign [lindex $placed(2) 0 0] xs p0 p1
+    set lane [expr {$bit2_x0 + 0.2}]
+    set via_y [expr {$bit2_y0 + 0.3}]
+    paint_box metal4 [expr {$lane - 0.15}] $p0 [expr {$xs + 0.2}] $p1
+    paint_box metal4 [expr {$lane - 0.15}] $p0 [expr {$lane + 0.15}] [expr {$via_y + 0.145}]
+    paint_vias via4 [expr {$lane - 0.1}] [expr {$via_y - 0.1}] \
+        [expr {$lane + 0.1}] [expr {$via_y + 0.1}]
+
+    # Substrate ties and the vss rail
+    paint_box metal1 0 0 $right $rail_top
+    set y0 [expr {$rail_top / 2 - 0.08}]
+    paint_box psd 0.23 [expr {$y0 - 0.07}] [expr {$right - 0.23}] [expr {$y0 + 0.23}]
+    paint_box psc 0.3 $y0 [expr {$right - 0.3}] [expr {$y0 + 0.16}]
+
+    # Ports
+    findlabel node
+    select area label
+    port make
+    select clear
+    foreach bit {0 1 2 3 4 5 6} {
+        set gate_x [lindex $placed($bit) 1]
+        put_label "g\[$bit\]" metal2 $gate_x [expr {$strip_top - 0.1}] 1
+    }
+    put_label vss metal1 1.0 [expr {$rail_top / 2}] 1
+
+    return [list 0 0 [grid $right] [grid $top]]
+}
+
+# ----------------------------------------------------------------------
+# Stages, taps and inverters
+# ----------------------------------------------------------------------
+# NMOS sit above the vss rail and PMOS below the vdd rail, with their gate
+# contacts joined on Metal1 in the gap between them. Drains leave on Metal2,
+# so the gate bars and the drain straps cross freely.
+
+# Rail and tap rules, in um
+set stage_rules [dict create \
+    rail        0.5 \
+    tap_inset   0.3 \
+    n_floor     0.75 \
+    p_ceiling   0.9 \
+    gap_min     0.95 \
+]
+
+proc stage_rule {key} {
+    global stage_rules
+    return [dict get $stage_rules $key]
+}
+
+# Via1 box with Metal1 and Metal2 0.05 um beyond its ends and m1_x, m2_x
+# beyond its sides
+proc stage_via1 {x0 y0 x1 y1 {m1_x 0.05} {m2_x 0.05}} {
+    paint_box metal1 [expr {$x0 - $m1_x}] [expr {$y0 - 0.05}] \
+        [expr {$x1 + $m1_x}] [expr {$y1 + 0.05}]
+    paint_box metal2 [expr {$x0 - $m2_x}] [expr {$y0 - 0.05}] \
+        [expr {$x1 + $m2_x}] [expr {$y1 + 0.05}]
+    paint_box via1 $x0 $y0 $x1 $y1
+}
+
+# One kit MOS with its diffusion's lower-left corner at x, y and the gate
+# contacts toward the gap. The PCell puts its bounding box's corner at the
+# cursor: for an NMOS the diffusion edge and the gate end 0.18 um below, for
+# a PMOS its NWell 0.31 um out and the gate contact 0.37 um below.
+proc stage_mos {type name x y w l nf} {
+    if {$type eq "n"} {
+        set x0 $x
+        set y0 [expr {$y - 0.18}]
+        set device sg13g2::sg13_lv_nmos
+        set contacts {topc 1 botc 0}
+    } else {
+        set x0 [expr {$x - 0.31}]
+        set y0 [expr {$y - 0.37}]
+        set device sg13g2::sg13_lv_pmos
+        set contacts {topc 0 botc 1}
+    }
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    magic::gencell $device $name w $w l $l nf $nf {*}$contacts \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+}
+
+# Centres of the diffusion contact columns and of the gates
+proc stage_columns {x l nf} {
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$x + 0.15 + $i * ($l + 0.38)}]
+    }
+    return $columns
+}
+
+proc stage_gates {x l nf} {
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + 0.34 + $l / 2 + $i * ($l + 0.38)}]
+    }
+    return $gates
+}
+
+proc stage_mos_width {l nf} {
+    return [expr {0.3 + $nf * ($l + 0.38)}]
+}
+
+# Contact column to a rail at height y
+proc stage_column_to {x y_contact y_rail} {
+    paint_box metal1 [expr {$x - 0.13}] [expr {min($y_contact, $y_rail)}] \
+        [expr {$x + 0.13}] [expr {max($y_contact, $y_rail)}]
+}
+
+# Two Via1 cuts on a contact column at its top or bottom end, 0.1 um inside
+# the diffusion edges y0 and y1, so their Metal1 clears the gate contacts.
+# Only the ends get vias: a Metal2 strap the length of the column would add
+# its coupling to the source columns on both sides to the node. Metal1
+# keeps the column's 0.26 um and Metal2 is 0.2 um wide. Returns the via's
+# y0 and y1.
+proc stage_column_via {x y0 y1 end {floor ""}} {
+    set low  [expr {$y0 + 0.1}]
+    set high [expr {$y1 - 0.1}]
+    if {$floor ne ""} { set low [expr {max($low, $floor)}] }
+    if {$high - $low > 0.62} {
+        if {$end eq "top"} {
+            set low [expr {$high - 0.62}]
+        } else {
+            set high [expr {$low + 0.62}]
+        }
+    }
+    # A short pad on a narrow device is widened to the Metal1 area (M1.d)
+    set m1_x [expr {$high - $low < 0.3 ? 0.08 : 0.03}]
+    stage_via1 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high $m1_x 0
+    return [list $low $high]
+}
+
+# Metal1 bar joining the gate contacts of one column of gates across the
+# gap, from x0 to x1. The contacts sit 0.22 um beyond the diffusions.
+proc stage_gate_bar {x0 x1 n_top p_bottom} {
+    paint_box metal1 $x0 [expr {$n_top + 0.14}] $x1 [expr {$p_bottom - 0.14}]
+}
+
+# Via1 pad on a gate bar at x, its Metal2 0.24 um clear of the PMOS vias
+proc stage_gate_via {x n_top p_bottom} {
+    stage_via1 [expr {$x - 0.1}] [expr {$n_top + 0.19}] \
+        [expr {$x + 0.1}] [expr {$p_bottom - 0.24}]
+}
+
+# Rails, substrate and well ties, NWell from y_well to the top
+proc stage_rails {width height y_well} {
+    set rail  [stage_rule rail]
+    set inset [stage_rule tap_inset]
+
+    paint_box metal1 0 0 $width $rail
+    paint_box metal1 0 [expr {$height - $rail}] $width $height
+
+    paint_box psd $inset 0.1 [expr {$width - $inset}] 0.4
+    paint_box psc [expr {$inset + 0.07}] 0.17 [expr {$width - $inset - 0.07}] 0.33
+
+    paint_box nwell 0 $y_well $width $height
+    paint_box nsd $inset [expr {$height - 0.54}] [expr {$width - $inset}] \
+        [expr {$height - 0.24}]
+    paint_box nsc [expr {$inset + 0.07}] [expr {$height - 0.47}] \
+        [expr {$width - $inset - 0.07}] [expr {$height - 0.31}]
+}
+
+# Vertical plan of a cell: NMOS diffusion from n_floor up, gap, PMOS
+# diffusion. Returns height, n_bottom, n_top, p_bottom, p_top. A height of
+# 0 takes the least one. In a taller cell the PMOS hangs from p_ceiling
+# below the top (hang 1), or sits on the least gap (hang 0), which keeps
+# the drain strap short and leaves the slack on the vdd side.
+proc stage_rows {wn wp {height 0} {hang 1}} {
+    set least [expr {[stage_rule n_floor] + $wn + [stage_rule gap_min] + $wp \
+        + [stage_rule p_ceiling]}]
+    if {$height == 0} {
+        set height [expr {ceil($least / 0.05 - 1e-6) * 0.05}]
+    } elseif {$height < $least - 1e-6} {
+        error "cell height $height um is below the least $least um"
+    }
+    set n_bottom [stage_rule n_floor]
+    set n_top    [expr {$n_bottom + $wn}]
+    if {$hang} {
+        set p_top    [expr {$height - [stage_rule p_ceiling]}]
+        set p_bottom [expr {$p_top - $wp}]
+    } else {
+        set p_bottom [expr {$n_top + [stage_rule gap_min]}]
+        set p_top    [expr {$p_bottom + $wp}]
+    }
+    return [list [grid $height] $n_bottom $n_top $p_bottom $p_top]
+}
+
+# ----------------------------------------------------------------------
+# Inverter body
+# ----------------------------------------------------------------------
+
+# One ng = 1 inverter with its diffusions' left edge at x and the rows of
+# stage_rows. drain is left or right. The input pad sits on the gate bar
+# 0.3 um from the gate on the side away from the drain, clear of the drain
+# strap on Metal2. The diffusions' tops and bottoms are aligned on the gap:
+# the NMOS top at n_top, the PMOS bottom at p_bottom. Returns a dict with
+# gate, drain, pad (x of the input pad) and right (diffusion right edge).
+proc stage_inverter {tag x wp wn l drain height n_top p_bottom} {
+    set rail [stage_rule rail]
+    stage_mos n XM${tag}N $x [expr {$n_top - $wn}] $wn $l 1
+    stage_mos p XM${tag}P $x $p_bottom $wp $l 1
+
+    lassign [stage_columns $x $l 1] left right
+    set gate [lindex [stage_gates $x $l 1] 0]
+    if {$drain eq "left"} {
+        set drain_x $left
+        set source_x $right
+        set pad [expr {$gate + 0.3}]
+    } else {
+        set drain_x $right
+        set source_x $left
+        set pad [expr {$gate - 0.3}]
+    }
+
+    stage_column_to $source_x [expr {$n_top - 0.07}] $rail
+    stage_column_to $source_x [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
+
+    set n_via [stage_column_via $drain_x [expr {$n_top - $wn}] $n_top top]
+    set p_via [stage_column_via $drain_x $p_bottom [expr {$p_bottom + $wp}] bottom]
+    paint_box metal2 [expr {$drain_x - 0.1}] [lindex $n_via 0] \
+        [expr {$drain_x + 0.1}] [lindex $p_via 1]
+
+    set bar_x0 [expr {min($gate - 0.13, $pad - 0.15)}]
+    set bar_x1 [expr {max($gate + 0.13, $pad + 0.15)}]
+    stage_gate_bar $bar_x0 $bar_x1 $n_top $p_bottom
+    stage_gate_via $pad $n_top $p_bottom
+
+    return [dict create gate $gate drain $drain_x pad $pad \
+        right [expr {$x + [stage_mos_width $l 1]}] bar_x0 $bar_x0 bar_x1 $bar_x1]
+}
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+
+# A new cell of that name, never an older .mag from the disk
+proc stage_begin {name} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc stage_outline {width height} {
+    return [list 0 0 [grid $width] [grid $height]]
+}
+
+# Generic inverter for rows of drivers and buffers. The height is common to
+# the row, so the devices follow the rails and the gap takes the rest.
+proc ring_inv {name wp wn {height 5.0} {l 0.13}} {
+    stage_begin $name
+    lassign [stage_rows $wn $wp $height] height n_bottom n_top p_bottom p_top
+
+    # Well edge at mid height, the same for every size in the row
+    set y_well [expr {$height / 2}]
+    if {$n_top > $y_well - 0.31 || $p_bottom < $y_well + 0.31} {
+        error "ring_inv $wp / $wn um leaves no room for the well edge at $y_well um"
+    }
+
+    set x 0.35
+    set width [grid [expr {$x + [stage_mos_width $l 1] + 0.35}]]
+    set body [stage_inverter "" $x $wp $wn $l left $height $n_top $p_bottom]
+    stage_rails $width $height $y_well
+
+    # Both pins at the well edge, so every size in a row has them in line
+    put_label a metal2 [dict get $body pad] $y_well 1
+    put_label y metal2 [dict get $body drain] $y_well 1
+    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
+    put_label vss metal1 [expr {$width / 2}] 0.25 1
+    return [stage_outline $width $height]
+}
+
+# Clock output: clock tap into the clock buffer, both with the drain on
+# the right, so ctap runs right across the gap to the buffer's gate pad.
+proc ring_clock {name {tap_wp 0.75} {tap_wn 0.5} {wp 2.25} {wn 1.5} {l 0.13}} {
+    stage_begin $name
+    set wn_row [expr {max($tap_wn, $wn)}]
+    set wp_row [expr {max($tap_wp, $wp)}]
+    lassign [stage_rows $wn_row $wp_row] height n_bottom n_top p_bottom p_top
+
+    set x_tap 0.45
+    set tap [stage_inverter CT $x_tap $tap_wp $tap_wn $l right $height $n_top $p_bottom]
+    set x_buffer [expr {[dict get $tap right] + 0.6}]
+    set buffer [stage_inverter C $x_buffer $wp $wn $l right $height $n_top $p_bottom]
+    set width [grid [expr {[dict get $buffer right] + 0.35}]]
+    stage_rails $width $height [expr {($n_top + $p_bottom) / 2}]
+
+    # ctap
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    paint_box metal2 [dict get $tap drain] [expr {$mid - 0.15}] \
+        [dict get $buffer pad] [expr {$mid + 0.15}]
+
+    put_label in metal2 [dict get $tap pad] $mid 1
+    put_label ck metal2 [dict get $buffer drain] $mid 1
+    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
+    put_label vss metal1 [expr {$width / 2}] 0.25 1
+    return [stage_outline $width $height]
+}
+
+# Window tap at the left (bank) edge of a stage, drain outward. Returns its
+# body; the stage output lands on its gate pad.
+proc stage_tap {x wp wn l height n_top p_bottom} {
+    return [stage_inverter T $x $wp $wn $l left $height $n_top $p_bottom]
+}
+
+# Stage output strap: the shared drain at x on both devices, joined on
+# Metal2 across the gap, and run left at mid gap to the tap's gate pad.
+# The NMOS vias stay above floor. Returns the PMOS via's y0 and y1.
+proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
+    set n_via [stage_column_via $x $n_bottom $n_top top $floor]
+    set p_via [stage_column_via $x $p_bottom $p_top bottom]
+    paint_box metal2 [expr {$x - 0.1}] [lindex $n_via 0] \
+        [expr {$x + 0.1}] [lindex $p_via 1]
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    paint_box metal2 [expr {$x_tap - 0.15}] [expr {$mid - 0.15}] \
+        [expr {$x + 0.15}] [expr {$mid + 0.15}]
+    return $p_via
+}
+
+# Inverter stage of the ring with its window tap. ng = 2 puts the shared
+# drain, the output, in the middle, and the two sources on the rails.
+proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
+        {tap_wp 1.0} {tap_wn 0.65} {l 0.15} {tap_l 0.13}} {
+    stage_begin $name
+    set wn [expr {$stage_width_n / 2}]
+    set wp [expr {$stage_width_p / 2}]
+    lassign [stage_rows $wn $wp $height 0] height n_bottom n_top p_bottom p_top
+    set rail [stage_rule rail]
+
+    set x_tap 0.35
+    set tap [stage_tap $x_tap $tap_wp $tap_wn $tap_l $height $n_top $p_bottom]
+
+    # Stage
+    set x [expr {[dict get $tap right] + 0.3}]
+    stage_mos n XMN $x $n_bottom $wn $l 2
+    stage_mos p XMP $x $p_bottom $wp $l 2
+    lassign [stage_columns $x $l 2] left middle right
+    lassign [stage_gates $x $l 2] gate0 gate1
+    foreach column [list $left $right] {
+        stage_column_to $column [expr {$n_top - 0.07}] $rail
+        stage_column_to $column [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
+    }
+    stage_output $middle [dict get $tap pad] $n_bottom $n_top $p_bottom $p_top
+
+    set pad [expr {$middle + 0.55}]
+    stage_gate_bar [expr {$gate0 - 0.13}] [expr {$pad + 0.15}] $n_top $p_bottom
+    stage_gate_via $pad $n_top $p_bottom
+
+    set width [grid [expr {$x + [stage_mos_width $l 2] + 0.35}]]
+    stage_rails $width $height [expr {($n_top + $p_bottom) / 2}]
+
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    put_label in metal2 $pad $mid 1
+    put_label out metal2 $middle $mid 1
+    put_label tap metal2 [dict get $tap drain] $mid 1
+    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
+    put_label vss metal1 [expr {$width / 2}] 0.25 1
+    return [stage_outline $width $height]
+}
+
+# NAND stage 0 with its window tap. Column 1 holds the in devices, column 2
+# the en devices, the en NMOS at the rail. nand_mid is the outer pair of
+# the in NMOS and the middle of the en NMOS, joined on Metal2 along the
+# bottom of the diffusions, below the output's vias.
+proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
+        {tap_wp 1.0} {tap_wn 0.65} {l 0.15} {tap_l 0.13}} {
+    stage_begin $name
+    set wn [expr {$width_n / 2}]
+    set wp [expr {$width_p / 2}]
+    lassign [stage_rows $wn $wp $height 0] height n_bottom n_top p_bottom p_top
+    set rail [stage_rule rail]
+
+    set x_tap 0.35
+    set tap [stage_tap $x_tap $tap_wp $tap_wn $tap_l $height $n_top $p_bottom]
+
+    # Devices
+    set x1 [expr {[dict get $tap right] + 0.3}]
+    set x2 [expr {$x1 + [stage_mos_width $l 2] + 0.34}]
+    stage_mos n XMNN1 $x1 $n_bottom $wn $l 2
+    stage_mos p XMPN1 $x1 $p_bottom $wp $l 2
+    stage_mos n XMNN2 $x2 $n_bottom $wn $l 2
+    stage_mos p XMPN2 $x2 $p_bottom $wp $l 2
+    lassign [stage_columns $x1 $l 2] left1 middle1 right1
+    lassign [stage_columns $x2 $l 2] left2 middle2 right2
+    lassign [stage_gates $x1 $l 2] gate10 gate11
+    lassign [stage_gates $x2 $l 2] gate20 gate21
+
+    # Rails
+    foreach column [list $left1 $right1 $left2 $right2] {
+        stage_column_to $column [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
+    }
+    foreach column [list $left2 $right2] {
+        stage_column_to $column [expr {$n_top - 0.07}] $rail
+    }
+
+    # nand_mid
+    set mid_y0 [expr {$n_bottom + 0.1}]
+    set mid_y1 [expr {$mid_y0 + 0.2}]
+    foreach column [list $left1 $right1 $middle2] {
+        stage_via1 [expr {$column - 0.1}] $mid_y0 [expr {$column + 0.1}] $mid_y1 0.03 0
+    }
+    paint_box metal2 [expr {$left1 - 0.15}] [expr {$mid_y0 - 0.05}] \
+        [expr {$middle2 + 0.15}] [expr {$mid_y1 + 0.05}]
+
+    # Output: both PMOS drains and the in NMOS drain
+    # Output vias start a Metal2 space (0.21 um) above nand_mid
+    set floor [expr {$mid_y1 + 0.05 + 0.21 + 0.05}]
+    set p_via [stage_output $middle1 [dict get $tap pad] $n_bottom $n_top \
+        $p_bottom $p_top $floor]
+    stage_column_via $middle2 $p_bottom $p_top bottom
+    paint_box metal2 $middle1 [expr {[lindex $p_via 0] - 0.05}] \
+        $middle2 [expr {[lindex $p_via 1] + 0.05}]
+
+    # Gates
+    set pad_in [expr {$middle1 + 0.55}]
+    stage_gate_bar [expr {$gate10 - 0.13}] [expr {$pad_in + 0.15}] $n_top $p_bottom
+    stage_gate_via $pad_in $n_top $p_bottom
+    set pad_en [expr {$middle2 + 0.55}]
+    stage_gate_bar [expr {$gate20 - 0.13}] [expr {$pad_en + 0.15}] $n_top $p_bottom
+    stage_gate_via $pad_en $n_top $p_bottom
+
+    set width [grid [expr {$x2 + [stage_mos_width $l 2] + 0.35}]]
+    stage_rails $width $height [expr {($n_top + $p_bottom) / 2}]
+
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    put_label in metal2 $pad_in $mid 1
+    put_label en metal2 $pad_en $mid 1
+    put_label out metal2 $middle1 $mid 1
+    put_label tap metal2 [dict get $tap drain] $mid 1
+    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
+    put_label vss metal1 [expr {$width / 2}] 0.25 1
+    return [stage_outline $width $height]
+}
+
+# ----------------------------------------------------------------------
+# Fine column
+# ----------------------------------------------------------------------
+
+# Column geometry in um
+set fine_width_unit  0.6
+set fine_length      0.22
+set fine_load_max    1.2
+set fine_row_pitch   1.15
+set fine_first_row   1.15
+set fine_rows        10
+set fine_edge        0.15
+set fine_bar         0.3
+set fine_bar_gap     0.05
+set fine_rail        0.4
+
+# One cut of via1 or via2 (0.19 um) centred at x, y
+proc fine_via {type x y} {
+    paint_box $type [expr {$x - 0.1}] [expr {$y - 0.1}] \
+        [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# One element lying on its side, gate along x, with its gate contact at
+# x_head and its gate on y_gate. On side "outer" the device lies left of
+# x_head and its contact faces +x, on side "inner" it lies right of x_head
+# and faces -x. Returns the centre x of the bar that joins source and drain.
+proc fine_device {name w side x_head y_gate} {
+    global fine_length fine_devices fine_bar fine_bar_gap
+
+    # One PCell per width, made once a session
+    if {![info exists fine_devices($w)]} {
+        set fine_devices($w) [magic::gencell_makecell sg13g2::sg13_lv_nmos \
+            w $w l $fine_length nf 1 guard 0 topc 1 botc 0 \
+            viasrc 0 viadrn 0 viagate 0]
+        load $::fine_cell
+    }
+    set device $fine_devices($w)
+
+    # Placed by its outline, whose size the PCell sets from w
+    # A first copy at the origin gives the size and is deleted.
+    set orient [expr {$side eq "outer" ? 90 : 270}]
+    box values 0 0 0 0
+    select cell [getcell $device $orient]
+    lassign [box values] bx0 by0 bx1 by1
+    delete
+    set length [expr {$bx1 - $bx0}]
+    set half   [expr {($by1 - $by0) / 2.0}]
+    if {$side eq "outer"} {
+        set x0 [expr {$x_head - $length}]
+    } else {
+        set x0 $x_head
+    }
+    box values [grid $x0]um [grid [expr {$y_gate - $half}]]um \
+        [grid $x0]um [grid [expr {$y_gate - $half}]]um
+    select cell [getcell $device $orient]
+    identify $name
+    select clear
+
+    # Source and drain joined beyond the poly end
+    # The bar keeps off the gate poly, whose coupling to the control line
+    # would load the node in every code. The diffusion starts 0.18 um inside
+    # the poly end, and the contacts are w - 0.14 long (0.16 at least) and
+    # centred on it, so the runs to the bar overlap them by 0.05 um.
+    set contact [expr {max($w - 0.14, 0.16)}]
+    set inset   [expr {0.18 + ($w - $contact) / 2.0 + 0.05}]
+    if {$side eq "outer"} {
+        set bar_x0 [expr {$x0 - $fine_bar_gap - $fine_bar}]
+        set run_x0 $bar_x0
+        set run_x1 [expr {$x0 + $inset}]
+    } else {
+        set far    [expr {$x0 + $length}]
+        set bar_x0 [expr {$far + $fine_bar_gap}]
+        set run_x0 [expr {$far - $inset}]
+        set run_x1 [expr {$bar_x0 + $fine_bar}]
+    }
+
+    # Runs on the outer 0.16 um of the contact pads, away from the poly
+    set reach [expr {$half - 0.02}]
+    set keep  [expr {$half - 0.18}]
+    paint_box metal1 $bar_x0 [expr {$y_gate - $reach}] \
+        [expr {$bar_x0 + $fine_bar}] [expr {$y_gate + $reach}]
+    paint_box metal1 $run_x0 [expr {$y_gate + $keep}] \
+        $run_x1 [expr {$y_gate + $reach}]
+    paint_box metal1 $run_x0 [expr {$y_gate - $reach}] \
+        $run_x1 [expr {$y_gate - $keep}]
+
+    return [expr {$bar_x0 + $fine_bar / 2.0}]
+}
+
+# Fine column of one node: count elements (18 or 19) and an extra load of
+# width load_w (0 for none). Element 2r lies in the inner column and
+# element 2r + 1 in the outer column of row r. Element 18 or the load takes
+# the inner place of row 9. The inner column is wide enough for the widest
+# load in every cell, so all cells share one outline and one set of ports.
+# The node port sits on the strap at the gate height of port_row, or just
+# above row 9 by default. Returns the outline.
+proc ring_fine {cell count load_w {port_row 9}} {
+    global fine_width_unit fine_load_max fine_row_pitch fine_first_row \
+        fine_rows fine_edge fine_bar fine_bar_gap fine_rail
+
+    if {$count < 18 || $count > 19 || ($count == 19 && $load_w > 0)} {
+        error "ring_fine: $count elements and a $load_w um load do not fit"
+    }
+    if {$load_w > $fine_load_max} {
+        error "ring_fine: load wider than $fine_load_max um"
+    }
+    if {$port_row < 0 || $port_row >= $fine_rows} {
+        error "ring_fine: no row $port_row for the node port"
+    }
+
+    set ::fine_cell $cell
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+
+    # Columns
+    # The gate contacts of a row face each other across the 0.18 um poly
+    # space, and one via1 between them takes both gates to the node strap.
+    # A device is 0.55 um longer than its width (end cap and gate contact).
+    set outer_far  [expr {$fine_edge + $fine_bar + $fine_bar_gap}]
+    set outer_head [expr {$outer_far + $fine_width_unit + 0.55}]
+    set x_node     [expr {$outer_head + 0.09}]
+    set inner_head [expr {$outer_head + 0.18}]
+    set width [grid [expr {$inner_head + $fine_load_max + 0.55 \
+        + $fine_bar_gap + $fine_bar + $fine_edge}]]
+    set top_row [expr {$fine_first_row + ($fine_rows - 1) * $fine_row_pitch}]
+    set height  [grid [expr {$top_row + 0.45 + 0.2}]]
+    set track   [expr {$fine_row_pitch / 2.0}]
+
+    # Places: row, side, name, width, port
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {
+        set side [expr {$k % 2 ? "outer" : "inner"}]
+        lappend places [list [expr {$k / 2}] $side MF$k $fine_width_unit "f\[$k\]"]
+    }
+    if {$load_w > 0} {
+        lappend places [list 9 inner MLOAD $load_w load]
+    }
+
+    # Elements, gate stubs and control lines
+    # Outer lines run on Metal2 at their gate's height. Inner lines run on
+    # Metal3 half a pitch below their gate and drop to Metal2 at the outer
+    # edge, so only their Metal3 crosses the node strap.
+    set x_drop [expr {$fine_edge + $fine_bar / 2.0}]
+    foreach place $places {
+        lassign $place row side name w port
+        set y_gate [expr {$fine_first_row + $row * $fine_row_pitch}]
+        if {$side eq "outer"} {
+            set x_head $outer_head
+        } else {
+            set x_head $inner_head
+        }
+        set x_bar [fine_device $name $w $side $x_head $y_gate]
+
+        if {$side eq "outer"} {
+            set y_line $y_gate
+            paint_box metal1 [expr {$x_head - 0.23}] [expr {$y_gate - 0.13}] \
+                [expr {$x_node + 0.145}] [expr {$y_gate + 0.13}]
+            fine_via via1 $x_bar $y_line
+        } else {
+            set y_line [expr {$y_gate - $track}]
+            set y_via  [expr {$y_gate - 0.25}]
+            paint_box metal1 [expr {$x_node - 0.145}] [expr {$y_gate - 0.13}] \
+                [expr {$x_head + 0.23}] [expr {$y_gate + 0.13}]
+            fine_via via1 $x_bar $y_via
+            paint_box metal2 [expr {$x_bar - 0.12}] [expr {$y_line - 0.145}] \
+                [expr {$x_bar + 0.12}] [expr {$y_via + 0.145}]
+            fine_via via2 $x_bar $y_line
+            paint_box metal3 [expr {$x_drop - 0.145}] [expr {$y_line - 0.1}] \
+                [expr {$x_bar + 0.145}] [expr {$y_line + 0.1}]
+            fine_via via2 $x_drop $y_line
+        }
+
+        # Metal2 at the outer edge, 0.3 um high for the least Metal2 area
+        paint_box metal2 0 [expr {$y_line - 0.15}] \
+            [expr {$x_drop + 0.2}] [expr {$y_line + 0.15}]
+        put_label $port metal2 0.1 $y_line 1
+        fine_via via1 $x_node $y_gate
+    }
+
+    # Node strap and port
+    # The strap is on Metal2 and the inner lines cross it on Metal3. A
+    # Metal3 strap would need a 0.144 um2 Metal2 pad at every gate stack,
+    # flanked by two crossing lines, which added about 1 fF to the node.
+    # Below row 9 the port pad lies between two crossing lines as well
+    # (about 0.1 fF more on the node), so by default it sits above row 9.
+    set y_port [expr {$fine_first_row + $port_row * $fine_row_pitch}]
+    if {$port_row == $fine_rows - 1} {
+        set y_port [expr {$y_port + 0.15}]
+    }
+    set last_row [lindex [lsort -integer -index 0 $places] end 0]
+    set y_end [expr {max($y_port, $fine_first_row + $last_row * $fine_row_pitch)}]
+    paint_box metal2 [expr {$x_node - 0.1}] [expr {$fine_first_row - 0.145}] \
+        [expr {$x_node + 0.1}] [expr {$y_end + 0.145}]
+    fine_via via2 $x_node $y_port
+    paint_box metal3 [expr {$x_node - 0.15}] [expr {$y_port - 0.25}] \
+        [expr {$x_node + 0.15}] [expr {$y_port + 0.25}]
+    put_label node metal3 $x_node $y_port 1
+
+    # Substrate tie and vss rail
+    paint_box metal1 0 0 $width $fine_rail
+    paint_box ptap 0.15 0.05 [expr {$width - 0.15}] [expr {$fine_rail - 0.05}]
+    paint_box ptapc 0.22 0.12 [expr {$width - 0.22}] [expr {$fine_rail - 0.12}]
+    put_label vss metal1 [expr {$width / 2.0}] [expr {$fine_rail / 2.0}] 1
+
+    # Outline, written to the GDS as the boundary (189/4)
+    property FIXED_BBOX "0 0 ${width}um ${height}um"
+
+    select clear
+    return [list 0 0 $width $height]
+}
+
+# ----------------------------------------------------------------------
+# Band latch window
+# ----------------------------------------------------------------------
+# ring_window draws the window AOI and inverter of one window with the
+# seven latches and gate drivers that it clocks.
+
+# Box centred on x, y
+proc latch_box_centre {layer x y width height} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# One kit MOS with its gate (nf 1) or the middle of its two gates (nf 2)
+# at x and its channel centred on y. No gate contacts and no vias: the
+# gates are strapped and contacted by the caller. The PCell puts its bbox
+# corner on the box, and its bbox is the diffusion (PMOS: the NWell) with
+# the gate poly ends.
+proc latch_place_mos {name type w nf x y} {
+    set half_x [expr {$nf == 1 ? 0.405 : 0.66}]
+    if {$w < 0.3} {
+        set half_x [expr {$nf == 1 ? 0.435 : 0.72}]
+    }
+    set half_y [expr {$w / 2.0 + 0.18}]
+    set device sg13_lv_nmos
+    if {$type eq "p"} {
+        set half_x [expr {$half_x + 0.31}]
+        set half_y [expr {$w / 2.0 + 0.31}]
+        set device sg13_lv_pmos
+    }
+    set x0 [grid [expr {$x - $half_x}]]
+    set y0 [grid [expr {$y - $half_y}]]
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    magic::gencell sg13g2::$device $name w $w l 0.13 nf $nf m 1 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
+    select cell $name
+    set placed [box values]
+    select clear
+    set expect [list $x0 $y0 [grid [expr {$x + $half_x}]] [grid [expr {$y + $half_y}]]]
+    foreach got $placed want $expect {
+        if {abs($got - $want) > 0.001} {
+            error "$name placed at $placed, expected $expect"
+        }
+    }
+}
+
+# Poly contact: cut, poly pad and the Metal1 over it
+proc latch_poly_contact {x y} {
+    latch_box_centre poly $x $y 0.30 0.30
+    latch_box_centre pc $x $y 0.16 0.16
+    latch_box_centre metal1 $x $y 0.26 0.16
+}
+
+# Via1 and Via2 with the enclosures that the rules ask (0.05 on the x sides)
+proc latch_via1 {x y} {
+    latch_box_centre metal1 $x $y 0.29 0.21
+    latch_box_centre metal2 $x $y 0.29 0.21
+    latch_box_centre via1 $x $y 0.20 0.20
+}
+
+proc latch_via2 {x y} {
+    latch_box_centre metal2 $x $y 0.29 0.21
+    latch_box_centre metal3 $x $y 0.29 0.21
+    latch_box_centre via2 $x $y 0.20 0.20
+}
+
+# Via1 on a poly contact, widened to the Metal1 area rule
+proc latch_contact_via1 {x y} {
+    latch_poly_contact $x $y
+    latch_via1 $x $y
+    latch_box_centre metal1 $x $y 0.40 0.23
+}
+
+# Metal1 to Metal3 at one point, with a Metal2 landing large enough for
+# its area rule
+proc latch_via_stack {x y} {
+    latch_via1 $x $y
+    latch_box_centre metal2 $x $y 0.29 0.50
+    latch_via2 $x $y
+}
+
+# ----------------------------------------------------------------------
+# Band latch window
+# ----------------------------------------------------------------------
+
+# Rows and gap levels in um. Every NMOS channel ends at n_top and every
+# PMOS channel of a bit column starts at p_bottom, or at p_window under
+# the window, where the 5.0 um AOI PMOS needs the height. The NMOS and
+# PMOS gates of one net are strapped on poly across the gap, and the gap
+# carries the sgate and bgate lines and the win and win_n tracks.
+set latch_rows {
+    height     9.0
+    n_top      2.14
+    p_bottom   3.85
+    p_window   3.10
+    well_edge  2.79
+    level_s    2.41
+    level_b    2.75
+    level_win  3.17
+    level_winn 3.62
+    level_wa   2.42
+    level_wb   2.83
+}
+
+# Widths by bit as netlisted, in um: pass pair, PMOS keeper pair, NMOS
+# keeper pair, driver PMOS and NMOS, then the driver's fingers
+#   bit  pass keep_p keep_n drive_p drive_n ng
+set latch_bits {
+    0   {0.5  0.3    0.15   1.6     0.8     1}
+    1   {0.5  0.3    0.15   1.6     0.8     1}
+    2   {0.5  0.3    0.15   1.6     0.8     1}
+    3   {0.5  0.3    0.15   2.0     1.0     1}
+    4   {0.5  0.3    0.15   2.6     1.3     1}
+    5   {0.5  0.3    0.15   3.6     1.8     2}
+    6   {0.6  0.6    0.3    6.0     3.0     2}
+}
+
+# One bit column with its left diffusion edge at x. Returns the x at
+# which the next column's diffusion may start.
+proc latch_column {bit x} {
+    global latch_rows latch_bits
+    dict with latch_rows {}
+    lassign [dict get $latch_bits $bit] w_pass w_keep_p w_keep_n w_drive_p w_drive_n ng
+
+    set pass [expr {$x + 0.405}]
+    set keep [expr {$pass + 1.335}]
+    if {$ng == 1} {
+        set drive [expr {$keep + 1.335}]
+        set gates [list $drive]
+        set bgate_x [expr {$drive + 0.255}]
+        set rails_n [list [expr {$drive - 0.255}]]
+        set next [expr {$drive + 0.405 + 0.21}]
+        set sgate_pc [expr {$drive - 0.14}]
+    } else {
+        set drive [expr {$keep + 1.59}]
+        set gates [list [expr {$drive - 0.255}] [expr {$drive + 0.255}]]
+        set bgate_x $drive
+        set rails_n [list [expr {$drive - 0.51}] [expr {$drive + 0.51}]]
+        set next [expr {$drive + 0.66 + 0.21}]
+        set sgate_pc [expr {$drive - 0.40}]
+    }
+    set finger_p [expr {$w_drive_p / $ng}]
+    set finger_n [expr {$w_drive_n / $ng}]
+
+    # The substrate tap keeps its pSD 0.3 um from every NMOS gate (pSD.j)
+    global latch_tap_gaps
+    if {$n_top - $finger_n - 0.3 < 0.42} {
+        set half [expr {$ng == 1 ? 0.405 : 0.66}]
+        lappend latch_tap_gaps [expr {$drive - $half - 0.1}] [expr {$drive + $half + 0.1}]
+    }
+
+    # Keeper gate and contact offsets (0.15 um NMOS have dogbone contacts)
+    set keep_gate_n [expr {$w_keep_n < 0.3 ? 0.285 : 0.255}]
+    set keep_cont_n [expr {2 * $keep_gate_n}]
+    set keep_gate_p 0.255
+    set keep_cont_p 0.51
+
+    # Devices
+    latch_place_mos SN$bit n $w_pass 1 $pass [expr {$n_top - $w_pass / 2.0}]
+    latch_place_mos SP$bit p $w_pass 1 $pass [expr {$p_bottom + $w_pass / 2.0}]
+    latch_place_mos KN$bit n $w_keep_n 2 $keep [expr {$n_top - $w_keep_n / 2.0}]
+    latch_place_mos KP$bit p $w_keep_p 2 $keep [expr {$p_bottom + $w_keep_p / 2.0}]
+    latch_place_mos DN$bit n $finger_n $ng $drive [expr {$n_top - $finger_n / 2.0}]
+    latch_place_mos DP$bit p $finger_p $ng $drive [expr {$p_bottom + $finger_p / 2.0}]
+
+    # Contact columns
+    set band_x  [expr {$pass - 0.255}]
+    set sgate_x [expr {$pass + 0.51}]
+    set knc_x   [expr {$keep - $keep_gate_n}]
+    set kpc_x   [expr {$keep - $keep_gate_p}]
+    set kn_x    [expr {$keep + $keep_gate_n}]
+    set kp_x    [expr {$keep + $keep_gate_p}]
+    set n_cont_top [expr {$w_keep_n < 0.3 ? $n_top - $w_keep_n / 2.0 + 0.08 : $n_top - 0.07}]
+    set p_cont_bottom [expr {$p_bottom + 0.07}]
+    set p_stack [expr {$p_bottom + 0.70}]
+
+    # band_n: one Metal3 track over both pass devices' outer contacts
+    latch_via_stack $band_x [expr {$n_top - 0.25}]
+    paint_box metal1 [expr {$band_x - 0.13}] $p_cont_bottom \
+        [expr {$band_x + 0.13}] [expr {$p_stack + 0.15}]
+    latch_via_stack $band_x $p_stack
+    paint_box metal3 [expr {$band_x - 0.12}] 0 [expr {$band_x + 0.12}] $height
+
+    # sgate: pass device inner contacts and keeper drains, joined across
+    # the gap on Metal3 so that win_n can cross on Metal1
+    paint_box metal1 [expr {$pass + 0.125}] [expr {$n_top - 0.27}] \
+        [expr {$keep - $keep_cont_n + 0.13}] $n_cont_top
+    paint_box metal1 [expr {$pass + 0.125}] $p_cont_bottom \
+        [expr {$keep - $keep_cont_p + 0.13}] [expr {$p_bottom + $w_pass - 0.07}]
+    paint_box metal1 [expr {$sgate_x - 0.145}] $p_cont_bottom \
+        [expr {$sgate_x + 0.145}] [expr {$p_stack + 0.15}]
+    latch_via_stack $sgate_x [expr {$n_top - 0.13}]
+    latch_via_stack $sgate_x $p_stack
+    paint_box metal3 [expr {$sgate_x - 0.1}] [expr {$n_top - 0.235}] \
+        [expr {$sgate_x + 0.1}] [expr {$p_stack + 0.105}]
+
+    # sgate to the driver gates
+    paint_box metal1 [expr {$sgate_x - 0.08}] [expr {$n_top - 0.20}] \
+        [expr {$sgate_x + 0.08}] [expr {$level_s + 0.08}]
+    paint_box metal1 [expr {$sgate_x - 0.08}] [expr {$level_s - 0.08}] \
+        [expr {$sgate_pc + 0.13}] [expr {$level_s + 0.08}]
+    latch_poly_contact $sgate_pc $level_s
+    foreach gate $gates {
+        paint_box poly [expr {$gate - 0.065}] $n_top [expr {$gate + 0.065}] $p_bottom
+    }
+    if {$ng == 2} {
+        paint_box poly [expr {[lindex $gates 0] - 0.065}] [expr {$level_s - 0.065}] \
+            [expr {[lindex $gates 1] + 0.065}] [expr {$level_s + 0.065}]
+    }
+
+    # bgate: keeper gates strapped and contacted, then the driver drains
+    paint_box poly [expr {$kn_x - 0.065}] $n_top [expr {$kn_x + 0.065}] $level_b
+    paint_box poly [expr {$kp_x - 0.065}] $level_b [expr {$kp_x + 0.065}] $p_bottom
+    set bgate_pc [expr {($kn_x + $kp_x) / 2.0}]
+    latch_poly_contact $bgate_pc $level_b
+    paint_box metal1 $bgate_pc [expr {$level_b - 0.08}] \
+        [expr {$bgate_x + 0.08}] [expr {$level_b + 0.08}]
+    paint_box metal1 [expr {$bgate_x - 0.08}] [expr {$n_top - 0.30}] \
+        [expr {$bgate_x + 0.08}] [expr {$p_bottom + 0.30}]
+
+    # bgate down to the lower edge
+    paint_box metal1 [expr {$bgate_x - 0.13}] 0.78 \
+        [expr {$bgate_x + 0.13}] [expr {$n_top - $finger_n + 0.2}]
+    latch_via1 $bgate_x 0.90
+    paint_box metal2 [expr {$bgate_x - 0.145}] 0 [expr {$bgate_x + 0.145}] 1.005
+    put_label "bgate\[$bit\]" metal2 $bgate_x 0.15 1
+
+    # win: pass NMOS gate to clocked keeper PMOS gate on poly
+    set win_pc [expr {$pass + 0.58}]
+    paint_box poly [expr {$pass - 0.065}] $n_top [expr {$pass + 0.065}] \
+        [expr {$level_win + 0.065}]
+    paint_box poly [expr {$pass - 0.065}] [expr {$level_win - 0.065}] \
+        [expr {$kpc_x + 0.065}] [expr {$level_win + 0.065}]
+    paint_box poly [expr {$kpc_x - 0.065}] [expr {$level_win - 0.065}] \
+        [expr {$kpc_x + 0.065}] $p_bottom
+    latch_contact_via1 $win_pc $level_win
+
+    # win_n: clocked keeper NMOS gate to pass PMOS gate on Metal1
+    paint_box poly [expr {$knc_x - 0.065}] $n_top [expr {$knc_x + 0.065}] $level_b
+    latch_poly_contact $knc_x $level_b
+    paint_box poly [expr {$pass - 0.065}] $level_winn [expr {$pass + 0.065}] $p_bottom
+    latch_poly_contact $pass $level_winn
+    paint_box metal1 [expr {$knc_x - 0.08}] [expr {$level_b - 0.08}] \
+        [expr {$knc_x + 0.08}] [expr {$level_winn + 0.08}]
+    paint_box metal1 $pass [expr {$level_winn - 0.08}] \
+        [expr {$knc_x + 0.08}] [expr {$level_winn + 0.08}]
+    latch_via1 $pass $level_winn
+
+    # Keeper middle contacts need Metal1 area
+    paint_box metal1 [expr {$keep - 0.13}] [expr {$n_cont_top - 0.36}] \
+        [expr {$keep + 0.13}] $n_cont_top
+    paint_box metal1 [expr {$keep - 0.13}] $p_cont_bottom \
+        [expr {$keep + 0.13}] [expr {$p_cont_bottom + 0.36}]
+
+    # Rails
+    set kn_rail [expr {$keep + $keep_cont_n}]
+    paint_box metal1 [expr {$kn_rail - 0.13}] 0.2 [expr {$kn_rail + 0.13}] $n_cont_top
+    set kp_rail [expr {$keep + $keep_cont_p}]
+    paint_box metal1 [expr {$kp_rail - 0.13}] $p_cont_bottom \
+        [expr {$kp_rail + 0.13}] [expr {$height - 0.3}]
+    foreach rail $rails_n {
+        paint_box metal1 [expr {$rail - 0.13}] 0.2 [expr {$rail + 0.13}] \
+            [expr {$n_top - 0.07}]
+        paint_box metal1 [expr {$rail - 0.13}] $p_cont_bottom \
+            [expr {$rail + 0.13}] [expr {$height - 0.3}]
+    }
+
+    put_label "band_n\[$bit\]" metal3 $band_x [expr {$height - 0.15}] 1
+    return $next
+}
+
+# Window AOI and inverter with its left diffusion edge at x: slots for
+# the inverter (gate win_n), en_n, tap and wclose, each an NMOS below a
+# PMOS on one gate strap. Returns the right diffusion edge.
+proc latch_window_gates {x} {
+    global latch_rows
+    dict with latch_rows {}
+
+    set inv    [expr {$x + 0.405}]
+    set enable [expr {$inv + 1.02}]
+    set open   [expr {$enable + 1.02}]
+    set close  [expr {$open + 1.02}]
+
+    # Devices
+    latch_place_mos WIN n 1.25 1 $inv    [expr {$n_top - 1.25 / 2.0}]
+    latch_place_mos WNC n 0.3  1 $enable [expr {$n_top - 0.3 / 2.0}]
+    latch_place_mos WNA n 1.2  1 $open   [expr {$n_top - 1.2 / 2.0}]
+    latch_place_mos WNB n 1.2  1 $close  [expr {$n_top - 1.2 / 2.0}]
+    latch_place_mos WIP p 1.1  1 $inv    [expr {$p_window + 1.1 / 2.0}]
+    latch_place_mos WPC p 5.0  1 $enable [expr {$p_window + 5.0 / 2.0}]
+    latch_place_mos WPA p 0.6  1 $open   [expr {$p_window + 0.6 / 2.0}]
+    latch_place_mos WPB p 4.0  1 $close  [expr {$p_window + 4.0 / 2.0}]
+    foreach gate [list $inv $enable $open $close] {
+        paint_box poly [expr {$gate - 0.065}] $n_top [expr {$gate + 0.065}] $p_window
+    }
+    set n_cont_top [expr {$n_top - 0.07}]
+    set p_cont_bottom [expr {$p_window + 0.07}]
+
+    # win: inverter drains, strapped across the gap, to the win line
+    set win_x [expr {$inv - 0.255}]
+    paint_box metal1 [expr {$win_x - 0.08}] [expr {$n_cont_top - 0.3}] \
+        [expr {$win_x + 0.08}] [expr {$p_cont_bottom + 0.3}]
+    latch_via1 $win_x $level_win
+
+    # win_n: AOI output on both sides to the inverter gate
+    set winn_pc [expr {$inv + 0.14}]
+    latch_poly_contact $winn_pc $level_wa
+    set rise [expr {$enable + 0.51}]
+    set drop [expr {$open + 0.51}]
+    paint_box metal1 [expr {$enable + 0.125}] [expr {$n_cont_top - 0.16}] \
+        [expr {$open - 0.125}] $n_cont_top
+    paint_box metal1 [expr {$rise - 0.08}] [expr {$n_cont_top - 0.16}] \
+        [expr {$rise + 0.08}] [expr {$level_wa + 0.08}]
+    paint_box metal1 [expr {$open + 0.125}] $p_cont_bottom \
+        [expr {$close - 0.125}] [expr {$p_window + 0.6 - 0.07}]
+    paint_box metal1 [expr {$drop - 0.08}] [expr {$level_wa - 0.08}] \
+        [expr {$drop + 0.08}] [expr {$p_cont_bottom + 0.26}]
+    paint_box metal1 $winn_pc [expr {$level_wa - 0.08}] \
+        [expr {$drop + 0.08}] [expr {$level_wa + 0.08}]
+    latch_via1 [expr {$close - 0.255}] $level_winn
+
+    # win_mid
+    paint_box metal1 [expr {$open + 0.125}] [expr {$n_top - 1.2 + 0.07}] \
+        [expr {$close - 0.125}] $n_cont_top
+
+    # win_p: the en_n PMOS drain to both input PMOS
+    paint_box metal1 [expr {$enable + 0.125}] $p_cont_bottom \
+        [expr {$open - 0.125}] [expr {$p_window + 0.6 - 0.07}]
+    set over [expr {$p_window + 4.0 + 0.15}]
+    paint_box metal1 [expr {$close + 0.125}] [expr {$p_window + 3.9}] \
+        [expr {$close + 0.385}] [expr {$over + 0.2}]
+    paint_box metal1 [expr {$enable + 0.125}] $over \
+        [expr {$close + 0.385}] [expr {$over + 0.2}]
+
+    # Inputs: contacts in the gap, Metal2 out to the right edge
+    set inputs [list en_n $enable 1.00 tap $open 1.45 wclose $close 1.90]
+    set right [expr {$close + 0.405 + 0.31}]
+    foreach {name gate level} $inputs {
+        latch_contact_via1 $gate $level_wb
+        paint_box metal2 [expr {$gate - 0.1}] [expr {$level - 0.1}] \
+            [expr {$gate + 0.1}] [expr {$level_wb + 0.1}]
+        paint_box metal2 [expr {$gate - 0.1}] [expr {$level - 0.1}] \
+            $right [expr {$level + 0.1}]
+        put_label $name metal2 [expr {$right - 0.15}] $level 1
+    }
+
+    # Rails
+    foreach rail [list [expr {$inv + 0.255}] [expr {$enable - 0.255}] \
+                      [expr {$close + 0.255}]] {
+        paint_box metal1 [expr {$rail - 0.13}] 0.2 [expr {$rail + 0.13}] $n_cont_top
+    }
+    foreach rail [list [expr {$inv + 0.255}] [expr {$enable - 0.255}]] {
+        paint_box metal1 [expr {$rail - 0.13}] $p_cont_bottom \
+            [expr {$rail + 0.13}] [expr {$height - 0.3}]
+    }
+
+    return [expr {$close + 0.405}]
+}
+
+# The window with its seven latch columns, bit 0 at x = 0 and the window
+# gates at the far end. Returns the outline.
+proc ring_window {cell} {
+    global latch_rows
+    dict with latch_rows {}
+
+    global latch_tap_gaps
+    set latch_tap_gaps {}
+
+    load $cell
+    units microns
+    box values 0 0 0 0
+
+    # The NWell keeps 0.31 um round the PMOS diffusion at both ends
+    set x 0.31
+    foreach bit {0 1 2 3 4 5 6} {
+        set x [latch_column $bit $x]
+    }
+    set window $x
+    set last [latch_window_gates $window]
+    set width [grid [expr {$last + 0.31}]]
+
+    # win and win_n along the row, from the contacts of bit 0 to the
+    # inverter drain and the AOI output of the window
+    set first_pass [expr {0.31 + 0.405}]
+    paint_box metal2 [expr {$first_pass + 0.48}] [expr {$level_win - 0.1}] \
+        [expr {$window + 0.15}] [expr {$level_win + 0.1}]
+    paint_box metal2 [expr {$first_pass - 0.1}] [expr {$level_winn - 0.1}] \
+        [expr {$window + 0.405 + 3 * 1.02 - 0.255}] [expr {$level_winn + 0.1}]
+
+    # Wells, taps and rails
+    paint_box nwell 0 $well_edge $width $height
+    paint_box metal1 0 0 $width 0.48
+    set tap_ends [concat 0.2 $latch_tap_gaps [expr {$width - 0.2}]]
+    foreach {tap_start tap_end} $tap_ends {
+        paint_box psd $tap_start 0.09 $tap_end 0.39
+        paint_box psc [expr {$tap_start + 0.07}] 0.16 [expr {$tap_end - 0.07}] 0.32
+    }
+    paint_box metal1 0 [expr {$height - 0.58}] $width $height
+    paint_box nsd 0.3 [expr {$height - 0.55}] [expr {$width - 0.3}] \
+        [expr {$height - 0.25}]
+    paint_box nsc 0.37 [expr {$height - 0.48}] [expr {$width - 0.37}] \
+        [expr {$height - 0.32}]
+    put_label vss metal1 [expr {$width / 2.0}] 0.24 1
+    put_label vdd metal1 [expr {$width / 2.0}] [expr {$height - 0.29}] 1
+
+    return [list 0 0 $width $height]
+}
+
+# ----------------------------------------------------------------------
+# Trial cells
+# ----------------------------------------------------------------------
+# Each part of the ring drawn as a cell of its own, written as CELL.gds
+# for its extraction, DRC and LVS against tests/cases.
+
+proc ring_bank {cell} {
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set banks {}
+    foreach bit {0 1 2 3 4 5 6} { lappend banks "bank\[$bit\]" }
+    return [band_bank 0 0 0 node $banks 1]
+}
 
 drc off
 snap internal
-cellname create $cell
-load $cell
-box values 0 0 0 0
 
-set banks {}
-foreach bit {0 1 2 3 4 5 6} { lappend banks "bank\[$bit\]" }
-set outline [band_bank 0 0 0 node $banks 1]
-puts "bank outline [join $outline { }] um"
+set trial_cells [list \
+    ring_bank      [list ring_bank ring_bank] \
+    ring_bankslice [list ring_bankslice ring_bankslice] \
+    ring_stage     [list ring_stage ring_stage $stage_width_p $stage_width_n] \
+    ring_stage0    [list ring_stage0 ring_stage0 $stage_width_p [expr {2 * $stage_width_n}]] \
+    ring_inv       [list ring_inv ring_inv 1.0 0.5] \
+    ring_clock     [list ring_clock ring_clock] \
+    ring_fine19    [list ring_fine ring_fine19 19 0] \
+    ring_fine18p   [list ring_fine ring_fine18p 18 1.2] \
+    ring_window    [list ring_window ring_window] \
+]
 
-select top cell
-writeall force $cell {*}[cellname list children $cell]
-gds write $cell.gds
+foreach {cell call} $trial_cells {
+    set outline [{*}$call]
+    puts "$cell outline [join $outline { }] um"
+    load $cell
+    gds write $cell.gds
+}
+writeall force

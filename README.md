@@ -426,7 +426,8 @@ with the clock PMOS slip and in all three with the thick-oxide slip.
 ## 5 Use
 
 The project needs the tools of the chip machine image: ngspice 45 with d_cosim and
-Icarus Verilog (ivlng), xschem, OpenVAF, Icarus Verilog, and the sign-off command
+Icarus Verilog (ivlng), xschem, OpenVAF, Icarus Verilog, Magic, the KLayout
+Python module (in the Python that `$PYTHON_EXE` names), and the sign-off command
 `signoff`, which judges every figure against the specification's locked limits.
 Only a run whose last line is `SIGNOFF PASS` is signed off. The IHP SG13G2 PDK
 must be under `$PDK_ROOT`. Python 3 needs NumPy, Matplotlib and pytest.
@@ -436,7 +437,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, runs the Python tests and `make layout-bank`, and then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything from source, runs the Python tests and `make layout-parts`, and then `signoff run` on every configuration in `signoff/` |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
@@ -444,10 +445,11 @@ plots, `make crossings` the block benches at the crossings of the ranges, and
 run once, outside CI), `make band-windows` the band latch window timing at slow
 and fast, `make powerup` the power-up bench of the analog core at
 fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
-runs the controller's testbench and reset test in Icarus. `make layout-bank` draws
-one band bank of the ring with the ring's Magic script into `build/layout/`,
-extracts it, runs signoff's DRC and LVS on it and checks its plates (about 10 s),
-and `make test` runs it too.
+runs the controller's testbench and reset test in Icarus. `make layout-parts` draws
+every part of the ring (band bank, bank with switches, stages, inverters, clock
+buffer, fine columns and band latch window) with the ring's Magic script into
+`build/layout/`, runs signoff's DRC and LVS on each and checks the bank's plates
+(about 25 s), and `make test` runs it too.
 
 ## 6 Files
 
@@ -459,7 +461,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written assembly of the analog core, and the ring's wire estimates for the schematic's benches |
 | `rtl/` | controller, gain table and co-simulation wrapper |
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |
-| `layout/` | Magic drawing script of the ring and its bank check |
+| `layout/` | Magic drawing script of the ring, the bank check and the layout plot |
 | `benches/` | ngspice testbenches of the blocks and of the whole loop |
 | `jiastride/` | waveform measurements and plots used by the benches |
 | `tests/` | Python tests, logic testbenches, bench inputs (`tests/cases/`), planted faults (`tests/faults/`) |

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The ring's Magic drawing script (layout/ring.tcl) now draws one band bank, the seven cap_cmim CB0 to CB6 of one node, as the trial cell ring_bank. The switches, latches and stages are not drawn yet. The bank is drawn by the proc band_bank, which takes the bank's lower-left corner, a tag for the instance names, the node's net and the seven bank nets, so the whole ring can call it once a node. The stage widths are parameters of the script (6.4 um PMOS and 3.2 um NMOS, as stages 1 to 6 of the schematic), and they are not used until a stage is drawn.
+The ring's Magic drawing script (layout/ring.tcl) draws the band bank of one node, the seven cap_cmim CB0 to CB6, by the proc band_bank, and writes it as the trial cell ring_bank. The proc takes the bank's lower-left corner, a tag for the instance names, the node's net and the seven bank nets, so the whole ring can call it once a node. The switches, the latches, the stages and the fine columns are drawn by the procs of the other parts (design note on the drawing of the ring's parts).
 
 The plates stand in four columns as the floorplan places them (Ring: floorplan, wire estimate and top-rate margin, section 2): bit 6 alone, bit 5, bits 4 and 3 stacked, and bits 2, 1 and 0 stacked and centred in their column. Every bottom plate (Metal5) encloses its MIM by 0.6 um, and neighbouring columns are 0.24 um apart (M5.e, a plate wider than 0.39 um with a parallel run above 1 um). The bank node of each bit is its own bottom plate. The ring node is strapped on TopMetal1 (1.64 um) by one run across the four columns and one run down each stacked column, over the plates' contacts.
 
@@ -31,7 +31,7 @@ The trial cell's ports are labelled in the top cell, as listed in Table 2.
 
 ## 3 Use
 
-`make layout-bank` runs the script in Magic with the kit's magicrc inside build/layout/, which receives ring_bank.gds and the .mag files. It then runs `signoff extract tests/cases/ring_bank.toml ring_bank`, `signoff run tests/cases/ring_bank.toml --only drc,lvs -j 2` and the bank check (layout/bank_check.py with the Python that has the klayout module). The bank check prints the extracted sizes beside those of the hand-written schematic (tests/cases/ring_bank.spice, the schematic's seven sizes) and counts the Vmim and TopVia1 cuts over every MIM from the GDS. Each plate is matched by size to a capacitor of the schematic, smallest first, and both sides and the area must agree within 1 %. The check fails on any of the cases below, and a file it cannot read fails with the reason.
+The bank is drawn, extracted and checked as the trial cell ring_bank of `make layout-parts`, beside the other parts of the ring (design note on the drawing of the ring's parts). The target extracts it with `signoff extract tests/cases/ring_parts.toml ring_bank`, runs signoff's DRC and LVS on it and runs the bank check (layout/bank_check.py with the Python that has the klayout module). The bank check prints the extracted sizes beside those of the hand-written schematic (tests/cases/ring_bank.spice, the schematic's seven sizes) and counts the Vmim and TopVia1 cuts over every MIM from the GDS. Each plate is matched by size to a capacitor of the schematic, smallest first, and both sides and the area must agree within 1 %. The check fails on any of the cases below, and a file it cannot read fails with the reason.
 
 - an area or side error above 1 %, in the extracted netlist or on a plate (exactly 1 % passes)
 - a plate whose size is not in the schematic, or a plate that is not a rectangle
@@ -39,13 +39,11 @@ The trial cell's ports are labelled in the top cell, as listed in Table 2.
 - a plate without a Vmim cut, or a cut less than 0.36 um inside the MIM
 - a missing file, a netlist or GDS without cap_cmim or MIM, or a cap_cmim line that cannot be parsed (m other than 1 included)
 
-The tests in tests/test_bank_check.py write small decks and a GDS with known answers. `make test` runs `make layout-bank` after the Python tests and before `signoff run`, so the bank is drawn and checked in CI, and CI stops when magic or the klayout module is missing.
-
-The trial configuration (tests/cases/ring_bank.toml) is of kind analog with ring_bank as its one cell and no spec row. A plain `signoff run` on it stops with an error on spec ("the configuration has no [[spec]] row") and exits 1, so DRC and LVS are run with `--only drc,lvs`. `--only drawn` runs pex as well. The configuration stays out of signoff/, which CI runs whole.
+The tests in tests/test_bank_check.py write small decks and a GDS with known answers.
 
 ## 4 Results
 
-All figures below are from one `make layout-bank` run and the timed reruns of its steps on the same tree. The extracted sizes are given in Table 3.
+All figures below are from one run of the bank's own target of that time (make layout-bank, with the trial configuration tests/cases/ring_bank.toml, since merged into `make layout-parts`) and the timed reruns of its steps on the same tree. The extracted sizes are given in Table 3.
 
 | Bit | Schematic (um) | Extracted (um) | Area error |
 |---|---|---|---|
@@ -92,5 +90,4 @@ The DRC ran the kit's main deck and its maximal deck, and MIM.e and MIM.h report
 ## 6 Open points
 
 - The bank needs 33.265 x 12.525 um, against the 33 x 12.5 um of the floorplan. Bit 6's bottom plate is 12.525 um (11.325 um and two 0.6 um rims), and the three Metal5 gaps of 0.24 um do not fit in the 0.455 um that the four plates leave in 33 um. The bank was not resized.
-- The switches, latches and their via stacks up to the bottom plates are not drawn, and the stage widths are not used yet.
 - The MIM.d rule of the kit's deck checks TopVia1 (125/0) only, so the enclosure of the Vmim cuts is checked by the bank check alone.
