@@ -17,7 +17,7 @@ export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout-parts clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout layout-parts clean
 
 all: lock
 
@@ -110,25 +110,31 @@ logic: rtl
 # ----------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------
-# The drawn parts of the ring, each a trial cell of the ring's script,
-# extracted and checked. Their configuration has no spec row, so signoff
-# runs drc and lvs only. The band bank's plates are measured on the GDS.
+# The ring's script draws every part as a trial cell of its own, the seven
+# slices and the ring into build/layout. The parts' configuration has no
+# spec row, so signoff runs drc and lvs only; the ring is signed off by
+# signoff/ring.toml. The band bank's plates are measured on the GDS.
 PARTS := ring_bank ring_bankslice ring_stage ring_stage0 ring_inv ring_clock \
          ring_fine19 ring_fine18p ring_window
 
-layout-parts:
+layout:
 	rm -rf $(LAYOUT)
 	@mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && echo 'source ../../layout/ring.tcl; quit -noprompt' | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
-	@for cell in $(PARTS); do \
+	@for cell in $(PARTS) ring; do \
 	  grep -q "^$$cell outline" $(LAYOUT)/magic.log && test -f $(LAYOUT)/$$cell.gds || \
 	    { tail -20 $(LAYOUT)/magic.log; echo "$$cell not drawn"; exit 1; }; \
 	done
+
+layout-parts: layout
 	signoff extract tests/cases/ring_parts.toml ring_bank
 	signoff run tests/cases/ring_parts.toml --only drc,lvs -j 2
 	$(PYTHON_EXE) layout/bank_check.py $(LAYOUT)/ring_bank.gds tests/cases/ring_bank.spice \
 	  build/extracted/ring_bank.spice
+
+doc/ring_layout.png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/ring.gds $@ --width 640
 
 # ----------------------------------------------------------------------
 # Tests

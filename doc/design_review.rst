@@ -608,6 +608,8 @@ One more review read the ring cell, its floorplan, band latch, band hop and
 reference's pull notes, the assembly's loads on the ring and the kit's
 Magic and netgen set-up (no simulation) before the ring is drawn, and
 repeated the CI run on a clean clone. Its findings continue the numbering.
+Findings 54 and 55 came from the drawing of the ring's parts and of the
+whole cell, and from its first extracted runs.
 
 .. list-table::
    :header-rows: 1
@@ -713,5 +715,22 @@ repeated the CI run on a clean clone. Its findings continue the numbering.
        are widened by the script's parameters if the extracted ring misses
        630 MHz on band 0 at slow and 1.12 V.
      - Parts extracted alone (make layout-parts for DRC and LVS, scratch
-       pex runs for the loads). The extracted ring and the osc bench on it
-       are not built yet; listed in signoff/pending (ring_layout).
+       pex runs for the loads), then the drawn ring: 19.37 to 21.53 fF a
+       node (design note on the drawn ring cell, Table 4).
+   * - 55
+     - The drawn and extracted ring reads 612.4 MHz at slow and 1.14 V on
+       band 0 with no fine load, 0.70 of its bare schematic, and 590.7 MHz
+       at 1.12 V, under the 600 MHz that the clock generator's droop row
+       asks there. The stage width, a parameter of the drawing script,
+       reaches the stage cells but not the slice, whose stage pins are a
+       table of fixed positions, so widened stages left stage[0] and
+       stage[6] open in LVS.
+     - serious
+     - Not repaired. The stage procs are to hand their pin positions to
+       the slice, and the stages are then widened and the loop's gains set
+       from the measured oscillator gain, when the benches of the clock
+       generator move to the extracted ring (design note on the drawn ring
+       cell, sections 3 and 4).
+     - signoff/ring.toml in CI (ring_fast_setting met at every corner,
+       612.4 MHz at slow); ringosc at slow and 1.12 V run once. Listed in
+       signoff/pending (ring_layout).

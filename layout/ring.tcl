@@ -671,6 +671,19 @@ proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
     return $p_via
 }
 
+# Rails and ports of a stage cell; pins are name and x pairs on Metal2
+# at the gap's middle
+proc stage_finish {width height n_top p_bottom pins} {
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    stage_rails $width $height $mid
+    foreach {name x} $pins {
+        put_label $name metal2 $x $mid 1
+    }
+    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
+    put_label vss metal1 [expr {$width / 2}] 0.25 1
+    return [stage_outline $width $height]
+}
+
 # Inverter stage of the ring with its window tap. ng = 2 puts the shared
 # drain, the output, in the middle, and the two sources on the rails.
 proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
@@ -701,15 +714,8 @@ proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
     stage_gate_via $pad $n_top $p_bottom
 
     set width [grid [expr {$x + [stage_mos_width $l 2] + 0.35}]]
-    stage_rails $width $height [expr {($n_top + $p_bottom) / 2}]
-
-    set mid [expr {($n_top + $p_bottom) / 2}]
-    put_label in metal2 $pad $mid 1
-    put_label out metal2 $middle $mid 1
-    put_label tap metal2 [dict get $tap drain] $mid 1
-    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
-    put_label vss metal1 [expr {$width / 2}] 0.25 1
-    return [stage_outline $width $height]
+    return [stage_finish $width $height $n_top $p_bottom \
+        [list in $pad out $middle tap [dict get $tap drain]]]
 }
 
 # NAND stage 0 with its window tap. Column 1 holds the in devices, column 2
@@ -774,16 +780,8 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     stage_gate_via $pad_en $n_top $p_bottom
 
     set width [grid [expr {$x2 + [stage_mos_width $l 2] + 0.35}]]
-    stage_rails $width $height [expr {($n_top + $p_bottom) / 2}]
-
-    set mid [expr {($n_top + $p_bottom) / 2}]
-    put_label in metal2 $pad_in $mid 1
-    put_label en metal2 $pad_en $mid 1
-    put_label out metal2 $middle1 $mid 1
-    put_label tap metal2 [dict get $tap drain] $mid 1
-    put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
-    put_label vss metal1 [expr {$width / 2}] 0.25 1
-    return [stage_outline $width $height]
+    return [stage_finish $width $height $n_top $p_bottom \
+        [list in $pad_in en $pad_en out $middle1 tap [dict get $tap drain]]]
 }
 
 # ----------------------------------------------------------------------
@@ -1406,6 +1404,646 @@ proc ring_window {cell} {
 }
 
 # ----------------------------------------------------------------------
+# Ring slices
+# ----------------------------------------------------------------------
+# One slice a node, drawn for the left column with the spine at its right
+# edge. The right column turns the same cells by 180 degrees. From the
+# outer edge: fine column, vss and vdd trunks, band_n and en_n trunks, the
+# bank with its gate channel and window, the node drop, the lanes, the
+# close buffer and the stage.
+
+set slice_plan {
+    pitch       16.0
+    vss_x       4.3
+    vdd_x       4.85
+    trunk_x     5.4
+    bank_x      9.4
+    track_y     3.35
+    window_y    6.65
+    band_y      9.6
+    line_step   0.48
+    drop_dx     0.635
+    lane_dx     1.435
+    inv_x       52.1
+    strap_x     53.85
+    width       59.49
+    spine_gap   0.32
+    rail_top    15.07
+    clock_y     8.8
+}
+
+# Slice contents by node: stage cell, fine count and load, window, close
+# buffer size (wp wn, or none), and the lanes at the inner edge: the first
+# of the seven that take the gate channel to the partner slice, the
+# window's wclose input and the close buffer's output (- for none). Node 5
+# also holds the clock tap of ck_out.
+#   node stage        fine  load  window  close       pass  wclose  close  clock
+set slice_nodes {
+    0   ring_stage0   19    0     0       {1.0 1.4}   0     -       14     0
+    1   ring_stage    18    1.2   1       {1.0 1.4}   -     14      15     0
+    2   ring_stage    18    0.6   1       {}          0     15      -      0
+    3   ring_stage    18    0.6   0       {0.6 0.4}   0     -       14     0
+    4   ring_stage    18    0.3   0       {1.0 1.4}   0     -       14     0
+    5   ring_stage    18    0.15  1       {}          7     14      -      1
+    6   ring_stage    18    0     1       {}          0     15      -      0
+}
+
+# Switch gate ports of the bank and gate outputs of the window, bits 0 to 6,
+# in um from their cells' left edges
+set slice_gate_x   {31.35 32.45 29.985 23.8 27.9 17.365 6.26}
+set slice_bgate_x  {3.64 7.33 11.02 14.71 18.40 22.09 26.29}
+set slice_band_x   {0.46 4.15 7.84 11.53 15.22 18.91 23.11}
+
+# Window ports on its right edge, heights in the window
+set window_ports {en_n 1.00 tap 1.45 wclose 1.90}
+set window_width 31.34
+set bank_width   33.265
+
+# Stage ports, relative to the stage cell, by cell: in, out low (hop),
+# out high (bank), en; and the cell's height offset in the slice, which
+# puts every tap at the window's tap height
+set stage_ports {
+    ring_stage  {in {2.69 2.80} out {2.14 1.78} drop {2.14 3.87} tap {0.50 2.825} y 5.275 w 3.17}
+    ring_stage0 {in {2.69 4.40} out {2.14 3.38} drop {2.14 5.47} tap {0.50 4.425} y 3.675 w 4.87
+                 en {4.39 4.40}}
+}
+
+proc slice_value {key} {
+    global slice_plan
+    return [dict get $slice_plan $key]
+}
+
+# One via tile of via1 to via4, 0.2 um, centred at x, y
+proc slice_cut {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal pad of the least area, upright (v) or lying (h)
+proc slice_pad {layer x y {shape v}} {
+    if {$shape eq "v"} {
+        paint_box $layer [expr {$x - 0.14}] [expr {$y - 0.26}] [expr {$x + 0.14}] [expr {$y + 0.26}]
+    } else {
+        paint_box $layer [expr {$x - 0.26}] [expr {$y - 0.14}] [expr {$x + 0.26}] [expr {$y + 0.14}]
+    }
+}
+
+# Via stack from metal(low) to metal(high), 2 to 4, with pads on the
+# metals in between and on both ends
+proc slice_stack {x y low high {shape v}} {
+    for {set m $low} {$m <= $high} {incr m} {
+        slice_pad metal$m $x $y $shape
+        if {$m < $high} { slice_cut via$m $x $y }
+    }
+}
+
+# Metal4 down to TopMetal1: Via4, a Metal5 landing and one TopVia1
+proc slice_topvia {x y} {
+    slice_pad metal4 $x $y v
+    slice_cut via4 $x $y
+    paint_box metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    paint_box metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+# Horizontal and vertical wires of width w centred on a line
+proc slice_hwire {layer x0 x1 y {w 0.24}} {
+    paint_box $layer [expr {min($x0, $x1)}] [expr {$y - $w / 2}] [expr {max($x0, $x1)}] [expr {$y + $w / 2}]
+}
+
+proc slice_vwire {layer x y0 y1 {w 0.24}} {
+    paint_box $layer [expr {$x - $w / 2}] [expr {min($y0, $y1)}] [expr {$x + $w / 2}] [expr {max($y0, $y1)}]
+}
+
+proc slice_place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    select clear
+}
+
+proc slice_lane {k} {
+    set bank_right [expr {[slice_value bank_x] + $::bank_width}]
+    return [expr {$bank_right + [slice_value lane_dx] + 0.5 * $k}]
+}
+
+proc slice_trunk {k} {
+    return [expr {[slice_value trunk_x] + 0.5 * $k}]
+}
+
+# Part cells of the slices and the drivers, drawn once a session
+proc slice_parts {} {
+    global slice_nodes
+    foreach {node stage count load window close pass - - -} $slice_nodes {
+        ring_fine ring_fine_$node $count $load 3
+        if {[llength $close]} {
+            ring_inv ring_close_$node {*}$close
+        }
+    }
+    ring_inv ring_driver_en 1.2 0.6
+    ring_inv ring_driver_band 1.0 0.5
+}
+
+# Slice of one node. The gate channel, the window's wclose input and the
+# close buffer's output end on Metal4 pads in the lanes that slice_nodes
+# gives, where the ring's lane wires land. Returns the outline.
+proc ring_slice {cell node} {
+    global slice_nodes slice_gate_x slice_bgate_x slice_band_x window_ports \
+        window_width bank_width stage_ports
+    foreach {n stage count load window close pass wclose_lane close_lane clock} \
+            $slice_nodes {
+        if {$n == $node} break
+    }
+
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+
+    set pitch    [slice_value pitch]
+    set width    [slice_value width]
+    set bank_x   [slice_value bank_x]
+    set window_y [slice_value window_y]
+    set bank_right [expr {$bank_x + $bank_width}]
+    set ports    [dict get $stage_ports $stage]
+    set stage_w  [dict get $ports w]
+    set stage_y  [dict get $ports y]
+    set stage_x  [expr {$width - [slice_value spine_gap] - $stage_w}]
+
+    # Parts
+    slice_place ring_fine_$node 0 0
+    slice_place ring_bankslice $bank_x 0
+    if {$window} { slice_place ring_window $bank_x $window_y }
+    slice_place $stage $stage_x $stage_y
+    set inv_x [slice_value inv_x]
+    if {[llength $close]} { slice_place ring_close_$node $inv_x 0 }
+
+    # Gate channel between the switch strip and the window
+    foreach bit {0 1 2 3 4 5 6} {
+        set y  [expr {[slice_value track_y] + $bit * [slice_value line_step]}]
+        set xg [expr {$bank_x + [lindex $slice_gate_x $bit]}]
+        set xb [expr {$bank_x + [lindex $slice_bgate_x $bit]}]
+        set ends [list $xg]
+        slice_vwire metal2 $xg 2.9 [expr {$y + 0.15}] 0.2
+        slice_cut via2 $xg $y
+        if {$window} {
+            slice_vwire metal2 $xb [expr {$y - 0.15}] [expr {$window_y + 0.5}] 0.2
+            slice_cut via2 $xb $y
+            lappend ends $xb
+        }
+        if {$pass ne "-"} {
+            set lane [slice_lane [expr {$pass + $bit}]]
+            slice_cut via3 $lane $y
+            slice_pad metal4 $lane $y v
+            put_label "g\[$bit\]" metal4 $lane $y 1
+            lappend ends $lane
+        }
+        set ends [lsort -real $ends]
+        slice_hwire metal3 [expr {[lindex $ends 0] - 0.15}] [expr {[lindex $ends end] + 0.15}] $y
+    }
+
+    # band_n and en_n from their trunks into the window
+    if {$window} {
+        foreach bit {0 1 2 3 4 5 6 7} {
+            set y [expr {[slice_value band_y] + $bit * [slice_value line_step]}]
+            set xt [slice_trunk $bit]
+            slice_vwire metal2 $xt [expr {$y - 0.38}] [expr {$y + 0.38}] 0.2
+            slice_cut via2 $xt $y
+            slice_pad metal3 $xt $y v
+            slice_cut via3 $xt $y
+            if {$bit < 7} {
+                set xw [expr {$bank_x + [lindex $slice_band_x $bit]}]
+                put_label "band_n\[$bit\]" metal2 $xt $y 1
+            } else {
+                set xw [expr {$bank_right - 1.365}]
+                put_label en_n metal2 $xt $y 1
+            }
+            slice_hwire metal4 [expr {$xt - 0.15}] [expr {$xw + 0.15}] $y
+            slice_cut via3 $xw $y
+        }
+
+        # en_n down beside the window to its port
+        set xe [expr {$bank_right - 1.365}]
+        set ye [expr {$window_y + [dict get $window_ports en_n]}]
+        set yb [expr {[slice_value band_y] + 7 * [slice_value line_step]}]
+        slice_vwire metal3 $xe [expr {$ye - 0.15}] [expr {$yb + 0.15}]
+        slice_cut via2 $xe $ye
+        slice_hwire metal2 [expr {$bank_x + $window_width - 0.15}] [expr {$xe + 0.15}] $ye 0.2
+
+        # wclose in from its lane
+        set yw [expr {$window_y + [dict get $window_ports wclose]}]
+        set lane [slice_lane $wclose_lane]
+        slice_hwire metal2 [expr {$bank_x + $window_width - 0.15}] [expr {$lane + 0.15}] $yw 0.2
+        slice_cut via2 $lane $yw
+        slice_pad metal3 $lane $yw h
+        slice_cut via3 $lane $yw
+        slice_pad metal4 $lane $yw v
+        put_label wclose metal4 $lane $yw 1
+    }
+
+    # Tap to the window and the close buffer
+    lassign [dict get $ports tap] tap_x tap_y
+    set tap_x [expr {$stage_x + $tap_x}]
+    set tap_y [expr {$stage_y + $tap_y}]
+    set x0 [expr {$window ? $bank_x + $window_width - 0.15 : $tap_x - 0.1}]
+    if {[llength $close]} { set x0 [expr {min($x0, $inv_x + 1.055 - 0.1)}] }
+    slice_hwire metal2 $x0 [expr {$tap_x + 0.1}] $tap_y 0.2
+    if {[llength $close]} {
+        set xa [expr {$inv_x + 1.055}]
+        slice_vwire metal2 $xa 2.35 [expr {$tap_y + 0.1}] 0.2
+        set xy [expr {$inv_x + 0.5}]
+        set lane [slice_lane $close_lane]
+        slice_cut via2 $xy 2.5
+        slice_hwire metal3 [expr {$lane - 0.15}] [expr {$xy + 0.15}] 2.5
+        slice_cut via3 $lane 2.5
+        slice_pad metal4 $lane 2.5 v
+        put_label close metal4 $lane 2.5 1
+    }
+
+    # Clock tap on the node, above the tap lines and under the node's run
+    # to the bank, so its branch is 2.4 um long. Its vdd rail meets the
+    # slice's top rail.
+    if {$clock} {
+        set clock_y [slice_value clock_y]
+        slice_place ring_clock $inv_x $clock_y
+        set xc [expr {$inv_x + 0.555}]
+        set yc [expr {$clock_y + 2.725}]
+        lassign [dict get $ports drop] - dy
+        slice_cut via2 $xc $yc
+        slice_vwire metal3 $xc [expr {$stage_y + $dy - 0.1}] [expr {$yc + 0.15}]
+        set xk [expr {$inv_x + 2.52}]
+        paint_box metal2 [expr {$xk - 0.1}] [expr {$yc - 0.1}] [expr {$xk + 0.1}] [expr {$yc + 0.1}]
+        put_label ck metal2 $xk $yc 1
+        paint_box metal1 [expr {$inv_x + 1.2}] 0 [expr {$inv_x + 1.6}] [expr {$clock_y + 0.3}]
+    }
+
+    # Node: stage to the bank's strap, strap to the fine column
+    set xd [expr {$bank_right + [slice_value drop_dx]}]
+    lassign [dict get $ports drop] dx dy
+    set xo [expr {$stage_x + $dx}]
+    set yo [expr {$stage_y + $dy}]
+    slice_cut via2 $xo $yo
+    slice_hwire metal3 [expr {$xd - 0.15}] [expr {$xo + 0.15}] $yo 0.2
+    slice_cut via3 $xd $yo
+    slice_vwire metal4 $xd 3.82 [expr {$yo + 0.15}]
+    slice_topvia $xd 3.97
+    paint_box metal6 [expr {$bank_right - 1.7}] 3.15 [expr {$xd + 0.82}] 4.79
+    put_label node metal4 $xd 6.0 1
+
+    # The strap drops just outside bit 6's plate and runs on to the fine
+    # column on 0.2 um Metal4, 0.2 fF lighter than TopMetal1 there
+    set xf [expr {$bank_x - 0.6}]
+    slice_topvia $xf 3.97
+    paint_box metal6 [expr {$xf - 0.82}] 3.15 [expr {$bank_x + 1.2}] 4.79
+    slice_hwire metal4 1.64 [expr {$xf + 0.15}] 3.97 0.2
+    slice_vwire metal4 1.74 3.87 4.75 0.2
+    slice_cut via3 1.74 4.6
+
+    # Hop pads: stage input and the output toward the next stage
+    foreach pin {in out en} {
+        if {![dict exists $ports $pin]} continue
+        lassign [dict get $ports $pin] px py
+        set px [expr {$stage_x + $px}]
+        set py [expr {$stage_y + $py}]
+        slice_stack $px $py 2 4
+        put_label [expr {$pin eq "out" ? "node" : $pin}] metal4 $px $py 1
+    }
+
+    # vss: bottom rail, window rail, stage rail, trunk
+    set right [expr {$width - [slice_value spine_gap]}]
+    paint_box metal1 0 0 $right 0.46
+    paint_box metal1 [expr {$stage_x + 2.6}] 0 [expr {$stage_x + 3.0}] [expr {$stage_y + 0.5}]
+    if {$window} {
+        paint_box metal1 [expr {$bank_x + 0.3}] 0.3 [expr {$bank_x + 0.7}] [expr {$window_y + 0.3}]
+    }
+    set xs [slice_value vss_x]
+    slice_vwire metal2 $xs 0 $pitch 0.3
+    slice_cut via1 $xs 0.23
+    put_label vss metal2 $xs 1.0 1
+
+    # vdd: top rail, stage rail, close buffer rail, trunk
+    set y0 [slice_value rail_top]
+    set y1 [expr {$window_y + 9.0}]
+    set xv [slice_value vdd_x]
+    paint_box metal1 [expr {$xv - 0.2}] $y0 $right $y1
+    paint_box metal1 [expr {$stage_x + 2.6}] [expr {$stage_y + 7.0}] \
+        [expr {$stage_x + 3.0}] $y1
+    if {[llength $close]} {
+        set xs [slice_value strap_x]
+        paint_box metal1 [expr {$inv_x + 1.2}] 4.5 [expr {$xs + 0.25}] 5.0
+        paint_box metal1 $xs 4.5 [expr {$xs + 0.25}] $y1
+    }
+    slice_vwire metal2 $xv 0 $pitch 0.3
+    slice_cut via1 $xv [expr {($y0 + $y1) / 2}]
+    put_label vdd metal2 $xv 1.0 1
+
+    # Fine ports to the slice edge
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {0.575 * ($k + 1)}]
+        paint_box metal2 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
+        put_label "f\[$k\]" metal2 0.1 $y 1
+    }
+    if {$load > 0} {
+        paint_box metal2 0 10.825 0.2 11.025
+        put_label load metal2 0.1 10.925 1
+    }
+
+    property FIXED_BBOX "0 0 [grid $width]um [grid $pitch]um"
+    return [list 0 0 [grid $width] [grid $pitch]]
+}
+
+# ----------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------
+# Left column: slices 0 to 3 from the top. Right column: slices 6, 5 and 4
+# from the top, turned by 180 degrees and half a pitch lower, so every
+# hop inside a column runs the same way from its stage. The strip along
+# the bottom carries window 5's gate bus and wclose[2] across the spine,
+# the right column's top corner holds the band_n and en_n drivers with
+# their bus, and its bottom corner the clock tap of ck_loop.
+
+set ring_plan {
+    floor       4.5
+    cross_y     0.6
+    hop_jog     1.0
+    hop_top     10.47
+    cross_jog   2.37
+    driver_dx   9.5
+    bus_y       11.5
+    top_cross   {10.0 10.5}
+    enable_y    15.8
+}
+
+proc ring_value {key} {
+    global ring_plan
+    return [dict get $ring_plan $key]
+}
+
+# Slice-local point to ring coordinates. Nodes 0 to 3 stand in the left
+# column, nodes 4 to 6 in the right one.
+proc ring_at {node x y} {
+    set width [slice_value width]
+    set pitch [slice_value pitch]
+    set floor [ring_value floor]
+    if {$node <= 3} {
+        return [list $x [expr {$floor + (3 - $node) * $pitch + $y}]]
+    }
+    return [list [expr {2 * $width - $x}] \
+        [expr {$floor + ($node - 2.5) * $pitch - $y}]]
+}
+
+proc ring_slice_origin {node} {
+    set width [slice_value width]
+    set pitch [slice_value pitch]
+    set floor [ring_value floor]
+    if {$node <= 3} {
+        return [list 0 [expr {$floor + (3 - $node) * $pitch}] ""]
+    }
+    return [list [expr {2 * $width}] [expr {$floor + ($node - 2.5) * $pitch}] 180]
+}
+
+# Stage pin of a node in slice coordinates: in, out (hop pad) or en
+proc ring_stage_pin {node pin} {
+    global stage_ports
+    set stage [expr {$node == 0 ? "ring_stage0" : "ring_stage"}]
+    set ports [dict get $stage_ports $stage]
+    set x [expr {[slice_value width] - [slice_value spine_gap] - [dict get $ports w]}]
+    lassign [dict get $ports $pin] px py
+    return [list [expr {$x + $px}] [expr {[dict get $ports y] + $py}]]
+}
+
+proc ring_stage_at {node pin} {
+    return [ring_at $node {*}[ring_stage_pin $node $pin]]
+}
+
+# Wire through a list of points, turning at each, with 0.15 um past every
+# end and corner for the via endcaps
+proc ring_path {layer points} {
+    set n [expr {[llength $points] / 2}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
+        if {$x0 == $x1} {
+            slice_vwire $layer $x0 [expr {min($y0, $y1) - 0.15}] [expr {max($y0, $y1) + 0.15}]
+        } else {
+            slice_hwire $layer [expr {min($x0, $x1) - 0.15}] [expr {max($x0, $x1) + 0.15}] $y0
+        }
+    }
+}
+
+proc ring_port {name layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    put_label $name $layer $x $y 1
+}
+
+# The whole ring. Returns the outline.
+proc ring_cell {cell} {
+    global slice_nodes slice_plan
+
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+
+    set width [slice_value width]
+    set pitch [slice_value pitch]
+    set floor [ring_value floor]
+    set top   [expr {$floor + 4 * $pitch}]
+    set right [expr {2 * $width}]
+    set spine $width
+
+    # Slices
+    foreach node {0 1 2 3 4 5 6} {
+        lassign [ring_slice_origin $node] x y orient
+        slice_place ring_slice$node $x $y $orient
+    }
+
+    # Hops inside the columns, each with one jog 1 um past the slice edge
+    foreach {from to} {0 1 1 2 2 3 4 5 5 6} {
+        lassign [ring_stage_at $from out] x0 y0
+        lassign [ring_stage_at $to in] x1 y1
+        lassign [ring_at $from 0 [ring_value hop_jog]] - yj
+        ring_path metal4 [list $x0 $y0 $x0 $yj $x1 $yj $x1 $y1]
+    }
+
+    # The two hops across the spine are drawn as long as the others. Hop 3
+    # to 4 crosses the hop into stage 3 on Metal3, and climbs beside the
+    # stage, clear of that hop, which coupled nodes 2 and 3 by 1.4 fF when
+    # the two ran 0.31 um apart. Hop 6 to 0 turns above stage 0's en pad.
+    lassign [ring_stage_at 3 out] x0 y0
+    lassign [ring_stage_at 4 in] x1 y1
+    set xj [expr {$x0 - [ring_value cross_jog]}]
+    ring_path metal4 [list $x0 $y0 $xj $y0 $xj $y1]
+    slice_cut via3 $xj $y1
+    ring_path metal3 [list $xj $y1 $x1 $y1]
+
+    lassign [ring_stage_at 6 out] x0 y0
+    lassign [ring_stage_at 0 in] x1 y1
+    lassign [ring_at 0 0 [ring_value hop_top]] - yj
+    ring_path metal4 [list $x0 $y0 $x0 $yj $x1 $yj $x1 $y1]
+
+    # Clock tap of ck_loop on node 3, in the bottom corner
+    set clock_x [expr {$spine + 0.4}]
+    slice_place ring_clock $clock_x $floor
+    lassign [ring_stage_at 3 out] x0 y0
+    set yc [expr {$floor + 2.725}]
+    set xc [expr {$clock_x + 0.555}]
+    ring_path metal4 [list $x0 $y0 $x0 $yc]
+    slice_cut via3 $x0 $yc
+    ring_path metal3 [list $x0 $yc $xc $yc]
+    slice_cut via2 $xc $yc
+    paint_box metal1 [expr {$spine - 0.5}] $floor [expr {$clock_x + 0.5}] [expr {$floor + 0.46}]
+    paint_box metal1 [expr {$clock_x + 1.2}] [expr {$floor + 6.0}] \
+        [expr {$clock_x + 1.6}] [expr {$floor + 0.5 * $pitch + 0.6}]
+
+    # Gate buses: window 2 to slice 0, window 6 to slice 4
+    foreach bit {0 1 2 3 4 5 6} {
+        set lane [slice_lane $bit]
+        set y [expr {[slice_value track_y] + $bit * [slice_value line_step]}]
+        foreach {a b} {2 0 6 4} {
+            lassign [ring_at $a $lane $y] x0 y0
+            lassign [ring_at $b $lane $y] x1 y1
+            ring_path metal4 [list $x0 $y0 $x1 $y1]
+        }
+    }
+
+    # Window 5's gate bus to slice 3 and wclose[2] to window 2, through
+    # the bottom strip
+    set crossings {}
+    foreach bit {0 1 2 3 4 5 6} {
+        set y [expr {[slice_value track_y] + $bit * [slice_value line_step]}]
+        lappend crossings [list 3 $bit $y 5 [expr {7 + $bit}] $y]
+    }
+    lappend crossings [list 2 15 [expr {[slice_value window_y] + 1.9}] 4 14 2.5]
+    set i 0
+    foreach crossing $crossings {
+        lassign $crossing na la ya nb lb yb
+        set yc [expr {[ring_value cross_y] + $i * [slice_value line_step]}]
+        lassign [ring_at $na [slice_lane $la] $ya] x0 y0
+        lassign [ring_at $nb [slice_lane $lb] $yb] x1 y1
+        ring_path metal4 [list $x0 $y0 $x0 $yc]
+        ring_path metal4 [list $x1 $y1 $x1 $yc]
+        slice_cut via3 $x0 $yc
+        slice_cut via3 $x1 $yc
+        ring_path metal3 [list $x0 $yc $x1 $yc]
+        incr i
+    }
+
+    # wclose[1] up the left lanes
+    lassign [ring_at 3 [slice_lane 14] 2.5] x0 y0
+    lassign [ring_at 1 [slice_lane 14] [expr {[slice_value window_y] + 1.9}]] x1 y1
+    ring_path metal4 [list $x0 $y0 $x1 $y1]
+
+    # wclose[5] and wclose[6] across the top of slice 0
+    foreach {na la ya nb lb yb yt} [list \
+            0 14 2.5 5 14 [expr {[slice_value window_y] + 1.9}] [lindex [ring_value top_cross] 0] \
+            1 15 2.5 6 15 [expr {[slice_value window_y] + 1.9}] [lindex [ring_value top_cross] 1]] {
+        lassign [ring_at $na [slice_lane $la] $ya] x0 y0
+        lassign [ring_at $nb [slice_lane $lb] $yb] x1 y1
+        lassign [ring_at 0 0 $yt] - yc
+        ring_path metal4 [list $x0 $y0 $x0 $yc]
+        ring_path metal4 [list $x1 $y1 $x1 $yc]
+        slice_cut via3 $x0 $yc
+        slice_cut via3 $x1 $yc
+        ring_path metal3 [list $x0 $yc $x1 $yc]
+    }
+
+    # Drivers of en_n and band_n[0..6] in the top corner, each with its
+    # line of the bus to the trunks of both columns. The row stands 0.1 um
+    # above slice 6, whose bank ties would sit 0.18 um from the row's ties,
+    # and its vss rail is bridged down to the slice's.
+    set driver_y [expr {$floor + 3.5 * $pitch + 0.1}]
+    set x [expr {$spine + [ring_value driver_dx]}]
+    set drivers [list ring_driver_en 7]
+    foreach bit {0 1 2 3 4 5 6} { lappend drivers ring_driver_band $bit }
+    set k 0
+    set bus_y0 [lindex [ring_at 0 0 [ring_value bus_y]] 1]
+    set driver_inputs {}
+    foreach {driver line} $drivers {
+        set xk [expr {$x + 1.51 * $k}]
+        slice_place $driver $xk $driver_y
+        set ya [expr {$driver_y + 2.5}]
+        set yl [expr {$bus_y0 + $line * [slice_value line_step]}]
+        slice_cut via2 [expr {$xk + 0.5}] $ya
+        ring_path metal3 [list [expr {$xk + 0.5}] $ya [expr {$xk + 0.5}] $yl]
+        slice_cut via3 [expr {$xk + 0.5}] $yl
+        slice_cut via2 [expr {$xk + 1.055}] $ya
+        lappend driver_inputs [expr {$xk + 1.055}] $ya
+        incr k
+    }
+    set row_end [expr {$x + 1.51 * $k}]
+    paint_box metal1 $x [expr {$driver_y - 0.2}] $row_end [expr {$driver_y + 0.2}]
+    paint_box metal1 $x [expr {$driver_y + 4.8}] $row_end [expr {$top - 0.35}]
+
+    foreach line {0 1 2 3 4 5 6 7} {
+        set y [expr {$bus_y0 + $line * [slice_value line_step]}]
+        set xl [slice_trunk $line]
+        set xr [expr {$right - $xl}]
+        ring_path metal4 [list $xl $y $xr $y]
+        foreach xt [list $xl $xr] {
+            slice_cut via3 $xt $y
+            slice_pad metal3 $xt $y v
+            slice_cut via2 $xt $y
+        }
+        # Trunks down to the windows of slices 2 and 5
+        set yt [expr {[slice_value band_y] + $line * [slice_value line_step]}]
+        lassign [ring_at 2 $xl $yt] - y2
+        lassign [ring_at 5 $xl $yt] - y5
+        slice_vwire metal2 $xl $y2 [expr {$y + 0.38}] 0.2
+        slice_vwire metal2 $xr $y5 [expr {$y + 0.38}] 0.2
+    }
+
+    # en to stage 0 and the en_n driver, band[b] to the drivers
+    lassign [ring_stage_at 0 en] xe ye
+    slice_vwire metal2 $xe $ye $top 0.2
+    set yn [expr {$floor + [ring_value enable_y] + 3 * $pitch}]
+    lassign [lrange $driver_inputs 0 1] xa ya
+    slice_cut via2 $xe $yn
+    ring_path metal3 [list $xe $yn $xa $yn $xa $ya]
+
+    # Power: vss along the bottom, vdd along the top
+    set vss_x [slice_value vss_x]
+    set vdd_x [slice_value vdd_x]
+    paint_box metal1 [expr {$vss_x - 0.3}] 0 [expr {$right - $vss_x + 0.3}] 0.4
+    foreach xv [list $vss_x [expr {$right - $vss_x}]] {
+        slice_vwire metal2 $xv 0 [expr {$floor + 1.0 + ($xv > $spine ? 0.5 * $pitch : 0)}] 0.3
+        slice_cut via1 $xv 0.2
+    }
+    set y0 [expr {$top - $pitch + [slice_value rail_top]}]
+    set y1 [expr {$top - $pitch + [slice_value window_y] + 9.0}]
+    paint_box metal1 [expr {$spine - 0.5}] $y0 [expr {$right - $vdd_x + 0.2}] $y1
+    set xv [expr {$right - $vdd_x}]
+    slice_vwire metal2 $xv [expr {$floor + 3.5 * $pitch - 0.5}] $y1 0.3
+    slice_cut via1 $xv [expr {($y0 + $y1) / 2}]
+
+    # Ports, in the order of the schematic
+    ring_port vdd metal1 [expr {$spine + 1.0}] [expr {($y0 + $y1) / 2}]
+    ring_port vss metal1 [expr {$spine}] 0.2
+    ring_port en metal2 $xe [expr {$top - 0.1}]
+    foreach bit {6 5 4 3 2 1 0} {
+        lassign [lrange $driver_inputs [expr {2 * ($bit + 1)}] [expr {2 * ($bit + 1) + 1}]] xa ya
+        ring_path metal3 [list $xa $ya $xa $top]
+        ring_port "band\[$bit\]" metal3 $xa [expr {$top - 0.1}]
+    }
+    for {set i 126} {$i >= 0} {incr i -1} {
+        set node [expr {$i % 7}]
+        set k [expr {$i / 7}]
+        lassign [ring_at $node 0.1 [expr {0.575 * ($k + 1)}]] xf yf
+        ring_port "fine_n\[$i\]" metal2 $xf $yf
+    }
+    foreach {name node} {prop_n\[3\] 1 prop_n\[2\] 2 prop_n\[1\] 4 prop_n\[0\] 5 dith_n 3} {
+        lassign [ring_at $node 0.1 10.925] xf yf
+        ring_port $name metal2 $xf $yf
+    }
+    ring_port ck_loop metal2 [expr {$clock_x + 2.52}] [expr {$floor + 2.725}]
+    lassign [ring_at 5 [expr {[slice_value inv_x] + 2.52}] \
+        [expr {[slice_value clock_y] + 2.725}]] xk yk
+    ring_port ck_out metal2 $xk $yk
+
+    property FIXED_BBOX "0 0 [grid $right]um [grid $top]um"
+    return [list 0 0 [grid $right] [grid $top]]
+}
+
+# ----------------------------------------------------------------------
 # Trial cells
 # ----------------------------------------------------------------------
 # Each part of the ring drawn as a cell of its own, written as CELL.gds
@@ -1441,4 +2079,17 @@ foreach {cell call} $trial_cells {
     load $cell
     gds write $cell.gds
 }
+
+# Ring slices and the ring
+slice_parts
+foreach {node - - - - - - - - -} $slice_nodes {
+    set outline [ring_slice ring_slice$node $node]
+    puts "ring_slice$node outline [join $outline { }] um"
+    load ring_slice$node
+    gds write ring_slice$node.gds
+}
+set outline [ring_cell ring]
+puts "ring outline [join $outline { }] um"
+load ring
+gds write ring.gds
 writeall force

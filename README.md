@@ -139,6 +139,23 @@ larger phase errors are left to the acquisition gears. The plot
 were made on an earlier version of the ring cell and have not been made again
 for the cell chosen for the drawing.
 
+The ring is drawn by its Magic script (`make layout`, design note on the drawn
+ring cell) and signed off alone by `signoff/ring.toml`: DRC and LVS clean,
+118.98 by 68.50 um (8,168 um²), with the layout fault of a missing via between
+bit 4's switch and its plate caught by LVS. Table 3 gives its row from the
+`signoff run signoff/ring.toml -j 3` on the slower machine (section 4), on the
+extracted layout. The benches of Table 2 still simulate the schematic with the
+wire estimates, and on the extracted ring row reach_high_droop is expected to
+miss (listed in `signoff/pending`, ring_layout).
+
+| Figure (row) | typ | slow | fast | Bench | Source |
+|---|---|---|---|---|---|
+| Band 0, no fine load, at 1.14 V (ring_fast_setting) | 796.0 MHz | 612.4 MHz | 1017.4 MHz | ringosc | extracted layout |
+| The same at 1.12 V (one run) | | 590.7 MHz | | ringosc | extracted layout |
+| Node load, least and most of the seven | 19.37 to 21.53 fF | | | pex | extracted layout |
+
+![Drawn ring](doc/ring_layout.png)
+
 The model bench measures every block at the corner. It fits the Verilog-A ring
 to the ring cell's own runs, takes the divider's and sa_flop's delays from a
 short transistor run of those cells, and runs the loop with the controller in
@@ -159,7 +176,7 @@ the drooped code took 1.8 to 2.2 us on the same fits. The ring model places
 its own time points, finely only at the ring's and the reference's edges
 (design note on the model's run time).
 
-A 60 mV droop of 1 us at N = 10, run by the model bench, is given in Table 3 as a
+A 60 mV droop of 1 us at N = 10, run by the model bench, is given in Table 4 as a
 figure of the datasheet. No row judges it. The cycles are counted against a
 500 MHz clock, the overspeed is the largest 16-period mean frequency error after
 the supply returns, and the cycles paid back are counted over the 10 us after it.
@@ -256,7 +273,7 @@ with gate_en low and counts clk_tile edges: none, where the cells before the
 power-up reset gave one (design note on the power-up reset, 201 s of one
 core).
 
-Table 4 gives the figures of the block testbenches in `benches/`, run by hand on
+Table 5 gives the figures of the block testbenches in `benches/`, run by hand on
 the schematic netlists at the corner named. They are design checks, not rows of
 the specification.
 
@@ -291,7 +308,7 @@ caught all three planted faults in 1,466 s (24.4 minutes). Before this run the w
 figures allow it: KLU in both whole-loop decks, trtol back to 7 in the lock
 deck, reltol 2e-4 in the fine sweeps and trtol 7 in the osc decks; the
 time-outs of `signoff/jiastride.toml` were set from runs on this machine
-(design note on CI on a slower machine, sections 4 and 6). Table 5 gives, for
+(design note on CI on a slower machine, sections 4 and 6). Table 6 gives, for
 every run of the spec check, its wall time in minutes from the first to the
 last sample of its processes, with its core-minutes after it: the CPU time,
 user plus system, of the run folder's processes, read from /proc every 5 s
@@ -339,7 +356,7 @@ the runs that finished equal to the last digit those of the same benches
 run one at a time with `signoff sim` on an earlier machine, where the loop
 bench at slow took 25.9 minutes against 73.8 here. On this machine CI's work takes about twice as
 long, over the 120 minutes after which a run does not land, so it must fall
-by about half (design note on CI on a slower machine). Table 6 gives, for
+by about half (design note on CI on a slower machine). Table 7 gives, for
 every run of the spec check, its wall time in minutes from the first to the
 last file of its run folder, with its core-minutes after it: the CPU time,
 user plus system, of the run folder's processes, read from /proc every 5 s
@@ -374,7 +391,7 @@ The chain that sets it is the loop bench at fast, which started first and
 ran for 69.1 minutes, followed by the faults. signoff starts one run a core
 in the order of the limits file's rows, so the whole-loop lock and the loop
 and model benches start first and the ring benches fill the other cores.
-Table 7 gives the wall time in minutes of every run of that CI run, from the
+Table 8 gives the wall time in minutes of every run of that CI run, from the
 first to the last file of its run folder.
 
 | Bench | typ | slow | fast | Other runs | Minutes in all |
@@ -445,11 +462,12 @@ plots, `make crossings` the block benches at the crossings of the ranges, and
 run once, outside CI), `make band-windows` the band latch window timing at slow
 and fast, `make powerup` the power-up bench of the analog core at
 fast, `make model-loop` runs the behavioural loop at the typical corner, and `make logic`
-runs the controller's testbench and reset test in Icarus. `make layout-parts` draws
-every part of the ring (band bank, bank with switches, stages, inverters, clock
-buffer, fine columns and band latch window) with the ring's Magic script into
-`build/layout/`, runs signoff's DRC and LVS on each and checks the bank's plates
-(about 25 s), and `make test` runs it too.
+runs the controller's testbench and reset test in Icarus. `make layout` draws
+the ring, its seven slices and every part of it with the ring's Magic script into
+`build/layout/` (about 5 s), `make layout-parts` runs signoff's DRC and LVS on
+each part and checks the bank's plates (about 25 s), and `make test` runs it
+before `signoff run` on `signoff/ring.toml` signs off the drawn ring.
+`make doc/ring_layout.png` renders the ring's layout plot.
 
 ## 6 Files
 

@@ -58,5 +58,4 @@ Most of the stage's excess is Metal1 coupling between the kit cell's shared drai
 
 ## 5 Open points
 
-- The slices, the spine, the top cell and its ports are not drawn, so the ring is not extracted and no bench simulates it.
-- The node's load is set by the extracted ring, and if band 0 at slow and 1.12 V falls under 630 MHz the stages are widened through the script's parameters.
+- The slices, the spine and the top cell are drawn from these parts (design note on the drawn ring cell), where the node's load is measured on the extracted ring.
