@@ -722,15 +722,17 @@ whole cell, and from its first extracted runs.
        band 0 with no fine load, 0.70 of its bare schematic, and 590.7 MHz
        at 1.12 V, under the 600 MHz that the clock generator's droop row
        asks there. The stage width, a parameter of the drawing script,
-       reaches the stage cells but not the slice, whose stage pins are a
+       reached the stage cells but not the slice, whose stage pins were a
        table of fixed positions, so widened stages left stage[0] and
        stage[6] open in LVS.
      - serious
-     - Not repaired. The stage procs are to hand their pin positions to
-       the slice, and the stages are then widened and the loop's gains set
-       from the measured oscillator gain, when the benches of the clock
-       generator move to the extracted ring (design note on the drawn ring
-       cell, sections 3 and 4).
+     - The stage procs hand their pin positions to the slice, so the
+       stage width reaches the whole cell; with 8.0u / 4.0u stages the
+       extracted ring reads 691.7 MHz at slow and 1.12 V (scratch run).
+       The stages are widened, and the loop's gains set from the measured
+       oscillator gain, when the benches of the clock generator move to the
+       extracted ring (design note on the drawn ring cell, sections 3
+       and 4).
      - signoff/ring.toml in CI (ring_fast_setting met at every corner,
        612.4 MHz at slow); ringosc at slow and 1.12 V run once. Listed in
        signoff/pending (ring_layout).

@@ -659,7 +659,7 @@ proc stage_tap {x wp wn l height n_top p_bottom} {
 
 # Stage output strap: the shared drain at x on both devices, joined on
 # Metal2 across the gap, and run left at mid gap to the tap's gate pad.
-# The NMOS vias stay above floor. Returns the PMOS via's y0 and y1.
+# The NMOS vias stay above floor. Returns the NMOS and PMOS via spans.
 proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
     set n_via [stage_column_via $x $n_bottom $n_top top $floor]
     set p_via [stage_column_via $x $p_bottom $p_top bottom]
@@ -668,17 +668,32 @@ proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
     set mid [expr {($n_top + $p_bottom) / 2}]
     paint_box metal2 [expr {$x_tap - 0.15}] [expr {$mid - 0.15}] \
         [expr {$x + 0.15}] [expr {$mid + 0.15}]
-    return $p_via
+    return [list $n_via $p_via]
 }
 
 # Rails and ports of a stage cell; pins are name and x pairs on Metal2
-# at the gap's middle
-proc stage_finish {width height n_top p_bottom pins} {
+# at the gap's middle. The pins that the slice wires to are kept in
+# stage_ports: the gate pads at their centre, the output strap 0.15 um
+# inside both ends of its vias (out at the NMOS end, drop at the PMOS
+# end), the tap at mid gap, and the cell's width.
+proc stage_finish {name width height n_top p_bottom pins vias} {
+    global stage_ports
     set mid [expr {($n_top + $p_bottom) / 2}]
     stage_rails $width $height $mid
-    foreach {name x} $pins {
-        put_label $name metal2 $x $mid 1
+    set ports [dict create w $width]
+    foreach {pin x} $pins {
+        put_label $pin metal2 $x $mid 1
+        switch $pin {
+            out {
+                lassign $vias n_via p_via
+                dict set ports out [list [grid $x] [grid [expr {[lindex $n_via 0] + 0.15}]]]
+                dict set ports drop [list [grid $x] [grid [expr {[lindex $p_via 1] - 0.15}]]]
+            }
+            tap     { dict set ports tap [list [grid $x] [grid $mid]] }
+            default { dict set ports $pin [list [grid $x] [grid [expr {$mid - 0.025}]]] }
+        }
     }
+    dict set stage_ports $name $ports
     put_label vdd metal1 [expr {$width / 2}] [expr {$height - 0.25}] 1
     put_label vss metal1 [expr {$width / 2}] 0.25 1
     return [stage_outline $width $height]
@@ -707,15 +722,15 @@ proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
         stage_column_to $column [expr {$n_top - 0.07}] $rail
         stage_column_to $column [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
     }
-    stage_output $middle [dict get $tap pad] $n_bottom $n_top $p_bottom $p_top
+    set vias [stage_output $middle [dict get $tap pad] $n_bottom $n_top $p_bottom $p_top]
 
     set pad [expr {$middle + 0.55}]
     stage_gate_bar [expr {$gate0 - 0.13}] [expr {$pad + 0.15}] $n_top $p_bottom
     stage_gate_via $pad $n_top $p_bottom
 
     set width [grid [expr {$x + [stage_mos_width $l 2] + 0.35}]]
-    return [stage_finish $width $height $n_top $p_bottom \
-        [list in $pad out $middle tap [dict get $tap drain]]]
+    return [stage_finish $name $width $height $n_top $p_bottom \
+        [list in $pad out $middle tap [dict get $tap drain]] $vias]
 }
 
 # NAND stage 0 with its window tap. Column 1 holds the in devices, column 2
@@ -765,8 +780,9 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     # Output: both PMOS drains and the in NMOS drain
     # Output vias start a Metal2 space (0.21 um) above nand_mid
     set floor [expr {$mid_y1 + 0.05 + 0.21 + 0.05}]
-    set p_via [stage_output $middle1 [dict get $tap pad] $n_bottom $n_top \
+    set vias [stage_output $middle1 [dict get $tap pad] $n_bottom $n_top \
         $p_bottom $p_top $floor]
+    set p_via [lindex $vias 1]
     stage_column_via $middle2 $p_bottom $p_top bottom
     paint_box metal2 $middle1 [expr {[lindex $p_via 0] - 0.05}] \
         $middle2 [expr {[lindex $p_via 1] + 0.05}]
@@ -780,8 +796,8 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     stage_gate_via $pad_en $n_top $p_bottom
 
     set width [grid [expr {$x2 + [stage_mos_width $l 2] + 0.35}]]
-    return [stage_finish $width $height $n_top $p_bottom \
-        [list in $pad_in en $pad_en out $middle1 tap [dict get $tap drain]]]
+    return [stage_finish $name $width $height $n_top $p_bottom \
+        [list in $pad_in en $pad_en out $middle1 tap [dict get $tap drain]] $vias]
 }
 
 # ----------------------------------------------------------------------
@@ -1459,13 +1475,13 @@ set window_ports {en_n 1.00 tap 1.45 wclose 1.90}
 set window_width 31.34
 set bank_width   33.265
 
-# Stage ports, relative to the stage cell, by cell: in, out low (hop),
-# out high (bank), en; and the cell's height offset in the slice, which
-# puts every tap at the window's tap height
-set stage_ports {
-    ring_stage  {in {2.69 2.80} out {2.14 1.78} drop {2.14 3.87} tap {0.50 2.825} y 5.275 w 3.17}
-    ring_stage0 {in {2.69 4.40} out {2.14 3.38} drop {2.14 5.47} tap {0.50 4.425} y 3.675 w 4.87
-                 en {4.39 4.40}}
+# Stage cells in the slice: pins from stage_ports, which the stage procs
+# fill as they draw, and the height offset that puts every tap at the
+# window's tap height
+proc stage_offset {ports} {
+    global window_ports
+    return [grid [expr {[slice_value window_y] + [dict get $window_ports tap] \
+        - [lindex [dict get $ports tap] 1]}]]
 }
 
 proc slice_value {key} {
@@ -1568,7 +1584,7 @@ proc ring_slice {cell node} {
     set bank_right [expr {$bank_x + $bank_width}]
     set ports    [dict get $stage_ports $stage]
     set stage_w  [dict get $ports w]
-    set stage_y  [dict get $ports y]
+    set stage_y  [stage_offset $ports]
     set stage_x  [expr {$width - [slice_value spine_gap] - $stage_w}]
 
     # Parts
@@ -1810,7 +1826,7 @@ proc ring_stage_pin {node pin} {
     set ports [dict get $stage_ports $stage]
     set x [expr {[slice_value width] - [slice_value spine_gap] - [dict get $ports w]}]
     lassign [dict get $ports $pin] px py
-    return [list [expr {$x + $px}] [expr {[dict get $ports y] + $py}]]
+    return [list [expr {$x + $px}] [expr {[stage_offset $ports] + $py}]]
 }
 
 proc ring_stage_at {node pin} {

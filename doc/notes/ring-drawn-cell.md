@@ -66,10 +66,11 @@ Row ring_fast_setting is met with 2 % of margin at slow. The extracted ring at s
 ## 4 Attempts
 
 1. The stages drawn at 6.4u / 3.2u, as in the schematic. DRC and LVS clean, ring_fast_setting met (612.4 MHz at slow), band 0 at slow and 1.12 V 590.7 MHz. Kept.
-2. The stages widened to 8.0u / 4.0u (NAND 8.0u / 8.0u) through the script's parameters and in a scratch copy of the schematic. LVS failed with stage[0] and stage[6] open, because the slice takes its stage pins from a table of fixed positions for the 6.4u / 3.2u cells (stage_ports in the script), while the wider cells move them. Not kept. The stage procs must hand their pin positions to the slice before the stages can be widened.
+2. The stages widened to 8.0u / 4.0u (NAND 8.0u / 8.0u) through the script's parameters and in a scratch copy of the schematic. LVS failed with stage[0] and stage[6] open, because the slice took its stage pins from a table of fixed positions for the 6.4u / 3.2u cells, while the wider cells move them. Not kept.
+3. The stage procs now record their pins (stage_ports) as they draw, and the slice places and wires the stage from them, so the stage-width parameter reaches the whole cell. At 6.4u / 3.2u the drawn ring is unchanged (LVS and DRC clean, 1,400.3 fF of wiring as before). With 8.0u / 4.0u in a scratch copy of the schematic and the script, the ring is DRC and LVS clean and ringosc at slow reads 716.9 MHz at 1.14 V and 691.7 MHz at 1.12 V (runs w114 and w112, extracted, in a scratch copy that is not kept), 17 % above the 6.4u / 3.2u stage. The wider stage is kept out of the product until the clock generator's benches run on the extracted ring, because it moves every figure of the schematic benches, the low end of the bands and the loop's gains as well.
 
 ## 5 Open points
 
 - The benches of signoff/jiastride.toml still simulate the schematic with the wrapper's wire estimates. They move to the extracted ring together with a wider stage, and the extracted ring with its 3,651 capacitors is to be timed against the CI limit first.
-- The stage pins of the slice follow fixed positions, so the stage-width parameter reaches the parts but not the slice (section 4).
+- The stage width for the extracted ring is to be chosen between 6.4u / 3.2u and 8.0u / 4.0u (section 4) with the bands' low end at fast and 1.26 V.
 - The lanes between the bank and the stage carry the longest part of each node's wire inside the slice, and moving them out of that path would shorten the node and the cell.
