@@ -491,10 +491,13 @@ proc stage_gate_bar {x0 x1 n_top p_bottom} {
     paint_box metal1 $x0 [expr {$n_top + 0.14}] $x1 [expr {$p_bottom - 0.14}]
 }
 
-# Via1 pad on a gate bar at x, its Metal2 0.24 um clear of the PMOS vias
+# Via1 pad on a gate bar at x, its Metal2 0.24 um clear of the PMOS vias.
+# Returns the pad's centre height.
 proc stage_gate_via {x n_top p_bottom} {
-    stage_via1 [expr {$x - 0.1}] [expr {$n_top + 0.19}] \
-        [expr {$x + 0.1}] [expr {$p_bottom - 0.24}]
+    set y0 [expr {$n_top + 0.19}]
+    set y1 [expr {$p_bottom - 0.24}]
+    stage_via1 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    return [grid [expr {($y0 + $y1) / 2}]]
 }
 
 # Rails, substrate and well ties, NWell from y_well to the top
@@ -673,10 +676,10 @@ proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
 
 # Rails and ports of a stage cell; pins are name and x pairs on Metal2
 # at the gap's middle. The pins that the slice wires to are kept in
-# stage_ports: the gate pads at their centre, the output strap 0.15 um
-# inside both ends of its vias (out at the NMOS end, drop at the PMOS
-# end), the tap at mid gap, and the cell's width.
-proc stage_finish {name width height n_top p_bottom pins vias} {
+# stage_ports: the gate pads at gate_y, the output strap 0.15 um inside
+# both ends of its vias (out at the NMOS end, drop at the PMOS end), the
+# tap at mid gap, and the cell's width.
+proc stage_finish {name width height n_top p_bottom pins vias gate_y} {
     global stage_ports
     set mid [expr {($n_top + $p_bottom) / 2}]
     stage_rails $width $height $mid
@@ -690,7 +693,7 @@ proc stage_finish {name width height n_top p_bottom pins vias} {
                 dict set ports drop [list [grid $x] [grid [expr {[lindex $p_via 1] - 0.15}]]]
             }
             tap     { dict set ports tap [list [grid $x] [grid $mid]] }
-            default { dict set ports $pin [list [grid $x] [grid [expr {$mid - 0.025}]]] }
+            default { dict set ports $pin [list [grid $x] $gate_y] }
         }
     }
     dict set stage_ports $name $ports
@@ -726,11 +729,11 @@ proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
 
     set pad [expr {$middle + 0.55}]
     stage_gate_bar [expr {$gate0 - 0.13}] [expr {$pad + 0.15}] $n_top $p_bottom
-    stage_gate_via $pad $n_top $p_bottom
+    set gate_y [stage_gate_via $pad $n_top $p_bottom]
 
     set width [grid [expr {$x + [stage_mos_width $l 2] + 0.35}]]
     return [stage_finish $name $width $height $n_top $p_bottom \
-        [list in $pad out $middle tap [dict get $tap drain]] $vias]
+        [list in $pad out $middle tap [dict get $tap drain]] $vias $gate_y]
 }
 
 # NAND stage 0 with its window tap. Column 1 holds the in devices, column 2
@@ -790,14 +793,14 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     # Gates
     set pad_in [expr {$middle1 + 0.55}]
     stage_gate_bar [expr {$gate10 - 0.13}] [expr {$pad_in + 0.15}] $n_top $p_bottom
-    stage_gate_via $pad_in $n_top $p_bottom
+    set gate_y [stage_gate_via $pad_in $n_top $p_bottom]
     set pad_en [expr {$middle2 + 0.55}]
     stage_gate_bar [expr {$gate20 - 0.13}] [expr {$pad_en + 0.15}] $n_top $p_bottom
     stage_gate_via $pad_en $n_top $p_bottom
 
     set width [grid [expr {$x2 + [stage_mos_width $l 2] + 0.35}]]
     return [stage_finish $name $width $height $n_top $p_bottom \
-        [list in $pad_in en $pad_en out $middle1 tap [dict get $tap drain]] $vias]
+        [list in $pad_in en $pad_en out $middle1 tap [dict get $tap drain]] $vias $gate_y]
 }
 
 # ----------------------------------------------------------------------
@@ -1475,13 +1478,16 @@ set window_ports {en_n 1.00 tap 1.45 wclose 1.90}
 set window_width 31.34
 set bank_width   33.265
 
-# Stage cells in the slice: pins from stage_ports, which the stage procs
-# fill as they draw, and the height offset that puts every tap at the
-# window's tap height
-proc stage_offset {ports} {
-    global window_ports
-    return [grid [expr {[slice_value window_y] + [dict get $window_ports tap] \
-        - [lindex [dict get $ports tap] 1]}]]
+# Lower-left corner of a stage cell in its slice, from the pins that the
+# stage procs record in stage_ports as they draw: against the spine, at
+# the height that puts the tap at the window's tap height
+proc stage_origin {stage} {
+    global stage_ports window_ports
+    set ports [dict get $stage_ports $stage]
+    set x [expr {[slice_value width] - [slice_value spine_gap] - [dict get $ports w]}]
+    set y [expr {[slice_value window_y] + [dict get $window_ports tap] \
+        - [lindex [dict get $ports tap] 1]}]
+    return [list [grid $x] [grid $y]]
 }
 
 proc slice_value {key} {
@@ -1583,9 +1589,7 @@ proc ring_slice {cell node} {
     set window_y [slice_value window_y]
     set bank_right [expr {$bank_x + $bank_width}]
     set ports    [dict get $stage_ports $stage]
-    set stage_w  [dict get $ports w]
-    set stage_y  [stage_offset $ports]
-    set stage_x  [expr {$width - [slice_value spine_gap] - $stage_w}]
+    lassign [stage_origin $stage] stage_x stage_y
 
     # Parts
     slice_place ring_fine_$node 0 0
@@ -1823,10 +1827,9 @@ proc ring_slice_origin {node} {
 proc ring_stage_pin {node pin} {
     global stage_ports
     set stage [expr {$node == 0 ? "ring_stage0" : "ring_stage"}]
-    set ports [dict get $stage_ports $stage]
-    set x [expr {[slice_value width] - [slice_value spine_gap] - [dict get $ports w]}]
-    lassign [dict get $ports $pin] px py
-    return [list [expr {$x + $px}] [expr {[stage_offset $ports] + $py}]]
+    lassign [stage_origin $stage] x y
+    lassign [dict get $stage_ports $stage $pin] px py
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
 proc ring_stage_at {node pin} {
