@@ -96,7 +96,7 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit 2dfebc3 (section 4), on the schematic netlists of the
+clean clone of commit 2dfebc3 (section 4, Earlier runs), on the schematic netlists of the
 ring cell chosen for the drawing, with one band latch for two nodes and a
 node wire estimate of 18.5 fF. Where a bench prints one figure for each
 case, the table gives the worst case. The whole-loop decks run with KLU, and
@@ -298,51 +298,63 @@ the specification.
 
 ## 4 Verification time
 
-The latest `.ci/run` on a clean clone, of 2dfebc3 with an empty HOME and
-CI=true on 8 cores, ran on the slower machine of the run of 1770b43 below
-(AMD EPYC of family 23, 2.0 GHz, 8 virtual cores) and took 108 minutes
-and 44 seconds (6,524 s), exit 0, SIGNOFF OPEN. The build, the Python tests and `make layout-bank` took
-about 2 minutes. The spec check took 4,967 s (82.8 minutes) and ended OPEN
-with 19 of 31 items passed, every failure on a pending row; the faults check
-caught all three planted faults in 1,466 s (24.4 minutes). Before this run the work of the benches was cut where the
-figures allow it: KLU in both whole-loop decks, trtol back to 7 in the lock
-deck, reltol 2e-4 in the fine sweeps and trtol 7 in the osc decks; the
-time-outs of `signoff/jiastride.toml` were set from runs on this machine
-(design note on CI on a slower machine, sections 4 and 6). Table 6 gives, for
-every run of the spec check, its wall time in minutes from the first to the
-last sample of its processes, with its core-minutes after it: the CPU time,
-user plus system, of the run folder's processes, read from /proc every 5 s
-during the run.
+The latest `.ci/run` on a clean clone, of 31d10b9 with an empty HOME and
+CI=true on 8 cores, ran on the slower machine of the runs below (AMD EPYC of
+family 23, 2.0 GHz, 8 virtual cores) and took 113 minutes and 56 seconds
+(6,836 s), exit 0. `signoff/jiastride.toml` ended SIGNOFF OPEN: its spec check
+took 4,953 s (82.6 minutes) with 19 of 31 items passed and every failure on a
+pending row, and its faults check caught all three planted faults in 1,496 s
+(24.9 minutes). `signoff/ring.toml` ended SIGNOFF PASS, its spec check
+(ringosc at three corners) in 286 s and its layout fault in 10 s. The other
+387 s went to the build, the Python tests, `make layout-parts` and the ring's
+DRC, LVS and extraction. Table 6 gives, for every run of the spec checks, its
+wall time in minutes from the first to the last sample of its processes, with
+its core-minutes after it: the CPU time, user plus system, of the run
+folder's processes, read from /proc every 5 s during the run.
 
 | Bench | typ | slow | fast | Other runs | Core-minutes in all |
 |---|---|---|---|---|---|
-| lock | 52.4, 46.9 | | | | 46.9 |
-| loop | 67.9, 81.1 | 49.4, 61.1 | 82.7, 99.8 | | 242.0 |
-| model | 27.8, 25.8 | 21.6, 20.2 | 33.1, 31.1 | | 77.1 |
-| fine | 22.1, 21.6 | 20.9, 17.8 | 35.3, 28.7 | five mismatch samples at typ, 25.9 to 28.4 wall and 22.1 to 23.1 core-minutes each | 181.9 |
-| osc at 1.12, 1.14 and 1.26 V | 3.9, 9.9, 3.9; 3.3, 8.2, 3.3 | 3.6, 8.0, 4.2; 3.2, 6.4, 3.5 | 3.6, 11.6, 4.0; 3.1, 9.8, 3.5 | | 44.3 |
-| droop | 4.8, 4.5 | 3.5, 3.1 | 6.1, 5.9 | | 13.5 |
+| lock | 53.4, 47.6 | | | | 47.6 |
+| loop | 67.6, 80.7 | 49.5, 62.1 | 82.5, 98.3 | | 241.1 |
+| model | 27.4, 25.7 | 22.3, 20.9 | 35.0, 32.0 | | 78.6 |
+| fine | 23.6, 23.0 | 22.4, 18.9 | 34.8, 29.1 | five mismatch samples at typ, 23.8 to 27.6 wall and 20.3 to 23.3 core-minutes each | 179.0 |
+| osc at 1.12, 1.14 and 1.26 V | 3.2, 9.2, 3.4; 2.8, 7.1, 2.9 | 3.5, 6.9, 3.5; 3.0, 5.3, 3.0 | 3.1, 9.7, 3.5; 2.8, 8.2, 3.1 | | 38.2 |
+| droop | 4.7, 4.4 | 3.4, 3.0 | 6.0, 5.8 | | 13.2 |
+| ringosc (`signoff/ring.toml`, extracted ring, 1.14 V) | 3.7, 3.7 | 2.9, 3.0 | 4.6, 4.6 | | 11.3 |
 
-The spec runs added up to 605.7 core-minutes, against 708 for the run of
-1770b43, which finished few of its runs. The chain that sets the spec check
-is the loop bench at fast, which starts first and ran for 82.7 minutes: its
-ring decks, its return deck and then its limit and table decks side by side.
-Each divider fault reran the model bench at typ and slow side by side and
-then at fast, in 12.6 to 14.5, 11.8 to 12.1 and 11.7 to 11.8 minutes of wall
-time (20 to 32 core-minutes a run, with up to four decks a run on idle
-cores); both were caught by row droop_recovery, whose bench withholds
-recovery_us for a case that never returns (design note on the divider
-faults that replace the ring faults), and the logic fault by logic_bench.
+The spec runs of `signoff/jiastride.toml` added up to 597.7 core-minutes and
+the ring's to 11.3. The chain that sets the spec check is the loop bench at
+fast, which starts first and ran for 82.5 minutes: its ring decks, its return
+deck and then its limit and table decks side by side. Each divider fault
+reran the model bench at typ and slow side by side and then at fast, in 12.7
+to 14.6, 11.6 to 11.8 and 12.3 to 12.4 minutes of wall time (19.6 to 32.2
+core-minutes a run); both were caught by row droop_recovery, whose bench
+withholds recovery_us for a case that never returns (design note on the
+divider faults that replace the ring faults), and the logic fault by
+logic_bench.
 
-The run is within the 120 minutes after which a run does not land, but over
-the plan's 75 minutes on 8 cores, and the loop, fine and model benches are
-over the 25 minutes of one core that a bench may take at a corner at one
-corner or more (the whole-loop lock, allowed 60, took 46.9); both stand in
-`signoff/pending` (loop_bench_time, ring_bench_time, ci_core_minutes). The
-runs below were made on the same machine (1770b43) and on earlier machines,
-whose models were not recorded.
+The run is within the 120 minutes after which a run does not land, by 6
+minutes, but over the plan's 75 minutes on 8 cores, and the loop, fine and
+model benches are over the 25 minutes of one core that a bench may take at a
+corner at one corner or more (the whole-loop lock, allowed 60, took 47.6);
+both stand in `signoff/pending` (loop_bench_time, ring_bench_time,
+ci_core_minutes). The benches of `signoff/jiastride.toml` still simulate the
+schematic; the extracted ring ran ringosc 1.6 times slower than the bare
+schematic at slow (design note on the drawn ring cell), so its move into
+those benches needs their work cut first. The runs below were made on the
+same machine (2dfebc3, 1770b43) and on earlier machines, whose models were
+not recorded.
 
 ### Earlier runs
+
+The `.ci/run` on a clean clone of 2dfebc3, with an empty HOME and CI=true on
+8 cores, on the same machine as the latest run, passed in 108 minutes and 44
+seconds (6,524 s), exit 0, SIGNOFF OPEN: spec check 4,967 s with 605.7
+core-minutes of spec runs (the loop bench at fast 82.7 minutes of wall time),
+faults 1,466 s. It was the first run after KLU in both whole-loop decks,
+trtol 7 in the lock and osc decks and reltol 2e-4 in the fine sweeps (design
+note on CI on a slower machine, sections 4 and 6), and the drawn ring was not
+yet in CI.
 
 The `.ci/run` on a clean clone of 1770b43, with an empty HOME and
 CI=true on 8 cores, did not pass. It ran on a slower machine than the runs
