@@ -26,6 +26,9 @@ set tm1_width  1.64
 # Column D stacking gap
 set stack_gap  0.6
 
+# Contact inset of the plates on the bank's upper edge
+set plate_inset 1.5
+
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -52,7 +55,7 @@ proc put_label {text layer x y port} {
 # painted from layers instead, with the PCell's 0.2 um contact inset.
 # Bit 0's contact is inset 0.1 um, because at 0.2 um the 0.36 um border of
 # the via leaves no room for a 0.42 um cut in a 1.37 um plate.
-proc band_plate {name side x y} {
+proc band_plate {name side x y {inset_bottom 0.2} {inset_top 0.2}} {
     global rim
 
     if {round($side * 1000) % 10 == 0} {
@@ -68,8 +71,8 @@ proc band_plate {name side x y} {
     set x0 [expr {$x + $rim}]
     set y0 [expr {$y + $rim}]
     paint_box mimcap $x0 $y0 [expr {$x0 + $side}] [expr {$y0 + $side}]
-    paint_box mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] \
-        [expr {$x0 + $side - 0.2}] [expr {$y0 + $side - 0.2}]
+    paint_box mimcc [expr {$x0 + 0.2}] [expr {$y0 + $inset_bottom}] \
+        [expr {$x0 + $side - 0.2}] [expr {$y0 + $side - $inset_top}]
 }
 
 # One bank of seven plates in four columns with its lower-left corner at
@@ -102,18 +105,27 @@ proc band_bank {x y tag node banks {ports 0}} {
                     [expr {$y + $plate(0) + $stack_gap}]]
     set at(2) [list $col_d [expr {$y + $height - $plate(2)}]]
 
-    # Plates
-    foreach bit {0 1 2 3 4 5 6} {
-        lassign $at($bit) px py
-        band_plate CB${bit}_$tag $side($bit) $px $py
-    }
-
     # Node strap
     # The run across the columns keeps 1.7 um below bit 4's contact, as
     # TopMetal1's notch rule (TM1.b, 1.64 um) applies to the node's own
     # straps and plates too.
     set strap_y1 [expr {[lindex $at(4) 1] + $rim + 0.2 - 1.7}]
     set strap_y0 [expr {$strap_y1 - $tm1_width}]
+
+    # Plates. The contacts of the plates on the bank's upper and lower
+    # edges (bits 6, 5 and 4) stop short of those edges, which keeps their
+    # TopMetal1 away from the banks of the slices above and below: the
+    # lower ones end level with the strap, the upper ones plate_inset
+    # below the top.
+    global plate_inset
+    foreach bit {0 1 2 3 4 5 6} {
+        lassign $at($bit) px py
+        set low 0.2
+        set high 0.2
+        if {$bit == 6 || $bit == 5} { set low [expr {$strap_y0 - $py - $rim}] }
+        if {$bit == 6 || $bit == 4} { set high $plate_inset }
+        band_plate CB${bit}_$tag $side($bit) $px $py $low $high
+    }
     paint_box metal6 [expr {$col_a + 1.0}] $strap_y0 \
         [expr {$col_d + ($plate(2) + $tm1_width) / 2}] $strap_y1
 
@@ -390,6 +402,9 @@ proc ring_bankslice {cell} {
 # contacts joined on Metal1 in the gap between them. Drains leave on Metal2,
 # so the gate bars and the drain straps cross freely.
 
+# Contact coverage (%) of the ring stages' strips
+set stage_cover 50
+
 # Rail and tap rules, in um
 set stage_rules [dict create \
     rail        0.5 \
@@ -418,7 +433,7 @@ proc stage_via1 {x0 y0 x1 y1 {m1_x 0.05} {m2_x 0.05}} {
 # contacts toward the gap. The PCell puts its bounding box's corner at the
 # cursor: for an NMOS the diffusion edge and the gate end 0.18 um below, for
 # a PMOS its NWell 0.31 um out and the gate contact 0.37 um below.
-proc stage_mos {type name x y w l nf} {
+proc stage_mos {type name x y w l nf {cover 100}} {
     if {$type eq "n"} {
         set x0 $x
         set y0 [expr {$y - 0.18}]
@@ -432,7 +447,15 @@ proc stage_mos {type name x y w l nf} {
     }
     box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
     magic::gencell $device $name w $w l $l nf $nf {*}$contacts \
-        viasrc 0 viadrn 0 viagate 0 doports 0
+        viasrc 0 viadrn 0 viagate 0 doports 0 diffcov $cover
+}
+
+# Contact strip of a column at the given coverage: its lower and upper
+# ends, centred on the diffusion from y0 to y1
+proc stage_strip {y0 y1 cover} {
+    set half [expr {($y1 - $y0 - 0.14) * $cover / 200.0}]
+    set yc [expr {($y0 + $y1) / 2}]
+    return [list [expr {$yc - $half}] [expr {$yc + $half}]]
 }
 
 # Centres of the diffusion contact columns and of the gates
@@ -715,16 +738,23 @@ proc ring_stage {name {stage_width_p 6.4} {stage_width_n 3.2} {height 0} \
     set x_tap 0.35
     set tap [stage_tap $x_tap $tap_wp $tap_wn $tap_l $height $n_top $p_bottom]
 
-    # Stage
+    # Stage. The contacts cover half of each strip, centred, so the drain's
+    # Metal1 runs beside the sources' only where the strips overlap: the
+    # sources reach their rails, the drain its vias at the gap.
+    global stage_cover
     set x [expr {[dict get $tap right] + 0.3}]
-    stage_mos n XMN $x $n_bottom $wn $l 2
-    stage_mos p XMP $x $p_bottom $wp $l 2
+    stage_mos n XMN $x $n_bottom $wn $l 2 $stage_cover
+    stage_mos p XMP $x $p_bottom $wp $l 2 $stage_cover
     lassign [stage_columns $x $l 2] left middle right
     lassign [stage_gates $x $l 2] gate0 gate1
+    lassign [stage_strip $n_bottom $n_top $stage_cover] n_low n_high
+    lassign [stage_strip $p_bottom $p_top $stage_cover] p_low p_high
     foreach column [list $left $right] {
-        stage_column_to $column [expr {$n_top - 0.07}] $rail
-        stage_column_to $column [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
+        stage_column_to $column [expr {min($n_high, $n_top - 0.07)}] $rail
+        stage_column_to $column [expr {max($p_low, $p_bottom + 0.07)}] [expr {$height - $rail}]
     }
+    stage_column_to $middle $n_low [expr {$n_top - 0.07}]
+    stage_column_to $middle $p_high [expr {$p_bottom + 0.07}]
     set vias [stage_output $middle [dict get $tap pad] $n_bottom $n_top $p_bottom $p_top]
 
     set pad [expr {$middle + 0.55}]
@@ -751,24 +781,30 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     set x_tap 0.35
     set tap [stage_tap $x_tap $tap_wp $tap_wn $tap_l $height $n_top $p_bottom]
 
-    # Devices
+    # Devices, at the ring stages' contact coverage as in ring_stage
+    global stage_cover
     set x1 [expr {[dict get $tap right] + 0.3}]
     set x2 [expr {$x1 + [stage_mos_width $l 2] + 0.34}]
-    stage_mos n XMNN1 $x1 $n_bottom $wn $l 2
-    stage_mos p XMPN1 $x1 $p_bottom $wp $l 2
-    stage_mos n XMNN2 $x2 $n_bottom $wn $l 2
-    stage_mos p XMPN2 $x2 $p_bottom $wp $l 2
+    stage_mos n XMNN1 $x1 $n_bottom $wn $l 2 $stage_cover
+    stage_mos p XMPN1 $x1 $p_bottom $wp $l 2 $stage_cover
+    stage_mos n XMNN2 $x2 $n_bottom $wn $l 2 $stage_cover
+    stage_mos p XMPN2 $x2 $p_bottom $wp $l 2 $stage_cover
     lassign [stage_columns $x1 $l 2] left1 middle1 right1
     lassign [stage_columns $x2 $l 2] left2 middle2 right2
     lassign [stage_gates $x1 $l 2] gate10 gate11
     lassign [stage_gates $x2 $l 2] gate20 gate21
+    lassign [stage_strip $n_bottom $n_top $stage_cover] n_low n_high
+    lassign [stage_strip $p_bottom $p_top $stage_cover] p_low p_high
 
     # Rails
     foreach column [list $left1 $right1 $left2 $right2] {
-        stage_column_to $column [expr {$p_bottom + 0.07}] [expr {$height - $rail}]
+        stage_column_to $column [expr {max($p_low, $p_bottom + 0.07)}] [expr {$height - $rail}]
     }
     foreach column [list $left2 $right2] {
-        stage_column_to $column [expr {$n_top - 0.07}] $rail
+        stage_column_to $column [expr {min($n_high, $n_top - 0.07)}] $rail
+    }
+    foreach column [list $middle1 $middle2] {
+        stage_column_to $column $p_high [expr {$p_bottom + 0.07}]
     }
 
     # nand_mid
@@ -776,7 +812,9 @@ proc ring_stage0 {name {width_p 6.4} {width_n 6.4} {height 0} \
     set mid_y1 [expr {$mid_y0 + 0.2}]
     foreach column [list $left1 $right1 $middle2] {
         stage_via1 [expr {$column - 0.1}] $mid_y0 [expr {$column + 0.1}] $mid_y1 0.03 0
+        stage_column_to $column $mid_y1 $n_high
     }
+    stage_column_to $middle1 $n_low [expr {$n_top - 0.07}]
     paint_box metal2 [expr {$left1 - 0.15}] [expr {$mid_y0 - 0.05}] \
         [expr {$middle2 + 0.15}] [expr {$mid_y1 + 0.05}]
 
@@ -1440,15 +1478,18 @@ set slice_plan {
     track_y     3.35
     window_y    6.65
     band_y      9.6
+    band_top    13.0
+    band_step   0.42
     line_step   0.48
     drop_dx     0.635
+    node_y      3.97
     lane_dx     1.435
     inv_x       52.1
     strap_x     53.85
     width       59.49
     spine_gap   0.32
     rail_top    15.07
-    clock_y     8.8
+    clock_y     1.245
 }
 
 # Slice contents by node: stage cell, fine count and load, window, close
@@ -1551,6 +1592,16 @@ proc slice_lane {k} {
     return [expr {$bank_right + [slice_value lane_dx] + 0.5 * $k}]
 }
 
+# Height of the band_n[bit] (en_n for bit 7) line from its trunk into the
+# window. en_n and lines 6 to 1 run above the plates, 0.21 um wide at the
+# least Metal4 pitch, the shorter ones nearer the next slice's plates:
+# under bit 6's plate they loaded its bottom plate, which the node sees
+# through the MIM at band 0. Line 0 enters the window at its edge.
+proc slice_band_y {bit} {
+    if {$bit == 0} { return [slice_value band_y] }
+    return [expr {[slice_value band_top] + [slice_value band_step] * ((7 - $bit) % 7)}]
+}
+
 proc slice_trunk {k} {
     return [expr {[slice_value trunk_x] + 0.5 * $k}]
 }
@@ -1626,7 +1677,7 @@ proc ring_slice {cell node} {
     # band_n and en_n from their trunks into the window
     if {$window} {
         foreach bit {0 1 2 3 4 5 6 7} {
-            set y [expr {[slice_value band_y] + $bit * [slice_value line_step]}]
+            set y [slice_band_y $bit]
             set xt [slice_trunk $bit]
             slice_vwire metal2 $xt [expr {$y - 0.38}] [expr {$y + 0.38}] 0.2
             slice_cut via2 $xt $y
@@ -1639,14 +1690,19 @@ proc ring_slice {cell node} {
                 set xw [expr {$bank_right - 1.365}]
                 put_label en_n metal2 $xt $y 1
             }
-            slice_hwire metal4 [expr {$xt - 0.15}] [expr {$xw + 0.15}] $y
+            slice_hwire metal4 [expr {$xt - 0.15}] [expr {$xw + 0.15}] $y \
+                [expr {$bit ? 0.21 : 0.24}]
             slice_cut via3 $xw $y
+            # The top line's via reaches past the window's Metal3 line
+            if {$y + 0.15 > $window_y + 9.0} {
+                slice_vwire metal3 $xw [expr {$y - 0.3}] [expr {$y + 0.15}]
+            }
         }
 
         # en_n down beside the window to its port
         set xe [expr {$bank_right - 1.365}]
         set ye [expr {$window_y + [dict get $window_ports en_n]}]
-        set yb [expr {[slice_value band_y] + 7 * [slice_value line_step]}]
+        set yb [slice_band_y 7]
         slice_vwire metal3 $xe [expr {$ye - 0.15}] [expr {$yb + 0.15}]
         slice_cut via2 $xe $ye
         slice_hwire metal2 [expr {$bank_x + $window_width - 0.15}] [expr {$xe + 0.15}] $ye 0.2
@@ -1681,35 +1737,38 @@ proc ring_slice {cell node} {
         put_label close metal4 $lane 2.5 1
     }
 
-    # Clock tap on the node, above the tap lines and under the node's run
-    # to the bank, so its branch is 2.4 um long. Its vdd rail meets the
+    # Clock tap on the node, in the close buffer's place, with its input
+    # under the node's run to the bank. Its vdd rail is bridged up to the
     # slice's top rail.
     if {$clock} {
         set clock_y [slice_value clock_y]
         slice_place ring_clock $inv_x $clock_y
         set xc [expr {$inv_x + 0.555}]
         set yc [expr {$clock_y + 2.725}]
-        lassign [dict get $ports drop] - dy
         slice_cut via2 $xc $yc
-        slice_vwire metal3 $xc [expr {$stage_y + $dy - 0.1}] [expr {$yc + 0.15}]
+        slice_stack $xc $yc 3 5
         set xk [expr {$inv_x + 2.52}]
         paint_box metal2 [expr {$xk - 0.1}] [expr {$yc - 0.1}] [expr {$xk + 0.1}] [expr {$yc + 0.1}]
         put_label ck metal2 $xk $yc 1
         paint_box metal1 [expr {$inv_x + 1.2}] 0 [expr {$inv_x + 1.6}] [expr {$clock_y + 0.3}]
+        paint_box metal1 [expr {$inv_x + 1.2}] [expr {$clock_y + 6.0}] \
+            [expr {$inv_x + 1.6}] [slice_value rail_top]
     }
 
-    # Node: stage to the bank's strap, strap to the fine column
+    # Node: the hop wire below the stage's output to the bank's strap on
+    # Metal5 at the strap's height, strap to the fine column
     set xd [expr {$bank_right + [slice_value drop_dx]}]
-    lassign [dict get $ports drop] dx dy
+    set yn [slice_value node_y]
+    lassign [dict get $ports out] dx dy
     set xo [expr {$stage_x + $dx}]
     set yo [expr {$stage_y + $dy}]
-    slice_cut via2 $xo $yo
-    slice_hwire metal3 [expr {$xd - 0.15}] [expr {$xo + 0.15}] $yo 0.2
-    slice_cut via3 $xd $yo
-    slice_vwire metal4 $xd 3.82 [expr {$yo + 0.15}]
-    slice_topvia $xd 3.97
+    slice_vwire metal4 $xo [expr {$yn - 0.15}] $yo
+    slice_cut via4 $xo $yn
+    slice_hwire metal5 [expr {$xd - 0.31}] [expr {$xo + 0.15}] $yn 0.2
+    slice_pad metal5 $xo $yn v
+    slice_topvia $xd $yn
     paint_box metal6 [expr {$bank_right - 1.7}] 3.15 [expr {$xd + 0.82}] 4.79
-    put_label node metal4 $xd 6.0 1
+    put_label node metal4 $xd $yn 1
 
     # The strap drops just outside bit 6's plate and runs on to the fine
     # column on 0.2 um Metal4, 0.2 fF lighter than TopMetal1 there
@@ -1787,10 +1846,9 @@ set ring_plan {
     floor       4.5
     cross_y     0.6
     hop_jog     1.0
-    hop_top     10.47
-    cross_jog   2.37
     driver_dx   9.5
-    bus_y       11.5
+    bus_y       12.9
+    bus_step    0.42
     top_cross   {10.0 10.5}
     enable_y    15.8
 }
@@ -1798,6 +1856,12 @@ set ring_plan {
 proc ring_value {key} {
     global ring_plan
     return [dict get $ring_plan $key]
+}
+
+# Height of bus line 0 to 6 (band_n) or 7 (en_n) in the ring
+proc ring_bus_y {line} {
+    set y0 [lindex [ring_at 0 0 [ring_value bus_y]] 1]
+    return [expr {$y0 + [ring_value bus_step] * ($line == 7 ? 0 : $line + 1)}]
 }
 
 # Slice-local point to ring coordinates. Nodes 0 to 3 stand in the left
@@ -1884,21 +1948,26 @@ proc ring_cell {cell} {
         ring_path metal4 [list $x0 $y0 $x0 $yj $x1 $yj $x1 $y1]
     }
 
-    # The two hops across the spine are drawn as long as the others. Hop 3
-    # to 4 crosses the hop into stage 3 on Metal3, and climbs beside the
-    # stage, clear of that hop, which coupled nodes 2 and 3 by 1.4 fF when
-    # the two ran 0.31 um apart. Hop 6 to 0 turns above stage 0's en pad.
+    # The two hops across the spine, on Metal5. Hop 3 to 4 crosses the hop
+    # into stage 3 at stage 3's output and climbs into stage 4 from below,
+    # 1.6 um clear of that hop. Hop 6 to 0 crosses the spine at the height
+    # of stage 0's input, over its en pad and off its drains.
     lassign [ring_stage_at 3 out] x0 y0
     lassign [ring_stage_at 4 in] x1 y1
-    set xj [expr {$x0 - [ring_value cross_jog]}]
-    ring_path metal4 [list $x0 $y0 $xj $y0 $xj $y1]
-    slice_cut via3 $xj $y1
-    ring_path metal3 [list $xj $y1 $x1 $y1]
+    foreach {x y} [list $x0 $y0 $x1 $y1] {
+        slice_cut via4 $x $y
+        slice_pad metal5 $x $y v
+    }
+    ring_path metal5 [list $x0 $y0 $x1 $y0 $x1 $y1]
 
     lassign [ring_stage_at 6 out] x0 y0
     lassign [ring_stage_at 0 in] x1 y1
-    lassign [ring_at 0 0 [ring_value hop_top]] - yj
-    ring_path metal4 [list $x0 $y0 $x0 $yj $x1 $yj $x1 $y1]
+    ring_path metal4 [list $x0 $y0 $x0 $y1]
+    foreach x [list $x0 $x1] {
+        slice_cut via4 $x $y1
+        slice_pad metal5 $x $y1 h
+    }
+    ring_path metal5 [list $x0 $y1 $x1 $y1]
 
     # Clock tap of ck_loop on node 3, in the bottom corner
     set clock_x [expr {$spine + 0.4}]
@@ -1975,13 +2044,12 @@ proc ring_cell {cell} {
     set drivers [list ring_driver_en 7]
     foreach bit {0 1 2 3 4 5 6} { lappend drivers ring_driver_band $bit }
     set k 0
-    set bus_y0 [lindex [ring_at 0 0 [ring_value bus_y]] 1]
     set driver_inputs {}
     foreach {driver line} $drivers {
         set xk [expr {$x + 1.51 * $k}]
         slice_place $driver $xk $driver_y
         set ya [expr {$driver_y + 2.5}]
-        set yl [expr {$bus_y0 + $line * [slice_value line_step]}]
+        set yl [ring_bus_y $line]
         slice_cut via2 [expr {$xk + 0.5}] $ya
         ring_path metal3 [list [expr {$xk + 0.5}] $ya [expr {$xk + 0.5}] $yl]
         slice_cut via3 [expr {$xk + 0.5}] $yl
@@ -1993,22 +2061,26 @@ proc ring_cell {cell} {
     paint_box metal1 $x [expr {$driver_y - 0.2}] $row_end [expr {$driver_y + 0.2}]
     paint_box metal1 $x [expr {$driver_y + 4.8}] $row_end [expr {$top - 0.35}]
 
+    # The bus runs above slice 0's plates, 0.21 um wide at the least Metal4
+    # pitch, and its pads hang below the lines, inside the cell's top edge.
+    # en_n is the lowest line, so that en passes over its driver's output.
     foreach line {0 1 2 3 4 5 6 7} {
-        set y [expr {$bus_y0 + $line * [slice_value line_step]}]
+        set y [ring_bus_y $line]
         set xl [slice_trunk $line]
         set xr [expr {$right - $xl}]
-        ring_path metal4 [list $xl $y $xr $y]
+        slice_hwire metal4 [expr {$xl - 0.15}] [expr {$xr + 0.15}] $y 0.21
         foreach xt [list $xl $xr] {
             slice_cut via3 $xt $y
-            slice_pad metal3 $xt $y v
+            paint_box metal3 [expr {$xt - 0.14}] [expr {$y - 0.37}] \
+                [expr {$xt + 0.14}] [expr {$y + 0.15}]
             slice_cut via2 $xt $y
         }
         # Trunks down to the windows of slices 2 and 5
-        set yt [expr {[slice_value band_y] + $line * [slice_value line_step]}]
+        set yt [slice_band_y $line]
         lassign [ring_at 2 $xl $yt] - y2
         lassign [ring_at 5 $xl $yt] - y5
-        slice_vwire metal2 $xl $y2 [expr {$y + 0.38}] 0.2
-        slice_vwire metal2 $xr $y5 [expr {$y + 0.38}] 0.2
+        slice_vwire metal2 $xl $y2 [expr {$y + 0.15}] 0.2
+        slice_vwire metal2 $xr $y5 [expr {$y + 0.15}] 0.2
     }
 
     # en to stage 0 and the en_n driver, band[b] to the drivers
