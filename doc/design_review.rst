@@ -736,3 +736,8 @@ whole cell, and from its first extracted runs.
      - signoff/ring.toml in CI (ring_fast_setting met at every corner,
        612.4 MHz at slow); ringosc at slow and 1.12 V run once. Listed in
        signoff/pending (ring_layout).
+   * - 56
+     - Drawn ring at slow: band 0 at the search's fine 64 reads 586 MHz, so calibration flags range_err at N = 12.
+     - serious
+     - Node wiring cut in the drawing: 608 MHz.
+     - Rows search_trial and calibration.

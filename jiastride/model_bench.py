@@ -240,11 +240,13 @@ def measure_ring(work, vdd, beside=()):
     if np.any(np.diff(survey) <= 0):
         raise BenchError("ring period does not grow with band")
 
-    # bands that serve 300 to 600 MHz, with two bands either side
+    # Bands that serve 300 to 600 MHz, with two bands either side. A ring
+    # whose band 0 runs below 600 MHz at fine 64 is fitted from band 0, so
+    # the loop shows what the controller does with it.
     fast = np.interp(1 / 600e6, survey, SURVEY_BANDS)
     slow = np.interp(1 / 300e6, survey, SURVEY_BANDS)
-    if 1 / 600e6 < survey[0] or 1 / 300e6 > survey[-1]:
-        raise BenchError("300 to 600 MHz is not inside the surveyed bands")
+    if 1 / 300e6 > survey[-1]:
+        raise BenchError("300 MHz is slower than the slowest surveyed band")
     first = max(0, int(np.floor(fast)) - 2)
     last = min(127, int(np.ceil(slow)) + 2)
     bands = sorted({int(round(value)) for value in np.linspace(first, last, GRID_BANDS)})
@@ -586,25 +588,39 @@ def prepare_loop(name, program, work, build, vdd):
     return deck, case
 
 
-def read_loop(case, vdd, stop):
+def read_loop(case, vdd, stop, calibration=False):
+    """Wave and step starts of a loop run, and whether its program finished.
+
+    A calibration run may flag a range error and stop short of its last
+    step, which its verdict then names. Any other run must do neither.
+    """
     wave = read_wrdata(case / "wave.txt")
     level = vdd / 2
-    if wave["done"][-1] < level:
-        raise BenchError(f"{case.name}: the program did not finish within {stop * 1e6:.0f} us")
-    if np.any(wave["range_err"] > level):
-        raise BenchError(f"{case.name}: the controller flagged a range error")
+    finished = bool(wave["done"][-1] >= level)
+    if not calibration:
+        if not finished:
+            raise BenchError(f"{case.name}: the program did not finish within {stop * 1e6:.0f} us")
+        if np.any(wave["range_err"] > level):
+            raise BenchError(f"{case.name}: the controller flagged a range error")
     steps = step_starts(wave["time"], [wave[f"step{bit}"] for bit in range(STEP_BITS - 1, -1, -1)],
                         level)
-    return wave, steps
+    return wave, steps, finished
 
 
-def lock_events(case, wave, steps, program, vdd):
-    """Lock time, hold and error of every waited lock of a run."""
+def lock_events(case, wave, steps, program, vdd, short=False):
+    """Lock time, hold and error of every waited lock of a run.
+
+    With short, a run that stopped early gives no lock for the steps that
+    never began.
+    """
     time, lock, phase = wave["time"], wave["lock"], wave["nring#phase"]
     level = vdd / 2
     results = []
     for event in program.events:
         if event["step"] not in steps:
+            if short:
+                results.append(dict(event, origin=None, rise=None, steady=None))
+                continue
             raise BenchError(f"{case.name}: step {event['step']} never began")
         begin = steps[event["step"]]
         locked = lock[np.searchsorted(time, begin)] > level
@@ -629,6 +645,27 @@ def lock_events(case, wave, steps, program, vdd):
             candidate = first_rise(time, lock, level, candidate)
         results.append(result)
     return results
+
+
+def calibration_verdict(time, range_err, level, events, finished=True):
+    """1 when calibration stored every N: no range error, and every lock held.
+
+    The calibration from reset ends on the requested N, and the writes
+    after it reach every N, so an entry that was not stored shows as a
+    lock that never comes.
+    """
+    time, range_err = np.asarray(time, dtype=float), np.asarray(range_err, dtype=float)
+    if time.size == 0 or time.size != range_err.size:
+        raise MeasureError("no range_err samples")
+    reasons = [] if finished else ["the program stopped before its last step"]
+    flagged = first_rise(time, range_err, level, time[0]) if range_err[0] <= level else time[0]
+    if flagged is not None:
+        reasons.append(f"range error flagged at {1e6 * flagged:.3f} us")
+    for event in events:
+        if event["rise"] is None or not event.get("held"):
+            reasons.append(f"{event['kind']} N={event['n']}: "
+                           f"{'no lock' if event['rise'] is None else 'lock not held'}")
+    return int(not reasons), reasons
 
 
 # ----------------------------------------------------------------------
@@ -726,10 +763,16 @@ def main():
 
     for name, program in programs.items():
         deck, case = jobs[name]
-        wave, steps = read_loop(case, vdd, program.stop)
+        wave, steps, finished = read_loop(case, vdd, program.stop, name == "calibration")
         if name == "deep":
             deep_droop(name, wave, vdd)
-        for event in lock_events(case, wave, steps, program, vdd):
+        events = lock_events(case, wave, steps, program, vdd, short=not finished)
+        if name == "calibration":
+            calibration_ok, reasons = calibration_verdict(wave["time"], wave["range_err"], vdd / 2,
+                                                          events, finished)
+            print(f"calibration from reset and writes of every N: "
+                  f"{'; '.join(reasons) if reasons else 'every N stored and locked'}")
+        for event in events:
             label = f"{name} {event['kind']} N={event['n']}"
             if event["kind"] == "relock":
                 label += f" from {event['source']}"
@@ -791,6 +834,7 @@ def main():
           f"bench {monotonic() - begin:.0f} s")
     print(f"fit_residual_pct = {params['residual_pct']:.4f}")
     print(f"lock_ok = {int(bool(locks) and all(locks))}")
+    print(f"calibration_ok = {calibration_ok}")
     events = [event["kind"] for program in programs.values() for event in program.events]
     expected = {"recovery_us": len(DROOP_N), "spur_margin_db": events.count("spur"),
                 "relock_n_us": events.count("relock"), "relock_wake_us": events.count("wake")}

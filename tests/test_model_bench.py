@@ -7,8 +7,9 @@ import pytest
 
 from jiastride.measure import MeasureError
 from jiastride.model_bench import (DROOP_N, LOOP_STOP, N_ALL, N_RESET, PROGRAM_SIZE, RELOCK_STEPS,
-                                   WAKE_RUNS, BenchError, Program, calibration_program, print_cases,
-                                   table_program, wake_program)
+                                   WAKE_RUNS, BenchError, Program, calibration_program,
+                                   calibration_verdict, lock_events, print_cases, table_program,
+                                   wake_program)
 from jiastride.model_fit import (band_step, codes_for, fit_law, held_periods, law_period, load_weight,
                                  residual_pct)
 from jiastride.model_loop import (cycles_gained, held_high, largest_error_pct, lock_error_pct,
@@ -287,6 +288,50 @@ def test_calibration_program_drifts_then_writes_every_n():
     assert writes[0][0] == N_RESET
     assert {after for _, after in writes} == set(range(6, 13))
     assert all(before != after for before, after in writes)
+
+
+def test_calibration_verdict_needs_every_lock_and_no_range_error():
+    time = np.linspace(0.0, 10e-6, 1001)
+    clear = np.zeros_like(time)
+    held = [{"kind": "table", "n": 12, "rise": 4e-6, "held": True},
+            {"kind": "relock", "n": 6, "rise": 6e-6, "held": True}]
+    assert calibration_verdict(time, clear, VDD / 2, held) == (1, [])
+
+    flagged = np.where(time >= 5e-6, VDD, 0.0)
+    ok, reasons = calibration_verdict(time, flagged, VDD / 2, held)
+    assert ok == 0 and reasons[0] == "range error flagged at 4.995 us"
+    ok, reasons = calibration_verdict(time, np.full_like(time, VDD), VDD / 2, held)
+    assert ok == 0 and "at 0.000 us" in reasons[0]
+
+    unlocked = [dict(held[0]), {"kind": "relock", "n": 6, "rise": None}]
+    assert calibration_verdict(time, clear, VDD / 2, unlocked) == (0, ["relock N=6: no lock"])
+    dropped = [dict(held[0], held=False), held[1]]
+    assert calibration_verdict(time, clear, VDD / 2, dropped) == (0, ["table N=12: lock not held"])
+    assert calibration_verdict(time, clear, VDD / 2, held, finished=False) == \
+        (0, ["the program stopped before its last step"])
+
+
+def test_short_run_gives_no_lock_for_steps_never_begun(tmp_path):
+    program = Program()
+    program.reset()
+    first = program.wait_lock(16, 100, kind="table", n=10, sampled=False)
+    later = program.wait_lock(16, 100, kind="relock", n=6, sampled=True)
+    time = np.linspace(0.0, 10e-6, 10001)
+    wave = {"time": time, "lock": np.where(time >= 3e-6, VDD, 0.0),
+            "nring#phase": 500e6 * time}
+    steps = {first: 1e-6}
+    with pytest.raises(BenchError):
+        lock_events(tmp_path, wave, steps, program, VDD)
+    found = lock_events(tmp_path, wave, steps, program, VDD, short=True)
+    assert found[0]["rise"] == pytest.approx(3e-6, abs=2e-9) and found[0]["held"]
+    assert found[1]["step"] == later and found[1]["rise"] is None
+
+
+def test_calibration_verdict_without_samples_fails():
+    with pytest.raises(MeasureError):
+        calibration_verdict([], [], VDD / 2, [])
+    with pytest.raises(MeasureError):
+        calibration_verdict([0.0, 1e-9], [0.0], VDD / 2, [])
 
 
 def test_program_encoding():

@@ -54,10 +54,13 @@ ring-edge count, and section 3).
 
 At reset the controller calibrates every N from 6 to 12 in turn (band search,
 acquisition gears, slow gear, lock) and stores each N's band and integral code,
-then runs the requested N, in about 31 us. At its first N it also measures the
-band step in fine units, by a hop to the neighbouring band and a relock there,
-and after every further N it relocks that first N, so that drift during the
-calibration is booked to the entries stored before it. Band hops move the fine
+then runs the requested N, in about 31 us. The band search tries each band at
+fine 64 and keeps the slowest band that runs fast there, so the stored band
+leaves fine range on its fast side for a droop. An N whose target band 0 misses
+at fine 64, or that band 127 overshoots, sets range_err. At its first N it also
+measures the band step in fine units, by a hop to the neighbouring band and a
+relock there, and after every further N it relocks that first N, so that drift
+during the calibration is booked to the entries stored before it. Band hops move the fine
 code by the measured step and two units slower. Once lock has been held for 64
 periods of a start, the slow gear halves its integral step, so a droop that
 finds a settled lock is followed at half the pull and the ring keeps its
@@ -142,17 +145,21 @@ for the cell chosen for the drawing.
 The ring is drawn by its Magic script (`make layout`, design note on the drawn
 ring cell) and signed off alone by `signoff/ring.toml`: DRC and LVS clean,
 118.98 by 68.50 um (8,168 um²), with the layout fault of a missing via between
-bit 4's switch and its plate caught by LVS. Table 3 gives its row from the
-`signoff run signoff/ring.toml -j 3` on the slower machine (section 4), on the
-extracted layout. The benches of Table 2 still simulate the schematic with the
-wire estimates, and on the extracted ring row reach_high_droop is expected to
-miss (listed in `signoff/pending`, ring_layout).
+bit 4's switch and its plate caught by LVS. Besides the locked row, its own row
+search_trial asks 600 MHz of band 0 at fine 64, the code at which the band
+search tries a band, so that calibration keeps band 0 for N = 12 (design note
+on the band search's trial on the drawn ring). Table 3 gives its figures from
+a `signoff run signoff/ring.toml -j 7` of this drawing, on the extracted layout. The benches of Table 2 still simulate the
+schematic with the wire estimates. The osc bench on the extracted ring, run once
+outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and 252.1 MHz
+at fast and 1.26 V (reach_low_fast_supply), and fine_range at fast reads 3.980 %, under the 4 % of the row (listed in
+`signoff/pending`, ring_layout).
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Band 0, no fine load, at 1.14 V (ring_fast_setting) | 796.0 MHz | 612.4 MHz | 1017.4 MHz | ringosc | extracted layout |
-| The same at 1.12 V (one run) | | 590.7 MHz | | ringosc | extracted layout |
-| Node load, least and most of the seven | 19.37 to 21.53 fF | | | pex | extracted layout |
+| Band 0, no fine load, at 1.14 V (ring_fast_setting) | 827.3 MHz | 636.3 MHz | 1056.9 MHz | ringosc | extracted layout |
+| Band 0 at fine 64, at 1.14 V (search_trial) | 778.5 MHz | 608.2 MHz | 988.7 MHz | ringtrial | extracted layout |
+| Node load, least and most of the seven | 16.92 to 18.53 fF | | | pex | extracted layout |
 
 ![Drawn ring](doc/ring_layout.png)
 
@@ -466,7 +473,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, runs the Python tests and `make layout-parts`, and then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds everything from source, runs the Python tests and `make layout-parts`, and then `signoff run` on every configuration in `signoff/`, side by side, and prints their logs in turn |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
