@@ -139,14 +139,23 @@ doc/ring_layout.png: layout
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
+# The configurations sign off side by side, because the longest leaves
+# cores idle in its last runs and its faults. Each log follows in turn.
 test: build
 	python3 -m pytest -q tests
 	$(MAKE) layout-parts
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/logs
+	@status=0; runs=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/logs/$${run#*:}.log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build
