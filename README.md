@@ -99,7 +99,8 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit 2dfebc3 (section 4, Earlier runs), on the schematic netlists of the
+clean clone of commit e518a08 (section 4), whose figures equal those of the
+run of 2dfebc3 to the last digit, on the schematic netlists of the
 ring cell chosen for the drawing, with one band latch for two nodes and a
 node wire estimate of 18.5 fF. Where a bench prints one figure for each
 case, the table gives the worst case. The whole-loop decks run with KLU, and
@@ -126,6 +127,7 @@ osc decks with trtol 7 (design note on CI on a slower machine, section 6).
 | Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.63 us | 1.81 us | 1.85 us | model | model |
 | Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.02 us (not met) | 2.24 us (not met) | 2.28 us (not met) | model | model |
 | Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.6 dB | 38.5 dB | 38.1 dB | model | model |
+| Model: calibration from reset stores every N and locks the requested N, with no range error (calibration) | 1 | 1 | 1 | model | model |
 | Logic testbench (logic_bench, logic_cases) | 0 failures in 77 cases, 6 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
@@ -149,11 +151,12 @@ bit 4's switch and its plate caught by LVS. Besides the locked row, its own row
 search_trial asks 600 MHz of band 0 at fine 64, the code at which the band
 search tries a band, so that calibration keeps band 0 for N = 12 (design note
 on the band search's trial on the drawn ring). Table 3 gives its figures from
-a `signoff run signoff/ring.toml -j 7` of this drawing, on the extracted layout. The benches of Table 2 still simulate the
-schematic with the wire estimates. The osc bench on the extracted ring, run once
-outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and 252.1 MHz
-at fast and 1.26 V (reach_low_fast_supply), and fine_range at fast reads 3.980 %, under the 4 % of the row (listed in
-`signoff/pending`, ring_layout).
+the same CI run, on the extracted layout. The benches of Table 2 still simulate
+the schematic with the wire estimates. The osc bench on the extracted ring, run
+once outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and
+252.1 MHz at fast and 1.26 V (reach_low_fast_supply), and fine_range at fast
+reads 3.980 %, under the 4 % of the row (listed in `signoff/pending`,
+ring_layout).
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
@@ -305,7 +308,48 @@ the specification.
 
 ## 4 Verification time
 
-The latest `.ci/run` on a clean clone, of 31d10b9 with an empty HOME and
+The latest `.ci/run` on a clean clone, of e518a08 with an empty HOME and
+CI=true on 8 cores, ran on an AMD EPYC of family 25 (8 virtual cores) and took
+70 minutes and 45 seconds (4,245 s), exit 0. The build, the Python tests and
+`make layout-parts` took 76 s, and the two configurations then signed off side
+by side. `signoff/jiastride.toml` ended SIGNOFF OPEN: its spec check took
+3,266 s (54.4 minutes) with 20 of 32 items passed and every failure on a
+pending row, and its faults check caught all three planted faults in 902 s.
+`signoff/ring.toml` ended SIGNOFF PASS with its DRC, LVS, extraction, spec
+check (ringosc and ringtrial at three corners, 401 s) and layout fault within
+the first 7 minutes. Table 6 gives, for every run of the spec checks, its wall
+time in minutes from the first to the last sample of its processes, with its
+core-minutes after it: the CPU time, user plus system, of the processes whose
+folder is the run's, read from /proc every 5 s during the run.
+
+| Bench | typ | slow | fast | Other runs | Core-minutes in all |
+|---|---|---|---|---|---|
+| lock | 36.7, 31.7 | | | | 31.7 |
+| loop | 46.6, 53.0 | 35.4, 41.7 | 54.3, 63.7 | | 158.4 |
+| model | 20.5, 17.1 | 16.4, 13.2 | 25.0, 21.1 | | 51.4 |
+| fine | 16.2, 13.8 | 11.8, 10.8 | 19.3, 16.3 | five mismatch samples at typ, 13.3 to 14.4 wall and 11.1 to 11.9 core-minutes each | 97.7 |
+| osc at 1.12, 1.14 and 1.26 V | 1.7, 5.0, 2.2; 1.2, 3.7, 1.6 | 1.9, 3.8, 2.2; 1.4, 2.9, 1.8 | 1.8, 5.8, 2.0; 1.5, 4.5, 1.6 | | 20.2 |
+| droop | 2.7, 2.4 | 1.8, 1.6 | 3.5, 3.3 | | 7.3 |
+| ringosc (`signoff/ring.toml`, extracted ring, 1.14 V) | 4.3, 2.6 | 3.6, 2.1 | 5.8, 3.8 | | 8.5 |
+| ringtrial (`signoff/ring.toml`, extracted ring, 1.14 V) | 4.6, 2.7 | 4.1, 2.3 | 6.5, 4.3 | | 9.3 |
+
+The spec runs of `signoff/jiastride.toml` added up to 366.7 core-minutes and
+the ring's to 17.9. The chain that sets the spec check is the loop bench at
+fast, which starts first and ran for 54.3 minutes. The whole run took about
+1.6 times as long on the family-23 machine of the earlier runs.
+
+The run is within the plan's 75 minutes on 8 cores on this machine, but not on
+the family-23 machine of the earlier runs, and the loop bench is over the 25
+minutes of one core that a bench may take at a corner (the whole-loop lock,
+allowed 60, took 31.7); both stand in `signoff/pending` (loop_bench_time,
+ci_core_minutes). The benches of `signoff/jiastride.toml` still simulate the
+schematic; the extracted ring runs ringosc about 1.6 times slower than the bare
+schematic (design note on the drawn ring cell), so their move needs their work
+cut first.
+
+### Earlier runs
+
+The `.ci/run` on a clean clone of 31d10b9 with an empty HOME and
 CI=true on 8 cores, ran on the slower machine of the runs below (AMD EPYC of
 family 23, 2.0 GHz, 8 virtual cores) and took 113 minutes and 56 seconds
 (6,836 s), exit 0. `signoff/jiastride.toml` ended SIGNOFF OPEN: its spec check
@@ -314,7 +358,7 @@ pending row, and its faults check caught all three planted faults in 1,496 s
 (24.9 minutes). `signoff/ring.toml` ended SIGNOFF PASS, its spec check
 (ringosc at three corners) in 286 s and its layout fault in 10 s. The other
 387 s went to the build, the Python tests, `make layout-parts` and the ring's
-DRC, LVS and extraction. Table 6 gives, for every run of the spec checks, its
+DRC, LVS and extraction. Table 7 gives, for every run of the spec checks, its
 wall time in minutes from the first to the last sample of its processes, with
 its core-minutes after it: the CPU time, user plus system, of the run
 folder's processes, read from /proc every 5 s during the run.
@@ -350,9 +394,7 @@ schematic; the extracted ring ran ringosc 1.6 times slower than the bare
 schematic at slow (design note on the drawn ring cell), so its move into
 those benches needs their work cut first. The runs below were made on the
 same machine (2dfebc3, 1770b43) and on earlier machines, whose models were
-not recorded.
-
-### Earlier runs
+not recorded. The landing run of 859a764 on that machine took 7,199 s.
 
 The `.ci/run` on a clean clone of 2dfebc3, with an empty HOME and CI=true on
 8 cores, on the same machine as the latest run, passed in 108 minutes and 44
@@ -375,7 +417,7 @@ the runs that finished equal to the last digit those of the same benches
 run one at a time with `signoff sim` on an earlier machine, where the loop
 bench at slow took 25.9 minutes against 73.8 here. On this machine CI's work takes about twice as
 long, over the 120 minutes after which a run does not land, so it must fall
-by about half (design note on CI on a slower machine). Table 7 gives, for
+by about half (design note on CI on a slower machine). Table 8 gives, for
 every run of the spec check, its wall time in minutes from the first to the
 last file of its run folder, with its core-minutes after it: the CPU time,
 user plus system, of the run folder's processes, read from /proc every 5 s
@@ -410,7 +452,7 @@ The chain that sets it is the loop bench at fast, which started first and
 ran for 69.1 minutes, followed by the faults. signoff starts one run a core
 in the order of the limits file's rows, so the whole-loop lock and the loop
 and model benches start first and the ring benches fill the other cores.
-Table 8 gives the wall time in minutes of every run of that CI run, from the
+Table 9 gives the wall time in minutes of every run of that CI run, from the
 first to the last file of its run folder.
 
 | Bench | typ | slow | fast | Other runs | Minutes in all |

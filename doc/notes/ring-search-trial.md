@@ -32,3 +32,5 @@ The figures are given in the table below, from `signoff run signoff/ring.toml -j
 | model (model_cut_slow) | extracted, wiring cut | calibration_ok 1, every N stored and locked, the requested N = 10 locked 30.12 us after reset; lock_ok 1, droop_recovery 3.90 to 5.61 us, relock_n 1.95 us, relock_wake 2.34 us (3 of 15 wakes over 2 us), lock_accuracy 0.0075 %, spur 38.9 dB |
 
 The loop model's rows stay read on the fit to the schematic until the clock generator's benches move to the extracted ring (signoff/pending).
+
+In the `.ci/run` of e518a08 (README section 4), row search_trial read the same figures at slow and 778.5 and 988.7 MHz at typ and fast, and row calibration was met at typ, slow and fast on the fit to the schematic, where the requested N = 10 locked 29.02, 28.18 and 34.96 us after reset.
