@@ -21,13 +21,13 @@ The stage width was tried first and not kept. On the extracted ring it trades on
 
 ## 4 Results
 
-The figures are given in the table below, from `signoff run signoff/ring.toml -j 7` of this tree (ringosc, ringtrial) and from `signoff sim` runs of the model bench at slow, with MODEL_BENCH_JOBS of 2 or 3 (runs not kept). The extracted runs of the model bench used a scratch copy of the tree whose clock generator configuration carries the ring's layout key and no wire estimates.
+The figures are given in the table below, from `signoff sim` runs of ringosc and ringtrial on the ring as first drawn, from `signoff run signoff/ring.toml -j 7` with the wiring cut, and from `signoff sim` runs of the model bench at slow, with MODEL_BENCH_JOBS of 2 or 3 (runs not kept). The extracted runs of the model bench used a scratch copy of the tree whose clock generator configuration carries the ring's layout key and no wire estimates.
 
 | Run | Ring | Figures at slow |
 |---|---|---|
 | ringtrial and ringosc, 1.14 V | extracted, as first drawn | f_trial_mhz 586.36, f_high_mhz 612.38 |
 | ringtrial and ringosc, 1.14 V | extracted, wiring cut | f_trial_mhz 608.23, f_high_mhz 636.28 |
-| model (model_sch_slow) | schematic with the 18.5 fF estimate | calibration_ok 1, every N stored and locked; the model rows' figures at slow equal to those of README Table 2 (CI run of 2dfebc3) |
+| model (model_sch_slow) | schematic with the 18.5 fF estimate | calibration_ok 1, every N stored and locked; the model rows' figures at slow equal to those of README Table 2 |
 | model (model_ext_slow3) | extracted, as first drawn | calibration_ok 0: range error flagged at 38.031 us, the requested N = 10 and every write after it without lock; lock_ok 0; relock_n and lock_accuracy withheld |
 | model (model_cut_slow) | extracted, wiring cut | calibration_ok 1, every N stored and locked, the requested N = 10 locked 30.12 us after reset; lock_ok 1, droop_recovery 3.90 to 5.61 us, relock_n 1.95 us, relock_wake 2.34 us (3 of 15 wakes over 2 us), lock_accuracy 0.0075 %, spur 38.9 dB |
 
