@@ -92,3 +92,4 @@ The osc bench at the three widths before the cut is given in Table 6 (runs A, B 
 - The benches of signoff/jiastride.toml still simulate the schematic with the wrapper's wire estimates, and the loop model is fitted to it. Their move to the extracted ring waits for CI time, because the extracted ring runs ringosc about 1.6 times slower than the bare schematic and CI is near its limit.
 - On the extracted ring, fine_range at fast reads under 4 % (Table 5), and widening the stage makes it worse (Table 6), so the fine unit or the number of elements must grow before the benches move.
 - On the extracted ring at slow and 1.14 V, a band bit that changes while the ring runs near 600 MHz can fail to take effect: the window of node 2 is about 130 ps wide and peaks at about 0.87 V, against about 220 ps and 1.17 V on the schematic, so the latch's gate line never rises and the switch stays off. The osc and fine benches, which change bands inside one transient, read wrong periods there. The wiring cut left the windows about 5 ps narrower.
+- The gain of the stages' half contact coverage (attempt 4, 596.1 against 591.2 MHz at slow) is read on a capacitance-only extraction and has not been checked with resistance: ringtrial at slow on an RC extraction (parasitics "rc", 4,750 resistors) did not finish within 30 minutes, with half coverage as with full, so neither gave a figure.
