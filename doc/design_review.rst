@@ -741,3 +741,8 @@ whole cell, and from its first extracted runs.
      - serious
      - Node wiring cut in the drawing: 608 MHz.
      - Rows search_trial and calibration.
+   * - 57
+     - Calibration hangs at ss, -40 C, 1.14 V: the band step's relock takes a band that cannot reach N = 6.
+     - serious
+     - A stalled relock band yields to the other neighbour, then to the anchor's codes.
+     - Two logic testbench cases.

@@ -48,6 +48,7 @@ module jiastride_ctrl (
   localparam int GEAR_BALANCE = 2;    // early and late difference that steps
   localparam int BAND_GUESS   = 28;   // band step before calibration, fine units
   localparam int HOP_OFFSET   = 8;    // quarter units slower after a hop
+  localparam int MEASURE_STALL = 8;  // decisions past a fine end that drop a measurement band
   localparam int REFRESH_AGE  = 2048; // locked periods before the table follows
   localparam int STORE_WINDOW = 32;   // periods stored after the first lock of a start
   localparam int SETTLE_AGE   = 64;   // locked periods before the slow gear's step halves
@@ -304,6 +305,9 @@ module jiastride_ctrl (
   logic        calibrate,     calibrate_next;
   logic        measured,      measured_next;
   logic        measuring,     measuring_next;
+  logic [6:0]  measure_band,  measure_band_next;
+  logic        measure_turned, measure_turned_next;
+  logic [2:0]  measure_stall, measure_stall_next;
   logic        revisit,       revisit_next;
   logic        revisit_due,   revisit_due_next;
   logic        first_lock,    first_lock_next;
@@ -342,6 +346,8 @@ module jiastride_ctrl (
   logic        start;
   logic [8:0]  hop_margin;
   logic        edge_shift;
+  logic        measure_push;
+  logic        measure_up;
   logic        lock_hold;
   logic [7:0]  edge_gain;
   logic [9:0]  edge_step;
@@ -455,6 +461,11 @@ module jiastride_ctrl (
     calibrate_next    = calibrate;
     measured_next     = measured;
     measuring_next    = measuring;
+    measure_band_next   = measure_band;
+    measure_turned_next = measure_turned;
+    measure_stall_next  = measure_stall;
+    measure_push        = 1'b0;
+    measure_up          = 1'b0;
     revisit_next      = revisit;
     revisit_due_next  = revisit_due;
     first_lock_next   = first_lock;
@@ -662,6 +673,14 @@ module jiastride_ctrl (
             end
           end
 
+          // A measurement band that cannot reach the target holds its code
+          // at an end of the fine range, with decisions pushing past it.
+          if (measuring) begin
+            measure_push = (early && integ_next > 9'(CODE_MAX) - hop_margin)
+                        || (!early && integ_next < hop_margin);
+            measure_stall_next = measure_push ? measure_stall + 3'd1 : 3'd0;
+          end
+
           if (run_length != 3'd0 && early == last_early)
             run_length_next = (run_length == 3'd7) ? 3'd7 : run_length + 3'd1;
           else
@@ -727,12 +746,15 @@ module jiastride_ctrl (
                 // without hops. A lock on the edge of a hop waits for the
                 // next lock test.
                 if (band_next == band) begin
-                  integ_first_next = integ_next;
-                  measuring_next   = 1'b1;
-                  state_next       = PRESET;
-                  timer_next       = 5'd0;
-                  gear_next        = 2'(ACQ_GEAR);
-                  pgain_next       = 4'd0;
+                  integ_first_next    = integ_next;
+                  measuring_next      = 1'b1;
+                  measure_band_next   = band;
+                  measure_turned_next = 1'b0;
+                  measure_stall_next  = 3'd0;
+                  state_next          = PRESET;
+                  timer_next          = 5'd0;
+                  gear_next           = 2'(ACQ_GEAR);
+                  pgain_next          = 4'd0;
                   if ((integ_next >= 9'd256 && band != 7'd127) || band == 7'd0) begin
                     band_next  = band + 7'd1;
                     integ_next = hop_code(integ_next, 1'b1, band_step);
@@ -784,6 +806,34 @@ module jiastride_ctrl (
               if (lock && !lock_pass)
                 first_lock_next = 1'b0;
             end
+          end
+
+          // A measurement band whose code has pushed past an end for
+          // MEASURE_STALL decisions gives way to the anchor's other
+          // neighbour. When that one stalls too, or there is none, the
+          // anchor's codes are stored and the band step is kept.
+          if (measure_push && measure_stall == 3'(MEASURE_STALL - 1) && state_next == TRACK) begin
+            measure_stall_next = 3'd0;
+            measure_up         = band < measure_band;
+            integ_half_next    = 1'b0;
+            if (!measure_turned && measure_band != (measure_up ? 7'd127 : 7'd0)) begin
+              measure_turned_next = 1'b1;
+              band_next  = measure_up ? measure_band + 7'd1 : measure_band - 7'd1;
+              integ_next = hop_code(integ_first, measure_up, band_step);
+              state_next = PRESET;
+              timer_next = 5'd0;
+              gear_next  = 2'(ACQ_GEAR);
+              pgain_next = 4'd0;
+            end else begin
+              band_next      = measure_band;
+              integ_next     = integ_first;
+              table_store    = 1'b1;
+              state_next     = IDLE;
+              measuring_next = 1'b0;
+              measured_next  = 1'b1;
+              anchor_next    = slot;
+            end
+            code_next = integ_next;
           end
         end
 
@@ -886,6 +936,9 @@ module jiastride_ctrl (
       calibrate    <= 1'b0;
       measured     <= 1'b0;
       measuring    <= 1'b0;
+      measure_band   <= 7'd0;
+      measure_turned <= 1'b0;
+      measure_stall  <= 3'd0;
       revisit      <= 1'b0;
       revisit_due  <= 1'b0;
       first_lock   <= 1'b0;
@@ -918,6 +971,9 @@ module jiastride_ctrl (
       calibrate    <= calibrate_next;
       measured     <= measured_next;
       measuring    <= measuring_next;
+      measure_band   <= measure_band_next;
+      measure_turned <= measure_turned_next;
+      measure_stall  <= measure_stall_next;
       revisit      <= revisit_next;
       revisit_due  <= revisit_due_next;
       first_lock   <= first_lock_next;

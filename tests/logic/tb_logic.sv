@@ -1625,6 +1625,51 @@ module tb_logic;
     end
     supply_scale = 1.0;
 
+    // Calibration across a carry whose faster band cannot reach N = 6. On
+    // the first ring the carry from band 31 to 32 is 79 fine units, 300 MHz
+    // lies at fine 57 of band 32, and band 31 at fine 127 runs 0.7 % above
+    // it, as the drawn ring at slow, -40 C and 1.14 V. The band step is
+    // measured at the first lock of N = 6, whose code below fine 64 first
+    // tries band 31, and then band 33. On the second ring the carry is 120
+    // units and 300 MHz lies at fine 15 of band 32, which neither band 31
+    // nor band 33 reaches, so the step written before, 28 units, is kept.
+    // Every N must be stored and N = 10 locked, with no range error.
+    for (int k = 0; k < 2; k++) begin
+      static string names [2]  = '{"calibration_carry_unreachable", "calibration_carry_no_neighbour"};
+      static real   speeds [2] = '{0.70379, 0.70317};
+      static real   extras [2] = '{59.16, 100.0};
+      int    stored;
+      int    band_code;
+      int    step_before;
+      real   fine_code;
+      bit    valid;
+      bit    step_ok;
+      string table_text;
+      stop_loop();
+      write_register(ADDR_BAND_STEP, 8'd28);
+      f_fast      = speeds[k];
+      carry_band  = 31;
+      carry_extra = extras[k];
+      step_before = dut.band_step;
+      calibrate_fresh(10, periods, locked);
+      stored     = 0;
+      table_text = "";
+      for (int n_code = 6; n_code <= 12; n_code++) begin
+        read_table(n_code, valid, band_code, fine_code);
+        stored += valid;
+        table_text = {table_text, $sformatf(" %0d:%0d/%.2f", n_code, band_code, fine_code)};
+      end
+      step_ok = (k == 0) ? $abs(dut.band_step / 4.0 - 20.0) <= 1.5 : dut.band_step == step_before;
+      report(names[k], locked && n == 4'd10 && stored == 7 && !range_err && step_ok,
+             $sformatf("lock %0s after %0d periods of calibration, %0d of 7 entries stored (N:band/fine%s), range_err %0b, band step %.2f units (%.2f before)",
+                       locked ? "at N = 10" : "missing", periods, stored, table_text, range_err,
+                       dut.band_step / 4.0, step_before / 4.0));
+      stop_loop();
+      f_fast      = 0.8;
+      carry_band  = 127;
+      carry_extra = 0.0;
+    end
+
     // Whole-run monitors
     report("lock_only_in_slow_gear", lock_gear_errors == 0,
            $sformatf("%0d periods with lock outside the slow gear", lock_gear_errors));

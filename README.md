@@ -59,7 +59,9 @@ fine 64 and keeps the slowest band that runs fast there, so the stored band
 leaves fine range on its fast side for a droop. An N whose target band 0 misses
 at fine 64, or that band 127 overshoots, sets range_err. At its first N it also
 measures the band step in fine units, by a hop to the neighbouring band and a
-relock there, and after every further N it relocks that first N, so that drift
+relock there. A neighbour whose code runs to the end of its fine range gives way
+to the other neighbour, and when neither reaches the target the step is kept.
+After every further N it relocks that first N, so that drift
 during the calibration is booked to the entries stored before it. Band hops move the fine
 code by the measured step and two units slower. Once lock has been held for 64
 periods of a start, the slow gear halves its integral step, so a droop that
