@@ -619,7 +619,11 @@ module jiastride_ctrl (
               range_err_next = 1'b1;
               ring_en_next   = 1'b0;
             end else if (band_kept == 7'd0) begin
-              // Band 0 was never tried, so it gets one trial of its own.
+              // Band 0 was never tried, so it gets one trial of its own,
+              // at fine 0: it decides only whether any code reaches the
+              // target. The early decisions of a ring a few percent fast
+              // still depend on the phase's rotation, and at fine 64 a
+              // band 0 that reaches 600 MHz could be flagged out of range.
               band_next       = 7'd0;
               band_check_next = 1'b1;
             end else begin
@@ -908,7 +912,7 @@ module jiastride_ctrl (
           code_next = subtract_limited(integ_next, {kick, 2'b00});
       end
     end else if (state_next == SEARCH) begin
-      code_next  = {7'd64, 2'b00};
+      code_next  = band_check_next ? 9'd0 : {7'd64, 2'b00};
       pgain_next = 4'd0;
     end
   end

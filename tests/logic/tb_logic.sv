@@ -1670,6 +1670,30 @@ module tb_logic;
       carry_extra = 0.0;
     end
 
+    // Band 0 reaches 600 MHz only below fine 64: the model runs 600 MHz at
+    // fine 40 of band 0 and 577 MHz at fine 64. The search's own check of
+    // band 0 must keep it, and N = 12 must lock there with every N stored.
+    begin
+      int    stored;
+      int    band_code;
+      real   fine_code;
+      bit    valid;
+      stop_loop();
+      f_fast = 0.64272;
+      calibrate_fresh(12, periods, locked);
+      stored = 0;
+      for (int n_code = 6; n_code <= 12; n_code++) begin
+        read_table(n_code, valid, band_code, fine_code);
+        stored += valid;
+      end
+      report("calibration_band0_below_fine64", locked && n == 4'd12 && band == 7'd0 && stored == 7 && !range_err,
+             $sformatf("lock %0s after %0d periods of calibration, band %0d fine %.2f (model lock code %.2f), %0d of 7 entries stored, range_err %0b",
+                       locked ? "at N = 12" : "missing", periods, band, fine + frac / 4.0,
+                       lock_fine(12, 0), stored, range_err));
+      stop_loop();
+      f_fast = 0.8;
+    end
+
     // Whole-run monitors
     report("lock_only_in_slow_gear", lock_gear_errors == 0,
            $sformatf("%0d periods with lock outside the slow gear", lock_gear_errors));

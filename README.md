@@ -56,8 +56,9 @@ At reset the controller calibrates every N from 6 to 12 in turn (band search,
 acquisition gears, slow gear, lock) and stores each N's band and integral code,
 then runs the requested N, in about 31 us. The band search tries each band at
 fine 64 and keeps the slowest band that runs fast there, so the stored band
-leaves fine range on its fast side for a droop. An N whose target band 0 misses
-at fine 64, or that band 127 overshoots, sets range_err. At its first N it also
+leaves fine range on its fast side for a droop. Band 0, which the search never
+tries, gets a trial of its own at fine 0, its fastest code. An N whose target
+band 0 misses there, or that band 127 overshoots, sets range_err. At its first N it also
 measures the band step in fine units, by a hop to the neighbouring band and a
 relock there. A neighbour whose code runs to the end of its fine range gives way
 to the other neighbour, and when neither reaches the target the step is kept.
@@ -150,9 +151,14 @@ The ring is drawn by its Magic script (`make layout`, design note on the drawn
 ring cell) and signed off alone by `signoff/ring.toml`: DRC and LVS clean,
 118.98 by 68.50 um (8,168 um²), with the layout fault of a missing via between
 bit 4's switch and its plate caught by LVS. Besides the locked row, its own row
-search_trial asks 600 MHz of band 0 at fine 64, the code at which the band
-search tries a band, so that calibration keeps band 0 for N = 12 (design note
-on the band search's trial on the drawn ring). Table 3 gives its figures from
+search_trial asks 622 MHz of band 0 at fine 0, the code of the band search's
+own check of band 0. That check keeps band 0 when more than 8 of 16 decisions
+are early, and the core's detector says early only when the twelfth ring edge
+leads the reference edge by 1.03 to 1.08 ns, so the count of a ring a few
+percent fast depends on the phase. From 622 MHz on the ring alone, at least 9
+of 16 decisions are early at every phase at N = 12, so the row guards that
+calibration keeps band 0 for N = 12 at every corner (design note on the band
+search's check of band 0). Table 3 gives its figures from
 the same CI run, on the extracted layout. The benches of Table 2 still simulate
 the schematic with the wire estimates. The osc bench on the extracted ring, run
 once outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and
@@ -162,8 +168,7 @@ ring_layout).
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Band 0, no fine load, at 1.14 V (ring_fast_setting) | 827.3 MHz | 636.3 MHz | 1056.9 MHz | ringosc | extracted layout |
-| Band 0 at fine 64, at 1.14 V (search_trial) | 778.5 MHz | 608.2 MHz | 988.7 MHz | ringtrial | extracted layout |
+| Band 0, no fine load, at 1.14 V (ring_fast_setting, search_trial) | 827.3 MHz | 636.3 MHz | 1056.9 MHz | ringosc | extracted layout |
 | Node load, least and most of the seven | 16.92 to 18.53 fF | | | pex | extracted layout |
 
 ![Drawn ring](doc/ring_layout.png)

@@ -10,14 +10,14 @@ The schematic with the floorplan's node wire estimate of 18.5 fF reads 663.7 MHz
 
 Two rows guard the fault, both in unlocked files.
 
-- search_trial, in the drawn ring's configuration: band 0 at fine 64 on the extracted ring, at least 600 MHz at 1.14 V at every corner (bench ringtrial, benches/ringtrial.sp). The deck is ringosc with fine lines 0 to 63 driven low by four kit inverters, 16 lines each, as the osc bench drives its fine groups.
+- search_trial, in the drawn ring's configuration: band 0 at fine 64 on the extracted ring, at least 600 MHz at 1.14 V at every corner (bench ringtrial, since removed). The row now reads band 0 at fine 0, the code of the search's own check of band 0, against 622 MHz (design note on the band search's check of band 0).
 - calibration, in the clock generator's configuration: in the model bench's calibration from reset, with its drift step and a write of every N after it, range_err must never be flagged and every lock of the run must come and hold (figure calibration_ok). A calibration run that stops short of its last step is judged as failed, not as a broken simulation. The model bench no longer refuses a ring whose band 0 runs below 600 MHz at fine 64 and fits it from band 0, so the loop shows what the controller does with such a ring.
 
 ## 3 Repair
 
 The node wiring was cut in the drawing alone, with the schematic and every device size unchanged (design note on the drawn ring cell, sections 1 and 4). Each node runs from its stage to the bank on Metal5 over the lanes, the hops across the spine run on Metal5, the stage contacts cover half of each strip, the plate contacts of bits 6, 5 and 4 stop short of the bank's edges, and the band_n and en_n lines run above the plates. The nodes now carry 16.92 to 18.53 fF.
 
-The stage width was tried first and not kept. On the extracted ring it trades one row for another: 7.2u / 3.6u stages read 651.6 MHz at slow and 1.12 V but 3.549 % of fine range at fast, and 8.0u / 4.0u also runs 310.3 MHz at its lowest setting at fast and 1.26 V (design note on the drawn ring cell, Table 6). A search that tries band 0 at fine 0 was not taken either, because the stored band would then leave no fine range for a droop at N = 12.
+The stage width was tried first and not kept. On the extracted ring it trades one row for another: 7.2u / 3.6u stages read 651.6 MHz at slow and 1.12 V but 3.549 % of fine range at fast, and 8.0u / 4.0u also runs 310.3 MHz at its lowest setting at fast and 1.26 V (design note on the drawn ring cell, Table 6). The search's own check of band 0 later moved to fine 0, because at fine 64 its count of early decisions depends on the phase (design note on the band search's check of band 0).
 
 ## 4 Results
 
@@ -33,4 +33,4 @@ The figures are given in the table below, from `signoff sim` runs of ringosc and
 
 The loop model's rows stay read on the fit to the schematic until the clock generator's benches move to the extracted ring (signoff/pending).
 
-In the `.ci/run` of e518a08 (README section 4), row search_trial read the same figures at slow and 778.5 and 988.7 MHz at typ and fast, and row calibration was met at typ, slow and fast on the fit to the schematic, where the requested N = 10 locked 29.02, 28.18 and 34.96 us after reset.
+In the `.ci/run` of e518a08 (README section 4), ringtrial read the same figure at slow and 778.5 and 988.7 MHz at typ and fast, and row calibration was met at typ, slow and fast on the fit to the schematic, where the requested N = 10 locked 29.02, 28.18 and 34.96 us after reset.
