@@ -102,8 +102,9 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit e518a08 (section 4), whose figures equal those of the
-run of 2dfebc3 to the last digit, on the schematic netlists of the
+clean clone of commit e2b727a (section 4), whose figures equal those of the
+runs of e518a08 and 2dfebc3 to the last digit but for the logic testbench's
+count of cases, on the schematic netlists of the
 ring cell chosen for the drawing, with one band latch for two nodes and a
 node wire estimate of 18.5 fF. Where a bench prints one figure for each
 case, the table gives the worst case. The whole-loop decks run with KLU, and
@@ -131,7 +132,7 @@ osc decks with trtol 7 (design note on CI on a slower machine, section 6).
 | Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.02 us (not met) | 2.24 us (not met) | 2.28 us (not met) | model | model |
 | Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.6 dB | 38.5 dB | 38.1 dB | model | model |
 | Model: calibration from reset stores every N and locks the requested N, with no range error (calibration) | 1 | 1 | 1 | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 77 cases, 6 listed misses | | | logic | RTL |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 80 cases, 6 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 22 and fine 65 preset in the slow
@@ -315,7 +316,43 @@ the specification.
 
 ## 4 Verification time
 
-The latest `.ci/run` on a clean clone, of e518a08 with an empty HOME and
+The latest `.ci/run` on a clean clone, of e2b727a with an empty HOME and
+CI=true on 8 cores, ran on an Intel Xeon at 2.00 GHz (CPU family 6, 8 virtual
+cores) and took 112 minutes and 4 seconds (6,724 s), exit 0. The build, the
+Python tests and `make layout-parts` took about 2 minutes, and the two
+configurations then signed off side by side. `signoff/jiastride.toml` ended
+SIGNOFF OPEN: its spec check took 5,076 s (84.6 minutes) with 20 of 32 items
+passed and every failure on a pending row, and its faults check caught all
+three planted faults in 1,556 s. `signoff/ring.toml` ended SIGNOFF PASS with
+its DRC, LVS, extraction, spec check (ringosc at three corners, 495 s) and
+layout fault. Table 6 gives, for every run of the spec checks, its wall time in
+minutes from the first to the last file written in its run folder. The CPU time
+of the runs was not read in this run.
+
+| Bench | typ | slow | fast | Other runs |
+|---|---|---|---|---|
+| lock | 53.9 | | | |
+| loop | 68.9 | 51.2 | 84.6 | |
+| model | 30.2 | 25.3 | 36.5 | |
+| fine | 23.9 | 19.9 | 32.5 | five mismatch samples at typ, 26.3 to 27.8 each |
+| osc at 1.12, 1.14 and 1.26 V | 3.3, 11.3, 3.8 | 3.5, 8.6, 4.3 | 3.1, 11.0, 3.9 | |
+| droop | 4.8 | 3.6 | 6.3 | |
+| ringosc (`signoff/ring.toml`, extracted ring, 1.14 V) | 6.1 | 4.6 | 8.1 | |
+
+The chain that sets the spec check is the loop bench at fast, which starts
+first and ran for 84.6 minutes, about as on the AMD EPYC of family 23 of the
+earlier runs (82.5 minutes in the run of 31d10b9). The run is within the 120
+minutes after which a run does not land, by 8 minutes, but over the plan's 75
+minutes on 8 cores, and the loop bench is over the 25 minutes of one core that
+a bench may take at a corner; both stand in `signoff/pending`
+(loop_bench_time, ci_core_minutes). The benches of `signoff/jiastride.toml`
+still simulate the schematic; the extracted ring runs ringosc about 1.6 times
+slower than the bare schematic (design note on the drawn ring cell), so their
+move needs their work cut first.
+
+### Earlier runs
+
+The `.ci/run` on a clean clone of e518a08 with an empty HOME and
 CI=true on 8 cores, ran on an AMD EPYC of family 25 (8 virtual cores) and took
 70 minutes and 45 seconds (4,245 s), exit 0. The build, the Python tests and
 `make layout-parts` took 76 s, and the two configurations then signed off side
@@ -324,7 +361,7 @@ by side. `signoff/jiastride.toml` ended SIGNOFF OPEN: its spec check took
 pending row, and its faults check caught all three planted faults in 902 s.
 `signoff/ring.toml` ended SIGNOFF PASS with its DRC, LVS, extraction, spec
 check (ringosc and ringtrial at three corners, 401 s) and layout fault within
-the first 7 minutes. Table 6 gives, for every run of the spec checks, its wall
+the first 7 minutes. Table 7 gives, for every run of the spec checks, its wall
 time in minutes from the first to the last sample of its processes, with its
 core-minutes after it: the CPU time, user plus system, of the processes whose
 folder is the run's, read from /proc every 5 s during the run.
@@ -354,8 +391,6 @@ schematic; the extracted ring runs ringosc about 1.6 times slower than the bare
 schematic (design note on the drawn ring cell), so their move needs their work
 cut first.
 
-### Earlier runs
-
 The `.ci/run` on a clean clone of 31d10b9 with an empty HOME and
 CI=true on 8 cores, ran on the slower machine of the runs below (AMD EPYC of
 family 23, 2.0 GHz, 8 virtual cores) and took 113 minutes and 56 seconds
@@ -365,7 +400,7 @@ pending row, and its faults check caught all three planted faults in 1,496 s
 (24.9 minutes). `signoff/ring.toml` ended SIGNOFF PASS, its spec check
 (ringosc at three corners) in 286 s and its layout fault in 10 s. The other
 387 s went to the build, the Python tests, `make layout-parts` and the ring's
-DRC, LVS and extraction. Table 7 gives, for every run of the spec checks, its
+DRC, LVS and extraction. Table 8 gives, for every run of the spec checks, its
 wall time in minutes from the first to the last sample of its processes, with
 its core-minutes after it: the CPU time, user plus system, of the run
 folder's processes, read from /proc every 5 s during the run.
@@ -424,7 +459,7 @@ the runs that finished equal to the last digit those of the same benches
 run one at a time with `signoff sim` on an earlier machine, where the loop
 bench at slow took 25.9 minutes against 73.8 here. On this machine CI's work takes about twice as
 long, over the 120 minutes after which a run does not land, so it must fall
-by about half (design note on CI on a slower machine). Table 8 gives, for
+by about half (design note on CI on a slower machine). Table 9 gives, for
 every run of the spec check, its wall time in minutes from the first to the
 last file of its run folder, with its core-minutes after it: the CPU time,
 user plus system, of the run folder's processes, read from /proc every 5 s
@@ -459,7 +494,7 @@ The chain that sets it is the loop bench at fast, which started first and
 ran for 69.1 minutes, followed by the faults. signoff starts one run a core
 in the order of the limits file's rows, so the whole-loop lock and the loop
 and model benches start first and the ring benches fill the other cores.
-Table 9 gives the wall time in minutes of every run of that CI run, from the
+Table 10 gives the wall time in minutes of every run of that CI run, from the
 first to the last file of its run folder.
 
 | Bench | typ | slow | fast | Other runs | Minutes in all |

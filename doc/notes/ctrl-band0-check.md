@@ -42,3 +42,5 @@ Table 2 gives, for each run, the lead of the twelfth ring edge ahead of the next
 A count over every starting phase with a threshold of 1.026 and of 1.080 ns gives 6, 8, 11 to 12 and 14 to 15 as the least counts at 603.69, 612.33, 621.14 and 630.27 MHz, in line with Table 1.
 
 On the controller before this change the case calibration_band0_below_fine64 flagged range_err at N = 12 and stored 6 of 7 entries. With it, N = 12 locked on band 0 at fine 39.25 against the model's 40.00, 1948 periods after the start, with every N stored (logic testbench, `tests/logic/run_logic.sh`).
+
+In the `.ci/run` of e2b727a (README section 4), row search_trial read 827.3, 636.3 and 1056.9 MHz at typ, slow and fast on the extracted ring, and row calibration was met at every corner with the figures of README Table 2 unchanged.

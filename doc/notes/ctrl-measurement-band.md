@@ -39,3 +39,5 @@ The figures are from the logic testbench (`tests/logic/run_logic.sh`, Icarus) on
 | calibration_carry_no_neighbour | N = 10 locked 2006 periods after the start, 7 entries, N = 6 on band 32 at fine 13.75, step 28.00 units | no lock in 4000 periods, no entry, range_err 0 |
 
 The other 77 cases pass as before. Inserted ahead of the droop cases, the two cases left the model ring stopped at another phase, and case calibration_drift_write_n7 then did not relock within its limit of 100 periods, where it took 83 periods as run before. Its slow gear entered far from the lock phase and walked 26 periods with late decisions before the lock window could fill. The new cases therefore run last, and the relock's dependence on the starting phase stands in `signoff/pending` (relock_write_phase).
+
+In the `.ci/run` of e2b727a (README section 4), every figure of README Table 2 equalled that of the run of e518a08 but for the logic testbench's count of cases, and the model bench's calibration from reset was met at typ, slow and fast.
