@@ -30,9 +30,9 @@ Table 1 gives the core at slow with the extracted ring at band 0, run by `signof
 | 80 | 603.69 MHz | EEEEELLLLLLLEEEEEELLLLLLLLEEEEE | 6, 9 |
 | 96 | 595.28 MHz | ELLLLLLLEEEELLLLLLLEEELLLLLLLLE | 3, 7 |
 
-Table 2 gives, for each run, the lead of the twelfth ring edge ahead of the next reference edge that separated early from late decisions. An edge within about 0.05 ns before the reference edge is counted by the divider as the first.
+Table 2 gives, for each run, the time by which the twelfth ring edge came before the next reference edge, as it separated early from late decisions. An edge within about 0.05 ns before the reference edge is counted by the divider as the first.
 
-| Fine code | Least lead read early | Most lead read late |
+| Fine code | Least time read early | Most time read late |
 |---|---|---|
 | 48 | 1.080 ns | 1.026 ns |
 | 64 | 1.249 ns | 0.975 ns |
