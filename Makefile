@@ -7,6 +7,8 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS   := ring ref_rx divider sa_flop retime clock_gate out_buf edge_count
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# configurations that read build/layout, signed off after make layout-parts
+LAYOUT_CONFIGS := signoff/ring.toml
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 LOCKRUN := build/signoff/jiastride.sim.lock/spec/lock/typ
 SWEEP_CORNER ?= typ
@@ -140,16 +142,25 @@ doc/ring_layout.png: layout
 # Tests
 # ----------------------------------------------------------------------
 # The configurations sign off side by side, because the longest leaves
-# cores idle in its last runs and its faults. Each log follows in turn.
+# cores idle in its last runs and its faults. Those that read no layout
+# start at once, beside the Python tests and the layout's parts; the
+# drawn ring's starts once its parts are clean. Each log follows in turn.
 test: build
-	python3 -m pytest -q tests
-	$(MAKE) layout-parts
 	@mkdir -p build/logs
 	@status=0; runs=""; \
-	for config in $(CONFIGS); do \
+	for config in $(filter-out $(LAYOUT_CONFIGS),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
+	python3 -m pytest -q tests || status=1; \
+	if $(MAKE) layout-parts; then \
+	  for config in $(LAYOUT_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  done; \
+	else \
+	  status=1; echo "== layout parts failed, so $(LAYOUT_CONFIGS) did not run"; \
+	fi; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \
 	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/logs/$${run#*:}.log; \

@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------
 * The loop bench fills in every field marked with at signs and writes the
 * register file beside the deck. The analog core, reference, bridges and
-* logic pins are those of lock.sp.
+* logic pins are those of lock.sp, whose bridges and pins stand in
+* spice/ctrl_bridges.spice.
 .include @header@
 .include @netlist@
 .include sg13g2_stdcell.spice

@@ -746,3 +746,13 @@ whole cell, and from its first extracted runs.
      - serious
      - A stalled relock band yields to the other neighbour, then to the anchor's codes.
      - Two logic testbench cases.
+   * - 58
+     - At slow a start that clears band bit 6 near 600 MHz leaves window 5's latch on; the ring runs 37 % slow.
+     - serious
+     - A stopped ring gets its codes a period before ring_en.
+     - Row start_band_clear; logic case codes_before_ring_start.
+   * - 59
+     - A drift past a fine end loads stored codes clamped there; at fast the write of N = 7 relocked in 2.25 us.
+     - serious
+     - Such codes carry into neighbouring bands; the drift count follows three bands.
+     - Row relock_n; logic cases drift_carry_*.

@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------
 """Reads lock_wave.txt and run.log from the run folder and prints the figures."""
 
-import os
 import re
-import sys
 from pathlib import Path
 
-from jiastride.measure import MeasureError, code_changes, lock_report, read_wrdata
+from jiastride.measure import MeasureError, code_changes, lock_report, read_wrdata, run_post
 
 HOLD_PERIODS = 4
 CODE_LINES = ([f"bi{bit}" for bit in range(7)] + [f"fi{bit}" for bit in range(7)]
@@ -37,8 +35,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"lock_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "lock_post")

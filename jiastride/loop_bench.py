@@ -77,16 +77,19 @@ TABLE_PERIODS = 10
 # ring starts on a falling edge. retime's latches follow the presets while
 # the ring is stopped, so the ring runs on them from its first edge. The
 # references are return runs of this bench (high time, phase at the first
-# decision): typ and fast on that retime, slow on the ring with its layout
-# wire estimate. At slow a start at 0.66 turned the transistors' second
-# decision late and the model's early, and one at 0.78 the model's third
-# early, while starts at 0.70 and 0.74 gave both the same decisions. A start
+# decision): typ and fast on that retime, from before the controller gave a
+# stopped ring its codes a period before ring_en, and slow from the run of
+# that change (design note on the start of a stopped ring), where the
+# reference before it put 0.74 and the run read 0.710. At slow a start at
+# 0.66 turned the transistors' second decision late and the model's early,
+# and one at 0.78 the model's third early, while starts at 0.70 and 0.74
+# gave both the same decisions. A start
 # at another code moves the phase by the frequency difference over the time
 # from the start to the decision.
 # The detector's threshold lies near 0.58 at typ and 0.62 at slow, where
 # the limit run starts. The return run starts 0.08 to 0.3 cycle early of
 # it.
-REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.218e-9, 0.659), "fast": (11.248e-9, 0.934)}
+REFERENCE = {"typ": (10.721e-9, 0.080), "slow": (11.055e-9, 0.710), "fast": (11.248e-9, 0.934)}
 RETURN_PHASE = {"typ": 0.78, "slow": 0.74, "fast": 0.80}
 LOCK_PHASE = {"typ": 0.58, "slow": 0.62, "fast": 0.56}
 START_LAG = 3e-9            # only scales the phase of a start at another code
@@ -439,7 +442,7 @@ def measure_local(work, vdd):
     period = 1 / (N * FREF)
     holds = [model_bench.hold(band, LOCATE_FINE, vdd, model_bench.survey_estimate(band),
                               LOCATE_HOLD) for band in LOCATE_BANDS]
-    deck, windows = model_bench.prepare_ring("ring_locate", holds, work)
+    deck, windows = model_bench.prepare_ring("ring_locate", holds, work, resistors=False)
     seconds = model_bench.run_pair([(deck, work)])
     located = model_bench.read_ring(deck, windows)
     for band, value in zip(LOCATE_BANDS, located):
@@ -460,7 +463,8 @@ def measure_local(work, vdd):
     load_holds = [model_bench.hold(centre, 64, vdd, guess(centre, 64), model_bench.LOAD_HOLD,
                                    prop=prop, dith=dith)
                   for prop, dith in ((False, False), (True, False), (False, True))]
-    deck, windows = model_bench.prepare_ring("ring_local", grid_holds + load_holds, work)
+    deck, windows = model_bench.prepare_ring("ring_local", grid_holds + load_holds, work,
+                                             resistors=False)
     seconds += model_bench.run_pair([(deck, work)])
     periods = model_bench.read_ring(deck, windows)
     grid = [(item["band"], item["fine"], value)
@@ -535,8 +539,13 @@ def register_writes(path, rows):
 
 def first_edge(high):
     """First decision edge of a start, three reference periods after the rising
-    edge before the falling edge that starts the ring."""
-    ring_start = REF_DELAY + high + TREF * np.ceil((WAKE - REF_DELAY - high) / TREF)
+    edge before the falling edge that starts the ring.
+
+    The controller presents the start's codes on the first falling edge after
+    the wake and raises ring_en on the next.
+    """
+    codes_given = REF_DELAY + high + TREF * np.ceil((WAKE - REF_DELAY - high) / TREF)
+    ring_start = codes_given + TREF
     return ring_start - high + 3 * TREF
 
 

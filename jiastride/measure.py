@@ -7,7 +7,9 @@ Every function raises MeasureError where the data cannot give an answer, so
 that a bench never reports a figure it did not measure.
 """
 
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -166,3 +168,19 @@ def code_changes(wave, level, lines, ref="ref_clk", cluster=0.5e-9):
         starts = merged[np.concatenate([[True], np.diff(merged) > cluster])]
         worst = max(worst, int(np.max(np.histogram(starts, bins=ref_edges)[0])))
     return worst
+
+
+# ----------------------------------------------------------------------
+# Post scripts
+# ----------------------------------------------------------------------
+
+def run_post(main, name):
+    """Runs a bench's post script on its run folder (argument or SIGNOFF_DIR).
+
+    A figure that cannot be measured ends the script with a message and exit 1.
+    """
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,9 +8,16 @@ decks, the period law of model/ring.va is fitted to it, the divider and
 sa_flop delays are taken from a transistor run (model/block_delays.sp),
 and the loop model (model/loop_bench.sp with the controller in d_cosim)
 runs its cases with those parameters. Everything is measured again on
-every run.
+every run, except that a ring deck whose key (ring_key: its text, corner,
+kit start-up file, the ring's netlist and the measure windows) was run
+before in this build takes its periods from build/cache/model_ring, which
+make clean empties. The planted divider faults leave every ring deck as
+it was, so their runs measure the divider and sa_flop again, and the loop
+with them, on the ring periods of the clean run.
 """
 
+import hashlib
+import json
 import os
 import shutil
 import subprocess
@@ -30,6 +37,7 @@ from jiastride.model_loop import (cycles_gained, first_fall, first_rise, held_hi
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+CACHE = ROOT / "build" / "cache" / "model_ring"   # emptied by make clean
 RTL = ROOT / "rtl"
 
 TREF = 20e-9
@@ -45,6 +53,7 @@ CALIBRATION_N = (6, 7, 8, 9, 11, 12, 10)   # writes after the calibration
 
 # Ring runs
 STEPS_PER_CYCLE = 60
+DRIVER = "rppd w=1u l=4u"   # kit resistor of a code line, about 1.1 kOhm
 EDGE = 50e-12
 SUPPLY_EDGE = 0.3e-9
 GRID_BANDS = 4
@@ -95,9 +104,9 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def run_pair(jobs):
-    """Total wall time of (deck, work) pairs, up to MODEL_BENCH_JOBS (default 4) at a
+    """Total wall time of (deck, work) pairs, up to MODEL_BENCH_JOBS (default 6) at a
     time, those beside the first only on idle cores."""
-    return sum(run_decks(jobs, int(os.environ.get("MODEL_BENCH_JOBS", "4")), BenchError,
+    return sum(run_decks(jobs, int(os.environ.get("MODEL_BENCH_JOBS", "6")), BenchError,
                          when_idle=True))
 
 
@@ -116,8 +125,16 @@ def pwl(name, node, levels, high):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def ring_deck(path, holds, switches, tstop, tmax, vctl):
-    """Deck of the ring leaf cell held at each hold from its switch time on."""
+def ring_deck(path, holds, switches, tstop, tmax, vctl, resistors=True):
+    """Deck of the ring leaf cell held at each hold from its switch time on.
+
+    With resistors, each code line is driven through a kit rppd of about
+    1.1 kOhm, near the pull-down of the kit inverter that retime drives it
+    with: from its rail when the line holds one level for the whole deck,
+    so that it follows the supply, and otherwise from a stepped source,
+    which needs a steady supply. Without, each line has its kit inverter,
+    as in the core; 139 inverters cost about a quarter of a ring run.
+    """
     lines = [
         "* model bench ring run",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -134,19 +151,31 @@ def ring_deck(path, holds, switches, tstop, tmax, vctl):
     lines.append(f"ven en_n 0 pwl(0 {vctl:g} 1n {vctl:g} 1.08n 0)")
     lines.append("xen en en_n vdd 0 sg13g2_inv_1")
 
-    # Drivers invert, so a driver input high sets a band bit or loads a line.
-    def drive(name, node, wanted):
-        levels = [(time, int(wanted(hold))) for time, hold in zip(switches, holds)]
-        lines.append(pwl(f"v{name}", f"{name}_in", levels, vctl))
-        lines.append(f"x{name} {node} {name}_in vdd 0 sg13g2_inv_1")
+    steady = len({hold["vdd"] for hold in holds}) == 1
+
+    # level(hold) is the line's level: a band bit high is on, and a fine,
+    # prop or dith line low loads its element.
+    def drive(name, node, level):
+        levels = [(time, int(level(hold))) for time, hold in zip(switches, holds)]
+        if not resistors:
+            lines.append(pwl(f"v{name}", f"{name}_in", [(time, 1 - value) for time, value in levels],
+                             vctl))
+            lines.append(f"x{name} {node} {name}_in vdd 0 sg13g2_inv_1")
+        elif len({value for _, value in levels}) == 1:
+            lines.append(f"xr{name} {'vdd' if levels[0][1] else '0'} {node} 0 {DRIVER}")
+        elif steady:
+            lines.append(pwl(f"v{name}", f"{name}_src", levels, vctl))
+            lines.append(f"xr{name} {name}_src {node} 0 {DRIVER}")
+        else:
+            raise BenchError(f"{path.name}: line {node} steps in a deck whose supply steps")
 
     for bit in range(7):
-        drive(f"band{bit}", f"band[{bit}]", lambda hold, bit=bit: not (hold["band"] >> bit) & 1)
+        drive(f"band{bit}", f"band[{bit}]", lambda hold, bit=bit: (hold["band"] >> bit) & 1)
     for line in range(127):
-        drive(f"fine{line}", f"fine_n[{line}]", lambda hold, line=line: hold["fine"] > line)
+        drive(f"fine{line}", f"fine_n[{line}]", lambda hold, line=line: hold["fine"] <= line)
     for bit in range(4):
-        drive(f"prop{bit}", f"prop_n[{bit}]", lambda hold: hold["prop"])
-    drive("dith", "dith_n", lambda hold: hold["dith"])
+        drive(f"prop{bit}", f"prop_n[{bit}]", lambda hold: not hold["prop"])
+    drive("dith", "dith_n", lambda hold: not hold["dith"])
 
     fine_ports = " ".join(f"fine_n[{line}]" for line in range(126, -1, -1))
     lines += [
@@ -181,11 +210,11 @@ def hold(band, fine, vdd, estimate, length, prop=False, dith=False):
             "drop": length[1], "prop": prop, "dith": dith}
 
 
-def prepare_ring(name, holds, work, start=START_CYCLES, tmax=None):
+def prepare_ring(name, holds, work, start=START_CYCLES, tmax=None, resistors=True):
     """Write one ring deck; returns the deck and its measure windows.
 
     The step is at most tmax, or a STEPS_PER_CYCLE-th of the shortest
-    period held.
+    period held. resistors chooses the line drivers (ring_deck).
     """
     periods = np.array([1 / item["estimate"] for item in holds])
     lengths = np.array([item["cycles"] for item in holds]) * periods
@@ -200,7 +229,7 @@ def prepare_ring(name, holds, work, start=START_CYCLES, tmax=None):
     vctl = max(item["vdd"] for item in holds)
     if tmax is None:
         tmax = periods.min() / STEPS_PER_CYCLE
-    ring_deck(deck, holds, switches[:-1], tstop, tmax, vctl)
+    ring_deck(deck, holds, switches[:-1], tstop, tmax, vctl, resistors)
     return deck, windows
 
 
@@ -214,17 +243,137 @@ def survey_estimate(band):
     return 0.7 * 1040e6 / (1 + 0.04 * band)
 
 
-def run_bands(name, groups, work, tmax=None, beside=()):
+def run_bands(name, groups, work, tmax=None, beside=(), cache=CACHE):
     """Periods of every hold, the holds of each band in a deck of their own.
 
-    The (deck, folder) pairs in beside run first, in the same slots.
+    The (deck, folder) pairs in beside run first, in the same slots. A
+    deck whose key (ring_key) is in cache takes its periods from there;
+    every deck that runs leaves its periods there.
     """
     decks = [prepare_ring(f"{name}{index}", holds, work, FIT_START, tmax)
              for index, holds in enumerate(groups)]
-    longest = sorted(range(len(decks)),
+    keys = [ring_key(deck, windows, work) for deck, windows in decks]
+    stored = [cached_periods(cache, key, len(windows)) for key, (_, windows) in zip(keys, decks)]
+    longest = sorted((index for index in range(len(decks)) if stored[index] is None),
                      key=lambda index: -sum(item["cycles"] / item["estimate"] for item in groups[index]))
     seconds = run_pair(list(beside) + [(decks[index][0], work) for index in longest])
-    return [read_ring(deck, windows) for deck, windows in decks], seconds
+    periods = []
+    for (deck, windows), key, values in zip(decks, keys, stored):
+        if values is None:
+            values = read_ring(deck, windows)
+            store_periods(cache, key, deck.name, values)
+        else:
+            print(f"{deck.name}: periods from {cache.name} {key[:12]}, a run of this build with "
+                  "the same deck, corner and ring netlist", flush=True)
+        periods.append(np.asarray(values, dtype=float))
+    return periods, seconds
+
+
+# ----------------------------------------------------------------------
+# Ring periods kept within a build
+# ----------------------------------------------------------------------
+
+def netlist_part(text, names):
+    """Lines of a netlist that a deck instantiating the subcircuits names can use.
+
+    These are the lines outside every subcircuit and the subcircuits that
+    names reach through their X lines, in the order of the file.
+    """
+    blocks, order, top, current = {}, [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError("the netlist opens a subcircuit inside another, or one with no name")
+            current = words[1].lower()
+            blocks[current] = [line]
+            order.append(current)
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise BenchError(f"the netlist leaves subcircuit {current} open")
+    wanted, waiting = set(), [name.lower() for name in names]
+    while waiting:
+        name = waiting.pop()
+        if name in blocks and name not in wanted:
+            wanted.add(name)
+            waiting += instantiated("\n".join(blocks[name][1:]))
+    return "\n".join(top + [line for name in order if name in wanted for line in blocks[name]])
+
+
+def instantiated(text):
+    """Subcircuit names of the X lines of a netlist text, continuation lines joined."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    names = []
+    for statement in statements:
+        words = [word for word in statement.split() if "=" not in word]
+        if len(words) >= 2 and words[0][0] in "xX":
+            names.append(words[-1].lower())
+    return names
+
+
+def ring_key(deck, windows, work):
+    """Hash of everything that sets a ring deck's periods.
+
+    The deck's text with the run's own paths named, the corner header, the
+    kit start-up file, the netlist lines that the deck can reach, the wire
+    wrapper, the measure windows and the ngspice version.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    text = Path(deck).read_text()
+    for path, label in ((header, "HEADER"), (netlist, "NETLIST"), (str(RING_WIRE), "RING_WIRE")):
+        if f".include {path}\n" not in text:
+            raise BenchError(f"{Path(deck).name} does not include {path}")
+        text = text.replace(f".include {path}\n", f".include {label}\n")
+    wrapper = RING_WIRE.read_text()
+    parts = ["model ring periods 1", text, Path(header).read_text(),
+             (Path(work) / ".spiceinit").read_text(),
+             netlist_part(Path(netlist).read_text(), instantiated(text + "\n" + wrapper)),
+             wrapper, repr([tuple(float(value) for value in window) for window in windows]),
+             ngspice_version()]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if "ngspice-" in line]
+    if done.returncode != 0 or not lines:
+        raise BenchError("ngspice -v gave no version")
+    return lines[0].strip()
+
+
+def cached_periods(cache, key, count):
+    """Periods kept under key, or None. An entry that cannot be read fails."""
+    path = Path(cache) / f"{key}.json"
+    if not path.exists():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+        values = [float(value) for value in entry["periods"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"ring cache entry {path.name} cannot be read: {error}") from None
+    if len(values) != count or not all(np.isfinite(values)) or min(values) <= 0:
+        raise BenchError(f"ring cache entry {path.name} holds {len(values)} periods, "
+                         f"{count} positive ones expected")
+    return values
+
+
+def store_periods(cache, key, deck_name, values):
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    entry = {"deck": deck_name, "periods": [float(value) for value in values]}
+    part = cache / f"{key}.{os.getpid()}.part"
+    part.write_text(json.dumps(entry) + "\n")
+    part.replace(cache / f"{key}.json")
 
 
 def measure_ring(work, vdd, beside=()):
@@ -256,7 +405,9 @@ def measure_ring(work, vdd, beside=()):
         return (1 / np.interp(band, SURVEY_BANDS, survey)) * (1 + 0.027 * (64 - fine) / 64) \
             * (1 + 1.7 * offset)
 
-    # per band: the fine codes, then the loads or the supply steps
+    # per band: the fine codes, with the loads at the middle band, and at
+    # the end bands the supply steps in a deck of their own, whose lines
+    # then hold one level and follow the supply
     groups, roles = [], []
     for band in bands:
         holds = [hold(band, fine, vdd, estimate(band, fine), HOLD) for fine in GRID_FINE]
@@ -266,12 +417,12 @@ def measure_ring(work, vdd, beside=()):
                       hold(band, 64, vdd, estimate(band), LOAD_HOLD, prop=True),
                       hold(band, 64, vdd, estimate(band), LOAD_HOLD, dith=True)]
             kinds += ["unloaded", "prop", "dith"]
-        if band in (bands[0], bands[-1]):
-            holds += [hold(band, 64, vdd + offset, estimate(band, 64, offset), SUPPLY_HOLD)
-                      for offset in SUPPLY_OFFSETS]
-            kinds += ["supply"] * len(SUPPLY_OFFSETS)
         groups.append(holds)
         roles.append(kinds)
+        if band in (bands[0], bands[-1]):
+            groups.append([hold(band, 64, vdd + offset, estimate(band, 64, offset), SUPPLY_HOLD)
+                           for offset in SUPPLY_OFFSETS])
+            roles.append(["supply"] * len(SUPPLY_OFFSETS))
     # The held period moves by about 0.1 % from 60 to 120 steps a cycle,
     # so every band steps at the fastest band's step, as in one deck.
     fastest = min(1 / item["estimate"] for holds in groups for item in holds)

@@ -44,6 +44,7 @@ module jiastride_ctrl (
   localparam int LOCK_BALANCE = 4;
   localparam int SLOW_GEAR    = 3;
   localparam int CODE_MAX     = 511;  // 127.75 fine units
+  localparam int CODE_MID     = 256;  // 64 fine units
   localparam int ACQ_GEAR     = 1;    // gear of a start from stored codes
   localparam int GEAR_BALANCE = 2;    // early and late difference that steps
   localparam int BAND_GUESS   = 28;   // band step before calibration, fine units
@@ -276,10 +277,6 @@ module jiastride_ctrl (
   assign load_scaled = load_drift * $signed({1'b0, reciprocal(n_reg)}) + 512;
   assign load_shift  = load_scaled >>> 10;
   assign load_total  = $signed({3'd0, table_integ[load_slot]}) + load_shift[11:0];
-  assign load_band   = table_band[load_slot];
-  assign load_integ  = (load_total < 0) ? 9'd0
-                     : (load_total > 12'(CODE_MAX)) ? 9'(CODE_MAX)
-                     : 9'(load_total);
 
   // ----------------------------------------------------------------------
   // Loop state (falling edge)
@@ -308,6 +305,7 @@ module jiastride_ctrl (
   logic [6:0]  measure_band,  measure_band_next;
   logic        measure_turned, measure_turned_next;
   logic [2:0]  measure_stall, measure_stall_next;
+  logic        arm,           arm_next;
   logic        revisit,       revisit_next;
   logic        revisit_due,   revisit_due_next;
   logic        first_lock,    first_lock_next;
@@ -405,6 +403,43 @@ module jiastride_ctrl (
   // p + 2 fine units from either end of the integral code
   assign hop_margin = {5'd0, prop} + 9'd8;
 
+  // A drift that moves the stored code past an end of the fine range, or
+  // within the hop margin of the requested N from it, where the loop would
+  // hop, carries it into the neighbouring bands at the measured band step
+  // until it lies within half a band step of the middle of the range, so
+  // that the start leaves the acquisition gears room both ways. It carries
+  // three bands at most, the largest band change that the drift count
+  // follows. Any other code loads as stored.
+  gain_t              load_gains;
+  logic signed [11:0] load_margin;
+  logic signed [11:0] load_carried;
+  logic signed [11:0] load_reach;
+
+  assign load_gains  = gain_table(n_reg);
+  assign load_margin = $signed({8'd0, load_gains.prop}) + 12'sd8;
+  assign load_reach  = $signed({3'd0, band_step}) >>> 1;
+
+  always_comb begin
+    load_band    = table_band[load_slot];
+    load_carried = load_total;
+    if (load_total > $signed(12'(CODE_MAX)) - load_margin) begin
+      for (int k = 0; k < 3; k++)
+        if (load_carried > $signed(12'(CODE_MID)) + load_reach && load_band != 7'd127) begin
+          load_band    = load_band + 7'd1;
+          load_carried = load_carried - $signed({3'd0, band_step});
+        end
+    end else if (load_total < load_margin) begin
+      for (int k = 0; k < 3; k++)
+        if (load_carried < $signed(12'(CODE_MID)) - load_reach && load_band != 7'd0) begin
+          load_band    = load_band - 7'd1;
+          load_carried = load_carried + $signed({3'd0, band_step});
+        end
+    end
+    load_integ = (load_carried < 0) ? 9'd0
+               : (load_carried > $signed(12'(CODE_MAX))) ? 9'(CODE_MAX)
+               : 9'(load_carried);
+  end
+
   // Saturating code arithmetic
   function automatic logic [8:0] add_limited(input logic [8:0] value, input logic [7:0] delta);
     logic [9:0] total;
@@ -485,6 +520,7 @@ module jiastride_ctrl (
     code_next         = code;
     pgain_next        = pgain;
     ring_en_next      = ring_en;
+    arm_next          = 1'b0;
     gate_en_next      = gate_en;
     lock_next         = lock;
     lol_next          = lol;
@@ -522,8 +558,12 @@ module jiastride_ctrl (
 
     end else if (start) begin
 
-      // Start
-      ring_en_next      = 1'b1;
+      // Start. A stopped ring gets its codes one period before ring_en:
+      // while ring_en is low, retime's latches and every band latch window
+      // are open, so each band switch takes its new bit whole before the
+      // windows shrink to pulses. A running ring takes them as it runs.
+      ring_en_next      = ring_en;
+      arm_next          = !ring_en;
       gate_en_next      = 1'b0;
       lock_next         = 1'b0;
       range_err_next    = 1'b0;
@@ -576,6 +616,13 @@ module jiastride_ctrl (
         end
       end
       code_next = integ_next;
+
+    end else if (arm) begin
+
+      // The start's codes have stood at the stopped ring for a period. The
+      // state machine waits for the ring, so its first settle period and
+      // decision follow the ring's start as they did before.
+      ring_en_next = 1'b1;
 
     end else begin
       case (state)
@@ -867,15 +914,19 @@ module jiastride_ctrl (
     end
 
     // Drift count from the codes against the stored entry of the running N.
-    // A band difference beyond two counts as two, which needs a drift of
-    // about 6 % between two stores.
+    // A band difference beyond three counts as three, which needs a drift
+    // of about 8 % between two stores; a start whose stored codes carry
+    // into other bands (load_band) can end three bands away.
     band_change = $signed({1'b0, band_next}) - $signed({1'b0, table_band[slot]});
     case (band_change)
       8'sd0:   band_shift = '0;
       8'sd1:   band_shift = $signed({5'd0, band_step});
       -8'sd1:  band_shift = -$signed({5'd0, band_step});
-      default: band_shift = (band_change < 0) ? -$signed({4'd0, band_step, 1'b0})
-                                              : $signed({4'd0, band_step, 1'b0});
+      8'sd2:   band_shift = $signed({4'd0, band_step, 1'b0});
+      -8'sd2:  band_shift = -$signed({4'd0, band_step, 1'b0});
+      default: band_shift = (band_change < 0)
+                          ? -($signed({4'd0, band_step, 1'b0}) + $signed({5'd0, band_step}))
+                          : $signed({4'd0, band_step, 1'b0}) + $signed({5'd0, band_step});
     endcase
     drift_found = $signed(table_drift[slot])
                 + ($signed({5'd0, integ_next}) - $signed({5'd0, table_integ[slot]}) + band_shift)
@@ -943,6 +994,7 @@ module jiastride_ctrl (
       measure_band   <= 7'd0;
       measure_turned <= 1'b0;
       measure_stall  <= 3'd0;
+      arm            <= 1'b0;
       revisit      <= 1'b0;
       revisit_due  <= 1'b0;
       first_lock   <= 1'b0;
@@ -978,6 +1030,7 @@ module jiastride_ctrl (
       measure_band   <= measure_band_next;
       measure_turned <= measure_turned_next;
       measure_stall  <= measure_stall_next;
+      arm            <= arm_next;
       revisit      <= revisit_next;
       revisit_due  <= revisit_due_next;
       first_lock   <= first_lock_next;

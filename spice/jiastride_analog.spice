@@ -2,7 +2,9 @@
 * jiastride_analog.spice  analog core of the clock generator
 * ----------------------------------------------------------------------
 * Leaf cells come from the xschem netlists. Wire loads below are
-* estimates for a core of about 150 um by 100 um, at 0.2 fF/um.
+* estimates for a core of about 150 um by 100 um, at 0.2 fF/um. The ring
+* carries its wrapper's wire estimates (ring_wires = 1), or none where a
+* bench runs the extracted ring (ring_wires = 0).
 
 .include ring_wire.spice
 
@@ -14,6 +16,7 @@
 + upd ring_en gate_en
 + ref_clk early ck_loop clk_tile
 + ec3 ec2 ec1 ec0
++ params: ring_wires=1
 
 * ----------------------------------------------------------------------
 * Oscillator
@@ -29,7 +32,7 @@ xring vdd vss ring_en
 + fn30 fn29 fn28 fn27 fn26 fn25 fn24 fn23 fn22 fn21 fn20 fn19 fn18 fn17 fn16 fn15
 + fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + pn3 pn2 pn1 pn0 dith_n ck_loop ck_out
-+ ring_wire
++ ring_wire wires={ring_wires}
 
 * ----------------------------------------------------------------------
 * Frequency detector

@@ -237,8 +237,9 @@ def test_register_writes(tmp_path):
 
 
 def test_first_edge_three_periods_after_the_edge_before_the_start():
-    assert first_edge(9.5e-9) == pytest.approx(190e-9)
-    assert first_edge(11.8e-9) == pytest.approx(190e-9)
+    # codes on the falling edge at 139.5 ns (141.8 ns), ring_en a period later
+    assert first_edge(9.5e-9) == pytest.approx(210e-9)
+    assert first_edge(11.8e-9) == pytest.approx(210e-9)
 
 
 def test_start_high_moves_the_phase_by_the_frequency():

@@ -260,3 +260,19 @@ def test_plot_is_written(tmp_path):
     sys.argv = ["plot_lock", str(tmp_path), str(tmp_path / "lock.png")]
     plot_lock.main()
     assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_post_without_a_folder_or_with_a_failed_figure_exits_1(monkeypatch, capsys):
+    from jiastride.measure import run_post
+    monkeypatch.setattr("sys.argv", ["post"])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        run_post(lambda folder: None, "post")
+    assert stop.value.code == 1
+
+    def unmeasured(folder):
+        raise MeasureError("no edges")
+    monkeypatch.setattr("sys.argv", ["post", "/nowhere"])
+    with pytest.raises(SystemExit) as stop:
+        run_post(unmeasured, "post")
+    assert stop.value.code == 1 and "post: no edges" in capsys.readouterr().err

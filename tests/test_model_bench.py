@@ -2,6 +2,8 @@
 # test_model_bench.py  known answers for the ring fit and loop figures
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -399,3 +401,208 @@ def test_delays_missing_or_garbled_fail(tmp_path):
             read_delays(log)
     with pytest.raises(OSError):
         read_delays(tmp_path / "none.log")
+
+
+# ----------------------------------------------------------------------
+# Ring deck drivers
+# ----------------------------------------------------------------------
+
+def deck_lines(tmp_path, monkeypatch, holds, resistors=True):
+    from jiastride.model_bench import ring_deck
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    path = tmp_path / "deck.sp"
+    switches = [1e-9 * index for index in range(len(holds))]
+    ring_deck(path, holds, switches, 1e-9 * len(holds), 1e-11, max(h["vdd"] for h in holds), resistors)
+    return path.read_text().splitlines()
+
+
+def test_steady_lines_hang_from_their_rails(tmp_path, monkeypatch):
+    from jiastride.model_bench import hold
+    holds = [hold(5, 64, VDD + offset, 1e9, (6, 1.5)) for offset in (0.0, -0.04)]
+    lines = deck_lines(tmp_path, monkeypatch, holds)
+    # band 5 = bits 0 and 2 on; fine 64 loads lines 0 to 63 (low)
+    assert "xrband0 vdd band[0] 0 rppd w=1u l=4u" in lines
+    assert "xrband1 0 band[1] 0 rppd w=1u l=4u" in lines
+    assert "xrband2 vdd band[2] 0 rppd w=1u l=4u" in lines
+    assert "xrfine63 0 fine_n[63] 0 rppd w=1u l=4u" in lines
+    assert "xrfine64 vdd fine_n[64] 0 rppd w=1u l=4u" in lines
+    assert "xrprop0 vdd prop_n[0] 0 rppd w=1u l=4u" in lines
+    assert not any("sg13g2_inv_1" in line and "fine" in line for line in lines)
+
+
+def test_stepped_line_gets_a_source(tmp_path, monkeypatch):
+    from jiastride.model_bench import hold
+    holds = [hold(5, 0, VDD, 1e9, (6, 1.5)), hold(5, 127, VDD, 1e9, (6, 1.5))]
+    lines = deck_lines(tmp_path, monkeypatch, holds)
+    assert "xrfine10 fine10_src fine_n[10] 0 rppd w=1u l=4u" in lines
+    source = next(line for line in lines if line.startswith("vfine10 "))
+    # unloaded (high) at fine 0, loaded (low) from the second hold on
+    assert source.startswith(f"vfine10 fine10_src 0 pwl(0 {VDD:g} ")
+    assert source.endswith(" 0)")
+
+
+def test_stepped_line_with_stepped_supply_fails(tmp_path, monkeypatch):
+    from jiastride.model_bench import hold
+    holds = [hold(5, 0, VDD, 1e9, (6, 1.5)), hold(5, 127, VDD - 0.04, 1e9, (6, 1.5))]
+    with pytest.raises(BenchError):
+        deck_lines(tmp_path, monkeypatch, holds)
+
+
+def test_inverter_drivers_invert_the_level(tmp_path, monkeypatch):
+    from jiastride.model_bench import hold
+    holds = [hold(5, 64, VDD, 1e9, (6, 1.5))]
+    lines = deck_lines(tmp_path, monkeypatch, holds, resistors=False)
+    assert "xband0 band[0] band0_in vdd 0 sg13g2_inv_1" in lines
+    assert next(line for line in lines if line.startswith("vband0 ")) == "vband0 band0_in 0 pwl(0 0)"
+    assert next(line for line in lines if line.startswith("vband1 ")) == f"vband1 band1_in 0 pwl(0 {VDD:g})"
+
+
+# ----------------------------------------------------------------------
+# Ring periods kept within a build
+# ----------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt ring vdd vss en out
+xs vdd vss en out stage
+XM1 out en vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt stage vdd vss a y
+XM2 y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt divider vdd vss ck tc
+XM3 tc ck vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+"""
+
+
+def test_netlist_part_keeps_what_the_ring_reaches():
+    from jiastride.model_bench import netlist_part
+    part = netlist_part(NETLIST, ["ring"])
+    assert ".subckt ring vdd vss en out" in part
+    assert ".subckt stage vdd vss a y" in part          # reached through ring
+    assert "divider" not in part
+    assert part.startswith("* cells")
+
+
+def test_netlist_part_follows_continued_x_lines():
+    from jiastride.model_bench import netlist_part
+    text = NETLIST.replace("xs vdd vss en out stage", "xs vdd vss\n+ en out stage")
+    assert ".subckt stage" in netlist_part(text, ["ring"])
+    assert netlist_part(text, ["divider"]).count(".subckt") == 1
+
+
+def test_netlist_part_fails_on_an_open_subcircuit():
+    from jiastride.model_bench import netlist_part
+    with pytest.raises(BenchError):
+        netlist_part(NETLIST.rsplit(".ends", 1)[0], ["ring"])
+    with pytest.raises(BenchError):
+        netlist_part(".subckt a x\n.subckt b y\n.ends\n.ends\n", ["a"])
+
+
+def key_setup(tmp_path, monkeypatch, netlist=NETLIST, header="* typ\n.temp 27\n"):
+    from jiastride.kit import RING_WIRE
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = tmp_path / "ring_band0.sp"
+    deck.write_text(f"* ring run\n.include {tmp_path / 'header.spice'}\n"
+                    f".include {tmp_path / 'cells.spice'}\n.include {RING_WIRE}\n"
+                    "xring vdd 0 en out ring_wire\n.tran 1p 1n\n.end\n")
+    return deck
+
+
+def test_ring_key_ignores_other_cells_and_paths(tmp_path, monkeypatch):
+    from jiastride import model_bench
+    monkeypatch.setattr(model_bench, "ngspice_version", lambda: "ngspice-45")
+    windows = [(1e-9, 2e-9, 0.6)]
+    clean, other = tmp_path / "clean", tmp_path / "fault"
+    clean.mkdir()
+    other.mkdir()
+    first = model_bench.ring_key(key_setup(clean, monkeypatch), windows, clean)
+    patched = NETLIST.replace("w=0.5u", "w=0.15u")          # a divider slip
+    second = model_bench.ring_key(key_setup(other, monkeypatch, patched), windows, other)
+    assert first == second
+    assert len(first) == 64
+
+
+def test_ring_key_follows_ring_corner_and_windows(tmp_path, monkeypatch):
+    from jiastride import model_bench
+    monkeypatch.setattr(model_bench, "ngspice_version", lambda: "ngspice-45")
+    windows = [(1e-9, 2e-9, 0.6)]
+    base = model_bench.ring_key(key_setup(tmp_path, monkeypatch), windows, tmp_path)
+    keys = []
+    for netlist, header, window in (
+            (NETLIST.replace("XM2 y a vss vss sg13_lv_nmos w=1u", "XM2 y a vss vss sg13_lv_nmos w=2u"),
+             None, windows),                                   # a cell the ring reaches
+            (NETLIST.replace("* cells", "* cells\n.param wire=2"), None, windows),   # a top line
+            (NETLIST, "* slow\n.temp 125\n", windows),
+            (NETLIST, None, [(1e-9, 2.5e-9, 0.6)])):
+        deck = key_setup(tmp_path, monkeypatch, netlist, header or "* typ\n.temp 27\n")
+        keys.append(model_bench.ring_key(deck, window, tmp_path))
+    assert base not in keys
+    assert len(set(keys)) == len(keys)
+
+
+def test_ring_key_needs_its_includes(tmp_path, monkeypatch):
+    from jiastride import model_bench
+    monkeypatch.setattr(model_bench, "ngspice_version", lambda: "ngspice-45")
+    deck = key_setup(tmp_path, monkeypatch)
+    deck.write_text(deck.read_text().replace(".include " + str(tmp_path / "cells.spice") + "\n", ""))
+    with pytest.raises(BenchError):
+        model_bench.ring_key(deck, [(1e-9, 2e-9, 0.6)], tmp_path)
+
+
+def test_cached_periods_round_trip(tmp_path):
+    from jiastride.model_bench import cached_periods, store_periods
+    values = [1.6666666666666667e-09, 3.3333333333333335e-09]
+    assert cached_periods(tmp_path, "k1", 2) is None
+    store_periods(tmp_path / "cache", "k1", "ring_band0.sp", np.array(values))
+    assert cached_periods(tmp_path / "cache", "k1", 2) == values     # exact, not rounded
+    assert not list((tmp_path / "cache").glob("*.part"))
+
+
+def test_garbled_or_short_cache_entry_fails(tmp_path):
+    from jiastride.model_bench import cached_periods
+    (tmp_path / "k2.json").write_text('{"deck": "x", "periods": [1e-9')
+    with pytest.raises(BenchError):
+        cached_periods(tmp_path, "k2", 1)
+    (tmp_path / "k3.json").write_text('{"deck": "x", "periods": [1e-9]}')
+    with pytest.raises(BenchError):
+        cached_periods(tmp_path, "k3", 2)
+    (tmp_path / "k4.json").write_text('{"deck": "x", "periods": [-1e-9]}')
+    with pytest.raises(BenchError):
+        cached_periods(tmp_path, "k4", 1)
+
+
+def test_run_bands_runs_only_what_the_cache_lacks(tmp_path, monkeypatch):
+    from jiastride import model_bench
+    from jiastride.model_bench import hold
+    monkeypatch.setattr(model_bench, "ngspice_version", lambda: "ngspice-45")
+    key_setup(tmp_path, monkeypatch)
+    ran = []
+
+    def fake_run(jobs):
+        ran.extend(Path(deck).name for deck, _ in jobs)
+        return 1.0
+
+    def fake_read(deck, windows):
+        return [float(len(deck.name)) * 1e-10 + index * 1e-12 for index in range(len(windows))]
+
+    monkeypatch.setattr(model_bench, "run_pair", fake_run)
+    monkeypatch.setattr(model_bench, "read_ring", fake_read)
+    groups = [[hold(0, 64, VDD, 6e8, (6, 1.5))], [hold(9, 64, VDD, 5e8, (6, 1.5)),
+                                                   hold(9, 0, VDD, 5.2e8, (6, 1.5))]]
+    cache = tmp_path / "cache"
+    first, _ = model_bench.run_bands("ring_band", groups, tmp_path, 1e-11, cache=cache)
+    assert sorted(ran) == ["ring_band0.sp", "ring_band1.sp"]
+    ran.clear()
+    (cache / next(cache.glob("*.json")).name).unlink()       # one entry lost
+    again, _ = model_bench.run_bands("ring_band", groups, tmp_path, 1e-11, cache=cache)
+    assert len(ran) == 1
+    assert [list(values) for values in again] == [list(values) for values in first]
+    ran.clear()
+    model_bench.run_bands("ring_band", groups, tmp_path, 1e-11, cache=cache)
+    assert ran == []

@@ -91,7 +91,7 @@ def test_node_estimate_is_a_parameter():
     text = WIRE.read_text()
     assert re.search(r"params:\s*cnode=\S+f", text)
     nodes = [card for card in cards(text) if re.match(r"cnode\d", card)]
-    assert len(nodes) == 7 and all("{cnode}" in card for card in nodes)
+    assert len(nodes) == 7 and all("{wires*cnode}" in card for card in nodes)
 
 
 def test_garbled_wrapper_fails(ring_text):

@@ -183,6 +183,9 @@ module tb_logic;
   int      lock_window_errors   = 0;
   int      protocol_errors      = 0;
   int      gate_errors          = 0;
+  int      start_order_errors   = 0;
+  int      stopped_starts       = 0;
+  logic    ring_en_before       = 1'b0;
   int      slow_decisions       = 0;
   logic    checking             = 1'b0;
   logic    gate_before          = 1'b0;
@@ -203,6 +206,13 @@ module tb_logic;
     #1;
     if (checking && (({band, fine, frac, pgain} != codes_before) != (upd != upd_before)))
       protocol_errors++;
+    // A stopped ring starts on codes that reached it a period before
+    if (ring_en && !ring_en_before) begin
+      stopped_starts++;
+      if (checking && ({band, fine, frac, pgain} != codes_before || upd != upd_before))
+        start_order_errors++;
+    end
+    ring_en_before = ring_en;
     codes_before = {band, fine, frac, pgain};
     upd_before   = upd;
 
@@ -407,6 +417,7 @@ module tb_logic;
     int  missing;
     int  band_loaded;
     bit  locked;
+    bit  armed;
     real   error_pct;
     real   loaded_error;
     real   loaded_pct;
@@ -419,8 +430,17 @@ module tb_logic;
       note = $sformatf(", loaded codes %+.2f %% from the target%s", loaded_pct, note);
       start_ok &= loaded_pct < loaded_limit && loaded_pct > -loaded_limit;
     end
+    // A stopped ring gets the start's codes a period before ring_en
+    // (counted in the periods to lock)
+    armed    = !ring_en;
+    start_ok = start_ok && !gate_en && !lock && (ring_en || dut.arm);
+    if (armed) begin
+      @(negedge ref_clk);
+      #1;
+    end
     start_ok     = start_ok && !gate_en && !lock && ring_en && dut.gear == 2'(dut.ACQ_GEAR);
-    wait_lock(RELOCK_LIMIT, periods, locked);
+    wait_lock(RELOCK_LIMIT - int'(armed), periods, locked);
+    periods += int'(armed);
     if (!locked) begin
       detail = $sformatf("no lock in %0d periods (loaded band %0d, %.2f units from lock; now band %0d, fine %.2f, gear %0d)%s",
                          RELOCK_LIMIT, band_loaded, loaded_error, band, fine + frac / 4.0, dut.gear, note);
@@ -560,6 +580,27 @@ module tb_logic;
 
   logic [37:0] twin_out;
   logic [37:0] first_out;
+
+  // The first controller raised ring_en on its start edge, where the twin
+  // presents the start's codes to the stopped ring a period before. The
+  // first controller therefore takes every write and standby change one
+  // period later, so that its start falls on the edge on which the twin
+  // raises ring_en, and the twin's period with its codes at the stopped
+  // ring is left out of the comparison. Reads use the twin's address.
+  // The copies move half a nanosecond before the twin's next change, so a
+  // comparison 1 ns after an edge reads the first controller at rest.
+  localparam real FIRST_LAG_NS = 2 * HALF_STEPS * STEP - 0.5;
+  logic       first_standby = 1'b1;
+  logic       first_we      = 1'b0;
+  logic [2:0] first_waddr   = 3'd0;
+  logic [7:0] first_wdata   = 8'd0;
+  logic [2:0] first_addr;
+
+  always @(twin_standby) first_standby <= #(FIRST_LAG_NS) twin_standby;
+  always @(twin_we)      first_we      <= #(FIRST_LAG_NS) twin_we;
+  always @(twin_addr)    first_waddr   <= #(FIRST_LAG_NS) twin_addr;
+  always @(twin_wdata)   first_wdata   <= #(FIRST_LAG_NS) twin_wdata;
+  assign first_addr = first_we ? first_waddr : twin_addr;
   logic        twin_done = 1'b0;
   logic        twin_held = 1'b0;
 
@@ -590,10 +631,10 @@ module tb_logic;
     .ref_clk   (ref_clk),
     .rst_n     (twin_rst_n),
     .early     (twin_early),
-    .standby   (twin_standby),
-    .reg_we    (twin_we),
-    .reg_addr  (twin_addr),
-    .reg_wdata (twin_wdata),
+    .standby   (first_standby),
+    .reg_we    (first_we),
+    .reg_addr  (first_addr),
+    .reg_wdata (first_wdata),
     .reg_rdata (first_out[37:30]),
     .n         (first_out[29:26]),
     .band      (first_out[25:19]),
@@ -691,13 +732,13 @@ module tb_logic;
         twin_early = (seed[15:0] % 64 == 0) ? twin_early : ((i % 2 == 0) ^ (i / 300 % 2 == 1 && i % 7 < 3));
       twin_addr = 3'(i % 5);
       #1;
-      if (!twin.settled) begin
+      if (!twin.settled && !twin.arm) begin
         if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
         compared_edges++;
       end
       @(negedge ref_clk);
       #1;
-      if (!twin.settled) begin
+      if (!twin.settled && !twin.arm) begin
         if ((twin_out & compared(locked)) !== (first_out & compared(locked))) mismatches++;
         compared_edges++;
       end
@@ -1575,6 +1616,25 @@ module tb_logic;
         check_write($sformatf("calibration_drift_write_n%0d", write_order[k]), write_order[k], 0.5);
     end
 
+    // Drift of 5 % after calibration, counted at a restart of N = 10, then
+    // a write of every N. The drift moves the stored code of N = 6 past the
+    // slow end of the fine range and that of N = 7 into its hop margin, so
+    // both load bands up, and the relocks book their drift across up to
+    // three bands.
+    begin
+      static int carry_order [6] = '{6, 7, 8, 9, 11, 12};
+      bit restarted;
+      stop_loop();
+      supply_scale = 1.0;
+      calibrate_fresh(10, periods, locked);
+      ramp_supply(1.05, 200);
+      restart_locked(restarted);
+      report("drift_carry_restart", locked && restarted && n == 4'd10,
+             $sformatf("calibration lock after %0d periods, N = 10 restarted in lock after a 5 %% drift", periods));
+      for (int k = 0; k < 6; k++)
+        check_write($sformatf("drift_carry_write_n%0d", carry_order[k]), carry_order[k], 0.5);
+    end
+
     // A write of the N that is running changes nothing
     begin
       int gate_low;
@@ -1703,6 +1763,9 @@ module tb_logic;
            $sformatf("%0d code changes off the falling edge or without upd", protocol_errors));
     report("gate_only_at_lock", gate_errors == 0,
            $sformatf("%0d gate or range errors", gate_errors));
+    report("codes_before_ring_start", stopped_starts > 0 && start_order_errors == 0,
+           $sformatf("%0d of %0d starts of a stopped ring with codes that changed on the edge that raised ring_en",
+                     start_order_errors, stopped_starts));
 
     wait (twin_done);
     $display("RESULT cases=%0d failures=%0d listed_misses=%0d", cases, failures, listed_misses);

@@ -54,7 +54,8 @@ ring-edge count, and section 3).
 
 At reset the controller calibrates every N from 6 to 12 in turn (band search,
 acquisition gears, slow gear, lock) and stores each N's band and integral code,
-then runs the requested N, in about 31 us. The band search tries each band at
+then runs the requested N, about 41 us after reset at typ, 40 us at slow and
+42 us at fast (model bench, CI run of d31e621). The band search tries each band at
 fine 64 and keeps the slowest band that runs fast there, so the stored band
 leaves fine range on its fast side for a droop. Band 0, which the search never
 tries, gets a trial of its own at fine 0, its fastest code. An N whose target
@@ -71,13 +72,22 @@ stretched period for longer, while every start (write of N, wake, calibration)
 relocks at the full step. A write of N or a wake from
 standby loads that N's stored codes, corrected by the drift the running N has
 seen since they were stored, and acquires from the first acquisition gear. A
-write of the N already running changes nothing. An entry is stored over the
+corrected code past an end of the fine range, or within the hop margin of it,
+carries into the neighbouring bands at the measured band step until it lies
+within half a step of the range's middle, three bands at most, and the drift
+count follows band changes of up to three (design note on stored codes that
+drift past an end of the fine range). A write of the N already running
+changes nothing. An entry is stored over the
 first lock window of a start and afterwards only once lock has been held for
 2048 periods, so a relock on a drooped supply is not remembered. The clock is
 gated until lock is asserted, and standby gates it one period before it stops
 the ring. While ring_en is low, clock_gate holds its enable path shut and
 retime's code latches follow the controller's codes, so no edge reaches
-clk_tile at power-up and the ring starts on the controller's codes.
+clk_tile at power-up and the ring starts on the controller's codes. A start of
+the stopped ring (calibration, a run after a stop, a wake, a preset start) gives
+its codes a reference period before it raises ring_en, while the ring's band
+latch windows are held open, so every band switch has taken its new bit before
+the ring runs (design note on the start of a stopped ring).
 The registers are listed in Table 1.
 
 | Address | Write | Read |
@@ -102,9 +112,11 @@ the transistors in the widest gear.
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Table 2 gives the figures
 of the sign-off benches of `signoff/jiastride.toml` from the `.ci/run` on a
-clean clone of commit e2b727a (section 4), whose figures equal those of the
-runs of e518a08 and 2dfebc3 to the last digit but for the logic testbench's
-count of cases, on the schematic netlists of the
+clean clone of commit d31e621, with a stopped ring's codes given a period
+before ring_en (design note on the start of a stopped ring) and stored codes
+that drift past an end of the fine range carried into the neighbouring bands
+(design note on stored codes that drift past an end of the fine range), on the
+schematic netlists of the
 ring cell chosen for the drawing, with one band latch for two nodes and a
 node wire estimate of 18.5 fF. Where a bench prints one figure for each
 case, the table gives the worst case. The whole-loop decks run with KLU, and
@@ -113,7 +125,7 @@ osc decks with trtol 7 (design note on CI on a slower machine, section 6).
 
 | Figure (row) | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|
-| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.820 us, held 6 periods to the end of the run, mean error -0.034 % | | | lock | schematic |
+| Whole loop on transistors, lock from presets (lock_transistors_typ) | lock at 0.840 us, held 5 periods to the end of the run, mean error -0.017 % | | | lock | schematic |
 | Lowest frequency at 1.14 V (coverage_low) | 144.5 MHz | 104.0 MHz | 201.6 MHz | osc | schematic |
 | Highest frequency at 1.14 V (coverage_high) | 843.9 MHz | 663.7 MHz | 1066.5 MHz | osc | schematic |
 | Lowest frequency at 1.26 V (reach_low_fast_supply) | 175.7 MHz | 125.5 MHz | 244.7 MHz | osc | schematic |
@@ -122,23 +134,23 @@ osc decks with trtol 7 (design note on CI on a slower machine, section 6).
 | Least fine range at 1.14 V (fine_range) | 5.41 % | 6.41 % | 4.67 % | osc | schematic |
 | Largest fine step (fine_step) | 0.0914 % | 0.119 % | 0.0747 % | fine | schematic |
 | Largest fine step, worst of five mismatch samples (fine_step_mismatch) | 0.0970 % | | | fine | schematic |
-| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.81 % | 11.46 % | 9.62 % | droop | schematic |
+| Period stretch within three cycles of a 60 mV step (droop_stretch) | 10.81 % | 11.44 % | 9.62 % | droop | schematic |
 | Ten slow-gear periods from four units slow: N edges and an error-reducing step every period (lock_transistors) | 1 | 1 | 1 | loop | schematic |
-| Period deviation in the slow gear's limit cycle (dither_pp) | 4.99 ps | 8.80 ps (not met; window not a settled cycle) | 3.86 ps | loop | schematic |
-| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 9.51 % | 16.61 % | 27.03 % (not met) | loop | model and schematic |
-| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0095 % | 1, 0.0120 % | 1, 0.0054 % | model | model |
-| Model: return after a 20 mV step, N = 6 to 12 (droop_recovery, shortest and longest) | 4.22 to 6.06 us | 3.22 to 4.56 us | 5.25 to 7.54 us | model | model |
-| Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.63 us | 1.81 us | 1.85 us | model | model |
-| Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.02 us (not met) | 2.24 us (not met) | 2.28 us (not met) | model | model |
-| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.6 dB | 38.5 dB | 38.1 dB | model | model |
+| Period deviation in the slow gear's limit cycle (dither_pp) | 4.82 ps | 8.84 ps (not met; window not a settled cycle) | 4.01 ps | loop | schematic |
+| Return from ten fine units slow in gear 2, model against transistors (model_agreement) | 9.14 % | 13.70 % | 37.39 % (not met) | loop | model and schematic |
+| Model: lock from presets, writes of N and wakes (lock_model, lock_accuracy) | 1, 0.0094 % | 1, 0.0102 % | 1, 0.0088 % | model | model |
+| Model: return after a 20 mV step, N = 6 to 12, until every later 16-period mean frequency stays within 0.5 % (droop_recovery, shortest and longest) | 4.21 to 6.20 us | 3.04 to 4.63 us | 5.18 to 7.75 us | model | model |
+| Model: longest relock after a write of N, 16 writes with the calibration from reset (relock_n) | 1.65 us | 1.81 us | 1.65 us | model | model |
+| Model: longest wake, every N with +2 % and -2 % drift, and after a droop (relock_wake) | 2.28 us (not met) | 2.46 us (not met) | 2.60 us (not met) | model | model |
+| Model: carrier above the largest dither spur, N = 6 and 12 (spur) | 38.4 dB | 38.0 dB | 40.4 dB | model | model |
 | Model: calibration from reset stores every N and locks the requested N, with no range error (calibration) | 1 | 1 | 1 | model | model |
-| Logic testbench (logic_bench, logic_cases) | 0 failures in 80 cases, 6 listed misses | | | logic | RTL |
+| Logic testbench (logic_bench, logic_cases) | 0 failures in 88 cases, 6 listed misses | | | logic | RTL |
 | Outputs unknown after reset (logic_reset) | 0 | | | reset | RTL |
 
 The whole-loop run starts from standby with band 22 and fine 65 preset in the slow
 gear at N = 10, 1.4 fine units fast of the lock point without the proportional
 load (design note on the ring's floorplan, section 5). The reference's high time
-of 10.0 ns places the first slow-gear decision near the lock phase. Lock can be asserted at 0.80 us at the earliest, after
+of 9.85 ns places the first slow-gear decision near the lock phase. Lock can be asserted at 0.82 us at the earliest, after
 the 32-decision window. Starts 0.12 and 0.18 cycle from the lock phase locked
 11 periods later and not within 1.1 us (design note on the slow-gear start), so
 larger phase errors are left to the acquisition gears. The plot
@@ -159,8 +171,16 @@ leads the reference edge by 1.03 to 1.08 ns, so the count of a ring a few
 percent fast depends on the phase. From 622 MHz on the ring alone, at least 9
 of 16 decisions are early at every phase at N = 12, so the row guards that
 calibration keeps band 0 for N = 12 at every corner (design note on the band
-search's check of band 0). Table 3 gives its figures from
-the same CI run, on the extracted layout. The benches of Table 2 still simulate
+search's check of band 0). Its row start_band_clear runs the analog core with
+the drawn ring at slow under the co-simulated controller: a start from band 127
+and one from band 64, the band search's first trial, to band 0 and fine 80, the
+code of 600 MHz on this ring, must run within 1 % of a start to the same code
+that moves no band bit (design note on the start of a stopped ring). The
+core's other cells are not drawn yet, so that row is met on their schematics
+and stays in `signoff/pending` until they are, and the configuration ends
+SIGNOFF OPEN. Table 3
+gives its figures on the extracted layout, from the same CI run for ringosc and
+pex and from a run of the start bench alone for start_band_clear. The benches of Table 2 still simulate
 the schematic with the wire estimates. The osc bench on the extracted ring, run
 once outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and
 252.1 MHz at fast and 1.26 V (reach_low_fast_supply), and fine_range at fast
@@ -171,31 +191,36 @@ ring_layout).
 |---|---|---|---|---|---|
 | Band 0, no fine load, at 1.14 V (ring_fast_setting, search_trial) | 827.3 MHz | 636.3 MHz | 1056.9 MHz | ringosc | extracted layout |
 | Node load, least and most of the seven | 16.92 to 18.53 fF | | | pex | extracted layout |
+| Starts to band 0, fine 80 from bands 127 and 64, worst against a fresh start (start_band_clear) | | 0.429 % | | start | extracted ring in the core, other cells on their schematics (`signoff sim`, run start_new) |
 
 ![Drawn ring](doc/ring_layout.png)
 
 The model bench measures every block at the corner. It fits the Verilog-A ring
-to the ring cell's own runs, takes the divider's and sa_flop's delays from a
+to the ring cell's own runs, its code lines driven through kit resistors, takes the divider's and sa_flop's delays from a
 short transistor run of those cells, and runs the loop with the controller in
-d_cosim. It runs the 20 mV droop at every N from 6 to 12, wakes at every N with
+d_cosim. A ring run whose deck, corner, kit start-up file, ring netlist and
+measure windows equal those of a run made earlier in the same build takes that
+run's periods from `build/cache/model_ring`, which `make clean` empties, so the
+runs of the divider faults measure the divider, sa_flop and loop again on the
+clean run's ring. It runs the 20 mV droop at every N from 6 to 12, wakes at every N with
 +2 % and -2 % drift, and writes of N that reach every N, and it prints each
 case's figure under the row's name, so that every case is judged against both
 limits of its row. A case that cannot be measured withholds every value of its
 figure, with a line that names it, so its row fails. It also calibrates from
 reset with a 2 % drift step during the calibration and then writes every N, and
 wakes at N = 12 after a droop, recovery and the supply's return. Of the 15
-wakes a corner, two at typ, one at slow and six at fast miss 2 us (longest 2.16,
-2.40 and 2.54 us, design note on the wakes at every N), and the calibration's
-relock from N = 6 to 7 at fast takes 2.37 us. The droop runs hold lock for 70 periods before the
-step, so the droop finds the settled slow gear (design note on the droop floor
-at slow).
-The wake after a droop takes 1.0 to 1.4 us, where the controller that stored
+wakes a corner, two at typ, one at slow and five at fast miss 2 us (longest
+2.28, 2.46 and 2.60 us, CI run of d31e621; design note on the wakes at every
+N), while every write of N relocks within 1.81 us (row relock_n). The droop
+runs hold lock for 70 periods before the step, so the droop finds the settled
+slow gear (design note on the droop floor at slow).
+The wake after a droop takes 1.1 to 1.3 us in that run, where the controller that stored
 the drooped code took 1.8 to 2.2 us on the same fits. The ring model places
 its own time points, finely only at the ring's and the reference's edges
 (design note on the model's run time).
 
-A 60 mV droop of 1 us at N = 10, run by the model bench, is given in Table 4 as a
-figure of the datasheet. No row judges it. The cycles are counted against a
+A 60 mV droop of 1 us at N = 10, run by the model bench (CI run of d31e621), is
+given in Table 4 as a figure of the datasheet. No row judges it. The cycles are counted against a
 500 MHz clock, the overspeed is the largest 16-period mean frequency error after
 the supply returns, and the cycles paid back are counted over the 10 us after it.
 The integral code winds up while the supply is low, so the ring pays back most
@@ -203,11 +228,11 @@ or all of the lost cycles after the droop, and more than all of them at typ and 
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Cycles lost during the droop | 42.7 | 43.9 | 39.0 |
-| Overspeed after the supply returns | 2.56 % | 3.20 % | 1.84 % |
-| Cycles paid back over 10 us | 51.2 | 66.7 | 36.0 |
+| Cycles lost during the droop | 42.9 | 44.3 | 38.9 |
+| Overspeed after the supply returns | 2.51 % | 3.11 % | 1.93 % |
+| Cycles paid back over 10 us | 54.0 | 76.8 | 36.8 |
 
-The loop bench fits the ring near the lock code of N = 10 and runs two
+The loop bench fits the ring near the lock code of N = 10 and runs three
 whole-loop decks on transistors. The return run starts ten fine units slow in
 gear 2, held, with the ring started ahead of the lock phase, so that the first
 kicks slow the ring further and the return takes several periods. It is compared
@@ -316,7 +341,56 @@ the specification.
 
 ## 4 Verification time
 
-The latest `.ci/run` on a clean clone, of e2b727a with an empty HOME and
+The `.ci/run` on a clean clone of 57802d6, with an empty HOME and CI=true on
+the same 8-core Intel Xeon, took 6,690 s (111.5 minutes) and exited with 0,
+8.5 minutes inside the 120 after which a run does not land, but over the plan's
+75 minutes. `signoff/jiastride.toml` ended SIGNOFF OPEN, with a spec check of
+5,892 s (20 of 32 items passed, every failure on a pending row, every figure
+the same as in the run of d31e621 below) and faults of 790 s (3 of 3 caught),
+and `signoff/ring.toml` SIGNOFF OPEN with a spec check of 1,158 s. The
+configurations that read no layout started beside the Python tests (71.8 s).
+The divider faults' model runs took 6.0 to 7.9 minutes each, against 10 to 16
+in the run of d31e621, because each took its nine ring decks' periods from the
+clean run's (54 of 54 decks; design note on the CI run past 120 minutes,
+sections 8 and 9). The loop bench took 80, 59 and 98 minutes at typ, slow and
+fast, the lock bench 58, the model bench 30, 26 and 34, the fine bench 28, 22
+and 38 and its five mismatch samples 31 to 33, the osc bench at 1.14 V 12, 9
+and 14 and at 1.12 and 1.26 V 5, and the droop bench 7, 5 and 9 (minutes from
+the first to the last file of each run folder). The spec check's chain is still
+the loop bench at fast. The run before it, of 52fc78d, ran the loop bench's
+three whole-loop decks side by side at every corner; with about fourteen
+simulations on the eight cores every deck ran about 1.6 times longer, the model
+bench at fast reached its 45-minute time-out, and the run was stopped at 80
+minutes (design note on the CI run past 120 minutes, section 10). The run
+described next is the one before those two.
+
+The `.ci/run` on a clean clone of d31e621, with an empty HOME and CI=true on
+the same 8-core Intel Xeon, took 7,729 s (128.8 minutes) and exited with 0,
+past the 120 minutes after which a run does not land. `signoff/jiastride.toml`
+ended SIGNOFF OPEN, with a spec check of 6,059 s (20 of 32 items passed, every
+failure on a pending row) and faults of 1,558 s (3 of 3 caught), and
+`signoff/ring.toml` SIGNOFF OPEN with a spec check of 1,142 s. Its loop bench
+took 80, 60 and 101 minutes at typ, slow and fast, the lock bench 60, the model
+bench 30, 25 and 36, the fine bench 29, 23 and 40 and its five mismatch samples
+31 to 33 (minutes from the first to the last file of each run folder). The
+loop, lock and fine decks were the same as in the run of fb8619d below, and
+took 10 to 14 % longer (loop bench ngspice 5,939, 4,341 and 7,357 s against
+5,330, 3,888 and 6,508 s), while the model bench's ring decks took 15 to 18 %
+less and the faults 278 s less (design note on the CI run past 120 minutes).
+The run described next is the one before it.
+
+The `.ci/run` on a clean clone of fb8619d, with an empty HOME and CI=true on
+the same 8-core Intel Xeon, took 7,359 s (122.6 minutes) and exited with 2,
+past the 120 minutes after which a run does not land. `signoff/jiastride.toml`
+ended SIGNOFF FAIL on row relock_n at fast (2.2497 us, since listed in
+`signoff/pending`), with a spec check of 5,417 s and faults of 1,836 s (3 of 3
+caught), and `signoff/ring.toml` SIGNOFF OPEN with a spec check of 1,088 s, the
+start bench at slow taking 19 minutes of it. Its loop bench took 72, 54 and 90
+minutes at typ, slow and fast, the lock bench 54, the model bench 33, 27 and 39
+and the fine bench 26, 19 and 33 (minutes from the first to the last file of
+each run folder). The run described next is the one before it.
+
+The `.ci/run` on a clean clone of e2b727a, with an empty HOME and
 CI=true on 8 cores, ran on an Intel Xeon at 2.00 GHz (CPU family 6, 8 virtual
 cores) and took 112 minutes and 4 seconds (6,724 s), exit 0. The build, the
 Python tests and `make layout-parts` took about 2 minutes, and the two
@@ -338,6 +412,7 @@ of the runs was not read in this run.
 | osc at 1.12, 1.14 and 1.26 V | 3.3, 11.3, 3.8 | 3.5, 8.6, 4.3 | 3.1, 11.0, 3.9 | |
 | droop | 4.8 | 3.6 | 6.3 | |
 | ringosc (`signoff/ring.toml`, extracted ring, 1.14 V) | 6.1 | 4.6 | 8.1 | |
+| start (`signoff/ring.toml`, core with the extracted ring) | | 13.0 | | not in that run: `signoff sim` alone, with four other simulations on the machine |
 
 The chain that sets the spec check is the loop bench at fast, which starts
 first and ran for 84.6 minutes, about as on the AMD EPYC of family 23 of the
@@ -557,7 +632,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, runs the Python tests and `make layout-parts`, and then `signoff run` on every configuration in `signoff/`, side by side, and prints their logs in turn |
+| `make test` | builds everything from source, starts `signoff run` on every configuration in `signoff/` that reads no layout, runs the Python tests and `make layout-parts` beside it, then starts `signoff/ring.toml`, and prints their logs in turn |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and

@@ -12,7 +12,7 @@ The first N that calibration stores is its anchor (design note on the band step 
 
 The clock stays gated and lock low through the relocks, as through the rest of calibration. A standby during a relock repeats it at the wake, and a table clear starts a new calibration with a new anchor.
 
-Six relocks add 6 to 10 us to a calibration that has no limit and took about 21 to 30 us: 1496 against 1873 periods in the logic testbench and 21.2 against 30.8 us in the model at typ, both with the band step measurement.
+Six relocks add 6 to 10 us to a calibration that has no limit: 1496 against 1873 periods in the logic testbench, and 21.2 against 30.8 us in the model at typ, both with the band step measurement. The model's times are counted from its drift step, 604 reference periods (12.08 us) after the program starts with its reset, so the model's calibration took about 33 and 43 us from reset.
 
 The new registers are given in Table 1.
 
@@ -46,7 +46,7 @@ Before this change only the write of N = 6 fails, on its loaded codes. Every wri
 
 The model bench's calibration run gives the figures of Table 3 (model, run folders build/signoff/ctrl-model-typ, -slow and -fast). The controller before this change was run on the same fits with the same loop deck (build/ctrl-modelcheck/old, old-slow and old-fast).
 
-| Corner | Calibration to lock | Writes of 6, 7, 8, 9, 11, 12, 10, this change | Before |
+| Corner | Calibration to lock, from the drift step | Writes of 6, 7, 8, 9, 11, 12, 10, this change | Before |
 |---|---|---|---|
 | typ | 30.84 us (21.18) | 1.39, 1.31, 1.25, 1.13, 1.21, 1.07, 1.33 us | 1.69, 2.01, 1.93, 1.27, 1.25, 1.01, 1.17 us |
 | slow | 27.62 us (19.08) | 1.11, 1.33, 1.23, 1.01, 1.13, 1.13, 1.13 us | 1.33, 1.67, 1.73, 1.11, 1.21, 1.05, 1.13 us |

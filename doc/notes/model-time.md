@@ -72,7 +72,7 @@ The run times at typ are given in Table 3 (MODEL_BENCH_JOBS = 2, the machine sha
 | b773350, 11 loop runs and the block delays | 370 s | 124 s | 199 s | 401 s |
 | 4ea0a7f, as b773350 with the survey held as long as the grid | 529 s | 428 s | 516 s | 775 s |
 
-The same bench at slow (run 0de87f1) took 285 s of wall time and 584 s of processor time, and at fast (run 4ea0a7f) 432 s and 732 s. The machine ran other benches throughout, and a rerun of the table deck of run 4ea0a7f alone took 73 s of wall time for 32 s of processor time, so the wall times above are up to twice those of a free machine. All but the first slot of the bench run at the lowest priority, so they wait longest on a loaded machine. The four band decks of the fit are the longest chain (ring runs of about 540 s at every corner), and with MODEL_BENCH_JOBS at its default of 4 they run side by side.
+The same bench at slow (run 0de87f1) took 285 s of wall time and 584 s of processor time, and at fast (run 4ea0a7f) 432 s and 732 s. The machine ran other benches throughout, and a rerun of the table deck of run 4ea0a7f alone took 73 s of wall time for 32 s of processor time, so the wall times above are up to twice those of a free machine. All but the first slot of the bench run at the lowest priority, so they wait longest on a loaded machine. The four band decks of the fit were the longest chain (ring runs of about 540 s at every corner), and ran side by side. The band decks now drive the code lines through kit resistors and run the supply steps of the end bands in decks of their own, and MODEL_BENCH_JOBS defaults to 6 (design note on the CI run past 120 minutes).
 
 ### 3.3 Figures of the new bench
 

@@ -29,8 +29,8 @@ The figures are given in the table below, from `signoff sim` runs of ringosc and
 | ringtrial and ringosc, 1.14 V | extracted, wiring cut | f_trial_mhz 608.23, f_high_mhz 636.28 |
 | model (model_sch_slow) | schematic with the 18.5 fF estimate | calibration_ok 1, every N stored and locked; the model rows' figures at slow equal to those of README Table 2 |
 | model (model_ext_slow3) | extracted, as first drawn | calibration_ok 0: range error flagged at 38.031 us, the requested N = 10 and every write after it without lock; lock_ok 0; relock_n and lock_accuracy withheld |
-| model (model_cut_slow) | extracted, wiring cut | calibration_ok 1, every N stored and locked, the requested N = 10 locked 30.12 us after reset; lock_ok 1, droop_recovery 3.90 to 5.61 us, relock_n 1.95 us, relock_wake 2.34 us (3 of 15 wakes over 2 us), lock_accuracy 0.0075 %, spur 38.9 dB |
+| model (model_cut_slow) | extracted, wiring cut | calibration_ok 1, every N stored and locked, the requested N = 10 locked 30.12 us after the bench's drift step, which comes 604 reference periods (12.08 us) after the program starts with its reset, so 42.20 us after reset; lock_ok 1, droop_recovery 3.90 to 5.61 us, relock_n 1.95 us, relock_wake 2.34 us (3 of 15 wakes over 2 us), lock_accuracy 0.0075 %, spur 38.9 dB |
 
 The loop model's rows stay read on the fit to the schematic until the clock generator's benches move to the extracted ring (signoff/pending).
 
-In the `.ci/run` of e518a08 (README section 4), ringtrial read the same figure at slow and 778.5 and 988.7 MHz at typ and fast, and row calibration was met at typ, slow and fast on the fit to the schematic, where the requested N = 10 locked 29.02, 28.18 and 34.96 us after reset.
+In the `.ci/run` of e518a08 (README section 4), ringtrial read the same figure at slow and 778.5 and 988.7 MHz at typ and fast, and row calibration was met at typ, slow and fast on the fit to the schematic, where the requested N = 10 locked 29.02, 28.18 and 34.96 us after the model bench's drift step, so 41.10, 40.26 and 47.04 us after reset.
