@@ -144,28 +144,39 @@ doc/ring_layout.png: layout
 # The configurations sign off side by side, because the longest leaves
 # cores idle in its last runs and its faults. Those that read no layout
 # start at once, beside the Python tests and the layout's parts; the
-# drawn ring's starts once its parts are clean. Each log follows in turn.
+# drawn ring's starts once its parts are clean. Each log follows in turn,
+# then signoff/pending and, last, a summary of each configuration's checks,
+# failures and time-outs and of the parts that failed.
 test: build
 	@mkdir -p build/logs
-	@status=0; runs=""; \
+	@status=0; runs=""; failed=""; \
 	for config in $(filter-out $(LAYOUT_CONFIGS),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
-	python3 -m pytest -q tests || status=1; \
+	python3 -m pytest -q tests || { status=1; failed="$$failed python-tests"; }; \
 	if $(MAKE) layout-parts; then \
 	  for config in $(LAYOUT_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	  done; \
 	else \
-	  status=1; echo "== layout parts failed, so $(LAYOUT_CONFIGS) did not run"; \
+	  status=1; failed="$$failed layout-parts"; \
+	  echo "== layout parts failed, so $(LAYOUT_CONFIGS) did not run"; \
 	fi; \
 	for run in $$runs; do \
-	  wait $${run%%:*} || status=1; \
+	  wait $${run%%:*} || { status=1; failed="$$failed $${run#*:}"; }; \
 	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/logs/$${run#*:}.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== summary: each configuration's checks, errors, failures and time-outs"; \
+	for run in $$runs; do \
+	  echo "-- signoff/$${run#*:}.toml"; \
+	  grep -E '^(PASS|FAIL|OPEN|ERROR|N/A) |^ +(error|fail)|time-out|^SIGNOFF' \
+	    build/logs/$${run#*:}.log | cut -c1-200 | head -40; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== make test failed in:$$failed"; \
+	else echo "== make test: every part passed or is open on signoff/pending"; fi; \
 	exit $$status
 
 clean:

@@ -341,6 +341,23 @@ the specification.
 
 ## 4 Verification time
 
+The CI run that was to land the tree of 57802d6 with its text edits took
+6,732 s and exited with 2 (`make test` failed). The part of its output that
+could be read holds only `signoff/pending` and make's error, not the verdict
+lines, so the failed check was not read. The run was as long as the clean-clone
+run of 57802d6 below, so the failure did not lengthen the spec check's chain,
+the loop bench at fast. The benches off that chain closest to their time-outs
+were the droop bench at fast (9 of its 10 minutes; 7.8 minutes in a
+`signoff sim` beside one other simulation), the fine bench at fast (40 of 45 in
+the run of d31e621) and ringosc at fast (8.1 of 10 in the run of e2b727a; 6.4
+alone). Every time-out now lies half again above the bench's longest CI run,
+and `make test` ends with a summary of each configuration's checks, failures
+and time-outs, so that the end of CI's output names what failed (design note
+on the CI run past 120 minutes, section 12). The commits fb8619d, eb47cf9,
+d31e621, 52fc78d and 57802d6 named by runs here and in the design notes did
+not land and are not in the history; their work entered it as bf10c28, whose
+code is that of 57802d6.
+
 The `.ci/run` on a clean clone of 57802d6, with an empty HOME and CI=true on
 the same 8-core Intel Xeon, took 6,690 s (111.5 minutes) and exited with 0,
 8.5 minutes inside the 120 after which a run does not land, but over the plan's
@@ -632,7 +649,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, starts `signoff run` on every configuration in `signoff/` that reads no layout, runs the Python tests and `make layout-parts` beside it, then starts `signoff/ring.toml`, and prints their logs in turn |
+| `make test` | builds everything from source, starts `signoff run` on every configuration in `signoff/` that reads no layout, runs the Python tests and `make layout-parts` beside it, then starts `signoff/ring.toml`, and prints their logs in turn, `signoff/pending`, and last a summary of each configuration's checks, errors, failures and time-outs and the parts that failed |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and

@@ -89,3 +89,17 @@ The `.ci/run` on a clean clone of 57802d6 (empty HOME, CI=true, the same 8-core 
 | Lock bench, wall | 60 min | 58 min |
 
 The spec check's chain is still the loop bench at fast; its other benches ended by minute 94 of the run (droop at fast), against minute 96 in the run of d31e621. The run's margin to 120 minutes is 8.5 minutes on this machine, and a machine 8 % slower would use it up. The plan's 75 minutes stay unmet (`signoff/pending`, ci_core_minutes).
+
+## 12 Landing run that failed, and time-outs
+
+The CI run that was to land the tree of 57802d6 with its text edits took 6,732 s and exited with 2: `make test` failed. Of its output only the tail could be read, the list of `signoff/pending` and make's error; the verdict lines of the two configurations, printed before that list, were not in it. The failed check was therefore not read, and the following is inferred, not observed:
+
+- The run was as long as the clean-clone run of 57802d6 (6,690 s), whose chain was the loop bench at fast (98 minutes) and then the faults (790 s). A time-out of the loop bench (110 minutes) would have ended the spec check near 6,600 s and the faults after it near 7,400 s, so the failure did not lengthen the chain.
+- The decks and figures are the same from run to run (section 11), and the Python tests, the layout parts and the lock check read no figure that the machine's load can move.
+- Off the chain, the benches ran close to their time-outs: the droop bench at fast 9 of its 10 minutes in the run of 57802d6, the fine bench at fast 40 of 45 in the run of d31e621, the model bench at fast 36 of 45, and ringosc at fast 8.1 of 10 in the run of e2b727a, where the ring configuration first ran beside the clock generator's benches. Run alone this session with one other simulation on the machine (`signoff sim ... --corner fast -j 1`, runs droop_fast and ringosc_fast, not kept), the droop bench took 7.8 minutes (468 s of processor time) and ringosc 6.4 minutes (383 s) with the figures of the CI runs (droop_stretch 9.622 %, f_high 1056.9 MHz). A machine a tenth slower, or a different mix beside them, puts either past its time-out.
+
+Change:
+
+- Every bench's time-out lies half again above its longest CI run: droop 15 minutes (was 10), osc 25 (20), fine and model 60 (45), ringosc 15 (10); lock stays 100 (60 minutes in CI). The loop bench, the chain, keeps 110 minutes, under the 120 after which a run does not land. The order in which signoff starts the benches, longest time-out first, is unchanged.
+- `make test` ends with a summary: for each configuration the lines of its checks, of each failed item and each time-out, and its verdict, and then the parts (Python tests, layout parts, configurations) that failed. The end of CI's output then names what failed.
+
