@@ -341,6 +341,24 @@ the specification.
 
 ## 4 Verification time
 
+The `.ci/run` on a clean clone of 8dfa75b, with an empty HOME and CI=true on
+the same 8-core Intel Xeon, took 5,889 s (98.2 minutes) and exited with 0,
+21.8 minutes inside the 120 after which a run does not land, but over the plan's
+75 minutes. `signoff/jiastride.toml` ended SIGNOFF OPEN, with a spec check of
+5,300 s (20 of 32 items passed, every failure on a pending row) and faults of
+582 s (3 of 3 caught), and `signoff/ring.toml` SIGNOFF OPEN with a spec check
+of 1,094 s (start_band_clear 0.4288 % at slow, met on the schematics of the
+core's other cells and open until they are drawn). Every figure of both
+configurations read as in the run of 57802d6. The loop bench took 75, 56 and
+88 minutes at typ, slow and fast, the lock bench 57, the model bench 30, 25
+and 34, the fine bench 28, 22 and 35 and its five mismatch samples 25 to 29,
+the osc bench at 1.14 V 10, 7 and 10 and at 1.12 and 1.26 V 3 to 4, the droop
+bench 4, 3 and 6, ringosc 7, 6 and 9 and the start bench 18 (minutes from the
+first to the last file of each run folder). The same decks ran about a tenth
+faster than in the run of 57802d6 (the loop bench at fast in 88 against 98
+minutes); the machine's speed was not measured apart from the run. ringosc at
+fast took 9.4 minutes, 0.6 minutes short of its former time-out of 10.
+
 The CI run that was to land the tree of 57802d6 with its text edits took
 6,732 s and exited with 2 (`make test` failed). The part of its output that
 could be read holds only `signoff/pending` and make's error, not the verdict
@@ -353,7 +371,8 @@ the run of d31e621) and ringosc at fast (8.1 of 10 in the run of e2b727a; 6.4
 alone). Every time-out now lies half again above the bench's longest CI run,
 and `make test` ends with a summary of each configuration's checks, failures
 and time-outs, so that the end of CI's output names what failed (design note
-on the CI run past 120 minutes, section 12). The commits fb8619d, eb47cf9,
+on the CI run past 120 minutes, section 12). The run described next is the
+clean-clone run of 57802d6. The commits fb8619d, eb47cf9,
 d31e621, 52fc78d and 57802d6 named by runs here and in the design notes did
 not land and are not in the history; their work entered it as bf10c28, whose
 code is that of 57802d6.

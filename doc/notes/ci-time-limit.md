@@ -103,3 +103,18 @@ Change:
 - Every bench's time-out lies half again above its longest CI run: droop 15 minutes (was 10), osc 25 (20), fine and model 60 (45), ringosc 15 (10); lock stays 100 (60 minutes in CI). The loop bench, the chain, keeps 110 minutes, under the 120 after which a run does not land. The order in which signoff starts the benches, longest time-out first, is unchanged.
 - `make test` ends with a summary: for each configuration the lines of its checks, of each failed item and each time-out, and its verdict, and then the parts (Python tests, layout parts, configurations) that failed. The end of CI's output then names what failed.
 
+## 13 CI run of 8dfa75b
+
+The `.ci/run` on a clean clone of 8dfa75b (empty HOME, CI=true, the same 8-core Intel Xeon) took 5,889 s (98.2 minutes), exit 0, and its output ended with the summary of section 12: both configurations SIGNOFF OPEN, every failed item on a pending row, and no part failed. Every figure of both configurations read as in the run of 57802d6.
+
+| Part | 57802d6 | 8dfa75b |
+|---|---|---|
+| jiastride spec check | 5,892 s | 5,300 s |
+| jiastride faults | 790 s | 582 s |
+| Loop bench, wall (typ, slow, fast) | 80, 59, 98 min | 75, 56, 88 min |
+| Fine bench at fast, wall (time-out) | 38 min (45) | 35 min (60) |
+| Droop bench at fast, wall (time-out) | 9 min (10) | 6 min (15) |
+| ringosc at fast, wall (time-out) | not read | 9.4 min (15, was 10) |
+
+The same decks ran about a tenth faster; the machine's speed was not measured apart from the run, so whether the machine or the mix beside the benches changed is not known. ringosc at fast, in its first minutes beside the clock generator's eight benches, came within 0.6 minutes of its former time-out, which supports, but does not prove, the cause inferred in section 12.
+
