@@ -19,7 +19,7 @@ export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout
 
-.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout layout-parts clean
+.PHONY: all build netlists rtl model lock model-loop model-sweep model-plots crossings band-hop band-windows ref-pull powerup test logic layout layout-parts layout-space clean
 
 all: lock
 
@@ -135,6 +135,12 @@ layout-parts: layout
 	$(PYTHON_EXE) layout/bank_check.py $(LAYOUT)/ring_bank.gds tests/cases/ring_bank.spice \
 	  build/extracted/ring_bank.spice
 
+# Space beside wide metal lines in the drawn ring, notches of one shape
+# included, which the kit's KLayout deck does not report (M1.e, M1.f,
+# Mn.e, Mn.f). It reads the GDS that make layout drew.
+layout-space:
+	$(PYTHON_EXE) layout/wide_space.py $(LAYOUT)/ring.gds --cell ring
+
 doc/ring_layout.png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT)/ring.gds $@ --width 640
 
@@ -144,7 +150,8 @@ doc/ring_layout.png: layout
 # The configurations sign off side by side, because the longest leaves
 # cores idle in its last runs and its faults. Those that read no layout
 # start at once, beside the Python tests and the layout's parts; the
-# drawn ring's starts once its parts are clean. Each log follows in turn,
+# drawn ring's starts once its parts are clean, and the space beside its
+# wide metal lines is checked beside it. Each log follows in turn,
 # then signoff/pending and, last, a summary of each configuration's checks,
 # failures and time-outs and of the parts that failed.
 test: build
@@ -160,6 +167,7 @@ test: build
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	  done; \
+	  $(MAKE) layout-space || { status=1; failed="$$failed layout-space"; }; \
 	else \
 	  status=1; failed="$$failed layout-parts"; \
 	  echo "== layout parts failed, so $(LAYOUT_CONFIGS) did not run"; \

@@ -701,12 +701,12 @@ proc stage_output {x x_tap n_bottom n_top p_bottom p_top {floor ""}} {
 # at the gap's middle. The pins that the slice wires to are kept in
 # stage_ports: the gate pads at gate_y, the output strap 0.15 um inside
 # both ends of its vias (out at the NMOS end, drop at the PMOS end), the
-# tap at mid gap, and the cell's width.
+# tap at mid gap, and the cell's width and height.
 proc stage_finish {name width height n_top p_bottom pins vias gate_y} {
     global stage_ports
     set mid [expr {($n_top + $p_bottom) / 2}]
     stage_rails $width $height $mid
-    set ports [dict create w $width]
+    set ports [dict create w $width h $height]
     foreach {pin x} $pins {
         put_label $pin metal2 $x $mid 1
         switch $pin {
@@ -1806,8 +1806,11 @@ proc ring_slice {cell node} {
     set y1 [expr {$window_y + 9.0}]
     set xv [slice_value vdd_x]
     paint_box metal1 [expr {$xv - 0.2}] $y0 $right $y1
-    paint_box metal1 [expr {$stage_x + 2.6}] [expr {$stage_y + 7.0}] \
-        [expr {$stage_x + 3.0}] $y1
+    # The stage strap lands on the stage's vdd rail and stops there: NAND
+    # stage 0 is taller than the others, and a strap into its PMOS rows
+    # would run 0.18 um beside a source finger (M1.e asks 0.22 um there)
+    set stage_rail [expr {$stage_y + [dict get $ports h] - [stage_rule rail]}]
+    paint_box metal1 [expr {$stage_x + 2.6}] $stage_rail [expr {$stage_x + 3.0}] $y1
     if {[llength $close]} {
         set xs [slice_value strap_x]
         paint_box metal1 [expr {$inv_x + 1.2}] 4.5 [expr {$xs + 0.25}] 5.0

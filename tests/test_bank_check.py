@@ -1,13 +1,11 @@
 # ----------------------------------------------------------------------
 # test_bank_check.py  band bank check on small decks and plates
 # ----------------------------------------------------------------------
-import importlib.util
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from conftest import layout_script
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "bank_check.py"
 SIZES = {"b0": (2.0, 2.0), "b1": (3.0, 4.0)}
@@ -19,23 +17,8 @@ CUT = 0.42
 # ----------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def bank():
-    """The check as a module. The klayout module is taken from PYTHON_EXE
-    when this Python lacks it, and the tests fail when neither has it."""
-    python = sys.executable
-    try:
-        import klayout.db  # noqa: F401
-    except ImportError:
-        python = os.environ.get("PYTHON_EXE", "python3")
-        where = subprocess.run([python, "-c", "import klayout, os; print(os.path.dirname(os.path.dirname(klayout.__file__)))"],
-                               capture_output=True, text=True)
-        if where.returncode:
-            pytest.fail(f"no klayout module in {sys.executable} or {python}", pytrace=False)
-        sys.path.append(where.stdout.strip())
-    spec = importlib.util.spec_from_file_location("bank_check", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.python = python
-    return module
+    """The check as a module, with the Python that runs it."""
+    return layout_script("bank_check")
 
 
 def deck(path, sizes, unit="u"):

@@ -162,7 +162,9 @@ for the cell chosen for the drawing.
 
 The ring is drawn by its Magic script (`make layout`, design note on the drawn
 ring cell) and signed off alone by `signoff/ring.toml`: DRC and LVS clean,
-118.98 by 68.50 um (8,168 um²), with the layout fault of a missing via between
+no space under the wide-line rules M1.e, M1.f, Mn.e and Mn.f on Metal1 to
+Metal5 (`make layout-space`, which also reads the notches inside one shape
+that the kit's KLayout deck does not report), 118.98 by 68.50 um (8,168 um²), with the layout fault of a missing via between
 bit 4's switch and its plate caught by LVS. Besides the locked row, its own row
 search_trial asks 622 MHz of band 0 at fine 0, the code of the band search's
 own check of band 0. That check keeps band 0 when more than 8 of 16 decisions
@@ -668,7 +670,7 @@ On a fresh machine, two commands set up and run everything:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the logic and the model, runs the whole loop on transistors at the typical corner (about an hour of one core on a loaded machine), and plots the lock transient to `doc/lock_transient.png` |
-| `make test` | builds everything from source, starts `signoff run` on every configuration in `signoff/` that reads no layout, runs the Python tests and `make layout-parts` beside it, then starts `signoff/ring.toml`, and prints their logs in turn, `signoff/pending`, and last a summary of each configuration's checks, errors, failures and time-outs and the parts that failed |
+| `make test` | builds everything from source, starts `signoff run` on every configuration in `signoff/` that reads no layout, runs the Python tests and `make layout-parts` beside it, then starts `signoff/ring.toml` and runs `make layout-space`, and prints their logs in turn, `signoff/pending`, and last a summary of each configuration's checks, errors, failures and time-outs and the parts that failed |
 
 `make model-sweep` and `make model-plots` run the gain table sweep and the model
 plots, `make crossings` the block benches at the crossings of the ranges, and
@@ -681,6 +683,11 @@ the ring, its seven slices and every part of it with the ring's Magic script int
 `build/layout/` (about 5 s), `make layout-parts` runs signoff's DRC and LVS on
 each part and checks the bank's plates (about 25 s), and `make test` runs it
 before `signoff run` on `signoff/ring.toml` signs off the drawn ring.
+`make layout-space` checks the space beside wide metal lines in the drawn
+ring (rules M1.e, M1.f, Mn.e and Mn.f, values read from the kit's rule table),
+between two shapes and inside one: the kit's KLayout deck, which signoff
+runs, checks these rules as a separation of two layers and reports no notch
+of one merged shape. It reads the GDS of `make layout` (under a second).
 `make doc/ring_layout.png` renders the ring's layout plot.
 
 ## 6 Files
@@ -693,7 +700,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written assembly of the analog core, and the ring's wire estimates for the schematic's benches |
 | `rtl/` | controller, gain table and co-simulation wrapper |
 | `model/` | behavioural loop: Verilog-A ring, behavioural blocks, loop deck |
-| `layout/` | Magic drawing script of the ring, the bank check and the layout plot |
+| `layout/` | Magic drawing script of the ring, the bank check, the wide-line space check and the layout plot |
 | `benches/` | ngspice testbenches of the blocks and of the whole loop |
 | `jiastride/` | waveform measurements and plots used by the benches |
 | `tests/` | Python tests, logic testbenches, bench inputs (`tests/cases/`), planted faults (`tests/faults/`) |

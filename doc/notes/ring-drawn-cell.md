@@ -26,6 +26,8 @@ The hops are 15.5 um long from stage 1 to 2, 2 to 3, 4 to 5 and 5 to 6. The two 
 
 The ring has a configuration of its own, signoff/ring.toml, which includes the locked limits of the drawn ring (row ring_fast_setting: at least 600 MHz at 1.14 V at every corner, fastest band and no fine load, loaded by its next stages) and lists the ring with its layout (build/layout/ring.gds, drawn by `make layout`) and its schematic (build/xschem/ring.spice). DRC, LVS and the extracted netlist come from `signoff run`. The bench ringosc (benches/ringosc.sp) runs the extracted ring at band 0 with every fine, proportional and dither control tied high, enabled through a kit inverter, with the stand-in clock loads of the osc bench on ck_loop (six kit inverters) and ck_out (three), and reads the frequency over ten periods of ck_loop from its eleventh rising edge. The configuration's own row search_trial reads the same figure against 622 MHz, so that the band search's check of band 0 at fine 0 keeps band 0 for N = 12 (design note on the band search's check of band 0). Its row start_band_clear runs the analog core with the extracted ring under the controller at slow, with the core's other cells on their schematics, and asks that a start from band 127 or band 64 to band 0, fine 80 run within 1 % of a start to the same code that moves no band bit (design note on the start of a stopped ring). The figures at fine 64 below come from the bench ringtrial, the same deck at fine 64, which served the check when it ran at that code.
 
+The kit's KLayout deck, which signoff runs, checks the wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) as a separation between the metal and its wide part and reports no notch inside one merged shape. `make layout-space` (layout/wide_space.py) holds the wide part's own edges against every edge of the metal on Metal1 to Metal5, with the rule values of the kit's rule table, and runs in `make test` beside the ring's configuration.
+
 The layout fault (tests/faults/ring_bank_bit4_via_missing.patch) leaves out the Via4 that joins the Metal4 riser of bit 4's switch to bit 4's bottom plate, a slip of one line in the bank slice. `make layout` draws the patched copy, and signoff's LVS must fail on it.
 
 ## 3 Results
