@@ -181,8 +181,7 @@ that moves no band bit (design note on the start of a stopped ring). The
 core's other cells are not drawn yet, so that row is met on their schematics
 and stays in `signoff/pending` until they are, and the configuration ends
 SIGNOFF OPEN. Table 3
-gives its figures on the extracted layout, from the same CI run for ringosc and
-pex and from a run of the start bench alone for start_band_clear. The benches of Table 2 still simulate
+gives its figures on the extracted layout, from the CI run of 9fa19f7. The benches of Table 2 still simulate
 the schematic with the wire estimates. The osc bench on the extracted ring, run
 once outside CI, reads 622.9 MHz at slow and 1.12 V (reach_high_droop) and
 252.1 MHz at fast and 1.26 V (reach_low_fast_supply), and fine_range at fast
@@ -193,7 +192,7 @@ ring_layout).
 |---|---|---|---|---|---|
 | Band 0, no fine load, at 1.14 V (ring_fast_setting, search_trial) | 827.3 MHz | 636.3 MHz | 1056.9 MHz | ringosc | extracted layout |
 | Node load, least and most of the seven | 16.92 to 18.53 fF | | | pex | extracted layout |
-| Starts to band 0, fine 80 from bands 127 and 64, worst against a fresh start (start_band_clear) | | 0.429 % | | start | extracted ring in the core, other cells on their schematics (`signoff sim`, run start_new) |
+| Starts to band 0, fine 80 from bands 127 and 64, worst against a fresh start (start_band_clear) | | 0.397 % | | start | extracted ring in the core, other cells on their schematics |
 
 ![Drawn ring](doc/ring_layout.png)
 
@@ -342,6 +341,24 @@ the specification.
 
 
 ## 4 Verification time
+
+The `.ci/run` on a clean clone of 9fa19f7, with an empty HOME and CI=true on
+the 8-core Intel Xeon at 2.00 GHz, took 6,054 s (100.9 minutes) and exited with
+0, 19 minutes inside the 120 after which a run does not land, but over the
+plan's 75 minutes. `signoff/jiastride.toml` ended SIGNOFF OPEN, with a spec
+check of 5,079 s (20 of 32 items passed, every failure on a pending row, every
+figure as in the run of 8dfa75b) and faults of 971 s (3 of 3 caught), and
+`signoff/ring.toml` SIGNOFF OPEN with a spec check of 725 s: ringosc read
+827.3, 636.3 and 1056.9 MHz as before, and start_band_clear 0.397 % at slow
+(0.429 % in the run of 8dfa75b; between the two drawings only slice 0's vdd
+strap differs, the nodes' extracted loads are the same to 1 aF, and the cause
+of the move was not traced). `make layout-space` found no space under the
+wide-line rules. The loop bench took 69, 50 and 85 minutes at typ, slow and
+fast, the lock bench 49, the model bench 16, 13 and 19, the fine bench 17, 18
+and 34 and its five mismatch samples 28 to 30, the osc bench at 1.14 V 10, 8
+and 12 and at 1.12 and 1.26 V 4 to 5, the droop bench 6, 4 and 9, ringosc 4, 3
+and 5 and the start bench 12 (minutes from the first to the last file of each
+run folder).
 
 The `.ci/run` on a clean clone of 8dfa75b, with an empty HOME and CI=true on
 the same 8-core Intel Xeon, took 5,889 s (98.2 minutes) and exited with 0,
