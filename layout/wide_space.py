@@ -3,16 +3,16 @@
 Rules M1.e, M1.f, Mn.e and Mn.f of the kit's layout rules set a larger
 least space beside a wide line over a long parallel run: on Metal1, 0.22 um
 beside a line wider than 0.3 um over more than 1.0 um. The kit's KLayout
-deck checks them as a separation between the metal and its wide part, and
-KLayout's separation skips a pair that lies in one merged shape, so a
-notch of that shape, such as a gap between a wide strap and a finger of
-the same rail, is not reported. Here the wide part's own edges are held
-against every edge of the metal, in the same shape or not.
+deck checks them as a separation between the metal and its wide part. It
+reports a 0.18 um gap on Metal1 between a wide line and a separate finger,
+but not the same gap as a notch of one merged shape, such as a gap between
+a wide strap and a finger of the same rail. Here the wide part's own edges
+are held against every edge of the metal, in the same shape or not.
 
 The rule values come from the kit's DRC rule table at run time. The wide
 part is the deck's: the metal shrunk by half the width and grown back.
 
-    python3 layout/wide_space.py LAYOUT.gds [--cell NAME]
+    $PYTHON_EXE layout/wide_space.py LAYOUT.gds [--cell NAME] [--rules TABLE]
 
 prints each space under its rule with its place in the cell's own um and
 exits 1 if any is found; a file, cell or rule table that can't be read
